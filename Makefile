@@ -1,0 +1,69 @@
+# gatherclock build and benches
+
+SHELL := /bin/bash
+CONFIG := signoff/gatherclock.toml
+CORNER ?= tt
+BUILD := build
+CMAKE_BUILD := $(BUILD)/cmake
+SIM = signoff sim $(CONFIG)
+
+.PHONY: all tools cosim test logic char loop check \
+        dco_tune buffer divider bias bbpd ring_noise signoff pending clean
+
+all: tools cosim
+
+# C++ measurement and noise tools
+tools:
+	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(CMAKE_BUILD) -j 4
+
+# Logic compiled for ngspice co-simulation
+cosim:
+	bash scripts/build_cosim.sh
+
+# Unit tests of the measurement and noise code
+test: tools
+	cd $(CMAKE_BUILD) && ctest --output-on-failure
+
+# Self-checking bench of the loop logic
+logic:
+	bash rtl/tb/run.sh
+
+# Device tables for sizing
+char:
+	python3 char/characterise.py
+
+# Benches at one corner (CORNER=tt|ss|ff)
+loop: tools cosim
+	$(SIM) loop --corner $(CORNER)
+
+dco_tune: tools
+	$(SIM) dco_tune --corner $(CORNER)
+
+buffer: tools
+	$(SIM) buffer --corner $(CORNER)
+
+divider: tools
+	$(SIM) divider --corner $(CORNER)
+
+bias:
+	$(SIM) bias_startup --corner $(CORNER)
+
+bbpd:
+	$(SIM) bbpd --corner $(CORNER)
+
+ring_noise: tools
+	$(SIM) ring_noise --corner tt
+
+# Whole sign-off of every configuration
+signoff: tools cosim
+	bash scripts/signoff_all.sh
+
+pending:
+	@cat signoff/pending
+
+# What CI runs
+check: test logic signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,194 @@
+// Waveform measurement tool
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <iostream>
+#include <map>
+#include <set>
+#include <string>
+
+#include "edges.h"
+#include "jitter.h"
+#include "spectrum.h"
+#include "supply.h"
+#include "waveform.h"
+
+using namespace gcmeasure;
+
+namespace {
+
+const char* kUsage =
+    "usage: gcmeasure COMMAND FILE [options]\n"
+    "  freq  FILE [--col K] [--threshold V] [--from T] [--to T]\n"
+    "  duty  FILE [--col K] [--threshold V] [--from T] [--to T]\n"
+    "  count FILE --ref-col A --col B [--threshold V] [--from T] [--to T]\n"
+    "  dj    FILE --col K [--threshold V] [--from T] [--to T]\n"
+    "  spur  FILE --col K --fref HZ [--from T] [--to T]\n"
+    "  power FILE --col K --vdd V [--from T] [--to T]\n"
+    "  runs  FILE --clock-col A --col B [--threshold V] [--from T] [--to T]\n"
+    "  edges FILE [--col K] [--threshold V] [--from T] [--to T]\n"
+    "FILE is ngspice wrdata output, vectors counted from 0. Without --threshold\n"
+    "each vector is cut midway between its extremes in the window. spur uses the\n"
+    "whole reference periods from the window start, at least 16 of them.\n";
+
+class Options {
+ public:
+  Options(int argc, char** argv, const std::set<std::string>& allowed) {
+    for (int index = 3; index < argc; index += 2) {
+      const std::string name = argv[index];
+      if (allowed.count(name) == 0) throw MeasureError("unknown option " + name);
+      if (index + 1 >= argc) throw MeasureError("option " + name + " needs a value");
+      values_[name] = argv[index + 1];
+    }
+  }
+
+  bool has(const std::string& name) const { return values_.count(name) != 0; }
+
+  double number(const std::string& name, double fallback) const {
+    if (!has(name)) return fallback;
+    const std::string& text = values_.at(name);
+    char* end = nullptr;
+    const double value = std::strtod(text.c_str(), &end);
+    if (end == text.c_str() || *end != '\0' || !std::isfinite(value))
+      throw MeasureError("option " + name + ": not a number: " + text);
+    return value;
+  }
+
+  double required_number(const std::string& name) const {
+    if (!has(name)) throw MeasureError("option " + name + " is required");
+    return number(name, 0);
+  }
+
+  int column(const std::string& name, bool required) const {
+    if (!has(name)) {
+      if (required) throw MeasureError("option " + name + " is required");
+      return 0;
+    }
+    const std::string& text = values_.at(name);
+    char* end = nullptr;
+    const long value = std::strtol(text.c_str(), &end, 10);
+    if (end == text.c_str() || *end != '\0' || value < 0 || value > 1000000)
+      throw MeasureError("option " + name + ": not a vector index: " + text);
+    return static_cast<int>(value);
+  }
+
+  Window window() const {
+    Window window;
+    window.from = number("--from", window.from);
+    window.to = number("--to", window.to);
+    if (!(window.to > window.from)) throw MeasureError("empty window");
+    return window;
+  }
+
+  double threshold(const Signal& signal, const Window& window) const {
+    return has("--threshold") ? number("--threshold", 0) : mid_threshold(signal, window);
+  }
+
+ private:
+  std::map<std::string, std::string> values_;
+};
+
+void print(const char* name, double value) { std::printf("%s = %.9g\n", name, value); }
+void print(const char* name, int value) { std::printf("%s = %d\n", name, value); }
+
+int run(const std::string& command, const std::string& path, int argc, char** argv) {
+  const std::set<std::string> edge_options{"--col", "--threshold", "--from", "--to"};
+
+  if (command == "freq" || command == "duty" || command == "dj" || command == "edges") {
+    const Options options(argc, argv, edge_options);
+    const Window window = options.window();
+    const int column = options.column("--col", command == "dj");
+    const Signal signal = read_wrdata(path).signal(column);
+    const double threshold = options.threshold(signal, window);
+    if (command == "freq") {
+      const Frequency frequency = measure_frequency(signal, threshold, window);
+      print("freq_mhz", frequency.hertz * 1e-6);
+      print("period_ps", frequency.period * 1e12);
+      print("cycles", frequency.cycles);
+    } else if (command == "edges") {
+      const auto rising = require_edges(rising_edges(signal, threshold, window), 1, "rising edges");
+      print("first_rise_s", rising.front());
+      print("rises", static_cast<int>(rising.size()));
+    } else if (command == "duty") {
+      const Duty duty = measure_duty(signal, threshold, window);
+      print("duty_min_pct", duty.minimum_percent);
+      print("duty_max_pct", duty.maximum_percent);
+      print("duty_mean_pct", duty.mean_percent);
+    } else {
+      const Jitter jitter = measure_jitter(signal, threshold, window);
+      print("dj_pp_ps", jitter.peak_to_peak * 1e12);
+      print("tie_rms_ps", jitter.rms * 1e12);
+    }
+    return 0;
+  }
+
+  if (command == "count" || command == "runs") {
+    const std::string first = command == "count" ? "--ref-col" : "--clock-col";
+    const Options options(argc, argv, {first, "--col", "--threshold", "--from", "--to"});
+    const Window window = options.window();
+    const int clock_column = options.column(first, true);
+    const int data_column = options.column("--col", true);
+    const Waveform waveform = read_wrdata(path);
+    const Signal clock = waveform.signal(clock_column);
+    const Signal data = waveform.signal(data_column);
+    const double clock_threshold = options.threshold(clock, window);
+    const double data_threshold = options.threshold(data, window);
+    if (command == "count") {
+      const EdgeCount count = count_edges(clock, clock_threshold, data, data_threshold, window);
+      print("count_min", count.minimum);
+      print("count_max", count.maximum);
+      print("periods", count.periods);
+    } else {
+      const Runs runs = measure_runs(clock, clock_threshold, data, data_threshold, window);
+      print("longest_run", runs.longest);
+      print("samples", runs.samples);
+      print("ones", runs.ones);
+    }
+    return 0;
+  }
+
+  if (command == "spur") {
+    const Options options(argc, argv, {"--col", "--fref", "--from", "--to"});
+    const Window window = options.window();
+    const int column = options.column("--col", true);
+    const double reference = options.required_number("--fref");
+    const Signal signal = read_wrdata(path).signal(column);
+    const Spur spur = measure_reference_spur(signal, reference, window);
+    print("carrier_mhz", spur.carrier_hertz * 1e-6);
+    print("ref_spur_dbc", spur.worst_dbc);
+    return 0;
+  }
+
+  if (command == "power") {
+    const Options options(argc, argv, {"--col", "--vdd", "--from", "--to"});
+    const Window window = options.window();
+    const int column = options.column("--col", true);
+    const double supply = options.required_number("--vdd");
+    const Signal current = read_wrdata(path).signal(column);
+    print("power_mw", mean_power(current, supply, window) * 1e3);
+    return 0;
+  }
+
+  throw MeasureError("unknown command " + command);
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc == 2 && (std::string(argv[1]) == "help" || std::string(argv[1]) == "--help")) {
+    std::cout << kUsage;
+    return 0;
+  }
+  if (argc < 3) {
+    std::cerr << kUsage;
+    return 2;
+  }
+
+  try {
+    return run(argv[1], argv[2], argc, argv);
+  } catch (const std::exception& error) {
+    std::fflush(stdout);
+    std::cerr << "gcmeasure " << argv[1] << ": " << error.what() << "\n";
+    return 2;
+  }
+}

@@ -1,0 +1,64 @@
+* Beta-multiplier bias
+.subckt bias en iref_dco iref_dac vdd vss
+
+* Enable inverter
+* minimum device, drives three gates
+XMN_INV disable en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* twice the NMOS width for a balanced threshold
+XMP_INV disable en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+
+* Core mirror
+* 20 uA at 4 uA/um, gm/ID 10.5 at L = 1 um (vdsat near 0.2 V)
+XMN_DIODE ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
+* four fingers of the diode unit (K = 4), 1 uA/um, gm/ID near 17
+XMN_RATIO pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=4
+* 1 uA/um, gm/ID 10.5 at L = 1 um, vsg near 1.17 V leaves 0.5 V across the ratio device
+XMP_DIODE pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+* same as the diode, 1:1
+XMP_MIRROR ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+
+* Degeneration resistor
+* The 300 ohm/sq poly is used rather than xhigh_po because its positive temperature
+* coefficient offsets part of the mobility drift, where xhigh_po would add to it.
+* about 4.1 kohm carries 20 uA across the 83 mV gate difference of the K = 4 pair, length set at tt
+XR_DEGEN degen vss vss sky130_fd_pr__res_high_po_0p35 l=3.15
+
+* Output mirrors
+* five diode units for 100 uA, vdsat 0.16 V
+XMN_DCO iref_dco ngate vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 nf=5
+* one diode unit for 20 uA
+XMN_DAC iref_dac ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
+
+* Start-up
+* long and narrow, 1.4 uA into the detector once running
+XMP_PULLUP kick disable vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* pulls the PMOS gates down until the core conducts
+XMN_KICK pgate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* holds kick near vss against the pull-up once ngate is up
+XMN_DETECT kick ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* keeps the kick off while disabled
+XMN_CLEAR kick disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+
+* Shut-off switches
+* lifts the PMOS gates to vdd while en is low
+XMP_OFF pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+* grounds the NMOS gates while en is low
+XMN_OFF ngate disable vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+
+* Wire loads
+* 30 um of route to five gates, 0.2 fF/um
+Cw_ngate ngate vss 6f
+* 20 um of route, 0.2 fF/um
+Cw_pgate pgate vdd 4f
+* 10 um of route, 0.2 fF/um
+Cw_degen degen vss 2f
+* 10 um of route, 0.2 fF/um
+Cw_kick kick vss 2f
+* 15 um of route, 0.2 fF/um
+Cw_disable disable vss 3f
+* 100 um of route to the DCO, 0.2 fF/um
+Cw_iref_dco iref_dco vss 20f
+* 100 um of route to the DCO, 0.2 fF/um
+Cw_iref_dac iref_dac vss 20f
+
+.ends bias
