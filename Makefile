@@ -27,7 +27,7 @@ test: tools
 
 # Self-checking bench of the loop logic
 logic:
-	bash rtl/tb/run.sh
+	bash rtl/tb/run_logic_bench.sh
 
 # Device tables for sizing
 char:

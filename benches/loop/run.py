@@ -42,7 +42,7 @@ def run_ngspice(deck_path, log_path):
     result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=open(log_path, "w"),
                             stderr=subprocess.STDOUT, cwd=deck_path.parent)
     log = Path(log_path).read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", log, re.M):
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small|mismatched", log, re.M):
         fail(f"ngspice failed on {deck_path.name}, see {log_path}")
 
 
@@ -202,16 +202,21 @@ def choose_presets(corner):
 
 # Closed-loop deck
 
-def reference_source(rising_edges, corner, stop):
-    # Build the reference as a PWL with 150 ps edges and a 50 % duty after each rising edge.
+def reference_source(pulses, corner, stop):
+    # Build the reference as a PWL of (rise, fall) pulses with 150 ps edges.
     edge = 150e-12
     points = [(0.0, 0.0)]
-    for index, start in enumerate(rising_edges):
-        high_end = start + T_REF / 2
-        points += [(start, 0.0), (start + edge, corner.vdd), (high_end, corner.vdd), (high_end + edge, 0.0)]
+    for rise, fall in pulses:
+        points += [(rise, 0.0), (rise + edge, corner.vdd), (fall, corner.vdd), (fall + edge, 0.0)]
     points.append((stop, 0.0))
     body = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
     return f"Vref ref_source 0 PWL({body})\nRref ref_source ref 50\nCw_ref ref 0 300f\n"
+
+
+# Start-up burst: reset, then preset loaded on the third and fourth reference edges
+BURST = [(1.0e-9, 2.0e-9), (3.0e-9, 4.0e-9), (5.0e-9, 6.0e-9), (7.0e-9, 8.0e-9)]
+RESET_RELEASE = 0.5e-9
+PRESET_END = 8.5e-9
 
 
 def logic_inputs(corner, band, fine, integral):
@@ -221,7 +226,7 @@ def logic_inputs(corner, band, fine, integral):
     def level(name, value):
         lines.append(f"V{name} {name} 0 {high if value else 0}")
 
-    level("rst_n", 1)
+    lines.append(f"Vrst_n rst_n 0 PWL(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 1e-10:.3e} {high})")
     level("en_logic", 1)
     for k, value in enumerate(bits(corner.ndiv, 5)):
         level(f"ndiv{k}", value)
@@ -233,7 +238,7 @@ def logic_inputs(corner, band, fine, integral):
         level(f"preset_integral{k}", value)
     for k, value in enumerate(bits(PRESET_GEAR, 3)):
         level(f"preset_gear{k}", value)
-    lines.append(f"Vpreset_load preset_load 0 PWL(0 {high} 6n {high} 6.1n 0)")
+    lines.append(f"Vpreset_load preset_load 0 PWL(0 {high} {PRESET_END:.3e} {high} {PRESET_END + 1e-10:.3e} 0)")
     return "\n".join(lines) + "\n"
 
 
@@ -254,10 +259,10 @@ def logic_instance():
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(corner, band, fine, vctrl, rising_edges, stop, tag, vectors, extra=""):
+def loop_deck(corner, band, fine, vctrl, pulses, stop, tag, vectors, extra=""):
     deck = deck_head(corner, f"closed loop at {corner.name}")
-    deck += f".include {COSIM}\n"
-    deck += reference_source(rising_edges, corner, stop)
+    deck += COSIM.read_text().replace("$ROOT", str(ROOT)) + "\n"
+    deck += reference_source(pulses, corner, stop)
     deck += logic_inputs(corner, band, fine, fine << 10)
     deck += logic_instance()
     deck += static_driver("en", "en", 1, corner)
@@ -271,17 +276,14 @@ def loop_deck(corner, band, fine, vctrl, rising_edges, stop, tag, vectors, extra
     return path
 
 
-def feedback_edges(corner, band, fine, vctrl, first_edge):
-    # Run the loop with one reference edge to find where the feedback edges fall.
-    stop = first_edge + 3 * T_REF
-    path = loop_deck(corner, band, fine, vctrl, [first_edge], stop, "loop_prerun", ["v(fb)"])
+def feedback_edge(corner, band, fine, vctrl):
+    # Run the loop through its start-up burst alone to find where the feedback edges fall.
+    stop = PRESET_END + 2.5 * T_REF
+    path = loop_deck(corner, band, fine, vctrl, BURST, stop, "loop_prerun", ["v(fb)"])
     run_ngspice(path, corner.directory / "loop_prerun.log")
     figures = measure("edges", corner.directory / "loop_prerun.dat", "--col", 0,
-                      "--threshold", corner.vdd / 2, "--from", first_edge + 0.75 * T_REF)
-    edge = figures.get("first_rise_s")
-    if edge is None:
-        fail("no feedback edge in the pre-run")
-    return edge
+                      "--threshold", corner.vdd / 2, "--from", PRESET_END + T_REF)
+    return figures["first_rise_s"]
 
 
 def main():
@@ -291,15 +293,14 @@ def main():
         fail(f"{GCMEASURE} is missing; run make tools")
 
     band, fine, vctrl, frequency = choose_presets(corner)
-    first_edge = 1.5e-9
-    fb_edge = feedback_edges(corner, band, fine, vctrl, first_edge)
+    fb_edge = feedback_edge(corner, band, fine, vctrl)
 
     # Start the regular reference 300 ps after a feedback edge, so the loop sees a phase error
     start = fb_edge + PHASE_ERROR
-    rising = [first_edge] + [start + k * T_REF for k in range(CYCLES)]
-    stop = rising[-1] + T_REF
+    pulses = BURST + [(start + k * T_REF, start + (k + 0.5) * T_REF) for k in range(CYCLES)]
+    stop = start + CYCLES * T_REF
     vectors = ["v(out)", "v(clk_ref)", "v(early)", "v(locked)", "i(Vsupply)", "v(fb)"]
-    path = loop_deck(corner, band, fine, vctrl, rising, stop, "loop", vectors)
+    path = loop_deck(corner, band, fine, vctrl, pulses, stop, "loop", vectors)
     print(f"loop: running {CYCLES} reference cycles on transistors at {corner.name} "
           f"(band {band}, code {fine}, gear Kp = 2, 300 ps phase error)", flush=True)
     usage_before = resource.getrusage(resource.RUSAGE_CHILDREN)

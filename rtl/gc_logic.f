@@ -1,0 +1,7 @@
+gc_reset_sync.sv
+gc_registers.sv
+gc_divider_map.sv
+gc_lock_detect.sv
+gc_pi_filter.sv
+gc_sequencer.sv
+gc_logic.sv

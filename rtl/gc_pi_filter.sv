@@ -1,0 +1,80 @@
+// Loop filter with gears
+
+module gc_pi_filter (
+    input  logic        clk_ref,
+    input  logic        rst_n,
+    input  logic        early,
+    input  logic        clear,
+    input  logic        load,
+    input  logic        run,
+    input  logic        track,
+    input  logic [1:0]  gear,
+    input  logic [7:0]  load_fine,
+    input  logic [17:0] load_integral,
+    output logic [7:0]  fine,
+    output logic        prop_up
+);
+
+    // Integral in LSB of fine, 8 integer and 10 fraction bits
+    localparam logic [7:0]  FINE_START     = 8'd128;
+    localparam logic [17:0] INTEGRAL_START = 18'(128 << 10);
+    localparam logic [17:0] INTEGRAL_MAX   = 18'h3FFFF;
+    localparam logic [17:0] KI_TRACK       = 18'd4;
+    localparam logic [17:0] KI_GEAR0       = 18'd512;
+    localparam logic [7:0]  KP_GEAR0       = 8'd16;
+
+    logic [17:0] integral;
+    logic [17:0] ki;
+    logic [7:0]  kp;
+    logic [17:0] integral_next;
+    logic [7:0]  coarse;
+    logic [7:0]  fine_next;
+
+    // Halve both gains at each gear
+    assign ki = track ? KI_TRACK : (KI_GEAR0 >> gear);
+    assign kp = KP_GEAR0 >> gear;
+
+    // Step the integral, clamped to 0 .. 255.999
+    always_comb begin
+        if (early)
+            integral_next = (integral < ki) ? 18'd0 : integral - ki;
+        else
+            integral_next = (integral > INTEGRAL_MAX - ki) ? INTEGRAL_MAX : integral + ki;
+    end
+
+    assign coarse = integral_next[17:10];
+
+    // Add the proportional step in the gears, clamped to the code range
+    always_comb begin
+        if (track)
+            fine_next = coarse;
+        else if (early)
+            fine_next = (coarse < kp) ? 8'd0 : coarse - kp;
+        else
+            fine_next = (coarse > 8'd255 - kp) ? 8'd255 : coarse + kp;
+    end
+
+    // Register fine and prop_up straight from early, which gives one cycle of
+    // latency. The proportional cell runs in the gears too, so that the mean
+    // frequency does not step when the loop shifts to tracking.
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            fine     <= FINE_START;
+            prop_up  <= 1'b0;
+            integral <= INTEGRAL_START;
+        end else if (clear) begin
+            fine     <= FINE_START;
+            prop_up  <= 1'b0;
+            integral <= INTEGRAL_START;
+        end else if (load) begin
+            fine     <= load_fine;
+            prop_up  <= 1'b0;
+            integral <= load_integral;
+        end else if (run) begin
+            fine     <= fine_next;
+            prop_up  <= !early;
+            integral <= integral_next;
+        end
+    end
+
+endmodule
