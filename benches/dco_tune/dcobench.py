@@ -1,0 +1,258 @@
+"""DCO bench circuit and runner"""
+
+import os
+import pathlib
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+GCMEASURE = pathlib.Path(os.environ.get("GCMEASURE", ROOT / "build/cmake/measure/gcmeasure"))
+CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# Rough top-band frequency a corner, used only to pick time steps and run lengths
+TOP_GUESS_MHZ = {"tt": 2550.0, "ss": 1950.0, "ff": 3450.0}
+STEPS_PER_CYCLE = 50
+SETTLE_CYCLES = 6
+MEASURE_CYCLES = 10
+MIDDLE_BAND = 32
+
+CONTROLS = ["en"] + [f"band{k}" for k in range(6)] + [f"fine{k}" for k in range(8)] + ["prop_w0", "prop_w1", "prop_up"]
+
+CIRCUIT = """\
+* supplies through package impedance
+Vdco dco_source 0 {{vdd}}
+Rdco dco_source dco_pin 0.5
+Ldco dco_pin vdd_dco 1n
+Cdco vdd_dco 0 10p
+Vbias bias_source 0 {{vdd}}
+Rbias bias_source bias_pin 0.5
+Lbias bias_pin vdd_bias 1n
+Cbias vdd_bias 0 10p
+Vcells cells_source 0 {{vdd}}
+Rcells cells_source cells_pin 0.5
+Lcells cells_pin vdd_cells 1n
+Ccells vdd_cells 0 10p
+
+* static codes
+* The codes hold still through each run, so they are driven through 50 ohm. Kit buffers here
+* would double the run time and change nothing.
+{controls}
+Xbias en iref_dco iref_dac vdd_bias 0 bias
+Xdco en iref_dco iref_dac band0 band1 band2 band3 band4 band5
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_up ck0 ck1 ck2 vdd_dco 0 {model}
+
+* next stages
+Xload0 ck0 0 0 vdd_cells vdd_cells load0 sky130_fd_sc_hd__inv_2
+Xload1 ck1 0 0 vdd_cells vdd_cells load1 sky130_fd_sc_hd__inv_2
+Xload2 ck2 0 0 vdd_cells vdd_cells load2 sky130_fd_sc_hd__inv_2
+
+{start}"""
+
+# Start the ring from one side, so that every run leaves the same metastable point the same way
+RING_START = "* start the ring from one side\n.ic v(xdco.node0)=0\n"
+
+
+def environment():
+    """Corner settings from signoff"""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+               if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError("not started by signoff: " + ", ".join(missing) + " unset")
+    if not CELLS.is_file():
+        raise RuntimeError(f"kit cells not found at {CELLS}")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "folder": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+    }
+
+
+def levels(band, code, prop_w=2, prop_up=0, en=1):
+    """Control bits as a dict of 0/1"""
+    bits = {"en": en, "prop_w0": prop_w & 1, "prop_w1": prop_w >> 1 & 1, "prop_up": prop_up}
+    bits.update({f"band{k}": band >> k & 1 for k in range(6)})
+    bits.update({f"fine{k}": code >> k & 1 for k in range(8)})
+    return bits
+
+
+def control_lines(bits, after=None, when=0.0, edge=50e-12):
+    """Sources through 50 ohm for every control input, stepping to after at when"""
+    lines = []
+    for name in CONTROLS:
+        if after is not None and after[name] != bits[name]:
+            start, end = bits[name], after[name]
+            lines.append(f"V{name} {name}_source 0 PWL(0 {{{start}*vdd}} {when:.4g} {{{start}*vdd}} "
+                         f"{when + edge:.4g} {{{end}*vdd}})")
+        else:
+            lines.append(f"V{name} {name}_source 0 {{{bits[name]}*vdd}}")
+        lines.append(f"R{name} {name}_source {name} 50")
+    return "\n".join(lines)
+
+
+def estimate_mhz(corner, band):
+    """Rough frequency of a band, for the time step only"""
+    top = TOP_GUESS_MHZ.get(corner, TOP_GUESS_MHZ["tt"])
+    return top / (1.0 + 4.0 * (63 - band) / 63)
+
+
+def timing(corner, band):
+    """Step, stop and window start for one band"""
+    guess = estimate_mhz(corner, band) * 1e6
+    step = 1.0 / (guess * 1.15 * STEPS_PER_CYCLE)
+    settle = SETTLE_CYCLES / (guess * 0.85)
+    stop = settle + MEASURE_CYCLES / (guess * 0.85)
+    return step, stop, settle
+
+
+def circuit(controls, model="dco_core"):
+    """The bench circuit around one DCO model"""
+    start = RING_START if model == "dco_core" else ""
+    include = f".include {ROOT / 'spice/behavioural/dco_behav.spice'}\n" if model == "dco_behav" else ""
+    return include + CIRCUIT.format(controls=controls, model=model, start=start)
+
+
+def write_deck(path, title, settings, points, probes="v(ck1) i(vdco)", model="dco_core"):
+    """One deck that runs every point by alter, each to its own wave file"""
+    first = points[0]["bits"]
+    control = ["set num_threads=1", "set wr_singlescale"]
+    for point in points:
+        for name in CONTROLS:
+            control.append(f"alter V{name} dc={point['bits'][name] * settings['vdd']:.4f}")
+        control.append(f"tran {point['step']:.4g} {point['stop']:.4g} 0 {point['step']:.4g}")
+        control.append(f"wrdata {point['wave']} {probes}")
+        control.append("destroy all")
+    text = "\n".join([
+        title,
+        f".include {settings['header']}",
+        f".include {settings['netlist']}",
+        f".include {CELLS}",
+        ".options method=trap",
+        "",
+        circuit(control_lines(first), model),
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+    path.write_text(text)
+
+
+def write_step_deck(path, settings, band, before, after, when, stop, step, wave):
+    """One run with a fine code step at when"""
+    text = "\n".join([
+        "DCO fine code step",
+        f".include {settings['header']}",
+        f".include {settings['netlist']}",
+        f".include {CELLS}",
+        ".options method=trap",
+        "",
+        circuit(control_lines(levels(band, before), levels(band, after), when)),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+        f"wrdata {wave} v(ck1)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    path.write_text(text)
+
+
+def rising_edges(wave, start, stop, threshold):
+    """Every rising edge of column 0 between start and stop, one gcmeasure call each"""
+    edges = []
+    cursor = start
+    while True:
+        try:
+            figures = measure("edges", wave, "--col", 0, "--threshold", threshold, "--from", cursor, "--to", stop)
+        except RuntimeError:
+            break
+        edges.append(figures["first_rise_s"])
+        cursor = figures["first_rise_s"] + 1e-13
+    return edges
+
+
+def lag_seconds(edges, when, count=5):
+    """Equivalent first-order lag of the frequency after a step at when
+
+    The area between the settled frequency and the response, over the step, is
+    the time constant of a first-order lag with the same phase error."""
+    periods = [(edges[i + 1] - edges[i], 0.5 * (edges[i] + edges[i + 1])) for i in range(len(edges) - 1)]
+    before = [period for period, middle in periods if middle < when][-count:]
+    after = [period for period, middle in periods if middle > when]
+    if len(before) < count or len(after) < 4 * count:
+        raise RuntimeError("too few edges around the fine code step")
+    f_before = count / sum(before)
+    f_after = count / sum(after[-count:])
+    if abs(f_after - f_before) < 1e-4 * f_before:
+        raise RuntimeError("the fine code step moved the frequency too little to fit")
+    area = sum((1.0 - (1.0 / period - f_before) / (f_after - f_before)) * period for period in after)
+    return area
+
+
+def run_deck(deck):
+    """Run ngspice on one deck; raise on any error"""
+    log = deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,
+                              cwd=deck.parent)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise RuntimeError(f"ngspice exited {done.returncode} on {deck.name}, see {log}")
+    for line in text.splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) or "aborted" in line or "singular" in line:
+            raise RuntimeError(f"{deck.name}: {line.strip()}")
+    return log
+
+
+def run_points(settings, points, title, jobs, probes="v(ck1) i(vdco)", extra=(), model="dco_core"):
+    """Split the points over a few decks and run them side by side, with any extra decks"""
+    groups = [points[index::jobs] for index in range(jobs)]
+    decks = []
+    for index, group in enumerate(groups):
+        if not group:
+            continue
+        deck = settings["folder"] / f"{title.split()[0].lower()}_{index}.sp"
+        write_deck(deck, f"{title}, part {index}", settings, group, probes, model)
+        decks.append(deck)
+    decks += list(extra)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(run_deck, decks))
+
+
+def measure(command, wave, *options):
+    """Run gcmeasure and return its figures"""
+    if not GCMEASURE.is_file():
+        raise RuntimeError(f"gcmeasure not built at {GCMEASURE}")
+    done = subprocess.run([str(GCMEASURE), command, str(wave), *map(str, options)],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimeError(f"gcmeasure {command} {wave}: {done.stderr.strip()}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, separator, value = line.partition(" = ")
+        if not separator:
+            raise RuntimeError(f"gcmeasure {command}: unparsed line {line!r}")
+        figures[name.strip()] = float(value)
+    return figures
+
+
+def point(settings, band, code, tag, **options):
+    """One operating point with its run length and wave file"""
+    step, stop, settle = timing(settings["corner"], band)
+    return {"band": band, "code": code, "tag": tag, "bits": levels(band, code, **options),
+            "step": step, "stop": stop, "settle": settle,
+            "wave": str(settings["folder"] / f"wave_{tag}.txt")}
+
+
+def frequency_mhz(entry):
+    """Frequency of ck1 after settling"""
+    figures = measure("freq", entry["wave"], "--col", 0, "--from", entry["settle"])
+    if figures.get("cycles", 0) < MEASURE_CYCLES // 2:
+        raise RuntimeError(f"{entry['tag']}: only {figures.get('cycles')} cycles measured")
+    return figures["freq_mhz"]

@@ -1,0 +1,105 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before any circuit was drawn. Each fault below was found by working a concrete case through the plan by hand, and each row gives the failing case, its severity, the fix now in the design, and the test or run that covers it. Where the covering part is not built yet, the row says so and names its key in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A shift from Kp = 16 straight to tracking leaves up to 120 ps of phase and 0.75 LSB of integral error. Tracking removes about 5 ps a cycle, so 21 to 42 equal decisions follow and the loss-of-lock detector fires again.
+     - high
+     - Acquisition gears Kp = 16, 8, 4, 2 with Ki scaled, each held until no run of more than 6 equal decisions in the last 16. Loss of lock is armed only while ``locked`` is high.
+     - Logic bench: 24 shifts into tracking over all six limit-cycle phases and both integral extremes, with no loss of lock in 256 cycles. The phases are reached by the start phase, not forced. The transistor loop prints the cycle at which ``locked`` rose.
+   * - R2
+     - Relock through ``BIAS_WAIT`` and fixed 64-cycle windows takes about 520 cycles (8.4 µs) at the worst start phase, and one retry exceeds 10 µs. The transistor run could end before ``locked``.
+     - high
+     - A preset write with ``en`` high skips ``BIAS_WAIT`` and the searches and starts in a chosen gear. Windows slide. ``bias_wait`` is a register, 32 by default. The transistor run starts from measured codes in gear Kp = 2 and prints its CPU time.
+     - The loop bench prints ``lock_cycle`` and ``cpu_minutes``. Relock over 64 start phases in the C++ model is not built yet (``gatherclock:spec:relock_time``).
+   * - R3
+     - At N = 13 to 15 ``fb`` is high for a third of its period, so a level-sampling detector pulls the integral the wrong way once the DCO is more than 3·Kp LSB fast. After a band search the residual can be 60 to 120 LSB.
+     - high
+     - ``FINE_SEARCH`` after ``BAND_SEARCH`` leaves the start within 12 LSB. The model samples the level of ``fb`` at its measured duty.
+     - Not built yet: the searches and the model (``fine_search``, ``gatherclock:spec:logic_cases``).
+   * - R4
+     - A beta-multiplier current goes as 1/(µR²), so the ring's frequency rises with temperature and the slow corner can be the fast one. 32 bands cover at most a 1.85× spread.
+     - high
+     - 64 bands of at most 5 % each. A bias whose temperature behaviour keeps the DCO's spread within 1.9×.
+     - ``dco_tune`` at tt, ss and ff in sign-off. The bias bench shows a current spread of 1.94× between ss at -40 °C and ff at 105 °C, so the compensated bias is still open (``bias_spread``).
+   * - R5
+     - A 5 % margin on the top target is lost to an extraction slowdown of 0.45 to 0.8.
+     - high
+     - Schematic targets with estimated wire loads: top ≥ 1485 MHz and bottom ≤ 690 MHz at every corner. The first extraction calibrates the estimates.
+     - ``dco_tune`` with wire loads at every corner. The extracted core is not drawn yet (``dco_core_layout``).
+   * - R6
+     - During band search the DCO visits bands far above the target, and a divider sized for 1187.5 MHz miscounts there.
+     - medium
+     - The divider works to 1.1× the DCO's highest frequency at the same corner.
+     - Row ``divider_counts``: the divider bench measures the top band at the corner and counts every N from 13 to 19 at 1.1× that frequency.
+   * - R7
+     - Band search at ``fine`` = 128 cannot reach the outer 4 % of an end band, so it reports ``cal_fail`` although a code would lock.
+     - high
+     - ``FINE_SEARCH`` decides reachability, and ``cal_fail`` is set only when the target lies outside the chosen band's fine range. At an end band a rail sets ``range_limit`` and tracking continues.
+     - Not built yet (``fine_search``).
+   * - R8
+     - Opening one stage and shaping its spectrum directly reads the ring 4.8 dB low, because the delay-line spectrum of the relation is that of the whole three-stage line.
+     - high
+     - S_DL = 3·S_stage, with two-sided spectra integrated over both sidebands.
+     - Unit tests of ``pnoise``: a flat stage spectrum gives three times the shaped ring spectrum within 0.1 dB, and the tt estimate agrees with the compact equations within 3 dB.
+   * - R9
+     - A second register between ``early`` and ``fine`` makes the latency two cycles and the limit cycle 5·Δt_p.
+     - medium
+     - ``fine`` and ``prop_up`` are registered straight from ``early``.
+     - Logic bench latency case in every gear and in tracking, and the co-simulation demo deck (``prop_up`` one reference edge after ``early``). The transistor loop prints ``dj_pp_ps``.
+   * - R10
+     - A proportional step of 1 LSB (5 ps a cycle) gives an effective bandwidth of 4 to 8 MHz, not 2 MHz.
+     - medium
+     - A separate proportional cell in ``dco_core`` sets the tracking step independently of the fine span.
+     - The model's bandwidth figure is not built yet (``gatherclock:spec:loop_bandwidth`` is a stretch row).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - In lock a 256-cycle count reads 255, 256 or 257 at random, so a rail check that steps the band toward the counted error goes in a random direction. A step the wrong way leaves the target out of reach and ``FINE_SEARCH`` sets ``cal_fail`` on a working clock.
+     - high
+     - The rail gives the direction: the high rail selects the next faster band and the low rail the next slower one.
+     - Not built yet: the rail rule comes with the band search, with a slow-drift case at each rail in the logic bench (``case_rail_direction``).
+   * - S2
+     - With presets from another temperature the DCO runs 10 % fast. ``fb`` at 1.1× the reference gives alternating runs of about five decisions, so every gear is quiet and ``locked`` rises on a wrong frequency.
+     - high
+     - Before ``locked`` rises, 64 ± 1 ``fb`` edges must fall in 64 reference cycles, and the count is repeated in ``TRACK``. A mismatch starts ``BAND_SEARCH``.
+     - Not built yet: the ``fb`` counter comes with the band search (``case_lock_count``). The transistor loop already requires exactly N output edges in every reference cycle before it prints ``locked`` = 1.
+   * - S3
+     - With band steps of 5 % and codes 128 to 255 adding 4 %, binary band search can settle one band low, where code 255 falls short of the target, and ``FINE_SEARCH`` sets ``cal_fail``.
+     - high
+     - Keep the band whose count at code 128 lies nearest the target, and try the adjacent band before ``cal_fail``.
+     - The loop bench's own preset search keeps the band nearest the target at code 128. The logic's search is not built yet (``case_band_nearest``).
+   * - S4
+     - A supply step that needs 48 LSB more than the rail allows gives 16 late decisions, ``locked`` falls, and no state leads on to ``BAND_SEARCH``. The loop stays unlocked until reset.
+     - high
+     - Sixteen equal decisions enter ``ACQUIRE`` with a timeout that leads to ``BAND_SEARCH``. The same timeout applies in ``TRACK`` before lock and after a preset write.
+     - Partly built: loss of lock now returns to gear Kp = 2, and the logic bench shows the relock after a 4 LSB step. The timeout waits for the band search (``case_lol_timeout``).
+   * - S5
+     - An on/off proportional cell of w LSB moves the DCO by only ±w/2 about its mean, which halves the planned 2.5 ps step and the 2 MHz bandwidth.
+     - medium
+     - The weights are doubled to w = ½·prop_w0 + 1·prop_w1 LSB, with 1 LSB by default, so a decision moves the DCO by ±½ LSB.
+     - ``dco_core`` and the logic's ``prop_w`` reset value of 2'b10. The DCO bench prints the proportional step at the middle band.

@@ -1,0 +1,199 @@
+Starved ring DCO core
+
+.subckt dco_stage in out tap vbp vbn enb band0 band1 band2 band3 band4 band5 vdd vss
+
+* starved inverter
+* Flicker-induced phase noise falls as the total gate area of the ring rises (A. Homayoun,
+* "Novel RF Analysis and Design Techniques", PhD dissertation, UCLA, 2013, Sections 3.4.3
+* and 3.4.4, eq. (3.18)), and it does not depend on rise and fall symmetry. The inverters are
+* therefore as wide as the 7 mW budget allows: each node carries 17 um2 of next-stage gate
+* (about 150 fF), about half of its top-band capacitance, the rest being drains, the tap,
+* the band switches and wiring. The starving devices are only light limits, so most of the
+* range comes from the bands.
+* header: 180 um at L = 0.5 for low flicker noise, its drain stays within 0.4 V of vdd
+XHEAD top vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=30 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* lvt at its shortest L: the standard PFET (|Vth| near 1 V) is too weak under the header
+XUP out in top vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* L = 0.15 because at 0.3 the falling edge held the top band to 1.56 GHz against 2 GHz needed
+XDOWN out in bot vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* footer: 150 um at L = 0.5, 15 times the vctrl diode, its drain stays below 0.35 V
+XFOOT bot vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=30 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* band select inverters
+* minimum inverters, static loads only
+XSELN0 sel0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSELP0 sel0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSELN1 sel1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSELP1 sel1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSELN2 sel2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSELP2 sel2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSELN3 sel3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSELP3 sel3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSELN4 sel4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSELP4 sel4 band4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSELN5 sel5 band5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSELP5 sel5 band5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* band switches
+* 0.5 um a unit: 5 kohm against 11.5 fF is 60 ps, and the off drain adds 0.4 fF
+XSW0 plate0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSW1 plate1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSW2 plate2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSW3 plate3 sel3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSW4 plate4 sel4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSW5 plate5 sel5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* band capacitors
+* 11.5 fF unit, about 4 % of the top-band node, so 64 bands span about 4x with linear steps
+XCAP0 out plate0 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 m=1
+XCAP1 out plate1 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 m=2
+XCAP2 out plate2 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 m=4
+XCAP3 out plate3 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 m=8
+XCAP4 out plate4 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 m=16
+XCAP5 out plate5 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 m=32
+
+* stop clamp
+* holds the node low while en is low, so the tap inverters draw no current
+XHALT out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* tap inverter
+* 6 um of gate (about 8 fF) on the node, 3:1 so the slow node is cut near mid-supply
+XTAPN tap out vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTAPP tap out vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+
+* wire loads
+* 50 um of ring route at 0.2 fF/um
+Cw_out out vss 10f
+* 15 um to the block edge
+Cw_tap tap vss 3f
+
+.ends dco_stage
+
+.subckt dco_core en iref_dco iref_dac band0 band1 band2 band3 band4 band5
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_up ck0 ck1 ck2 vdd vss
+
+* ring
+XSTAGE0 node2 node0 ck0 vbp vctrl enb band0 band1 band2 band3 band4 band5 vdd vss dco_stage
+XSTAGE1 node0 node1 ck1 vbp vctrl enb band0 band1 band2 band3 band4 band5 vdd vss dco_stage
+XSTAGE2 node1 node2 ck2 vbp vctrl enb band0 band1 band2 band3 band4 band5 vdd vss dco_stage
+
+* enable inverter
+XENN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XENP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* reference diodes
+* lvt, 20 um at L = 1: 100 uA at about 0.9 V of vsg leaves the bias sink near 0.9 V
+XREF iref_dco iref_dco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 174 units of 0.5/2, 115 nA each, half an LSB
+XDACREF iref_dac iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=174 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* main mirror into vctrl
+* twice the reference, 200 uA, so that an LSB of 230 nA is a usable unit cell
+XMAIN vctrl iref_dco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* vctrl diode and filter
+* 10 um at L = 0.5, 23 uA/um, the footer unit at 1/15 scale
+XDIODE vctrl vctrl vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 460 fF MIM beside 2 pF of footer gates: a 2.3 to 3.9 ns lag against the 16 ns reference cycle
+XFILTER vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 m=1
+
+* dump diode
+* Dumped cell current runs into a diode at about the vctrl level, so that a cell sees the same
+* drain voltage in both states. Dumping to vss cost an LSB of error at code 128.
+XDUMPDIODE dump dump vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* header bias
+* half the diode width, 115 uA, into a header unit at 1/30 scale
+XPBN vbp vctrl vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* stop clamps
+* minimum devices, static
+XOFFREF iref_dco en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFFDAC iref_dac en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFFVBP vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFFCTL vctrl enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* fine bit inverters
+XFINV0N fineb0 fine0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFINV0P fineb0 fine0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFINV1N fineb1 fine1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFINV1P fineb1 fine1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFINV2N fineb2 fine2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFINV2P fineb2 fine2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFINV3N fineb3 fine3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFINV3P fineb3 fine3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFINV4N fineb4 fine4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFINV4P fineb4 fine4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFINV5N fineb5 fine5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFINV5P fineb5 fine5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFINV6N fineb6 fine6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFINV6P fineb6 fine6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFINV7N fineb7 fine7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFINV7P fineb7 fine7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* fine DAC cells
+* binary in units of the reference diode, bit k at 2^(k+1) units
+XCELL0 cell0 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCELL1 cell1 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCELL2 cell2 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCELL3 cell3 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCELL4 cell4 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCELL5 cell5 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCELL6 cell6 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=128 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCELL7 cell7 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=256 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* fine DAC steering
+* lvt, sized with the cell current to keep the cell drains within 0.1 V of vctrl
+XON0 vctrl fineb0 cell0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDUMP0 dump fine0 cell0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XON1 vctrl fineb1 cell1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDUMP1 dump fine1 cell1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XON2 vctrl fineb2 cell2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDUMP2 dump fine2 cell2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XON3 vctrl fineb3 cell3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDUMP3 dump fine3 cell3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XON4 vctrl fineb4 cell4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDUMP4 dump fine4 cell4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XON5 vctrl fineb5 cell5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDUMP5 dump fine5 cell5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XON6 vctrl fineb6 cell6 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDUMP6 dump fine6 cell6 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XON7 vctrl fineb7 cell7 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDUMP7 dump fine7 cell7 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* proportional inverters
+XPUPN prop_upb prop_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPUPP prop_upb prop_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPW0N prop_w0b prop_w0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPW0P prop_w0b prop_w0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPW1N prop_w1b prop_w1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPW1P prop_w1b prop_w1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* proportional cells
+* one unit for w0 (half an LSB) and two for w1 (one LSB)
+XPCELL0 pcell0 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPCELL1 pcell1 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* proportional steering
+* to vctrl through two series switches only when prop_up and its weight bit are both high
+XPON0A pmid0 prop_upb pcell0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPON0B vctrl prop_w0b pmid0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDUMP0A dump prop_up pcell0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDUMP0B dump prop_w0 pcell0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPON1A pmid1 prop_upb pcell1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPON1B vctrl prop_w1b pmid1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDUMP1A dump prop_up pcell1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDUMP1B dump prop_w1 pcell1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire loads
+* 100 um along the three stages at 0.2 fF/um
+Cw_vctrl vctrl vss 20f
+Cw_vbp vbp vss 20f
+* 25 um between neighbouring stages
+Cw_node0 node0 vss 5f
+Cw_node1 node1 vss 5f
+* 75 um closing the ring
+Cw_node2 node2 vss 15f
+
+.ends dco_core
