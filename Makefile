@@ -23,7 +23,7 @@ cosim:
 
 # Unit tests of the measurement and noise code
 test: tools
-	cd $(CMAKE_BUILD) && ctest --output-on-failure
+	bash scripts/unit_tests.sh
 
 # Self-checking bench of the loop logic
 logic:

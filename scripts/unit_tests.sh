@@ -1,0 +1,34 @@
+#!/usr/bin/env bash
+# Unit tests, with the listed misses run apart
+set -u
+cd "$(dirname "$0")/.."
+build=build/cmake
+
+# Collect the tests listed as misses in signoff/pending
+misses=$(awk '/^ctest:/ { sub(/^ctest:/, "", $1); print $1 }' signoff/pending)
+pattern=$(printf '%s\n' $misses | sed 's/[.]/[.]/g' | paste -sd'|')
+
+echo "== unit tests"
+if [ -n "$pattern" ]; then
+  ctest --test-dir "$build" --output-on-failure -E "^($pattern)\$" || exit 1
+else
+  ctest --test-dir "$build" --output-on-failure || exit 1
+fi
+
+# Run each listed miss, which must still fail while it is listed
+status=0
+for test in $misses; do
+  echo "== listed miss: $test"
+  if ctest --test-dir "$build" --output-on-failure -R "^${test//./[.]}\$" | tail -n 20; then :; fi
+  count=$(ctest --test-dir "$build" -N -R "^${test//./[.]}\$" | awk '/Total Tests:/ { print $3 }')
+  if [ "$count" != 1 ]; then
+    echo "unit_tests: listed miss $test is not a test"
+    status=1
+  elif ctest --test-dir "$build" -R "^${test//./[.]}\$" >/dev/null 2>&1; then
+    echo "unit_tests: listed miss $test now passes; remove it from signoff/pending"
+    status=1
+  else
+    echo "unit_tests: $test still fails, as listed in signoff/pending"
+  fi
+done
+exit $status
