@@ -15,16 +15,15 @@ else
   ctest --test-dir "$build" --output-on-failure || exit 1
 fi
 
-# Run each listed miss, which must still fail while it is listed
+# Run each listed miss through its test binary, since it must still fail while it is listed
 status=0
 for test in $misses; do
   echo "== listed miss: $test"
-  if ctest --test-dir "$build" --output-on-failure -R "^${test//./[.]}\$" | tail -n 20; then :; fi
-  count=$(ctest --test-dir "$build" -N -R "^${test//./[.]}\$" | awk '/Total Tests:/ { print $3 }')
-  if [ "$count" != 1 ]; then
+  command=$(ctest --test-dir "$build" -N -V -R "^${test//./[.]}\$" | sed -n 's/^[0-9]*: Test command: //p')
+  if [ -z "$command" ]; then
     echo "unit_tests: listed miss $test is not a test"
     status=1
-  elif ctest --test-dir "$build" -R "^${test//./[.]}\$" >/dev/null 2>&1; then
+  elif eval "$command"; then
     echo "unit_tests: listed miss $test now passes; remove it from signoff/pending"
     status=1
   else

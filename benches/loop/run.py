@@ -90,10 +90,19 @@ Lbond vdd_bond vdd 1n
 
 
 def static_driver(name, net, level, corner):
-    # Drive a static code through a kit buffer so that each block pin sees a real driver.
-    value = corner.vdd if level else 0
-    return (f"V{name} {net}_src 0 {value}\n"
-            f"Xbuf_{name} {net}_src 0 0 vdd vdd {net} sky130_fd_sc_hd__buf_2\n")
+    # Tie a static code pin through a kit tie cell, as the logic's constant outputs would be.
+    pin = "HI" if level else "LO"
+    other = f"{net}_unused"
+    tie = f"{net} {other}" if level else f"{other} {net}"
+    return f"Xtie_{name} 0 0 vdd vdd {tie} sky130_fd_sc_hd__conb_1\n"
+
+
+def ring_start(corner, vctrl=None):
+    # Hold two ring nodes apart in the operating point, so the ring starts at once.
+    line = f".ic v(xpll.xdco.node0)=0 v(xpll.xdco.node1)={corner.vdd}"
+    if vctrl is not None:
+        line += f" v(xpll.xdco.vctrl)={vctrl:.5f}"
+    return line + "\n"
 
 
 def pll_instance():
@@ -105,7 +114,8 @@ def pll_instance():
 
 def control(corner, stop, vectors, data_name, step):
     return f"""
-.options method=trap
+.save {' '.join(vectors)}
+.options method=trap xtrtol=7
 .tran {step:.4g} {stop:.6g}
 .control
 set num_threads=1
@@ -127,18 +137,19 @@ def dco_frequency(corner, band, fine, tag):
         deck += static_driver(f"band{k}", f"band{k}", level, corner)
     for k, level in enumerate(bits(fine, 8)):
         deck += static_driver(f"fine{k}", f"fine{k}", level, corner)
+    deck += ring_start(corner)
     for name, level in (("prop_w0", 0), ("prop_w1", 1), ("prop_up", 0), ("en", 1),
                         ("msel", corner.msel), ("s0", corner.swallow & 1), ("s1", corner.swallow >> 1)):
         deck += static_driver(name, name, level, corner)
     deck += pll_instance()
-    stop = 40e-9
+    stop = 25e-9
     step = 1.0 / (corner.target * 1.5 * STEPS_PER_DCO_CYCLE)
     deck += control(corner, stop, ["v(out)", "v(xpll.xdco.vctrl)"], f"{tag}.dat", step)
     path = corner.directory / f"{tag}.sp"
     path.write_text(deck)
     run_ngspice(path, corner.directory / f"{tag}.log")
     figures = measure("freq", corner.directory / f"{tag}.dat", "--col", 0,
-                      "--threshold", corner.vdd / 2, "--from", 15e-9)
+                      "--threshold", corner.vdd / 2, "--from", 8e-9)
     vctrl = last_value(corner.directory / f"{tag}.dat", 1)
     return figures["freq_mhz"] * 1e6, vctrl
 
@@ -267,7 +278,7 @@ def loop_deck(corner, band, fine, vctrl, pulses, stop, tag, vectors, extra=""):
     deck += logic_instance()
     deck += static_driver("en", "en", 1, corner)
     deck += pll_instance()
-    deck += f".ic v(xpll.xdco.vctrl)={vctrl:.5f}\n"
+    deck += ring_start(corner, vctrl)
     deck += extra
     step = 1.0 / (corner.target * STEPS_PER_DCO_CYCLE)
     deck += control(corner, stop, vectors, f"{tag}.dat", step)
