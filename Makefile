@@ -50,7 +50,8 @@ bias:
 	$(SIM) bias_startup --corner $(CORNER)
 
 bbpd:
-	$(SIM) bbpd --corner $(CORNER)
+	$(SIM) bbpd_sense --corner $(CORNER)
+	$(SIM) bbpd_meta --corner $(CORNER)
 
 ring_noise: tools
 	$(SIM) ring_noise --corner tt

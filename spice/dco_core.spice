@@ -45,21 +45,21 @@ XSW5 plate5 sel5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=32 ad=0.145 as=0
 
 * band capacitors
 * 11.5 fF unit, about 4 % of the top-band node, so 64 bands span about 4x with linear steps
-XCAP0 out plate0 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 m=1
-XCAP1 out plate1 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 m=2
-XCAP2 out plate2 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 m=4
-XCAP3 out plate3 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 m=8
-XCAP4 out plate4 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 m=16
-XCAP5 out plate5 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 m=32
+XCAP0 out plate0 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 mult=1 m=1
+XCAP1 out plate1 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 mult=2 m=2
+XCAP2 out plate2 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 mult=4 m=4
+XCAP3 out plate3 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 mult=8 m=8
+XCAP4 out plate4 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 mult=16 m=16
+XCAP5 out plate5 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 mult=32 m=32
 
 * stop clamp
 * holds the node low while en is low, so the tap inverters draw no current
 XHALT out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tap inverter
-* 6 um of gate (about 8 fF) on the node, 3:1 so the slow node is cut near mid-supply
+* 4.5 um of gate (about 6 fF) on the node, 2:1 so the tap's output duty sits near 50 %
 XTAPN tap out vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XTAPP tap out vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XTAPP tap out vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * wire loads
 * 50 um of ring route at 0.2 fF/um
