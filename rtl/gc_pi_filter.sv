@@ -19,7 +19,11 @@ module gc_pi_filter (
     localparam logic [7:0]  FINE_START     = 8'd128;
     localparam logic [17:0] INTEGRAL_START = 18'(128 << 10);
     localparam logic [17:0] INTEGRAL_MAX   = 18'h3FFFF;
-    localparam logic [17:0] KI_TRACK       = 18'd4;
+    // Tracking uses Ki = 1/32 LSB. The proportional cell holds only +-1/2 LSB,
+    // so with 1/256 LSB the integral error left by the last gear took up to
+    // 380 cycles to clear, with no gain in limit cycle; 1/16 LSB lost lock at
+    // some target fractions.
+    localparam logic [17:0] KI_TRACK       = 18'd32;
     localparam logic [17:0] KI_GEAR0       = 18'd512;
     localparam logic [7:0]  KP_GEAR0       = 8'd16;
 
