@@ -7,7 +7,7 @@ BUILD := build
 CMAKE_BUILD := $(BUILD)/cmake
 SIM = signoff sim $(CONFIG)
 
-.PHONY: all tools cosim test logic char loop check \
+.PHONY: all tools cosim test logic char loop loop-behavioural check \
         dco_tune buffer divider bias bbpd ring_noise signoff pending clean
 
 all: tools cosim
@@ -36,6 +36,9 @@ char:
 # Benches at one corner (CORNER=tt|ss|ff)
 loop: tools cosim
 	$(SIM) loop --corner $(CORNER)
+
+loop-behavioural: tools cosim
+	$(SIM) loop_behavioural --corner $(CORNER)
 
 dco_tune: tools
 	$(SIM) dco_tune --corner $(CORNER)

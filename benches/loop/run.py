@@ -13,13 +13,18 @@ ROOT = Path.cwd()
 F_REF = 62.5e6
 T_REF = 1.0 / F_REF
 PHASE_ERROR = 300e-12
-CYCLES = 140
+CYCLES = 180
 HELD = 64
 PRESET_GEAR = 3
 STEPS_PER_DCO_CYCLE = 50
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 GCMEASURE = ROOT / "build/cmake/measure/gcmeasure"
 COSIM = ROOT / "benches/cosim/gc_logic_cosim.spice"
+
+# Behavioural settling run: divider delays fitted on the divider bench, in ps (rise, fall)
+DIVIDER_FIT_PS = {"tt": (558, 558), "ss": (759, 756), "ff": (417, 428)}
+DCO_LAG_S = 3.67e-9
+behavioural = None
 
 
 def fail(message):
@@ -42,8 +47,15 @@ def run_ngspice(deck_path, log_path):
     result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=open(log_path, "w"),
                             stderr=subprocess.STDOUT, cwd=deck_path.parent)
     log = Path(log_path).read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small|mismatched", log, re.M):
+
+    # Icarus cannot step back when ngspice rejects a time point after a logic event. The shim
+    # reports each case as an error and the run goes on; they are counted and printed instead.
+    reversals = len(re.findall(r"time reversal .* in Icarus Shim VPI", log))
+    log = re.sub(r"^Error: time reversal .* in Icarus Shim VPI!$", "", log, flags=re.M)
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small|mismatched",
+                                           log, re.M):
         fail(f"ngspice failed on {deck_path.name}, see {log_path}")
+    return reversals
 
 
 def measure(command, *arguments):
@@ -75,12 +87,12 @@ class Corner:
 
 # Deck pieces
 
-def deck_head(corner, title):
+def deck_head(corner, title, top=None):
     return f"""{title}
 .include {corner.header}
 .include {corner.netlist}
 .include {KIT_CELLS}
-.include {ROOT}/spice/pll_top.spice
+.include {top or ROOT / "spice/pll_top.spice"}
 
 * supply through the package
 Vsupply vsupply 0 {corner.vdd}
@@ -97,12 +109,19 @@ def static_driver(name, net, level, corner):
     return f"Xtie_{name} 0 0 vdd vdd {tie} sky130_fd_sc_hd__conb_1\n"
 
 
-def ring_start(corner, vctrl=None):
-    # Hold two ring nodes apart in the operating point, so the ring starts at once.
-    line = f".ic v(xpll.xdco.node0)=0 v(xpll.xdco.node1)={corner.vdd}"
-    if vctrl is not None:
-        line += f" v(xpll.xdco.vctrl)={vctrl:.5f}"
-    return line + "\n"
+def start_state(corner, vctrl=None):
+    # Hold two ring nodes apart in the operating point, so the ring starts at once, and set the
+    # divider's flops, whose operating point is otherwise metastable. The start is then the
+    # same in every deck, which the alignment of the reference to the feedback edge relies on.
+    high = f"{corner.vdd}"
+    nodes = {"xpll.xdco.node0": "0", "xpll.xdco.node1": high,
+             "xpll.xdiv.q1": "0", "xpll.xdiv.q2_b": high, "xpll.xdiv.q3": "0",
+             "xpll.xdiv.k0": "0", "xpll.xdiv.k0_b": high, "xpll.xdiv.k1": "0", "xpll.xdiv.k1_b": high}
+    if behavioural:
+        nodes = {"xpll.xdco.freq_ghz": f"{behavioural['frequency'] * 1e-9:.6f}"}
+    elif vctrl is not None:
+        nodes["xpll.xdco.vctrl"] = f"{vctrl:.5f}"
+    return "".join(f".ic v({node})={value}\n" for node, value in nodes.items())
 
 
 def pll_instance():
@@ -115,7 +134,7 @@ def pll_instance():
 def control(corner, stop, vectors, data_name, step):
     return f"""
 .save {' '.join(vectors)}
-.options method=trap xtrtol=7
+.options method=trap xtrtol=7 bypass=1
 .tran {step:.4g} {stop:.6g}
 .control
 set num_threads=1
@@ -137,13 +156,13 @@ def dco_frequency(corner, band, fine, tag):
         deck += static_driver(f"band{k}", f"band{k}", level, corner)
     for k, level in enumerate(bits(fine, 8)):
         deck += static_driver(f"fine{k}", f"fine{k}", level, corner)
-    deck += ring_start(corner)
+    deck += start_state(corner)
     for name, level in (("prop_w0", 0), ("prop_w1", 1), ("prop_up", 0), ("en", 1),
                         ("msel", corner.msel), ("s0", corner.swallow & 1), ("s1", corner.swallow >> 1)):
         deck += static_driver(name, name, level, corner)
     deck += pll_instance()
     stop = 25e-9
-    step = 1.0 / (corner.target * 1.5 * STEPS_PER_DCO_CYCLE)
+    step = 1.0 / (corner.target * STEPS_PER_DCO_CYCLE)
     deck += control(corner, stop, ["v(out)", "v(xpll.xdco.vctrl)"], f"{tag}.dat", step)
     path = corner.directory / f"{tag}.sp"
     path.write_text(deck)
@@ -167,7 +186,7 @@ def last_value(path, column):
     return float(last[1 + column])
 
 
-def choose_presets(corner):
+def choose_band(corner):
     print(f"loop: choosing band and code for {corner.target / 1e6:.1f} MHz at {corner.name}", flush=True)
     low, high = 0, 63
     cache = {}
@@ -190,25 +209,14 @@ def choose_presets(corner):
             high = middle
     band = min((low, high), key=lambda b: abs(at(b, 128)[0] - corner.target))
 
-    # Find the code nearest the target within that band by secant steps
-    codes = [0, 255]
-    frequencies = [at(band, 0)[0], at(band, 255)[0]]
-    if not frequencies[0] <= corner.target <= frequencies[1]:
-        fail(f"band {band} spans {frequencies[0] / 1e6:.1f} to {frequencies[1] / 1e6:.1f} MHz "
+    # Estimate the code from the band's ends; the loop deck itself refines it
+    low_f, high_f = at(band, 0)[0], at(band, 255)[0]
+    if not low_f <= corner.target <= high_f:
+        fail(f"band {band} spans {low_f / 1e6:.1f} to {high_f / 1e6:.1f} MHz "
              f"and misses {corner.target / 1e6:.1f} MHz")
-    fine = 128
-    for _ in range(4):
-        f_here = at(band, fine)[0]
-        slope = (frequencies[1] - frequencies[0]) / 255.0
-        step = round((corner.target - f_here) / slope)
-        if step == 0:
-            break
-        fine = max(0, min(255, fine + step))
-    candidates = [c for c in (fine - 1, fine, fine + 1) if 0 <= c <= 255]
-    fine = min(candidates, key=lambda c: abs(at(band, c)[0] - corner.target))
-    frequency, vctrl = at(band, fine)
-    print(f"loop: preset band {band}, code {fine}: {frequency / 1e6:.2f} MHz, vctrl {vctrl:.4f} V", flush=True)
-    return band, fine, vctrl, frequency
+    slope = (high_f - low_f) / 255.0
+    fine = round((corner.target - low_f) / slope)
+    return band, fine, slope, at(band, 128)[1]
 
 
 # Closed-loop deck
@@ -237,7 +245,9 @@ def logic_inputs(corner, band, fine, integral):
     def level(name, value):
         lines.append(f"V{name} {name} 0 {high if value else 0}")
 
-    lines.append(f"Vrst_n rst_n 0 PWL(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 1e-10:.3e} {high})")
+    # Pulse the reset low, so the logic sees a falling edge on it after time zero
+    lines.append(f"Vrst_n rst_n 0 PWL(0 {high} 0.2n {high} 0.25n 0 {RESET_RELEASE:.3e} 0 "
+                 f"{RESET_RELEASE + 0.05e-9:.3e} {high})")
     level("en_logic", 1)
     for k, value in enumerate(bits(corner.ndiv, 5)):
         level(f"ndiv{k}", value)
@@ -270,31 +280,75 @@ def logic_instance():
     return "\n".join(lines) + "\n"
 
 
+def behavioural_top(corner, band, fine, slope, frequency):
+    # Write pll_top with the behavioural DCO and divider, fitted to this corner and band.
+    rise, fall = DIVIDER_FIT_PS[corner.name]
+    f128 = frequency + (128 - fine) * slope
+    text = (ROOT / "spice/pll_top.spice").read_text()
+    text = text.replace("+ prop_w0 prop_w1 prop_up ck0 ck1 ck2 vdd vss dco_core",
+                        "+ prop_w0 prop_w1 prop_up ck0 ck1 ck2 vdd vss dco_behav\n"
+                        f"+ f128={f128:.6e} k_lsb={slope:.5e} tau={DCO_LAG_S:.3e} band_fit={band}")
+    text = text.replace("Xdiv ck1 msel s0 s1 fb vdd vss divider",
+                        f"Xdiv ck1 msel s0 s1 fb vdd vss divider_behav fb_rise_delay={rise}p "
+                        f"fb_fall_delay={fall}p level={corner.vdd}")
+    if "dco_behav" not in text or "divider_behav" not in text:
+        fail("pll_top no longer has the DCO and divider lines that the behavioural run replaces")
+    path = corner.directory / "pll_top_behavioural.spice"
+    path.write_text(f".include {ROOT / 'spice/behavioural/dco_behav.spice'}\n"
+                    f".include {ROOT / 'spice/behavioural/divider_behav.spice'}\n" + text)
+    return path, f128 + (fine - 128) * slope
+
+
 def loop_deck(corner, band, fine, vctrl, pulses, stop, tag, vectors, extra=""):
-    deck = deck_head(corner, f"closed loop at {corner.name}")
+    top = behavioural["top"] if behavioural else None
+    deck = deck_head(corner, f"closed loop at {corner.name}", top)
     deck += COSIM.read_text().replace("$ROOT", str(ROOT)) + "\n"
     deck += reference_source(pulses, corner, stop)
     deck += logic_inputs(corner, band, fine, fine << 10)
     deck += logic_instance()
     deck += static_driver("en", "en", 1, corner)
     deck += pll_instance()
-    deck += ring_start(corner, vctrl)
+    deck += start_state(corner, vctrl)
     deck += extra
-    step = 1.0 / (corner.target * STEPS_PER_DCO_CYCLE)
+    # The behavioural divider passes its input edge at the first time point past the threshold,
+    # so its run holds the step at 2 ps.
+    step = 2e-12 if behavioural else 1.0 / (corner.target * STEPS_PER_DCO_CYCLE)
     deck += control(corner, stop, vectors, f"{tag}.dat", step)
     path = corner.directory / f"{tag}.sp"
     path.write_text(deck)
     return path
 
 
-def feedback_edge(corner, band, fine, vctrl):
-    # Run the loop through its start-up burst alone to find where the feedback edges fall.
-    stop = PRESET_END + 2.5 * T_REF
-    path = loop_deck(corner, band, fine, vctrl, BURST, stop, "loop_prerun", ["v(fb)"])
-    run_ngspice(path, corner.directory / "loop_prerun.log")
-    figures = measure("edges", corner.directory / "loop_prerun.dat", "--col", 0,
-                      "--threshold", corner.vdd / 2, "--from", PRESET_END + T_REF)
-    return figures["first_rise_s"]
+def prerun(corner, band, fine, vctrl, tag):
+    # Run the loop deck through its start-up burst alone, with the presets held, to find
+    # its settled frequency, the mirror node's level and where the feedback edges fall.
+    stop = PRESET_END + 3 * T_REF
+    control_node = "v(xpll.xdco.freq_ghz)" if behavioural else "v(xpll.xdco.vctrl)"
+    path = loop_deck(corner, band, fine, vctrl, BURST, stop, tag, ["v(out)", "v(fb)", control_node])
+    run_ngspice(path, corner.directory / f"{tag}.log")
+    data = corner.directory / f"{tag}.dat"
+    half = corner.vdd / 2
+    frequency = measure("freq", data, "--col", 0, "--threshold", half, "--from", PRESET_END + 12e-9)["freq_mhz"] * 1e6
+    edge = measure("edges", data, "--col", 1, "--threshold", half, "--from", PRESET_END + T_REF)["first_rise_s"]
+    print(f"loop:   in the loop deck, band {band} code {fine}: {frequency / 1e6:8.2f} MHz", flush=True)
+    return frequency, last_value(data, 2), edge
+
+
+def refine_code(corner, band, fine, slope, vctrl):
+    # Step the code by secant until the loop deck itself runs within half an LSB of the target.
+    tried = {}
+    for attempt in range(4):
+        frequency, vctrl_here, edge = prerun(corner, band, fine, vctrl, f"prerun_{attempt}")
+        tried[fine] = (frequency, vctrl_here, edge)
+        step = round((corner.target - frequency) / slope)
+        if step == 0 or fine + step in tried:
+            break
+        fine = max(0, min(255, fine + step))
+        vctrl = vctrl_here
+    fine = min(tried, key=lambda code: abs(tried[code][0] - corner.target))
+    frequency, vctrl, edge = tried[fine]
+    print(f"loop: preset band {band}, code {fine}: {frequency / 1e6:.2f} MHz, vctrl {vctrl:.4f} V", flush=True)
+    return fine, vctrl, edge
 
 
 def main():
@@ -303,8 +357,16 @@ def main():
     if not GCMEASURE.exists():
         fail(f"{GCMEASURE} is missing; run make tools")
 
-    band, fine, vctrl, frequency = choose_presets(corner)
-    fb_edge = feedback_edge(corner, band, fine, vctrl)
+    band, fine, slope, vctrl = choose_band(corner)
+    if "--behavioural" in sys.argv[1:]:
+        # Close the loop on the behavioural DCO and divider, fitted to the band just measured
+        global behavioural
+        frequency = dco_frequency(corner, band, fine, f"dco_b{band}_f{fine}")[0]
+        top, fitted = behavioural_top(corner, band, fine, slope, frequency)
+        behavioural = {"top": top, "frequency": fitted}
+        print(f"loop: behavioural DCO and divider fitted at band {band}: "
+              f"{frequency / 1e6:.2f} MHz at code {fine}, {slope / 1e3:.1f} kHz per LSB", flush=True)
+    fine, vctrl, fb_edge = refine_code(corner, band, fine, slope, vctrl)
 
     # Start the regular reference 300 ps after a feedback edge, so the loop sees a phase error
     start = fb_edge + PHASE_ERROR
@@ -315,7 +377,7 @@ def main():
     print(f"loop: running {CYCLES} reference cycles on transistors at {corner.name} "
           f"(band {band}, code {fine}, gear Kp = 2, 300 ps phase error)", flush=True)
     usage_before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run_ngspice(path, corner.directory / "loop.log")
+    reversals = run_ngspice(path, corner.directory / "loop.log")
     usage_after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (usage_after.ru_utime + usage_after.ru_stime) - (usage_before.ru_utime + usage_before.ru_stime)
 
@@ -326,7 +388,8 @@ def main():
     counts = measure("count", data, "--ref-col", 1, "--col", 0, "--threshold", half, *window)
     decisions = measure("runs", data, "--clock-col", 1, "--col", 2, "--threshold", half, *window)
     lock_flag = measure("runs", data, "--clock-col", 1, "--col", 3, "--threshold", half, *window)
-    lock_rise = measure("edges", data, "--col", 3, "--threshold", half, "--from", start)
+    ever = measure("runs", data, "--clock-col", 1, "--col", 3, "--threshold", half, "--from", start)
+    lock_rise = measure("edges", data, "--col", 3, "--threshold", half, "--from", start) if ever["ones"] else {}
 
     right_count = counts["count_min"] == corner.ndiv and counts["count_max"] == corner.ndiv
     quiet = decisions["longest_run"] <= 6
@@ -339,6 +402,7 @@ def main():
     if "first_rise_s" in lock_rise:
         print(f"lock_cycle = {(lock_rise['first_rise_s'] - start) / T_REF:.1f}")
     print(f"cpu_minutes = {cpu / 60:.2f}")
+    print(f"cosim_time_reversals = {reversals}")
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine}")
     print(f"locked = {locked}")

@@ -1,0 +1,94 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Entries are grouped by block, in the order they were met.
+
+DCO core
+--------
+
+Top band too slow
+   The top band reached only 1.56 to 1.77 GHz at tt. The inverter NMOS at L = 0.3 µm limited the falling edge. The NMOS went to L = 0.15 µm and the PMOS to lvt, which gives 2.57 GHz.
+
+Fine span of 1.3 %
+   The DAC was 10 % of the reference current, and the lightly starved ring moves its frequency by only 0.13 to 0.3 of a current change. The main mirror was doubled and the DAC's full scale raised to about 29 % of the summed reference.
+
+Missing step at code 128
+   Cells were dumped to vss through weak standard PMOS switches, so a cell saw different drain voltages on and off, and bit 7 came out about 1 LSB short. The switches are now lvt devices sized to the cell current, and dumped current runs into a diode held near the ``vctrl`` level.
+
+Band overlap of 0.22 at ss
+   The top-band fine span was too small. The DAC was raised by 10 % and the ring scaled by 1.35.
+
+Bottom band at 693.7 MHz at ff
+   This was above the 690 MHz target. The unit band capacitor was raised 8 % to 11.5 fF, giving 651.8 MHz.
+
+Tap duty near 45 % under mismatch at ss
+   The tap inverter's Wp/Wn of 3 put ``ck0`` at 52 to 54.5 %, which left the buffer output near 45.4 % in the worst mismatch sample. Wp/Wn is now 2, and the ss samples read 48.5 to 50.4 %.
+
+Band-bank mismatch drawn once per bank
+   The MIM banks were multiplied with ``m`` alone, so the PDK drew one unit's mismatch for the whole bank. Each bank now also sets ``mult``.
+
+Behavioural DCO stalled at the operating point
+   Under the ``hsa`` compatibility mode, ``u(time)`` left the phase integrator at 4e20 at the operating point and the run stopped with "timestep too small". Ternary expressions replace it.
+
+Divider
+-------
+
+Counter clocked from the wrong flop
+   Clocking the counter from the first prescaler flop let the modulus control change while the prescaler still sampled it in state 101, so it divided by 4 where 5 was due. A logic model showed this before any simulation. The counter is clocked from the second flop's rising edge.
+
+Slow internal clock edge
+   The clock driver rose in 120 ps at tt. Its PMOS went from 3 to 5 µm, giving 99 ps.
+
+Feedback route counted twice
+   The ``fb`` route was loaded both inside the divider and in ``pll_top``. It now sits in ``pll_top`` and in the bench only, which moved the behavioural fit by 14 ps.
+
+Output buffer
+-------------
+
+Duty spread under mismatch
+   The first sizing gave a duty sigma of 0.70 % over 30 samples. Doubling the first two stages and using 5 µm in the last brought it to 0.47 %.
+
+Duty shift across corners
+   With the largest fanout in the first stage, the buffer's duty shift swung by 5.7 % between ss and ff. The middle stage now carries the largest fanout, whose skew enters with the opposite sign, and the shift stays under 0.9 % at every corner.
+
+Bias
+----
+
+Current spread over the crossings
+   The beta multiplier's current spreads 1.94× between ss at -40 °C and ff at 105 °C, so the DCO's spread at fixed codes is not yet held within 1.9×. Mixing in a current from the gate voltage over a second poly resistor cut the spread to 1.29× in a probe with an ideal buffer. This is still open.
+
+Loop logic
+----------
+
+Slow relock in tracking
+   With Ki = 1/256 LSB in tracking, the integral error that the last gear leaves took up to 380 cycles to clear, because the proportional cell holds only ±½ LSB. In the logic bench 6 of 16 relock runs missed the 320-cycle budget. Tracking now uses Ki = 1/32 LSB, and the slowest of the 16 runs locks in 110 cycles with the same limit cycle. Ki = 1/16 LSB lost lock at a target fraction of 0.625.
+
+Reset missed in co-simulation
+   In the loop deck the logic's reset input was low from time zero, so Icarus saw no falling edge, the registers never reset and ``prop_w`` stayed at 0. The deck now pulses the reset low after time zero.
+
+Benches and tools
+-----------------
+
+Ring that never started
+   The loop bench's oscillator decks started at the ring's symmetric operating point, which a noiseless transient never leaves. Two ring nodes are now held apart in the operating point with ``.ic``.
+
+Presets measured in another deck
+   Codes chosen in a deck of the oscillator alone ran 4.5 MHz (about 9 LSB) slow in the loop deck, partly from the coarser time step and partly from the logic's drivers. The loop bench now refines the code in the loop deck itself, with the presets held, before the closed-loop run.
+
+Unsettled bias in the noise bench
+   The fine DAC's reference settles 130 to 150 ns after enable, and 40 ns runs saw the ring drift by 10 %. The noise bench now runs 300 ns of settling once and presets the bias nodes with ``.ic`` in later runs.
+
+Sensitivity read 35 % low
+   Summing the edge shifts of an opened stage fed with a copied input read the sensitivity low, because the copied input keeps its own timing. Only the most-moved edge, two stages down the line, is used now, which agrees within 3 % with kicks in the closed ring.
+
+Co-simulation model path folded to lower case
+   ngspice folds ``.param`` strings to lower case, and a missing model file only warns of mismatched input counts while the run goes on with dead logic. The build script refuses paths with capitals or spaces, and the loop bench treats that warning as a failure.
+
+XSPICE delays
+   ``d_cosim`` and the bridges default to 1 ns of delay. Every delay is set explicitly (10 ps in, 100 ps edges out).
+
+XSPICE time-step tolerance
+   With XSPICE devices present ngspice drops ``trtol`` to 1, which tripled the time points of the loop run. The loop decks set ``xtrtol=7``.
+
+Supply ringing in block benches
+   1 nH against 10 pF with no damping resonated at 1.6 GHz, at the divider's input frequency, and an ss run stopped with "timestep too small". The benches use 200 pF of decoupling with 1 Ω in series.
