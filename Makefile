@@ -7,18 +7,22 @@ BUILD := build
 CMAKE_BUILD := $(BUILD)/cmake
 SIM = signoff sim $(CONFIG)
 
-.PHONY: all tools cosim test logic char loop loop-behavioural check \
+.PHONY: all deps tools cosim test logic char loop loop-behavioural check \
         dco_tune buffer divider bias bbpd ring_noise signoff pending clean
 
 all: tools cosim
 
+# Packages from Debian and the machine's own tools
+deps:
+	bash scripts/install_deps.sh
+
 # C++ measurement and noise tools
-tools:
+tools: deps
 	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(CMAKE_BUILD) -j 4
 
 # Logic compiled for ngspice co-simulation
-cosim:
+cosim: deps
 	bash scripts/build_cosim.sh
 
 # Unit tests of the measurement and noise code
@@ -26,7 +30,7 @@ test: tools
 	bash scripts/unit_tests.sh
 
 # Self-checking bench of the loop logic
-logic:
+logic: deps
 	bash rtl/tb/run_logic_bench.sh
 
 # Device tables for sizing
@@ -49,10 +53,10 @@ buffer: tools
 divider: tools
 	$(SIM) divider --corner $(CORNER)
 
-bias:
+bias: deps
 	$(SIM) bias_startup --corner $(CORNER)
 
-bbpd:
+bbpd: deps
 	$(SIM) bbpd_sense --corner $(CORNER)
 	$(SIM) bbpd_meta --corner $(CORNER)
 

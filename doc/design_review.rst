@@ -23,8 +23,8 @@ First review
    * - R2
      - Relock through ``BIAS_WAIT`` and fixed 64-cycle windows takes about 520 cycles (8.4 µs) at the worst start phase, and one retry exceeds 10 µs. The transistor run could end before ``locked``.
      - high
-     - A preset write with ``en`` high skips ``BIAS_WAIT`` and the searches and starts in a chosen gear. Windows slide. ``bias_wait`` is a register, 32 by default. The transistor run starts from measured codes in gear Kp = 2 and prints its CPU time.
-     - The loop bench prints ``lock_cycle`` and ``cpu_minutes``. Relock over 64 start phases in the C++ model is not built yet (``gatherclock:spec:relock_time``).
+     - A preset write with ``en`` high skips ``BIAS_WAIT`` and the searches and starts in a chosen gear. Windows slide. ``bias_wait`` is a register, 32 by default. Tracking uses Ki = 1/32 LSB rather than 1/256, because the proportional cell holds only ±½ LSB and the integral error left by the last gear otherwise takes up to 380 cycles to clear. The transistor run starts from measured codes in gear Kp = 2 and prints its CPU time.
+     - Logic bench relock case: 16 runs over target fractions and both signs of a 300 ps phase error, slowest 110 cycles. The loop bench prints ``lock_cycle`` and ``cpu_minutes``. Relock over 64 start phases in the C++ model is not built yet (``gatherclock:spec:relock_time``).
    * - R3
      - At N = 13 to 15 ``fb`` is high for a third of its period, so a level-sampling detector pulls the integral the wrong way once the DCO is more than 3·Kp LSB fast. After a band search the residual can be 60 to 120 LSB.
      - high
