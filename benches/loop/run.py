@@ -374,7 +374,8 @@ def main():
     stop = start + CYCLES * T_REF
     vectors = ["v(out)", "v(clk_ref)", "v(early)", "v(locked)", "i(Vsupply)", "v(fb)"]
     path = loop_deck(corner, band, fine, vctrl, pulses, stop, "loop", vectors)
-    print(f"loop: running {CYCLES} reference cycles on transistors at {corner.name} "
+    blocks = "the behavioural DCO and divider" if behavioural else "transistors"
+    print(f"loop: running {CYCLES} reference cycles on {blocks} at {corner.name} "
           f"(band {band}, code {fine}, gear Kp = 2, 300 ps phase error)", flush=True)
     usage_before = resource.getrusage(resource.RUSAGE_CHILDREN)
     reversals = run_ngspice(path, corner.directory / "loop.log")

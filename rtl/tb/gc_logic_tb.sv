@@ -325,7 +325,7 @@ module gc_logic_tb;
         check(outputs_known(), "outputs known while reset is asserted");
         check(band == 6'd32 && fine == 8'd128 && prop_up == 1'b0 && locked == 1'b0,
               "band 32, fine 128, prop_up 0, locked 0 in reset");
-        check(prop_w == 2'b10, "prop_w resets to 2'b10");
+        check(prop_w == 2'b11, "prop_w resets to 2'b11");
         check(cal_fail == 1'b0 && range_limit == 1'b0, "cal_fail and range_limit low");
         reset_dut();
         check(outputs_known(), "outputs known after reset is released");
@@ -414,7 +414,8 @@ module gc_logic_tb;
                 real integral_start;
                 real phase_start;
                 integral_start = 120.4 + (offset ? 0.1875 : -0.1875);
-                phase_start = -15.0 + 2.5 * step;
+                // Spread the start phases over the limit cycle, whose width scales with the proportional step
+                phase_start = (-15.0 + 2.5 * step) * prop_weight();
                 apply_preset(6'd32, 8'($rtoi(integral_start)), integral_start, 3'd3);
                 start = cycle;
                 start_model(120.4, phase_start);
