@@ -19,10 +19,8 @@ module gc_pi_filter (
     localparam logic [7:0]  FINE_START     = 8'd128;
     localparam logic [17:0] INTEGRAL_START = 18'(128 << 10);
     localparam logic [17:0] INTEGRAL_MAX   = 18'h3FFFF;
-    // Tracking uses Ki = 1/32 LSB. The proportional cell holds only +-1/2 LSB,
-    // so with 1/256 LSB the integral error left by the last gear took up to
-    // 380 cycles to clear, with no gain in limit cycle; 1/16 LSB lost lock at
-    // some target fractions.
+    // Tracking uses Ki = 1/32 LSB. With 1/256 LSB the integral error left by
+    // the last gear took up to 380 cycles to clear.
     localparam logic [17:0] KI_TRACK       = 18'd32;
     localparam logic [17:0] KI_GEAR0       = 18'd512;
     localparam logic [7:0]  KP_GEAR0       = 8'd16;
@@ -33,6 +31,8 @@ module gc_pi_filter (
     logic [17:0] integral_next;
     logic [7:0]  coarse;
     logic [7:0]  fine_next;
+    logic [9:0]  dither;
+    logic [10:0] dither_sum;
 
     // Halve both gains at each gear
     assign ki = track ? KI_TRACK : (KI_GEAR0 >> gear);
@@ -48,10 +48,15 @@ module gc_pi_filter (
 
     assign coarse = integral_next[17:10];
 
+    // Dither the integral's fraction onto fine in tracking, first order. With
+    // fine at the integer part alone, the on/off proportional cell had to make
+    // up the fraction, and fractions near 0 or 1 gave runs far beyond 6.
+    assign dither_sum = {1'b0, integral_next[9:0]} + {1'b0, dither};
+
     // Add the proportional step in the gears, clamped to the code range
     always_comb begin
         if (track)
-            fine_next = coarse;
+            fine_next = (dither_sum[10] && coarse != 8'd255) ? coarse + 8'd1 : coarse;
         else if (early)
             fine_next = (coarse < kp) ? 8'd0 : coarse - kp;
         else
@@ -66,18 +71,22 @@ module gc_pi_filter (
             fine     <= FINE_START;
             prop_up  <= 1'b0;
             integral <= INTEGRAL_START;
+            dither   <= '0;
         end else if (clear) begin
             fine     <= FINE_START;
             prop_up  <= 1'b0;
             integral <= INTEGRAL_START;
+            dither   <= '0;
         end else if (load) begin
             fine     <= load_fine;
             prop_up  <= 1'b0;
             integral <= load_integral;
+            dither   <= '0;
         end else if (run) begin
             fine     <= fine_next;
             prop_up  <= !early;
             integral <= integral_next;
+            dither   <= track ? dither_sum[9:0] : '0;
         end
     end
 

@@ -9,7 +9,7 @@ module gc_registers (
     output logic [7:0] bias_wait
 );
 
-    localparam logic [1:0] PROP_W_RESET    = 2'b11;
+    localparam logic [1:0] PROP_W_RESET    = 2'b10;
     localparam logic [7:0] BIAS_WAIT_RESET = 8'd32;
 
     always_ff @(posedge clk_ref or negedge rst_n) begin

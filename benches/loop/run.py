@@ -311,8 +311,8 @@ def loop_deck(corner, band, fine, vctrl, pulses, stop, tag, vectors, extra=""):
     deck += start_state(corner, vctrl)
     deck += extra
     # The behavioural divider passes its input edge at the first time point past the threshold,
-    # so its run holds the step at 2 ps.
-    step = 2e-12 if behavioural else 1.0 / (corner.target * STEPS_PER_DCO_CYCLE)
+    # so its run holds the step at 5 ps, which bounds that timing error.
+    step = 5e-12 if behavioural else 1.0 / (corner.target * STEPS_PER_DCO_CYCLE)
     deck += control(corner, stop, vectors, f"{tag}.dat", step)
     path = corner.directory / f"{tag}.sp"
     path.write_text(deck)

@@ -254,21 +254,31 @@ module gc_logic_tb;
 
     // Reference filter for the latency case
     real reference_integral;
+    real reference_dither;
 
     task automatic expect_decision(input logic decision, input int gear, input bit track,
                                    output int fine_expected);
         real ki;
         int  kp;
         int  coarse;
-        ki = track ? 1.0 / 256.0 : 0.5 / (1 << gear);
+        ki = track ? 1.0 / 32.0 : 0.5 / (1 << gear);
         kp = 16 >> gear;
         reference_integral = reference_integral + (decision ? -ki : ki);
         if (reference_integral < 0.0) reference_integral = 0.0;
         if (reference_integral > 255.0 + 1023.0 / 1024.0) reference_integral = 255.0 + 1023.0 / 1024.0;
         coarse = $rtoi(reference_integral);
-        if (track)
+        if (track) begin
+            // First-order dither of the fraction, as the filter does
+            reference_dither = reference_dither + (reference_integral - coarse);
             fine_expected = coarse;
-        else
+            if (reference_dither >= 1.0) begin
+                reference_dither = reference_dither - 1.0;
+                fine_expected = coarse + 1;
+            end
+        end else begin
+            reference_dither = 0.0;
+        end
+        if (!track)
             fine_expected = decision ? coarse - kp : coarse + kp;
         if (fine_expected < 0) fine_expected = 0;
         if (fine_expected > 255) fine_expected = 255;
@@ -325,7 +335,7 @@ module gc_logic_tb;
         check(outputs_known(), "outputs known while reset is asserted");
         check(band == 6'd32 && fine == 8'd128 && prop_up == 1'b0 && locked == 1'b0,
               "band 32, fine 128, prop_up 0, locked 0 in reset");
-        check(prop_w == 2'b11, "prop_w resets to 2'b11");
+        check(prop_w == 2'b10, "prop_w resets to 2'b10");
         check(cal_fail == 1'b0 && range_limit == 1'b0, "cal_fail and range_limit low");
         reset_dut();
         check(outputs_known(), "outputs known after reset is released");
@@ -400,6 +410,7 @@ module gc_logic_tb;
         end
         apply_preset(6'd20, 8'd90, 90.5, 3'd4);
         reference_integral = 90.5;
+        reference_dither = 0.0;
         check_latency(0, 1'b1, 48, lfsr);
         check(band == 6'd20, "preset band loaded");
         end_case();
