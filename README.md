@@ -17,9 +17,27 @@ gatherclock is an integer-N bang-bang digital PLL for the PHY of a wide memory i
 
 ## Results
 
-Each figure names the run that made it. Every figure here comes from the schematic: ngspice on the hand-written transistor netlists with junction areas and estimated wire loads, since no block is drawn yet, and no figure comes from the model yet. Random jitter and phase noise are estimates from simulated sensitivities and device noise. The loop's figures come from the closed loop on transistors, with the logic co-simulated in Icarus; the jitter of that noiseless run is deterministic jitter only.
+Each figure names the run that made it. "CI sign-off" is `signoff run signoff/gatherclock.toml` inside `make check` on a clean clone, run on 2026-12-20 before the last commits, which changed documents only. Every figure here comes from the schematic: ngspice on the hand-written transistor netlists with junction areas and estimated wire loads, since no block is drawn yet, and no figure comes from the model yet. Random jitter and phase noise are estimates from simulated sensitivities and device noise. The loop's figures come from the closed loop on transistors, with the logic co-simulated in Icarus; the jitter of that noiseless run is deterministic jitter only.
 
-RESULTS_TABLE
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Lowest frequency, band 0 at code 0 | 497.1 MHz | 369.7 MHz | 653.6 MHz | ≤ 812.5 MHz | `dco_tune`, CI sign-off, schematic |
+| Highest frequency, band 63 at code 255 | 2593.8 MHz | 1986.2 MHz | 3494.7 MHz | ≥ 1187.5 MHz | `dco_tune`, CI sign-off, schematic |
+| Least band overlap, share of the fine range | 0.452 | 0.342 | 0.537 | ≥ 0.25 | `dco_tune`, CI sign-off, schematic |
+| Largest band step | 4.08 % | 4.12 % | 4.24 % | ≤ 5 % (plan) | `dco_tune`, CI sign-off, schematic |
+| Fine span, least and greatest band | 6.7 to 12.9 % | 4.7 to 8.8 % | 8.6 to 17.9 % | about 8 % (plan) | `dco_tune`, CI sign-off, schematic |
+| Fine step K_lsb/f at the middle band | 4.59e-4 | 3.33e-4 | 6.70e-4 | 3.1e-4 (plan) | `dco_tune`, CI sign-off, schematic |
+| DCO supply current at the middle band | 3.21 mA | 2.66 mA | 3.92 mA | 7 mW (budget) | `dco_tune`, CI sign-off, schematic |
+| Output duty under mismatch, 12 samples a corner | 48.5 to 51.8 % over all corners | | | 45 to 55 % | `buffer`, CI sign-off, schematic |
+| Divider counts N = 13 to 19 at 1.1× the top frequency | yes, at 2853 MHz | yes, at 2185 MHz | yes, at 3844 MHz | all N | `divider`, CI sign-off, schematic |
+| Closed loop: `locked` (bench criterion) | 0 | 0 | 0 | 1 | `loop`, CI sign-off, schematic |
+| Closed loop: logic's `locked` rose at | cycle 86 of 180 | never | never | | `loop`, CI sign-off, schematic |
+| Closed loop: longest run of equal decisions, last 64 cycles | 15 | 64 | 21 | ≤ 6 | `loop`, CI sign-off, schematic |
+| Closed loop: CPU time of the 180-cycle transistor run | 22.6 min | 20.9 min | 20.4 min | 25 min a corner | `loop`, CI sign-off, schematic, on a loaded machine |
+| Ring phase noise at 100 kHz, 1 MHz, 10 MHz (estimate) | -72.6, -100.3, -125.4 dBc/Hz | | | | `ring_noise` at tt, schematic, before the last tap-inverter change |
+| Ring random jitter, 10 kHz to 30 MHz behind an ideal 2 MHz loop (estimate) | 1.81 ps rms | | | 5 ps (budget) | `ring_noise` at tt, schematic, before the last tap-inverter change |
+
+The loop does not lock yet by the bench's criterion at any corner, so its jitter, spur, duty and power figures are not printed; `signoff/pending` gives the reasons. The C++ loop model is not built yet, so no figure comes from the model.
 
 The rows that are not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
