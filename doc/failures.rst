@@ -81,6 +81,9 @@ Ring that never started
 Presets measured in another deck
    Codes chosen in a deck of the oscillator alone ran 4.5 MHz (about 9 LSB) slow in the loop deck, partly from the coarser time step and partly from the logic's drivers. The loop bench now refines the code in the loop deck itself, with the presets held, before the closed-loop run.
 
+Reference 7 ns off its planned phase
+   The loop bench places the reference 300 ps after a feedback edge found in a pre-run, but the main run's feedback edges fell 7 ns elsewhere. The divider's flops start from a metastable operating point, which the two runs resolved differently. The bench now sets the divider's flops with ``.ic``, so every deck starts from the same state.
+
 Unsettled bias in the noise bench
    The fine DAC's reference settles 130 to 150 ns after enable, and 40 ns runs saw the ring drift by 10 %. The noise bench now runs 300 ns of settling once and presets the bias nodes with ``.ic`` in later runs.
 
