@@ -64,7 +64,7 @@ Slow relock in tracking
    With Ki = 1/256 LSB in tracking, the integral error that the last gear leaves took up to 380 cycles to clear, because the proportional cell holds only ±½ LSB. In the logic bench 6 of 16 relock runs missed the 320-cycle budget. Tracking now uses Ki = 1/32 LSB, and the slowest of the 16 runs locks in 142 cycles. Ki = 1/16 LSB lost lock at a target fraction of 0.625.
 
 Long decision runs in tracking
-   The first transistor loop at tt never asserted ``locked``: the decisions ran in groups of up to 11 to 24, against the limit of 6. In tracking ``fine`` held only the integral's integer part, so the on/off proportional cell had to make up the fraction alone, and a fraction near 0 or 1 gave a one-sided duty and long runs. The integral kept crossing an integer boundary, which swung the phase by up to 100 ps. The integral's fraction is now dithered onto ``fine`` by a first-order accumulator, so that the proportional cell works about a balanced duty. A short script model of the loop, not kept in the project, with the transistors' gains, the extra cycle between sampling and the code change, and the mirror node's lag, reproduced the long runs before the change and kept every run within 6 after it over 14 start cases.
+   The first transistor loop at tt never asserted ``locked``: the decisions ran in groups of up to 11 to 24, against the limit of 6. In tracking ``fine`` held only the integral's integer part, so the on/off proportional cell had to make up the fraction alone, and a fraction near 0 or 1 gave a one-sided duty and long runs. The integral kept crossing an integer boundary, which swung the phase by up to 100 ps. The integral's fraction is now dithered onto ``fine`` by a first-order accumulator, so that the proportional cell works about a balanced duty. A short script model of the loop, not kept in the project, with the transistors' gains, the extra cycle between sampling and the code change, and the mirror node's lag, reproduced the long runs before the change and kept every run within 6 after it over 14 start cases. On the transistors at tt the logic's ``locked`` then rose at cycle 86 and held, but one run of 15 still falls in the last 64 cycles, so the bench's criterion is not met yet. A proportional weight of 1.5 LSB was tried both without the dither (runs up to 11) and with it (runs up to 13, no lock), and was not kept.
 
 Reset missed in co-simulation
    In the loop deck the logic's reset input was low from time zero, so Icarus saw no falling edge, the registers never reset and ``prop_w`` stayed at 0. The deck now pulses the reset low after time zero.

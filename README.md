@@ -17,7 +17,7 @@ gatherclock is an integer-N bang-bang digital PLL for the PHY of a wide memory i
 
 ## Results
 
-Each figure names the run that made it. "CI sign-off" is `signoff run signoff/gatherclock.toml` inside `make check` on a clean clone, run on 2026-12-20 before the last commits, which changed documents only. Every figure here comes from the schematic: ngspice on the hand-written transistor netlists with junction areas and estimated wire loads, since no block is drawn yet, and no figure comes from the model yet. Random jitter and phase noise are estimates from simulated sensitivities and device noise. The loop's figures come from the closed loop on transistors, with the logic co-simulated in Icarus; the jitter of that noiseless run is deterministic jitter only.
+Each figure names the run that made it. "CI sign-off" is `signoff run signoff/gatherclock.toml` inside `make check` on a clean clone, run on 2026-12-20 before the last commits, which changed only documents and the pending list. Every figure here comes from the schematic: ngspice on the hand-written transistor netlists with junction areas and estimated wire loads, since no block is drawn yet, and no figure comes from the model yet. Random jitter and phase noise are estimates from simulated sensitivities and device noise. The loop's figures come from the closed loop on transistors, with the logic co-simulated in Icarus; the jitter of that noiseless run is deterministic jitter only.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
