@@ -37,7 +37,7 @@ Each figure names the run that made it. "CI sign-off" is `signoff run signoff/ga
 | Ring phase noise at 100 kHz, 1 MHz, 10 MHz (estimate) | -72.6, -100.3, -125.4 dBc/Hz | | | | `ring_noise` at tt, schematic, before the last tap-inverter change |
 | Ring random jitter, 10 kHz to 30 MHz behind an ideal 2 MHz loop (estimate) | 1.81 ps rms | | | 5 ps (budget) | `ring_noise` at tt, schematic, before the last tap-inverter change |
 
-The loop does not lock yet by the bench's criterion at any corner, so its jitter, spur, duty and power figures are not printed; `signoff/pending` gives the reasons. The C++ loop model is not built yet, so no figure comes from the model.
+The loop was first closed on the behavioural DCO and divider (`make loop-behavioural`, the other blocks on transistors, fitted at tt). That run, made with an earlier loop filter (proportional weight 1.5 LSB and no dither of the integral's fraction), met the bench's lock criterion at tt: `locked` rose at cycle 107, the longest run of equal decisions was 5, and the deterministic jitter read 28.9 ps peak to peak, which includes up to 5 ps of edge placement by the behavioural divider's time step. On transistors the loop does not lock yet by the bench's criterion at any corner, so its jitter, spur, duty and power figures are not printed; `signoff/pending` gives the reasons. The C++ loop model is not built yet, so no figure comes from the model.
 
 The rows that are not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
