@@ -78,12 +78,13 @@ EdgeCount count_edges(const Signal& reference, double reference_threshold, const
                                      "rising edges of the reference");
   const auto edges = rising_edges(counted, counted_threshold, window);
 
-  EdgeCount count{0, 0, static_cast<int>(periods.size()) - 1};
+  EdgeCount count{0, 0, static_cast<int>(periods.size()) - 1, 0};
   for (std::size_t period = 0; period + 1 < periods.size(); ++period) {
     // Count over the half-open period
     const auto first = std::lower_bound(edges.begin(), edges.end(), periods[period]);
     const auto last = std::lower_bound(first, edges.end(), periods[period + 1]);
     const int inside = static_cast<int>(last - first);
+    count.total += inside;
     count.minimum = period == 0 ? inside : std::min(count.minimum, inside);
     count.maximum = period == 0 ? inside : std::max(count.maximum, inside);
   }

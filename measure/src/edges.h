@@ -27,6 +27,7 @@ struct EdgeCount {
   int minimum;
   int maximum;
   int periods;
+  int total;
 };
 
 struct Runs {

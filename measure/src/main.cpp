@@ -9,6 +9,7 @@
 
 #include "edges.h"
 #include "jitter.h"
+#include "phase.h"
 #include "spectrum.h"
 #include "supply.h"
 #include "waveform.h"
@@ -22,6 +23,7 @@ const char* kUsage =
     "  freq  FILE [--col K] [--threshold V] [--from T] [--to T]\n"
     "  duty  FILE [--col K] [--threshold V] [--from T] [--to T]\n"
     "  count FILE --ref-col A --col B [--threshold V] [--from T] [--to T]\n"
+    "  phase FILE --ref-col A --col B [--threshold V] [--from T] [--to T]\n"
     "  dj    FILE --col K [--threshold V] [--from T] [--to T]\n"
     "  spur  FILE --col K --fref HZ [--from T] [--to T]\n"
     "  power FILE --col K --vdd V [--from T] [--to T]\n"
@@ -122,8 +124,8 @@ int run(const std::string& command, const std::string& path, int argc, char** ar
     return 0;
   }
 
-  if (command == "count" || command == "runs") {
-    const std::string first = command == "count" ? "--ref-col" : "--clock-col";
+  if (command == "count" || command == "phase" || command == "runs") {
+    const std::string first = command == "runs" ? "--clock-col" : "--ref-col";
     const Options options(argc, argv, {first, "--col", "--threshold", "--from", "--to"});
     const Window window = options.window();
     const int clock_column = options.column(first, true);
@@ -138,6 +140,13 @@ int run(const std::string& command, const std::string& path, int argc, char** ar
       print("count_min", count.minimum);
       print("count_max", count.maximum);
       print("periods", count.periods);
+      print("count_total", count.total);
+    } else if (command == "phase") {
+      const Phase phase = measure_phase(clock, clock_threshold, data, data_threshold, window);
+      print("phase_mean_ps", phase.mean * 1e12);
+      print("phase_pp_ps", phase.peak_to_peak * 1e12);
+      print("phase_drift_ps", phase.drift * 1e12);
+      print("cycles", phase.cycles);
     } else {
       const Runs runs = measure_runs(clock, clock_threshold, data, data_threshold, window);
       print("longest_run", runs.longest);

@@ -151,6 +151,37 @@ TEST(Cli, CountAndRuns) {
   EXPECT_EQ(figure(runs, "samples"), 30);
 }
 
+TEST(Cli, FeedbackPhase) {
+  std::cout << "checks a 19x feedback 37 ps before a 19 ns reference reads -37 ps" << std::endl;
+  const double reference_period = 19e-9;
+  const double fast = 1e-9;
+  const auto reference_edges = clock_edges(2e-9, std::vector<double>(9, reference_period),
+                                           std::vector<double>(9, 0.5));
+  const auto fast_edges = clock_edges(2e-9 - 37e-12 - fast, std::vector<double>(173, fast),
+                                      std::vector<double>(173, 0.5));
+  const double stop = 2e-9 + 9.5 * reference_period;
+  const Signal reference = clock_from_edges(reference_edges, 40e-12, 0, stop, 5e-12);
+  const Signal feedback = clock_from_edges(fast_edges, 40e-12, 0, stop, 5e-12);
+  const std::string file = kScratch + "/phase_case.txt";
+  write_wrdata(file, reference, feedback);
+
+  const Result phase = run("phase " + file + " --ref-col 0 --col 1");
+  ASSERT_EQ(phase.status, 0) << phase.error;
+  EXPECT_NEAR(figure(phase, "phase_mean_ps"), -37, 1e-3);
+  EXPECT_NEAR(figure(phase, "phase_pp_ps"), 0, 1e-3);
+  EXPECT_NEAR(figure(phase, "phase_drift_ps"), 0, 1e-3);
+  EXPECT_EQ(figure(phase, "cycles"), 10);
+
+  // Drop the first two reference edges
+  const Result late = run("phase " + file + " --ref-col 0 --col 1 --threshold 0.9 --from 30e-9");
+  ASSERT_EQ(late.status, 0) << late.error;
+  EXPECT_NEAR(figure(late, "phase_mean_ps"), -37, 1e-3);
+  EXPECT_EQ(figure(late, "cycles"), 8);
+
+  expect_failure("phase " + file + " --ref-col 0 --col 1 --from 80e-9");
+  expect_failure("phase " + file + " --ref-col 1 --col 0");
+}
+
 TEST(Cli, ReferenceSpur) {
   std::cout << "checks a -40 dBc phase modulation at 62.5 MHz reads -40 +- 0.5 dBc" << std::endl;
   const double reference = 62.5e6;
@@ -181,6 +212,8 @@ TEST(Cli, FailuresExitTwo) {
   expect_failure("dj " + kCases + "/one_edge.txt --col 0");
   expect_failure("count " + kCases + "/one_edge.txt --ref-col 0 --col 0");
   expect_failure("runs " + kCases + "/one_edge.txt --clock-col 0 --col 0");
+  expect_failure("phase " + kCases + "/one_edge.txt --ref-col 0 --col 0");
+  expect_failure("phase " + kCases + "/garbled.txt --ref-col 0 --col 1");
   expect_failure("edges " + clock + " --col 0 --from 17e-9");
   expect_failure("freq " + clock + " --from 1 --to 2");
   expect_failure("power " + clock + " --col 1 --vdd 1.8 --from 2e-9 --to 1e-9");
@@ -190,6 +223,7 @@ TEST(Cli, FailuresExitTwo) {
   expect_failure("freq " + clock + " --threshold");
   expect_failure("freq " + clock + " --threshold 0.9x");
   expect_failure("count " + clock + " --col 0");
+  expect_failure("phase " + clock + " --col 0");
   expect_failure("power " + clock + " --col 1");
   expect_failure("dj " + clock);
   expect_failure("jitter " + clock);

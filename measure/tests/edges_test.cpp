@@ -117,6 +117,8 @@ TEST(Edges, CountInBothOrders) {
     report("maximum count", count.maximum, 5);
     EXPECT_EQ(count.minimum, 4);
     EXPECT_EQ(count.maximum, 5);
+    report("total count", count.total, 9);
+    EXPECT_EQ(count.total, 9);
     EXPECT_EQ(count.periods, 2);
   }
 }

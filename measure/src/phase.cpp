@@ -1,0 +1,70 @@
+// Reference to feedback phase
+#include "phase.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <vector>
+
+#include "edges.h"
+
+namespace gcmeasure {
+
+namespace {
+
+double nearest(const std::vector<double>& edges, double time) {
+  if (edges.empty()) return std::nan("");
+  const auto after = std::lower_bound(edges.begin(), edges.end(), time);
+  if (after == edges.end()) return edges.back();
+  if (after == edges.begin()) return *after;
+  const double before = *(after - 1);
+  return time - before <= *after - time ? before : *after;
+}
+
+}  // namespace
+
+Phase measure_phase(const Signal& reference, double reference_threshold, const Signal& feedback,
+                    double feedback_threshold, const Window& window) {
+  const auto references = require_edges(rising_edges(reference, reference_threshold, window), 8,
+                                        "rising edges of the reference");
+  const std::size_t count = references.size();
+
+  // Take feedback edges from the whole file, because a feedback edge that leads the first
+  // reference edge can fall just before the window start.
+  const auto feedbacks = rising_edges(feedback, feedback_threshold, Window{});
+
+  // Pair each reference edge with its nearest feedback edge
+  const double half_period =
+      0.5 * (references.back() - references.front()) / static_cast<double>(count - 1);
+  std::vector<double> phases(count);
+  for (std::size_t cycle = 0; cycle < count; ++cycle) {
+    phases[cycle] = nearest(feedbacks, references[cycle]) - references[cycle];
+    if (!(std::abs(phases[cycle]) <= half_period)) {
+      char message[120];
+      std::snprintf(message, sizeof message,
+                    "no feedback edge within half a reference period of %.9g s",
+                    references[cycle]);
+      throw MeasureError(message);
+    }
+  }
+
+  // Fit phase = mean + slope * (cycle - centre)
+  const double centre = 0.5 * static_cast<double>(count - 1);
+  double mean = 0;
+  for (double value : phases) mean += value;
+  mean /= static_cast<double>(count);
+  double covariance = 0;
+  double spread = 0;
+  for (std::size_t cycle = 0; cycle < count; ++cycle) {
+    const double offset = static_cast<double>(cycle) - centre;
+    covariance += offset * (phases[cycle] - mean);
+    spread += offset * offset;
+  }
+  const double slope = covariance / spread;
+
+  const auto [low, high] = std::minmax_element(phases.begin(), phases.end());
+  return Phase{mean, *high - *low, slope * static_cast<double>(count - 1),
+               static_cast<int>(count)};
+}
+
+}  // namespace gcmeasure

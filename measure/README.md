@@ -18,13 +18,27 @@ Every command takes `--from T` and `--to T` in seconds to limit the window. Edge
 |---|---|---|
 | `freq FILE` | `[--col K] [--threshold V]` | `freq_mhz`, `period_ps` from the mean period of the rising edges, and `cycles` |
 | `duty FILE` | `[--col K] [--threshold V]` | `duty_min_pct`, `duty_max_pct`, `duty_mean_pct` over the cycles from one rising edge to the next |
-| `count FILE` | `--ref-col A --col B [--threshold V]` | `count_min`, `count_max` of the rising edges of B in each period of A, and `periods` |
+| `count FILE` | `--ref-col A --col B [--threshold V]` | `count_min`, `count_max` of the rising edges of B in each period of A, `periods`, and `count_total`, the edges of B over all those periods |
+| `phase FILE` | `--ref-col A --col B [--threshold V]` | `phase_mean_ps`, `phase_pp_ps` and `phase_drift_ps` of the rising edges of B against those of A, and `cycles` |
 | `dj FILE` | `--col K [--threshold V]` | `dj_pp_ps`, the peak-to-peak time-interval error of the rising edges against their least-squares line, and `tie_rms_ps` |
 | `spur FILE` | `--col K --fref HZ` | `carrier_mhz` and `ref_spur_dbc`, the larger sideband at the carrier plus or minus `fref` |
 | `power FILE` | `--col K --vdd V` | `power_mw`, the time average of -V·I of a supply source current |
 | `runs FILE` | `--clock-col A --col B [--threshold V]` | `longest_run` of equal values of B sampled at the rising edges of A, `samples` and `ones` |
 
 A missing file, a line that does not parse, too few edges or an empty window ends the command with exit status 2 and a message on stderr, and nothing is printed on stdout.
+
+## Phase
+
+Each rising edge of the reference A in the window is paired with the rising edge of B nearest to it, and the phase of that cycle is t(B) - t(A). A feedback that arrives late therefore reads positive. Because only the nearest edge is used, B can be the divided feedback or the oscillator itself. The feedback edges are searched over the whole file and not only the window, because a leading feedback edge can fall just before `--from`.
+
+| Figure | Meaning |
+|---|---|
+| `phase_mean_ps` | Mean phase over the cycles |
+| `phase_pp_ps` | Largest minus smallest phase |
+| `phase_drift_ps` | Slope of the least-squares line of phase against reference cycle number, times the number of cycles less one, positive when B slips later |
+| `cycles` | Reference edges used |
+
+At least 8 reference edges are needed. Every reference edge must have a B edge within half the mean reference period, otherwise the command fails. A missing feedback edge or a feedback that stops inside the window is therefore reported and never averaged away.
 
 ## Reference spur
 
