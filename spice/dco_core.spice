@@ -1,6 +1,7 @@
 Starved ring DCO core
 
-.subckt dco_stage in out tap vbp vbn enb band0 band1 band2 band3 band4 band5 vdd vss
+.subckt dco_stage in out tap vbp vbn enb band0 band1 band2 band3 band4 band5
++ sel0 sel1 sel2 sel3 sel4 sel5 vdd vss
 
 * starved inverter
 * Flicker-induced phase noise falls as the total gate area of the ring rises (A. Homayoun,
@@ -11,37 +12,33 @@ Starved ring DCO core
 * the band switches and wiring. The starving devices are only light limits, so most of the
 * range comes from the bands.
 * header: 180 um at L = 0.5 for low flicker noise, its drain stays within 0.4 V of vdd
-XHEAD top vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=30 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XHEAD top vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 mult=30 m=30 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * lvt at its shortest L: the standard PFET (|Vth| near 1 V) is too weak under the header
-XUP out in top vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XUP out in top vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 mult=8 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * L = 0.15 because at 0.3 the falling edge held the top band to 1.56 GHz against 2 GHz needed
-XDOWN out in bot vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XDOWN out in bot vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=4 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * footer: 150 um at L = 0.5, 15 times the vctrl diode, its drain stays below 0.35 V
-XFOOT bot vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=30 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* band select inverters
-* minimum inverters, static loads only
-XSELN0 sel0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSELP0 sel0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSELN1 sel1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSELP1 sel1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSELN2 sel2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSELP2 sel2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSELN3 sel3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSELP3 sel3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSELN4 sel4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSELP4 sel4 band4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSELN5 sel5 band5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSELP5 sel5 band5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFOOT bot vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=30 m=30 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * band switches
 * 0.5 um a unit: 5 kohm against 11.5 fF is 60 ps, and the off drain adds 0.4 fF
 XSW0 plate0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSW1 plate1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSW2 plate2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSW3 plate3 sel3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSW4 plate4 sel4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSW5 plate5 sel5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSW1 plate1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 mult=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSW2 plate2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 mult=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSW3 plate3 sel3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 mult=8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSW4 plate4 sel4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 mult=16 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSW5 plate5 sel5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 mult=32 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* changeover switches
+* Short an open bank's plate to its own node, on exactly when the ground switch is off. A
+* floating plate swung below ground and was pumped up through the switch's junction, which
+* drifted the ring by megahertz over microseconds after each band change.
+XCO0 out band0 plate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCO1 out band1 plate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCO2 out band2 plate2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCO3 out band3 plate3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCO4 out band4 plate4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCO5 out band5 plate5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * band capacitors
 * 11.5 fF unit, about 4 % of the top-band node, so 64 bands span about 4x with linear steps
@@ -73,9 +70,27 @@ Cw_tap tap vss 3f
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_up ck0 ck1 ck2 vdd vss
 
 * ring
-XSTAGE0 node2 node0 ck0 vbp vctrl enb band0 band1 band2 band3 band4 band5 vdd vss dco_stage
-XSTAGE1 node0 node1 ck1 vbp vctrl enb band0 band1 band2 band3 band4 band5 vdd vss dco_stage
-XSTAGE2 node1 node2 ck2 vbp vctrl enb band0 band1 band2 band3 band4 band5 vdd vss dco_stage
+XSTAGE0 node2 node0 ck0 vbp vctrl enb band0 band1 band2 band3 band4 band5
++ sel0 sel1 sel2 sel3 sel4 sel5 vdd vss dco_stage
+XSTAGE1 node0 node1 ck1 vbp vctrl enb band0 band1 band2 band3 band4 band5
++ sel0 sel1 sel2 sel3 sel4 sel5 vdd vss dco_stage
+XSTAGE2 node1 node2 ck2 vbp vctrl enb band0 band1 band2 band3 band4 band5
++ sel0 sel1 sel2 sel3 sel4 sel5 vdd vss dco_stage
+
+* band select inverters
+* one set for the three stages, minimum size, static loads only
+XSELN0 sel0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSELP0 sel0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSELN1 sel1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSELP1 sel1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSELN2 sel2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSELP2 sel2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSELN3 sel3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSELP3 sel3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSELN4 sel4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSELP4 sel4 band4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSELN5 sel5 band5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSELP5 sel5 band5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * enable inverter
 XENN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -83,17 +98,17 @@ XENP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 
 * reference diodes
 * lvt, 20 um at L = 1: 100 uA at about 0.9 V of vsg leaves the bias sink near 0.9 V
-XREF iref_dco iref_dco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XREF iref_dco iref_dco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 174 units of 0.5/2, 115 nA each, half an LSB
-XDACREF iref_dac iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=174 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDACREF iref_dac iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=174 m=174 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * main mirror into vctrl
 * twice the reference, 200 uA, so that an LSB of 230 nA is a usable unit cell
-XMAIN vctrl iref_dco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMAIN vctrl iref_dco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * vctrl diode and filter
 * 10 um at L = 0.5, 23 uA/um, the footer unit at 1/15 scale
-XDIODE vctrl vctrl vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XDIODE vctrl vctrl vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 460 fF MIM beside 2 pF of footer gates: a 2.3 to 3.9 ns lag against the 16 ns reference cycle
 XFILTER vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 m=1
 
@@ -134,14 +149,14 @@ XFINV7P fineb7 fine7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 
 * fine DAC cells
 * binary in units of the reference diode, bit k at 2^(k+1) units
-XCELL0 cell0 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCELL1 cell1 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCELL2 cell2 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCELL3 cell3 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCELL4 cell4 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCELL5 cell5 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCELL6 cell6 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=128 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCELL7 cell7 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=256 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCELL0 cell0 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCELL1 cell1 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCELL2 cell2 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCELL3 cell3 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=16 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCELL4 cell4 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=32 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCELL5 cell5 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=64 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCELL6 cell6 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=128 m=128 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCELL7 cell7 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=256 m=256 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * fine DAC steering
 * lvt, sized with the cell current to keep the cell drains within 0.1 V of vctrl
@@ -173,7 +188,7 @@ XPW1P prop_w1b prop_w1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 * proportional cells
 * one unit for w0 (half an LSB) and two for w1 (one LSB)
 XPCELL0 pcell0 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPCELL1 pcell1 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPCELL1 pcell1 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * proportional steering
 * to vctrl through two series switches only when prop_up and its weight bit are both high
@@ -195,5 +210,18 @@ Cw_node0 node0 vss 5f
 Cw_node1 node1 vss 5f
 * 75 um closing the ring
 Cw_node2 node2 vss 15f
+* band and select lines along the three stages, 75 um each
+Cw_band0 band0 vss 15f
+Cw_band1 band1 vss 15f
+Cw_band2 band2 vss 15f
+Cw_band3 band3 vss 15f
+Cw_band4 band4 vss 15f
+Cw_band5 band5 vss 15f
+Cw_sel0 sel0 vss 15f
+Cw_sel1 sel1 vss 15f
+Cw_sel2 sel2 vss 15f
+Cw_sel3 sel3 vss 15f
+Cw_sel4 sel4 vss 15f
+Cw_sel5 sel5 vss 15f
 
 .ends dco_core
