@@ -3,7 +3,7 @@
 * Compiled model path, written by scripts/build_cosim.sh
 .include $ROOT/build/cosim/gc_logic_model.spice
 
-* The deck includes the kit's standard-cell netlist for sky130_fd_sc_hd__buf_2.
+* The deck includes the kit's standard-cell netlist for its buf_1 and buf_2 cells.
 * d_cosim sets every input to 0 as the simulation starts, so the logic is
 * reset at time zero even where a deck ties rst_n high. The logic releases
 * its reset two clk_ref edges after rst_n rises, so a preset must still be
@@ -63,33 +63,32 @@ Abridge_out [ d_band0 d_band1 d_band2 d_band3 d_band4 d_band5 d_fine0 d_fine1 d_
 + d_range_limit
 + ] [ band0_bridge band1_bridge band2_bridge band3_bridge band4_bridge band5_bridge fine0_bridge
 + fine1_bridge fine2_bridge fine3_bridge fine4_bridge fine5_bridge fine6_bridge fine7_bridge
-+ prop_w0_bridge prop_w1_bridge prop_up_bridge msel_bridge s0_bridge s1_bridge locked_bridge
-+ cal_fail_bridge range_limit_bridge ] gc_dac
++ prop_w0_bridge prop_w1_bridge prop_up_bridge msel_bridge s0_bridge s1_bridge locked
++ cal_fail range_limit ] gc_dac
 
-* Kit drivers for every output
-Xout_band0 band0_bridge vss vss vdd vdd band0 sky130_fd_sc_hd__buf_2
-Xout_band1 band1_bridge vss vss vdd vdd band1 sky130_fd_sc_hd__buf_2
-Xout_band2 band2_bridge vss vss vdd vdd band2 sky130_fd_sc_hd__buf_2
-Xout_band3 band3_bridge vss vss vdd vdd band3 sky130_fd_sc_hd__buf_2
-Xout_band4 band4_bridge vss vss vdd vdd band4 sky130_fd_sc_hd__buf_2
-Xout_band5 band5_bridge vss vss vdd vdd band5 sky130_fd_sc_hd__buf_2
-Xout_fine0 fine0_bridge vss vss vdd vdd fine0 sky130_fd_sc_hd__buf_2
-Xout_fine1 fine1_bridge vss vss vdd vdd fine1 sky130_fd_sc_hd__buf_2
-Xout_fine2 fine2_bridge vss vss vdd vdd fine2 sky130_fd_sc_hd__buf_2
-Xout_fine3 fine3_bridge vss vss vdd vdd fine3 sky130_fd_sc_hd__buf_2
-Xout_fine4 fine4_bridge vss vss vdd vdd fine4 sky130_fd_sc_hd__buf_2
-Xout_fine5 fine5_bridge vss vss vdd vdd fine5 sky130_fd_sc_hd__buf_2
-Xout_fine6 fine6_bridge vss vss vdd vdd fine6 sky130_fd_sc_hd__buf_2
-Xout_fine7 fine7_bridge vss vss vdd vdd fine7 sky130_fd_sc_hd__buf_2
-Xout_prop_w0 prop_w0_bridge vss vss vdd vdd prop_w0 sky130_fd_sc_hd__buf_2
-Xout_prop_w1 prop_w1_bridge vss vss vdd vdd prop_w1 sky130_fd_sc_hd__buf_2
-Xout_prop_up prop_up_bridge vss vss vdd vdd prop_up sky130_fd_sc_hd__buf_2
-Xout_msel msel_bridge vss vss vdd vdd msel sky130_fd_sc_hd__buf_2
-Xout_s0 s0_bridge vss vss vdd vdd s0 sky130_fd_sc_hd__buf_2
-Xout_s1 s1_bridge vss vss vdd vdd s1 sky130_fd_sc_hd__buf_2
-Xout_locked locked_bridge vss vss vdd vdd locked sky130_fd_sc_hd__buf_2
-Xout_cal_fail cal_fail_bridge vss vss vdd vdd cal_fail sky130_fd_sc_hd__buf_2
-Xout_range_limit range_limit_bridge vss vss vdd vdd range_limit sky130_fd_sc_hd__buf_2
+* Kit drivers for the outputs into the analog blocks
+* A buf_1 drives each code line, which holds between reference edges and loads
+* about 15 fF. The status outputs leave the IP here and take no driver.
+Xout_band0 band0_bridge vss vss vdd vdd band0 sky130_fd_sc_hd__buf_1
+Xout_band1 band1_bridge vss vss vdd vdd band1 sky130_fd_sc_hd__buf_1
+Xout_band2 band2_bridge vss vss vdd vdd band2 sky130_fd_sc_hd__buf_1
+Xout_band3 band3_bridge vss vss vdd vdd band3 sky130_fd_sc_hd__buf_1
+Xout_band4 band4_bridge vss vss vdd vdd band4 sky130_fd_sc_hd__buf_1
+Xout_band5 band5_bridge vss vss vdd vdd band5 sky130_fd_sc_hd__buf_1
+Xout_fine0 fine0_bridge vss vss vdd vdd fine0 sky130_fd_sc_hd__buf_1
+Xout_fine1 fine1_bridge vss vss vdd vdd fine1 sky130_fd_sc_hd__buf_1
+Xout_fine2 fine2_bridge vss vss vdd vdd fine2 sky130_fd_sc_hd__buf_1
+Xout_fine3 fine3_bridge vss vss vdd vdd fine3 sky130_fd_sc_hd__buf_1
+Xout_fine4 fine4_bridge vss vss vdd vdd fine4 sky130_fd_sc_hd__buf_1
+Xout_fine5 fine5_bridge vss vss vdd vdd fine5 sky130_fd_sc_hd__buf_1
+Xout_fine6 fine6_bridge vss vss vdd vdd fine6 sky130_fd_sc_hd__buf_1
+Xout_fine7 fine7_bridge vss vss vdd vdd fine7 sky130_fd_sc_hd__buf_1
+Xout_prop_w0 prop_w0_bridge vss vss vdd vdd prop_w0 sky130_fd_sc_hd__buf_1
+Xout_prop_w1 prop_w1_bridge vss vss vdd vdd prop_w1 sky130_fd_sc_hd__buf_1
+Xout_prop_up prop_up_bridge vss vss vdd vdd prop_up sky130_fd_sc_hd__buf_1
+Xout_msel msel_bridge vss vss vdd vdd msel sky130_fd_sc_hd__buf_1
+Xout_s0 s0_bridge vss vss vdd vdd s0 sky130_fd_sc_hd__buf_1
+Xout_s1 s1_bridge vss vss vdd vdd s1 sky130_fd_sc_hd__buf_1
 
 .model gc_logic_vvp d_cosim simulation="ivlng" sim_args=[{gc_logic_vvp}] delay=10p
 

@@ -15,6 +15,9 @@ T_REF = 1.0 / F_REF
 PHASE_ERROR = 300e-12
 CYCLES = 180
 HELD = 64
+RUN_LIMIT = 6
+DRIFT_LIMIT_PS = 25.0
+CI_CORNERS = ("tt",)
 PRESET_GEAR = 3
 STEPS_PER_DCO_CYCLE = 50
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -134,8 +137,8 @@ def pll_instance():
 def control(corner, stop, vectors, data_name, step):
     return f"""
 .save {' '.join(vectors)}
-.options method=trap xtrtol=7 bypass=1
-.tran {step:.4g} {stop:.6g}
+.options method=trap bypass=0 xtrtol=7
+.tran {step:.4g} {stop:.6g} 0 {step:.4g}
 .control
 set num_threads=1
 set wr_singlescale
@@ -161,7 +164,7 @@ def dco_frequency(corner, band, fine, tag):
                         ("msel", corner.msel), ("s0", corner.swallow & 1), ("s1", corner.swallow >> 1)):
         deck += static_driver(name, name, level, corner)
     deck += pll_instance()
-    stop = 25e-9
+    stop = 18e-9
     step = 1.0 / (corner.target * STEPS_PER_DCO_CYCLE)
     deck += control(corner, stop, ["v(out)", "v(xpll.xdco.vctrl)"], f"{tag}.dat", step)
     path = corner.directory / f"{tag}.sp"
@@ -188,7 +191,6 @@ def last_value(path, column):
 
 def choose_band(corner):
     print(f"loop: choosing band and code for {corner.target / 1e6:.1f} MHz at {corner.name}", flush=True)
-    low, high = 0, 63
     cache = {}
 
     def at(band, fine):
@@ -197,25 +199,39 @@ def choose_band(corner):
             print(f"loop:   band {band:2d} code {fine:3d}: {cache[(band, fine)][0] / 1e6:8.2f} MHz", flush=True)
         return cache[(band, fine)]
 
-    # Find the band whose middle code lies nearest the target
-    if at(0, 128)[0] > corner.target or at(63, 128)[0] < corner.target:
-        nearest = 0 if at(0, 128)[0] > corner.target else 63
-        low = high = nearest
-    while high - low > 1:
-        middle = (low + high) // 2
-        if at(middle, 128)[0] <= corner.target:
-            low = middle
-        else:
-            high = middle
-    band = min((low, high), key=lambda b: abs(at(b, 128)[0] - corner.target))
+    # Find the band whose middle code lies nearest the target. The period is close to linear in
+    # the band's switched capacitance, so the search interpolates the period between the two
+    # measured bands that bracket the target and settles in two or three runs.
+    low, high = 0, 63
+    if at(low, 128)[0] > corner.target or at(high, 128)[0] < corner.target:
+        band = low if at(low, 128)[0] > corner.target else high
+    else:
+        while high - low > 1:
+            period_low, period_high = 1.0 / at(low, 128)[0], 1.0 / at(high, 128)[0]
+            guess = low + (period_low - 1.0 / corner.target) / (period_low - period_high) * (high - low)
+            guess = min(high - 1, max(low + 1, round(guess)))
+            if at(guess, 128)[0] <= corner.target:
+                low = guess
+            else:
+                high = guess
+            if high - low > 1 and abs(at(guess, 128)[0] - corner.target) < 0.02 * corner.target:
+                # Close the bracket on the other side of the guess
+                other = guess + 1 if guess == low else guess - 1
+                if at(other, 128)[0] <= corner.target:
+                    low = max(low, other)
+                else:
+                    high = min(high, other)
+        band = min((low, high), key=lambda b: abs(at(b, 128)[0] - corner.target))
 
-    # Estimate the code from the band's ends; the loop deck itself refines it
-    low_f, high_f = at(band, 0)[0], at(band, 255)[0]
-    if not low_f <= corner.target <= high_f:
-        fail(f"band {band} spans {low_f / 1e6:.1f} to {high_f / 1e6:.1f} MHz "
+    # Estimate the code from the slope toward the target; the loop deck itself refines it
+    centre = at(band, 128)[0]
+    end = 255 if corner.target > centre else 0
+    end_f = at(band, end)[0]
+    slope = (end_f - centre) / (end - 128)
+    fine = round(128 + (corner.target - centre) / slope)
+    if not 0 <= fine <= 255:
+        fail(f"band {band} reaches {end_f / 1e6:.1f} MHz at code {end} "
              f"and misses {corner.target / 1e6:.1f} MHz")
-    slope = (high_f - low_f) / 255.0
-    fine = round((corner.target - low_f) / slope)
     return band, fine, slope, at(band, 128)[1]
 
 
@@ -353,7 +369,15 @@ def refine_code(corner, band, fine, slope, vctrl):
 
 def main():
     corner = Corner()
+
+    # Keep the full run to tt in CI. It costs about 45 CPU-minutes a corner at 140 cycles, over the
+    # 30 that a corner may take, so ss and ff run it only from make loop until the specification's
+    # two-run form serves there.
+    if corner.name not in CI_CORNERS and os.environ.get("GATHERCLOCK_LOOP_ALL_CORNERS") != "1":
+        fail(f"the full transistor run at {corner.name} takes over 30 CPU-minutes and runs only from "
+             f"make loop CORNER={corner.name}; the two-run form is not built yet")
     started = time.time()
+    usage_start = resource.getrusage(resource.RUSAGE_CHILDREN)
     if not GCMEASURE.exists():
         fail(f"{GCMEASURE} is missing; run make tools")
 
@@ -392,17 +416,30 @@ def main():
     ever = measure("runs", data, "--clock-col", 1, "--col", 3, "--threshold", half, "--from", start)
     lock_rise = measure("edges", data, "--col", 3, "--threshold", half, "--from", start) if ever["ones"] else {}
 
+    phase = measure("phase", data, "--ref-col", 1, "--col", 5, "--threshold", half, *window)
+
+    # A slipping loop can still count N edges in every cycle, because its output edges sit
+    # hundreds of picoseconds from the reference edges, so the total and the drift are checked too.
     right_count = counts["count_min"] == corner.ndiv and counts["count_max"] == corner.ndiv
-    quiet = decisions["longest_run"] <= 6
+    right_total = counts["periods"] >= HELD - 1 and counts["count_total"] == corner.ndiv * counts["periods"]
+    steady = abs(phase["phase_drift_ps"]) <= DRIFT_LIMIT_PS
+    quiet = decisions["longest_run"] <= RUN_LIMIT
     held = lock_flag["ones"] == lock_flag["samples"]
-    locked = int(right_count and quiet and held)
+    locked = int(right_count and right_total and steady and quiet and held)
 
     print(f"count_min = {counts['count_min']:.0f}")
     print(f"count_max = {counts['count_max']:.0f}")
+    print(f"count_total = {counts['count_total']:.0f}")
+    print(f"count_periods = {counts['periods']:.0f}")
+    print(f"phase_drift_ps = {phase['phase_drift_ps']:.2f}")
+    print(f"phase_pp_ps = {phase['phase_pp_ps']:.2f}")
     print(f"longest_run = {decisions['longest_run']:.0f}")
     if "first_rise_s" in lock_rise:
         print(f"lock_cycle = {(lock_rise['first_rise_s'] - start) / T_REF:.1f}")
-    print(f"cpu_minutes = {cpu / 60:.2f}")
+    usage_end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_total = (usage_end.ru_utime + usage_end.ru_stime) - (usage_start.ru_utime + usage_start.ru_stime)
+    print(f"cpu_minutes_loop = {cpu / 60:.2f}")
+    print(f"cpu_minutes = {cpu_total / 60:.2f}")
     print(f"cosim_time_reversals = {reversals}")
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine}")
