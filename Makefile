@@ -6,6 +6,7 @@ CORNER ?= tt
 BUILD := build
 CMAKE_BUILD := $(BUILD)/cmake
 SIM = signoff sim $(CONFIG)
+EXTRA = signoff sim benches/characterisation.toml
 
 .PHONY: all deps tools cosim test logic char loop loop-behavioural check \
         dco_tune buffer divider bias bbpd ring_noise signoff pending clean
@@ -39,10 +40,10 @@ char:
 
 # Benches at one corner (CORNER=tt|ss|ff)
 loop: tools cosim
-	$(SIM) loop --corner $(CORNER)
+	GATHERCLOCK_LOOP_ALL_CORNERS=1 $(SIM) loop --corner $(CORNER)
 
 loop-behavioural: tools cosim
-	$(SIM) loop_behavioural --corner $(CORNER)
+	$(EXTRA) loop_behavioural --corner $(CORNER)
 
 dco_tune: tools
 	$(SIM) dco_tune --corner $(CORNER)
@@ -58,10 +59,11 @@ bias: deps
 
 bbpd: deps
 	$(SIM) bbpd_sense --corner $(CORNER)
-	$(SIM) bbpd_meta --corner $(CORNER)
+	$(EXTRA) bbpd_meta --corner $(CORNER) --out build/signoff/bbpd_meta
 
 ring_noise: tools
-	$(SIM) ring_noise --corner tt
+	$(EXTRA) ring_noise --corner tt
+	$(EXTRA) ring_noise_check --corner tt --out build/signoff/ring_noise_check
 
 # Whole sign-off of every configuration
 signoff: tools cosim

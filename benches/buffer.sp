@@ -10,8 +10,9 @@ Vcells cells 0 {vdd}
 Rcells cells cells_r 0.5
 Lcells cells_r vcell 1n
 
-* Enable, rising at 2 ns through a buf_2
-Ven en_source 0 pwl(0 0 2n 0 2.1n {vdd})
+* Enable, high from the start through a buf_2
+* The operating point then holds the settled bias, which took 150 ns to settle from a rising enable.
+Ven en_source 0 {vdd}
 Xen_buffer en_source 0 0 vcell vcell en sky130_fd_sc_hd__buf_2
 
 * Codes: band 42 (101010), fine 140 (10001100), prop_w 2'b10, prop_up 0, near 1187.5 MHz at tt
@@ -56,14 +57,15 @@ Cw_ck1 ck1 0 8f
 Xspare ck2 spare vdd 0 outbuf
 Cspare spare 0 50f
 
+.ic v(xdco.node0)=0
 .options method=trap
 .control
 set num_threads=1
 set wr_singlescale
-tran 17p 220n 0 17p
+tran 17p 65n 0 17p
 
 * Save the output for the post command, which measures the duty cycle
-* of every cycle from 180 ns, after the bias and the ring have settled
+* of every cycle from 35 ns, after the ring and its mirror node have settled
 wrdata buffer_out.txt v(out) v(ck0) i(Vbuffer_current)
 .endc
 .end

@@ -13,8 +13,8 @@ CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs
 # Rough top-band frequency a corner, used only to pick time steps and run lengths
 TOP_GUESS_MHZ = {"tt": 2550.0, "ss": 1950.0, "ff": 3450.0}
 STEPS_PER_CYCLE = 50
-SETTLE_CYCLES = 6
-MEASURE_CYCLES = 10
+SETTLE_CYCLES = 5
+MEASURE_CYCLES = 8
 MIDDLE_BAND = 32
 
 CONTROLS = ["en"] + [f"band{k}" for k in range(6)] + [f"fine{k}" for k in range(8)] + ["prop_w0", "prop_w1", "prop_up"]

@@ -8,7 +8,8 @@ import time
 
 import dcobench
 
-CODES = (0, 128, 255)
+CODES = (0, 255)
+MIDDLE_CODES = (127, 128, 129)
 STEP_CODES = (112, 144)
 JOBS = int(os.environ.get("DCO_TUNE_JOBS", "2"))
 
@@ -20,10 +21,13 @@ def main():
     started = time.time()
 
     # list every operating point
+    # Take the band ends at every band and the middle codes at the ends and the middle band.
+    # Code 128 at every band cost a third of the run and set no row.
+    middle = dcobench.MIDDLE_BAND
     points = [dcobench.point(settings, band, code, f"b{band}_c{code}")
               for band in range(64) for code in CODES]
-    middle = dcobench.MIDDLE_BAND
-    points += [dcobench.point(settings, middle, code, f"b{middle}_c{code}") for code in (127, 129)]
+    points += [dcobench.point(settings, band, 128, f"b{band}_c128") for band in (0, 63)]
+    points += [dcobench.point(settings, middle, code, f"b{middle}_c{code}") for code in MIDDLE_CODES]
     points.append(dcobench.point(settings, middle, 128, f"b{middle}_c128_up", prop_w=2, prop_up=1))
     points.append(dcobench.point(settings, middle, 128, f"b{middle}_c128_off", en=0))
     print(f"dco_tune {corner}: {len(points)} points in {JOBS} decks", flush=True)
@@ -44,6 +48,7 @@ def main():
         if entry["bits"]["en"]:
             frequency[entry["tag"]] = dcobench.frequency_mhz(entry)
     table = {(band, code): frequency[f"b{band}_c{code}"] for band in range(64) for code in CODES}
+    table.update({(band, 128): frequency[f"b{band}_c128"] for band in (0, middle, 63)})
 
     # write the table for the loop bench
     with open(folder / "dco_table.csv", "w", newline="") as handle:
@@ -55,8 +60,9 @@ def main():
     # band figures
     overlap = min((table[band, 255] - table[band + 1, 0]) / (table[band, 255] - table[band, 0])
                   for band in range(63))
-    step = max(100.0 * (table[band + 1, 128] / table[band, 128] - 1.0) for band in range(63))
-    spans = [100.0 * (table[band, 255] - table[band, 0]) / table[band, 128] for band in range(64)]
+    centres = [0.5 * (table[band, 0] + table[band, 255]) for band in range(64)]
+    step = max(100.0 * (centres[band + 1] / centres[band] - 1.0) for band in range(63))
+    spans = [100.0 * (table[band, 255] - table[band, 0]) / centres[band] for band in range(64)]
 
     # gains at the middle band
     centre = table[middle, 128]

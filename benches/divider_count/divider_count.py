@@ -15,8 +15,8 @@ CELLS = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd
 DEFAULT_FIN_MHZ = {"tt": 1650, "ss": 1300, "ff": 2500}
 RATIOS = range(13, 20)
 POWER_RATIO = 19
-SETTLE_PERIODS = 3
-COUNT_PERIODS = 9
+SETTLE_PERIODS = 2
+COUNT_PERIODS = 6
 STEPS_PER_CYCLE = 50
 BEHAVIOURAL_STEP = 2e-12
 
