@@ -17,27 +17,12 @@ gatherclock is an integer-N bang-bang digital PLL for the PHY of a wide memory i
 
 ## Results
 
-Each figure names the run that made it. "CI sign-off" is `signoff run signoff/gatherclock.toml` inside `make check` on a clean clone, run on 2026-12-20 before the last commits, which changed only documents and the pending list. Every figure here comes from the schematic: ngspice on the hand-written transistor netlists with junction areas and estimated wire loads, since no block is drawn yet, and no figure comes from the model yet. Random jitter and phase noise are estimates from simulated sensitivities and device noise. The loop's figures come from the closed loop on transistors, with the logic co-simulated in Icarus; the jitter of that noiseless run is deterministic jitter only.
+Every figure below comes from the schematic, ngspice on the hand-written transistor netlists with junction areas and estimated wire loads, since no block is drawn yet. No figure comes from the model yet. The loop's figures come from the closed loop on transistors with the logic co-simulated in Icarus. That run is noiseless, so its jitter is deterministic jitter only. The table is written by `scripts/results_table.py` from the logs of the sign-off run that it names, and a cell reads "not printed" where that run printed no such figure (the loop prints jitter, spur, duty and power only once it has locked by the bench's criterion).
 
-| Figure | tt | ss | ff | Limit | Run |
-|---|---|---|---|---|---|
-| Lowest frequency, band 0 at code 0 | 497.1 MHz | 369.7 MHz | 653.6 MHz | ≤ 812.5 MHz | `dco_tune`, CI sign-off, schematic |
-| Highest frequency, band 63 at code 255 | 2593.8 MHz | 1986.2 MHz | 3494.7 MHz | ≥ 1187.5 MHz | `dco_tune`, CI sign-off, schematic |
-| Least band overlap, share of the fine range | 0.452 | 0.342 | 0.537 | ≥ 0.25 | `dco_tune`, CI sign-off, schematic |
-| Largest band step | 4.08 % | 4.12 % | 4.24 % | ≤ 5 % (plan) | `dco_tune`, CI sign-off, schematic |
-| Fine span, least and greatest band | 6.7 to 12.9 % | 4.7 to 8.8 % | 8.6 to 17.9 % | about 8 % (plan) | `dco_tune`, CI sign-off, schematic |
-| Fine step K_lsb/f at the middle band | 4.59e-4 | 3.33e-4 | 6.70e-4 | 3.1e-4 (plan) | `dco_tune`, CI sign-off, schematic |
-| DCO supply current at the middle band | 3.21 mA | 2.66 mA | 3.92 mA | 7 mW (budget) | `dco_tune`, CI sign-off, schematic |
-| Output duty under mismatch, 12 samples a corner | 48.5 to 51.8 % over all corners | | | 45 to 55 % | `buffer`, CI sign-off, schematic |
-| Divider counts N = 13 to 19 at 1.1× the top frequency | yes, at 2853 MHz | yes, at 2185 MHz | yes, at 3844 MHz | all N | `divider`, CI sign-off, schematic |
-| Closed loop: `locked` (bench criterion) | 0 | 0 | 0 | 1 | `loop`, CI sign-off, schematic |
-| Closed loop: logic's `locked` rose at | cycle 86 of 180 | never | never | | `loop`, CI sign-off, schematic |
-| Closed loop: longest run of equal decisions, last 64 cycles | 15 | 64 | 21 | ≤ 6 | `loop`, CI sign-off, schematic |
-| Closed loop: CPU time of the 180-cycle transistor run | 22.6 min | 20.9 min | 20.4 min | 25 min a corner | `loop`, CI sign-off, schematic, on a loaded machine |
-| Ring phase noise at 100 kHz, 1 MHz, 10 MHz (estimate) | -72.6, -100.3, -125.4 dBc/Hz | | | | `ring_noise` at tt, schematic, before the last tap-inverter change |
-| Ring random jitter, 10 kHz to 30 MHz behind an ideal 2 MHz loop (estimate) | 1.81 ps rms | | | 5 ps (budget) | `ring_noise` at tt, schematic, before the last tap-inverter change |
+<!-- results: written by scripts/results_table.py from a sign-off run; do not edit by hand -->
+<!-- results end -->
 
-The loop was first closed on the behavioural DCO and divider (`make loop-behavioural`, the other blocks on transistors, fitted at tt). That run, made with an earlier loop filter (proportional weight 1.5 LSB and no dither of the integral's fraction), met the bench's lock criterion at tt: `locked` rose at cycle 107, the longest run of equal decisions was 5, and the deterministic jitter read 28.9 ps peak to peak, which includes up to 5 ps of edge placement by the behavioural divider's time step. On transistors the loop does not lock yet by the bench's criterion at any corner, so its jitter, spur, duty and power figures are not printed; `signoff/pending` gives the reasons. The C++ loop model is not built yet, so no figure comes from the model.
+The loop bench starts from a preset band and code in gear Kp = 2 with a 300 ps phase error, runs 140 reference cycles and judges the last 64. `locked` is 1 only when the logic's own `locked` is high through those 64 cycles, every cycle holds exactly N output edges and the total is N times the cycles, no run of more than 6 equal decisions falls in the window, and the phase of `fb` against `clk_ref` drifts by at most 25 ps across it. The ring's phase-noise estimate (`make ring_noise`) has not been run again on the current core, so no ring noise figure is given here.
 
 The rows that are not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -47,10 +32,10 @@ You need the machine's EDA tools on `PATH` (ngspice 45, Icarus Verilog, Verilato
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the tools and the logic's co-simulation model, then runs the closed loop on transistors at tt and prints its figures (about 20 minutes). `CORNER=ss` or `CORNER=ff` picks another corner. |
+| `make loop` | Builds the tools and the logic's co-simulation model, then runs the closed loop on transistors at tt and prints its figures (about 30 minutes of one core). `CORNER=ss` or `CORNER=ff` picks another corner. |
 | `make check` | Runs the unit tests, the logic bench and `signoff run` on every configuration in `signoff/`. This is what CI runs. |
 
-One target runs each bench at one corner: `make dco_tune`, `make buffer`, `make divider`, `make bias`, `make bbpd`, `make ring_noise` and `make logic`. `make char` writes the kit's gm/ID and inverter delay tables to `build/char/`.
+One target runs each bench at one corner: `make dco_tune`, `make buffer`, `make divider`, `make bias`, `make bbpd`, `make ring_noise` and `make logic`. The benches that set no row of the specification (the phase detector's metastability search, the ring noise estimate and its check, and `make loop-behavioural`) are configured in `benches/characterisation.toml` and run only from these targets, not in CI. `make char` writes the kit's gm/ID and inverter delay tables to `build/char/`.
 
 ## Sign-off
 
