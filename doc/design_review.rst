@@ -103,3 +103,88 @@ Second review
      - medium
      - The weights are doubled to w = ½·prop_w0 + 1·prop_w1 LSB, with 1 LSB by default, so a decision moves the DCO by ±½ LSB.
      - ``dco_core`` and the logic's ``prop_w`` reset value of 2'b10. The DCO bench prints the proportional step at the middle band.
+
+Review of the first loop
+------------------------
+
+The first landing was reviewed by reading its netlists, benches, logic and measurement code and by simulating in copies of the project. Rows whose fix or test is still to come name their key in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A band capacitor whose switch is off floats, dips below ground with its node and is pumped up through the switch's junction. At ss the ring drifted 2.2 MHz in 2 µs at held codes and 3.7 MHz after a band switch, faster than tracking follows.
+     - high
+     - A changeover NMOS per bank and stage shorts an open plate to its node.
+     - The closed loop at ss. The 2 µs held-code drift bench is not built yet (``drift_after_band_switch``).
+   * - F2
+     - The fine DAC and the proportional cell reach the ring through two poles (``vctrl`` 1.5 ns, ``vbp`` 4.6 ns at tt), so a quarter to a third of a proportional step lands in the next reference cycle.
+     - high
+     - Not fixed yet (``proportional_lag``).
+     - The transistor loop prints DJ. The lag at every corner comes with the model's block benches.
+   * - F3
+     - Crossing code 127↔128 kicks the phase 7 to 10 ps, because the dump node sits 31 to 47 mV above ``vctrl``.
+     - medium
+     - Not fixed yet (``carry_kick``).
+     - A fine step across 127↔128 both ways, not built yet.
+   * - F4
+     - The DAC cells use ``m`` without ``mult``, so a mismatch run draws one threshold per array.
+     - medium
+     - ``mult`` on every arrayed device of the core.
+     - A DAC mismatch run is not built yet (``dac_mismatch``).
+   * - F5
+     - CI went green although the loop bench timed out at every corner, and the pending reasons described runs that never finished.
+     - high
+     - The benches spend no time where no figure is read, benches that set no row run as make targets, and CI prints the CPU minutes of ``make check`` and of each loop corner.
+     - ``.ci/run``.
+   * - F6
+     - README figures that no run made.
+     - medium
+     - The results table is written from a sign-off run's logs by ``scripts/results_table.py`` and names the run.
+     - The README's results section.
+   * - F7
+     - The listed miss of the compact equations named the wrong cause. The whole gap is flicker of the inverter NMOS during the falling edge, which the equations do not sample.
+     - low
+     - The pending reason is corrected. Testing the white and flicker parts apart is not built yet (``noise_parts``).
+     - ``ctest:pnoise.Estimator.BenchCaseAgreesWithCompactEquations`` stays a listed miss.
+   * - F8
+     - Swapped currents in the compact equations, and a crash in the noise tool's failure tests, pass every test. No test pins the committed case's figures.
+     - low
+     - Not fixed yet (``noise_tests``).
+     - The tests themselves.
+   * - F9
+     - The behavioural DCO lag and the divider delays are constants fitted on other runs.
+     - medium
+     - The behavioural loop left CI and runs as a make target. Fitting at the corner comes with the model (``gatherclock:spec:relock_time``).
+     - The model bench, not built yet.
+   * - F10
+     - No configuration judges the drawn core's row.
+     - medium
+     - ``signoff/dco_core.toml``, with no layout yet.
+     - ``signoff run signoff/dco_core.toml`` in CI, its row pending (``dco_core:spec:range_high_drawn``).
+   * - F11
+     - The bias bench loads ``iref_dac`` with 256 units where the DCO has 174, without the mirrors' gates.
+     - low
+     - Each output carries its real diode and the gates that it drives.
+     - Row ``bias_starts``.
+   * - F12
+     - Device bypass in the loop deck made 7.7 ps rms of ``fb`` period wander and a frequency that depended on the time step.
+     - high
+     - ``bypass=0`` in the loop decks, ngspice's default truncation tolerance, 50 steps a DCO cycle.
+     - The convergence bench is not built yet (``step_convergence``). A hand run of the oscillator deck at tt moved 0.11 % from 50 to 200 steps a cycle.
+   * - F13
+     - The loop bench's lock criterion passed a loop slipping hundreds of picoseconds.
+     - medium
+     - ``locked`` also needs the window's edge total and a phase drift of ``fb`` within 25 ps.
+     - The loop bench prints ``count_total`` and ``phase_drift_ps``.
+   * - F14
+     - The Icarus logic bench misses four of sixteen single changes to the RTL and checks against the plan's gains.
+     - medium
+     - Not fixed yet. The bench around the C++ model comes with the model (``logic``).
+     - ``gatherclock:spec:logic_bench``.

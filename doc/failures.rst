@@ -30,6 +30,12 @@ Band-bank mismatch drawn once per bank
 Behavioural DCO stalled at the operating point
    Under the ``hsa`` compatibility mode, ``u(time)`` left the phase integrator at 4e20 at the operating point and the run stopped with "timestep too small". Ternary expressions replace it.
 
+Band capacitors that drift at ss
+   With the loop's codes held, the ring at ss ran 3.5 MHz (0.3 %) faster after 750 ns than at the start. The plates of the band capacitors that are switched out float, swing below ground with the node, and are pumped up through their switch's drain junction, climbing from 0.28 V to 0.40 V over a microsecond. The drift outran the integral path in the loop run at ss. A resistor to mid-rail still drifts. Each bank now has a changeover switch, a minimum NMOS from the node to the plate that is on exactly when the ground switch is off, so an open bank is shorted to its own node and holds no charge.
+
+DAC cells drawn with one mismatch
+   The DAC cells and the other arrayed transistors of the core used ``m`` without ``mult``, the slip already fixed for the MIM banks, so a mismatch run drew one threshold for a whole array and overstated bit 7's mismatch 16 times. Every arrayed device now also sets ``mult``.
+
 Divider
 -------
 
@@ -69,9 +75,6 @@ Long decision runs in tracking
 Reset missed in co-simulation
    In the loop deck the logic's reset input was low from time zero, so Icarus saw no falling edge, the registers never reset and ``prop_w`` stayed at 0. The deck now pulses the reset low after time zero.
 
-Band capacitors that drift at ss
-   With the loop's codes held, the ring at ss ran 3.5 MHz (0.3 %) faster after 750 ns than at the start. The plates of the band capacitors that are switched out float, and each rectifies the node's swing through its switch's drain junction, climbing from 0.28 V to 0.40 V over a microsecond. The drift outruns the integral path in the loop run at ss. This is still open. A defined bias on the open plates, or presetting them in the loop run as the mirror node is preset, are the candidates.
-
 Benches and tools
 -----------------
 
@@ -97,7 +100,22 @@ XSPICE delays
    ``d_cosim`` and the bridges default to 1 ns of delay. Every delay is set explicitly (10 ps in, 100 ps edges out).
 
 XSPICE time-step tolerance
-   With XSPICE devices present ngspice drops ``trtol`` to 1, which tripled the time points of the loop run. The loop decks set ``xtrtol=7``.
+   With XSPICE devices present ngspice drops ``trtol`` to 1, which tripled the time points of the loop run. The loop decks set ``xtrtol=7``, which restores ngspice's own default truncation tolerance.
+
+Simulator noise in the loop deck
+   The loop deck ran with device bypass (``bypass=1``), which every other deck leaves off. Bypassed devices keep stale currents, and the review of the first loop measured in a held-code loop deck at ff 7.7 ps rms of ``fb`` period wander and about one LSB of ``vctrl`` jitter from one reference cycle to the next, against 1.4 ps without it, so tracking chased simulator noise. The loop decks now run with ``bypass=0``, as the block benches do. In a hand run of the oscillator deck at tt (band 42, code 128), the frequency moved by 0.11 % from 50 to 200 steps a cycle and by 0.02 % from 100 to 200, and the run took 1.75 times as long at 100 steps as at 50. The loop corrects a fixed frequency error of that size, so the decks keep 50 steps a cycle.
+
+Lock criterion that passed a slipping loop
+   The loop bench asked for exactly N output edges in every reference cycle, but in lock the output edges sit 350 to 850 ps from the ``clk_ref`` edges, so a slip of hundreds of picoseconds inside the held window still counted N each cycle. ``locked`` now also needs the window's edge total and a phase drift of ``fb`` against ``clk_ref`` of at most 25 ps across the window, read by the least-squares line through the cycle-by-cycle phase (``gcmeasure phase``).
+
+Benches over the CPU budget
+   A clean-clone CI run on a loaded machine timed out the loop bench at 40 minutes at every corner, and the pending list then described results that the run had not made. The benches spent their time where no figure was read: the buffer bench let the bias settle for 150 ns from a rising enable before a 40 ns window, the tuning bench ran code 128 at every band, and the divider counted nine periods after three of settling. The buffer bench now starts from the operating point with the enable high, which holds the settled bias, and measures from 35 ns. The tuning bench runs code 128 only where a figure reads it, and the divider counts six periods after two. Benches that set no row (the phase detector's metastability search, the ring noise estimate and its check, the behavioural loop) moved to ``benches/characterisation.toml`` and run as make targets. CI prints the CPU minutes of ``make check`` and of each loop corner.
+
+Results that no run made
+   The README's results table carried figures from runs that were not the named one, among them loop figures from a run that had timed out. The table is now written by ``scripts/results_table.py`` from a sign-off run's own logs, and names that run.
+
+Bias bench loads
+   The bias bench loaded ``iref_dac`` with a 256-unit diode where the DCO has 174, and left out the gates of the mirrors that each reference drives. Each output now carries its real diode and the gates of the main mirror, the 510 DAC cell units and the 3 proportional units. The bias still starts at ss.
 
 Supply ringing in block benches
    1 nH against 10 pF with no damping resonated at 1.6 GHz, at the divider's input frequency, and an ss run stopped with "timestep too small". The benches use 200 pF of decoupling with 1 Ω in series.
