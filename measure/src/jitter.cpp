@@ -8,27 +8,32 @@
 
 namespace gcmeasure {
 
-std::vector<double> time_interval_error(const std::vector<double>& edges) {
-  const std::size_t count = edges.size();
-  if (count < 3) throw MeasureError("too few edges: need 3 for a line fit");
-
-  // Fit t = mean + slope * (k - centre)
+Line fit_line(const std::vector<double>& values) {
+  const std::size_t count = values.size();
   const double centre = 0.5 * static_cast<double>(count - 1);
   double mean = 0;
-  for (double edge : edges) mean += edge;
+  for (double value : values) mean += value;
   mean /= static_cast<double>(count);
   double covariance = 0;
   double spread = 0;
   for (std::size_t index = 0; index < count; ++index) {
     const double offset = static_cast<double>(index) - centre;
-    covariance += offset * (edges[index] - mean);
+    covariance += offset * (values[index] - mean);
     spread += offset * offset;
   }
-  const double slope = covariance / spread;
+  return Line{mean, covariance / spread};
+}
 
+std::vector<double> time_interval_error(const std::vector<double>& edges) {
+  const std::size_t count = edges.size();
+  if (count < 3) throw MeasureError("too few edges: need 3 for a line fit");
+
+  // Take each edge's distance from the line through all of them
+  const Line line = fit_line(edges);
+  const double centre = 0.5 * static_cast<double>(count - 1);
   std::vector<double> error(count);
   for (std::size_t index = 0; index < count; ++index)
-    error[index] = (edges[index] - mean) - slope * (static_cast<double>(index) - centre);
+    error[index] = (edges[index] - line.mean) - line.slope * (static_cast<double>(index) - centre);
   return error;
 }
 

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "edges.h"
+#include "jitter.h"
 
 namespace gcmeasure {
 
@@ -48,22 +49,11 @@ Phase measure_phase(const Signal& reference, double reference_threshold, const S
     }
   }
 
-  // Fit phase = mean + slope * (cycle - centre)
-  const double centre = 0.5 * static_cast<double>(count - 1);
-  double mean = 0;
-  for (double value : phases) mean += value;
-  mean /= static_cast<double>(count);
-  double covariance = 0;
-  double spread = 0;
-  for (std::size_t cycle = 0; cycle < count; ++cycle) {
-    const double offset = static_cast<double>(cycle) - centre;
-    covariance += offset * (phases[cycle] - mean);
-    spread += offset * offset;
-  }
-  const double slope = covariance / spread;
+  // Fit a line through the phases
+  const Line line = fit_line(phases);
 
   const auto [low, high] = std::minmax_element(phases.begin(), phases.end());
-  return Phase{mean, *high - *low, slope * static_cast<double>(count - 1),
+  return Phase{line.mean, *high - *low, line.slope * static_cast<double>(count - 1),
                static_cast<int>(count)};
 }
 
