@@ -9,6 +9,10 @@ Xdecap vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=40 m=40
 Vcells cells 0 {vdd}
 Rcells cells cells_r 0.5
 Lcells cells_r vcell 1n
+* The kit cells' rail needs damped decoupling too. Without it the bond wire rang with the
+* enable buffer and dropped the enable in some mismatch samples, which stopped the ring.
+Ccells vcell cells_decap 200p
+Rcells_decap cells_decap 0 1
 
 * Enable, high from the start through a buf_2
 * The operating point then holds the settled bias, which took 150 ns to settle from a rising enable.
@@ -16,25 +20,43 @@ Ven en_source 0 {vdd}
 Xen_buffer en_source 0 0 vcell vcell en sky130_fd_sc_hd__buf_2
 
 * Codes: band 42 (101010), fine 140 (10001100), prop_w 2'b10, prop_up 0, near 1187.5 MHz at tt
-* Each input takes the HI or the LO pin of its own tie cell (pins: VGND VNB VPB VPWR HI LO).
-* Swap the two nets of a line to flip that bit.
-Xtie_band0 0 0 vcell vcell open_band0 band0 sky130_fd_sc_hd__conb_1
-Xtie_band1 0 0 vcell vcell band1 open_band1 sky130_fd_sc_hd__conb_1
-Xtie_band2 0 0 vcell vcell open_band2 band2 sky130_fd_sc_hd__conb_1
-Xtie_band3 0 0 vcell vcell band3 open_band3 sky130_fd_sc_hd__conb_1
-Xtie_band4 0 0 vcell vcell open_band4 band4 sky130_fd_sc_hd__conb_1
-Xtie_band5 0 0 vcell vcell band5 open_band5 sky130_fd_sc_hd__conb_1
-Xtie_fine0 0 0 vcell vcell open_fine0 fine0 sky130_fd_sc_hd__conb_1
-Xtie_fine1 0 0 vcell vcell open_fine1 fine1 sky130_fd_sc_hd__conb_1
-Xtie_fine2 0 0 vcell vcell fine2 open_fine2 sky130_fd_sc_hd__conb_1
-Xtie_fine3 0 0 vcell vcell fine3 open_fine3 sky130_fd_sc_hd__conb_1
-Xtie_fine4 0 0 vcell vcell open_fine4 fine4 sky130_fd_sc_hd__conb_1
-Xtie_fine5 0 0 vcell vcell open_fine5 fine5 sky130_fd_sc_hd__conb_1
-Xtie_fine6 0 0 vcell vcell open_fine6 fine6 sky130_fd_sc_hd__conb_1
-Xtie_fine7 0 0 vcell vcell fine7 open_fine7 sky130_fd_sc_hd__conb_1
-Xtie_prop_w0 0 0 vcell vcell open_prop_w0 prop_w0 sky130_fd_sc_hd__conb_1
-Xtie_prop_w1 0 0 vcell vcell prop_w1 open_prop_w1 sky130_fd_sc_hd__conb_1
-Xtie_prop_up 0 0 vcell vcell open_prop_up prop_up sky130_fd_sc_hd__conb_1
+* The codes hold still through the run, so each is driven from a source through 50 ohm.
+* With kit tie cells on the cells' rail, that rail swung from 1.3 to 2.9 V in some mismatch
+* samples and the ring lost its oscillation.
+Vband0 band0_source 0 {0*vdd}
+Rband0 band0_source band0 50
+Vband1 band1_source 0 {1*vdd}
+Rband1 band1_source band1 50
+Vband2 band2_source 0 {0*vdd}
+Rband2 band2_source band2 50
+Vband3 band3_source 0 {1*vdd}
+Rband3 band3_source band3 50
+Vband4 band4_source 0 {0*vdd}
+Rband4 band4_source band4 50
+Vband5 band5_source 0 {1*vdd}
+Rband5 band5_source band5 50
+Vfine0 fine0_source 0 {0*vdd}
+Rfine0 fine0_source fine0 50
+Vfine1 fine1_source 0 {0*vdd}
+Rfine1 fine1_source fine1 50
+Vfine2 fine2_source 0 {1*vdd}
+Rfine2 fine2_source fine2 50
+Vfine3 fine3_source 0 {1*vdd}
+Rfine3 fine3_source fine3 50
+Vfine4 fine4_source 0 {0*vdd}
+Rfine4 fine4_source fine4 50
+Vfine5 fine5_source 0 {0*vdd}
+Rfine5 fine5_source fine5 50
+Vfine6 fine6_source 0 {0*vdd}
+Rfine6 fine6_source fine6 50
+Vfine7 fine7_source 0 {1*vdd}
+Rfine7 fine7_source fine7 50
+Vprop_w0 prop_w0_source 0 {0*vdd}
+Rprop_w0 prop_w0_source prop_w0 50
+Vprop_w1 prop_w1_source 0 {1*vdd}
+Rprop_w1 prop_w1_source prop_w1 50
+Vprop_up prop_up_source 0 {0*vdd}
+Rprop_up prop_up_source prop_up 50
 
 * Bias and ring
 Xbias en iref_dco iref_dac vdd 0 bias

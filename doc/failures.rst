@@ -75,6 +75,15 @@ Long decision runs in tracking
 Reset missed in co-simulation
    In the loop deck the logic's reset input was low from time zero, so Icarus saw no falling edge, the registers never reset and ``prop_w`` stayed at 0. The deck now pulses the reset low after time zero.
 
+Lock that rose after the held window began at tt
+   In a 140-cycle run of the loop on transistors at tt, the loop had settled by the held window, with runs of at most 4 equal decisions and 14 ps of ``fb`` phase peak to peak, but the logic's ``locked`` rose only at cycle 102, so the bench's criterion failed. The bench places the reference pin 300 ps after a feedback edge, which puts ``clk_ref`` 443 ps after it, and the loop locks with ``fb`` about 130 ps after ``clk_ref``, so 27 early decisions slewed about 570 ps. The integral's overshoot then gave a run of 11, and the shift to tracking left a run of 15, because the integral error that gear Kp = 2 leaves is more than the proportional cell's ±½ LSB can hold. The run now lasts 180 cycles at tt. Three times as fast a ``vbp`` pole (the header bias devices at three times the width) was tried in the same run: ``locked`` rose at cycle 91, with runs up to 6 and 18.7 ps of phase, so it was not kept.
+
+Long runs at ss
+   In the 140-cycle run at ss the tracking limit cycle ran 7 late and 3 early decisions, with the phase moving 2 to 7 ps a cycle one way and 7 to 15 ps the other, so the logic never asserted ``locked``. The integral's mean lay below the target, and at Ki = 1/32 LSB it was still converging at the end of the run. This is still open.
+
+Limit cycle of 30.7 ps at ff
+   At ff the loop locked at cycle 70 with runs of at most 5, but the output's deterministic jitter read 30.7 ps peak to peak against 25 ps. This is still open, with the proportional path's lag as the first suspect.
+
 Benches and tools
 -----------------
 
@@ -116,6 +125,12 @@ Results that no run made
 
 Bias bench loads
    The bias bench loaded ``iref_dac`` with a 256-unit diode where the DCO has 174, and left out the gates of the mirrors that each reference drives. Each output now carries its real diode and the gates of the main mirror, the 510 DAC cell units and the 3 proportional units. The bias still starts at ss.
+
+Loop decks run outside sign-off
+   Loop decks rerun by hand with ngspice missed the start-up file that ``signoff`` writes, which sets ``ngbehavior=hsa`` for the kit. The oscillator then ran 1.4 % (ss) and 8 % (ff) away from the presets that the bench had chosen under ``signoff``, and both loops ran away. Decks are now run only through ``signoff sim`` or the make targets.
+
+Enable dropped in the buffer bench
+   In a sign-off run of the buffer bench started from the operating point, 14 of 36 mismatch samples lost or distorted their oscillation, and 4 of those failed with "timestep too small". The kit cells' rail came through 1 nH with no decoupling, it rang with the enable buffer, and the enable fell to 0 V about 15 ns into the run, which stopped the ring. The rail now has 200 pF with 1 Ω in series, as the other benches have.
 
 Supply ringing in block benches
    1 nH against 10 pF with no damping resonated at 1.6 GHz, at the divider's input frequency, and an ss run stopped with "timestep too small". The benches use 200 pF of decoupling with 1 Ω in series.
