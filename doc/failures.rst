@@ -130,7 +130,7 @@ Loop decks run outside sign-off
    Loop decks rerun by hand with ngspice missed the start-up file that ``signoff`` writes, which sets ``ngbehavior=hsa`` for the kit. The oscillator then ran 1.4 % (ss) and 8 % (ff) away from the presets that the bench had chosen under ``signoff``, and both loops ran away. Decks are now run only through ``signoff sim`` or the make targets.
 
 Enable dropped in the buffer bench
-   In a sign-off run of the buffer bench started from the operating point, 14 of 36 mismatch samples lost or distorted their oscillation, and 4 of those failed with "timestep too small". The kit cells' rail came through 1 nH with no decoupling, it rang with the enable buffer, and the enable fell to 0 V about 15 ns into the run, which stopped the ring. The rail now has 200 pF with 1 Ω in series, as the other benches have.
+   In a sign-off run of the buffer bench started from the operating point, 14 of 36 mismatch samples lost or distorted their oscillation, and 4 of those failed with "timestep too small". The kit cells' rail came through 1 nH with no decoupling and fed the enable buffer and the tie cells of the codes. In a failing sample the enable fell to 0 V about 15 ns into the run, which stopped the ring. With 200 pF and 1 Ω on the rail the rail still swung from 1.3 to 2.9 V in a sample at ff, so the codes are now driven from sources through 50 Ω, as in the tuning bench, and the rail keeps its decoupling. All 36 samples then ran, within 49.2 to 52.0 %.
 
 Supply ringing in block benches
    1 nH against 10 pF with no damping resonated at 1.6 GHz, at the divider's input frequency, and an ss run stopped with "timestep too small". The benches use 200 pF of decoupling with 1 Ω in series.
