@@ -20,9 +20,40 @@ gatherclock is an integer-N bang-bang digital PLL for the PHY of a wide memory i
 Every figure below comes from the schematic, ngspice on the hand-written transistor netlists with junction areas and estimated wire loads, since no block is drawn yet. No figure comes from the model yet. The loop's figures come from the closed loop on transistors with the logic co-simulated in Icarus. That run is noiseless, so its jitter is deterministic jitter only. The table is written by `scripts/results_table.py` from the logs of the sign-off run that it names, and a cell reads "not printed" where that run printed no such figure (the loop prints jitter, spur, duty and power only once it has locked by the bench's criterion).
 
 <!-- results: written by scripts/results_table.py from a sign-off run; do not edit by hand -->
+
+Run: CI sign-off, `.ci/run` on a clean clone of commit db431f5 on 2026-12-20 with an empty HOME (2598 s of wall time on 8 cores, 94.1 CPU-minutes in `make check`); later commits changed only this README.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lowest frequency, band 0 at code 0 | 496.0 MHz | 368.8 MHz | 652.2 MHz | ≤ 812.5 MHz |
+| Highest frequency, band 63 at code 255 | 2525.9 MHz | 1933.8 MHz | 3394.9 MHz | ≥ 1187.5 MHz |
+| Least band overlap, share of the fine range | 0.467 | 0.304 | 0.567 | ≥ 0.25 |
+| Largest band step | 4.55 % | 4.65 % | 4.62 % | ≤ 5 % (plan) |
+| Fine step K_lsb/f at the middle band | 3.98e-04 | 3.15e-04 | 6.55e-04 | 3.1e-4 (plan) |
+| DCO supply current at the middle band | 3.21 mA | 2.66 mA | 3.92 mA |  |
+| Output duty under mismatch, 12 samples | 50.2 to 51.6 % | 49.2 to 50.8 % | 50.6 to 52.0 % | 45 to 55 % |
+| Divider counts N = 13 to 19 at 1.1× the top frequency | 1 | 1 | 1 | 1 |
+| Bias starts from slow and fast supply ramps | 1 | 1 | 1 | 1 |
+| Closed loop: `locked` (bench criterion) | 1 | not printed | not printed | 1 |
+| Closed loop: reference cycle at which `locked` rose | 102 | not printed | not printed |  |
+| Closed loop: longest run of equal decisions, held window | 4 | not printed | not printed | ≤ 6 |
+| Closed loop: phase drift of `fb` across the held window | 0.7 ps | not printed | not printed | ≤ 25 ps |
+| Limit-cycle deterministic jitter | 16.2 ps | not printed | not printed | ≤ 25 ps |
+| Reference spur | -84.0 dBc | not printed | not printed | ≤ -35 dBc |
+| Output duty in lock | 50.7 to 50.8 % | not printed | not printed | 45 to 55 % |
+| Power in lock | 7.29 mW | not printed | not printed | ≤ 14 mW (tt) |
+| Closed loop: CPU minutes of the corner's command | 40.8 | not printed | not printed | 30 |
+
 <!-- results end -->
 
-The loop bench starts from a preset band and code in gear Kp = 2 with a 300 ps phase error, runs 140 reference cycles and judges the last 64. `locked` is 1 only when the logic's own `locked` is high through those 64 cycles, every cycle holds exactly N output edges and the total is N times the cycles, no run of more than 6 equal decisions falls in the window, and the phase of `fb` against `clk_ref` drifts by at most 25 ps across it. The ring's phase-noise estimate (`make ring_noise`) has not been run again on the current core, so no ring noise figure is given here.
+The loop bench starts from a preset band and code in gear Kp = 2 with a 300 ps phase error, runs 180 reference cycles and judges the last 64. `locked` is 1 only when the logic's own `locked` is high through those 64 cycles, every cycle holds exactly N output edges and the total is N times the cycles, no run of more than 6 equal decisions falls in the window, and the phase of `fb` against `clk_ref` drifts by at most 25 ps across it. One such run cost 40.8 CPU-minutes at tt in the run above, over the 30 that a corner may take, so CI runs it at tt alone and the bench stops at ss and ff with that reason. There it runs from `make loop CORNER=ss` or `CORNER=ff`. Runs of 140 cycles made that way with `signoff sim` on the same netlists gave these results:
+
+| Corner | `locked` rose at | Longest run | fb drift | DJ | Spur | Duty | Power | CPU |
+|---|---|---|---|---|---|---|---|---|
+| ss | never | 7 | -14.1 ps | not printed | not printed | not printed | not printed | 39.7 min |
+| ff | cycle 70 | 5 | -4.3 ps | 30.7 ps | -73.2 dBc | 50.7 to 51.2 % | 8.25 mW | 40.7 min |
+
+The ring's phase-noise estimate (`make ring_noise`) has not been run again on the current core, so no ring noise figure is given here.
 
 The rows that are not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
