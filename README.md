@@ -63,7 +63,7 @@ You need the machine's EDA tools on `PATH` (ngspice 45, Icarus Verilog, Verilato
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the tools and the logic's co-simulation model, then runs the closed loop on transistors at tt and prints its figures (about 30 minutes of one core). `CORNER=ss` or `CORNER=ff` picks another corner. |
+| `make loop` | Builds the tools and the logic's co-simulation model, then runs the closed loop on transistors at tt and prints its figures (about 45 minutes of one core). `CORNER=ss` or `CORNER=ff` picks another corner. |
 | `make check` | Runs the unit tests, the logic bench and `signoff run` on every configuration in `signoff/`. This is what CI runs. |
 
 One target runs each bench at one corner: `make dco_tune`, `make buffer`, `make divider`, `make bias`, `make bbpd`, `make ring_noise` and `make logic`. The benches that set no row of the specification (the phase detector's metastability search, the ring noise estimate and its check, and `make loop-behavioural`) are configured in `benches/characterisation.toml` and run only from these targets, not in CI. `make char` writes the kit's gm/ID and inverter delay tables to `build/char/`.
