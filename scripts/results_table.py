@@ -11,26 +11,26 @@ BEGIN = "<!-- results: written by scripts/results_table.py from a sign-off run; 
 END = "<!-- results end -->"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
-# Table rows: label, bench, figure, format, limit
+# Table rows: label, bench, figure, number format, unit, limit
 ROWS = [
-    ("Lowest frequency, band 0 at code 0", "dco_tune", "f_low_mhz", "{:.1f} MHz", "≤ 812.5 MHz"),
-    ("Highest frequency, band 63 at code 255", "dco_tune", "f_high_mhz", "{:.1f} MHz", "≥ 1187.5 MHz"),
-    ("Least band overlap, share of the fine range", "dco_tune", "overlap_frac", "{:.3f}", "≥ 0.25"),
-    ("Largest band step", "dco_tune", "band_step_max_pct", "{:.2f} %", "≤ 5 % (plan)"),
-    ("Fine step K_lsb/f at the middle band", "dco_tune", "k_lsb_rel", "{:.2e}", "3.1e-4 (plan)"),
-    ("DCO supply current at the middle band", "dco_tune", "idd_ma", "{:.2f} mA", ""),
-    ("Output duty under mismatch, 12 samples", "buffer", "duty_pct", "{:.1f} %", "45 to 55 %"),
-    ("Divider counts N = 13 to 19 at 1.1× the top frequency", "divider", "count_ok", "{:.0f}", "1"),
-    ("Bias starts from slow and fast supply ramps", "bias_startup", "started", "{:.0f}", "1"),
-    ("Closed loop: `locked` (bench criterion)", "loop", "locked", "{:.0f}", "1"),
-    ("Closed loop: reference cycle at which `locked` rose", "loop", "lock_cycle", "{:.0f}", ""),
-    ("Closed loop: longest run of equal decisions, held window", "loop", "longest_run", "{:.0f}", "≤ 6"),
-    ("Closed loop: phase drift of `fb` across the held window", "loop", "phase_drift_ps", "{:.1f} ps", "≤ 25 ps"),
-    ("Limit-cycle deterministic jitter", "loop", "dj_pp_ps", "{:.1f} ps", "≤ 25 ps"),
-    ("Reference spur", "loop", "ref_spur_dbc", "{:.1f} dBc", "≤ -35 dBc"),
-    ("Output duty in lock", "loop", "duty_pct", "{:.1f} %", "45 to 55 %"),
-    ("Power in lock", "loop", "power_mw", "{:.2f} mW", "≤ 14 mW (tt)"),
-    ("Closed loop: CPU minutes of the corner's command", "loop", "cpu_minutes", "{:.1f}", "30"),
+    ("Lowest frequency, band 0 at code 0", "dco_tune", "f_low_mhz", "{:.1f}", " MHz", "≤ 812.5 MHz"),
+    ("Highest frequency, band 63 at code 255", "dco_tune", "f_high_mhz", "{:.1f}", " MHz", "≥ 1187.5 MHz"),
+    ("Least band overlap, share of the fine range", "dco_tune", "overlap_frac", "{:.3f}", "", "≥ 0.25"),
+    ("Largest band step", "dco_tune", "band_step_max_pct", "{:.2f}", " %", "≤ 5 % (plan)"),
+    ("Fine step K_lsb/f at the middle band", "dco_tune", "k_lsb_rel", "{:.2e}", "", "3.1e-4 (plan)"),
+    ("DCO supply current at the middle band", "dco_tune", "idd_ma", "{:.2f}", " mA", ""),
+    ("Output duty under mismatch, 12 samples", "buffer", "duty_pct", "{:.1f}", " %", "45 to 55 %"),
+    ("Divider counts N = 13 to 19 at 1.1× the top frequency", "divider", "count_ok", "{:.0f}", "", "1"),
+    ("Bias starts from slow and fast supply ramps", "bias_startup", "started", "{:.0f}", "", "1"),
+    ("Closed loop: `locked` (bench criterion)", "loop", "locked", "{:.0f}", "", "1"),
+    ("Closed loop: reference cycle at which `locked` rose", "loop", "lock_cycle", "{:.0f}", "", ""),
+    ("Closed loop: longest run of equal decisions, held window", "loop", "longest_run", "{:.0f}", "", "≤ 6"),
+    ("Closed loop: phase drift of `fb` across the held window", "loop", "phase_drift_ps", "{:.1f}", " ps", "≤ 25 ps"),
+    ("Limit-cycle deterministic jitter", "loop", "dj_pp_ps", "{:.1f}", " ps", "≤ 25 ps"),
+    ("Reference spur", "loop", "ref_spur_dbc", "{:.1f}", " dBc", "≤ -35 dBc"),
+    ("Output duty in lock", "loop", "duty_pct", "{:.1f}", " %", "45 to 55 %"),
+    ("Power in lock", "loop", "power_mw", "{:.2f}", " mW", "≤ 14 mW (tt)"),
+    ("Closed loop: CPU minutes of the corner's command", "loop", "cpu_minutes", "{:.1f}", "", "30"),
 ]
 
 
@@ -48,21 +48,17 @@ def figures_of(run, bench, corner):
     return values
 
 
-def cell(values, style):
+def cell(values, number, unit):
     if not values:
         return "not printed"
-    low, high = min(values), max(values)
-    if style.format(low) == style.format(high):
-        return style.format(low)
-    number = re.sub(r"^\{(:[^}]*)\}.*$", r"{\1}", style)
-    unit = style[len(re.match(r"^\{[^}]*\}", style).group(0)):]
-    return f"{number.format(low)} to {number.format(high)}{unit}"
+    low, high = number.format(min(values)), number.format(max(values))
+    return f"{low}{unit}" if low == high else f"{low} to {high}{unit}"
 
 
 def table(run, label):
     lines = ["| Figure | tt | ss | ff | Limit |", "|---|---|---|---|---|"]
-    for title, bench, name, style, limit in ROWS:
-        cells = [cell(figures_of(run, bench, corner).get(name, []), style) for corner in CORNERS]
+    for title, bench, name, number, unit, limit in ROWS:
+        cells = [cell(figures_of(run, bench, corner).get(name, []), number, unit) for corner in CORNERS]
         lines.append(f"| {title} | {' | '.join(cells)} | {limit} |")
     return "\n".join([BEGIN, "", f"Run: {label}.", ""] + lines + ["", END])
 

@@ -21,7 +21,7 @@ Every figure below comes from the schematic, ngspice on the hand-written transis
 
 <!-- results: written by scripts/results_table.py from a sign-off run; do not edit by hand -->
 
-Run: CI sign-off, `.ci/run` on a clean clone of commit db431f5 on 2026-12-20 with an empty HOME (2598 s of wall time on 8 cores, 94.1 CPU-minutes in `make check`); later commits changed only this README.
+Run: CI sign-off, `.ci/run` on a clean clone of commit db431f5 on 2026-12-20 with an empty HOME (2598 s of wall time on 8 cores, 94.1 CPU-minutes in `make check`); later commits changed only this README and the table's generator, which writes the same table from that run.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
