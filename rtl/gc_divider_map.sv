@@ -8,29 +8,15 @@ module gc_divider_map (
     output logic [1:0] s
 );
 
-    localparam logic [4:0] N_MIN = 5'd13;
-    localparam logic [4:0] N_MAX = 5'd19;
-
-    logic [4:0] ratio;
-
-    // Clamp to the supported range
-    always_comb begin
-        if (ndiv < N_MIN)
-            ratio = N_MIN;
-        else if (ndiv > N_MAX)
-            ratio = N_MAX;
-        else
-            ratio = ndiv;
-    end
-
-    // Split N = 4M + S, M = 3 + msel
+    // Split N = 4M + S with M = 3 + msel. The register refuses N outside
+    // 13 to 19, so M is 4 from N = 16 up.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             msel <= 1'b1;
             s    <= 2'd3;
         end else begin
-            msel <= (ratio >= 5'd16);
-            s    <= ratio[1:0];
+            msel <= ndiv >= 5'd16;
+            s    <= ndiv[1:0];
         end
     end
 

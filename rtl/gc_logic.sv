@@ -6,7 +6,6 @@ module gc_logic (
     input  logic        en,
     input  logic        early,
     input  logic        fb,
-    input  logic [4:0]  ndiv,
     output logic [5:0]  band,
     output logic [7:0]  fine,
     output logic [1:0]  prop_w,
@@ -16,43 +15,90 @@ module gc_logic (
     output logic        locked,
     output logic        cal_fail,
     output logic        range_limit,
-    input  logic        preset_load,
-    input  logic [5:0]  preset_band,
-    input  logic [7:0]  preset_fine,
-    input  logic [17:0] preset_integral,
-    input  logic [2:0]  preset_gear
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [4:0]  paddr,
+    input  logic [31:0] pwdata,
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        pslverr
 );
 
     logic        rst_sync_n;
+    logic [4:0]  ndiv;
     logic [7:0]  bias_wait;
+    logic [5:0]  preset_band;
+    logic [7:0]  preset_fine;
+    logic [2:0]  preset_gear;
+    logic [17:0] preset_integral;
+    logic        preset_load;
+    logic        ndiv_changed;
+    logic [2:0]  state;
+    logic [17:0] integral;
     logic [1:0]  gear;
     logic        filter_clear;
     logic        filter_load;
     logic        filter_run;
     logic        filter_track;
+    logic [7:0]  load_fine;
+    logic [17:0] load_integral;
     logic        quiet_short;
     logic        quiet_long;
     logic        run_lost;
-
-    // fb feeds the band-search counter, which is not built yet
-    logic unused_fb;
-    assign unused_fb = fb;
-
-    // The searches that set these flags are not built yet
-    assign cal_fail    = 1'b0;
-    assign range_limit = 1'b0;
+    logic        rail_high;
+    logic        rail_low;
+    logic [11:0] fb_count;
+    logic        meter_start_search;
+    logic        meter_start_lock;
+    logic        meter_done_search;
+    logic        meter_done_lock;
+    logic [11:0] meter_count;
+    logic        search_start_band;
+    logic        search_start_fine;
+    logic [5:0]  search_band_start;
+    logic        search_abort;
+    logic        search_busy;
+    logic        search_fine_stage;
+    logic [5:0]  search_band;
+    logic [7:0]  search_fine;
+    logic        search_done;
+    logic        search_fail;
 
     gc_reset_sync u_reset_sync (
-        .clk_ref    (clk_ref),
+        .clk        (clk_ref),
         .rst_n      (rst_n),
         .rst_sync_n (rst_sync_n)
     );
 
     gc_registers u_registers (
-        .clk_ref   (clk_ref),
-        .rst_n     (rst_sync_n),
-        .prop_w    (prop_w),
-        .bias_wait (bias_wait)
+        .clk_ref         (clk_ref),
+        .rst_n           (rst_sync_n),
+        .psel            (psel),
+        .penable         (penable),
+        .pwrite          (pwrite),
+        .paddr           (paddr),
+        .pwdata          (pwdata),
+        .prdata          (prdata),
+        .pready          (pready),
+        .pslverr         (pslverr),
+        .en              (en),
+        .locked          (locked),
+        .cal_fail        (cal_fail),
+        .range_limit     (range_limit),
+        .state           (state),
+        .band            (band),
+        .fine            (fine),
+        .integral        (integral),
+        .ndiv            (ndiv),
+        .prop_w          (prop_w),
+        .bias_wait       (bias_wait),
+        .preset_band     (preset_band),
+        .preset_fine     (preset_fine),
+        .preset_gear     (preset_gear),
+        .preset_integral (preset_integral),
+        .preset_load     (preset_load),
+        .ndiv_changed    (ndiv_changed)
     );
 
     gc_divider_map u_divider_map (
@@ -63,24 +109,92 @@ module gc_logic (
         .s       (s)
     );
 
-    gc_sequencer u_sequencer (
+    gc_fb_counter u_fb_counter (
+        .clk_ref (clk_ref),
+        .rst_n   (rst_sync_n),
+        .fb      (fb),
+        .count   (fb_count)
+    );
+
+    gc_fb_meter u_fb_meter (
         .clk_ref      (clk_ref),
         .rst_n        (rst_sync_n),
-        .en           (en),
-        .bias_wait    (bias_wait),
-        .preset_load  (preset_load),
-        .preset_band  (preset_band),
-        .preset_gear  (preset_gear),
-        .quiet_short  (quiet_short),
-        .quiet_long   (quiet_long),
-        .run_lost     (run_lost),
-        .band         (band),
-        .locked       (locked),
-        .gear         (gear),
-        .filter_clear (filter_clear),
-        .filter_load  (filter_load),
-        .filter_run   (filter_run),
-        .filter_track (filter_track)
+        .fb_count     (fb_count),
+        .start_search (meter_start_search),
+        .start_lock   (meter_start_lock),
+        .done_search  (meter_done_search),
+        .done_lock    (meter_done_lock),
+        .count        (meter_count)
+    );
+
+    gc_search u_search (
+        .clk_ref     (clk_ref),
+        .rst_n       (rst_sync_n),
+        .start_band  (search_start_band),
+        .start_fine  (search_start_fine),
+        .band_start  (search_band_start),
+        .abort       (search_abort),
+        .busy        (search_busy),
+        .fine_stage  (search_fine_stage),
+        .band        (search_band),
+        .fine        (search_fine),
+        .done        (search_done),
+        .fail        (search_fail),
+        .meter_start (meter_start_search),
+        .meter_done  (meter_done_search),
+        .meter_count (meter_count)
+    );
+
+    gc_rail_watch u_rail_watch (
+        .clk_ref   (clk_ref),
+        .rst_n     (rst_sync_n),
+        .armed     (locked),
+        .fine      (fine),
+        .rail_high (rail_high),
+        .rail_low  (rail_low)
+    );
+
+    gc_sequencer u_sequencer (
+        .clk_ref           (clk_ref),
+        .rst_n             (rst_sync_n),
+        .en                (en),
+        .bias_wait         (bias_wait),
+        .preset_load       (preset_load),
+        .preset_band       (preset_band),
+        .preset_fine       (preset_fine),
+        .preset_gear       (preset_gear),
+        .preset_integral   (preset_integral),
+        .ndiv_changed      (ndiv_changed),
+        .quiet_short       (quiet_short),
+        .quiet_long        (quiet_long),
+        .run_lost          (run_lost),
+        .rail_high         (rail_high),
+        .rail_low          (rail_low),
+        .search_busy       (search_busy),
+        .search_fine_stage (search_fine_stage),
+        .search_band       (search_band),
+        .search_fine       (search_fine),
+        .search_done       (search_done),
+        .search_fail       (search_fail),
+        .count_done        (meter_done_lock),
+        .count             (meter_count),
+        .search_start_band (search_start_band),
+        .search_start_fine (search_start_fine),
+        .search_band_start (search_band_start),
+        .search_abort      (search_abort),
+        .count_start       (meter_start_lock),
+        .state_code        (state),
+        .band              (band),
+        .gear              (gear),
+        .locked            (locked),
+        .cal_fail          (cal_fail),
+        .range_limit       (range_limit),
+        .filter_clear      (filter_clear),
+        .filter_load       (filter_load),
+        .filter_run        (filter_run),
+        .filter_track      (filter_track),
+        .load_fine         (load_fine),
+        .load_integral     (load_integral)
     );
 
     gc_lock_detect u_lock_detect (
@@ -103,10 +217,11 @@ module gc_logic (
         .run           (filter_run),
         .track         (filter_track),
         .gear          (gear),
-        .load_fine     (preset_fine),
-        .load_integral (preset_integral),
+        .load_fine     (load_fine),
+        .load_integral (load_integral),
         .fine          (fine),
-        .prop_up       (prop_up)
+        .prop_up       (prop_up),
+        .integral      (integral)
     );
 
 endmodule

@@ -12,7 +12,8 @@ module gc_pi_filter (
     input  logic [7:0]  load_fine,
     input  logic [17:0] load_integral,
     output logic [7:0]  fine,
-    output logic        prop_up
+    output logic        prop_up,
+    output logic [17:0] integral
 );
 
     // Integral in LSB of fine, 8 integer and 10 fraction bits
@@ -25,7 +26,6 @@ module gc_pi_filter (
     localparam logic [17:0] KI_GEAR0       = 18'd512;
     localparam logic [7:0]  KP_GEAR0       = 8'd16;
 
-    logic [17:0] integral;
     logic [17:0] ki;
     logic [7:0]  kp;
     logic [17:0] integral_next;

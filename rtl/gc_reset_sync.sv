@@ -1,7 +1,7 @@
 // Reset synchroniser
 
 module gc_reset_sync (
-    input  logic clk_ref,
+    input  logic clk,
     input  logic rst_n,
     output logic rst_sync_n
 );
@@ -9,7 +9,7 @@ module gc_reset_sync (
     logic stage;
 
     // Assert at once, release two edges later
-    always_ff @(posedge clk_ref or negedge rst_n) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             stage      <= 1'b0;
             rst_sync_n <= 1'b0;

@@ -1,127 +1,271 @@
-// Start-up and gear sequencer
+// Loop sequencer
 
 module gc_sequencer (
-    input  logic       clk_ref,
-    input  logic       rst_n,
-    input  logic       en,
-    input  logic [7:0] bias_wait,
-    input  logic       preset_load,
-    input  logic [5:0] preset_band,
-    input  logic [2:0] preset_gear,
-    input  logic       quiet_short,
-    input  logic       quiet_long,
-    input  logic       run_lost,
-    output logic [5:0] band,
-    output logic       locked,
-    output logic [1:0] gear,
-    output logic       filter_clear,
-    output logic       filter_load,
-    output logic       filter_run,
-    output logic       filter_track
+    input  logic        clk_ref,
+    input  logic        rst_n,
+    input  logic        en,
+    input  logic [7:0]  bias_wait,
+    input  logic        preset_load,
+    input  logic [5:0]  preset_band,
+    input  logic [7:0]  preset_fine,
+    input  logic [2:0]  preset_gear,
+    input  logic [17:0] preset_integral,
+    input  logic        ndiv_changed,
+    input  logic        quiet_short,
+    input  logic        quiet_long,
+    input  logic        run_lost,
+    input  logic        rail_high,
+    input  logic        rail_low,
+    input  logic        search_busy,
+    input  logic        search_fine_stage,
+    input  logic [5:0]  search_band,
+    input  logic [7:0]  search_fine,
+    input  logic        search_done,
+    input  logic        search_fail,
+    input  logic        count_done,
+    input  logic [11:0] count,
+    output logic        search_start_band,
+    output logic        search_start_fine,
+    output logic [5:0]  search_band_start,
+    output logic        search_abort,
+    output logic        count_start,
+    output logic [2:0]  state_code,
+    output logic [5:0]  band,
+    output logic [1:0]  gear,
+    output logic        locked,
+    output logic        cal_fail,
+    output logic        range_limit,
+    output logic        filter_clear,
+    output logic        filter_load,
+    output logic        filter_run,
+    output logic        filter_track,
+    output logic [7:0]  load_fine,
+    output logic [17:0] load_integral
 );
 
-    // BAND_SEARCH and FINE_SEARCH are not built yet. After BIAS_WAIT the loop
-    // enters ACQUIRE directly at band 32 and fine 128.
     typedef enum logic [2:0] {
-        RESET     = 3'd0,
-        BIAS_WAIT = 3'd1,
-        ACQUIRE   = 3'd4,
-        TRACK     = 3'd5
+        RESET       = 3'd0,
+        BIAS_WAIT   = 3'd1,
+        BAND_SEARCH = 3'd2,
+        FINE_SEARCH = 3'd3,
+        ACQUIRE     = 3'd4,
+        TRACK       = 3'd5,
+        HOLD        = 3'd6
     } state_t;
 
-    localparam logic [5:0] BAND_START   = 6'd32;
-    localparam logic [1:0] GEAR_LAST    = 2'd3;
-    localparam logic [2:0] PRESET_TRACK = 3'd4;
-    localparam logic [5:0] GEAR_DWELL   = 6'd16;
-    localparam logic [5:0] LOCK_DWELL   = 6'd32;
-    localparam logic [5:0] DWELL_MAX    = 6'd63;
+    localparam logic [5:0]  BAND_START   = 6'd32;
+    localparam logic [5:0]  BAND_TOP     = 6'd63;
+    localparam logic [1:0]  GEAR_LAST    = 2'd3;
+    localparam logic [2:0]  PRESET_TRACK = 3'd4;
+    localparam logic [5:0]  GEAR_DWELL   = 6'd16;
+    localparam logic [5:0]  LOCK_DWELL   = 6'd32;
+    localparam logic [5:0]  DWELL_MAX    = 6'd63;
+    localparam logic [11:0] COUNT_LOW    = 12'd63;
+    localparam logic [11:0] COUNT_HIGH   = 12'd65;
+    localparam logic [8:0]  TIMEOUT_LAST = 9'd511;
 
     state_t     state;
     logic [7:0] wait_count;
     logic [5:0] dwell;
-    logic       start_preset;
+    logic       count_ok;
+    logic       timer_armed;
+    logic [8:0] timer;
 
-    assign start_preset = en && preset_load;
+    logic       searching;
+    logic       search_pending;
+    logic       search_report;
+    logic       count_seen;
+    logic       count_good;
+    logic       lock_ready;
+    logic       timed_out;
+
+    assign state_code = state;
+    assign searching  = state == BAND_SEARCH || state == FINE_SEARCH;
+
+    // The search reports on its own codes from the cycle after its start
+    assign search_pending = search_start_band || search_start_fine;
+    assign search_report  = searching && !search_pending && (search_busy || search_done || search_fail);
+
+    // A done in the same cycle as a start belongs to an older window
+    assign count_seen = state == TRACK && count_done && !count_start;
+    assign count_good = count >= COUNT_LOW && count <= COUNT_HIGH;
+    assign lock_ready = !locked && dwell >= LOCK_DWELL && quiet_long
+                        && (count_ok || (count_seen && count_good));
+    assign timed_out  = timer_armed && timer == TIMEOUT_LAST;
 
     // Filter controls
-    assign filter_clear = !en || ((state == RESET || state == BIAS_WAIT) && !preset_load);
-    assign filter_load  = start_preset;
-    assign filter_run   = (state == ACQUIRE || state == TRACK);
-    assign filter_track = (state == TRACK);
+    assign filter_load   = preset_load || search_report;
+    assign filter_clear  = !en || ((state == RESET || state == BIAS_WAIT) && !filter_load);
+    assign filter_run    = state == ACQUIRE || state == TRACK;
+    assign filter_track  = state == TRACK;
+    assign load_fine     = preset_load ? preset_fine : search_fine;
+    assign load_integral = preset_load ? preset_integral : {search_fine, 10'd0};
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            state      <= RESET;
-            band       <= BAND_START;
-            locked     <= 1'b0;
-            gear       <= 2'd0;
-            wait_count <= 8'd0;
-            dwell      <= 6'd0;
-        end else if (!en) begin
-            state      <= RESET;
-            band       <= BAND_START;
-            locked     <= 1'b0;
-            gear       <= 2'd0;
-            wait_count <= 8'd0;
-            dwell      <= 6'd0;
-        end else if (start_preset) begin
-            // Skip BIAS_WAIT and start in the chosen gear
-            band   <= preset_band;
-            locked <= 1'b0;
-            dwell  <= 6'd0;
-            if (preset_gear >= PRESET_TRACK) begin
-                state <= TRACK;
-                gear  <= GEAR_LAST;
-            end else begin
-                state <= ACQUIRE;
-                gear  <= preset_gear[1:0];
-            end
+            state             <= RESET;
+            band              <= BAND_START;
+            gear              <= 2'd0;
+            locked            <= 1'b0;
+            cal_fail          <= 1'b0;
+            range_limit       <= 1'b0;
+            wait_count        <= 8'd0;
+            dwell             <= 6'd0;
+            count_ok          <= 1'b0;
+            timer_armed       <= 1'b0;
+            timer             <= 9'd0;
+            search_start_band <= 1'b0;
+            search_start_fine <= 1'b0;
+            search_band_start <= BAND_START;
+            search_abort      <= 1'b0;
+            count_start       <= 1'b0;
         end else begin
-            case (state)
-                RESET: begin
-                    state      <= BIAS_WAIT;
-                    wait_count <= 8'd0;
-                end
+            search_start_band <= 1'b0;
+            search_start_fine <= 1'b0;
+            search_abort      <= 1'b0;
+            count_start       <= 1'b0;
+            if (timer_armed)
+                timer <= timer + 9'd1;
 
-                BIAS_WAIT: begin
-                    if (wait_count + 8'd1 >= bias_wait) begin
-                        state <= ACQUIRE;
-                        gear  <= 2'd0;
-                        dwell <= 6'd0;
-                    end else begin
-                        wait_count <= wait_count + 8'd1;
+            if (!en) begin
+                state        <= RESET;
+                band         <= BAND_START;
+                gear         <= 2'd0;
+                locked       <= 1'b0;
+                cal_fail     <= 1'b0;
+                range_limit  <= 1'b0;
+                wait_count   <= 8'd0;
+                dwell        <= 6'd0;
+                timer_armed  <= 1'b0;
+                search_abort <= 1'b1;
+            end else if (preset_load) begin
+                // Skip BIAS_WAIT and both searches, start in the chosen gear
+                band         <= preset_band;
+                locked       <= 1'b0;
+                cal_fail     <= 1'b0;
+                range_limit  <= 1'b0;
+                dwell        <= 6'd0;
+                count_ok     <= 1'b0;
+                timer_armed  <= 1'b1;
+                timer        <= 9'd0;
+                search_abort <= 1'b1;
+                if (preset_gear >= PRESET_TRACK) begin
+                    state       <= TRACK;
+                    gear        <= GEAR_LAST;
+                    count_start <= 1'b1;
+                end else begin
+                    state <= ACQUIRE;
+                    gear  <= preset_gear[1:0];
+                end
+            end else if (ndiv_changed && state != RESET && state != BIAS_WAIT) begin
+                state             <= BAND_SEARCH;
+                locked            <= 1'b0;
+                cal_fail          <= 1'b0;
+                range_limit       <= 1'b0;
+                timer_armed       <= 1'b0;
+                search_start_band <= 1'b1;
+            end else begin
+                case (state)
+                    RESET: begin
+                        state      <= BIAS_WAIT;
+                        wait_count <= 8'd0;
                     end
-                end
 
-                ACQUIRE: begin
-                    // Shift once the gear has run its dwell and is quiet
-                    if (dwell >= GEAR_DWELL && quiet_short) begin
-                        dwell <= 6'd0;
-                        if (gear == GEAR_LAST)
-                            state <= TRACK;
-                        else
-                            gear <= gear + 2'd1;
-                    end else if (dwell != DWELL_MAX) begin
-                        dwell <= dwell + 6'd1;
+                    BIAS_WAIT: begin
+                        if (wait_count + 8'd1 >= bias_wait) begin
+                            state             <= BAND_SEARCH;
+                            search_start_band <= 1'b1;
+                        end else begin
+                            wait_count <= wait_count + 8'd1;
+                        end
                     end
-                end
 
-                TRACK: begin
-                    // Loss of lock is armed only while locked
-                    if (locked && run_lost) begin
-                        state  <= ACQUIRE;
-                        gear   <= GEAR_LAST;
-                        locked <= 1'b0;
-                        dwell  <= 6'd0;
-                    end else if (!locked && dwell >= LOCK_DWELL && quiet_long) begin
-                        locked <= 1'b1;
-                    end else if (dwell != DWELL_MAX) begin
-                        dwell <= dwell + 6'd1;
+                    BAND_SEARCH, FINE_SEARCH: begin
+                        if (search_report) begin
+                            band <= search_band;
+                            if (search_fine_stage)
+                                state <= FINE_SEARCH;
+                            if (search_done) begin
+                                state <= ACQUIRE;
+                                gear  <= 2'd0;
+                                dwell <= 6'd0;
+                            end else if (search_fail) begin
+                                state    <= HOLD;
+                                cal_fail <= 1'b1;
+                            end
+                        end
                     end
-                end
 
-                default: state <= RESET;
-            endcase
+                    ACQUIRE: begin
+                        if (timed_out) begin
+                            state             <= BAND_SEARCH;
+                            timer_armed       <= 1'b0;
+                            search_start_band <= 1'b1;
+                        end else if (dwell >= GEAR_DWELL && quiet_short) begin
+                            // Shift once the gear has run its dwell and is quiet
+                            dwell <= 6'd0;
+                            if (gear == GEAR_LAST) begin
+                                state       <= TRACK;
+                                count_ok    <= 1'b0;
+                                count_start <= 1'b1;
+                                timer_armed <= 1'b1;
+                                timer       <= 9'd0;
+                            end else begin
+                                gear <= gear + 2'd1;
+                            end
+                        end else if (dwell != DWELL_MAX) begin
+                            dwell <= dwell + 6'd1;
+                        end
+                    end
+
+                    TRACK: begin
+                        if (count_seen && count_good)
+                            count_ok <= 1'b1;
+                        if (count_seen)
+                            count_start <= 1'b1;
+                        if (dwell != DWELL_MAX)
+                            dwell <= dwell + 6'd1;
+
+                        if (locked && run_lost) begin
+                            // Loss of lock is armed only while locked
+                            state       <= ACQUIRE;
+                            gear        <= GEAR_LAST;
+                            locked      <= 1'b0;
+                            dwell       <= 6'd0;
+                            timer_armed <= 1'b1;
+                            timer       <= 9'd0;
+                        end else if (count_seen && !count_good) begin
+                            state             <= BAND_SEARCH;
+                            locked            <= 1'b0;
+                            range_limit       <= 1'b0;
+                            timer_armed       <= 1'b0;
+                            search_start_band <= 1'b1;
+                        end else if (rail_high || rail_low) begin
+                            // Step the band toward the rail, or flag the end of the range
+                            if (rail_high ? band == BAND_TOP : band == 6'd0) begin
+                                range_limit <= 1'b1;
+                            end else begin
+                                state             <= FINE_SEARCH;
+                                locked            <= 1'b0;
+                                range_limit       <= 1'b0;
+                                search_start_fine <= 1'b1;
+                                search_band_start <= rail_high ? band + 6'd1 : band - 6'd1;
+                            end
+                        end else if (lock_ready) begin
+                            locked      <= 1'b1;
+                            timer_armed <= 1'b0;
+                        end else if (timed_out) begin
+                            state             <= BAND_SEARCH;
+                            timer_armed       <= 1'b0;
+                            search_start_band <= 1'b1;
+                        end
+                    end
+
+                    HOLD: state <= HOLD;
+
+                    default: state <= RESET;
+                endcase
+            end
         end
     end
 

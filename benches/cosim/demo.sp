@@ -29,12 +29,14 @@ Rearly early_source early_in 50
 Xearly_buffer early_in vss vss vdd vdd early sky130_fd_sc_hd__buf_2
 Cw_early early vss 5f
 
-* Controls: reset released at 40 ns, preset loaded on the edge at 82 ns
-Vrst rst_source 0 pwl(0 0 40n 0 40.1n {vdd})
+* Controls: reset pulsed low after time zero and released at 1 ns. The
+* wrapper's bus writes land the preset on the twelfth clk_ref edge after that,
+* at 178 ns, and preset_load is held until 200 ns.
+Vrst rst_source 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 1n 0 1.1n {vdd})
 Rrst rst_source rst_n 50
-Ven en_source 0 pwl(0 0 40n 0 40.1n {vdd})
+Ven en_source 0 pwl(0 0 1n 0 1.1n {vdd})
 Ren en_source en 50
-Vpreset preset_source 0 pwl(0 0 74n 0 74.1n {vdd} 90n {vdd} 90.1n 0)
+Vpreset preset_source 0 pwl(0 0 1n 0 1.1n {vdd} 200n {vdd} 200.1n 0)
 Rpreset preset_source preset_load 50
 
 * Static inputs: ndiv 19, preset band 20, fine 104, integral 104.0, gear Kp = 16
@@ -102,7 +104,7 @@ Cw_range_limit range_limit vss 5f
 
 .control
 set num_threads=1
-tran 10p 330n 0 20p
+tran 10p 440n 0 20p
 rusage trantime
 let threshold = v(vdd_source)[0] / 2
 
@@ -111,11 +113,11 @@ let fine_code = (v(fine0) + 2*v(fine1) + 4*v(fine2) + 8*v(fine3) + 16*v(fine4) +
 
 * Tabulate each edge: early just before it, prop_up and fine 6 ns after it
 echo "edge  time_ns  early  prop_up  fine"
-let edge = 5
+let edge = 12
 let prop_mismatches = 0
 let prop_late_mismatches = 0
 let early_previous = 0
-while edge < 20
+while edge < 27
   let t_edge = 2n + edge * 16n
   let t_before = t_edge - 1n
   let t_after = t_edge + 6n
@@ -127,7 +129,7 @@ while edge < 20
   let fine_value = floor(fine_now + 0.5)
   let t_edge_ns = t_edge * 1e9
   echo "$&edge  $&t_edge_ns  $&early_bit  $&prop_bit  $&fine_value"
-  if edge > 5
+  if edge > 12
     if prop_bit eq early_bit
       let prop_mismatches = prop_mismatches + 1
     end
@@ -140,7 +142,8 @@ while edge < 20
 end
 
 * Time from the sampling edge to the outputs, at the first rise of early
-meas tran t_early when v(early)=$&threshold rise=1
+* after the preset
+meas tran t_early when v(early)=$&threshold rise=2
 meas tran t_clock when v(clk_ref)=$&threshold rise=1 from=$&t_early
 meas tran t_prop when v(prop_up)=$&threshold fall=1 from=$&t_early
 meas tran t_fine when v(fine5)=$&threshold fall=1 from=$&t_early

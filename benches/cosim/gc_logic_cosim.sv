@@ -34,33 +34,155 @@ module gc_logic_cosim (
     output logic range_limit
 );
 
+    localparam logic [4:0] ADDR_CONTROL         = 5'h00;
+    localparam logic [4:0] ADDR_PRESET          = 5'h04;
+    localparam logic [4:0] ADDR_PRESET_INTEGRAL = 5'h08;
+    localparam logic [4:0] ADDR_COMMAND         = 5'h0C;
+    localparam logic [1:0] PROP_W_DEFAULT       = 2'b10;
+    localparam logic [7:0] BIAS_WAIT_DEFAULT    = 8'd32;
+
+    typedef enum logic [2:0] {
+        NEXT_CONTROL,
+        NEXT_PRESET,
+        NEXT_INTEGRAL,
+        NEXT_COMMAND,
+        NEXT_RELEASE
+    } next_t;
+
+    logic        rst_sync_n;
+    logic        psel;
+    logic        penable;
+    logic        pwrite;
+    logic [4:0]  paddr;
+    logic [31:0] pwdata;
+    logic [31:0] prdata;
+    logic        pready;
+    logic        pslverr;
+    logic [4:0]  ndiv;
+    logic [5:0]  preset_band;
+    logic [7:0]  preset_fine;
+    logic [17:0] preset_integral;
+    logic [2:0]  preset_gear;
+    logic [5:0]  band;
+    logic [7:0]  fine;
+    logic [1:0]  prop_w;
+    logic [1:0]  s;
+    next_t       next;
+    logic        boundary;
+
+    assign ndiv            = {ndiv4, ndiv3, ndiv2, ndiv1, ndiv0};
+    assign preset_band     = {preset_band5, preset_band4, preset_band3,
+                              preset_band2, preset_band1, preset_band0};
+    assign preset_fine     = {preset_fine7, preset_fine6, preset_fine5, preset_fine4,
+                              preset_fine3, preset_fine2, preset_fine1, preset_fine0};
+    assign preset_integral = {preset_integral17, preset_integral16, preset_integral15, preset_integral14,
+                              preset_integral13, preset_integral12, preset_integral11, preset_integral10,
+                              preset_integral9, preset_integral8, preset_integral7, preset_integral6,
+                              preset_integral5, preset_integral4, preset_integral3, preset_integral2,
+                              preset_integral1, preset_integral0};
+    assign preset_gear     = {preset_gear2, preset_gear1, preset_gear0};
+
+    assign {band5, band4, band3, band2, band1, band0} = band;
+    assign {fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0} = fine;
+    assign {prop_w1, prop_w0} = prop_w;
+    assign {s1, s0} = s;
+
+    // Release the bus master on the same edge as the logic
+    gc_reset_sync u_reset_sync (
+        .clk        (clk_ref),
+        .rst_n      (rst_n),
+        .rst_sync_n (rst_sync_n)
+    );
+
+    // A write may start when the bus is idle or a write is in its access phase
+    assign boundary = !psel || penable;
+
+    // Write CONTROL once out of reset, then PRESET, PRESET_INTEGRAL and
+    // COMMAND.load each time preset_load is seen high. A pin that falls part
+    // way through drops the rest of the sequence.
+    always_ff @(posedge clk_ref or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            psel    <= 1'b0;
+            penable <= 1'b0;
+            pwrite  <= 1'b0;
+            paddr   <= ADDR_CONTROL;
+            pwdata  <= 32'd0;
+            next    <= NEXT_CONTROL;
+        end else if (!boundary) begin
+            penable <= 1'b1;
+        end else begin
+            psel    <= 1'b0;
+            penable <= 1'b0;
+            case (next)
+                NEXT_CONTROL: begin
+                    psel   <= 1'b1;
+                    pwrite <= 1'b1;
+                    paddr  <= ADDR_CONTROL;
+                    pwdata <= {8'd0, BIAS_WAIT_DEFAULT, 6'd0, PROP_W_DEFAULT, 3'd0, ndiv};
+                    next   <= NEXT_PRESET;
+                end
+                NEXT_PRESET: begin
+                    if (preset_load) begin
+                        psel   <= 1'b1;
+                        pwrite <= 1'b1;
+                        paddr  <= ADDR_PRESET;
+                        pwdata <= {13'd0, preset_gear, preset_fine, 2'd0, preset_band};
+                        next   <= NEXT_INTEGRAL;
+                    end
+                end
+                NEXT_INTEGRAL: begin
+                    if (preset_load) begin
+                        psel   <= 1'b1;
+                        pwrite <= 1'b1;
+                        paddr  <= ADDR_PRESET_INTEGRAL;
+                        pwdata <= {14'd0, preset_integral};
+                        next   <= NEXT_COMMAND;
+                    end else begin
+                        next <= NEXT_PRESET;
+                    end
+                end
+                NEXT_COMMAND: begin
+                    if (preset_load) begin
+                        psel   <= 1'b1;
+                        pwrite <= 1'b1;
+                        paddr  <= ADDR_COMMAND;
+                        pwdata <= 32'd1;
+                        next   <= NEXT_RELEASE;
+                    end else begin
+                        next <= NEXT_PRESET;
+                    end
+                end
+                default: begin
+                    if (!preset_load)
+                        next <= NEXT_PRESET;
+                end
+            endcase
+        end
+    end
+
     gc_logic u_logic (
-        .clk_ref         (clk_ref),
-        .rst_n           (rst_n),
-        .en              (en),
-        .early           (early),
-        .fb              (fb),
-        .ndiv            ({ndiv4, ndiv3, ndiv2, ndiv1, ndiv0}),
-        .preset_load     (preset_load),
-        .preset_band     ({preset_band5, preset_band4, preset_band3,
-                           preset_band2, preset_band1, preset_band0}),
-        .preset_fine     ({preset_fine7, preset_fine6, preset_fine5, preset_fine4,
-                           preset_fine3, preset_fine2, preset_fine1, preset_fine0}),
-        .preset_integral ({preset_integral17, preset_integral16, preset_integral15, preset_integral14,
-                           preset_integral13, preset_integral12, preset_integral11, preset_integral10,
-                           preset_integral9, preset_integral8, preset_integral7, preset_integral6,
-                           preset_integral5, preset_integral4, preset_integral3, preset_integral2,
-                           preset_integral1, preset_integral0}),
-        .preset_gear     ({preset_gear2, preset_gear1, preset_gear0}),
-        .band            ({band5, band4, band3, band2, band1, band0}),
-        .fine            ({fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0}),
-        .prop_w          ({prop_w1, prop_w0}),
-        .prop_up         (prop_up),
-        .msel            (msel),
-        .s               ({s1, s0}),
-        .locked          (locked),
-        .cal_fail        (cal_fail),
-        .range_limit     (range_limit)
+        .clk_ref     (clk_ref),
+        .rst_n       (rst_n),
+        .en          (en),
+        .early       (early),
+        .fb          (fb),
+        .band        (band),
+        .fine        (fine),
+        .prop_w      (prop_w),
+        .prop_up     (prop_up),
+        .msel        (msel),
+        .s           (s),
+        .locked      (locked),
+        .cal_fail    (cal_fail),
+        .range_limit (range_limit),
+        .psel        (psel),
+        .penable     (penable),
+        .pwrite      (pwrite),
+        .paddr       (paddr),
+        .pwdata      (pwdata),
+        .prdata      (prdata),
+        .pready      (pready),
+        .pslverr     (pslverr)
     );
 
 endmodule

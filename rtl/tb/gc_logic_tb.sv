@@ -4,33 +4,50 @@
 
 module gc_logic_tb;
 
-    // Reference clock and DCO model
-    localparam real T_REF_NS         = 16.0;
-    localparam real PERIOD_PER_LSB   = 3.1e-4;
-    localparam real STEP_PS          = T_REF_NS * 1000.0 * PERIOD_PER_LSB;
-    localparam real HALF_PERIOD_PS   = T_REF_NS * 500.0;
-    localparam int  SPEC_RELOCK      = 625;
-    localparam int  BUDGET_RELOCK    = 320;
+    // Reference clock and DCO stand-in
+    localparam real T_REF_NS           = 16.0;
+    localparam real K_LSB              = 3.1e-4;
+    localparam real BAND_LSB           = 160.0;
+    localparam int  SPEC_RELOCK        = 625;
+    localparam int  BUDGET_RELOCK      = 320;
     localparam real LIMIT_CYCLE_SPEC   = 25.0;
     localparam real LIMIT_CYCLE_BUDGET = 10.0;
+    localparam int  EVENT_SLOTS        = 256;
 
-    // Sequencer state codes, as encoded in gc_sequencer
-    localparam logic [2:0] STATE_RESET     = 3'd0;
-    localparam logic [2:0] STATE_BIAS_WAIT = 3'd1;
-    localparam logic [2:0] STATE_ACQUIRE   = 3'd4;
-    localparam logic [2:0] STATE_TRACK     = 3'd5;
+    // Register map
+    localparam logic [4:0] ADDR_CONTROL         = 5'h00;
+    localparam logic [4:0] ADDR_PRESET          = 5'h04;
+    localparam logic [4:0] ADDR_PRESET_INTEGRAL = 5'h08;
+    localparam logic [4:0] ADDR_COMMAND         = 5'h0C;
+    localparam logic [4:0] ADDR_STATUS          = 5'h10;
+    localparam logic [4:0] ADDR_INTEGRAL        = 5'h14;
+    localparam logic [4:0] ADDR_UNMAPPED        = 5'h18;
+
+    // Sequencer state codes, as read from STATUS
+    localparam logic [2:0] STATE_RESET       = 3'd0;
+    localparam logic [2:0] STATE_BIAS_WAIT   = 3'd1;
+    localparam logic [2:0] STATE_BAND_SEARCH = 3'd2;
+    localparam logic [2:0] STATE_FINE_SEARCH = 3'd3;
+    localparam logic [2:0] STATE_ACQUIRE     = 3'd4;
+    localparam logic [2:0] STATE_TRACK       = 3'd5;
+    localparam logic [2:0] STATE_HOLD        = 3'd6;
+
+    // Sources of the decisions
+    localparam int SOURCE_BBPD      = 0;
+    localparam int SOURCE_ALTERNATE = 1;
+    localparam int SOURCE_RUNS      = 2;
+    localparam int SOURCE_MANUAL    = 3;
 
     logic        clk_ref = 1'b0;
-    logic        rst_n = 1'b0;
+    logic        rst_n = 1'b1;
     logic        en = 1'b0;
     logic        early = 1'b0;
     logic        fb = 1'b0;
-    logic [4:0]  ndiv = 5'd19;
-    logic        preset_load = 1'b0;
-    logic [5:0]  preset_band = 6'd0;
-    logic [7:0]  preset_fine = 8'd0;
-    logic [17:0] preset_integral = 18'd0;
-    logic [2:0]  preset_gear = 3'd0;
+    logic        psel = 1'b0;
+    logic        penable = 1'b0;
+    logic        pwrite = 1'b0;
+    logic [4:0]  paddr = 5'd0;
+    logic [31:0] pwdata = 32'd0;
     logic [5:0]  band;
     logic [7:0]  fine;
     logic [1:0]  prop_w;
@@ -40,6 +57,9 @@ module gc_logic_tb;
     logic        locked;
     logic        cal_fail;
     logic        range_limit;
+    logic [31:0] prdata;
+    logic        pready;
+    logic        pslverr;
 
     gc_logic dut (.*);
 
@@ -52,40 +72,172 @@ module gc_logic_tb;
     int  cases_passed = 0;
     int  case_failures = 0;
 
-    // DCO, divider and BBPD model
-    bit  model_on = 1'b0;
-    real target_code = 128.0;
+    always @(posedge clk_ref) cycle <= cycle + 1;
+
+    // DCO, divider and BBPD stand-in. The DCO runs at exp(K_LSB * (x - target))
+    // times the target, where x is the code on one axis through every band
+    // (BAND_LSB a band). fb is drawn from the phase theta, in fb cycles, and
+    // the BBPD samples the level of fb at each reference edge and retimes it
+    // on the falling edge, so a decision reaches the DCO one cycle after the
+    // logic registers it.
+    bit  fb_fixed = 1'b0;
+    real fixed_ratio = 1.0;
+    int  early_source = SOURCE_MANUAL;
+    int  run_length = 7;
+    int  run_left = 0;
+    real target = 32.0 * 160.0 + 128.0;
+    real duty = 0.5;
+    real band_offset [0:63];
+    real band_gain [0:63];
+    real theta = 0.25;
+    real ratio = 1.0;
+    bit  decision = 1'b0;
     real phase_ps = 0.0;
-    real code_held = 128.0;
     real phase_min = 0.0;
     real phase_max = 0.0;
-    bit  wrap_phase = 1'b1;
     real code_sum = 0.0;
     int  code_count = 0;
 
-    // The BBPD samples the phase at the rising edge and retimes early on
-    // the falling edge. code_held is the code that ran during the cycle
-    // that just ended, so a decision reaches the DCO one cycle after the
-    // logic registers it.
-    always @(negedge clk_ref) begin
-        if (model_on) begin
-            phase_ps = phase_ps - STEP_PS * (code_held - target_code);
-            while (wrap_phase && phase_ps >= HALF_PERIOD_PS) phase_ps = phase_ps - 2.0 * HALF_PERIOD_PS;
-            while (wrap_phase && phase_ps < -HALF_PERIOD_PS) phase_ps = phase_ps + 2.0 * HALF_PERIOD_PS;
-            if (phase_ps < phase_min) phase_min = phase_ps;
-            if (phase_ps > phase_max) phase_max = phase_ps;
-            code_sum = code_sum + code_held;
-            code_count = code_count + 1;
-            early <= (phase_ps < 0.0);
-        end
-        code_held = fine + prop_weight() * prop_up;
-    end
+    // Pending start, applied on the next edge once armed
+    bit  start_pending = 1'b0;
+    bit  start_armed = 1'b0;
+    real start_target = 0.0;
+    real start_phase_ps = 0.0;
+
+    // fb level changes, in time order
+    real event_time [0:EVENT_SLOTS-1];
+    bit  event_level [0:EVENT_SLOTS-1];
+    int  event_head = 0;
+    int  event_tail = 0;
 
     function automatic real prop_weight();
-        return 0.5 * prop_w[0] + 1.0 * prop_w[1];
+        return 0.25 * prop_w[0] + 0.5 * prop_w[1];
     endfunction
 
-    // Decision history and sequencer events
+    function automatic real position();
+        return BAND_LSB * band + band_offset[band] + 128.0
+               + band_gain[band] * (fine + prop_weight() * prop_up - 128.0);
+    endfunction
+
+    function automatic real position_at(input int band_code, input real code);
+        return BAND_LSB * band_code + band_offset[band_code] + 128.0 + band_gain[band_code] * (code - 128.0);
+    endfunction
+
+    // Icarus reads $isunknown of a concatenation as unknown, so gather the bits first
+    function automatic bit codes_known();
+        logic [16:0] codes;
+        codes = {band, fine, prop_w, prop_up};
+        return !$isunknown(codes);
+    endfunction
+
+    function automatic real fraction(input real value);
+        return value - $floor(value);
+    endfunction
+
+    task automatic push_event(input real at, input bit level);
+        event_time[event_tail] = at;
+        event_level[event_tail] = level;
+        event_tail = (event_tail + 1) % EVENT_SLOTS;
+    endtask
+
+    initial begin
+        forever begin
+            wait (event_head != event_tail);
+            if (event_time[event_head] > $realtime)
+                #(event_time[event_head] - $realtime);
+            fb = event_level[event_head];
+            event_head = (event_head + 1) % EVENT_SLOTS;
+        end
+    end
+
+    // Queue the fb edges of one reference cycle
+    task automatic schedule_edges(input real start, input real cycle_ratio);
+        real next_rise;
+        real next_fall;
+        real stop;
+        next_rise = $floor(start) + 1.0;
+        next_fall = $floor(start) + duty;
+        if (next_fall <= start) next_fall = next_fall + 1.0;
+        stop = start + cycle_ratio;
+        while (next_rise <= stop || next_fall <= stop) begin
+            if (next_rise <= next_fall) begin
+                push_event($realtime + (next_rise - start) / cycle_ratio * T_REF_NS, 1'b1);
+                next_rise = next_rise + 1.0;
+            end else begin
+                push_event($realtime + (next_fall - start) / cycle_ratio * T_REF_NS, 1'b0);
+                next_fall = next_fall + 1.0;
+            end
+        end
+    endtask
+
+    // Move the phase without adding an fb rise. A step forward across a
+    // rise or fall makes that edge now; a step back leaves fb alone, and the
+    // edges it would repeat change nothing.
+    task automatic jump_phase(input real new_phase_ps);
+        real moved;
+        moved = $floor(theta + 0.5) - new_phase_ps / (T_REF_NS * 1000.0);
+        if ($floor(moved) > $floor(theta)) begin
+            push_event($realtime + 0.001, 1'b1);
+            if (fraction(moved) >= duty) push_event($realtime + 0.001, 1'b0);
+        end else if (moved > theta && fraction(theta) < duty && fraction(moved) >= duty) begin
+            push_event($realtime + 0.001, 1'b0);
+        end
+        theta = moved;
+    endtask
+
+    always @(posedge clk_ref) begin
+        // Finish the cycle that ended
+        theta = theta + ratio;
+        if (start_pending && start_armed) begin
+            start_pending = 1'b0;
+            start_armed = 1'b0;
+            target = start_target;
+            jump_phase(start_phase_ps);
+            phase_min = start_phase_ps;
+            phase_max = start_phase_ps;
+        end
+
+        // Sample fb at the edge
+        phase_ps = -(theta - $floor(theta + 0.5)) * T_REF_NS * 1000.0;
+        if (phase_ps < phase_min) phase_min = phase_ps;
+        if (phase_ps > phase_max) phase_max = phase_ps;
+        decision = fraction(theta) < duty;
+
+        // Run the new codes from just after the edge
+        #0.001;
+        if (fb_fixed)
+            ratio = fixed_ratio;
+        else if (!codes_known())
+            ratio = 1.0;
+        else
+            ratio = $exp(K_LSB * (position() - target));
+        if (codes_known()) begin
+            code_sum = code_sum + position() - target;
+            code_count = code_count + 1;
+        end
+        schedule_edges(theta, ratio);
+    end
+
+    // Drive the decisions
+    always @(negedge clk_ref) begin
+        case (early_source)
+            SOURCE_BBPD:
+                early <= decision;
+            SOURCE_ALTERNATE:
+                early <= !early;
+            SOURCE_RUNS: begin
+                if (run_left <= 1) begin
+                    early <= !early;
+                    run_left = run_length;
+                end else begin
+                    run_left = run_left - 1;
+                end
+            end
+            default: ;
+        endcase
+    end
+
+    // Sequencer events, by the cycle on which they happened
     logic       sampled_early;
     int         sampled_run = 0;
     logic [2:0] last_state = STATE_RESET;
@@ -93,14 +245,20 @@ module gc_logic_tb;
     logic       last_locked = 1'b0;
     int         gear_entry [0:3];
     int         track_entry = -1;
+    int         acquire_entry = -1;
+    int         band_search_entry = -1;
+    int         fine_search_entry = -1;
+    int         hold_entry = -1;
     int         lock_entry = -1;
+    int         lock_lost = -1;
     int         lost_locks = 0;
     int         shift_phase = -1;
     int         shortest_gear = 1000;
+    int         preset_cycle = -1;
+    int         preset_edge = -1;
     bit         log_events = 1'b0;
 
     always @(posedge clk_ref) begin
-        cycle <= cycle + 1;
         if (sampled_run > 0 && early == sampled_early)
             sampled_run = sampled_run + 1;
         else
@@ -110,16 +268,21 @@ module gc_logic_tb;
         watch_sequencer();
     end
 
+    function automatic logic [2:0] state_now();
+        return dut.u_sequencer.state;
+    endfunction
+
     task automatic watch_sequencer();
         logic [2:0] state;
         logic [1:0] gear;
-        state = dut.u_sequencer.state;
+        state = state_now();
         gear  = dut.u_sequencer.gear;
         if (state == STATE_ACQUIRE && (last_state != STATE_ACQUIRE || gear != last_gear)) begin
             if (last_state == STATE_ACQUIRE && cycle - gear_entry[last_gear] < shortest_gear)
                 shortest_gear = cycle - gear_entry[last_gear];
+            if (last_state != STATE_ACQUIRE) acquire_entry = cycle;
             gear_entry[gear] = cycle;
-            if (log_events) $display("    cycle %0d: gear Kp %0d", cycle, 16 >> gear);
+            if (log_events) $display("    cycle %0d: gear Kp %0d, band %0d, fine %0d", cycle, 16 >> gear, band, fine);
         end
         if (state == STATE_TRACK && last_state != STATE_TRACK) begin
             if (last_state == STATE_ACQUIRE) begin
@@ -130,11 +293,24 @@ module gc_logic_tb;
             track_entry = cycle;
             if (log_events) $display("    cycle %0d: tracking", cycle);
         end
+        if (state == STATE_BAND_SEARCH && last_state != STATE_BAND_SEARCH) begin
+            band_search_entry = cycle;
+            if (log_events) $display("    cycle %0d: band search", cycle);
+        end
+        if (state == STATE_FINE_SEARCH && last_state != STATE_FINE_SEARCH) begin
+            fine_search_entry = cycle;
+            if (log_events) $display("    cycle %0d: fine search, band %0d", cycle, dut.u_search.band);
+        end
+        if (state == STATE_HOLD && last_state != STATE_HOLD) begin
+            hold_entry = cycle;
+            if (log_events) $display("    cycle %0d: hold, cal_fail %0d", cycle, cal_fail);
+        end
         if (locked && !last_locked) begin
             lock_entry = cycle;
             if (log_events) $display("    cycle %0d: locked", cycle);
         end
-        if (!locked && last_locked && en && !preset_load) begin
+        if (!locked && last_locked && en && cycle != preset_edge) begin
+            lock_lost = cycle;
             lost_locks = lost_locks + 1;
             if (log_events) $display("    cycle %0d: lock lost", cycle);
         end
@@ -167,6 +343,20 @@ module gc_logic_tb;
         end
     endtask
 
+    task automatic clear_events();
+        for (int i = 0; i < 4; i++) gear_entry[i] = -1;
+        track_entry = -1;
+        acquire_entry = -1;
+        band_search_entry = -1;
+        fine_search_entry = -1;
+        hold_entry = -1;
+        lock_entry = -1;
+        lock_lost = -1;
+        lost_locks = 0;
+        shift_phase = -1;
+        shortest_gear = 1000;
+    endtask
+
     // Stimulus helpers
     task automatic wait_cycles(input int count);
         repeat (count) @(posedge clk_ref);
@@ -175,10 +365,9 @@ module gc_logic_tb;
 
     task automatic reset_dut();
         @(negedge clk_ref);
-        model_on = 1'b0;
         rst_n = 1'b0;
         en = 1'b0;
-        preset_load = 1'b0;
+        early_source = SOURCE_MANUAL;
         early = 1'b0;
         wait_cycles(3);
         @(negedge clk_ref);
@@ -186,30 +375,121 @@ module gc_logic_tb;
         wait_cycles(3);
     endtask
 
-    task automatic clear_events();
-        for (int i = 0; i < 4; i++) gear_entry[i] = -1;
-        track_entry = -1;
-        lock_entry = -1;
-        lost_locks = 0;
-        shift_phase = -1;
-        shortest_gear = 1000;
+    // Bus transfers, each a setup and an access cycle
+    task automatic apb_write(input logic [4:0] address, input logic [31:0] data, output bit error);
+        @(negedge clk_ref);
+        psel = 1'b1;
+        penable = 1'b0;
+        pwrite = 1'b1;
+        paddr = address;
+        pwdata = data;
+        @(negedge clk_ref);
+        penable = 1'b1;
+        #1;
+        error = pslverr;
+        check(pready === 1'b1, "pready high in the access phase");
+        @(posedge clk_ref);
+        #1;
+        psel = 1'b0;
+        penable = 1'b0;
+        pwrite = 1'b0;
     endtask
 
-    // Start after the model's own update at this falling edge
-    task automatic start_model(input real target, input real phase);
+    task automatic apb_read(input logic [4:0] address, output logic [31:0] data);
+        @(negedge clk_ref);
+        psel = 1'b1;
+        penable = 1'b0;
+        pwrite = 1'b0;
+        paddr = address;
+        @(negedge clk_ref);
+        penable = 1'b1;
         #1;
-        target_code = target;
-        phase_ps = phase;
-        phase_min = phase;
-        phase_max = phase;
-        code_held = fine + prop_weight() * prop_up;
-        early = (phase < 0.0);
-        model_on = 1'b1;
+        data = prdata;
+        check(pready === 1'b1 && pslverr === 1'b0, "a read is ready and never refused");
+        @(posedge clk_ref);
+        #1;
+        psel = 1'b0;
+        penable = 1'b0;
+    endtask
+
+    task automatic write_expect(input logic [4:0] address, input logic [31:0] data, input bit refused,
+                                input string what);
+        bit error;
+        apb_write(address, data, error);
+        check(error == refused, $sformatf("%s %s", what, refused ? "is refused" : "is accepted"));
+    endtask
+
+    function automatic logic [31:0] control_word(input int ndiv, input int prop, input int wait_cycles_value);
+        return (32'(wait_cycles_value) << 16) | (32'(prop) << 8) | 32'(ndiv);
+    endfunction
+
+    function automatic logic [31:0] preset_word(input int band_code, input int fine_code, input int gear_code);
+        return (32'(gear_code) << 16) | (32'(fine_code) << 8) | 32'(band_code);
+    endfunction
+
+    // Load presets through the bus; the preset lands on the edge after the
+    // COMMAND write, and a pending model start is applied on that edge
+    task automatic apply_preset(input int band_code, input int fine_code, input real integral_lsb,
+                                input int gear_code);
+        bit error;
+        clear_events();
+        apb_write(ADDR_PRESET, preset_word(band_code, fine_code, gear_code), error);
+        check(!error, "PRESET write accepted");
+        apb_write(ADDR_PRESET_INTEGRAL, 32'($rtoi(integral_lsb * 1024.0)), error);
+        check(!error, "PRESET_INTEGRAL write accepted");
+        apb_write(ADDR_COMMAND, 32'd1, error);
+        check(!error, "COMMAND load accepted");
+        preset_edge = cycle + 1;
+        start_armed = start_pending;
+        @(posedge clk_ref);
+        #1;
+        preset_cycle = cycle;
+    endtask
+
+    // Set the target and phase from the next preset
+    task automatic start_model(input real target_position, input real phase);
+        fb_fixed = 1'b0;
+        early_source = SOURCE_BBPD;
+        start_target = target_position;
+        start_phase_ps = phase;
+        start_pending = 1'b1;
+        start_armed = 1'b0;
+    endtask
+
+    // Set the target and phase on the next edge
+    task automatic start_model_now(input real target_position, input real phase);
+        start_model(target_position, phase);
+        start_armed = 1'b1;
+        wait_cycles(1);
+    endtask
+
+    // Run fb at a fixed ratio and phase, decisions from a pattern. The phase
+    // is set a few cycles ahead, so that its step stays out of the counts.
+    task automatic start_fixed(input real fb_ratio, input real phase, input int source);
+        fb_fixed = 1'b1;
+        fixed_ratio = fb_ratio;
+        early_source = source;
+        start_target = target;
+        start_phase_ps = phase;
+        start_pending = 1'b1;
+        start_armed = 1'b1;
+        wait_cycles(4);
+    endtask
+
+    // Drive equal decisions, returning just after the edge that takes the last
+    task automatic drive_decisions(input logic value, input int count);
+        early_source = SOURCE_MANUAL;
+        for (int i = 0; i < count; i++) begin
+            @(negedge clk_ref);
+            early = value;
+            @(posedge clk_ref);
+            #1;
+        end
     endtask
 
     // Measure the phase span and the mean code over a window
     task automatic measure_window(input int count, output real span_ps, output real code_error);
-        @(negedge clk_ref);
+        @(posedge clk_ref);
         #1;
         phase_min = phase_ps;
         phase_max = phase_ps;
@@ -217,20 +497,7 @@ module gc_logic_tb;
         code_count = 0;
         wait_cycles(count);
         span_ps = phase_max - phase_min;
-        code_error = code_sum / code_count - target_code;
-    endtask
-
-    task automatic apply_preset(input logic [5:0] band_code, input logic [7:0] fine_code,
-                                input real integral_lsb, input logic [2:0] gear_code);
-        @(negedge clk_ref);
-        clear_events();
-        preset_band = band_code;
-        preset_fine = fine_code;
-        preset_integral = 18'($rtoi(integral_lsb * 1024.0));
-        preset_gear = gear_code;
-        preset_load = 1'b1;
-        @(negedge clk_ref);
-        preset_load = 1'b0;
+        code_error = code_sum / code_count;
     endtask
 
     // Wait for locked, counting cycles from a given start
@@ -239,10 +506,21 @@ module gc_logic_tb;
         count = 0;
         while (!locked && count < limit) begin
             @(posedge clk_ref);
+            #1;
             count = count + 1;
         end
-        #2;
+        #1;
         cycles_to_lock = locked ? cycle - start : -1;
+    endtask
+
+    task automatic wait_state(input logic [2:0] state, input int limit);
+        int count;
+        count = 0;
+        while (state_now() != state && count < limit) begin
+            @(posedge clk_ref);
+            #1;
+            count = count + 1;
+        end
     endtask
 
     // Icarus reads $isunknown of a concatenation as unknown, so gather the bits first
@@ -252,18 +530,44 @@ module gc_logic_tb;
         return !$isunknown(outputs);
     endfunction
 
+    // Expected search results from the stand-in's own curve
+    function automatic real count_at(input int band_code, input real code);
+        return 256.0 * $exp(K_LSB * (position_at(band_code, code) - target));
+    endfunction
+
+    function automatic real target_code(input int band_code);
+        return 128.0 + (target - BAND_LSB * band_code - band_offset[band_code] - 128.0) / band_gain[band_code];
+    endfunction
+
+    function automatic int nearest_band();
+        real best;
+        int  found;
+        best = 1.0e9;
+        found = 0;
+        for (int b = 0; b < 64; b++) begin
+            real miss;
+            miss = count_at(b, 128.0) - 256.0;
+            if (miss < 0.0) miss = -miss;
+            if (miss <= best) begin
+                best = miss;
+                found = b;
+            end
+        end
+        return found;
+    endfunction
+
     // Reference filter for the latency case
     real reference_integral;
     real reference_dither;
 
-    task automatic expect_decision(input logic decision, input int gear, input bit track,
+    task automatic expect_decision(input logic value, input int gear, input bit track,
                                    output int fine_expected);
         real ki;
         int  kp;
         int  coarse;
         ki = track ? 1.0 / 32.0 : 0.5 / (1 << gear);
         kp = 16 >> gear;
-        reference_integral = reference_integral + (decision ? -ki : ki);
+        reference_integral = reference_integral + (value ? -ki : ki);
         if (reference_integral < 0.0) reference_integral = 0.0;
         if (reference_integral > 255.0 + 1023.0 / 1024.0) reference_integral = 255.0 + 1023.0 / 1024.0;
         coarse = $rtoi(reference_integral);
@@ -279,31 +583,31 @@ module gc_logic_tb;
             reference_dither = 0.0;
         end
         if (!track)
-            fine_expected = decision ? coarse - kp : coarse + kp;
+            fine_expected = value ? coarse - kp : coarse + kp;
         if (fine_expected < 0) fine_expected = 0;
         if (fine_expected > 255) fine_expected = 255;
     endtask
 
     // Drive early from a pseudo-random pattern and compare each edge
     task automatic check_latency(input int gear, input bit track, input int count, inout logic [15:0] lfsr);
-        int  fine_expected;
-        int  mismatches_fine;
-        int  mismatches_prop;
-        logic decision;
+        int    fine_expected;
+        int    mismatches_fine;
+        int    mismatches_prop;
+        logic  value;
         string label;
         mismatches_fine = 0;
         mismatches_prop = 0;
-        // The caller returns at a falling edge, so the first decision is set at once
+        early_source = SOURCE_MANUAL;
         for (int i = 0; i < count; i++) begin
-            if (i > 0) @(negedge clk_ref);
+            @(negedge clk_ref);
             lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
-            decision = lfsr[0];
-            early = decision;
+            value = lfsr[0];
+            early = value;
             @(posedge clk_ref);
             #1;
-            expect_decision(decision, gear, track, fine_expected);
+            expect_decision(value, gear, track, fine_expected);
             if (fine != 8'(fine_expected)) mismatches_fine = mismatches_fine + 1;
-            if (prop_up != !decision) mismatches_prop = mismatches_prop + 1;
+            if (prop_up != !value) mismatches_prop = mismatches_prop + 1;
         end
         if (track)
             label = "tracking";
@@ -315,80 +619,214 @@ module gc_logic_tb;
         check(mismatches_prop == 0, "prop_up follows the decision of the same edge");
     endtask
 
+    // Start from reset with en high and wait for the end of the searches
+    task automatic cold_start(input real target_position, input real phase);
+        reset_dut();
+        clear_events();
+        start_model_now(target_position, phase);
+        @(negedge clk_ref);
+        en = 1'b1;
+        wait_state(STATE_BAND_SEARCH, 100);
+        wait_state(STATE_FINE_SEARCH, 3000);
+        while (state_now() == STATE_FINE_SEARCH) wait_cycles(1);
+    endtask
+
+    // Cold start and check the search against the stand-in's curve
+    task automatic check_search(input real target_position, input real phase, output int searched_band,
+                                output int searched_fine);
+        int  expected_band;
+        real expected_code;
+        int  start;
+        expected_band = 0;
+        start = cycle;
+        target = target_position;
+        expected_band = nearest_band();
+        cold_start(target_position, phase);
+        searched_band = band;
+        searched_fine = fine;
+        expected_code = target_code(band);
+        $display("    target %.1f: band %0d (nearest at code 128: %0d), fine %0d for code %.1f, searches %0d cycles",
+                 target_position, band, expected_band, fine, expected_code, band_search_entry >= 0 ?
+                 cycle - band_search_entry : -1);
+        check(state_now() == STATE_ACQUIRE, "the searches end in ACQUIRE");
+        check(band == 6'(expected_band), "band search keeps the band nearest the target at code 128");
+        check(fine >= expected_code - 12.0 && fine <= expected_code + 12.0,
+              "fine search ends within 12 LSB of the target code");
+        check(dut.u_pi_filter.integral == {fine, 10'd0}, "integral loaded from the found code");
+    endtask
+
     // Cases
     initial begin
-        int cycles_to_lock;
-        real span;
-        real code_error;
-        real worst_span;
-        int worst;
-        int over_budget;
-        int covered;
-        int start;
-        int runs;
+        int          cycles_to_lock;
+        real         span;
+        real         code_error;
+        real         worst_span;
+        int          worst;
+        int          over_budget;
+        int          covered;
+        int          start;
+        int          runs;
+        int          searched_band;
+        int          searched_fine;
+        int          seventh;
+        int          written;
+        bit          error;
         logic [15:0] lfsr;
+        logic [31:0] value;
+        logic [31:0] control_before;
+        logic [31:0] preset_before;
+        logic [31:0] integral_before;
+        logic [2:0]  state_before;
+        logic [5:0]  band_before;
+
+        for (int b = 0; b < 64; b++) begin
+            band_offset[b] = 0.0;
+            band_gain[b] = 1.0;
+        end
 
         // Reset values
-        begin_case("reset values");
+        begin_case("reset values and register defaults");
+        @(negedge clk_ref);
         rst_n = 1'b0;
         wait_cycles(2);
         check(outputs_known(), "outputs known while reset is asserted");
         check(band == 6'd32 && fine == 8'd128 && prop_up == 1'b0 && locked == 1'b0,
               "band 32, fine 128, prop_up 0, locked 0 in reset");
         check(prop_w == 2'b10, "prop_w resets to 2'b10");
+        check(4 * (3 + msel) + s == 19, "divider set to N = 19 in reset");
         check(cal_fail == 1'b0 && range_limit == 1'b0, "cal_fail and range_limit low");
         reset_dut();
         check(outputs_known(), "outputs known after reset is released");
-        check(dut.u_sequencer.state == STATE_RESET, "sequencer holds RESET while en is low");
+        check(state_now() == STATE_RESET, "sequencer holds RESET while en is low");
+        apb_read(ADDR_CONTROL, value);
+        $display("    CONTROL %08h", value);
+        check(value == control_word(19, 2, 32), "CONTROL reads ndiv 19, prop_w 2'b10, bias_wait 32");
+        apb_read(ADDR_PRESET, value);
+        check(value == preset_word(32, 128, 0), "PRESET reads band 32, fine 128, gear 0");
+        apb_read(ADDR_PRESET_INTEGRAL, value);
+        check(value == 32'(128 << 10), "PRESET_INTEGRAL reads 128.0");
+        apb_read(ADDR_STATUS, value);
+        $display("    STATUS %08h", value);
+        check(value == {8'd0, 8'd128, 2'd0, 6'd32, 4'(STATE_RESET), 4'd0}, "STATUS reads RESET, band 32, fine 128");
+        apb_read(ADDR_INTEGRAL, value);
+        check(value == 32'(128 << 10), "INTEGRAL reads 128.0");
+        apb_read(ADDR_COMMAND, value);
+        check(value == 32'd0, "COMMAND reads zero");
+        apb_read(ADDR_UNMAPPED, value);
+        check(value == 32'd0, "an unmapped address reads zero");
         end_case();
 
         // Divide ratio mapping
-        begin_case("divide ratio mapping");
+        begin_case("divide ratio through CONTROL");
+        written = 19;
         for (int n = 12; n <= 20; n++) begin
             int expected;
-            @(negedge clk_ref);
-            ndiv = 5'(n);
-            wait_cycles(2);
-            expected = (n < 13) ? 13 : (n > 19) ? 19 : n;
-            $display("    ndiv %0d: msel %0d, s %0d, N %0d", n, msel, s, 4 * (3 + msel) + s);
-            check(4 * (3 + msel) + s == expected, $sformatf("N = 4M + S for ndiv %0d", n));
+            bit refused;
+            refused = n < 13 || n > 19;
+            apb_write(ADDR_CONTROL, control_word(n, 2, 32), error);
+            wait_cycles(1);
+            expected = refused ? written : n;
+            $display("    ndiv %0d: pslverr %0d, msel %0d, s %0d, N %0d", n, error, msel, s, 4 * (3 + msel) + s);
+            check(error == refused, $sformatf("ndiv %0d %s", n, refused ? "refused" : "accepted"));
+            check(4 * (3 + msel) + s == expected, $sformatf("N = 4M + S after writing ndiv %0d", n));
+            if (!refused) written = n;
         end
-        @(negedge clk_ref);
-        ndiv = 5'd19;
+        apb_write(ADDR_CONTROL, control_word(19, 2, 32), error);
         end_case();
 
-        // Start-up wait
-        begin_case("bias wait before acquisition");
+        // Refusals with en low, and the accepted edges of every field
+        begin_case("refused writes change nothing while idle; edge values are accepted");
+        apb_write(ADDR_STATUS, 32'h8, error);
+        apb_read(ADDR_CONTROL, control_before);
+        apb_read(ADDR_PRESET, preset_before);
+        apb_read(ADDR_PRESET_INTEGRAL, integral_before);
+        write_expect(ADDR_COMMAND, 32'd1, 1'b1, "COMMAND load with en low");
+        wait_cycles(2);
+        check(state_now() == STATE_RESET && band == 6'd32 && fine == 8'd128, "a refused load starts nothing");
+        apb_read(ADDR_STATUS, value);
+        check(value[3] == 1'b1, "STATUS.refused set by the refused write");
+        write_expect(ADDR_STATUS, 32'h0, 1'b0, "a STATUS write of 0");
+        apb_read(ADDR_STATUS, value);
+        check(value[3] == 1'b1, "STATUS.refused holds under a write of 0");
+        write_expect(ADDR_STATUS, 32'h8, 1'b0, "a STATUS write of 1 to bit 3");
+        apb_read(ADDR_STATUS, value);
+        check(value[3] == 1'b0, "STATUS.refused clears on a write of 1");
+        write_expect(ADDR_COMMAND, 32'd0, 1'b0, "COMMAND without load, en low");
+        write_expect(ADDR_CONTROL, control_word(19, 2, 0), 1'b1, "CONTROL with bias_wait 0");
+        write_expect(ADDR_PRESET, preset_word(64, 10, 0), 1'b1, "PRESET with band 64");
+        write_expect(ADDR_PRESET, preset_word(10, 10, 5), 1'b1, "PRESET with gear 5");
+        write_expect(ADDR_PRESET, preset_word(255, 10, 7), 1'b1, "PRESET with band 255 and gear 7");
+        write_expect(ADDR_PRESET_INTEGRAL, 32'h0004_0000, 1'b1, "PRESET_INTEGRAL with bit 18 set");
+        write_expect(ADDR_PRESET_INTEGRAL, 32'h8000_0000, 1'b1, "PRESET_INTEGRAL with bit 31 set");
+        apb_read(ADDR_CONTROL, value);
+        check(value == control_before, "CONTROL unchanged by refused writes");
+        apb_read(ADDR_PRESET, value);
+        check(value == preset_before, "PRESET unchanged by refused writes");
+        apb_read(ADDR_PRESET_INTEGRAL, value);
+        check(value == integral_before, "PRESET_INTEGRAL unchanged by refused writes");
+        write_expect(ADDR_CONTROL, control_word(13, 1, 1), 1'b0, "CONTROL with ndiv 13 and bias_wait 1");
+        apb_read(ADDR_CONTROL, value);
+        check(value == control_word(13, 1, 1), "CONTROL takes ndiv 13, prop_w 1, bias_wait 1");
+        write_expect(ADDR_CONTROL, control_word(19, 2, 255), 1'b0, "CONTROL with ndiv 19 and bias_wait 255");
+        write_expect(ADDR_PRESET, preset_word(63, 255, 4), 1'b0, "PRESET with band 63, fine 255 and gear 4");
+        apb_read(ADDR_PRESET, value);
+        check(value == preset_word(63, 255, 4), "PRESET takes band 63, fine 255, gear 4");
+        write_expect(ADDR_PRESET_INTEGRAL, 32'h0003_FFFF, 1'b0, "PRESET_INTEGRAL of 255.999");
+        apb_read(ADDR_PRESET_INTEGRAL, value);
+        check(value == 32'h0003_FFFF, "PRESET_INTEGRAL takes 255.999");
+        write_expect(ADDR_INTEGRAL, 32'h0, 1'b0, "a write to the read-only INTEGRAL");
+        apb_read(ADDR_INTEGRAL, value);
+        check(value == 32'(128 << 10), "INTEGRAL unchanged by a write");
+        write_expect(ADDR_CONTROL, control_word(19, 2, 32), 1'b0, "CONTROL back to its reset values");
+        apb_write(ADDR_STATUS, 32'h8, error);
+        end_case();
+
+        // Start-up wait and both searches
+        begin_case("bias wait, then band and fine search from a cold start");
         reset_dut();
         clear_events();
         log_events = 1'b1;
-        start_model(133.3, -2000.0);
+        target = BAND_LSB * 37.0 + 150.3;
+        start_model_now(target, -2000.0);
         @(negedge clk_ref);
         en = 1'b1;
         start = cycle;
-        while (dut.u_sequencer.state != STATE_ACQUIRE && cycle - start < 100) begin
+        while (state_now() != STATE_BAND_SEARCH && cycle - start < 100) begin
             @(posedge clk_ref);
             #1;
-            if (dut.u_sequencer.state == STATE_BIAS_WAIT)
+            if (state_now() == STATE_BIAS_WAIT)
                 check(fine == 8'd128 && band == 6'd32 && prop_up == 1'b0,
                       "fine 128, band 32 and prop_up 0 during BIAS_WAIT");
         end
-        $display("    ACQUIRE entered %0d cycles after en", cycle - start);
+        $display("    BAND_SEARCH entered %0d cycles after en", cycle - start);
         check(cycle - start == 1 + 32, "RESET for one cycle, then 32 cycles of BIAS_WAIT");
-        check(dut.u_sequencer.gear == 2'd0, "acquisition starts in gear Kp = 16");
-        wait_cycles(1);
-        check(fine == 8'd144 || fine == 8'd111, "first step is 128.5 + 16 or 127.5 - 16");
+        wait_cycles(2);
+        check(band == 6'd32 && fine == 8'd128, "first band trial is band 32 at code 128");
+        wait_cycles(16 + 256 + 2);
+        check(fine == 8'd128 && (band == 6'd48 || band == 6'd16), "second band trial is band 48 or 16 at code 128");
+        log_events = 1'b0;
         end_case();
 
-        // Acquisition through every gear
-        begin_case("acquisition gears from the start codes");
+        begin_case("searches land on the nearest band and within 12 LSB");
+        for (int step = 0; step < 6; step++) begin
+            check_search(BAND_LSB * (5 + 11 * step) + 60.0 + 27.7 * step, 100.0 * step - 250.0,
+                         searched_band, searched_fine);
+        end
+        end_case();
+
+        begin_case("cold start locks through every gear");
+        log_events = 1'b1;
+        check_search(BAND_LSB * 21.0 + 180.4, -3000.0, searched_band, searched_fine);
+        start = cycle;
         wait_lock(start, 2000, cycles_to_lock);
-        $display("    locked %0d cycles after en, shortest gear %0d cycles", cycles_to_lock, shortest_gear);
+        $display("    locked %0d cycles after the fine search, shortest gear %0d cycles", cycles_to_lock,
+                 shortest_gear);
         check(cycles_to_lock > 0, "locked is asserted");
         check(gear_entry[0] >= 0 && gear_entry[1] > gear_entry[0] && gear_entry[2] > gear_entry[1]
               && gear_entry[3] > gear_entry[2] && track_entry > gear_entry[3],
               "gears Kp = 16, 8, 4, 2 in order, then tracking");
         check(shortest_gear >= 16, "every gear lasts at least 16 cycles");
+        check(lock_entry - track_entry >= 64, "locked waits for the 64-cycle count");
         measure_window(256, span, code_error);
         $display("    limit cycle %.2f ps peak to peak over 256 cycles, mean code %+.4f LSB from the target",
                  span, code_error);
@@ -398,17 +836,119 @@ module gc_logic_tb;
         log_events = 1'b0;
         end_case();
 
+        begin_case("cold start with fb high a third of its period, 60 LSB below code 128");
+        duty = 1.0 / 3.0;
+        check_search(BAND_LSB * 30.0 + 68.0, 1000.0, searched_band, searched_fine);
+        start = cycle;
+        wait_lock(start, 2000, cycles_to_lock);
+        $display("    locked %0d cycles after the fine search", cycles_to_lock);
+        check(cycles_to_lock > 0, "locked is asserted");
+        wait_cycles(256);
+        check(lost_locks == 0 && locked, "lock held for 256 cycles");
+        duty = 0.5;
+        end_case();
+
+        // Ends of the range
+        begin_case("top band reaches the target only above code 128");
+        // f(63, 255) = 1.01 and f(63, 128) = 0.97 of the target
+        log_events = 1'b1;
+        target = position_at(63, 255.0) - $ln(1.01) / K_LSB;
+        $display("    f(63, 255) %.4f, f(63, 128) %.4f of the target", count_at(63, 255.0) / 256.0,
+                 count_at(63, 128.0) / 256.0);
+        cold_start(target, 0.0);
+        check(state_now() == STATE_ACQUIRE && band == 6'd63 && !cal_fail, "band 63 found, no cal_fail");
+        check(fine >= target_code(63) - 12.0 && fine <= target_code(63) + 12.0, "fine within 12 LSB");
+        start = cycle;
+        wait_lock(start, 2000, cycles_to_lock);
+        $display("    fine %0d, locked after %0d cycles", fine, cycles_to_lock);
+        check(cycles_to_lock > 0, "locked at the top band");
+        end_case();
+
+        begin_case("top band 1 % short of the target: calibration cannot succeed");
+        target = position_at(63, 255.0) + $ln(1.0 / 0.99) / K_LSB;
+        $display("    f(63, 255) %.4f of the target", count_at(63, 255.0) / 256.0);
+        cold_start(target, 0.0);
+        wait_cycles(4);
+        check(state_now() == STATE_HOLD, "HOLD");
+        check(cal_fail && !locked, "cal_fail set, locked low");
+        check(band == 6'd63 && fine == 8'd255, "held at band 63, code 255");
+        apb_read(ADDR_STATUS, value);
+        check(value[1] == 1'b1 && value[7:4] == 4'(STATE_HOLD), "STATUS shows cal_fail and HOLD");
+        wait_cycles(300);
+        check(state_now() == STATE_HOLD && cal_fail, "HOLD and cal_fail stay");
+        end_case();
+
+        begin_case("bottom band reached through the adjacent band");
+        // f(0, 0) = 0.99 of the target: the band search ends at band 1, whose code 0 is still fast
+        target = position_at(0, 0.0) + $ln(1.0 / 0.99) / K_LSB;
+        $display("    f(0, 0) %.4f, f(1, 0) %.4f of the target", count_at(0, 0.0) / 256.0, count_at(1, 0.0) / 256.0);
+        cold_start(target, 0.0);
+        check(state_now() == STATE_ACQUIRE && band == 6'd0 && !cal_fail, "band 0 found, no cal_fail");
+        check(fine >= target_code(0) - 12.0 && fine <= target_code(0) + 12.0, "fine within 12 LSB");
+        start = cycle;
+        wait_lock(start, 2000, cycles_to_lock);
+        $display("    fine %0d, locked after %0d cycles", fine, cycles_to_lock);
+        check(cycles_to_lock > 0, "locked at the bottom band");
+        end_case();
+
+        begin_case("bottom band 1 % fast at code 0: calibration cannot succeed");
+        target = position_at(0, 0.0) - $ln(1.01) / K_LSB;
+        $display("    f(0, 0) %.4f of the target", count_at(0, 0.0) / 256.0);
+        cold_start(target, 0.0);
+        wait_cycles(4);
+        check(state_now() == STATE_HOLD && cal_fail && !locked, "HOLD with cal_fail");
+        check(band == 6'd0 && fine == 8'd0, "held at band 0, code 0");
+        end_case();
+
+        begin_case("cal_fail clears on a preset and on en low");
+        apply_preset(20, 100, 100.0, 0);
+        check(state_now() == STATE_ACQUIRE && !cal_fail && band == 6'd20, "a preset leaves HOLD and clears cal_fail");
+        target = position_at(0, 0.0) - $ln(1.01) / K_LSB;
+        cold_start(target, 0.0);
+        wait_cycles(4);
+        check(cal_fail, "cal_fail set again");
+        @(negedge clk_ref);
+        en = 1'b0;
+        wait_cycles(1);
+        check(state_now() == STATE_RESET && !cal_fail, "en low returns to RESET and clears cal_fail");
+        end_case();
+
+        begin_case("adjacent band tried when the nearest band misses");
+        // Band 40 has half the fine span and band 41 is offset with a wider
+        // span, so band 40 is nearer at code 128 but cannot reach the target,
+        // and band 41 can
+        band_gain[40] = 0.5;
+        band_offset[41] = 90.0;
+        band_gain[41] = 1.5;
+        target = position_at(40, 128.0) + 100.0;
+        $display("    count at code 128: band 40 %.1f, band 41 %.1f; band 40 at code 255 %.1f",
+                 count_at(40, 128.0), count_at(41, 128.0), count_at(40, 255.0));
+        cold_start(target, 0.0);
+        check(fine_search_entry >= 0, "fine search ran");
+        check(state_now() == STATE_ACQUIRE && band == 6'd41 && !cal_fail, "band 41 found after band 40 missed");
+        check(fine >= target_code(41) - 12.0 && fine <= target_code(41) + 12.0, "fine within 12 LSB");
+        start = cycle;
+        wait_lock(start, 2000, cycles_to_lock);
+        check(cycles_to_lock > 0, "locked at band 41");
+        band_gain[40] = 1.0;
+        band_offset[41] = 0.0;
+        band_gain[41] = 1.0;
+        log_events = 1'b0;
+        end_case();
+
         // Latency from early to fine and prop_up
         begin_case("one cycle from early to fine and prop_up");
-        model_on = 1'b0;
+        early_source = SOURCE_MANUAL;
+        fb_fixed = 1'b1;
+        fixed_ratio = 1.0;
         lfsr = 16'hACE1;
         for (int gear = 0; gear < 4; gear++) begin
-            apply_preset(6'd20, 8'd90, 90.5, 3'(gear));
+            apply_preset(20, 90, 90.5, gear);
             // Stay inside the 16-cycle dwell so that the gear holds
             reference_integral = 90.5;
             check_latency(gear, 1'b0, 12, lfsr);
         end
-        apply_preset(6'd20, 8'd90, 90.5, 3'd4);
+        apply_preset(20, 90, 90.5, 4);
         reference_integral = 90.5;
         reference_dither = 0.0;
         check_latency(0, 1'b1, 48, lfsr);
@@ -421,22 +961,24 @@ module gc_logic_tb;
         worst = 0;
         runs = 0;
         for (int offset = 0; offset < 2; offset++) begin
-            for (int step = 0; step < 12; step++) begin
+            for (int step = 0; step < 35; step++) begin
                 real integral_start;
                 real phase_start;
+                real goal;
                 integral_start = 120.4 + (offset ? 0.1875 : -0.1875);
-                // Spread the start phases over the limit cycle, whose width scales with the proportional step
-                phase_start = (-15.0 + 2.5 * step) * prop_weight();
-                apply_preset(6'd32, 8'($rtoi(integral_start)), integral_start, 3'd3);
+                goal = position_at(32, 120.4);
+                // Spread the start phases in 1 ps steps over the limit cycle of gear Kp = 2
+                phase_start = -16.0 + step;
+                start_model(goal, phase_start);
+                apply_preset(32, $rtoi(integral_start), integral_start, 3);
                 start = cycle;
-                start_model(120.4, phase_start);
                 wait_lock(start, SPEC_RELOCK, cycles_to_lock);
                 if (cycles_to_lock < 0) cycles_to_lock = SPEC_RELOCK + 1;
                 wait_cycles(256);
                 runs = runs + 1;
                 if (shift_phase >= 0) covered = covered | (1 << shift_phase);
                 if (cycles_to_lock > worst) worst = cycles_to_lock;
-                $display("    integral %+.4f LSB, phase %+6.1f ps: shift at limit-cycle phase %0d, locked after %0d cycles, lock lost %0d times",
+                $display("    integral %+.4f LSB, phase %+6.2f ps: shift at limit-cycle phase %0d, locked after %0d cycles, lock lost %0d times",
                          integral_start - 120.4, phase_start, shift_phase, cycles_to_lock, lost_locks);
                 check(cycles_to_lock <= SPEC_RELOCK, "locked within 625 cycles of the preset");
                 check(lost_locks == 0 && locked, "no loss of lock after the shift");
@@ -452,16 +994,16 @@ module gc_logic_tb;
         over_budget = 0;
         for (int step = 0; step < 8; step++) begin
             for (int sign = 0; sign < 2; sign++) begin
-                real target;
-                target = 60.0 + 17.125 * step;
-                apply_preset(6'd32, 8'($rtoi(target)), target, 3'd3);
+                real code;
+                code = 60.0 + 17.125 * step;
+                start_model(position_at(32, code), sign ? 300.0 : -300.0);
+                apply_preset(32, $rtoi(code), code, 3);
                 start = cycle;
-                start_model(target, sign ? 300.0 : -300.0);
                 wait_lock(start, SPEC_RELOCK, cycles_to_lock);
                 if (cycles_to_lock < 0) cycles_to_lock = SPEC_RELOCK + 1;
                 if (cycles_to_lock > worst) worst = cycles_to_lock;
                 if (cycles_to_lock > BUDGET_RELOCK) over_budget = over_budget + 1;
-                $display("    target %.3f, phase %+.0f ps: locked after %0d cycles", target,
+                $display("    target %.3f, phase %+.0f ps: locked after %0d cycles", code,
                          sign ? 300.0 : -300.0, cycles_to_lock);
                 check(cycles_to_lock <= SPEC_RELOCK, "locked within 625 cycles (10 us)");
             end
@@ -471,28 +1013,28 @@ module gc_logic_tb;
 
         // Preset straight into tracking
         begin_case("preset into tracking");
-        apply_preset(6'd12, 8'd77, 77.5, 3'd4);
-        check(dut.u_sequencer.state == STATE_TRACK, "preset gear 4 starts in TRACK");
+        start_model(position_at(12, 77.45), 5.0);
+        apply_preset(12, 77, 77.5, 4);
+        check(state_now() == STATE_TRACK, "preset gear 4 starts in TRACK");
         check(band == 6'd12 && fine == 8'd77, "preset band and fine loaded");
         start = cycle;
-        start_model(77.45, 5.0);
         wait_lock(start, SPEC_RELOCK, cycles_to_lock);
-        $display("    locked after %0d cycles", cycles_to_lock);
-        check(cycles_to_lock >= 32 && cycles_to_lock <= 64, "locked after the 32-decision window");
+        $display("    locked after %0d cycles, lock count %0d", cycles_to_lock, dut.u_fb_meter.count);
+        check(cycles_to_lock >= 65 && cycles_to_lock <= 130, "locked after the 64-cycle count");
         end_case();
 
-        // Loss of lock
-        begin_case("loss of lock and recovery");
+        // Loss of lock with the stand-in
+        begin_case("loss of lock and recovery after a 4 LSB step");
         log_events = 1'b1;
         wait_cycles(64);
         check(locked, "locked before the step");
         @(negedge clk_ref);
-        target_code = target_code + 4.0;
+        target = target + 4.0;
         start = cycle;
         while (locked && cycle - start < 100) wait_cycles(1);
         $display("    lock dropped %0d cycles after a 4 LSB step", cycle - start);
         check(!locked && cycle - start >= 16, "locked drops after 16 equal decisions");
-        check(dut.u_sequencer.state == STATE_ACQUIRE && dut.u_sequencer.gear == 2'd3,
+        check(state_now() == STATE_ACQUIRE && dut.u_sequencer.gear == 2'd3,
               "loop returns to ACQUIRE in gear Kp = 2");
         wait_lock(start, SPEC_RELOCK, cycles_to_lock);
         $display("    locked again %0d cycles after the step", cycles_to_lock);
@@ -500,67 +1042,297 @@ module gc_logic_tb;
         log_events = 1'b0;
         end_case();
 
-        // Disable and ignored presets
-        begin_case("disable returns to RESET");
-        @(negedge clk_ref);
-        en = 1'b0;
-        wait_cycles(1);
-        check(dut.u_sequencer.state == STATE_RESET, "en low returns to RESET");
-        check(band == 6'd32 && fine == 8'd128 && prop_up == 1'b0 && locked == 1'b0,
-              "safe outputs in RESET");
-        apply_preset(6'd5, 8'd5, 5.0, 3'd2);
-        wait_cycles(2);
-        check(dut.u_sequencer.state == STATE_RESET && fine == 8'd128 && band == 6'd32,
-              "preset ignored while en is low");
-        @(negedge clk_ref);
-        en = 1'b1;
-        apply_preset(6'd5, 8'd50, 50.0, 3'd1);
-        check(dut.u_sequencer.state == STATE_ACQUIRE && dut.u_sequencer.gear == 2'd1,
-              "preset with en high skips BIAS_WAIT into gear Kp = 8");
-        end_case();
-
         // Limit cycle across the target fraction
         begin_case("tracking limit cycle across the target fraction");
         worst_span = 0.0;
         for (int step = 0; step < 8; step++) begin
-            real target;
-            target = 100.0 + step / 8.0;
-            apply_preset(6'd32, 8'($rtoi(target)), target, 3'd4);
-            start = cycle;
-            start_model(target, 0.0);
+            real code;
+            code = 100.0 + step / 8.0;
+            start_model(position_at(32, code), 0.0);
+            apply_preset(32, $rtoi(code), code, 4);
             wait_cycles(512);
             measure_window(256, span, code_error);
             if (span > worst_span) worst_span = span;
-            $display("    target %.3f: limit cycle %.2f ps peak to peak, mean code %+.4f LSB, lock lost %0d times",
-                     target, span, code_error, lost_locks);
+            $display("    code %.3f: limit cycle %.2f ps peak to peak, mean code %+.4f LSB, lock lost %0d times",
+                     code, span, code_error, lost_locks);
             check(locked && lost_locks == 0, "locked and held");
             check(span <= LIMIT_CYCLE_SPEC, "limit cycle within 25 ps peak to peak");
         end
         $display("    widest limit cycle %.2f ps peak to peak, budget %.0f ps", worst_span, LIMIT_CYCLE_BUDGET);
         end_case();
 
-        // Targets beyond the fine range
-        begin_case("targets out of reach of the fine range");
-        // Stop the phase from wrapping, so that every decision points one way
-        wrap_phase = 1'b0;
-        apply_preset(6'd32, 8'd250, 250.0, 3'd0);
-        start_model(262.0, 0.0);
+        // Lock count at its edges
+        begin_case("lock count of 63 and 65 passes, 62 and 66 do not");
+        for (int edges = 62; edges <= 66; edges++) begin
+            bit good;
+            real frac_phase;
+            good = edges >= 63 && edges <= 65;
+            // Keep every fb edge at least 1/128 of a period from a reference edge
+            frac_phase = (edges == 64) ? 0.25 : ((edges == 63 || edges == 65) ? 1.0 / 128.0 : 1.0 / 64.0);
+            start_fixed(edges / 64.0, -frac_phase * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
+            apply_preset(20, 120, 120.5, 4);
+            start = cycle;
+            while (cycle - start < 200 && !locked && state_now() == STATE_TRACK) wait_cycles(1);
+            $display("    %0d edges in 64 cycles: count %0d, %s after %0d cycles", edges, dut.u_fb_meter.count,
+                     locked ? "locked" : (state_now() == STATE_BAND_SEARCH ? "band search" : "neither"),
+                     cycle - start);
+            check(dut.u_fb_meter.count == 12'(edges), "the window counts every fb edge");
+            if (good)
+                check(locked && cycle - start == 66, "locked as the first count lands");
+            else
+                check(!locked && state_now() == STATE_BAND_SEARCH && cycle - start == 66,
+                      "BAND_SEARCH as the first count lands, never locked");
+        end
+        end_case();
+
+        begin_case("the lock count repeats in TRACK");
+        start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
+        apply_preset(20, 120, 120.5, 4);
+        wait_lock(cycle, 200, cycles_to_lock);
         wait_cycles(200);
-        $display("    above: fine %0d, integral %.4f LSB, locked %0d", fine,
-                 dut.u_pi_filter.integral / 1024.0, locked);
+        check(locked && state_now() == STATE_TRACK, "locked and tracking over three more counts");
+        fixed_ratio = 66.0 / 64.0;
+        start = cycle;
+        while (cycle - start < 200 && state_now() == STATE_TRACK) wait_cycles(1);
+        $display("    fb at 66/64: band search %0d cycles later, count %0d", cycle - start, dut.u_fb_meter.count);
+        check(state_now() == STATE_BAND_SEARCH && !locked, "a count of 66 in TRACK starts BAND_SEARCH and drops locked");
+        check(cycle - start <= 2 * 66, "within two counts");
+        end_case();
+
+        // Loss of lock at its edge
+        begin_case("loss of lock: a run of 15 keeps lock, 16 drops it");
+        start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
+        apply_preset(20, 120, 120.5, 4);
+        wait_lock(cycle, 200, cycles_to_lock);
+        wait_cycles(40);
+        for (int sign = 0; sign < 2; sign++) begin
+            drive_decisions(sign ? 1'b0 : 1'b1, 1);
+            drive_decisions(sign ? 1'b1 : 1'b0, 15);
+            early_source = SOURCE_ALTERNATE;
+            wait_cycles(40);
+            check(locked && lost_locks == 0, $sformatf("a run of 15 %s decisions keeps lock", sign ? "early" : "late"));
+        end
+        drive_decisions(1'b0, 1);
+        drive_decisions(1'b1, 16);
+        written = cycle;
+        early_source = SOURCE_ALTERNATE;
+        wait_cycles(2);
+        $display("    16 early decisions: lock lost %0d cycle after the last", lock_lost - written);
+        check(!locked && lock_lost == written + 1, "a run of 16 drops locked on the next edge");
+        check(state_now() == STATE_ACQUIRE && dut.u_sequencer.gear == 2'd3, "ACQUIRE at gear Kp = 2");
+        wait_lock(cycle, 300, cycles_to_lock);
+        wait_cycles(40);
+        drive_decisions(1'b1, 1);
+        drive_decisions(1'b0, 16);
+        written = cycle;
+        early_source = SOURCE_ALTERNATE;
+        wait_cycles(2);
+        check(!locked && lock_lost == written + 1, "a run of 16 late decisions drops locked");
+        end_case();
+
+        begin_case("loss of lock is armed only while locked");
+        start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
+        apply_preset(20, 120, 120.5, 4);
+        wait_cycles(10);
+        drive_decisions(1'b0, 1);
+        drive_decisions(1'b1, 20);
+        early_source = SOURCE_ALTERNATE;
+        wait_cycles(1);
+        check(state_now() == STATE_TRACK && dut.u_sequencer.gear == 2'd3 && acquire_entry < 0,
+              "20 equal decisions before lock leave the loop in TRACK");
+        wait_lock(cycle, 200, cycles_to_lock);
+        check(locked, "locks once the run has left the window");
+        end_case();
+
+        // Run limit and window of the lock detector
+        begin_case("lock detector: runs of 6 lock, a run of 7 holds lock off for 32 decisions");
+        start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_RUNS);
+        run_length = 6;
+        run_left = 0;
+        apply_preset(20, 120, 120.5, 4);
+        start = cycle;
+        wait_lock(start, 200, cycles_to_lock);
+        $display("    runs of 6: locked after %0d cycles", cycles_to_lock);
+        check(cycles_to_lock == 66, "runs of 6 lock as the first count lands");
+        start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
+        apply_preset(20, 120, 120.5, 4);
+        start = cycle;
+        wait_cycles(38);
+        drive_decisions(1'b1, 1);
+        drive_decisions(1'b0, 7);
+        seventh = cycle;
+        early_source = SOURCE_ALTERNATE;
+        wait_lock(start, 200, cycles_to_lock);
+        $display("    a run of 7 ending %0d cycles after the preset: locked %0d cycles after its seventh decision",
+                 seventh - start, lock_entry - seventh);
+        check(lock_entry == seventh + 27, "locked once 26 more decisions push the run out of the 32-decision window");
+        end_case();
+
+        // Timeout without lock
+        begin_case("512-cycle timeout from a preset, from TRACK and from loss of lock");
+        start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_RUNS);
+        run_length = 7;
+        apply_preset(20, 120, 120.5, 0);
+        wait_cycles(511);
+        check(state_now() == STATE_ACQUIRE, "ACQUIRE 511 cycles after the preset");
+        wait_cycles(1);
+        $display("    preset into gear Kp 16: band search %0d cycles after the preset", band_search_entry - preset_cycle);
+        check(band_search_entry == preset_cycle + 512, "BAND_SEARCH 512 cycles after the preset");
+        apply_preset(20, 120, 120.5, 4);
+        wait_cycles(512);
+        $display("    preset into TRACK: band search %0d cycles after the preset", band_search_entry - preset_cycle);
+        check(lock_entry < 0 && band_search_entry == preset_cycle + 512,
+              "runs of 7 never lock, and BAND_SEARCH comes 512 cycles after entering TRACK");
+        start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
+        apply_preset(20, 120, 120.5, 3);
+        wait_state(STATE_TRACK, 100);
+        early_source = SOURCE_RUNS;
+        wait_cycles(530);
+        $display("    preset into gear Kp 2: tracking %0d cycles after the preset, band search %0d cycles after that",
+                 track_entry - preset_cycle, band_search_entry - track_entry);
+        check(band_search_entry == track_entry + 512, "the count restarts on entering TRACK");
+        early_source = SOURCE_ALTERNATE;
+        apply_preset(20, 120, 120.5, 4);
+        wait_lock(cycle, 200, cycles_to_lock);
+        wait_cycles(10);
+        drive_decisions(1'b0, 1);
+        drive_decisions(1'b1, 16);
+        early_source = SOURCE_RUNS;
+        wait_cycles(520);
+        $display("    loss of lock: band search %0d cycles after", band_search_entry - lock_lost);
+        check(lock_lost >= 0 && band_search_entry == lock_lost + 512, "BAND_SEARCH 512 cycles after loss of lock");
+        end_case();
+
+        // Rail rule
+        begin_case("rails: 256 locked cycles within 4 LSB of a rail step the band");
+        log_events = 1'b1;
+        start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
+        apply_preset(20, 251, 251.5, 4);
+        wait_lock(cycle, 200, cycles_to_lock);
+        wait_cycles(255);
+        check(state_now() == STATE_TRACK, "still tracking after 255 cycles on the high rail");
+        wait_cycles(3);
+        $display("    high rail: fine search %0d cycles after lock, band %0d", fine_search_entry - lock_entry, band);
+        check(fine_search_entry == lock_entry + 256 && band == 6'd21, "FINE_SEARCH at band 21 after 256 cycles");
+        check(!locked && !range_limit, "locked drops, no range_limit");
+        apply_preset(20, 3, 3.5, 4);
+        wait_lock(cycle, 200, cycles_to_lock);
+        wait_cycles(258);
+        $display("    low rail: fine search %0d cycles after lock, band %0d", fine_search_entry - lock_entry, band);
+        check(fine_search_entry == lock_entry + 256 && band == 6'd19, "FINE_SEARCH at band 19 after 256 cycles");
+        apply_preset(20, 250, 250.5, 4);
+        wait_lock(cycle, 200, cycles_to_lock);
+        wait_cycles(600);
+        check(state_now() == STATE_TRACK && locked && band == 6'd20, "fine at 250 and 251 leaves the band alone");
+        apply_preset(20, 4, 4.5, 4);
+        wait_lock(cycle, 200, cycles_to_lock);
+        wait_cycles(600);
+        check(state_now() == STATE_TRACK && locked && band == 6'd20, "fine at 4 and 5 leaves the band alone");
+        apply_preset(63, 251, 251.5, 4);
+        wait_lock(cycle, 200, cycles_to_lock);
+        wait_cycles(255);
+        check(!range_limit, "no range_limit after 255 cycles");
+        wait_cycles(1);
+        check(range_limit && locked && state_now() == STATE_TRACK && band == 6'd63,
+              "band 63 on the high rail sets range_limit and keeps tracking");
+        apb_read(ADDR_STATUS, value);
+        check(value[2] == 1'b1, "STATUS shows range_limit");
+        apply_preset(0, 3, 3.5, 4);
+        check(!range_limit, "a preset clears range_limit");
+        wait_lock(cycle, 200, cycles_to_lock);
+        wait_cycles(258);
+        check(range_limit && locked && state_now() == STATE_TRACK && band == 6'd0,
+              "band 0 on the low rail sets range_limit and keeps tracking");
+        log_events = 1'b0;
+        end_case();
+
+        // Refusals while running
+        begin_case("refused writes never disturb a locked loop");
+        start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
+        apply_preset(20, 120, 120.5, 4);
+        wait_lock(cycle, 200, cycles_to_lock);
+        apb_read(ADDR_CONTROL, control_before);
+        apb_read(ADDR_PRESET, preset_before);
+        apb_read(ADDR_PRESET_INTEGRAL, integral_before);
+        state_before = state_now();
+        band_before = band;
+        for (int attempt = 0; attempt < 6; attempt++) begin
+            case (attempt)
+                0: write_expect(ADDR_CONTROL, control_word(12, 2, 32), 1'b1, "CONTROL with ndiv 12");
+                1: write_expect(ADDR_CONTROL, control_word(20, 2, 32), 1'b1, "CONTROL with ndiv 20");
+                2: write_expect(ADDR_CONTROL, control_word(13, 0, 0), 1'b1, "CONTROL with ndiv 13 and bias_wait 0");
+                3: write_expect(ADDR_PRESET, preset_word(64, 10, 0), 1'b1, "PRESET with band 64");
+                4: write_expect(ADDR_PRESET, preset_word(10, 10, 5), 1'b1, "PRESET with gear 5");
+                default: write_expect(ADDR_PRESET_INTEGRAL, 32'h0004_0000, 1'b1, "PRESET_INTEGRAL with bit 18 set");
+            endcase
+            wait_cycles(2);
+            apb_read(ADDR_STATUS, value);
+            check(value[3] == 1'b1, "STATUS.refused set");
+            apb_write(ADDR_STATUS, 32'h8, error);
+        end
+        apb_read(ADDR_CONTROL, value);
+        check(value == control_before, "CONTROL unchanged");
+        apb_read(ADDR_PRESET, value);
+        check(value == preset_before, "PRESET unchanged");
+        apb_read(ADDR_PRESET_INTEGRAL, value);
+        check(value == integral_before, "PRESET_INTEGRAL unchanged");
+        check(state_now() == state_before && band == band_before && locked && lost_locks == 0,
+              "still locked in TRACK at the same band");
+        check(4 * (3 + msel) + s == 19 && prop_w == 2'b10, "divider and prop_w unchanged");
+        end_case();
+
+        // A new divide ratio
+        begin_case("a new ndiv restarts BAND_SEARCH; the same ndiv does not");
+        write_expect(ADDR_CONTROL, control_word(19, 1, 32), 1'b0, "CONTROL with the same ndiv and prop_w 1");
+        wait_cycles(4);
+        check(prop_w == 2'b01 && locked && state_now() == STATE_TRACK, "prop_w follows, still locked");
+        write_expect(ADDR_CONTROL, control_word(19, 2, 32), 1'b0, "CONTROL back to prop_w 2");
+        write_expect(ADDR_CONTROL, control_word(13, 2, 32), 1'b0, "CONTROL with ndiv 13");
+        written = cycle;
+        wait_cycles(1);
+        $display("    band search %0d cycles after the write landed, N %0d", band_search_entry - written,
+                 4 * (3 + msel) + s);
+        check(band_search_entry == written + 1 && !locked, "BAND_SEARCH on the edge after the write, locked low");
+        check(4 * (3 + msel) + s == 13, "divider set to N = 13 on the same edge");
+        wait_cycles(300);
+        check(band != 6'd32, "the search has left band 32");
+        write_expect(ADDR_CONTROL, control_word(19, 2, 32), 1'b0, "CONTROL with ndiv 19 during the search");
+        wait_cycles(3);
+        check(state_now() == STATE_BAND_SEARCH && band == 6'd32 && 4 * (3 + msel) + s == 19,
+              "the search restarts from band 32 at N = 19");
+        end_case();
+
+        // Disable and ignored presets
+        begin_case("disable returns to RESET");
+        @(negedge clk_ref);
+        en = 1'b0;
+        wait_cycles(1);
+        check(state_now() == STATE_RESET, "en low returns to RESET");
+        check(band == 6'd32 && fine == 8'd128 && prop_up == 1'b0 && locked == 1'b0,
+              "safe outputs in RESET");
+        @(negedge clk_ref);
+        en = 1'b1;
+        fb_fixed = 1'b0;
+        start_model(position_at(5, 50.0), 0.0);
+        apply_preset(5, 50, 50.0, 1);
+        check(state_now() == STATE_ACQUIRE && dut.u_sequencer.gear == 2'd1,
+              "preset with en high skips BIAS_WAIT into gear Kp = 8");
+        end_case();
+
+        // Saturation with forced decisions
+        begin_case("fine and integral saturate at the rails without wrapping");
+        early_source = SOURCE_MANUAL;
+        apply_preset(32, 250, 250.0, 0);
+        drive_decisions(1'b0, 40);
+        $display("    late decisions: fine %0d, integral %.4f LSB", fine, dut.u_pi_filter.integral / 1024.0);
         check(fine == 8'd255 && dut.u_pi_filter.integral == 18'h3FFFF,
               "fine and integral saturate at the top without wrapping");
-        check(!locked, "locked stays low above the range");
-        apply_preset(6'd32, 8'd5, 5.0, 3'd0);
-        start_model(-6.0, 0.0);
-        wait_cycles(200);
-        $display("    below: fine %0d, integral %.4f LSB, locked %0d", fine,
-                 dut.u_pi_filter.integral / 1024.0, locked);
+        apply_preset(32, 5, 5.0, 0);
+        drive_decisions(1'b1, 40);
+        $display("    early decisions: fine %0d, integral %.4f LSB", fine, dut.u_pi_filter.integral / 1024.0);
         check(fine == 8'd0 && dut.u_pi_filter.integral == 18'd0,
               "fine and integral saturate at the bottom without wrapping");
-        check(!locked, "locked stays low below the range");
-        check(cal_fail == 1'b0 && range_limit == 1'b0, "search flags stay low (searches not built)");
-        wrap_phase = 1'b1;
+        check(!locked, "locked stays low");
         end_case();
 
         // Summary
