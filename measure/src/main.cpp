@@ -7,6 +7,7 @@
 #include <set>
 #include <string>
 
+#include "agreement.h"
 #include "edges.h"
 #include "jitter.h"
 #include "phase.h"
@@ -29,9 +30,15 @@ const char* kUsage =
     "  power FILE --col K --vdd V [--from T] [--to T]\n"
     "  runs  FILE --clock-col A --col B [--threshold V] [--from T] [--to T]\n"
     "  edges FILE [--col K] [--threshold V] [--from T] [--to T]\n"
+    "  rises FILE [--col K] [--threshold V] [--from T] [--to T]\n"
+    "  series FILE --ref-col A --col B [--threshold V] [--from T] [--to T]\n"
+    "  agreement MODEL REFERENCE --threshold S\n"
+    "  codestep FILE --at T [--col K] [--threshold V]\n"
     "FILE is ngspice wrdata output, vectors counted from 0. Without --threshold\n"
     "each vector is cut midway between its extremes in the window. spur uses the\n"
-    "whole reference periods from the window start, at least 16 of them.\n";
+    "whole reference periods from the window start, at least 16 of them. rises and\n"
+    "series print one line a cycle. agreement reads two files of one phase a line\n"
+    "(seconds) and compares their ramps toward the threshold phase S.\n";
 
 class Options {
  public:
@@ -96,7 +103,8 @@ void print(const char* name, int value) { std::printf("%s = %d\n", name, value);
 int run(const std::string& command, const std::string& path, int argc, char** argv) {
   const std::set<std::string> edge_options{"--col", "--threshold", "--from", "--to"};
 
-  if (command == "freq" || command == "duty" || command == "dj" || command == "edges") {
+  if (command == "freq" || command == "duty" || command == "dj" || command == "edges" ||
+      command == "rises") {
     const Options options(argc, argv, edge_options);
     const Window window = options.window();
     const int column = options.column("--col", command == "dj");
@@ -111,6 +119,9 @@ int run(const std::string& command, const std::string& path, int argc, char** ar
       const auto rising = require_edges(rising_edges(signal, threshold, window), 1, "rising edges");
       print("first_rise_s", rising.front());
       print("rises", static_cast<int>(rising.size()));
+    } else if (command == "rises") {
+      const auto rising = require_edges(rising_edges(signal, threshold, window), 1, "rising edges");
+      for (const double time : rising) print("rise_s", time);
     } else if (command == "duty") {
       const Duty duty = measure_duty(signal, threshold, window);
       print("duty_min_pct", duty.minimum_percent);
@@ -124,7 +135,7 @@ int run(const std::string& command, const std::string& path, int argc, char** ar
     return 0;
   }
 
-  if (command == "count" || command == "phase" || command == "runs") {
+  if (command == "count" || command == "phase" || command == "runs" || command == "series") {
     const std::string first = command == "runs" ? "--clock-col" : "--ref-col";
     const Options options(argc, argv, {first, "--col", "--threshold", "--from", "--to"});
     const Window window = options.window();
@@ -147,12 +158,47 @@ int run(const std::string& command, const std::string& path, int argc, char** ar
       print("phase_pp_ps", phase.peak_to_peak * 1e12);
       print("phase_drift_ps", phase.drift * 1e12);
       print("cycles", phase.cycles);
+    } else if (command == "series") {
+      const auto phases = phase_series(clock, clock_threshold, data, data_threshold, window);
+      for (const double phase : phases) print("phase_s", phase);
     } else {
       const Runs runs = measure_runs(clock, clock_threshold, data, data_threshold, window);
       print("longest_run", runs.longest);
       print("samples", runs.samples);
       print("ones", runs.ones);
     }
+    return 0;
+  }
+
+  if (command == "agreement") {
+    if (argc < 4) throw MeasureError("agreement needs a model file and a reference file");
+    const std::vector<double> model = read_series(path);
+    const std::vector<double> reference = read_series(argv[3]);
+    char** rest = argv + 1;
+    const Options options(argc - 1, rest, {"--threshold"});
+    const double threshold = options.required_number("--threshold");
+    const Agreement agreement = compare_steps(model, reference, threshold);
+    print("model_slope_ps", agreement.model.slope * 1e12);
+    print("reference_slope_ps", agreement.reference.slope * 1e12);
+    print("model_crossing_cycle", agreement.model.crossing);
+    print("reference_crossing_cycle", agreement.reference.crossing);
+    print("slope_error_pct", agreement.slope_error_percent);
+    print("crossing_error_pct", agreement.crossing_error_percent);
+    print("agreement_pct", agreement.percent);
+    return 0;
+  }
+
+  if (command == "codestep") {
+    const Options options(argc, argv, {"--col", "--threshold", "--at"});
+    const int column = options.column("--col", false);
+    const double at = options.required_number("--at");
+    const Signal signal = read_wrdata(path).signal(column);
+    const double threshold = options.threshold(signal, Window{});
+    const CodeStep step = fit_code_step(rising_edges(signal, threshold, Window{}), at);
+    print("f_before_hz", step.before_hertz);
+    print("f_after_hz", step.after_hertz);
+    print("lag_cycles", step.lag_cycles);
+    print("lag_s", step.lag_seconds);
     return 0;
   }
 

@@ -24,8 +24,9 @@ double nearest(const std::vector<double>& edges, double time) {
 
 }  // namespace
 
-Phase measure_phase(const Signal& reference, double reference_threshold, const Signal& feedback,
-                    double feedback_threshold, const Window& window) {
+std::vector<double> phase_series(const Signal& reference, double reference_threshold,
+                                 const Signal& feedback, double feedback_threshold,
+                                 const Window& window) {
   const auto references = require_edges(rising_edges(reference, reference_threshold, window), 8,
                                         "rising edges of the reference");
   const std::size_t count = references.size();
@@ -48,6 +49,15 @@ Phase measure_phase(const Signal& reference, double reference_threshold, const S
       throw MeasureError(message);
     }
   }
+
+  return phases;
+}
+
+Phase measure_phase(const Signal& reference, double reference_threshold, const Signal& feedback,
+                    double feedback_threshold, const Window& window) {
+  const std::vector<double> phases =
+      phase_series(reference, reference_threshold, feedback, feedback_threshold, window);
+  const std::size_t count = phases.size();
 
   // Fit a line through the phases
   const Line line = fit_line(phases);

@@ -1,6 +1,8 @@
 // Reference to feedback phase
 #pragma once
 
+#include <vector>
+
 #include "waveform.h"
 
 namespace gcmeasure {
@@ -13,6 +15,10 @@ struct Phase {
 };
 
 // Feedback edge nearest each reference edge, later feedback reads positive
+std::vector<double> phase_series(const Signal& reference, double reference_threshold,
+                                 const Signal& feedback, double feedback_threshold,
+                                 const Window& window);
+
 Phase measure_phase(const Signal& reference, double reference_threshold, const Signal& feedback,
                     double feedback_threshold, const Window& window);
 

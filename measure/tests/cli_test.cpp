@@ -229,3 +229,34 @@ TEST(Cli, FailuresExitTwo) {
   expect_failure("jitter " + clock);
   expect_failure("freq");
 }
+
+TEST(Cli, RisesSeriesAndAgreement) {
+  std::cout << "checks every rising edge, the phase a cycle, and a step comparison" << std::endl;
+  const Result rises = run("rises " + kCases + "/clock_pairs.txt --col 0 --threshold 0.9");
+  EXPECT_EQ(rises.status, 0) << rises.error;
+  std::istringstream lines(rises.output);
+  std::string line;
+  int count = 0;
+  while (std::getline(lines, line)) count += line.rfind("rise_s = ", 0) == 0;
+  const Result edges = run("edges " + kCases + "/clock_pairs.txt --col 0 --threshold 0.9");
+  EXPECT_EQ(count, static_cast<int>(figure(edges, "rises")));
+
+  const std::string model = kScratch + "/agreement_model.txt";
+  const std::string reference = kScratch + "/agreement_reference.txt";
+  std::ofstream(model) << "# model\n150e-12\n130e-12\n110e-12\n90e-12\n70e-12\n50e-12\n30e-12\n"
+                          "10e-12\n-10e-12\n10e-12\n";
+  std::ofstream(reference) << "150e-12\n125e-12\n100e-12\n75e-12\n50e-12\n25e-12\n0.5e-12\n"
+                              "-24.5e-12\n0.5e-12\n";
+  const Result agreement = run("agreement " + model + " " + reference + " --threshold 0");
+  EXPECT_EQ(agreement.status, 0) << agreement.error;
+  EXPECT_NEAR(figure(agreement, "model_slope_ps"), -20.0, 1e-6);
+  EXPECT_NEAR(figure(agreement, "reference_slope_ps"), -24.9375, 0.1);
+  EXPECT_NEAR(figure(agreement, "model_crossing_cycle"), 7.5, 1e-6);
+  EXPECT_NEAR(figure(agreement, "agreement_pct"), 24.7, 0.3);
+  expect_failure("agreement " + model + " --threshold 0");
+  expect_failure("agreement " + model + " " + reference);
+  expect_failure("agreement " + model + " " + kCases + "/garbled.txt --threshold 0");
+  expect_failure("series " + kCases + "/clock_pairs.txt --col 0");
+  expect_failure("codestep " + kCases + "/clock_pairs.txt --col 0");
+  expect_failure("codestep " + kCases + "/clock_pairs.txt --col 0 --at 1e-9");
+}
