@@ -19,7 +19,7 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # Check the tools that the machine itself must provide
-for tool in signoff ngspice iverilog; do
+for tool in signoff ngspice iverilog verilator; do
   command -v "$tool" >/dev/null || { echo "install_deps: $tool is not on PATH"; exit 1; }
 done
 [ -d "${PDK_ROOT:-/nonexistent}/sky130A" ] || { echo "install_deps: no sky130A under PDK_ROOT"; exit 1; }

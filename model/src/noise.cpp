@@ -1,0 +1,71 @@
+// Ring and reference noise
+#include "noise.h"
+
+#include <cmath>
+
+namespace gcmodel {
+
+namespace {
+
+constexpr double kPi = 3.14159265358979323846;
+constexpr double kLowestCorner = 1e3;
+constexpr int kCorners = 6;  // 1 kHz to 100 MHz
+constexpr double kFlickerPoint = 1e5;
+
+}  // namespace
+
+RingNoise::RingNoise(double cycle_jitter_s, double flicker_pn_100k_dbc, double step_s, std::uint64_t seed)
+    : random_(seed), cycle_jitter_s_(cycle_jitter_s), step_(step_s) {
+  // Give every source the same variance, which makes the sum fall as 1/f between the corners
+  for (int index = 0; index < kCorners; ++index) {
+    const double corner = kLowestCorner * std::pow(10.0, index);
+    sources_.push_back({std::exp(-2 * kPi * corner * step_s), 0.0});
+  }
+  variance_ = 1;
+  double density = 0;
+  for (const auto& source : sources_) density += source_density(source, kFlickerPoint);
+  variance_ = flicker_target(flicker_pn_100k_dbc, kFlickerPoint) / density;
+
+  // Start each source in its steady state
+  for (auto& source : sources_) source.value = std::sqrt(variance_) * gauss_(random_);
+}
+
+double RingNoise::flicker_target(double pn_100k_dbc, double offset_hz) {
+  // L(f) = S_phi(f) / 2 and S_f = f^2 S_phi, so S_f(100 kHz) = 2 L 1e10, falling as 1/f
+  const double at_point = 2 * std::pow(10.0, pn_100k_dbc / 10) * kFlickerPoint * kFlickerPoint;
+  return at_point * kFlickerPoint / offset_hz;
+}
+
+double RingNoise::source_density(const Source& source, double offset_hz) const {
+  // A first-order recursion sampled at the step, as the phase integrates it
+  const double hold = source.hold;
+  const double angle = 2 * kPi * offset_hz * step_;
+  return 2 * step_ * variance_ * (1 - hold * hold) / (1 - 2 * hold * std::cos(angle) + hold * hold);
+}
+
+double RingNoise::flicker_density(double offset_hz) const {
+  double density = 0;
+  for (const auto& source : sources_) density += source_density(source, offset_hz);
+  return density;
+}
+
+double RingNoise::next(double hertz) {
+  // White period jitter: the step holds hertz * step cycles, each adding its own error
+  const double cycles = hertz * step_;
+  const double phase = std::sqrt(cycles) * cycle_jitter_s_ * hertz * gauss_(random_);
+  double noise = phase / step_;
+
+  // Step each flicker source
+  for (auto& source : sources_) {
+    source.value = source.hold * source.value +
+                   std::sqrt(variance_ * (1 - source.hold * source.hold)) * gauss_(random_);
+    noise += source.value;
+  }
+  return noise;
+}
+
+ReferenceJitter::ReferenceJitter(double rms_s, std::uint64_t seed) : random_(seed), rms_s_(rms_s) {}
+
+double ReferenceJitter::next() { return rms_s_ * gauss_(random_); }
+
+}  // namespace gcmodel

@@ -1,0 +1,55 @@
+// Ring and reference noise
+#pragma once
+
+#include <cstdint>
+#include <random>
+#include <vector>
+
+namespace gcmodel {
+
+// Frequency noise of the ring, held over fixed steps. The white part gives the set rms
+// period jitter a cycle. The flicker part is a sum of first-order filtered white sources
+// with corners a decade apart, scaled so that its phase noise at 100 kHz is the set figure.
+// Both are estimates from block simulations, and so is every figure made from them.
+class RingNoise {
+ public:
+  RingNoise(double cycle_jitter_s, double flicker_pn_100k_dbc, double step_s, std::uint64_t seed);
+
+  // Frequency noise in Hz for the next step, at a ring frequency
+  double next(double hertz);
+
+  // One-sided density of the flicker frequency noise, Hz^2/Hz, as synthesised and as aimed at
+  double flicker_density(double offset_hz) const;
+  static double flicker_target(double pn_100k_dbc, double offset_hz);
+
+  double step() const { return step_; }
+
+ private:
+  struct Source {
+    double hold;   // factor kept from one step to the next
+    double value;  // Hz
+  };
+
+  double source_density(const Source& source, double offset_hz) const;
+
+  std::mt19937_64 random_;
+  std::normal_distribution<double> gauss_;
+  double cycle_jitter_s_;
+  double step_;
+  double variance_ = 0;
+  std::vector<Source> sources_;
+};
+
+// White timing noise of the reference edge at the detector
+class ReferenceJitter {
+ public:
+  ReferenceJitter(double rms_s, std::uint64_t seed);
+  double next();
+
+ private:
+  std::mt19937_64 random_;
+  std::normal_distribution<double> gauss_;
+  double rms_s_;
+};
+
+}  // namespace gcmodel

@@ -1,0 +1,47 @@
+// Model parameter file
+#pragma once
+
+#include <istream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace gcmodel {
+
+class ParameterError : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+// One measured oscillator frequency, with prop_up = 0
+struct DcoPoint {
+  int band = 0;
+  int code = 0;
+  double hertz = 0;
+};
+
+struct Parameters {
+  std::string corner;
+  int ndiv = 0;
+  double reference_hz = 0;
+  std::vector<DcoPoint> dco_points;
+  double prop_step_hz = 0;          // at prop_w = 2'b10
+  double lag_s = 0;
+  double carry_kick_s = 0;          // positive moves output edges earlier
+  double code_delay_s = 0;
+  double divider_delay_s = 0;
+  double fb_high_fraction = 0;
+  double bbpd_offset_s = 0;
+  double bbpd_aperture_s = 0;
+  double ring_cycle_jitter_s = 0;
+  double ring_flicker_pn_100k_dbc = 0;
+  double ref_jitter_s = 0;
+  bool noise_given = false;         // the three noise keys, which only noiseless runs may go without
+
+  double reference_period() const { return 1.0 / reference_hz; }
+};
+
+Parameters parse_parameters(std::istream& input, const std::string& source);
+Parameters read_parameters(const std::string& path);
+
+}  // namespace gcmodel

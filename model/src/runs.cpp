@@ -1,0 +1,187 @@
+// Loop runs behind the commands
+#include "runs.h"
+
+#include <algorithm>
+#include <cmath>
+
+#include "dco_table.h"
+#include "jitter.h"
+
+namespace gcmodel {
+
+namespace {
+
+constexpr int kResetCycles = 2;
+constexpr int kSynchroniserCycles = 3;
+constexpr int kAcquireGearFirst = 0;
+constexpr double kJitterLow = 10e3;
+constexpr double kJitterHigh = 30e6;
+
+void require_write(Loop& loop, std::uint32_t address, std::uint32_t value, const char* name) {
+  if (!loop.write(address, value)) throw RunError(std::string("the logic refused the write of ") + name);
+}
+
+}  // namespace
+
+Preset preset_for(const Parameters& parameters, int ndiv) {
+  const DcoTable table(parameters.dco_points);
+  const double target = ndiv * parameters.reference_hz;
+  Preset preset;
+  preset.band = table.nearest_band(target, 128);
+  preset.fine = std::clamp(static_cast<int>(std::lround(table.code_for(preset.band, target))), 0, 255);
+  preset.integral = static_cast<std::uint32_t>(preset.fine) << 10;
+  return preset;
+}
+
+std::unique_ptr<Loop> start_loop(const Parameters& parameters, const LogicFactory& factory, std::uint64_t seed,
+                                 bool noise, int ndiv) {
+  auto loop = std::make_unique<Loop>(parameters, factory(), seed);
+  loop->set_noise(noise);
+  loop->set_reset(true);
+  loop->run(kResetCycles);
+  loop->set_reset(false);
+  loop->run(kSynchroniserCycles);
+  require_write(*loop, registers::kControl, registers::control(ndiv), "CONTROL");
+  return loop;
+}
+
+long load_preset(Loop& loop, const Preset& preset, int gear) {
+  loop.set_enable(true);
+  require_write(loop, registers::kPreset, registers::preset(preset.band, preset.fine, gear), "PRESET");
+  require_write(loop, registers::kPresetIntegral, preset.integral, "PRESET_INTEGRAL");
+  require_write(loop, registers::kCommand, registers::kLoad, "COMMAND");
+  return loop.last_cycle().index;
+}
+
+RelockResult relock(const Parameters& parameters, const LogicFactory& factory, int ndiv, int phases,
+                    long limit_cycles, std::uint64_t seed, const Progress& progress) {
+  RelockResult result;
+  result.preset = preset_for(parameters, ndiv);
+  const double period = parameters.reference_period();
+  const auto locked = [](const Cycle& cycle) { return cycle.locked; };
+
+  for (int phase = 0; phase < phases; ++phase) {
+    // Load the presets, then place fb's edge at this phase of the reference
+    auto loop = start_loop(parameters, factory, seed + phase, true, ndiv);
+    const long loaded = load_preset(*loop, result.preset, kAcquireGearFirst);
+    loop->place(result.preset.band, result.preset.fine, period * phase / phases);
+
+    // Run to lock
+    loop->run(limit_cycles, locked);
+    if (loop->last_cycle().locked) {
+      result.cycles.push_back(loop->last_cycle().index - loaded);
+    } else {
+      result.cycles.push_back(-1);
+      ++result.unlocked;
+    }
+    if (progress && (phase + 1) % 16 == 0)
+      progress("relock phase " + std::to_string(phase + 1) + " of " + std::to_string(phases) + " done");
+  }
+
+  // Take the worst and the best, an unlocked phase counting as the limit
+  result.worst_cycles = 0;
+  result.best_cycles = limit_cycles;
+  for (const long cycles : result.cycles) {
+    const long counted = cycles < 0 ? limit_cycles : cycles;
+    result.worst_cycles = std::max(result.worst_cycles, counted);
+    result.best_cycles = std::min(result.best_cycles, counted);
+  }
+  return result;
+}
+
+ColdResult cold_start(const Parameters& parameters, const LogicFactory& factory, int ndiv, double offset,
+                      long limit_cycles, std::uint64_t seed, const Progress& progress) {
+  auto loop = start_loop(parameters, factory, seed, true, ndiv);
+  loop->set_frequency_offset(offset);
+
+  // Raise en and run to lock or to a failed calibration
+  loop->set_enable(true);
+  const long enabled = loop->next_cycle();
+  if (progress) progress("en high at cycle " + std::to_string(enabled) + ", running to lock");
+  loop->run(limit_cycles, [](const Cycle& cycle) { return cycle.locked || cycle.cal_fail; });
+
+  // Let the status read catch up with a held state
+  ColdResult result;
+  result.cal_fail = loop->last_cycle().cal_fail;
+  if (result.cal_fail) loop->run(4);
+  const Cycle& last = loop->last_cycle();
+  result.locked = last.locked;
+  result.cycles = last.index - enabled;
+  result.band = last.band;
+  result.fine = last.fine;
+  result.state = last.state;
+  return result;
+}
+
+NoiseResult noise_run(const Parameters& parameters, const LogicFactory& factory, const NoiseSettings& settings,
+                      std::uint64_t seed, const Progress& progress) {
+  NoiseResult result;
+  const Preset preset = preset_for(parameters, parameters.ndiv);
+  const double period = parameters.reference_period();
+
+  // Preset and lock
+  auto loop = start_loop(parameters, factory, seed, true, parameters.ndiv);
+  const long loaded = load_preset(*loop, preset, kAcquireGearFirst);
+  loop->place(preset.band, preset.fine, 0.5 * period);
+  loop->run(settings.lock_limit, [](const Cycle& cycle) { return cycle.locked; });
+  if (!loop->last_cycle().locked)
+    throw RunError("the loop did not lock within " + std::to_string(settings.lock_limit) + " cycles of the preset");
+  result.lock_cycles = loop->last_cycle().index - loaded;
+  if (progress) progress("locked " + std::to_string(result.lock_cycles) + " cycles after the preset");
+
+  // Modulate the reference with small tones and settle
+  result.tone_hz = tone_grid(settings.tone_low_hz, settings.tone_high_hz, settings.tones, parameters.reference_hz,
+                             static_cast<std::size_t>(settings.cycles));
+  for (const double hertz : result.tone_hz) loop->add_reference_tone(hertz, settings.tone_amplitude_s);
+  loop->run(settings.settle_cycles);
+
+  // Record the output's time error each cycle
+  std::vector<double> output, input;
+  output.reserve(settings.cycles);
+  input.reserve(settings.cycles);
+  result.held = true;
+  loop->set_observer([&](const Cycle& cycle) {
+    output.push_back(cycle.output_s);
+    input.push_back(cycle.reference_modulation_s);
+    result.held = result.held && cycle.locked;
+  });
+  if (progress) progress("recording " + std::to_string(settings.cycles) + " noisy cycles");
+  loop->run(settings.cycles);
+  loop->set_observer(nullptr);
+  result.cycles = static_cast<long>(output.size());
+
+  // Jitter transfer at each tone, then the jitter without them
+  for (const double hertz : result.tone_hz) {
+    const auto ratio = tone_amplitude(output, parameters.reference_hz, hertz) /
+                       tone_amplitude(input, parameters.reference_hz, hertz);
+    result.gain.push_back(std::abs(ratio));
+    remove_tone(output, parameters.reference_hz, hertz);
+  }
+  result.bandwidth_hz = corner_frequency(result.tone_hz, result.gain);
+  result.rj_s = integrated_jitter(output, parameters.reference_hz, kJitterLow, kJitterHigh);
+  return result;
+}
+
+std::vector<Cycle> step_run(const Parameters& parameters, const LogicFactory& factory, const StepSettings& settings) {
+  auto loop = start_loop(parameters, factory, 1, false, parameters.ndiv);
+  load_preset(*loop, settings.preset, settings.gear);
+
+  // Let the codes come out on the edge after the load, so that cycle 0 is the first decision
+  loop->run(1);
+  loop->place(settings.preset.band, settings.preset.fine, -settings.start_s);
+
+  std::vector<Cycle> cycles;
+  loop->set_observer([&cycles](const Cycle& cycle) { cycles.push_back(cycle); });
+  if (settings.step_cycle < 0 || settings.step_cycle >= settings.cycles) {
+    loop->run(settings.cycles);
+    return cycles;
+  }
+
+  // Run up to the step, then move every later reference edge
+  if (settings.step_cycle > 0) loop->run(settings.step_cycle);
+  loop->step_reference_phase(settings.step_s);
+  loop->run(settings.cycles - settings.step_cycle);
+  return cycles;
+}
+
+}  // namespace gcmodel

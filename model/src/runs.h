@@ -1,0 +1,100 @@
+// Loop runs behind the commands
+#pragma once
+
+#include <cstdint>
+#include <functional>
+#include <memory>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "logic.h"
+#include "loop.h"
+#include "parameters.h"
+
+namespace gcmodel {
+
+// A run that could not do what it was set to do
+class RunError : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+using LogicFactory = std::function<std::unique_ptr<Logic>()>;
+using Progress = std::function<void(const std::string&)>;
+
+struct Preset {
+  int band = 0;
+  int fine = 0;
+  std::uint32_t integral = 0;
+};
+
+// The band whose code 128 lies nearest N f_ref, and the code that reaches N f_ref in it
+Preset preset_for(const Parameters& parameters, int ndiv);
+
+// A loop out of reset with CONTROL written (ndiv, prop_w 2'b10, bias_wait 32), en still low
+std::unique_ptr<Loop> start_loop(const Parameters& parameters, const LogicFactory& factory, std::uint64_t seed,
+                                 bool noise, int ndiv);
+
+// Write PRESET, PRESET_INTEGRAL and COMMAND.load with en high; returns the cycle whose edge loaded them
+long load_preset(Loop& loop, const Preset& preset, int gear);
+
+struct RelockResult {
+  Preset preset;
+  std::vector<long> cycles;  // from the load to locked, -1 where it did not lock
+  long worst_cycles = 0;     // an unlocked phase counts as the limit
+  long best_cycles = 0;
+  int unlocked = 0;
+};
+
+RelockResult relock(const Parameters& parameters, const LogicFactory& factory, int ndiv, int phases,
+                    long limit_cycles, std::uint64_t seed, const Progress& progress);
+
+struct ColdResult {
+  bool locked = false;
+  long cycles = 0;  // from en rising to locked
+  int band = 0;
+  int fine = 0;
+  bool cal_fail = false;
+  int state = -1;
+};
+
+ColdResult cold_start(const Parameters& parameters, const LogicFactory& factory, int ndiv, double offset,
+                      long limit_cycles, std::uint64_t seed, const Progress& progress);
+
+struct NoiseResult {
+  long lock_cycles = 0;
+  long cycles = 0;
+  bool held = false;           // locked through the whole record
+  double rj_s = 0;             // 10 kHz to 30 MHz, tones removed
+  std::vector<double> tone_hz;
+  std::vector<double> gain;    // jitter transfer at each tone
+  double bandwidth_hz = 0;     // NaN when the transfer does not cross -3 dB on the grid
+};
+
+struct NoiseSettings {
+  long cycles = 1L << 16;
+  long settle_cycles = 2000;
+  long lock_limit = 4000;
+  int tones = 16;
+  double tone_low_hz = 100e3;
+  double tone_high_hz = 25e6;
+  double tone_amplitude_s = 0.5e-12;
+};
+
+NoiseResult noise_run(const Parameters& parameters, const LogicFactory& factory, const NoiseSettings& settings,
+                      std::uint64_t seed, const Progress& progress);
+
+struct StepSettings {
+  Preset preset;
+  int gear = 3;
+  double start_s = 300e-12;  // the first regular reference edge comes this long after an fb rising edge
+  long cycles = 140;
+  long step_cycle = -1;  // the reference steps later by step_s from this cycle on; none if negative
+  double step_s = 0.0;
+};
+
+// Noiseless; the cycles start at the first regular reference edge
+std::vector<Cycle> step_run(const Parameters& parameters, const LogicFactory& factory, const StepSettings& settings);
+
+}  // namespace gcmodel

@@ -1,0 +1,239 @@
+// Command-line tests
+#include <gtest/gtest.h>
+
+#include <sys/wait.h>
+
+#include <cmath>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <string>
+
+#include "support.h"
+
+using namespace gcmodel::testing;
+
+namespace {
+
+const std::string kBinary = GCMODEL_BINARY;
+const std::string kCases = GCMODEL_CASES;
+const std::string kScratch = GCMODEL_SCRATCH;
+const std::string kTyped = kCases + "/tt_typed.params";
+
+struct Result {
+  int status = -1;
+  std::map<std::string, double> figures;
+  std::string output;
+  std::string error;
+};
+
+std::string read_text(const std::string& path) {
+  std::ifstream input(path);
+  std::stringstream text;
+  text << input.rdbuf();
+  return text.str();
+}
+
+// Run the tool and collect its name = number lines
+Result run(const std::string& arguments) {
+  // Name the capture files after the test, since ctest may run tests in parallel
+  const std::string stem = kScratch + "/cli_" + ::testing::UnitTest::GetInstance()->current_test_info()->name();
+  const std::string command = kBinary + " " + arguments + " >" + stem + "_stdout.txt 2>" + stem + "_stderr.txt";
+  std::cout << "  running gcmodel " << arguments << std::endl;
+  const int raw = std::system(command.c_str());
+
+  Result result;
+  result.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+  result.output = read_text(stem + "_stdout.txt");
+  result.error = read_text(stem + "_stderr.txt");
+  std::istringstream lines(result.output);
+  std::string line;
+  while (std::getline(lines, line)) {
+    std::istringstream words(line);
+    std::string name, equals;
+    double value;
+    if (words >> name >> equals >> value && equals == "=") result.figures[name] = value;
+  }
+  return result;
+}
+
+double figure(const Result& result, const std::string& name) {
+  const auto found = result.figures.find(name);
+  if (found == result.figures.end()) {
+    ADD_FAILURE() << "no figure " << name << " in:\n" << result.output << result.error;
+    return std::nan("");
+  }
+  show(name, found->second);
+  return found->second;
+}
+
+// A bad file or argument exits 2, saying what is wrong
+void expect_refusal(const std::string& arguments, const std::string& said) {
+  const Result result = run(arguments);
+  std::cout << "  stderr: " << result.error;
+  EXPECT_EQ(result.status, 2);
+  EXPECT_NE(result.error.find(said), std::string::npos) << result.error;
+  EXPECT_TRUE(result.figures.empty()) << result.output;
+}
+
+}  // namespace
+
+TEST(Cli, GarbledFilesExitTwoNamingTheLine) {
+  announce("each garbled parameter file exits 2 and names its line or key");
+  expect_refusal("relock " + kCases + "/missing_key.params", "lag_s");
+  expect_refusal("relock " + kCases + "/repeated_key.params", ":42:");
+  expect_refusal("cold " + kCases + "/unknown_key.params", ":40:");
+  expect_refusal("noise " + kCases + "/not_number.params", ":42:");
+  expect_refusal("relock " + kCases + "/empty.params", "empty");
+  expect_refusal("relock " + kCases + "/no_such.params", "cannot open");
+}
+
+TEST(Cli, BadArgumentsExitTwo) {
+  announce("an unknown command, an unknown option, N = 12 and a step without --out exit 2");
+  expect_refusal("lock " + kTyped, "unknown command");
+  expect_refusal("relock " + kTyped + " --phase 8", "unknown option");
+  expect_refusal("relock " + kTyped + " --ndiv 12", "--ndiv");
+  expect_refusal("cold " + kTyped + " --offset-pct five", "--offset-pct");
+  expect_refusal("step " + kTyped + " --band 42 --fine 128 --integral 131072 --gear 3 --start-s 3e-10 --cycles 10",
+                 "--out");
+  expect_refusal("relock", "usage");
+}
+
+TEST(Cli, RelockPrintsItsFigures) {
+  announce("relock over 4 phases prints the worst and best relock, which agree with its cycle count");
+  const Result result = run("relock " + kTyped + " --phases 4");
+  EXPECT_EQ(result.status, 0) << result.error;
+  const double worst = figure(result, "relock_us");
+  EXPECT_LE(figure(result, "relock_best_us"), worst);
+  EXPECT_NEAR(worst, figure(result, "relock_cycles") * 0.016, 1e-6);
+  EXPECT_EQ(figure(result, "unlocked_phases"), 0);
+  EXPECT_EQ(figure(result, "preset_band"), 42);
+}
+
+TEST(Cli, ColdStartPrintsItsFigures) {
+  announce("a cold start 2.5 % slow locks and prints its time, band and code");
+  const Result result = run("cold " + kTyped + " --offset-pct -2.5");
+  EXPECT_EQ(result.status, 0) << result.error;
+  EXPECT_NEAR(figure(result, "cold_start_us"), figure(result, "cold_cycles") * 0.016, 1e-6);
+  EXPECT_EQ(figure(result, "cal_fail"), 0);
+  EXPECT_EQ(figure(result, "locked"), 1);
+  EXPECT_GE(figure(result, "band"), 42);
+}
+
+TEST(Cli, StepWritesOneLineACycle) {
+  announce("a noiseless step writes one line a cycle, starting 300 ps after an fb edge, and locks after 64 cycles");
+  const std::string out = kScratch + "/step.txt";
+  const Result result = run("step " + kTyped + " --band 42 --fine 128 --integral 131072 --gear 3 --start-s 300e-12" +
+                            " --cycles 200 --out " + out);
+  EXPECT_EQ(result.status, 0) << result.error;
+  figure(result, "wall_s");
+  std::istringstream lines(read_text(out));
+  std::string line;
+  std::getline(lines, line);
+  EXPECT_EQ(line, "# cycle early fine prop_up phase_s locked");
+  int rows = 0;
+  double first_phase = NAN;
+  long first_locked = -1;
+  int last_locked = -1;
+  while (std::getline(lines, line)) {
+    if (line.empty() || line[0] == '#') continue;
+    std::istringstream words(line);
+    long cycle;
+    int early, fine, prop_up, locked;
+    double phase;
+    std::string extra;
+    ASSERT_TRUE(words >> cycle >> early >> fine >> prop_up >> phase >> locked) << line;
+    EXPECT_FALSE(words >> extra) << line;
+    EXPECT_EQ(cycle, rows);
+    EXPECT_TRUE(locked == 0 || locked == 1) << line;
+    if (rows == 0) first_phase = phase;
+    if (locked == 1 && first_locked < 0) first_locked = cycle;
+    last_locked = locked;
+    ++rows;
+  }
+  EXPECT_EQ(rows, 200);
+  report("first phase in ps", first_phase * 1e12, -300);
+  EXPECT_NEAR(first_phase, -300e-12, 1e-15);
+
+  // Check that locked needs a full 64-cycle count window and then holds
+  show("first locked cycle, at least 64", static_cast<double>(first_locked));
+  EXPECT_GE(first_locked, 64);
+  EXPECT_LT(first_locked, 160);
+  EXPECT_EQ(last_locked, 1);
+}
+
+TEST(Cli, ReferenceStepMovesThePhaseAtItsCycle) {
+  announce("a 100 ps reference step at cycle 20 moves the phase by -100 ps there, and the loop pulls it back");
+  const auto phases = [](const std::string& path) {
+    std::istringstream lines(read_text(path));
+    std::string line;
+    std::vector<double> found;
+    while (std::getline(lines, line)) {
+      if (line.empty() || line[0] == '#') continue;
+      std::istringstream words(line);
+      long cycle;
+      int early, fine, prop_up;
+      double phase;
+      if (words >> cycle >> early >> fine >> prop_up >> phase) found.push_back(phase);
+    }
+    return found;
+  };
+  const std::string base = " --band 42 --fine 128 --integral 131072 --gear 4 --start-s -150e-12 --cycles 40 --out ";
+  const std::string stepped = kScratch + "/stepped.txt";
+  const std::string plain = kScratch + "/plain.txt";
+  Result result = run("step " + kTyped + base + stepped + " --step-at 20 --step-s 100e-12");
+  EXPECT_EQ(result.status, 0) << result.error;
+  result = run("step " + kTyped + base + plain);
+  EXPECT_EQ(result.status, 0) << result.error;
+
+  const std::vector<double> with = phases(stepped);
+  const std::vector<double> without = phases(plain);
+  ASSERT_EQ(with.size(), 40u);
+  ASSERT_EQ(without.size(), 40u);
+  for (int cycle = 0; cycle < 20; ++cycle) EXPECT_NEAR(with[cycle], without[cycle], 1e-15) << cycle;
+  report("phase change at the step in ps", (with[20] - with[19]) * 1e12, -100);
+  EXPECT_NEAR(with[20] - with[19], -100e-12, 15e-12);
+  EXPECT_GT(with[39], with[20] + 40e-12);
+
+  expect_refusal("step " + kTyped + base + plain + " --step-at 20", "go together");
+  expect_refusal("step " + kTyped + base + plain + " --step-at 40 --step-s 100e-12", "--step-at");
+}
+
+TEST(Cli, NoiselessFileServesOnlyTheStep) {
+  announce("a file without noise keys runs a step, and every noisy command refuses it");
+  const std::string noiseless = kCases + "/noiseless.params";
+  const Result result = run("step " + noiseless + " --band 42 --fine 128 --integral 131072 --gear 3" +
+                            " --start-s 300e-12 --cycles 20 --out " + kScratch + "/noiseless.txt");
+  EXPECT_EQ(result.status, 0) << result.error;
+  for (const std::string command : {"relock", "cold", "noise", "scenarios"})
+    expect_refusal(command + " " + noiseless, "no noise keys");
+}
+
+TEST(Cli, ScenariosRefuseBadInput) {
+  announce("the scenarios exit 2 with no figures for a garbled or missing file and an unknown case");
+  expect_refusal("scenarios " + kCases + "/not_number.params", ":42:");
+  expect_refusal("scenarios " + kCases + "/no_such.params", "cannot open");
+  expect_refusal("scenarios " + kTyped + " --case no_such_case", "no case matches");
+}
+
+TEST(Cli, ScenariosEndWithFailuresAndCases) {
+  announce("one scenario exits 0 and ends with failures = 0 and cases = 1");
+  const Result result = run("scenarios " + kTyped + " --case timeout");
+  EXPECT_EQ(result.status, 0) << result.error;
+  EXPECT_EQ(figure(result, "failures"), 0);
+  EXPECT_EQ(figure(result, "cases"), 1);
+  const std::size_t end = result.output.find_last_not_of('\n');
+  const std::size_t start = result.output.rfind("failures = ", end);
+  EXPECT_EQ(result.output.substr(start, end + 1 - start), "failures = 0\ncases = 1");
+  EXPECT_NE(result.output.find("case 1: "), std::string::npos);
+}
+
+TEST(Cli, NoisePrintsJitterAndBandwidth) {
+  announce("the noise run prints an rj and a bandwidth from 2^16 cycles");
+  const Result result = run("noise " + kTyped + " --seed 3");
+  EXPECT_EQ(result.status, 0) << result.error;
+  EXPECT_EQ(figure(result, "noise_cycles"), 65536);
+  EXPECT_GT(figure(result, "rj_ps"), 0);
+  EXPECT_GT(figure(result, "bw_mhz"), 0.1);
+  EXPECT_NE(result.output.find("estimate"), std::string::npos);
+}

@@ -1,0 +1,155 @@
+// Parameter file tests
+#include "parameters.h"
+
+#include <gtest/gtest.h>
+
+#include <fstream>
+#include <sstream>
+
+#include "support.h"
+
+using namespace gcmodel;
+using namespace gcmodel::testing;
+
+namespace {
+
+const std::string kCases = GCMODEL_CASES;
+
+std::string typed_text() {
+  std::ifstream input(kCases + "/tt_typed.params");
+  std::stringstream text;
+  text << input.rdbuf();
+  return text.str();
+}
+
+// Parse text and return the error it raises, or an empty string
+std::string error_of(const std::string& text) {
+  std::istringstream input(text);
+  try {
+    parse_parameters(input, "case");
+  } catch (const ParameterError& error) {
+    std::cout << "  error: " << error.what() << std::endl;
+    return error.what();
+  }
+  return "";
+}
+
+std::string error_of_file(const std::string& name) {
+  try {
+    read_parameters(kCases + "/" + name);
+  } catch (const ParameterError& error) {
+    std::cout << "  error: " << error.what() << std::endl;
+    return error.what();
+  }
+  return "";
+}
+
+std::string replaced(const std::string& from, const std::string& to) {
+  std::string text = typed_text();
+  const auto where = text.find(from);
+  EXPECT_NE(where, std::string::npos) << from;
+  return text.replace(where, from.size(), to);
+}
+
+}  // namespace
+
+TEST(Parameters, ReadsTypedFile) {
+  announce("the typed tt file reads back its figures");
+  const Parameters parameters = typed_tt();
+  EXPECT_EQ(parameters.corner, "tt");
+  EXPECT_EQ(parameters.ndiv, 19);
+  EXPECT_DOUBLE_EQ(parameters.reference_hz, 62.5e6);
+  ASSERT_EQ(parameters.dco_points.size(), 30u);
+  EXPECT_EQ(parameters.dco_points[16].band, 42);
+  EXPECT_EQ(parameters.dco_points[16].code, 128);
+  EXPECT_DOUBLE_EQ(parameters.dco_points[16].hertz, 1187.357e6);
+  EXPECT_DOUBLE_EQ(parameters.lag_s, 3.8e-9);
+  EXPECT_DOUBLE_EQ(parameters.divider_delay_s, 558e-12);
+  EXPECT_DOUBLE_EQ(parameters.fb_high_fraction, 0.42);
+  EXPECT_DOUBLE_EQ(parameters.ring_flicker_pn_100k_dbc, -80);
+  EXPECT_DOUBLE_EQ(parameters.carry_kick_s, 8e-12);
+}
+
+TEST(Parameters, MissingKeyIsNamed) {
+  announce("a file without lag_s fails and names the key");
+  const std::string error = error_of_file("missing_key.params");
+  EXPECT_NE(error.find("lag_s"), std::string::npos);
+}
+
+TEST(Parameters, NoiseKeysGoTogether) {
+  announce("a file without its three noise keys reads as noiseless, and one with only some of them fails");
+  std::string text = typed_text();
+  for (const std::string key : {"ring_cycle_jitter_s", "ring_flicker_pn_100k_dbc", "ref_jitter_s"}) {
+    const auto where = text.find(key);
+    ASSERT_NE(where, std::string::npos) << key;
+    text.erase(where, text.find('\n', where) - where);
+  }
+  std::istringstream input(text);
+  const Parameters noiseless = parse_parameters(input, "case");
+  EXPECT_FALSE(noiseless.noise_given);
+  EXPECT_TRUE(typed_tt().noise_given);
+
+  const std::string error = error_of(replaced("ref_jitter_s = 0.3e-12", ""));
+  EXPECT_NE(error.find("go together"), std::string::npos);
+}
+
+TEST(Parameters, RepeatedKeyNamesItsLine) {
+  announce("code_delay_s given twice fails on its second line, 42");
+  const std::string error = error_of_file("repeated_key.params");
+  EXPECT_NE(error.find(":42:"), std::string::npos);
+  EXPECT_NE(error.find("code_delay_s"), std::string::npos);
+}
+
+TEST(Parameters, UnknownKeyNamesItsLine) {
+  announce("an unknown key lag_ns fails on its line, 40");
+  const std::string error = error_of_file("unknown_key.params");
+  EXPECT_NE(error.find(":40:"), std::string::npos);
+  EXPECT_NE(error.find("lag_ns"), std::string::npos);
+}
+
+TEST(Parameters, NonNumberNamesItsLine) {
+  announce("divider_delay_s = 558ps fails on its line, 42");
+  const std::string error = error_of_file("not_number.params");
+  EXPECT_NE(error.find(":42:"), std::string::npos);
+  EXPECT_NE(error.find("divider_delay_s"), std::string::npos);
+}
+
+TEST(Parameters, EmptyAndMissingFilesFail) {
+  announce("an empty file, a file of comments and a missing file fail");
+  EXPECT_NE(error_of_file("empty.params").find("empty"), std::string::npos);
+  EXPECT_NE(error_of("# nothing here\n\n").find("empty"), std::string::npos);
+  EXPECT_NE(error_of_file("no_such.params").find("cannot open"), std::string::npos);
+}
+
+TEST(Parameters, NonFiniteNumbersFail) {
+  announce("nan and inf are not numbers here");
+  EXPECT_NE(error_of(replaced("lag_s = 3.8e-9", "lag_s = nan")).find("lag_s"), std::string::npos);
+  EXPECT_NE(error_of(replaced("ref_jitter_s = 0.3e-12", "ref_jitter_s = inf")).find("ref_jitter_s"),
+            std::string::npos);
+  EXPECT_NE(error_of(replaced("dco_point = 0 0 497.121e6", "dco_point = 0 0 -inf")).find(":9:"), std::string::npos);
+}
+
+TEST(Parameters, TableShapeIsChecked) {
+  announce("a band with one code, one band only, a repeated point and a code of 256 all fail");
+  std::string one_code = typed_text();
+  for (const char* line : {"dco_point = 63 0 2425.011e6\n", "dco_point = 63 128 2518.563e6\n"})
+    one_code.erase(one_code.find(line), std::string(line).size());
+  EXPECT_NE(error_of(one_code).find("band 63"), std::string::npos);
+
+  std::string one_band = "corner = x\nndiv = 19\nf_ref_hz = 62.5e6\ndco_point = 4 0 1e9\ndco_point = 4 255 1.1e9\n";
+  const std::string tail = typed_text().substr(typed_text().find("prop_step_hz"));
+  EXPECT_NE(error_of(one_band + tail).find("two bands"), std::string::npos);
+
+  EXPECT_NE(error_of(replaced("dco_point = 0 128 536.117e6", "dco_point = 0 0 536.117e6")).find("twice"),
+            std::string::npos);
+  EXPECT_NE(error_of(replaced("dco_point = 0 128 536.117e6", "dco_point = 0 256 536.117e6")).find(":10:"),
+            std::string::npos);
+}
+
+TEST(Parameters, RangesAreChecked) {
+  announce("a duty of 1.2, an ndiv of 12 and a line without '=' fail on their lines");
+  EXPECT_NE(error_of(replaced("fb_high_fraction = 0.42", "fb_high_fraction = 1.2")).find("fb_high_fraction"),
+            std::string::npos);
+  EXPECT_NE(error_of(replaced("ndiv = 19", "ndiv = 12")).find(":5:"), std::string::npos);
+  EXPECT_NE(error_of(replaced("ndiv = 19", "ndiv 19")).find(":5:"), std::string::npos);
+}
