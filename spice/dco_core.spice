@@ -66,6 +66,32 @@ Cw_tap tap vss 3f
 
 .ends dco_stage
 
+.subckt dac_steer fineb on_gate dump_gate vdd vss
+
+* matched true and complement
+* An inverter makes the true phase and an always-on pass gate of the same drive the
+* complement, so that a rising and a falling code bit reach the latch at the same time.
+XTRUEN fine fineb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTRUEP fine fineb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XPASSN finec vdd fineb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPASSP finec vss fineb vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* make-before-break latch
+* Cross-coupled NOR gates: a switch gate falls (switch on) as soon as its own phase asks,
+* and rises only after the other gate is low, so a cell is never left without a path. The
+* pull-downs drive bit 7's switch gate (about 15 fF). The pull-ups are kept weak on purpose:
+* with them at the pull-down's width the overlap was shorter and the tt carry kick doubled.
+XONN1 on_gate fine vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XONN2 on_gate dump_gate vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XONP1 on_mid fine vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XONP2 on_gate dump_gate on_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDUMPN1 dump_gate finec vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XDUMPN2 dump_gate on_gate vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XDUMPP1 dump_mid finec vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDUMPP2 dump_gate on_gate dump_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+.ends dac_steer
+
 .subckt dco_core en iref_dco iref_dac band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_up ck0 ck1 ck2 vdd vss
 
@@ -112,10 +138,26 @@ XDIODE vctrl vctrl vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=2 m=2 ad=1.45 
 * 460 fF MIM beside 2 pF of footer gates: a 2.3 to 3.9 ns lag against the 16 ns reference cycle
 XFILTER vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 m=1
 
-* dump diode
-* Dumped cell current runs into a diode at about the vctrl level, so that a cell sees the same
-* drain voltage in both states. Dumping to vss cost an LSB of error at code 128.
-XDUMPDIODE dump dump vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* dump follower
+* A PMOS follower sinks the dumped current and an amplifier sets its gate, so the dump node
+* sits at the vctrl level at every code. A diode here sat 31 mV above vctrl at code 128, and
+* the drains of the arriving cells carried that step into vctrl at each major carry.
+* follower: lvt in its own well, 20 um so that its gate stays near 0.35 to 0.4 V at code 128,
+* inside the amplifier's output range (4 um needed 0.77 V of source-gate and railed it)
+XDUMPF vss dgate dump dump sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 mult=4 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* amplifier: lvt pair on a tail of 32 DAC units (3.7 uA), vctrl on the mirror's diode side so
+* that its input drain barely moves, long loads for 2 mV of systematic offset. The tail sets
+* the slew of the follower's gate: a step from code 255 to 0 settles in about 30 ns at tt.
+XDTAIL dtail iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=32 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDINREF dmirror vctrl dtail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDINFB dgate dump dtail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDLOADA dmirror dmirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDLOADB dgate dmirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 100 fF on the gate keeps the loop's unity gain below the dump node's pole at light dump current
+XDCOMP dgate vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1
+* bleed of 32 DAC units, so the follower stays on at the top code with the proportional cell up
+* and its gate swings less between the top and bottom codes
+XDBLEED dump iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=32 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * header bias
 * half the diode width, 115 uA, into a header unit at 1/30 scale
@@ -158,24 +200,34 @@ XCELL5 cell5 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=64 m=64 ad=
 XCELL6 cell6 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=128 m=128 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCELL7 cell7 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=256 m=256 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* fine DAC switch drivers
+XSTEER0 fineb0 on_gate0 dump_gate0 vdd vss dac_steer
+XSTEER1 fineb1 on_gate1 dump_gate1 vdd vss dac_steer
+XSTEER2 fineb2 on_gate2 dump_gate2 vdd vss dac_steer
+XSTEER3 fineb3 on_gate3 dump_gate3 vdd vss dac_steer
+XSTEER4 fineb4 on_gate4 dump_gate4 vdd vss dac_steer
+XSTEER5 fineb5 on_gate5 dump_gate5 vdd vss dac_steer
+XSTEER6 fineb6 on_gate6 dump_gate6 vdd vss dac_steer
+XSTEER7 fineb7 on_gate7 dump_gate7 vdd vss dac_steer
+
 * fine DAC steering
 * lvt, sized with the cell current to keep the cell drains within 0.1 V of vctrl
-XON0 vctrl fineb0 cell0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDUMP0 dump fine0 cell0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XON1 vctrl fineb1 cell1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDUMP1 dump fine1 cell1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XON2 vctrl fineb2 cell2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDUMP2 dump fine2 cell2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XON3 vctrl fineb3 cell3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDUMP3 dump fine3 cell3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XON4 vctrl fineb4 cell4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDUMP4 dump fine4 cell4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XON5 vctrl fineb5 cell5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDUMP5 dump fine5 cell5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XON6 vctrl fineb6 cell6 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDUMP6 dump fine6 cell6 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XON7 vctrl fineb7 cell7 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDUMP7 dump fine7 cell7 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XON0 vctrl on_gate0 cell0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDUMP0 dump dump_gate0 cell0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XON1 vctrl on_gate1 cell1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDUMP1 dump dump_gate1 cell1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XON2 vctrl on_gate2 cell2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDUMP2 dump dump_gate2 cell2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XON3 vctrl on_gate3 cell3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDUMP3 dump dump_gate3 cell3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XON4 vctrl on_gate4 cell4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDUMP4 dump dump_gate4 cell4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XON5 vctrl on_gate5 cell5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDUMP5 dump dump_gate5 cell5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XON6 vctrl on_gate6 cell6 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDUMP6 dump dump_gate6 cell6 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XON7 vctrl on_gate7 cell7 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDUMP7 dump dump_gate7 cell7 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * proportional inverters
 XPUPN prop_upb prop_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

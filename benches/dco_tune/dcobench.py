@@ -242,6 +242,23 @@ def measure(command, wave, *options):
     return figures
 
 
+def measure_lines(command, wave, *options):
+    """Run gcmeasure for a command that prints a name on many lines, and return each name's values"""
+    if not GCMEASURE.is_file():
+        raise RuntimeError(f"gcmeasure not built at {GCMEASURE}")
+    done = subprocess.run([str(GCMEASURE), command, str(wave), *map(str, options)],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimeError(f"gcmeasure {command} {wave}: {done.stderr.strip()}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, separator, value = line.partition(" = ")
+        if not separator:
+            raise RuntimeError(f"gcmeasure {command}: unparsed line {line!r}")
+        figures.setdefault(name.strip(), []).append(value.strip())
+    return figures
+
+
 def point(settings, band, code, tag, **options):
     """One operating point with its run length and wave file"""
     step, stop, settle = timing(settings["corner"], band)
