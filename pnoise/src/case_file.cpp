@@ -145,6 +145,7 @@ StageCase parse_case(std::istream& input, const std::string& source) {
       if (found.frequencies.empty()) line.fail("noise before frequency_hz");
       NoiseSource noise;
       noise.point = line.integer("point index");
+      if (noise.point < 0) line.fail("point index must not be negative");
       noise.device = line.word("device");
       noise.group = line.word("group");
       std::string kind = line.word("kind");
@@ -170,6 +171,7 @@ StageCase parse_case(std::istream& input, const std::string& source) {
       if (edge != "falling" && edge != "rising") line.fail("edge must be falling or rising");
       crossing.falling = edge == "falling";
       crossing.point = line.integer("point index");
+      if (crossing.point < 0) line.fail("point index must not be negative");
       crossing.current = line.number("drain current");
       if (crossing.current <= 0) line.fail("drain current must be positive");
       found.crossings.push_back(crossing);

@@ -143,6 +143,13 @@ Estimate estimate(const StageCase& input) {
   return found;
 }
 
+double Estimate::ring_part(NoiseKind kind, double offset_hz) const {
+  double part = 0;
+  for (const auto& source : sources)
+    if (source.kind == kind) part += source.stage.at(offset_hz);
+  return stages * part * ring_shaping(offset_hz, oscillation_hz);
+}
+
 double cycle_jitter_thermal(const Estimate& found) {
   // Take the flat white level mid-grid: S_stage = (pi^2/T) * integral of G^2 S, and each cycle adds that integral per stage
   const auto& grid = found.stage.frequency;

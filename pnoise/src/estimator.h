@@ -48,6 +48,9 @@ struct Estimate {
   std::vector<double> sensitivity;      // s/C at each bias point
 
   double ring(double offset_hz) const { return ring_density(stage, stages, oscillation_hz, offset_hz); }
+
+  // Ring spectrum of the thermal or the flicker sources alone
+  double ring_part(NoiseKind kind, double offset_hz) const;
 };
 
 // Stage spectrum from the kicks and the noise at the bias points

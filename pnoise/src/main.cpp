@@ -24,7 +24,8 @@ const char* usage =
     "  gcnoise split CASE --out FILE [--steps N]\n"
     "  gcnoise sensitivity --reference FILE --kicked FILE --schedule FILE --threshold V --window S --max-shift S "
     "[--col K] [--edges sum|largest]\n"
-    "  gcnoise accumulation FILE --threshold V --lag K [--col K] [--from S]\n";
+    "  gcnoise accumulation FILE --threshold V --lag K [--col K] [--from S]\n"
+    "A bad command, option or input file ends gcnoise with exit status 2 and a message on stderr.\n";
 
 struct Arguments {
   std::vector<std::string> plain;
@@ -110,6 +111,8 @@ int run_estimate(const Arguments& arguments) {
   print("pn_100k_dbc", decibels(ring(1e5)), "dBc/Hz free-running ring (estimate)");
   print("pn_1m_dbc", decibels(ring(1e6)), "dBc/Hz free-running ring (estimate)");
   print("pn_10m_dbc", decibels(ring(1e7)), "dBc/Hz free-running ring (estimate)");
+  print("pn_flicker_100k_dbc", decibels(found.ring_part(NoiseKind::flicker, 1e5)),
+        "dBc/Hz flicker sources alone, free-running ring (estimate)");
   double free_running = integrated_jitter(ring, Sides::two, from, to, input.oscillation_hz, 0) * 1e12;
   double locked = integrated_jitter(ring, Sides::two, from, to, input.oscillation_hz, bandwidth) * 1e12;
   std::string window = "ps rms, " + hertz(from) + " to " + hertz(to);

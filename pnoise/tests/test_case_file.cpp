@@ -65,3 +65,11 @@ TEST(CaseFile, RejectsUnequalSourcesAtPoints) {
   auto text = replace(valid_case(), "noise 1 xdut.xn inverter_n flicker 1e-18 1e-21 1e-23\n", "");
   EXPECT_THROW(parse_text(text), InputError);
 }
+
+TEST(CaseFile, RejectsNegativePointIndex) {
+  announce("a noise or crossing line naming point -1 fails");
+  auto text = valid_case();
+  EXPECT_THROW(parse_text(replace(text, "noise 0 xdut.xn inverter_n thermal", "noise -1 xdut.xn inverter_n thermal")),
+               InputError);
+  EXPECT_THROW(parse_text(replace(text, "crossing falling 0", "crossing falling -1")), InputError);
+}

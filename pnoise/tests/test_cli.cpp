@@ -2,8 +2,11 @@
 #include <gtest/gtest.h>
 #include <sys/wait.h>
 
+#include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <sstream>
 #include <string>
 
 #include "synthetic.h"
@@ -18,6 +21,23 @@ int run(const std::string& arguments) {
   return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
 }
 
+std::string output(const std::string& arguments) {
+  std::string command = std::string(GCNOISE_BINARY) + " " + arguments + " 2>/dev/null";
+  std::string text;
+  if (FILE* pipe = popen(command.c_str(), "r")) {
+    char buffer[512];
+    while (std::fgets(buffer, sizeof buffer, pipe)) text += buffer;
+    pclose(pipe);
+  }
+  return text;
+}
+
+double figure(const std::string& text, const std::string& name) {
+  auto at = text.find("\n" + name + " = ");
+  if (at == std::string::npos) return NAN;
+  return std::stod(text.substr(at + name.size() + 4));
+}
+
 std::string scratch(const std::string& name, const std::string& text) {
   std::string path = ::testing::TempDir() + name;
   std::ofstream(path) << text;
@@ -27,29 +47,55 @@ std::string scratch(const std::string& name, const std::string& text) {
 }  // namespace
 
 TEST(Cli, MissingCaseFails) {
-  announce("gcnoise estimate on a missing file exits non-zero");
-  EXPECT_NE(run("estimate /nonexistent/ring.case"), 0);
+  announce("gcnoise estimate on a missing file exits with status 2");
+  EXPECT_EQ(run("estimate /nonexistent/ring.case"), 2);
+  EXPECT_EQ(run("estimate"), 2);
 }
 
 TEST(Cli, GarbledCaseFails) {
-  announce("gcnoise estimate on a garbled file exits non-zero");
-  EXPECT_NE(run("estimate " + scratch("garbled.case", "format gcnoise-case 1\noscillation_hz fast\n")), 0);
-  EXPECT_NE(run("estimate " + scratch("binary.case", std::string("\x01\x02\x03 junk\n", 10))), 0);
+  announce("gcnoise estimate on a garbled file exits with status 2");
+  EXPECT_EQ(run("estimate " + scratch("garbled.case", "format gcnoise-case 1\noscillation_hz fast\n")), 2);
+  EXPECT_EQ(run("estimate " + scratch("binary.case", std::string("\x01\x02\x03 junk\n", 10))), 2);
+}
+
+TEST(Cli, NegativePointIndexFails) {
+  announce("a noise or crossing line that names point -1 of the committed tt case exits with status 2");
+  std::ifstream committed(std::string(PNOISE_CASES) + "/ring_tt.case");
+  std::stringstream text;
+  text << committed.rdbuf();
+  std::string whole = text.str();
+  ASSERT_NE(whole.find("\nnoise 0 "), std::string::npos);
+  ASSERT_NE(whole.find("\ncrossing falling "), std::string::npos);
+
+  // Name point -1 on the first noise line, then on the falling crossing
+  std::string noise = whole, crossing = whole;
+  noise.replace(noise.find("\nnoise 0 "), 9, "\nnoise -1 ");
+  auto at = crossing.find("\ncrossing falling ") + 18;
+  crossing.replace(at, crossing.find(' ', at) - at, "-1");
+  EXPECT_EQ(run("estimate " + scratch("noise_point.case", noise)), 2);
+  EXPECT_EQ(run("estimate " + scratch("crossing_point.case", crossing)), 2);
 }
 
 TEST(Cli, MissingWaveformFails) {
-  announce("gcnoise sensitivity or accumulation with a missing or garbled waveform, or a garbled schedule, exits non-zero");
-  EXPECT_NE(run("accumulation /nonexistent/ring.txt --threshold 0.9 --lag 8"), 0);
-  EXPECT_NE(run("accumulation " + scratch("words.txt", "0 0\n1e-9 high\n") + " --threshold 0.9 --lag 8"), 0);
-  EXPECT_NE(run("split /nonexistent/ring.case --out " + ::testing::TempDir() + "split.dat"), 0);
+  announce("gcnoise sensitivity or accumulation with a missing or garbled waveform, or a garbled schedule, exits with status 2");
+  EXPECT_EQ(run("accumulation /nonexistent/ring.txt --threshold 0.9 --lag 8"), 2);
+  EXPECT_EQ(run("accumulation " + scratch("words.txt", "0 0\n1e-9 high\n") + " --threshold 0.9 --lag 8"), 2);
+  EXPECT_EQ(run("split /nonexistent/ring.case --out " + ::testing::TempDir() + "split.dat"), 2);
   std::string wave = scratch("wave.txt", "0 0\n1e-9 1.8\n2e-9 0\n");
-  EXPECT_NE(run("sensitivity --reference /nonexistent --kicked " + wave + " --schedule " + wave +
+  EXPECT_EQ(run("sensitivity --reference /nonexistent --kicked " + wave + " --schedule " + wave +
                 " --threshold 0.9 --window 1e-9 --max-shift 1e-11"),
-            0);
+            2);
   std::string schedule = scratch("schedule.txt", "1e-10 plus 0\n");
-  EXPECT_NE(run("sensitivity --reference " + wave + " --kicked " + wave + " --schedule " + schedule +
+  EXPECT_EQ(run("sensitivity --reference " + wave + " --kicked " + wave + " --schedule " + schedule +
                 " --threshold 0.9 --window 1e-9 --max-shift 1e-11"),
-            0);
+            2);
+}
+
+TEST(Cli, OffsetOutsideGridFails) {
+  announce("gcnoise estimate with an integration limit outside the case's grid exits with status 2");
+  std::string committed = std::string(PNOISE_CASES) + "/ring_tt.case";
+  EXPECT_EQ(run("estimate " + committed + " --from 100"), 2);
+  EXPECT_EQ(run("estimate " + committed + " --to 1e9"), 2);
 }
 
 TEST(Cli, BenchCaseRuns) {
@@ -58,7 +104,53 @@ TEST(Cli, BenchCaseRuns) {
 }
 
 TEST(Cli, UnknownCommandFails) {
-  announce("an unknown command or option exits non-zero");
-  EXPECT_NE(run("guess"), 0);
-  EXPECT_NE(run(std::string("estimate ") + PNOISE_CASES + "/ring_tt.case --bandwith 2e6"), 0);
+  announce("no command, an unknown command or an unknown option exits with status 2");
+  EXPECT_EQ(run(""), 2);
+  EXPECT_EQ(run("guess"), 2);
+  EXPECT_EQ(run(std::string("estimate ") + PNOISE_CASES + "/ring_tt.case --bandwith 2e6"), 2);
+}
+
+TEST(Cli, FlickerLineOfBenchCase) {
+  announce("gcnoise estimate prints the flicker part at 100 kHz, finite and below the whole ring's figure");
+  auto text = output(std::string("estimate ") + PNOISE_CASES + "/ring_tt.case");
+  double flicker = figure(text, "pn_flicker_100k_dbc"), whole = figure(text, "pn_100k_dbc");
+  ASSERT_TRUE(std::isfinite(flicker)) << text;
+  ASSERT_TRUE(std::isfinite(whole)) << text;
+  EXPECT_LT(flicker, whole);
+  EXPECT_GT(flicker, whole - 3.0);
+}
+
+TEST(Cli, BenchCaseFigures) {
+  announce("gcnoise estimate on the committed tt case prints its known figures: dB within 0.1 dB, times within 0.5 %");
+  struct Known {
+    const char* name;
+    double value;
+    bool decibels;
+  };
+
+  // Rewrite these whenever the ring_noise bench rewrites the committed case
+  const Known known[] = {
+      {"f_osc_mhz", 1188.3, false},
+      {"stage_pn_1m_dbc", -156.6, true},
+      {"pn_100k_dbc", -72.642, true},
+      {"pn_1m_dbc", -100.27, true},
+      {"pn_10m_dbc", -125.36, true},
+      {"pn_flicker_100k_dbc", -72.789, true},
+      {"cycle_jitter_thermal_fs", 104.14, false},
+      {"rj_ring_free_ps", 84.75, false},
+      {"rj_ring_ps", 1.8064, false},
+      {"compact_pn_100k_dbc", -76.297, true},
+      {"compact_pn_1m_dbc", -103.31, true},
+      {"compact_pn_10m_dbc", -127.08, true},
+      {"compact_rj_ring_ps", 1.2487, false},
+      {"compact_delta_1m_db", 3.0392, true},
+  };
+  auto text = output(std::string("estimate ") + PNOISE_CASES + "/ring_tt.case");
+  for (const auto& row : known) {
+    double printed = figure(text, row.name);
+    std::cout << "[ checks   ] " << row.name << " = " << printed << ", known " << row.value << std::endl;
+    ASSERT_TRUE(std::isfinite(printed)) << row.name << " is not printed:\n" << text;
+    if (row.decibels) EXPECT_NEAR(printed, row.value, 0.1) << row.name;
+    else EXPECT_NEAR(printed / row.value, 1.0, 0.005) << row.name;
+  }
 }
