@@ -8,7 +8,7 @@ CMAKE_BUILD := $(BUILD)/cmake
 SIM = signoff sim $(CONFIG)
 EXTRA = signoff sim benches/characterisation.toml
 
-.PHONY: all deps tools cosim test logic char loop loop-behavioural check \
+.PHONY: all deps tools cosim test logic char loop loop-full model loop-behavioural crossings check \
         dco_tune buffer divider bias bbpd ring_noise signoff pending clean
 
 all: tools cosim
@@ -33,6 +33,7 @@ test: tools
 # Self-checking bench of the loop logic
 logic: deps
 	bash rtl/tb/run_logic_bench.sh
+	bash rtl/tb/run_reset.sh --selftest
 
 # Device tables for sizing
 char:
@@ -40,7 +41,13 @@ char:
 
 # Benches at one corner (CORNER=tt|ss|ff)
 loop: tools cosim
-	GATHERCLOCK_LOOP_ALL_CORNERS=1 $(SIM) loop --corner $(CORNER)
+	$(SIM) loop --corner $(CORNER)
+
+loop-full: tools cosim
+	$(EXTRA) loop_full --corner $(CORNER) --out build/signoff/loop_full_$(CORNER)
+
+model: tools cosim
+	$(SIM) model --corner $(CORNER)
 
 loop-behavioural: tools cosim
 	$(EXTRA) loop_behavioural --corner $(CORNER)
@@ -64,6 +71,17 @@ bbpd: deps
 ring_noise: tools
 	$(EXTRA) ring_noise --corner tt
 	$(EXTRA) ring_noise_check --corner tt --out build/signoff/ring_noise_check
+
+# Each block bench once at the crossings (ss cold, ff hot at 1.71 V); failures are recorded, not fatal
+CROSSING_BENCHES := bias_startup dco_tune divider bbpd_sense buffer
+crossings: tools
+	for corner in ss_cold ff_hot; do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --out $(BUILD)/signoff/crossings_$${corner}_$$bench \
+	      > $(BUILD)/crossings_$${corner}_$$bench.log 2>&1 || echo "crossings: $$bench at $$corner failed"; \
+	    echo "== $$bench at $$corner"; grep -E "^$$bench $$corner:" $(BUILD)/crossings_$${corner}_$$bench.log || true; \
+	  done; \
+	done
 
 # Whole sign-off of every configuration
 signoff: tools cosim

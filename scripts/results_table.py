@@ -2,83 +2,111 @@
 # README results table from a sign-off run
 
 import argparse
-import re
+import csv
 import sys
+import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "ss", "ff")
 BEGIN = "<!-- results: written by scripts/results_table.py from a sign-off run; do not edit by hand -->"
 END = "<!-- results end -->"
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
-
-# Table rows: label, bench, figure, number format, unit, limit
-ROWS = [
-    ("Lowest frequency, band 0 at code 0", "dco_tune", "f_low_mhz", "{:.1f}", " MHz", "≤ 812.5 MHz"),
-    ("Highest frequency, band 63 at code 255", "dco_tune", "f_high_mhz", "{:.1f}", " MHz", "≥ 1187.5 MHz"),
-    ("Least band overlap, share of the fine range", "dco_tune", "overlap_frac", "{:.3f}", "", "≥ 0.25"),
-    ("Largest band step", "dco_tune", "band_step_max_pct", "{:.2f}", " %", "≤ 5 % (plan)"),
-    ("Fine step K_lsb/f at the middle band", "dco_tune", "k_lsb_rel", "{:.2e}", "", "3.1e-4 (plan)"),
-    ("DCO supply current at the middle band", "dco_tune", "idd_ma", "{:.2f}", " mA", ""),
-    ("Output duty under mismatch, 12 samples", "buffer", "duty_pct", "{:.1f}", " %", "45 to 55 %"),
-    ("Divider counts N = 13 to 19 at 1.1× the top frequency", "divider", "count_ok", "{:.0f}", "", "1"),
-    ("Bias starts from slow and fast supply ramps", "bias_startup", "started", "{:.0f}", "", "1"),
-    ("Closed loop: `locked` (bench criterion)", "loop", "locked", "{:.0f}", "", "1"),
-    ("Closed loop: reference cycle at which `locked` rose", "loop", "lock_cycle", "{:.0f}", "", ""),
-    ("Closed loop: longest run of equal decisions, held window", "loop", "longest_run", "{:.0f}", "", "≤ 6"),
-    ("Closed loop: phase drift of `fb` across the held window", "loop", "phase_drift_ps", "{:.1f}", " ps", "≤ 25 ps"),
-    ("Limit-cycle deterministic jitter", "loop", "dj_pp_ps", "{:.1f}", " ps", "≤ 25 ps"),
-    ("Reference spur", "loop", "ref_spur_dbc", "{:.1f}", " dBc", "≤ -35 dBc"),
-    ("Output duty in lock", "loop", "duty_pct", "{:.1f}", " %", "45 to 55 %"),
-    ("Power in lock", "loop", "power_mw", "{:.2f}", " mW", "≤ 14 mW (tt)"),
-    ("Closed loop: CPU minutes of the corner's command", "loop", "cpu_minutes", "{:.1f}", "", "30"),
-]
 
 
-def figures_of(run, bench, corner):
-    # Collect every printed figure of one bench at one corner, over its samples too.
+def rows_of(config):
+    # Read the rows of a configuration and of the files that it includes, in order.
+    data = tomllib.loads(config.read_text())
+    rows = []
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        rows += rows_of(Path(name))
+    return rows + data.get("spec", [])
+
+
+def values_of(run):
+    # Collect each row's values by corner, over samples too.
+    path = run / "spec" / "values.csv"
+    if not path.is_file():
+        sys.exit(f"results_table: {path} is missing")
     values = {}
-    folders = [folder for folder in (run / "spec" / bench).glob(f"{corner}*")
-               if folder.name == corner or folder.name.startswith(f"{corner}_sample_")]
-    for folder in folders:
-        for log in folder.glob("*.log"):
-            for line in log.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line)
-                if match:
-                    values.setdefault(match.group(1), []).append(float(match.group(2)))
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            sys.exit(f"results_table: {path} has no row, where and value columns")
+        for record in reader:
+            corner = record["where"].split()[0].split("_")[0] if record["where"].strip() else ""
+            try:
+                value = float(record["value"])
+            except ValueError:
+                sys.exit(f"results_table: {path}: row {record['row']} has no number: {record['value']!r}")
+            values.setdefault(record["row"], {}).setdefault(corner, []).append(value)
     return values
 
 
-def cell(values, number, unit):
+def number(value):
+    if value == int(value) and abs(value) < 1e6:
+        return f"{value:.0f}"
+    return f"{value:.6g}"
+
+
+def cell(values, unit):
     if not values:
-        return "not printed"
-    low, high = number.format(min(values)), number.format(max(values))
-    return f"{low}{unit}" if low == high else f"{low} to {high}{unit}"
+        return "no figure"
+    low, high = number(min(values)), number(max(values))
+    text = low if low == high else f"{low} to {high}"
+    return f"{text} {unit}".rstrip()
 
 
-def table(run, label):
-    lines = ["| Figure | tt | ss | ff | Limit |", "|---|---|---|---|---|"]
-    for title, bench, name, number, unit, limit in ROWS:
-        cells = [cell(figures_of(run, bench, corner).get(name, []), number, unit) for corner in CORNERS]
-        lines.append(f"| {title} | {' | '.join(cells)} | {limit} |")
+def limit(row):
+    unit = row.get("unit", "")
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {number(row['min'])} {unit}".rstrip())
+    if "max" in row:
+        parts.append(f"≤ {number(row['max'])} {unit}".rstrip())
+    text = ", ".join(parts)
+    if row.get("stretch"):
+        return f"{text} (stretch)" if text else "printed (stretch)"
+    return text
+
+
+def table(configs, runs, label):
+    lines = ["| Row | What it holds | tt | ss | ff | Limit |", "|---|---|---|---|---|---|"]
+    for config, run in zip(configs, runs):
+        values = values_of(run)
+        for row in rows_of(config):
+            found = values.get(row["name"], {})
+            judged = row.get("corners", CORNERS)
+            cells = [cell(found.get(corner, []), row.get("unit", "")) if corner in judged else "–"
+                     for corner in CORNERS]
+            lines.append(f"| `{row['name']}` | {row.get('about', '')} | {' | '.join(cells)} | {limit(row)} |")
     return "\n".join([BEGIN, "", f"Run: {label}.", ""] + lines + ["", END])
 
 
 def main():
     parser = argparse.ArgumentParser(description="Write the README results table from a sign-off run")
-    parser.add_argument("run", type=Path, help="the run's folder, such as build/signoff/gatherclock")
+    parser.add_argument("pairs", nargs="+", metavar="CONFIG=RUN",
+                        help="a configuration and its run folder, such as "
+                             "signoff/gatherclock.toml=build/signoff/gatherclock")
     parser.add_argument("--label", required=True, help="the run's name, as the table should give it")
     parser.add_argument("--readme", type=Path, default=Path("README.md"))
     arguments = parser.parse_args()
 
-    if not (arguments.run / "spec").is_dir():
-        sys.exit(f"results_table: {arguments.run} holds no spec folder")
+    configs, runs = [], []
+    for pair in arguments.pairs:
+        if "=" not in pair:
+            sys.exit(f"results_table: expected CONFIG=RUN, got {pair!r}")
+        config, run = (Path(part) for part in pair.split("=", 1))
+        if not config.is_file():
+            sys.exit(f"results_table: {config} is missing")
+        configs.append(config)
+        runs.append(run)
     text = arguments.readme.read_text()
     if BEGIN not in text or END not in text:
         sys.exit(f"results_table: {arguments.readme} has no results markers")
     head, rest = text.split(BEGIN, 1)
     tail = rest.split(END, 1)[1]
-    arguments.readme.write_text(head + table(arguments.run, arguments.label) + tail)
-    print(f"results_table: wrote {arguments.readme} from {arguments.run}")
+    arguments.readme.write_text(head + table(configs, runs, arguments.label) + tail)
+    print(f"results_table: wrote {arguments.readme} from {', '.join(map(str, runs))}")
 
 
 if __name__ == "__main__":

@@ -17,7 +17,6 @@ CYCLES = 180
 HELD = 64
 RUN_LIMIT = 6
 DRIFT_LIMIT_PS = 25.0
-CI_CORNERS = ("tt",)
 PRESET_GEAR = 3
 STEPS_PER_DCO_CYCLE = 50
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -248,13 +247,14 @@ def reference_source(pulses, corner, stop):
     return f"Vref ref_source 0 PWL({body})\nRref ref_source ref 50\nCw_ref ref 0 300f\n"
 
 
-# Start-up burst: reset, then preset loaded on the third and fourth reference edges
-BURST = [(1.0e-9, 2.0e-9), (3.0e-9, 4.0e-9), (5.0e-9, 6.0e-9), (7.0e-9, 8.0e-9)]
+# Start-up burst of exactly 12 fast edges: the wrapper's APB writes land on edges 4 to 10 and
+# the preset codes appear at the twelfth, so one more edge would already apply a decision.
+BURST = [(1.0e-9 + 2.0e-9 * k, 2.0e-9 + 2.0e-9 * k) for k in range(12)]
 RESET_RELEASE = 0.5e-9
-PRESET_END = 8.5e-9
+PRESET_END = 24.5e-9
 
 
-def logic_inputs(corner, band, fine, integral):
+def logic_inputs(corner, band, fine, integral, gear=PRESET_GEAR):
     lines = ["* logic pins held by the bench"]
     high = corner.vdd
 
@@ -273,7 +273,7 @@ def logic_inputs(corner, band, fine, integral):
         level(f"preset_fine{k}", value)
     for k, value in enumerate(bits(integral, 18)):
         level(f"preset_integral{k}", value)
-    for k, value in enumerate(bits(PRESET_GEAR, 3)):
+    for k, value in enumerate(bits(gear, 3)):
         level(f"preset_gear{k}", value)
     lines.append(f"Vpreset_load preset_load 0 PWL(0 {high} {PRESET_END:.3e} {high} {PRESET_END + 1e-10:.3e} 0)")
     return "\n".join(lines) + "\n"
@@ -315,12 +315,12 @@ def behavioural_top(corner, band, fine, slope, frequency):
     return path, f128 + (fine - 128) * slope
 
 
-def loop_deck(corner, band, fine, vctrl, pulses, stop, tag, vectors, extra=""):
+def loop_deck(corner, band, fine, vctrl, pulses, stop, tag, vectors, extra="", integral=None, gear=PRESET_GEAR):
     top = behavioural["top"] if behavioural else None
     deck = deck_head(corner, f"closed loop at {corner.name}", top)
     deck += COSIM.read_text().replace("$ROOT", str(ROOT)) + "\n"
     deck += reference_source(pulses, corner, stop)
-    deck += logic_inputs(corner, band, fine, fine << 10)
+    deck += logic_inputs(corner, band, fine, fine << 10 if integral is None else integral, gear)
     deck += logic_instance()
     deck += static_driver("en", "en", 1, corner)
     deck += pll_instance()
@@ -370,12 +370,6 @@ def refine_code(corner, band, fine, slope, vctrl):
 def main():
     corner = Corner()
 
-    # Keep the full run to tt in CI. It costs about 45 CPU-minutes a corner at 140 cycles, over the
-    # 30 that a corner may take, so ss and ff run it only from make loop until the specification's
-    # two-run form serves there.
-    if corner.name not in CI_CORNERS and os.environ.get("GATHERCLOCK_LOOP_ALL_CORNERS") != "1":
-        fail(f"the full transistor run at {corner.name} takes over 30 CPU-minutes and runs only from "
-             f"make loop CORNER={corner.name}; the two-run form is not built yet")
     started = time.time()
     usage_start = resource.getrusage(resource.RUSAGE_CHILDREN)
     if not GCMEASURE.exists():

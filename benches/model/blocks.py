@@ -1,0 +1,359 @@
+"""Block simulations that fit the loop model at one corner"""
+
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches/dco_tune"))
+import dcobench  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches/ring_noise"))
+import ringnoise  # noqa: E402
+
+F_REF = 62.5e6
+T_REF = 1.0 / F_REF
+TABLE_BANDS = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+TABLE_CODES = (0, 128, 255)
+BAND_CODES = (0, 64, 128, 192, 255)
+LAG_STEP = (64, 96)
+CARRY_STEPS = ((127, 128), (128, 127))
+STEP_BEFORE_CYCLES = 30
+STEP_AFTER_CYCLES = 70
+ENVIRONMENT_STOP = 60e-9
+ENVIRONMENT_SETTLE = 10e-9
+MIN_DIVIDER_DELAY = 100e-12
+DETECTOR_WARMUP = 2
+DETECTOR_GRIDS = (150e-12, 15e-12, 2e-12)
+DETECTOR_STEPS = (10e-12, 5e-12, 5e-12)
+DETECTOR_POINTS = 11
+FB_HIGH = 0.45
+REFERENCE_EDGE = 150e-12
+# The co-simulation bridges add 10 ps at the input, 10 ps in the logic and half of a 100 ps
+# output edge before a code buffer switches.
+BRIDGE_DELAY = 70e-12
+
+
+def load_loop_deck():
+    """The closed-loop bench's deck writer, for the decks that use the whole top level"""
+    spec = importlib.util.spec_from_file_location("loopdeck", ROOT / "benches/loop/run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def rises(wave, column, threshold, start=None, stop=None):
+    """Every rising edge of one vector"""
+    options = ["--col", column, "--threshold", threshold]
+    if start is not None:
+        options += ["--from", start]
+    if stop is not None:
+        options += ["--to", stop]
+    return [float(value) for value in dcobench.measure_lines("rises", wave, *options)["rise_s"]]
+
+
+def series(wave, reference_column, column, threshold, start, stop):
+    """Phase of one vector's rising edge against each reference edge"""
+    lines = dcobench.measure_lines("series", wave, "--ref-col", reference_column, "--col", column,
+                                   "--threshold", threshold, "--from", start, "--to", stop)
+    return [float(value) for value in lines["phase_s"]]
+
+
+def period_at(table, band, code):
+    """Period at a band and code, linear in band between the nearest measured bands"""
+    bands = sorted({b for b, c in table if c == code})
+    below = max([b for b in bands if b <= band], default=bands[0])
+    above = min([b for b in bands if b >= band], default=bands[-1])
+    if below == above:
+        below, above = (bands[0], bands[1]) if band < bands[0] else (bands[-2], bands[-1]) \
+            if band > bands[-1] else (below, above)
+    if below == above:
+        return 1.0 / table[below, code]
+    low, high = 1.0 / table[below, code], 1.0 / table[above, code]
+    return low + (high - low) * (band - below) / (above - below)
+
+
+def nearest_band(table, target):
+    """Band whose code 128 lies nearest the target, by the table"""
+    return min(range(64), key=lambda band: abs(1.0 / period_at(table, band, 128) - target))
+
+
+def dco_table(settings, jobs):
+    points = [dcobench.point(settings, band, code, f"table_b{band}_c{code}")
+              for band in TABLE_BANDS for code in TABLE_CODES]
+    dcobench.run_points(settings, points, "Table sweep", jobs)
+    return {(entry["band"], entry["code"]): dcobench.frequency_mhz(entry) * 1e6 for entry in points}
+
+
+def step_deck(settings, band, before, after, frequency, tag):
+    cycle = 1.0 / frequency
+    when = STEP_BEFORE_CYCLES * cycle
+    stop = when + STEP_AFTER_CYCLES * cycle
+    deck = settings["folder"] / f"{tag}.sp"
+    wave = settings["folder"] / f"wave_{tag}.txt"
+    dcobench.write_step_deck(deck, settings, band, before, after, when, stop,
+                             cycle / (1.15 * dcobench.STEPS_PER_CYCLE), wave)
+    return {"deck": deck, "wave": wave, "when": when}
+
+
+def code_step(settings, step):
+    return dcobench.measure("codestep", step["wave"], "--col", 0, "--threshold", 0.5 * settings["vdd"],
+                            "--at", step["when"])
+
+
+def detector_deck(settings, offsets, tag, step):
+    """The phase detector with fb stepped through offsets from the reference edge"""
+    vdd = settings["vdd"]
+    first = 2e-9
+    cycles = DETECTOR_WARMUP + len(offsets) + 1
+    reference = [(0.0, 0.0)]
+    feedback = [(0.0, 0.0)]
+    plan = [-2e-9] * DETECTOR_WARMUP + list(offsets) + [-2e-9]
+    for index in range(cycles):
+        rise = first + index * T_REF
+        reference += [(rise, 0.0), (rise + REFERENCE_EDGE, vdd), (rise + 0.5 * T_REF, vdd),
+                      (rise + 0.5 * T_REF + REFERENCE_EDGE, 0.0)]
+        # The buf_2 that drives fb adds about 100 ps, which the measured series takes in
+        start = rise + plan[index]
+        feedback += [(start, 0.0), (start + 50e-12, vdd), (start + FB_HIGH * T_REF, vdd),
+                     (start + FB_HIGH * T_REF + 50e-12, 0.0)]
+    stop = first + cycles * T_REF + 2e-9
+
+    def pwl(points):
+        return " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
+
+    text = f"""Phase detector offset and code delay
+.include {settings['header']}
+.include {settings['netlist']}
+.include {dcobench.CELLS}
+.options method=trap
+
+* supplies through package impedance
+Vsup supply 0 {vdd}
+Rsup supply supply_r 0.5
+Lsup supply_r vdd 1n
+Vcells cells 0 {vdd}
+Rcells cells cells_r 0.5
+Lcells cells_r vcell 1n
+
+* reference through 50 ohm into the pad's wiring, as in the loop deck
+Vref ref_source 0 PWL({pwl(reference)})
+Rref ref_source ref 50
+Cw_ref ref 0 300f
+
+* feedback from a kit buffer, as the divider's output stage would drive it
+Vfb fb_source 0 PWL({pwl(feedback)})
+Xfb_driver fb_source 0 0 vcell vcell fb sky130_fd_sc_hd__buf_2
+Cw_fb fb 0 6f
+
+Xdut ref fb early clk_ref vdd 0 bbpd
+
+* logic loads: the input buffers of the co-simulated logic and its clock tree
+Cw_early early 0 4f
+Xin_early early 0 0 vcell vcell early_logic sky130_fd_sc_hd__buf_2
+Cw_early_logic early_logic 0 2f
+Xin_clk_ref clk_ref 0 0 vcell vcell clk_logic sky130_fd_sc_hd__buf_2
+Cw_clk_ref clk_ref 0 10f
+Cw_clk_logic clk_logic 0 2f
+
+* one code line: its buf_1 driver into about 15 fF
+Xcode_driver clk_logic 0 0 vcell vcell code sky130_fd_sc_hd__buf_1
+Cw_code code 0 15f
+
+.control
+set num_threads=1
+set wr_singlescale
+tran {step:.3g} {stop:.6e} 0 {step:.3g}
+wrdata {settings['folder'] / ('wave_' + tag + '.txt')} v(ref) v(fb) v(clk_ref) v(early) v(code)
+.endc
+.end
+"""
+    deck = settings["folder"] / f"{tag}.sp"
+    deck.write_text(text)
+    return {"deck": deck, "wave": settings["folder"] / f"wave_{tag}.txt", "first": first,
+            "offsets": list(offsets), "stop": stop}
+
+
+def detector_result(settings, run):
+    """Offsets at the pins and the count of early decisions"""
+    half = 0.5 * settings["vdd"]
+    first = run["first"] + DETECTOR_WARMUP * T_REF
+    count = len(run["offsets"])
+    window = (first - 0.25 * T_REF, first + (count - 0.25) * T_REF)
+    offsets = series(run["wave"], 0, 1, half, *window)
+    if len(offsets) != count:
+        raise RuntimeError(f"detector run: {len(offsets)} feedback phases for {count} cycles")
+    decisions = dcobench.measure("runs", run["wave"], "--clock-col", 2, "--col", 3, "--threshold", half,
+                                 "--from", first + 0.25 * T_REF, "--to", first + (count + 0.25) * T_REF)
+    if decisions["samples"] != count:
+        raise RuntimeError(f"detector run: {decisions['samples']:.0f} decisions for {count} cycles")
+    delays = series(run["wave"], 0, 4, half, *window)
+    return offsets, int(decisions["ones"]), sum(delays) / len(delays)
+
+
+def detector(settings, jobs):
+    """Find the fb offset where the decision turns, on three ever finer grids"""
+    centre = 0.0
+    code_delay = None
+    for level, (spacing, step) in enumerate(zip(DETECTOR_GRIDS, DETECTOR_STEPS)):
+        half_width = spacing * (DETECTOR_POINTS - 1) / 2
+        planned = [centre - half_width + index * spacing for index in range(DETECTOR_POINTS)]
+        run = detector_deck(settings, planned, f"detector_{level}", step)
+        dcobench.run_deck(run["deck"])
+        offsets, ones, delay = detector_result(settings, run)
+        code_delay = delay if code_delay is None else code_delay
+        if ones == 0 or ones == DETECTOR_POINTS:
+            raise RuntimeError(f"detector grid {level}: the decision never turns between "
+                               f"{offsets[0] * 1e12:.0f} and {offsets[-1] * 1e12:.0f} ps")
+        # fb is early while it rises before the sampling instant, so the first ones decisions read 1
+        turn = 0.5 * (offsets[ones - 1] + offsets[ones])
+        print(f"model blocks: detector grid {spacing * 1e12:.0f} ps turns at {turn * 1e12:.1f} ps", flush=True)
+        # The drivers shift every planned offset alike, so plan the next grid about the turn
+        centre = turn - (sum(offsets) / len(offsets) - sum(planned) / len(planned))
+    return turn, DETECTOR_GRIDS[-1], code_delay + BRIDGE_DELAY
+
+
+def environment_run(settings, loopdeck, corner, band, code, jobs):
+    """The whole top level at fixed codes: frequency, divider delay and fb duty in place"""
+    deck = loopdeck.deck_head(corner, f"top level at band {band} code {code}")
+    deck += "Vref ref 0 0\n"
+    for k, level in enumerate(loopdeck.bits(band, 6)):
+        deck += loopdeck.static_driver(f"band{k}", f"band{k}", level, corner)
+    for k, level in enumerate(loopdeck.bits(code, 8)):
+        deck += loopdeck.static_driver(f"fine{k}", f"fine{k}", level, corner)
+    deck += loopdeck.start_state(corner)
+    for name, level in (("prop_w0", 0), ("prop_w1", 1), ("prop_up", 0), ("en", 1),
+                        ("msel", corner.msel), ("s0", corner.swallow & 1), ("s1", corner.swallow >> 1)):
+        deck += loopdeck.static_driver(name, name, level, corner)
+    deck += loopdeck.pll_instance()
+    step = 1.0 / (corner.target * loopdeck.STEPS_PER_DCO_CYCLE)
+    deck += loopdeck.control(corner, ENVIRONMENT_STOP, ["v(xpll.ck1)", "v(fb)"], "environment.dat", step)
+    path = settings["folder"] / "environment.sp"
+    path.write_text(deck)
+    return path
+
+
+def environment_result(settings, corner):
+    wave = settings["folder"] / "environment.dat"
+    half = 0.5 * settings["vdd"]
+    frequency = dcobench.measure("freq", wave, "--col", 0, "--threshold", half,
+                                 "--from", ENVIRONMENT_SETTLE)["freq_mhz"] * 1e6
+    clock = rises(wave, 0, half, ENVIRONMENT_SETTLE)
+    feedback = rises(wave, 1, half, ENVIRONMENT_SETTLE)
+    if len(feedback) < 2:
+        raise RuntimeError("the top level gave fewer than two fb edges")
+    delays = []
+    for edge in feedback:
+        # The divider cannot answer within MIN_DIVIDER_DELAY of its clock edge, so a shorter gap
+        # means that the edge before it clocked the count.
+        earlier = [time for time in clock if time < edge - MIN_DIVIDER_DELAY]
+        if not earlier:
+            raise RuntimeError("no oscillator edge before an fb edge")
+        delays.append(edge - earlier[-1])
+    duty = dcobench.measure("duty", wave, "--col", 1, "--threshold", half, "--from", ENVIRONMENT_SETTLE)
+    counts = [sum(1 for time in clock if a <= time < b) for a, b in zip(feedback, feedback[1:])]
+    if any(count != corner.ndiv for count in counts):
+        raise RuntimeError(f"the divider counted {counts} at N = {corner.ndiv}")
+    return frequency, sum(delays) / len(delays), duty["duty_mean_pct"] / 100.0
+
+
+def fit(settings, corner, jobs=2):
+    """Every block figure the model takes, measured at this corner"""
+    loopdeck = load_loop_deck()
+    table = dco_table(settings, jobs)
+    band = nearest_band(table, corner.target)
+    print(f"model blocks: band {band} lies nearest {corner.target / 1e6:.1f} MHz by the table", flush=True)
+
+    # Codes across the chosen band, the proportional step, the code steps and the top level
+    guess = 1.0 / period_at(table, band, 128)
+    points = [dcobench.point(settings, band, code, f"band_b{band}_c{code}") for code in BAND_CODES]
+    points.append(dcobench.point(settings, band, 128, f"band_b{band}_c128_up", prop_w=2, prop_up=1))
+    steps = {"lag": step_deck(settings, band, *LAG_STEP, guess, "step_lag")}
+    for before, after in CARRY_STEPS:
+        steps[(before, after)] = step_deck(settings, band, before, after, guess, f"step_{before}_{after}")
+    top = environment_run(settings, loopdeck, corner, band, 128, jobs)
+    dcobench.run_points(settings, points, "Band sweep", jobs,
+                        extra=[step["deck"] for step in steps.values()] + [top])
+    for entry in points[:-1]:
+        table[band, entry["code"]] = dcobench.frequency_mhz(entry) * 1e6
+    prop_step = dcobench.frequency_mhz(points[-1]) * 1e6 - table[band, 128]
+
+    lag = code_step(settings, steps["lag"])
+    kicks = []
+    for key in CARRY_STEPS:
+        step = code_step(settings, steps[key])
+        # An advance at the step shortens the late lag below what the frequency step explains
+        expected = (step["f_after_hz"] - step["f_before_hz"]) * lag["lag_s"]
+        kicks.append((expected - step["lag_cycles"]) / step["f_after_hz"])
+    in_place, divider_delay, fb_high = environment_result(settings, corner)
+    ratio = in_place / table[band, 128]
+
+    offset, aperture, code_delay = detector(settings, jobs)
+    return {
+        "table": table, "band": band, "ratio": ratio, "prop_step_hz": prop_step * ratio,
+        "lag_s": lag["lag_s"], "carry_kicks_s": kicks, "divider_delay_s": divider_delay,
+        "fb_high_fraction": fb_high, "bbpd_offset_s": offset, "bbpd_aperture_s": aperture,
+        "code_delay_s": code_delay,
+    }
+
+
+def write_parameters(path, corner, figures, in_place=None):
+    """Write the model's parameter file; in_place holds (band, code) points measured in the loop deck"""
+    table = dict(figures["table"])
+    in_place = in_place or {}
+    kick = max(figures["carry_kicks_s"], key=abs)
+    lines = [
+        f"# Loop model parameters at {corner.name}, written by benches/model/run.py from block",
+        "# simulations of the schematic at this corner. Oscillator points are the DCO bench's,",
+        f"# scaled by {figures['ratio']:.5f}, the top level's frequency over the DCO bench's at band",
+        f"# {figures['band']} code 128.",
+    ]
+    if in_place:
+        lines.append("# Points " + ", ".join(f"band {band} code {code}" for band, code in sorted(in_place))
+                     + " are measured in the loop deck itself, unscaled.")
+    lines += [
+        f"corner = {corner.name}",
+        f"ndiv = {corner.ndiv}",
+        f"f_ref_hz = {F_REF:.6e}",
+    ]
+    points = {key: frequency * figures["ratio"] for key, frequency in table.items()}
+    points.update(in_place)
+    for (band, code), frequency in sorted(points.items()):
+        lines.append(f"dco_point = {band} {code} {frequency:.6e}")
+    for key in ("prop_step_hz", "lag_s", "code_delay_s", "divider_delay_s", "fb_high_fraction",
+                "bbpd_offset_s", "bbpd_aperture_s"):
+        lines.append(f"{key} = {figures[key]:.6e}")
+    lines.append(f"carry_kick_s = {kick:.6e}")
+    noise_keys = ("ring_cycle_jitter_s", "ring_flicker_pn_100k_dbc", "ref_jitter_s")
+    if all(key in figures for key in noise_keys):
+        lines.append("# Noise, estimates from the ring's simulated edge sensitivities and device noise")
+        lines += [f"{key} = {figures[key]:.6e}" for key in noise_keys]
+    else:
+        lines.append("# No noise keys: this file serves noiseless runs only")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def print_figures(figures):
+    for name, value, scale, unit in (
+            ("table_ratio", figures["ratio"], 1, ""),
+            ("prop_step_khz", figures["prop_step_hz"], 1e-3, "kHz"),
+            ("lag_ns", figures["lag_s"], 1e9, "ns"),
+            ("carry_kick_up_ps", figures["carry_kicks_s"][0], 1e12, "ps"),
+            ("carry_kick_down_ps", figures["carry_kicks_s"][1], 1e12, "ps"),
+            ("divider_delay_ps", figures["divider_delay_s"], 1e12, "ps"),
+            ("fb_high_fraction", figures["fb_high_fraction"], 1, ""),
+            ("bbpd_offset_ps", figures["bbpd_offset_s"], 1e12, "ps"),
+            ("code_delay_ps", figures["code_delay_s"], 1e12, "ps")):
+        if not math.isfinite(value):
+            raise RuntimeError(f"{name} is not a number")
+        print(f"{name} = {value * scale:.6g}")
+
+
+def noise(settings, corner, band, jobs):
+    """The ring's noise estimate at the loop's band and code 128, and the reference's"""
+    keys = ringnoise.noise_keys(settings["header"], settings["netlist"], corner.name, band, 128,
+                                settings["folder"] / "noise", jobs=jobs)
+    for key, value in keys.items():
+        if not math.isfinite(value):
+            raise RuntimeError(f"{key} is not a number")
+    return keys

@@ -1,0 +1,321 @@
+#!/usr/bin/env python3
+# Loop model bench, and with --loop the transistor loop against it
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
+
+ROOT = blocks.ROOT
+GCMODEL = ROOT / "build/cmake/model/gcmodel"
+RELOCK_RATIOS = (13, 19)
+JOBS = int(os.environ.get("MODEL_JOBS", "2"))
+LOOP = "--loop" in sys.argv[1:]
+F_REF = blocks.F_REF
+T_REF = blocks.T_REF
+WINDOW_CYCLES = 36
+HELD_FROM = 4
+STEP_CYCLE = 20
+REF_STEP = 60e-12
+RECOVERED = 0.75
+TRACK_GEAR = 4
+# The ring settles for about 80 ns after the preset moves it from the reset band, so the pre-run
+# reads the frequency from 80 ns on and the window starts after it.
+BAND_SETTLE = 80e-9
+PRERUN_CYCLES = 8
+SETTLE_STEP = 300e-12
+RUN_LIMIT = 6
+DRIFT_LIMIT_PS = 25.0
+PRESET_GEAR = 3
+SETTLE_CYCLES = 400
+MODEL_HELD = 64
+
+
+def fail(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+    sys.exit(1)
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return (usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime) / 60.0
+
+
+def gcmodel(*arguments):
+    """Run the loop model and return its figures"""
+    if not GCMODEL.is_file():
+        fail(f"{GCMODEL} is missing; run make tools")
+    done = subprocess.run([str(GCMODEL), *map(str, arguments)], capture_output=True, text=True)
+    for line in done.stdout.splitlines():
+        if line.startswith("gcmodel:"):
+            print(line, flush=True)
+    if done.returncode != 0:
+        fail(f"gcmodel {arguments[0]} exited {done.returncode}: {done.stderr.strip()}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
+        if match:
+            figures[match.group(1)] = match.group(2)
+    return figures
+
+
+def run_model(parameters, corner):
+    """Relock over start phases at both ends of N and at the corner's N, and a cold start"""
+    worst = 0.0
+    for ratio in sorted(set(RELOCK_RATIOS + (corner.ndiv,))):
+        figures = gcmodel("relock", parameters, "--ndiv", ratio, "--phases", 64)
+        relock = float(figures["relock_us"])
+        unlocked = int(figures["unlocked_phases"])
+        print(f"model: relock at N = {ratio}: worst {relock:.3f} us, best {float(figures['relock_best_us']):.3f} us, "
+              f"{unlocked} of 64 phases unlocked", flush=True)
+        print(f"relock_n{ratio}_us = {relock:.4f}")
+        worst = max(worst, relock)
+    print(f"relock_us = {worst:.4f}")
+    cold = gcmodel("cold", parameters, "--ndiv", corner.ndiv)
+    print(f"model: cold start at N = {corner.ndiv}: band {cold.get('band')}, fine {cold.get('fine')}, "
+          f"cal_fail {cold.get('cal_fail')}", flush=True)
+    print(f"cold_start_us = {float(cold['cold_start_us']):.4f}")
+    noise = gcmodel("noise", parameters)
+    print("model: rj_ps and bw_mhz are estimates from the ring's simulated sensitivities and device noise", flush=True)
+    print(f"rj_ps = {float(noise['rj_ps']):.4f}")
+    print(f"bw_mhz = {float(noise['bw_mhz']):.4f}")
+
+
+def preset_code(table, band, target):
+    """Fine code at which the table's band reaches the target, and the table's slope there"""
+    codes = sorted(code for b, code in table if b == band)
+    frequency = [table[band, code] for code in codes]
+    for low, high, f_low, f_high in zip(codes, codes[1:], frequency, frequency[1:]):
+        if f_low <= target <= f_high:
+            slope = (f_high - f_low) / (high - low)
+            return round(low + (target - f_low) / slope), slope
+    raise RuntimeError(f"band {band} spans {frequency[0] / 1e6:.1f} to {frequency[-1] / 1e6:.1f} MHz "
+                       f"and misses {target / 1e6:.1f} MHz")
+
+
+def read_series_file(path):
+    """Phase column of the model's step file"""
+    phases = []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split("#")[0].split()
+        if fields:
+            phases.append(float(fields[4]))
+    return phases
+
+
+def prerun(corner, band, fine, vctrl, tag, loopdeck):
+    """The loop deck through its start-up burst with the presets held: frequency, mirror level, edges"""
+    stop = loopdeck.PRESET_END + PRERUN_CYCLES * T_REF
+    vectors = ["v(out)", "v(fb)", "v(xpll.xdco.vctrl)", "v(ref)"]
+    path = loopdeck.loop_deck(corner, band, fine, vctrl, loopdeck.BURST, stop, tag, vectors, gear=TRACK_GEAR)
+    loopdeck.run_ngspice(path, corner.directory / f"{tag}.log")
+    data = corner.directory / f"{tag}.dat"
+    half = corner.vdd / 2
+    settled = loopdeck.PRESET_END + BAND_SETTLE
+    frequency = loopdeck.measure("freq", data, "--col", 0, "--threshold", half, "--from", settled)["freq_mhz"] * 1e6
+    fb_edge = loopdeck.measure("edges", data, "--col", 1, "--threshold", half,
+                               "--from", stop - 1.5 * T_REF)["first_rise_s"]
+    last_burst = loopdeck.BURST[-1][0]
+    ref_delay = loopdeck.measure("edges", data, "--col", 3, "--threshold", half,
+                                 "--from", last_burst - 0.1e-9)["first_rise_s"] - last_burst
+    print(f"loop:   in the loop deck, band {band} code {fine}: {frequency / 1e6:8.3f} MHz", flush=True)
+    return frequency, loopdeck.last_value(data, 2), fb_edge, ref_delay
+
+
+def centre_code(corner, band, table, aim, loopdeck):
+    """Two adjacent codes that bracket the aim in the loop deck itself, and the fractional code between"""
+    fine, slope = preset_code(table, band, aim)
+    tried, vctrl = {}, None
+    for attempt in range(5):
+        # Keep the mirror level that each pre-run started from, since the window must start alike
+        frequency, settled, fb_edge, ref_delay = prerun(corner, band, fine, vctrl, f"prerun_{attempt}", loopdeck)
+        tried[fine] = (frequency, vctrl, fb_edge, ref_delay)
+        vctrl = settled
+        below = [code for code in tried if tried[code][0] <= aim]
+        above = [code for code in tried if tried[code][0] > aim]
+        if below and above and min(above) - max(below) == 1:
+            low = max(below)
+            f_low, f_high = tried[low][0], tried[low + 1][0]
+            return low, low + (aim - f_low) / (f_high - f_low), tried[low], f_high
+        step = round((aim - tried[fine][0]) / slope)
+        if step == 0:
+            step = 1 if tried[fine][0] <= aim else -1
+        if below and above:
+            step = max(-1, min(1, step))
+        fine = max(0, min(254, fine + step))
+        if fine in tried:
+            fine = max(below) + 1 if below else min(above) - 1
+    raise RuntimeError(f"no two adjacent codes of band {band} bracket {aim / 1e6:.3f} MHz in the loop deck "
+                       f"after {len(tried)} pre-runs")
+
+
+def transistor_window(corner, figures, parameters, loopdeck):
+    """Second run of the two-run form: the whole top level on transistors, started in lock"""
+    table = {key: value * figures["ratio"] for key, value in figures["table"].items()}
+    band = figures["band"]
+
+    # Centre the tracking code so that the proportional cell dithers about the target
+    aim = corner.target - figures["prop_step_hz"] / 2
+    fine, code, (frequency, vctrl, fb_edge, ref_delay), f_next = centre_code(corner, band, table, aim, loopdeck)
+    integral = round(code * 1024)
+
+    # Anchor the model's band at the two codes measured in place, for both runs of the two-run form
+    anchored = corner.directory / f"model_{corner.name}_in_place.params"
+    blocks.write_parameters(anchored, corner, figures, {(band, fine): frequency, (band, fine + 1): f_next})
+    print(f"model: wrote {anchored}, band {band} anchored at codes {fine} and {fine + 1} in the loop deck",
+          flush=True)
+    print(f"loop: preset band {band}, code {code:.3f} (fine {fine}, integral {integral}), "
+          f"reference pin {ref_delay * 1e12:.1f} ps after its source", flush=True)
+
+    # Start on the lock point, then step the reference later part way through
+    offset = figures["bbpd_offset_s"]
+    start = fb_edge - offset - ref_delay
+    edges = [start + k * T_REF + (REF_STEP if k >= STEP_CYCLE else 0.0) for k in range(WINDOW_CYCLES)]
+    pulses = loopdeck.BURST + [(edge, edge + 0.5 * T_REF) for edge in edges]
+    stop = edges[-1] + T_REF
+    vectors = ["v(out)", "v(ref)", "v(early)", "v(locked)", "i(Vsupply)", "v(fb)"]
+    path = loopdeck.loop_deck(corner, band, fine, vctrl, pulses, stop, "window", vectors,
+                              integral=integral, gear=TRACK_GEAR)
+    print(f"loop: running {WINDOW_CYCLES} reference cycles on transistors at {corner.name} in tracking from the "
+          f"lock point, the reference {REF_STEP * 1e12:.0f} ps later from cycle {STEP_CYCLE}", flush=True)
+    before = cpu_minutes()
+    reversals = loopdeck.run_ngspice(path, corner.directory / "window.log")
+    window_cpu = cpu_minutes() - before
+
+    # Phase of fb against the reference pin in every cycle
+    data = corner.directory / "window.dat"
+    half = corner.vdd / 2
+    phases = blocks.series(data, 1, 5, half, start - 0.25 * T_REF, stop - 0.25 * T_REF)
+    if len(phases) != WINDOW_CYCLES:
+        raise RuntimeError(f"the window holds {len(phases)} phases, not {WINDOW_CYCLES}")
+
+    # The model on the same step from the same codes and the same first phase
+    model_file = corner.directory / "model_step.txt"
+    model = gcmodel("step", anchored, "--band", band, "--fine", fine, "--integral", integral,
+                    "--gear", TRACK_GEAR, "--start-s", -phases[0], "--cycles", WINDOW_CYCLES,
+                    "--step-at", STEP_CYCLE, "--step-s", REF_STEP, "--out", model_file)
+    model_phases = read_series_file(model_file)
+
+    # Compare the recoveries, each about its own mean phase before the step
+    def recovery(series):
+        base = sum(series[HELD_FROM:STEP_CYCLE]) / (STEP_CYCLE - HELD_FROM)
+        return "".join(f"{phase - base:.6e}\n" for phase in series[STEP_CYCLE:])
+
+    (corner.directory / "window_recovery.txt").write_text(recovery(phases))
+    (corner.directory / "model_recovery.txt").write_text(recovery(model_phases))
+    agreement = blocks.dcobench.measure("agreement", corner.directory / "model_recovery.txt",
+                                        corner.directory / "window_recovery.txt",
+                                        "--threshold", -REF_STEP * (1 - RECOVERED))
+
+    # Lock before the step: the count, the total, the drift and the runs
+    window = ["--from", edges[HELD_FROM] - 0.25 * T_REF, "--to", edges[STEP_CYCLE] - 0.25 * T_REF]
+    counts = loopdeck.measure("count", data, "--ref-col", 1, "--col", 0, "--threshold", half, *window)
+    decisions = loopdeck.measure("runs", data, "--clock-col", 1, "--col", 2, "--threshold", half, *window)
+    phase = loopdeck.measure("phase", data, "--ref-col", 1, "--col", 5, "--threshold", half, *window)
+    held = STEP_CYCLE - HELD_FROM
+    right_count = counts["count_min"] == corner.ndiv and counts["count_max"] == corner.ndiv
+    right_total = counts["periods"] >= held - 1 and counts["count_total"] == corner.ndiv * counts["periods"]
+    steady = abs(phase["phase_drift_ps"]) <= DRIFT_LIMIT_PS
+    quiet = decisions["longest_run"] <= RUN_LIMIT
+
+    # A later reference leaves fb early, so the right correction moves fb later
+    right_sign = agreement["reference_slope_ps"] > 0
+
+    print(f"count_min = {counts['count_min']:.0f}")
+    print(f"count_max = {counts['count_max']:.0f}")
+    print(f"count_total = {counts['count_total']:.0f}")
+    print(f"count_periods = {counts['periods']:.0f}")
+    print(f"phase_drift_ps = {phase['phase_drift_ps']:.2f}")
+    print(f"phase_pp_ps = {phase['phase_pp_ps']:.2f}")
+    print(f"longest_run = {decisions['longest_run']:.0f}")
+    print(f"ramp_ps_per_cycle = {agreement['reference_slope_ps']:.3f}")
+    print(f"model_ramp_ps_per_cycle = {agreement['model_slope_ps']:.3f}")
+    print(f"crossing_cycle = {agreement['reference_crossing_cycle']:.3f}")
+    print(f"model_crossing_cycle = {agreement['model_crossing_cycle']:.3f}")
+    print(f"agreement_pct = {agreement['agreement_pct']:.3f}")
+    print(f"model_wall_ratio = {float(model['wall_s']) / max(window_cpu * 60.0, 1e-9):.3g}")
+    print(f"cpu_minutes_window = {window_cpu:.2f}")
+    print(f"cosim_time_reversals = {reversals}")
+    print(f"preset_band = {band}")
+    print(f"preset_fine = {fine}")
+    return right_count and right_total and steady and quiet and right_sign, data, window, anchored, (band, fine, offset)
+
+
+def settling_run(parameters, corner, band, fine, offset):
+    """First run of the two-run form: the model from the same presets until it settles and holds"""
+    settle_file = corner.directory / "model_settle.txt"
+    gcmodel("step", parameters, "--band", band, "--fine", fine, "--integral", fine << 10,
+            "--gear", PRESET_GEAR, "--start-s", SETTLE_STEP - offset, "--cycles", SETTLE_CYCLES,
+            "--out", settle_file)
+    rows = [line.split() for line in settle_file.read_text().splitlines() if line.strip() and line[0] != "#"]
+    if len(rows) != SETTLE_CYCLES or any(len(row) < 6 for row in rows):
+        raise RuntimeError(f"{settle_file} does not hold {SETTLE_CYCLES} cycles with a locked column")
+    locked = [int(row[5]) for row in rows]
+    rise = next((cycle for cycle, flag in enumerate(locked) if flag), None)
+    held = rise is not None and all(locked[rise:]) and SETTLE_CYCLES - rise >= MODEL_HELD
+    print(f"settle_lock_cycle = {rise if rise is not None else -1}")
+    print(f"settle_held = {int(held)}")
+    return held
+
+
+def main():
+    started = time.time()
+    loopdeck = blocks.load_loop_deck()
+    corner = loopdeck.Corner()
+    settings = blocks.dcobench.environment()
+    print(f"model: fitting the blocks at {corner.name} for N = {corner.ndiv}", flush=True)
+    figures = blocks.fit(settings, corner, JOBS)
+    blocks.print_figures(figures)
+
+    # Share of a proportional step's phase that lands in its own reference cycle, for a first-order lag
+    lag = figures["lag_s"] / T_REF
+    print(f"prop_in_cycle_pct = {100 * (1 - lag * (1 - math.exp(-1 / lag))):.1f}")
+
+    # The noise estimate serves the model bench's noisy runs; the loop's model runs are noiseless
+    if not LOOP:
+        print("model: noise keys, estimates from the ring's simulated edge sensitivities and device noise",
+              flush=True)
+        figures.update(blocks.noise(settings, corner, figures["band"], JOBS))
+        print(f"ring_cycle_jitter_fs = {figures['ring_cycle_jitter_s'] * 1e15:.4g}")
+        print(f"ring_flicker_pn_100k_dbc = {figures['ring_flicker_pn_100k_dbc']:.2f}")
+        print(f"ref_jitter_fs = {figures['ref_jitter_s'] * 1e15:.4g}")
+    parameters = settings["folder"] / f"model_{corner.name}.params"
+    blocks.write_parameters(parameters, corner, figures)
+    print(f"model: wrote {parameters}", flush=True)
+    print(f"model: block fits took {(time.time() - started) / 60:.1f} minutes of wall time", flush=True)
+
+    if not LOOP:
+        run_model(parameters, corner)
+    else:
+        held, data, window, anchored, preset = transistor_window(corner, figures, parameters, loopdeck)
+        settled = settling_run(anchored, corner, *preset)
+        locked = int(held and settled)
+        print(f"locked = {locked}")
+        if locked:
+            half = corner.vdd / 2
+            dj = loopdeck.measure("dj", data, "--col", 0, "--threshold", half, *window)
+            spur = loopdeck.measure("spur", data, "--col", 0, "--fref", F_REF, *window)
+            duty = loopdeck.measure("duty", data, "--col", 0, "--threshold", half, *window)
+            power = loopdeck.measure("power", data, "--col", 4, "--vdd", corner.vdd, *window)
+            print(f"dj_pp_ps = {dj['dj_pp_ps']:.3f}")
+            print(f"ref_spur_dbc = {spur['ref_spur_dbc']:.2f}")
+            print(f"duty_pct = {duty['duty_min_pct']:.2f}")
+            print(f"duty_pct = {duty['duty_max_pct']:.2f}")
+            print(f"power_mw = {power['power_mw']:.3f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    print(f"model: done in {(time.time() - started) / 60:.1f} minutes of wall time", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, OSError, KeyError, ValueError, ZeroDivisionError) as error:
+        fail(str(error))
