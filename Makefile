@@ -9,7 +9,7 @@ SIM = signoff sim $(CONFIG)
 EXTRA = signoff sim benches/characterisation.toml
 
 .PHONY: all deps tools cosim test logic char loop loop-full model loop-behavioural crossings check \
-        dco_tune buffer divider bias bbpd ring_noise signoff pending clean
+        dco_tune buffer divider bias bbpd ring_noise dac_mismatch signoff pending clean
 
 all: tools cosim
 
@@ -71,6 +71,10 @@ bbpd: deps
 ring_noise: tools
 	$(EXTRA) ring_noise --corner tt
 	$(EXTRA) ring_noise_check --corner tt --out build/signoff/ring_noise_check
+
+# Fine DAC steps at the major carries over 12 mismatch samples
+dac_mismatch: tools
+	$(EXTRA) dac_mismatch --corner tt --samples 12 -j 2 --out build/signoff/dac_mismatch
 
 # Each block bench once at the crossings (ss cold, ff hot at 1.71 V); failures are recorded, not fatal
 CROSSING_BENCHES := bias_startup dco_tune divider bbpd_sense buffer
