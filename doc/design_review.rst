@@ -122,47 +122,47 @@ The first landing was reviewed by reading its netlists, benches, logic and measu
      - A band capacitor whose switch is off floats, dips below ground with its node and is pumped up through the switch's junction. At ss the ring drifted 2.2 MHz in 2 µs at held codes and 3.7 MHz after a band switch, faster than tracking follows.
      - high
      - A changeover NMOS per bank and stage shorts an open plate to its node.
-     - The closed loop at ss. The 2 µs held-code drift bench is not built yet (``drift_after_band_switch``).
+     - The ``band_drift`` bench at every corner holds the codes for 2 µs after a switch from band 0 to the loop's band and prints the drift from 100 ns on (rows ``band_drift`` and ``band_drift_total``). In ``signoff sim`` runs the drift was within 0.002 MHz and the steepest rate under 0.04 MHz/µs at every corner, against 0.71 MHz/µs that tracking follows at ss.
    * - F2
      - The fine DAC and the proportional cell reach the ring through two poles (``vctrl`` 1.5 ns, ``vbp`` 4.6 ns at tt), so a quarter to a third of a proportional step lands in the next reference cycle.
      - high
-     - Not fixed yet (``proportional_lag``).
-     - The transistor loop prints DJ. The lag at every corner comes with the model's block benches.
+     - Measured at the corner and used in the model: the model and loop benches step the fine code on the DCO at the corner, fit the lag, and print it with the share of a proportional step that lands in its own reference cycle. The circuit is not changed yet (``proportional_lag``).
+     - The model bench prints ``lag_ns`` and ``prop_in_cycle_pct`` at every corner; the transistor loop prints DJ.
    * - F3
      - Crossing code 127↔128 kicks the phase 7 to 10 ps, because the dump node sits 31 to 47 mV above ``vctrl``.
      - medium
-     - Not fixed yet (``carry_kick``).
-     - A fine step across 127↔128 both ways, not built yet.
+     - A PMOS follower, its gate set by an amplifier, holds the dump node within 3 mV of ``vctrl``, and each bit is steered make-before-break by a latch of cross-coupled NOR gates. The latch doubles the simulation time of every deck that holds the DCO.
+     - The ``carry_kick`` bench at every corner steps the code across 127↔128 both ways (row ``carry_kick``, at most half of one proportional decision). In ``signoff sim`` runs the worst kick fell from 7.2, 6.7 and 9.3 ps to 1.3, 1.2 and 3.5 ps at tt, ss and ff, 0.20 to 0.35 of a decision.
    * - F4
      - The DAC cells use ``m`` without ``mult``, so a mismatch run draws one threshold per array.
      - medium
-     - ``mult`` on every arrayed device of the core.
-     - A DAC mismatch run is not built yet (``dac_mismatch``).
+     - ``mult`` on every arrayed device of the core, so each DAC bit draws its own mismatch scaled to its size.
+     - The ``dac_mismatch`` bench (``make dac_mismatch``) measures the DCO at band 42 at tt on both sides of each major carry over 12 mismatch samples. In its one run the DNL spread was 0.84, 0.55 and 0.68 LSB (one sigma) at codes 64, 128 and 192, the worst was 1.90 LSB, and 3 samples stepped slightly down at a carry (``dac_dnl``).
    * - F5
      - CI went green although the loop bench timed out at every corner, and the pending reasons described runs that never finished.
      - high
-     - The benches spend no time where no figure is read, benches that set no row run as make targets, and CI prints the CPU minutes of ``make check`` and of each loop corner.
+     - The benches spend no time where no figure is read, benches that set no row run as make targets, and CI prints the CPU minutes of ``make check`` and of each loop corner. A full transistor loop run costs about 40 CPU-minutes a corner, so every corner uses the specification's two-run form: the model's settling run from the presets, and 36 reference cycles on transistors started in lock. The full run stays a make target (``make loop-full``).
      - ``.ci/run``.
    * - F6
      - README figures that no run made.
      - medium
-     - The results table is written from a sign-off run's logs by ``scripts/results_table.py`` and names the run.
+     - The results table is written by ``scripts/results_table.py`` from the run's own ``spec/values.csv`` and the rows of the configuration, and names the run.
      - The README's results section.
    * - F7
      - The listed miss of the compact equations named the wrong cause. The whole gap is flicker of the inverter NMOS during the falling edge, which the equations do not sample.
      - low
-     - The pending reason is corrected. Testing the white and flicker parts apart is not built yet (``noise_parts``).
-     - ``ctest:pnoise.Estimator.BenchCaseAgreesWithCompactEquations`` stays a listed miss.
+     - The pending reason is corrected, and the white and flicker parts are tested apart against eqs. (3.16) and (3.17). A stage whose noise acts for exactly one stage delay at sensitivity 1/I_D meets both within 0.1 %. On the committed tt case the white part lies 0.83 dB above the equations (bound 1 dB) and the flicker part 3.8 dB above (bound 0 to 6 dB, because the inverter NMOS is noisier ahead of the crossing and its flicker adds in amplitude).
+     - ``pnoise.Estimator.WhitePartEqualsCompactOverOneStageDelay``, ``FlickerPartEqualsCompactOverOneStageDelay``, ``BenchCaseWhitePartAgreesWithCompactEquations`` and ``BenchCaseFlickerPartAboveCompactEquations``. ``ctest:pnoise.Estimator.BenchCaseAgreesWithCompactEquations`` stays a listed miss.
    * - F8
      - Swapped currents in the compact equations, and a crash in the noise tool's failure tests, pass every test. No test pins the committed case's figures.
      - low
-     - Not fixed yet (``noise_tests``).
-     - The tests themselves.
+     - The compact equations are tested with unequal currents and noise on each side, in both orders. Every failure test of ``gcnoise`` requires exit status 2, which its usage text gives. A case line naming a negative bias point crashed the tool or passed, and is now refused. The committed tt case's printed figures are held within 0.1 dB and 0.5 %. Fifteen bugs planted in copies of the estimator were each caught by at least one test, six of them by none of the tests before.
+     - ``pnoise.Estimator.CompactEquationsUnequalCurrentsBothOrders``, the ``pnoise.Cli`` failure tests, ``pnoise.Cli.NegativePointIndexFails`` and ``pnoise.Cli.BenchCaseFigures``.
    * - F9
      - The behavioural DCO lag and the divider delays are constants fitted on other runs.
      - medium
-     - The behavioural loop left CI and runs as a make target. Fitting at the corner comes with the model (``gatherclock:spec:relock_time``).
-     - The model bench, not built yet.
+     - The model and loop benches fit every model parameter at the corner inside their own command: the oscillator table, the proportional step, the lag, the carry kick, the divider's delay and duty, the detector's offset, and the ring's noise. The behavioural loop runs only as a make target.
+     - The model and loop benches print the fitted values they use.
    * - F10
      - No configuration judges the drawn core's row.
      - medium
@@ -176,15 +176,15 @@ The first landing was reviewed by reading its netlists, benches, logic and measu
    * - F12
      - Device bypass in the loop deck made 7.7 ps rms of ``fb`` period wander and a frequency that depended on the time step.
      - high
-     - ``bypass=0`` in the loop decks, ngspice's default truncation tolerance, 50 steps a DCO cycle.
-     - The convergence bench is not built yet (``step_convergence``). A hand run of the oscillator deck at tt moved 0.11 % from 50 to 200 steps a cycle.
+     - ``bypass=0`` in the loop decks and 50 steps a DCO cycle. The loop decks keep ``xtrtol=7``: ngspice lowers the truncation tolerance from its default of 7 to 1 when XSPICE devices are present, and this option holds it at 7, the value that the block decks use.
+     - The ``step_convergence`` bench at tt (rows ``step_converged``, ``step_decks`` and ``step_wander``). In a ``signoff sim`` run the DCO alone moved 0.019 % from 100 to 200 steps a cycle and 0.105 % from 50 to 200, and its divided period wandered 0.048 ps rms at both 50 and 200 steps. The tuning bench's deck writer, which the model's block fits share, still leaves device bypass at ngspice's default (``dco_deck_bypass``).
    * - F13
      - The loop bench's lock criterion passed a loop slipping hundreds of picoseconds.
      - medium
-     - ``locked`` also needs the window's edge total and a phase drift of ``fb`` within 25 ps.
+     - ``locked`` also needs the window's edge total and a phase drift of ``fb`` within 25 ps. In the two-run form the held window is the 16 cycles before the reference step.
      - The loop bench prints ``count_total`` and ``phase_drift_ps``.
    * - F14
      - The Icarus logic bench misses four of sixteen single changes to the RTL and checks against the plan's gains.
      - medium
-     - Not fixed yet. The bench around the C++ model comes with the model (``logic``).
-     - ``gatherclock:spec:logic_bench``.
+     - The ``logic`` bench runs the Verilated logic in the C++ loop model with the parameter file's gains, lag, carry kick, noise and drift, and checks each rule at its boundary: lock counts of 63 and 65 lock while 62 and 66 start ``BAND_SEARCH``, a run of 15 keeps lock and 16 drops it, runs of 6 lock and a run of 7 holds lock off, the 512-cycle timeout, 256 cycles at a rail, and loss of lock only while ``locked`` is high.
+     - The ``logic`` bench (rows ``logic_bench`` and ``logic_cases``). A hand run of 32 single changes to the RTL failed the bench in 31. The other, a lock dwell of 48 cycles for 32, cannot be observed, because every entry to ``TRACK`` starts a new 64-cycle count.

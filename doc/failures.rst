@@ -134,3 +134,30 @@ Enable dropped in the buffer bench
 
 Supply ringing in block benches
    1 nH against 10 pF with no damping resonated at 1.6 GHz, at the divider's input frequency, and an ss run stopped with "timestep too small". The benches use 200 pF of decoupling with 1 Ω in series.
+
+Preset that the loop deck never loaded
+   Once the logic took its presets through the APB registers, the co-simulation wrapper needed ten reference edges to write CONTROL, PRESET, PRESET_INTEGRAL and COMMAND, and the codes came out on the twelfth. The loop deck still gave four burst edges and dropped ``preset_load`` after them, so its pre-runs measured the reset codes (band 32, code 128) and the main run started a band search. The burst is now exactly twelve edges with ``preset_load`` high through the ninth, since a thirteenth edge would already apply a decision.
+
+Phase step offset by the reference pin
+   The two-run window placed the reference's source edge at the planned phase, but the phase is read at the reference pin, which crosses mid-supply 90 ps later at tt through the 150 ps edge and the 50 Ω source into the pin's load. A planned 150 ps step became about 230 ps. The pre-run now records the pin's delay on the last burst edge, and the window subtracts it.
+
+Model started one cycle early
+   The model's step run placed its first phase on the edge at which the preset codes come out, while the transistor deck's first regular reference edge is the one after it, which makes the first decision. The model's dither and every later code ran one cycle ahead of the transistors. The step run now lets the codes come out first, so that its cycle 0 is the first decision in both.
+
+Model table 1.5 LSB off at the operating code
+   The model's oscillator table, measured at codes 0, 64, 128, 192 and 255 and scaled to the top level at code 128, put the target 1.5 LSB away from where the loop deck found it, because the DAC's curve bends between its points. A tracking loop dithers within one LSB, so the model and the transistors ran at different frequencies from the same codes. The loop bench now anchors the model's band at the two codes that bracket the target in the loop deck itself, and the model's runs of the two-run form use that file.
+
+Acquisition step in a short transistor window
+   A 32-cycle transistor window that started 150 ps off in gear Kp = 2 was still acquiring at its end (longest run 9), because the model's own settling run from the same start locked only at cycle 93. The specification's two-run form asks for a transistor run started in lock, so the window now starts on the lock point in tracking, with the integral's fraction set so that the proportional cell dithers about the target, holds 16 cycles, and then takes a 60 ps reference step whose recovery is compared with the model's.
+
+Window started from another pre-run's state
+   The transistor window took the mirror level that its pre-run ended at as its own starting level, while that pre-run had itself started from the level of the one before. The two decks then differed from time zero, and the first feedback edge fell 34 ps away from the pre-run's, so the window began 26 ps off the lock point and its first ten decisions ran one way. The window now starts from exactly the state that its pre-run started from.
+
+Carry kick at the major carry
+   Crossing fine code 127↔128 advanced the phase by 7.1 ps at tt, 6.7 ps at ss and 9.3 ps at ff, in either direction. The dump node was a diode that sat 31 mV above ``vctrl`` at code 128, so the drains of the arriving cells carried that step into ``vctrl`` at each major carry. A PMOS follower whose gate an amplifier sets now holds the dump node at the ``vctrl`` level, and each bit is steered make-before-break by cross-coupled NOR gates fed from a matched true and complement. The worst kick is now 1.3 ps at tt, 1.2 ps at ss and 3.5 ps at ff. A driver of eight transistors a bit ran faster in simulation but kicked 0.47 of a decision at ff, so the latch was kept, at twice the simulation time of every deck that holds the DCO.
+
+Band overlap short at ff hot
+   At ff at 105 °C and 1.71 V, one of the crossings that ``make crossings`` runs, the least overlap of adjacent bands is 0.247 of the fine range, against the 0.25 that the corners hold. Hot devices at the low supply narrow the fine DAC's span relative to the band step at that band. Not fixed yet; the corners' rows hold.
+
+Carry steps under mismatch
+   Over 12 mismatch samples at tt, the step at a major carry of the fine DAC scattered by up to 0.84 LSB (one sigma), with a worst DNL of 1.90 LSB, and three samples stepped slightly down at a carry. No fix is in place yet.

@@ -17,7 +17,7 @@ gatherclock is an integer-N bang-bang digital PLL for the PHY of a wide memory i
 
 ## Results
 
-Every figure below comes from the schematic, ngspice on the hand-written transistor netlists with junction areas and estimated wire loads, since no block is drawn yet. No figure comes from the model yet. The loop's figures come from the closed loop on transistors with the logic co-simulated in Icarus. That run is noiseless, so its jitter is deterministic jitter only. The table is written by `scripts/results_table.py` from the logs of the sign-off run that it names, and a cell reads "not printed" where that run printed no such figure (the loop prints jitter, spur, duty and power only once it has locked by the bench's criterion).
+The table below gives every row of the specification and of the project's own, at each corner, from one sign-off run. Each row's description says where its figure comes from: the schematic (ngspice on the hand-written transistor netlists with junction areas and estimated wire loads, since no block is drawn yet), the transistor loop, or the C++ loop model. The loop runs are noiseless, so their jitter is deterministic jitter only. Random jitter and the loop bandwidth come from the model, with the ring's noise estimated from its simulated edge sensitivities and device noise, and are estimates. The table is written by `scripts/results_table.py` from the run's `spec/values.csv`, and a cell reads "no figure" where that run printed none (the loop prints jitter, spur, duty and power only once it has locked by the bench's criterion).
 
 <!-- results: written by scripts/results_table.py from a sign-off run; do not edit by hand -->
 
@@ -46,14 +46,34 @@ Run: CI sign-off, `.ci/run` on a clean clone of commit db431f5 on 2026-12-20 wit
 
 <!-- results end -->
 
-The loop bench starts from a preset band and code in gear Kp = 2 with a 300 ps phase error, runs 180 reference cycles and judges the last 64. `locked` is 1 only when the logic's own `locked` is high through those 64 cycles, every cycle holds exactly N output edges and the total is N times the cycles, no run of more than 6 equal decisions falls in the window, and the phase of `fb` against `clk_ref` drifts by at most 25 ps across it. One such run cost 40.8 CPU-minutes at tt in the run above, over the 30 that a corner may take, so CI runs it at tt alone and the bench stops at ss and ff with that reason. There it runs from `make loop CORNER=ss` or `CORNER=ff`. Runs of 140 cycles made that way with `signoff sim` on the same netlists gave these results:
+### The closed loop
 
-| Corner | `locked` rose at | Longest run | fb drift | DJ | Spur | Duty | Power | CPU |
-|---|---|---|---|---|---|---|---|---|
-| ss | never | 7 | -14.1 ps | not printed | not printed | not printed | not printed | 39.7 min |
-| ff | cycle 70 | 5 | -4.3 ps | 30.7 ps | -73.2 dBc | 50.7 to 51.2 % | 8.25 mW | 40.7 min |
+A full transistor run of the loop from its presets to a held lock costs about 40 CPU-minutes a corner, over the 30 that a corner may take, so every corner uses the specification's two-run form, and each figure names its run.
 
-The ring's phase-noise estimate (`make ring_noise`) has not been run again on the current core, so no ring noise figure is given here.
+1. The settling run is the C++ loop model, with the Verilated logic, from the preset band and code in gear Kp = 2 with a 300 ps phase error, for 400 reference cycles. It must raise `locked` and hold it for at least 64 cycles.
+2. The transistor run is the whole top level on transistors with the logic co-simulated in Icarus, for 36 reference cycles. It starts on the lock point in tracking, with the integral's fraction set so that the proportional cell dithers about the target, and the reference steps 60 ps later at cycle 20.
+
+The loop bench's `locked` is 1 when the settling run holds lock and the transistor run shows the lock before the step: exactly N output edges in every one of the 16 cycles from cycle 4 to the step and N times the cycles in all, no run of more than 6 equal decisions, and at most 25 ps of phase drift of `fb` against the reference pin. The recovery from the step must also have the right sign. Jitter, spur, duty and power are read from those 16 cycles.
+
+Both runs of the two-run form use the same model parameter file. The loop bench measures every parameter at the corner: the oscillator table (anchored at the two codes that bracket the target in the loop deck itself), the proportional step, its lag, the carry kick, the divider's delay and duty, and the detector's offset. `agreement_pct` is the larger of two errors of the model against the transistors in their recovery from the same 60 ps reference step, each taken about its own mean phase before the step: the error in the slope of the recovery, fitted over the cycles before three quarters of the step are recovered, and the error in the cycle at which that happens.
+
+The model bench (`model`) measures the same blocks, adds the ring's noise estimate, and prints the model's relock time over 64 start phases at N = 13, the corner's N and N = 19, its cold start through band and fine search, and its random jitter from 10 kHz to 30 MHz and bandwidth from a noisy run. The full transistor run is the make target `make loop-full`.
+
+### Crossings
+
+`make crossings` runs each block bench once at ss at -40 °C and 1.71 V and at ff at 105 °C and 1.71 V, where process and temperature pull against each other. It ran once on the schematic of commit 130d5a3, outside CI, with these results. Every check held except the band overlap at ff hot, which fell just short of the 0.25 that the corners hold. The loop was not run at the crossings.
+
+| Figure | ss, -40 °C | ff, 105 °C, 1.71 V | Limit at the corners |
+|---|---|---|---|
+| Lowest frequency, band 0 at code 0 | 306.3 MHz | 652.2 MHz | ≤ 812.5 MHz |
+| Highest frequency, band 63 at code 255 | 2058.8 MHz | 2487.2 MHz | ≥ 1187.5 MHz |
+| Least band overlap, share of the fine range | 0.499 | 0.247 (fails) | ≥ 0.25 |
+| Largest band step | 5.75 % | 3.54 % | |
+| Fine step K_lsb/f at the middle band | 6.37e-04 | 2.68e-04 | |
+| Bias starts from slow and fast supply ramps | 1 | 1 | 1 |
+| Divider counts N = 13 to 19 at 1.1× the top frequency | 1 | 1 | 1 |
+| Phase detector senses early and late | 1, 1 | 1, 1 | 1 |
+| Output duty, buffer bench without mismatch | 51.4 % | 51.7 % | 45 to 55 % |
 
 The rows that are not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -63,10 +83,10 @@ You need the machine's EDA tools on `PATH` (ngspice 45, Icarus Verilog, Verilato
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the tools and the logic's co-simulation model, then runs the closed loop on transistors at tt and prints its figures (about 45 minutes of one core). `CORNER=ss` or `CORNER=ff` picks another corner. |
-| `make check` | Runs the unit tests, the logic bench and `signoff run` on every configuration in `signoff/`. This is what CI runs. |
+| `make loop` | Builds the tools and the logic's co-simulation model, then runs the loop bench at tt: the block fits, the model's settling run and the 36-cycle transistor run, and prints its figures (about 15 CPU-minutes). `CORNER=ss` or `CORNER=ff` picks another corner. |
+| `make check` | Runs the unit tests, the Icarus logic bench with the reset test's self check, and `signoff run` on every configuration in `signoff/`. This is what CI runs. |
 
-One target runs each bench at one corner: `make dco_tune`, `make buffer`, `make divider`, `make bias`, `make bbpd`, `make ring_noise` and `make logic`. The benches that set no row of the specification (the phase detector's metastability search, the ring noise estimate and its check, and `make loop-behavioural`) are configured in `benches/characterisation.toml` and run only from these targets, not in CI. `make char` writes the kit's gm/ID and inverter delay tables to `build/char/`.
+One target runs each bench at one corner: `make model`, `make dco_tune`, `make buffer`, `make divider`, `make bias`, `make bbpd`, `make ring_noise` and `make logic`. `make loop-full` runs the whole transistor loop from its presets to 64 held cycles (about 40 CPU-minutes a corner), and `make crossings` runs each block bench once at ss at -40 °C and at ff at 105 °C and 1.71 V. The benches that set no row of the specification (the full loop, the phase detector's metastability search, the ring noise estimate and its check, and `make loop-behavioural`) are configured in `benches/characterisation.toml` and run only from these targets, not in CI. `make char` writes the kit's gm/ID and inverter delay tables to `build/char/`.
 
 ## Sign-off
 
@@ -77,9 +97,10 @@ The project is judged by `signoff`, the machine's sign-off command, which this p
 | Folder | Contents |
 |---|---|
 | `spice/` | One block a file: `bias`, `dco_core`, `divider`, `bbpd`, `outbuf`, and `pll_top`, which wires them. `spice/behavioural/` holds the behavioural DCO and divider for settling runs. |
-| `rtl/` | The loop logic, one module a file, and its Icarus bench in `rtl/tb/`. |
+| `rtl/` | The loop logic, one module a file, and its Icarus bench and reset test in `rtl/tb/`. |
 | `benches/` | ngspice decks and command benches, and the co-simulation wrapper in `benches/cosim/`. |
 | `measure/` | The C++ waveform measurement tool `gcmeasure` with its tests. |
+| `model/` | The C++ loop model `gcmodel` around the Verilated logic, with its tests. Its test inputs are in `tests/cases/model/`. |
 | `pnoise/` | The C++ ring phase-noise estimator `gcnoise` with its tests. |
 | `char/` | The script that writes the device tables used for sizing. |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list. |
