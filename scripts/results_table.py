@@ -45,7 +45,7 @@ def values_of(run):
 def number(value):
     if value == int(value) and abs(value) < 1e6:
         return f"{value:.0f}"
-    return f"{value:.6g}"
+    return f"{value:.5g}"
 
 
 def cell(values, unit):

@@ -21,34 +21,52 @@ The table below gives every row of the specification and of the project's own, a
 
 <!-- results: written by scripts/results_table.py from a sign-off run; do not edit by hand -->
 
-Run: CI sign-off, `.ci/run` on a clean clone of commit db431f5 on 2026-12-20 with an empty HOME (2598 s of wall time on 8 cores, 94.1 CPU-minutes in `make check`); later commits changed only this README and the table's generator, which writes the same table from that run.
+Run: CI sign-off, `.ci/run` on a clean clone of commit 6672709 on 2026-12-21 with an empty HOME (2946 s of wall time on 8 cores, 330.1 CPU-minutes in `make check`); later commits changed only this README, the pending list's budget line and the number format of the table's generator.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Lowest frequency, band 0 at code 0 | 496.0 MHz | 368.8 MHz | 652.2 MHz | ≤ 812.5 MHz |
-| Highest frequency, band 63 at code 255 | 2525.9 MHz | 1933.8 MHz | 3394.9 MHz | ≥ 1187.5 MHz |
-| Least band overlap, share of the fine range | 0.467 | 0.304 | 0.567 | ≥ 0.25 |
-| Largest band step | 4.55 % | 4.65 % | 4.62 % | ≤ 5 % (plan) |
-| Fine step K_lsb/f at the middle band | 3.98e-04 | 3.15e-04 | 6.55e-04 | 3.1e-4 (plan) |
-| DCO supply current at the middle band | 3.21 mA | 2.66 mA | 3.92 mA |  |
-| Output duty under mismatch, 12 samples | 50.2 to 51.6 % | 49.2 to 50.8 % | 50.6 to 52.0 % | 45 to 55 % |
-| Divider counts N = 13 to 19 at 1.1× the top frequency | 1 | 1 | 1 | 1 |
-| Bias starts from slow and fast supply ramps | 1 | 1 | 1 | 1 |
-| Closed loop: `locked` (bench criterion) | 1 | not printed | not printed | 1 |
-| Closed loop: reference cycle at which `locked` rose | 102 | not printed | not printed |  |
-| Closed loop: longest run of equal decisions, held window | 4 | not printed | not printed | ≤ 6 |
-| Closed loop: phase drift of `fb` across the held window | 0.7 ps | not printed | not printed | ≤ 25 ps |
-| Limit-cycle deterministic jitter | 16.2 ps | not printed | not printed | ≤ 25 ps |
-| Reference spur | -84.0 dBc | not printed | not printed | ≤ -35 dBc |
-| Output duty in lock | 50.7 to 50.8 % | not printed | not printed | 45 to 55 % |
-| Power in lock | 7.29 mW | not printed | not printed | ≤ 14 mW (tt) |
-| Closed loop: CPU minutes of the corner's command | 40.8 | not printed | not printed | 30 |
+| Row | What it holds | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| `range_low` | lowest frequency, bottom band at fine code 0 (transistors) | 496.11 MHz | 368.79 MHz | 652.19 MHz | ≤ 812.5 MHz |
+| `range_high` | highest frequency, top band at fine code 255 (transistors) | 2525.9 MHz | 1933.8 MHz | 3395.1 MHz | ≥ 1187.5 MHz |
+| `band_overlap` | least overlap of adjacent bands, as a share of the fine-DAC range (transistors) | 0.46694 | 0.3036 | 0.56734 | ≥ 0.25 |
+| `relock_time` | relock from preset codes (model) | 3.952 us | 4.48 us | 5.488 us | ≤ 10 us |
+| `random_jitter` | integrated random jitter, 10 kHz to 30 MHz (model estimate) | 4.8537 ps | 3.4671 ps | 6.8119 ps | ≤ 12 ps |
+| `model_agreement` | model against the transistor loop on the response to a phase step | 22.89 % | 9.764 % | 34.945 % | ≤ 20 % |
+| `cold_start` | cold start with band search to lock (model), measured | 65.552 us | 65.952 us | 65.024 us | printed (stretch) |
+| `loop_bandwidth` | effective loop bandwidth in lock (model), measured; the design aims at about 2 MHz | 11.036 MHz | 9.8629 MHz | 11.908 MHz | printed (stretch) |
+| `lock_typical` | reaches and holds lock from preset codes with a phase error (transistors, typical) | 1 | – | – | ≥ 1 |
+| `lock_corners` | reaches and holds lock from preset codes with a phase error (transistors) | 1 | 1 | 1 | ≥ 1 |
+| `limit_cycle_dj` | limit-cycle deterministic jitter in lock, without trim (transistors, loop run) | 20.191 ps | 13.936 ps | 25.805 ps | ≤ 25 ps |
+| `ref_spur` | reference spur at f_out +- f_ref (transistors, loop run) | -67 dBc | -72.9 dBc | -60.61 dBc | ≤ -35 dBc |
+| `ref_spur_stretch` | reference spur, stretch goal (transistors, loop run) | -67 dBc | -72.9 dBc | -60.61 dBc | ≤ -40 dBc (stretch) |
+| `duty_loop` | output duty cycle in lock, without trim (transistors, loop run) | 50.67 to 50.85 % | 50.12 to 50.25 % | 50.77 to 51.17 % | ≥ 45 %, ≤ 55 % |
+| `duty_mismatch` | output duty cycle under mismatch, without trim (transistors, buffer bench) | 49.759 to 51.378 % | 48.833 to 50.526 % | 49.924 to 51.759 % | ≥ 45 %, ≤ 55 % |
+| `power` | power of every transistor block in lock (transistors, loop run) | 7.306 mW | – | – | ≤ 14 mW |
+| `logic_bench` | failed checks of the self-checking logic bench | 0 | – | – | ≤ 0 |
+| `logic_cases` | scenarios run by the logic bench, including one where calibration cannot succeed | 20 | – | – | ≥ 6 |
+| `reset_unknowns` | outputs unknown after reset, in Icarus | 0 | – | – | ≤ 0 |
+| `reset_checked` | output bits checked by the reset test | 6384 | – | – | ≥ 1 |
+| `route_violations` | violations after detailed routing in the kit's stock OpenROAD flow | no figure | – | – | ≤ 0 |
+| `setup_slack_slow` | worst setup slack at the slow corner with a 5% derate | no figure | – | – | ≥ 0 ns |
+| `hold_slack_slow` | worst hold slack at the slow corner with a 5% derate | no figure | – | – | ≥ 0 ns |
+| `setup_slack_fast` | worst setup slack at the fast corner with a 5% derate | no figure | – | – | ≥ 0 ns |
+| `hold_slack_fast` | worst hold slack at the fast corner with a 5% derate | no figure | – | – | ≥ 0 ns |
+| `bias_starts` | the bias starts from a slow and a fast supply ramp (schematic) | 1 | 1 | 1 | ≥ 1 |
+| `divider_counts` | the divider counts exactly N for N = 13 to 19 at 1.1 times the DCO's top frequency of the corner (schematic) | 1 | 1 | 1 | ≥ 1 |
+| `bbpd_senses` | the phase detector reads an early feedback edge as early (schematic) | 1 | 1 | 1 | ≥ 1 |
+| `bbpd_senses_late` | the phase detector reads a late feedback edge as late (schematic) | 1 | 1 | 1 | ≥ 1 |
+| `carry_kick` | worst phase kick of a fine step across code 127 to 128, either way, as a share of the phase that one proportional decision of one LSB moves in a reference cycle (4.2 ps at ss), so that the next decision undoes it (schematic) | 0.19959 | 0.27491 | 0.34526 | ≤ 0.5 |
+| `band_drift` | steepest frequency drift at held codes from 100 ns to 2 us after a band switch, against the 0.71 MHz/us that tracking follows at ss (schematic) | 0.0026316 MHz/us | 0.0095789 MHz/us | 0.031516 MHz/us | ≤ 0.1 MHz/us |
+| `band_drift_total` | frequency change at held codes from 100 ns to 2 us after a band switch, two thirds of a fine LSB at ss (schematic) | 0.00031 MHz | -0.0014 MHz | 0.001337 MHz | ≥ -0.2 MHz, ≤ 0.2 MHz |
+| `step_converged` | DCO frequency change from 100 to 200 steps a cycle, about one fine LSB at tt (schematic) | 0.019322 % | – | – | ≤ 0.05 % |
+| `step_decks` | DCO frequency error of the decks' 50 steps a cycle against 200, six fine LSBs at tt and far inside a band's overlap (schematic) | 0.10499 % | – | – | ≤ 0.25 % |
+| `step_wander` | RMS wander of the divided period of a held-code DCO at 50 steps a cycle, simulator noise well under one proportional decision (6.7 ps at tt) (schematic) | 0.048036 ps | – | – | ≤ 0.5 ps |
+| `range_high_drawn` | highest frequency of the drawn DCO core, top band at fine code 255 (extracted layout) | no figure | no figure | no figure | ≥ 1187.5 MHz |
 
 <!-- results end -->
 
 ### The closed loop
 
-A full transistor run of the loop from its presets to a held lock costs about 40 CPU-minutes a corner, over the 30 that a corner may take, so every corner uses the specification's two-run form, and each figure names its run.
+A full transistor run of the loop from its presets to a held lock cost about 40 CPU-minutes a corner before the fine DAC gained its steering latch, over the 30 that a corner may take, so every corner uses the specification's two-run form, and each figure names its run. The latch has since doubled the simulation time of every deck that holds the DCO, and the two-run form itself took 34 to 40 CPU-minutes a corner in the run above, so the budget is not met yet (`cpu_budget` in `signoff/pending`).
 
 1. The settling run is the C++ loop model, with the Verilated logic, from the preset band and code in gear Kp = 2 with a 300 ps phase error, for 400 reference cycles. It must raise `locked` and hold it for at least 64 cycles.
 2. The transistor run is the whole top level on transistors with the logic co-simulated in Icarus, for 36 reference cycles. It starts on the lock point in tracking, with the integral's fraction set so that the proportional cell dithers about the target, and the reference steps 60 ps later at cycle 20.
@@ -83,10 +101,10 @@ You need the machine's EDA tools on `PATH` (ngspice 45, Icarus Verilog, Verilato
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the tools and the logic's co-simulation model, then runs the loop bench at tt: the block fits, the model's settling run and the 36-cycle transistor run, and prints its figures (about 15 CPU-minutes). `CORNER=ss` or `CORNER=ff` picks another corner. |
+| `make loop` | Builds the tools and the logic's co-simulation model, then runs the loop bench at tt: the block fits, the model's settling run and the 36-cycle transistor run, and prints its figures (about 35 to 40 CPU-minutes). `CORNER=ss` or `CORNER=ff` picks another corner. |
 | `make check` | Runs the unit tests, the Icarus logic bench with the reset test's self check, and `signoff run` on every configuration in `signoff/`. This is what CI runs. |
 
-One target runs each bench at one corner: `make model`, `make dco_tune`, `make buffer`, `make divider`, `make bias`, `make bbpd`, `make ring_noise` and `make logic`. `make loop-full` runs the whole transistor loop from its presets to 64 held cycles (about 40 CPU-minutes a corner), and `make crossings` runs each block bench once at ss at -40 °C and at ff at 105 °C and 1.71 V. The benches that set no row of the specification (the full loop, the phase detector's metastability search, the ring noise estimate and its check, and `make loop-behavioural`) are configured in `benches/characterisation.toml` and run only from these targets, not in CI. `make char` writes the kit's gm/ID and inverter delay tables to `build/char/`.
+One target runs each bench at one corner: `make model`, `make dco_tune`, `make buffer`, `make divider`, `make bias`, `make bbpd`, `make ring_noise` and `make logic`. `make loop-full` runs the whole transistor loop from its presets to 64 held cycles (over an hour of one core a corner), and `make crossings` runs each block bench once at ss at -40 °C and at ff at 105 °C and 1.71 V. The benches that set no row of the specification (the full loop, the phase detector's metastability search, the ring noise estimate and its check, and `make loop-behavioural`) are configured in `benches/characterisation.toml` and run only from these targets, not in CI. `make char` writes the kit's gm/ID and inverter delay tables to `build/char/`.
 
 ## Sign-off
 
