@@ -3,6 +3,8 @@ Design failures
 
 Each entry gives what failed, its cause and the fix. Entries are grouped by block, in the order they were met.
 
+The entries from "Preset that the loop deck never loaded" to the end give figures from ``signoff sim`` runs of the schematic, made while each fix was developed and not in CI. The DAC mismatch figures come from one ``make dac_mismatch`` run of 12 samples, and the ff-hot overlap from the one ``make crossings`` run that the README names.
+
 DCO core
 --------
 

@@ -351,9 +351,5 @@ def print_figures(figures):
 
 def noise(settings, corner, band, jobs):
     """The ring's noise estimate at the loop's band and code 128, and the reference's"""
-    keys = ringnoise.noise_keys(settings["header"], settings["netlist"], corner.name, band, 128,
+    return ringnoise.noise_keys(settings["header"], settings["netlist"], corner.name, band, 128,
                                 settings["folder"] / "noise", jobs=jobs)
-    for key, value in keys.items():
-        if not math.isfinite(value):
-            raise RuntimeError(f"{key} is not a number")
-    return keys

@@ -157,7 +157,7 @@ def centre_code(corner, band, table, aim, loopdeck):
                        f"after {len(tried)} pre-runs")
 
 
-def transistor_window(corner, figures, parameters, loopdeck):
+def transistor_window(corner, figures, loopdeck):
     """Second run of the two-run form: the whole top level on transistors, started in lock"""
     table = {key: value * figures["ratio"] for key, value in figures["table"].items()}
     band = figures["band"]
@@ -295,7 +295,7 @@ def main():
     if not LOOP:
         run_model(parameters, corner)
     else:
-        held, data, window, anchored, preset = transistor_window(corner, figures, parameters, loopdeck)
+        held, data, window, anchored, preset = transistor_window(corner, figures, loopdeck)
         settled = settling_run(anchored, corner, *preset)
         locked = int(held and settled)
         print(f"locked = {locked}")
