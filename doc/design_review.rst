@@ -141,7 +141,7 @@ The first landing was reviewed by reading its netlists, benches, logic and measu
    * - F5
      - CI went green although the loop bench timed out at every corner, and the pending reasons described runs that never finished.
      - high
-     - The benches spend no time where no figure is read, benches that set no row run as make targets, and CI prints the CPU minutes of ``make check`` and of each loop corner. A full transistor loop run costs about 40 CPU-minutes a corner, so every corner uses the specification's two-run form: the model's settling run from the presets, and 36 reference cycles on transistors started in lock. The full run stays a make target (``make loop-full``).
+     - The benches spend no time where no figure is read, benches that set no row run as make targets, and CI prints the CPU minutes of ``make check`` and of each loop corner. A full transistor loop run costs about 40 CPU-minutes a corner, so every corner uses the specification's two-run form: the model's settling run from the presets, and 40 reference cycles on transistors started in lock. The full run stays a make target (``make loop-full``).
      - ``.ci/run``.
    * - F6
      - README figures that no run made.
@@ -176,8 +176,8 @@ The first landing was reviewed by reading its netlists, benches, logic and measu
    * - F12
      - Device bypass in the loop deck made 7.7 ps rms of ``fb`` period wander and a frequency that depended on the time step.
      - high
-     - ``bypass=0`` in the loop decks and 50 steps a DCO cycle. The loop decks keep ``xtrtol=7``: ngspice lowers the truncation tolerance from its default of 7 to 1 when XSPICE devices are present, and this option holds it at 7, the value that the block decks use.
-     - The ``step_convergence`` bench at tt (rows ``step_converged``, ``step_decks`` and ``step_wander``). In a ``signoff sim`` run the DCO alone moved 0.019 % from 100 to 200 steps a cycle and 0.105 % from 50 to 200, and its divided period wandered 0.048 ps rms at both 50 and 200 steps. The tuning bench's deck writer, which the model's block fits share, still leaves device bypass at ngspice's default (``dco_deck_bypass``).
+     - ``bypass=0`` in the loop decks, and in the tuning bench's, the phase detector's and the divider's decks that the model's block fits share, and 50 steps a DCO cycle. The loop decks keep ``xtrtol=7``: ngspice lowers the truncation tolerance from its default of 7 to 1 when XSPICE devices are present, and this option holds it at 7, the value that the block decks use.
+     - The ``step_convergence`` bench at tt (rows ``step_converged``, ``step_decks`` and ``step_wander``). In a ``signoff sim`` run the DCO alone moved 0.019 % from 100 to 200 steps a cycle and 0.105 % from 50 to 200, and its divided period wandered 0.048 ps rms at both 50 and 200 steps. The oscillator decks of the model's block fits at tt, ss and ff, run by hand with the start-up file that ``signoff`` writes, gave the same frequencies at code 128 and with the proportional cell up, to the last printed digit, with ``bypass=0`` as at ngspice's default.
    * - F13
      - The loop bench's lock criterion passed a loop slipping hundreds of picoseconds.
      - medium

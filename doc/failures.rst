@@ -163,3 +163,6 @@ Band overlap short at ff hot
 
 Carry steps under mismatch
    Over 12 mismatch samples at tt, the step at a major carry of the fine DAC scattered by up to 0.84 LSB (one sigma), with a worst DNL of 1.90 LSB, and three samples stepped slightly down at a carry. No fix is in place yet.
+
+Agreement read the limit cycle's phase
+   The loop bench compared two runs that met the 60 ps reference step at different points of their limit cycles, about 20 ps peak to peak. In the clean-clone CI run of 6672709 the slopes of the recovery agreed within 2 % at tt, but three quarters of the step were recovered at cycle 11.4 on transistors and 14.0 in the model (22.9 %), and at ff the model met the step already slowing and read 34.9 %. Replaying the transistor windows' decisions in the model showed a second cause: the model's first cycle ran with the proportional cell up whatever its phase, while on transistors the first cycle follows the decision of the last start-up burst edge, and that one cycle of the proportional step moved the phase 6 to 10 ps at ss and ff. The model's step run now takes the transistor loop's own decisions from the load's edge up to the step (``gcmodel step --decisions``, read from the window by ``gcmeasure samples``) and decides for itself from the step on. On the stored windows of that CI run this read 3.2 % at tt and 12.6 % at ff, while at ss the model, 0.3 ps a cycle faster than the transistors under the same codes, did not recover three quarters of the step in the 16 cycles after it. The transistor window now runs 40 cycles, 20 after the step.

@@ -74,16 +74,8 @@ def main():
         "peak_rate_mhz_us": steepest,
         "cpu_minutes": (dcocodes.cpu_seconds() - cpu_start) / 60.0,
     }
-    for name, value in figures.items():
-        if value != value:
-            raise RuntimeError(f"{name} is not a number")
-        print(f"{name} = {value:.6g}")
-    print(f"band_drift {corner['corner']}: done in {time.time() - started:.0f} s", flush=True)
+    dcocodes.print_figures("band_drift", corner, figures, started)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, OSError, KeyError, ValueError, ZeroDivisionError) as error:
-        print(f"band_drift: {error}", file=sys.stderr)
-        sys.exit(1)
+    dcocodes.run_bench("band_drift", main)

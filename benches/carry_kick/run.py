@@ -98,16 +98,8 @@ def main():
         "carry_kick_decisions": worst / decision,
         "cpu_minutes": (dcocodes.cpu_seconds() - cpu_start) / 60.0,
     }
-    for name, value in figures.items():
-        if value != value:
-            raise RuntimeError(f"{name} is not a number")
-        print(f"{name} = {value:.6g}")
-    print(f"carry_kick {corner['corner']}: done in {time.time() - started:.0f} s", flush=True)
+    dcocodes.print_figures("carry_kick", corner, figures, started)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, OSError, KeyError, ValueError, ZeroDivisionError) as error:
-        print(f"carry_kick: {error}", file=sys.stderr)
-        sys.exit(1)
+    dcocodes.run_bench("carry_kick", main)

@@ -88,16 +88,8 @@ def main():
         "dnl_worst_local_lsb": max(abs(value) for value in local.values()),
         "cpu_minutes": (dcocodes.cpu_seconds() - cpu_start) / 60.0,
     }
-    for name, value in figures.items():
-        if value != value:
-            raise RuntimeError(f"{name} is not a number")
-        print(f"{name} = {value:.6g}")
-    print(f"dac_mismatch {corner['corner']}: done in {time.time() - started:.0f} s", flush=True)
+    dcocodes.print_figures("dac_mismatch", corner, figures, started)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, OSError, KeyError, ValueError, ZeroDivisionError) as error:
-        print(f"dac_mismatch: {error}", file=sys.stderr)
-        sys.exit(1)
+    dcocodes.run_bench("dac_mismatch", main)

@@ -4,6 +4,7 @@ import os
 import pathlib
 import resource
 import sys
+import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "dco_tune"))
 import dcobench  # noqa: E402
@@ -126,3 +127,21 @@ def cpu_seconds():
     """CPU time of every finished child so far"""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def print_figures(bench, corner, figures, started):
+    """Print each figure, refusing one that is not a number, then the bench's wall time"""
+    for name, value in figures.items():
+        if value != value:
+            raise RuntimeError(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
+    print(f"{bench} {corner['corner']}: done in {time.time() - started:.0f} s", flush=True)
+
+
+def run_bench(bench, main):
+    """Run a bench's main, and fail with its name on any error it raises"""
+    try:
+        main()
+    except (RuntimeError, OSError, KeyError, ValueError, ZeroDivisionError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        sys.exit(1)

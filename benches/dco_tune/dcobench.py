@@ -129,7 +129,7 @@ def write_deck(path, title, settings, points, probes="v(ck1) i(vdco)", model="dc
         f".include {settings['header']}",
         f".include {settings['netlist']}",
         f".include {CELLS}",
-        ".options method=trap",
+        ".options method=trap bypass=0",
         "",
         circuit(control_lines(first), model),
         ".control",
@@ -148,7 +148,7 @@ def write_step_deck(path, settings, band, before, after, when, stop, step, wave)
         f".include {settings['header']}",
         f".include {settings['netlist']}",
         f".include {CELLS}",
-        ".options method=trap",
+        ".options method=trap bypass=0",
         "",
         circuit(control_lines(levels(band, before), levels(band, after), when)),
         ".control",
@@ -226,20 +226,8 @@ def run_points(settings, points, title, jobs, probes="v(ck1) i(vdco)", extra=(),
 
 
 def measure(command, wave, *options):
-    """Run gcmeasure and return its figures"""
-    if not GCMEASURE.is_file():
-        raise RuntimeError(f"gcmeasure not built at {GCMEASURE}")
-    done = subprocess.run([str(GCMEASURE), command, str(wave), *map(str, options)],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RuntimeError(f"gcmeasure {command} {wave}: {done.stderr.strip()}")
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, separator, value = line.partition(" = ")
-        if not separator:
-            raise RuntimeError(f"gcmeasure {command}: unparsed line {line!r}")
-        figures[name.strip()] = float(value)
-    return figures
+    """Run gcmeasure and return its figures, the last value of each name"""
+    return {name: float(values[-1]) for name, values in measure_lines(command, wave, *options).items()}
 
 
 def measure_lines(command, wave, *options):

@@ -126,7 +126,7 @@ def detector_deck(settings, offsets, tag, step):
 .include {settings['header']}
 .include {settings['netlist']}
 .include {dcobench.CELLS}
-.options method=trap
+.options method=trap bypass=0
 
 * supplies through package impedance
 Vsup supply 0 {vdd}

@@ -20,7 +20,7 @@ JOBS = int(os.environ.get("MODEL_JOBS", "2"))
 LOOP = "--loop" in sys.argv[1:]
 F_REF = blocks.F_REF
 T_REF = blocks.T_REF
-WINDOW_CYCLES = 36
+WINDOW_CYCLES = 40
 HELD_FROM = 4
 STEP_CYCLE = 20
 REF_STEP = 60e-12
@@ -90,13 +90,13 @@ def run_model(parameters, corner):
 
 
 def preset_code(table, band, target):
-    """Fine code at which the table's band reaches the target, and the table's slope there"""
+    """Fractional fine code at which the table's band reaches the target, and the table's slope there"""
     codes = sorted(code for b, code in table if b == band)
     frequency = [table[band, code] for code in codes]
     for low, high, f_low, f_high in zip(codes, codes[1:], frequency, frequency[1:]):
         if f_low <= target <= f_high:
             slope = (f_high - f_low) / (high - low)
-            return round(low + (target - f_low) / slope), slope
+            return low + (target - f_low) / slope, slope
     raise RuntimeError(f"band {band} spans {frequency[0] / 1e6:.1f} to {frequency[-1] / 1e6:.1f} MHz "
                        f"and misses {target / 1e6:.1f} MHz")
 
@@ -132,7 +132,8 @@ def prerun(corner, band, fine, vctrl, tag, loopdeck):
 
 def centre_code(corner, band, table, aim, loopdeck):
     """Two adjacent codes that bracket the aim in the loop deck itself, and the fractional code between"""
-    fine, slope = preset_code(table, band, aim)
+    predicted, slope = preset_code(table, band, aim)
+    fine = max(0, min(254, math.floor(predicted)))
     tried, vctrl = {}, None
     for attempt in range(5):
         # Keep the mirror level that each pre-run started from, since the window must start alike
@@ -145,14 +146,17 @@ def centre_code(corner, band, table, aim, loopdeck):
             low = max(below)
             f_low, f_high = tried[low][0], tried[low + 1][0]
             return low, low + (aim - f_low) / (f_high - f_low), tried[low], f_high
-        step = round((aim - tried[fine][0]) / slope)
-        if step == 0:
-            step = 1 if tried[fine][0] <= aim else -1
-        if below and above:
-            step = max(-1, min(1, step))
-        fine = max(0, min(254, fine + step))
-        if fine in tried:
-            fine = max(below) + 1 if below else min(above) - 1
+        # Aim at the pair around the estimate from the measured code nearest the aim, taking the side
+        # that no pre-run has measured yet
+        nearest = min(tried, key=lambda code: abs(tried[code][0] - aim))
+        low = max(0, min(254, math.floor(nearest + (aim - tried[nearest][0]) / slope)))
+        if not below:
+            fine = low if low not in tried else min(above) - 1
+        elif not above:
+            fine = low + 1 if low + 1 not in tried else max(below) + 1
+        else:
+            fine = max(below) + 1
+        fine = max(0, min(255, fine))
     raise RuntimeError(f"no two adjacent codes of band {band} bracket {aim / 1e6:.3f} MHz in the loop deck "
                        f"after {len(tried)} pre-runs")
 
@@ -197,11 +201,20 @@ def transistor_window(corner, figures, loopdeck):
     if len(phases) != WINDOW_CYCLES:
         raise RuntimeError(f"the window holds {len(phases)} phases, not {WINDOW_CYCLES}")
 
-    # The model on the same step from the same codes and the same first phase
+    # The transistor loop's decisions before the step, from the last burst edge's on, which sets the
+    # proportional cell through the first cycle; each reads on early at the next reference edge
+    lines = blocks.dcobench.measure_lines("samples", data, "--clock-col", 1, "--col", 2, "--threshold", half,
+                                          "--from", edges[0] - 0.25 * T_REF, "--to", edges[STEP_CYCLE] + 0.25 * T_REF)
+    decisions = "".join(lines["bit"])
+    if len(decisions) != STEP_CYCLE + 1:
+        raise RuntimeError(f"the window holds {len(decisions)} decisions up to the step, not {STEP_CYCLE + 1}")
+
+    # The model on the same step from the same codes, the same first phase and the same decisions up to
+    # the step, so that both loops meet the step at the same point of their limit cycle
     model_file = corner.directory / "model_step.txt"
     model = gcmodel("step", anchored, "--band", band, "--fine", fine, "--integral", integral,
                     "--gear", TRACK_GEAR, "--start-s", -phases[0], "--cycles", WINDOW_CYCLES,
-                    "--step-at", STEP_CYCLE, "--step-s", REF_STEP, "--out", model_file)
+                    "--step-at", STEP_CYCLE, "--step-s", REF_STEP, "--decisions", decisions, "--out", model_file)
     model_phases = read_series_file(model_file)
 
     # Compare the recoveries, each about its own mean phase before the step

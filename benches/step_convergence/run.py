@@ -80,16 +80,8 @@ def main():
             figures[f"wander_{steps}_ps"] = wander_ps(corner, wave, periods)
             figures[f"tie_{steps}_ps"] = dcobench.measure("dj", wave, "--col", 0, "--from", SETTLE)["tie_rms_ps"]
     figures["cpu_minutes"] = (dcocodes.cpu_seconds() - cpu_start) / 60.0
-    for name, value in figures.items():
-        if value != value:
-            raise RuntimeError(f"{name} is not a number")
-        print(f"{name} = {value:.6g}")
-    print(f"step_convergence {corner['corner']}: done in {time.time() - started:.0f} s", flush=True)
+    dcocodes.print_figures("step_convergence", corner, figures, started)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, OSError, KeyError, ValueError, ZeroDivisionError) as error:
-        print(f"step_convergence: {error}", file=sys.stderr)
-        sys.exit(1)
+    dcocodes.run_bench("step_convergence", main)

@@ -91,20 +91,25 @@ EdgeCount count_edges(const Signal& reference, double reference_threshold, const
   return count;
 }
 
-Runs measure_runs(const Signal& clock, double clock_threshold, const Signal& data,
-                  double data_threshold, const Window& window) {
+std::vector<bool> sample_bits(const Signal& clock, double clock_threshold, const Signal& data,
+                              double data_threshold, const Window& window) {
   const auto edges = require_edges(rising_edges(clock, clock_threshold, window), 2,
                                    "rising edges of the clock");
+  std::vector<bool> bits;
+  bits.reserve(edges.size());
+  for (const double edge : edges) bits.push_back(interpolate(data, edge) >= data_threshold);
+  return bits;
+}
 
-  Runs runs{0, static_cast<int>(edges.size()), 0};
+Runs measure_runs(const Signal& clock, double clock_threshold, const Signal& data,
+                  double data_threshold, const Window& window) {
+  const auto bits = sample_bits(clock, clock_threshold, data, data_threshold, window);
+  Runs runs{0, static_cast<int>(bits.size()), 0};
   int length = 0;
-  bool previous = false;
-  for (std::size_t index = 0; index < edges.size(); ++index) {
-    const bool bit = interpolate(data, edges[index]) >= data_threshold;
-    length = (index > 0 && bit == previous) ? length + 1 : 1;
+  for (std::size_t index = 0; index < bits.size(); ++index) {
+    length = (index > 0 && bits[index] == bits[index - 1]) ? length + 1 : 1;
     runs.longest = std::max(runs.longest, length);
-    runs.ones += bit ? 1 : 0;
-    previous = bit;
+    runs.ones += bits[index] ? 1 : 0;
   }
   return runs;
 }

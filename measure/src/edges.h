@@ -43,6 +43,10 @@ Duty measure_duty(const Signal& signal, double threshold, const Window& window);
 EdgeCount count_edges(const Signal& reference, double reference_threshold, const Signal& counted,
                       double counted_threshold, const Window& window);
 
+// Data sampled at each rising clock edge, in time order
+std::vector<bool> sample_bits(const Signal& clock, double clock_threshold, const Signal& data,
+                              double data_threshold, const Window& window);
+
 // Data sampled at each rising clock edge, longest run of equal bits
 Runs measure_runs(const Signal& clock, double clock_threshold, const Signal& data,
                   double data_threshold, const Window& window);

@@ -29,6 +29,7 @@ const char* kUsage =
     "  spur  FILE --col K --fref HZ [--from T] [--to T]\n"
     "  power FILE --col K --vdd V [--from T] [--to T]\n"
     "  runs  FILE --clock-col A --col B [--threshold V] [--from T] [--to T]\n"
+    "  samples FILE --clock-col A --col B [--threshold V] [--from T] [--to T]\n"
     "  edges FILE [--col K] [--threshold V] [--from T] [--to T]\n"
     "  rises FILE [--col K] [--threshold V] [--from T] [--to T]\n"
     "  series FILE --ref-col A --col B [--threshold V] [--from T] [--to T]\n"
@@ -37,7 +38,7 @@ const char* kUsage =
     "FILE is ngspice wrdata output, vectors counted from 0. Without --threshold\n"
     "each vector is cut midway between its extremes in the window. spur uses the\n"
     "whole reference periods from the window start, at least 16 of them. rises and\n"
-    "series print one line a cycle. agreement reads two files of one phase a line\n"
+    "series and samples print one line a cycle. agreement reads two files of one phase a line\n"
     "(seconds) and compares their ramps toward the threshold phase S.\n";
 
 class Options {
@@ -135,8 +136,9 @@ int run(const std::string& command, const std::string& path, int argc, char** ar
     return 0;
   }
 
-  if (command == "count" || command == "phase" || command == "runs" || command == "series") {
-    const std::string first = command == "runs" ? "--clock-col" : "--ref-col";
+  if (command == "count" || command == "phase" || command == "runs" || command == "series" ||
+      command == "samples") {
+    const std::string first = command == "runs" || command == "samples" ? "--clock-col" : "--ref-col";
     const Options options(argc, argv, {first, "--col", "--threshold", "--from", "--to"});
     const Window window = options.window();
     const int clock_column = options.column(first, true);
@@ -161,6 +163,9 @@ int run(const std::string& command, const std::string& path, int argc, char** ar
     } else if (command == "series") {
       const auto phases = phase_series(clock, clock_threshold, data, data_threshold, window);
       for (const double phase : phases) print("phase_s", phase);
+    } else if (command == "samples") {
+      for (const bool bit : sample_bits(clock, clock_threshold, data, data_threshold, window))
+        print("bit", bit ? 1 : 0);
     } else {
       const Runs runs = measure_runs(clock, clock_threshold, data, data_threshold, window);
       print("longest_run", runs.longest);

@@ -141,6 +141,30 @@ TEST(Edges, LongestRunInBothOrders) {
   }
 }
 
+TEST(Edges, SamplesKeepTheirOrder) {
+  std::cout << "checks that 1,1,0,1,0,0 and its reverse read back in order at each rising clock edge" << std::endl;
+  const std::vector<std::vector<int>> orders{{1, 1, 0, 1, 0, 0}, {0, 0, 1, 0, 1, 1}};
+  for (const auto& bits : orders) {
+    // clock rises at 1, 3, 5 ... ns; each bit holds from 2k to 2k+2 ns
+    const Signal clock = regular_clock(1e-9, 2e-9, 0.5, 5);
+    const auto level = [&bits](double time) {
+      const int index = static_cast<int>(std::floor(time / 2e-9));
+      return index >= 0 && index < static_cast<int>(bits.size()) && bits[index] ? kHigh : 0.0;
+    };
+    const Signal data = sample(level, 0, 13e-9, kStep);
+    const auto read = sample_bits(clock, 0.9, data, 0.9, Window{});
+    ASSERT_EQ(read.size(), bits.size());
+    for (std::size_t index = 0; index < bits.size(); ++index) EXPECT_EQ(read[index], bits[index] == 1);
+  }
+}
+
+TEST(Edges, SamplesNeedTwoClockEdges) {
+  std::cout << "checks that one clock edge is too few to sample" << std::endl;
+  const Signal clock = regular_clock(1e-9, 2e-9, 0.5, 0);
+  const Signal data = sample([](double) { return kHigh; }, 0, 4e-9, kStep);
+  EXPECT_THROW(sample_bits(clock, 0.9, data, 0.9, Window{}), MeasureError);
+}
+
 TEST(Edges, TooFewEdgesFail) {
   std::cout << "checks that a single rising edge or an empty window fails" << std::endl;
   const Signal clock = regular_clock(100e-12, 1e-9, 0.5, 1);

@@ -25,6 +25,8 @@ const char* kUsage =
     "  noise  PARAMS [--seed S] [--cycles C]\n"
     "  step   PARAMS --band B --fine F --integral I --gear G --start-s X --cycles C --out FILE\n"
     "         [--step-at K --step-s S]  the reference steps S seconds later from cycle K on\n"
+    "         [--decisions BITS]  the detector's decisions, 1 for early, one a cycle from the load's\n"
+    "                             edge on, which sets the proportional cell through cycle 0\n"
     "  scenarios PARAMS [--case NAME] [--seed S]\n"
     "PARAMS is the model's parameter file. Exit status 2 is a bad file or argument,\n"
     "1 a run that failed. The scenarios exit 0 with failed checks and print how many.\n";
@@ -178,6 +180,13 @@ int step_command(const Parameters& parameters, const Options& options) {
     if (std::fabs(settings.step_s) >= 0.4 * parameters.reference_period())
       throw UsageError("option --step-s must lie within 0.4 reference periods");
   }
+  if (options.has("--decisions")) {
+    const std::string bits = options.text("--decisions");
+    if (bits.empty() || bits.size() > static_cast<std::size_t>(settings.cycles) + 1 ||
+        bits.find_first_not_of("01") != std::string::npos)
+      throw UsageError("option --decisions takes one 0 or 1 a cycle, at most one more than --cycles");
+    for (const char bit : bits) settings.decisions.push_back(bit == '1');
+  }
   const std::string path = options.text("--out");
   std::ofstream out(path);
   if (!out) throw UsageError("cannot write " + path);
@@ -240,7 +249,7 @@ int main(int argc, char** argv) {
         {"relock", {"--ndiv", "--phases", "--seed"}},
         {"cold", {"--ndiv", "--offset-pct", "--seed"}},
         {"noise", {"--seed", "--cycles"}},
-        {"step", {"--band", "--fine", "--integral", "--gear", "--start-s", "--cycles", "--out", "--step-at", "--step-s"}},
+        {"step", {"--band", "--fine", "--integral", "--gear", "--start-s", "--cycles", "--out", "--step-at", "--step-s", "--decisions"}},
         {"scenarios", {"--case", "--seed"}},
     };
     const auto found = allowed.find(command);

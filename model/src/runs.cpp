@@ -166,7 +166,9 @@ std::vector<Cycle> step_run(const Parameters& parameters, const LogicFactory& fa
   auto loop = start_loop(parameters, factory, 1, false, parameters.ndiv);
   load_preset(*loop, settings.preset, settings.gear);
 
-  // Let the codes come out on the edge after the load, so that cycle 0 is the first decision
+  // Let the codes come out on the edge after the load, so that cycle 0 is the first decision. The given
+  // decisions start at the load's edge, whose decision sets the proportional cell through cycle 0.
+  for (const bool early : settings.decisions) loop->force_decisions(early, 1);
   loop->run(1);
   loop->place(settings.preset.band, settings.preset.fine, -settings.start_s);
 

@@ -92,6 +92,7 @@ struct StepSettings {
   long cycles = 140;
   long step_cycle = -1;  // the reference steps later by step_s from this cycle on; none if negative
   double step_s = 0.0;
+  std::vector<bool> decisions;  // these replace the detector's decisions from the load's edge on, one a cycle
 };
 
 // Noiseless; the cycles start at the first regular reference edge

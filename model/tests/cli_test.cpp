@@ -199,6 +199,43 @@ TEST(Cli, ReferenceStepMovesThePhaseAtItsCycle) {
   expect_refusal("step " + kTyped + base + plain + " --step-at 40 --step-s 100e-12", "--step-at");
 }
 
+TEST(Cli, GivenDecisionsReplaceTheDetectors) {
+  announce("decisions 1,1,1,0,0,1 and their reverse, from the load's edge on, set each next cycle's proportional "
+           "cell and come out as early one cycle later");
+  const auto column = [](const std::string& path, int wanted) {
+    std::istringstream lines(read_text(path));
+    std::string line;
+    std::vector<int> found;
+    while (std::getline(lines, line)) {
+      if (line.empty() || line[0] == '#') continue;
+      std::istringstream words(line);
+      long cycle;
+      int early, fine, prop_up;
+      if (words >> cycle >> early >> fine >> prop_up) found.push_back(wanted == 1 ? early : prop_up);
+    }
+    return found;
+  };
+  const std::string base = " --band 42 --fine 128 --integral 131072 --gear 4 --start-s -150e-12 --cycles 12 --out ";
+  for (const std::string bits : {"111001", "100111"}) {
+    const std::string out = kScratch + "/forced_" + bits + ".txt";
+    const Result result = run("step " + kTyped + base + out + " --decisions " + bits);
+    EXPECT_EQ(result.status, 0) << result.error;
+    const std::vector<int> early = column(out, 1);
+    const std::vector<int> prop_up = column(out, 3);
+    ASSERT_EQ(early.size(), 12u);
+    for (std::size_t index = 0; index < bits.size(); ++index) {
+      // the first decision is the load edge's, before cycle 0
+      if (index > 0) {
+        EXPECT_EQ(early[index - 1], bits[index] - '0') << index;
+      }
+      // an early decision slows the oscillator: the proportional cell is down in the next cycle
+      EXPECT_EQ(prop_up[index], bits[index] == '1' ? 0 : 1) << index;
+    }
+  }
+  expect_refusal("step " + kTyped + base + kScratch + "/x.txt --decisions 10a1", "--decisions");
+  expect_refusal("step " + kTyped + base + kScratch + "/x.txt --decisions 11111111111111", "--decisions");
+}
+
 TEST(Cli, NoiselessFileServesOnlyTheStep) {
   announce("a file without noise keys runs a step, and every noisy command refuses it");
   const std::string noiseless = kCases + "/noiseless.params";

@@ -69,11 +69,11 @@ Run: CI sign-off, `.ci/run` on a clean clone of commit 6672709 on 2026-12-21 wit
 A full transistor run of the loop from its presets to a held lock cost about 40 CPU-minutes a corner before the fine DAC gained its steering latch, over the 30 that a corner may take, so every corner uses the specification's two-run form, and each figure names its run. The latch has since doubled the simulation time of every deck that holds the DCO, and the two-run form itself took 34 to 40 CPU-minutes a corner in the run above, so the budget is not met yet (`cpu_budget` in `signoff/pending`).
 
 1. The settling run is the C++ loop model, with the Verilated logic, from the preset band and code in gear Kp = 2 with a 300 ps phase error, for 400 reference cycles. It must raise `locked` and hold it for at least 64 cycles.
-2. The transistor run is the whole top level on transistors with the logic co-simulated in Icarus, for 36 reference cycles. It starts on the lock point in tracking, with the integral's fraction set so that the proportional cell dithers about the target, and the reference steps 60 ps later at cycle 20.
+2. The transistor run is the whole top level on transistors with the logic co-simulated in Icarus, for 40 reference cycles. It starts on the lock point in tracking, with the integral's fraction set so that the proportional cell dithers about the target, and the reference steps 60 ps later at cycle 20.
 
 The loop bench's `locked` is 1 when the settling run holds lock and the transistor run shows the lock before the step: exactly N output edges in every one of the 16 cycles from cycle 4 to the step and N times the cycles in all, no run of more than 6 equal decisions, and at most 25 ps of phase drift of `fb` against the reference pin. The recovery from the step must also have the right sign. Jitter, spur, duty and power are read from those 16 cycles.
 
-Both runs of the two-run form use the same model parameter file. The loop bench measures every parameter at the corner: the oscillator table (anchored at the two codes that bracket the target in the loop deck itself), the proportional step, its lag, the carry kick, the divider's delay and duty, and the detector's offset. `agreement_pct` is the larger of two errors of the model against the transistors in their recovery from the same 60 ps reference step, each taken about its own mean phase before the step: the error in the slope of the recovery, fitted over the cycles before three quarters of the step are recovered, and the error in the cycle at which that happens.
+Both runs of the two-run form use the same model parameter file. The loop bench measures every parameter at the corner: the oscillator table (anchored at the two codes that bracket the target in the loop deck itself), the proportional step, its lag, the carry kick, the divider's delay and duty, and the detector's offset. `agreement_pct` is the larger of two errors of the model against the transistors in their recovery from the same 60 ps reference step, each taken about its own mean phase before the step: the error in the slope of the recovery, fitted over the cycles before three quarters of the step are recovered, and the error in the cycle at which that happens. Up to the step the model is given the transistor loop's own decisions, read from the window, so that both loops meet the step with the same codes and at the same point of their limit cycle; from the step on, the model decides for itself.
 
 The model bench (`model`) measures the same blocks, adds the ring's noise estimate, and prints the model's relock time over 64 start phases at N = 13, the corner's N and N = 19, its cold start through band and fine search, and its random jitter from 10 kHz to 30 MHz and bandwidth from a noisy run. The full transistor run is the make target `make loop-full`.
 
@@ -101,7 +101,7 @@ You need the machine's EDA tools on `PATH` (ngspice 45, Icarus Verilog, Verilato
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the tools and the logic's co-simulation model, then runs the loop bench at tt: the block fits, the model's settling run and the 36-cycle transistor run, and prints its figures (about 35 to 40 CPU-minutes). `CORNER=ss` or `CORNER=ff` picks another corner. |
+| `make loop` | Builds the tools and the logic's co-simulation model, then runs the loop bench at tt: the block fits, the model's settling run and the 40-cycle transistor run, and prints its figures (about 35 to 40 CPU-minutes). `CORNER=ss` or `CORNER=ff` picks another corner. |
 | `make check` | Runs the unit tests, the Icarus logic bench with the reset test's self check, and `signoff run` on every configuration in `signoff/`. This is what CI runs. |
 
 One target runs each bench at one corner: `make model`, `make dco_tune`, `make buffer`, `make divider`, `make bias`, `make bbpd`, `make ring_noise` and `make logic`. `make loop-full` runs the whole transistor loop from its presets to 64 held cycles (over an hour of one core a corner), and `make crossings` runs each block bench once at ss at -40 °C and at ff at 105 °C and 1.71 V. The benches that set no row of the specification (the full loop, the phase detector's metastability search, the ring noise estimate and its check, and `make loop-behavioural`) are configured in `benches/characterisation.toml` and run only from these targets, not in CI. `make char` writes the kit's gm/ID and inverter delay tables to `build/char/`.
