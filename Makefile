@@ -8,7 +8,7 @@ CMAKE_BUILD := $(BUILD)/cmake
 SIM = signoff sim $(CONFIG)
 EXTRA = signoff sim benches/characterisation.toml
 
-.PHONY: all deps tools cosim test logic char loop loop-full model loop-behavioural crossings check \
+.PHONY: all deps tools cosim test logic flow char loop loop-full model loop-behavioural crossings check \
         dco_tune buffer divider bias bbpd ring_noise dac_mismatch signoff pending clean
 
 all: tools cosim
@@ -34,6 +34,10 @@ test: tools
 logic: deps
 	bash rtl/tb/run_logic_bench.sh
 	bash rtl/tb/run_reset.sh --selftest
+
+# The logic through the kit's OpenROAD flow
+flow:
+	$(SIM) flow --corner tt
 
 # Device tables for sizing
 char:

@@ -141,16 +141,17 @@ def write_deck(path, title, settings, points, probes="v(ck1) i(vdco)", model="dc
     path.write_text(text)
 
 
-def write_step_deck(path, settings, band, before, after, when, stop, step, wave):
-    """One run with a fine code step at when"""
+def write_step_deck(path, settings, band, before, after, when, stop, step, wave, prop_before=0, prop_after=0):
+    """One run with a step of the fine code or of the proportional cell at when"""
     text = "\n".join([
-        "DCO fine code step",
+        "DCO code step",
         f".include {settings['header']}",
         f".include {settings['netlist']}",
         f".include {CELLS}",
         ".options method=trap bypass=0",
         "",
-        circuit(control_lines(levels(band, before), levels(band, after), when)),
+        circuit(control_lines(levels(band, before, prop_up=prop_before), levels(band, after, prop_up=prop_after),
+                              when)),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

@@ -16,7 +16,9 @@ T_REF = 1.0 / F_REF
 TABLE_BANDS = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 TABLE_CODES = (0, 128, 255)
 BAND_CODES = (0, 64, 128, 192, 255)
-LAG_STEP = (64, 96)
+PROP_CODE = 128
+# The ring runs up to 0.25 % fast for its first 20 ns from the operating point
+PROP_SETTLE = 50e-9
 CARRY_STEPS = ((127, 128), (128, 127))
 STEP_BEFORE_CYCLES = 30
 STEP_AFTER_CYCLES = 70
@@ -85,14 +87,14 @@ def dco_table(settings, jobs):
     return {(entry["band"], entry["code"]): dcobench.frequency_mhz(entry) * 1e6 for entry in points}
 
 
-def step_deck(settings, band, before, after, frequency, tag):
+def step_deck(settings, band, before, after, frequency, tag, prop=(0, 0), settle=0.0):
     cycle = 1.0 / frequency
-    when = STEP_BEFORE_CYCLES * cycle
+    when = settle + STEP_BEFORE_CYCLES * cycle
     stop = when + STEP_AFTER_CYCLES * cycle
     deck = settings["folder"] / f"{tag}.sp"
     wave = settings["folder"] / f"wave_{tag}.txt"
     dcobench.write_step_deck(deck, settings, band, before, after, when, stop,
-                             cycle / (1.15 * dcobench.STEPS_PER_CYCLE), wave)
+                             cycle / (1.15 * dcobench.STEPS_PER_CYCLE), wave, *prop)
     return {"deck": deck, "wave": wave, "when": when}
 
 
@@ -267,18 +269,20 @@ def fit(settings, corner, jobs=2):
     # Codes across the chosen band, the proportional step, the code steps and the top level
     guess = 1.0 / period_at(table, band, 128)
     points = [dcobench.point(settings, band, code, f"band_b{band}_c{code}") for code in BAND_CODES]
-    points.append(dcobench.point(settings, band, 128, f"band_b{band}_c128_up", prop_w=2, prop_up=1))
-    steps = {"lag": step_deck(settings, band, *LAG_STEP, guess, "step_lag")}
+    # The proportional step is a difference of 0.07 %, so it is read from one settled run, 20 cycles
+    # before and the last 35 of 70 after the cell turns on, rather than from two short runs.
+    steps = {"prop": step_deck(settings, band, PROP_CODE, PROP_CODE, guess, "step_prop", prop=(0, 1),
+                               settle=PROP_SETTLE)}
     for before, after in CARRY_STEPS:
         steps[(before, after)] = step_deck(settings, band, before, after, guess, f"step_{before}_{after}")
     top = environment_run(settings, loopdeck, corner, band, 128, jobs)
     dcobench.run_points(settings, points, "Band sweep", jobs,
                         extra=[step["deck"] for step in steps.values()] + [top])
-    for entry in points[:-1]:
+    for entry in points:
         table[band, entry["code"]] = dcobench.frequency_mhz(entry) * 1e6
-    prop_step = dcobench.frequency_mhz(points[-1]) * 1e6 - table[band, 128]
 
-    lag = code_step(settings, steps["lag"])
+    lag = code_step(settings, steps["prop"])
+    prop_step = lag["f_after_hz"] - lag["f_before_hz"]
     kicks = []
     for key in CARRY_STEPS:
         step = code_step(settings, steps[key])

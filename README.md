@@ -104,11 +104,13 @@ You need the machine's EDA tools on `PATH` (ngspice 45, Icarus Verilog, Verilato
 | `make loop` | Builds the tools and the logic's co-simulation model, then runs the loop bench at tt: the block fits, the model's settling run and the 40-cycle transistor run, and prints its figures (about 35 to 40 CPU-minutes). `CORNER=ss` or `CORNER=ff` picks another corner. |
 | `make check` | Runs the unit tests, the Icarus logic bench with the reset test's self check, and `signoff run` on every configuration in `signoff/`. This is what CI runs. |
 
-One target runs each bench at one corner: `make model`, `make dco_tune`, `make buffer`, `make divider`, `make bias`, `make bbpd`, `make ring_noise` and `make logic`. `make loop-full` runs the whole transistor loop from its presets to 64 held cycles (over an hour of one core a corner), and `make crossings` runs each block bench once at ss at -40 °C and at ff at 105 °C and 1.71 V. The benches that set no row of the specification (the full loop, the phase detector's metastability search, the ring noise estimate and its check, and `make loop-behavioural`) are configured in `benches/characterisation.toml` and run only from these targets, not in CI. `make char` writes the kit's gm/ID and inverter delay tables to `build/char/`.
+One target runs each bench at one corner: `make model`, `make dco_tune`, `make buffer`, `make divider`, `make bias`, `make bbpd`, `make ring_noise` and `make logic`. `make flow` takes the logic through the kit's OpenROAD flow (OpenROAD-flow-scripts under `$FLOW_HOME`, about 25 CPU-minutes). `make loop-full` runs the whole transistor loop from its presets to 64 held cycles (over an hour of one core a corner), and `make crossings` runs each block bench once at ss at -40 °C and at ff at 105 °C and 1.71 V. The benches that set no row of the specification (the full loop, the phase detector's metastability search, the ring noise estimate and its check, and `make loop-behavioural`) are configured in `benches/characterisation.toml` and run only from these targets, not in CI. `make char` writes the kit's gm/ID and inverter delay tables to `build/char/`.
 
 ## Sign-off
 
 The project is judged by `signoff`, the machine's sign-off command, which this project needs and does not contain. The locked limits are in `signoff/*.limits.toml` and are copied unchanged. The design is signed off only when the last line of `signoff run` reads `SIGNOFF PASS`. While rows are open, the verdict is `SIGNOFF OPEN` and every failing item stands in `signoff/pending` with its reason.
+
+Two planted faults in `tests/faults/` are applied by `signoff` to a copy of the project, and each must turn a passing row into a failing one: bit 6 of the fine DAC with 64 unit cells instead of 128, which the carry-kick row must catch, and the logic stepping the band away from the rail that the fine code drifted to, which the logic bench must catch.
 
 ## Layout of the repository
 
@@ -120,6 +122,7 @@ The project is judged by `signoff`, the machine's sign-off command, which this p
 | `measure/` | The C++ waveform measurement tool `gcmeasure` with its tests. |
 | `model/` | The C++ loop model `gcmodel` around the Verilated logic, with its tests. Its test inputs are in `tests/cases/model/`. |
 | `pnoise/` | The C++ ring phase-noise estimator `gcnoise` with its tests. |
+| `flow/` | The logic's OpenROAD flow: its configuration, constraints, hooks and the script that runs it and prints its figures. |
 | `char/` | The script that writes the device tables used for sizing. |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list. |
 | `doc/` | The design review table, the failure log and plots. |
