@@ -126,7 +126,7 @@ The first landing was reviewed by reading its netlists, benches, logic and measu
    * - F2
      - The fine DAC and the proportional cell reach the ring through two poles (``vctrl`` 1.5 ns, ``vbp`` 4.6 ns at tt), so a quarter to a third of a proportional step lands in the next reference cycle.
      - high
-     - Measured at the corner and used in the model: the model and loop benches step the fine code on the DCO at the corner, fit the lag, and print it with the share of a proportional step that lands in its own reference cycle. The circuit is not changed yet (``proportional_lag``).
+     - Measured at the corner and used in the model: the model and loop benches turn the proportional cell on in a settled run of the DCO at the corner, fit the step and its lag, and print the lag with the share of a proportional step that lands in its own reference cycle. The circuit is not changed yet (``proportional_lag``).
      - The model bench prints ``lag_ns`` and ``prop_in_cycle_pct`` at every corner; the transistor loop prints DJ.
    * - F3
      - Crossing code 127↔128 kicks the phase 7 to 10 ps, because the dump node sits 31 to 47 mV above ``vctrl``.

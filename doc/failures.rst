@@ -168,7 +168,7 @@ Agreement read the limit cycle's phase
    The loop bench compared two runs that met the 60 ps reference step at different points of their limit cycles, about 20 ps peak to peak. In the clean-clone CI run of 6672709 the slopes of the recovery agreed within 2 % at tt, but three quarters of the step were recovered at cycle 11.4 on transistors and 14.0 in the model (22.9 %), and at ff the model met the step already slowing and read 34.9 %. Replaying the transistor windows' decisions in the model showed a second cause: the model's first cycle ran with the proportional cell up whatever its phase, while on transistors the first cycle follows the decision of the last start-up burst edge, and that one cycle of the proportional step moved the phase 6 to 10 ps at ss and ff. The model's step run now takes the transistor loop's own decisions from the load's edge up to the step (``gcmodel step --decisions``, read from the window by ``gcmeasure samples``) and decides for itself from the step on. On the stored windows of that CI run this read 3.2 % at tt and 12.6 % at ff, while at ss the model, 0.3 ps a cycle faster than the transistors under the same codes, did not recover three quarters of the step in the 16 cycles after it. The transistor window now runs 40 cycles, 20 after the step.
 
 Proportional step read from two short runs
-   The model's block fits took the proportional step as the difference of two 13-cycle oscillator runs, with the cell off and on, and its lag from a separate step of the fine code from 64 to 96. The step is about 0.07 % of the frequency, and each short run still carried a few hundredths of a percent of start-up: at ff the fits read 510 kHz, while hand runs of 400 ns of the same oscillator (band 9, code 130, with the start-up file that ``signoff`` writes) read 571 kHz, and a 48 ns square wave on the cell gave the mean of the two static frequencies within 2 kHz. With the transistor loop's decisions replayed, the model ran 1.1 ps a cycle behind the transistors at ff. The fits now read the proportional step and its lag from one run in which the cell turns on 50 ns and 30 cycles after the start, fitting 20 cycles before the step and the last 35 of the 70 after it. The 50 ns matter: the ring runs 0.24 % fast for its first 20 ns from the operating point (815.2 against 813.25 MHz in those hand runs), and a first version of the step run with only 30 cycles before the step read the step as 434 kHz at ff and as -324 kHz at tt. In ``signoff sim`` runs of the loop bench the settled step run read 575 kHz and a lag of 4.4 ns at ff (3.4 ns from the fine code step) and 518 kHz and 5.0 ns at tt, and the agreement at ff came to 10.1 %.
+   The model's block fits took the proportional step as the difference of two 13-cycle oscillator runs, with the cell off and on, and its lag from a separate step of the fine code from 64 to 96. The step is about 0.07 % of the frequency, and each short run still carried a few hundredths of a percent of start-up: at ff the fits read 510 kHz, while hand runs of 400 ns of the same oscillator (band 9, code 130, with the start-up file that ``signoff`` writes) read 571 kHz, and a 48 ns square wave on the cell gave the mean of the two static frequencies within 2 kHz. With the transistor loop's decisions replayed, the model ran 1.1 ps a cycle behind the transistors at ff. The fits now read the proportional step and its lag from one run in which the cell turns on 50 ns and 30 cycles after the start, fitting 20 cycles before the step and the last 35 of the 70 after it. The 50 ns matter: the ring runs 0.24 % fast for its first 20 ns from the operating point (815.2 against 813.25 MHz in those hand runs), and a first version of the step run with only 30 cycles before the step read the step as 434 kHz at ff and as -324 kHz at tt. In ``signoff sim`` runs of the loop bench the settled step run read 575 kHz and a lag of 4.4 ns at ff (3.4 ns from the fine code step) and 518 kHz and 5.0 ns at tt. In the clean-clone CI run of 2420a70 the agreement read 3.3 % at tt, 13.4 % at ss and 10.1 % at ff.
 
 Feedback counter against its fastest clock
    The flow's default adder mapping built the 12-bit ``fb_binary`` incrementer as a chain of ten ``sky130_fd_sc_hd__ha_1`` cells. On the synthesised netlist at the slow corner, with ideal clocks and no wires, the path to ``fb_binary[11]`` took 5.40 ns against 3.0 ns required at the 3.5 ns feedback period that the counter sees at its fastest (the ff top band divided by 13, with 10 % margin). The flow now leaves the adders to ABC (``ADDER_MAP_FILE`` empty), and the routed logic meets with 0.13 to 0.24 ns of slack there. The flow was never routed with the ripple adders.

@@ -21,35 +21,35 @@ The table below gives every row of the specification and of the project's own, a
 
 <!-- results: written by scripts/results_table.py from a sign-off run; do not edit by hand -->
 
-Run: CI sign-off, `.ci/run` on a clean clone of commit 6672709 on 2026-12-21 with an empty HOME (2946 s of wall time on 8 cores, 330.1 CPU-minutes in `make check`); later commits changed only this README, the pending list's budget line and the number format of the table's generator.
+Run: CI sign-off, `.ci/run` on a clean clone of commit 2420a70 on 2026-12-21 with an empty HOME (3207 s of wall time on 8 cores, 358.6 CPU-minutes in `make check`); later commits changed only this README, the pending list and the documents.
 
 | Row | What it holds | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
 | `range_low` | lowest frequency, bottom band at fine code 0 (transistors) | 496.11 MHz | 368.79 MHz | 652.19 MHz | ≤ 812.5 MHz |
 | `range_high` | highest frequency, top band at fine code 255 (transistors) | 2525.9 MHz | 1933.8 MHz | 3395.1 MHz | ≥ 1187.5 MHz |
 | `band_overlap` | least overlap of adjacent bands, as a share of the fine-DAC range (transistors) | 0.46694 | 0.3036 | 0.56734 | ≥ 0.25 |
-| `relock_time` | relock from preset codes (model) | 3.952 us | 4.48 us | 5.488 us | ≤ 10 us |
-| `random_jitter` | integrated random jitter, 10 kHz to 30 MHz (model estimate) | 4.8537 ps | 3.4671 ps | 6.8119 ps | ≤ 12 ps |
-| `model_agreement` | model against the transistor loop on the response to a phase step | 22.89 % | 9.764 % | 34.945 % | ≤ 20 % |
-| `cold_start` | cold start with band search to lock (model), measured | 65.552 us | 65.952 us | 65.024 us | printed (stretch) |
-| `loop_bandwidth` | effective loop bandwidth in lock (model), measured; the design aims at about 2 MHz | 11.036 MHz | 9.8629 MHz | 11.908 MHz | printed (stretch) |
+| `relock_time` | relock from preset codes (model) | 4.048 us | 4.352 us | 4.48 us | ≤ 10 us |
+| `random_jitter` | integrated random jitter, 10 kHz to 30 MHz (model estimate) | 4.8208 ps | 3.532 ps | 7.3803 ps | ≤ 12 ps |
+| `model_agreement` | model against the transistor loop on the response to a phase step | 3.311 % | 13.373 % | 10.116 % | ≤ 20 % |
+| `cold_start` | cold start with band search to lock (model), measured | 65.392 us | 65.952 us | 64.864 us | printed (stretch) |
+| `loop_bandwidth` | effective loop bandwidth in lock (model), measured; the design aims at about 2 MHz | 10.436 MHz | 9.719 MHz | 11.019 MHz | printed (stretch) |
 | `lock_typical` | reaches and holds lock from preset codes with a phase error (transistors, typical) | 1 | – | – | ≥ 1 |
 | `lock_corners` | reaches and holds lock from preset codes with a phase error (transistors) | 1 | 1 | 1 | ≥ 1 |
-| `limit_cycle_dj` | limit-cycle deterministic jitter in lock, without trim (transistors, loop run) | 20.191 ps | 13.936 ps | 25.805 ps | ≤ 25 ps |
-| `ref_spur` | reference spur at f_out +- f_ref (transistors, loop run) | -67 dBc | -72.9 dBc | -60.61 dBc | ≤ -35 dBc |
-| `ref_spur_stretch` | reference spur, stretch goal (transistors, loop run) | -67 dBc | -72.9 dBc | -60.61 dBc | ≤ -40 dBc (stretch) |
-| `duty_loop` | output duty cycle in lock, without trim (transistors, loop run) | 50.67 to 50.85 % | 50.12 to 50.25 % | 50.77 to 51.17 % | ≥ 45 %, ≤ 55 % |
+| `limit_cycle_dj` | limit-cycle deterministic jitter in lock, without trim (transistors, loop run) | 17.891 ps | 13.946 ps | 26.221 ps | ≤ 25 ps |
+| `ref_spur` | reference spur at f_out +- f_ref (transistors, loop run) | -67.32 dBc | -72.86 dBc | -57.78 dBc | ≤ -35 dBc |
+| `ref_spur_stretch` | reference spur, stretch goal (transistors, loop run) | -67.32 dBc | -72.86 dBc | -57.78 dBc | ≤ -40 dBc (stretch) |
+| `duty_loop` | output duty cycle in lock, without trim (transistors, loop run) | 50.66 to 50.85 % | 50.12 to 50.25 % | 50.76 to 51.18 % | ≥ 45 %, ≤ 55 % |
 | `duty_mismatch` | output duty cycle under mismatch, without trim (transistors, buffer bench) | 49.759 to 51.378 % | 48.833 to 50.526 % | 49.924 to 51.759 % | ≥ 45 %, ≤ 55 % |
-| `power` | power of every transistor block in lock (transistors, loop run) | 7.306 mW | – | – | ≤ 14 mW |
+| `power` | power of every transistor block in lock (transistors, loop run) | 7.307 mW | – | – | ≤ 14 mW |
 | `logic_bench` | failed checks of the self-checking logic bench | 0 | – | – | ≤ 0 |
 | `logic_cases` | scenarios run by the logic bench, including one where calibration cannot succeed | 20 | – | – | ≥ 6 |
 | `reset_unknowns` | outputs unknown after reset, in Icarus | 0 | – | – | ≤ 0 |
 | `reset_checked` | output bits checked by the reset test | 6384 | – | – | ≥ 1 |
-| `route_violations` | violations after detailed routing in the kit's stock OpenROAD flow | no figure | – | – | ≤ 0 |
-| `setup_slack_slow` | worst setup slack at the slow corner with a 5% derate | no figure | – | – | ≥ 0 ns |
-| `hold_slack_slow` | worst hold slack at the slow corner with a 5% derate | no figure | – | – | ≥ 0 ns |
-| `setup_slack_fast` | worst setup slack at the fast corner with a 5% derate | no figure | – | – | ≥ 0 ns |
-| `hold_slack_fast` | worst hold slack at the fast corner with a 5% derate | no figure | – | – | ≥ 0 ns |
+| `route_violations` | violations after detailed routing in the kit's stock OpenROAD flow | 0 | – | – | ≤ 0 |
+| `setup_slack_slow` | worst setup slack at the slow corner with a 5% derate | 0.1337 ns | – | – | ≥ 0 ns |
+| `hold_slack_slow` | worst hold slack at the slow corner with a 5% derate | 0.3176 ns | – | – | ≥ 0 ns |
+| `setup_slack_fast` | worst setup slack at the fast corner with a 5% derate | 2.3064 ns | – | – | ≥ 0 ns |
+| `hold_slack_fast` | worst hold slack at the fast corner with a 5% derate | 0.1179 ns | – | – | ≥ 0 ns |
 | `bias_starts` | the bias starts from a slow and a fast supply ramp (schematic) | 1 | 1 | 1 | ≥ 1 |
 | `divider_counts` | the divider counts exactly N for N = 13 to 19 at 1.1 times the DCO's top frequency of the corner (schematic) | 1 | 1 | 1 | ≥ 1 |
 | `bbpd_senses` | the phase detector reads an early feedback edge as early (schematic) | 1 | 1 | 1 | ≥ 1 |
@@ -66,7 +66,7 @@ Run: CI sign-off, `.ci/run` on a clean clone of commit 6672709 on 2026-12-21 wit
 
 ### The closed loop
 
-A full transistor run of the loop from its presets to a held lock cost about 40 CPU-minutes a corner before the fine DAC gained its steering latch, over the 30 that a corner may take, so every corner uses the specification's two-run form, and each figure names its run. The latch has since doubled the simulation time of every deck that holds the DCO, and the two-run form itself took 34 to 40 CPU-minutes a corner in the run above, so the budget is not met yet (`cpu_budget` in `signoff/pending`).
+A full transistor run of the loop from its presets to a held lock cost about 40 CPU-minutes a corner before the fine DAC gained its steering latch, over the 30 that a corner may take, so every corner uses the specification's two-run form, and each figure names its run. The latch has since doubled the simulation time of every deck that holds the DCO, and the two-run form itself took 33 to 39 CPU-minutes a corner in the run above on a loaded machine (20.7 to 32.5 in `signoff sim` runs beside two to five other benches), so the budget is not met yet (`cpu_budget` in `signoff/pending`).
 
 1. The settling run is the C++ loop model, with the Verilated logic, from the preset band and code in gear Kp = 2 with a 300 ps phase error, for 400 reference cycles. It must raise `locked` and hold it for at least 64 cycles.
 2. The transistor run is the whole top level on transistors with the logic co-simulated in Icarus, for 40 reference cycles. It starts on the lock point in tracking, with the integral's fraction set so that the proportional cell dithers about the target, and the reference steps 60 ps later at cycle 20.
@@ -76,6 +76,10 @@ The loop bench's `locked` is 1 when the settling run holds lock and the transist
 Both runs of the two-run form use the same model parameter file. The loop bench measures every parameter at the corner: the oscillator table (anchored at the two codes that bracket the target in the loop deck itself), the proportional step, its lag, the carry kick, the divider's delay and duty, and the detector's offset. `agreement_pct` is the larger of two errors of the model against the transistors in their recovery from the same 60 ps reference step, each taken about its own mean phase before the step: the error in the slope of the recovery, fitted over the cycles before three quarters of the step are recovered, and the error in the cycle at which that happens. Up to the step the model is given the transistor loop's own decisions, read from the window, so that both loops meet the step with the same codes and at the same point of their limit cycle; from the step on, the model decides for itself.
 
 The model bench (`model`) measures the same blocks, adds the ring's noise estimate, and prints the model's relock time over 64 start phases at N = 13, the corner's N and N = 19, its cold start through band and fine search, and its random jitter from 10 kHz to 30 MHz and bandwidth from a noisy run. The full transistor run is the make target `make loop-full`.
+
+### The logic
+
+The loop logic goes through the kit's stock OpenROAD flow on `sky130hd` (bench `flow`, `python3 flow/run.py`), timed at the slow and fast corners with a 5 % derate on cells and nets. `clk_ref` is timed at 16 ns and the feedback counter's `fb` at 3.5 ns, its fastest rate during band search. In the CI run of commit 2420a70 the routed logic had 2236 cells on a core of 44,510 µm², and the flow estimated 3.38 mW at the typical corner with its default switching activity (with `fb` at 286 MHz). The loop's `power` row is the transistor run's supply power and leaves the logic out, so the two add up to about 10.7 mW at tt against the 14 mW limit.
 
 ### Crossings
 
@@ -101,7 +105,7 @@ You need the machine's EDA tools on `PATH` (ngspice 45, Icarus Verilog, Verilato
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the tools and the logic's co-simulation model, then runs the loop bench at tt: the block fits, the model's settling run and the 40-cycle transistor run, and prints its figures (about 35 to 40 CPU-minutes). `CORNER=ss` or `CORNER=ff` picks another corner. |
+| `make loop` | Builds the tools and the logic's co-simulation model, then runs the loop bench at tt: the block fits, the model's settling run and the 40-cycle transistor run, and prints its figures (about 20 to 40 CPU-minutes, depending on the machine's load). `CORNER=ss` or `CORNER=ff` picks another corner. |
 | `make check` | Runs the unit tests, the Icarus logic bench with the reset test's self check, and `signoff run` on every configuration in `signoff/`. This is what CI runs. |
 
 One target runs each bench at one corner: `make model`, `make dco_tune`, `make buffer`, `make divider`, `make bias`, `make bbpd`, `make ring_noise` and `make logic`. `make flow` takes the logic through the kit's OpenROAD flow (OpenROAD-flow-scripts under `$FLOW_HOME`, about 25 CPU-minutes). `make loop-full` runs the whole transistor loop from its presets to 64 held cycles (over an hour of one core a corner), and `make crossings` runs each block bench once at ss at -40 °C and at ff at 105 °C and 1.71 V. The benches that set no row of the specification (the full loop, the phase detector's metastability search, the ring noise estimate and its check, and `make loop-behavioural`) are configured in `benches/characterisation.toml` and run only from these targets, not in CI. `make char` writes the kit's gm/ID and inverter delay tables to `build/char/`.
