@@ -8,7 +8,7 @@ module gc_logic (
     input  logic        fb,
     output logic [5:0]  band,
     output logic [7:0]  fine,
-    output logic [1:0]  prop_w,
+    output logic [3:0]  prop_w,
     output logic        prop_up,
     output logic        msel,
     output logic [1:0]  s,
@@ -28,6 +28,7 @@ module gc_logic (
     logic        rst_sync_n;
     logic [4:0]  ndiv;
     logic [7:0]  bias_wait;
+    logic [1:0]  ki_track;
     logic [5:0]  preset_band;
     logic [7:0]  preset_fine;
     logic [2:0]  preset_gear;
@@ -92,6 +93,7 @@ module gc_logic (
         .integral        (integral),
         .ndiv            (ndiv),
         .prop_w          (prop_w),
+        .ki_track        (ki_track),
         .bias_wait       (bias_wait),
         .preset_band     (preset_band),
         .preset_fine     (preset_fine),
@@ -217,6 +219,7 @@ module gc_logic (
         .run           (filter_run),
         .track         (filter_track),
         .gear          (gear),
+        .ki_track      (ki_track),
         .load_fine     (load_fine),
         .load_integral (load_integral),
         .fine          (fine),

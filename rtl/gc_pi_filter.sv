@@ -9,6 +9,7 @@ module gc_pi_filter (
     input  logic        run,
     input  logic        track,
     input  logic [1:0]  gear,
+    input  logic [1:0]  ki_track,
     input  logic [7:0]  load_fine,
     input  logic [17:0] load_integral,
     output logic [7:0]  fine,
@@ -20,8 +21,7 @@ module gc_pi_filter (
     localparam logic [7:0]  FINE_START     = 8'd128;
     localparam logic [17:0] INTEGRAL_START = 18'(128 << 10);
     localparam logic [17:0] INTEGRAL_MAX   = 18'h3FFFF;
-    // Tracking uses Ki = 1/32 LSB. With 1/256 LSB the integral error left by
-    // the last gear took up to 380 cycles to clear.
+    // Tracking Ki is 1/32 LSB shifted down by ki_track, to 1/256 LSB
     localparam logic [17:0] KI_TRACK       = 18'd32;
     localparam logic [17:0] KI_GEAR0       = 18'd512;
     localparam logic [7:0]  KP_GEAR0       = 8'd16;
@@ -35,7 +35,7 @@ module gc_pi_filter (
     logic [10:0] dither_sum;
 
     // Halve both gains at each gear
-    assign ki = track ? KI_TRACK : (KI_GEAR0 >> gear);
+    assign ki = track ? (KI_TRACK >> ki_track) : (KI_GEAR0 >> gear);
     assign kp = KP_GEAR0 >> gear;
 
     // Step the integral, clamped to 0 .. 255.999

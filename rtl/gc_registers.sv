@@ -20,7 +20,8 @@ module gc_registers (
     input  logic [7:0]  fine,
     input  logic [17:0] integral,
     output logic [4:0]  ndiv,
-    output logic [1:0]  prop_w,
+    output logic [3:0]  prop_w,
+    output logic [1:0]  ki_track,
     output logic [7:0]  bias_wait,
     output logic [5:0]  preset_band,
     output logic [7:0]  preset_fine,
@@ -40,7 +41,9 @@ module gc_registers (
     localparam logic [4:0] NDIV_RESET      = 5'd19;
     localparam logic [4:0] NDIV_MIN        = 5'd13;
     localparam logic [4:0] NDIV_MAX        = 5'd19;
-    localparam logic [1:0] PROP_W_RESET    = 2'b10;
+    // One LSB of proportional weight, in eighths
+    localparam logic [3:0] PROP_W_RESET    = 4'd8;
+    localparam logic [1:0] KI_TRACK_RESET  = 2'd0;
     localparam logic [7:0] BIAS_WAIT_RESET = 8'd32;
     localparam logic [7:0] BAND_MAX        = 8'd63;
     localparam logic [2:0] GEAR_MAX        = 3'd4;
@@ -52,6 +55,8 @@ module gc_registers (
     logic       accept;
     logic       refused;
     logic [4:0] write_ndiv;
+    logic [3:0] write_prop_w;
+    logic [1:0] write_ki_track;
     logic [7:0] write_bias_wait;
     logic [7:0] write_band;
     logic [2:0] write_gear;
@@ -60,6 +65,8 @@ module gc_registers (
     logic       write_clear;
 
     assign write_ndiv      = pwdata[4:0];
+    assign write_prop_w    = pwdata[11:8];
+    assign write_ki_track  = pwdata[13:12];
     assign write_bias_wait = pwdata[23:16];
     assign write_band      = pwdata[7:0];
     assign write_gear      = pwdata[18:16];
@@ -74,7 +81,8 @@ module gc_registers (
     always_comb begin
         case (paddr)
             ADDR_CONTROL:
-                refuse = write_ndiv < NDIV_MIN || write_ndiv > NDIV_MAX || write_bias_wait == 8'd0;
+                refuse = write_ndiv < NDIV_MIN || write_ndiv > NDIV_MAX || write_bias_wait == 8'd0
+                         || write_prop_w == 4'd0;
             ADDR_PRESET:
                 refuse = write_band > BAND_MAX || write_gear > GEAR_MAX;
             ADDR_PRESET_INTEGRAL:
@@ -93,6 +101,7 @@ module gc_registers (
         if (!rst_n) begin
             ndiv            <= NDIV_RESET;
             prop_w          <= PROP_W_RESET;
+            ki_track        <= KI_TRACK_RESET;
             bias_wait       <= BIAS_WAIT_RESET;
             preset_band     <= BAND_START;
             preset_fine     <= FINE_START;
@@ -108,7 +117,8 @@ module gc_registers (
 
             if (accept && paddr == ADDR_CONTROL) begin
                 ndiv      <= write_ndiv;
-                prop_w    <= pwdata[9:8];
+                prop_w    <= write_prop_w;
+                ki_track  <= write_ki_track;
                 bias_wait <= write_bias_wait;
             end
             if (accept && paddr == ADDR_PRESET) begin
@@ -130,7 +140,7 @@ module gc_registers (
     always_comb begin
         case (paddr)
             ADDR_CONTROL:
-                prdata = {8'd0, bias_wait, 6'd0, prop_w, 3'd0, ndiv};
+                prdata = {8'd0, bias_wait, 2'd0, ki_track, prop_w, 3'd0, ndiv};
             ADDR_PRESET:
                 prdata = {13'd0, preset_gear, preset_fine, 2'd0, preset_band};
             ADDR_PRESET_INTEGRAL:

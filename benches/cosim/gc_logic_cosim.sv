@@ -25,7 +25,7 @@ module gc_logic_cosim (
     input  logic preset_gear0, preset_gear1, preset_gear2,
     output logic band0, band1, band2, band3, band4, band5,
     output logic fine0, fine1, fine2, fine3, fine4, fine5, fine6, fine7,
-    output logic prop_w0, prop_w1,
+    output logic prop_w0, prop_w1, prop_w2, prop_w3,
     output logic prop_up,
     output logic msel,
     output logic s0, s1,
@@ -38,10 +38,9 @@ module gc_logic_cosim (
     localparam logic [4:0] ADDR_PRESET          = 5'h04;
     localparam logic [4:0] ADDR_PRESET_INTEGRAL = 5'h08;
     localparam logic [4:0] ADDR_COMMAND         = 5'h0C;
-    localparam logic [1:0] PROP_W_DEFAULT       = 2'b10;
-    localparam logic [7:0] BIAS_WAIT_DEFAULT    = 8'd32;
 
     typedef enum logic [2:0] {
+        NEXT_READ,
         NEXT_CONTROL,
         NEXT_PRESET,
         NEXT_INTEGRAL,
@@ -65,7 +64,7 @@ module gc_logic_cosim (
     logic [2:0]  preset_gear;
     logic [5:0]  band;
     logic [7:0]  fine;
-    logic [1:0]  prop_w;
+    logic [3:0]  prop_w;
     logic [1:0]  s;
     next_t       next;
     logic        boundary;
@@ -84,7 +83,7 @@ module gc_logic_cosim (
 
     assign {band5, band4, band3, band2, band1, band0} = band;
     assign {fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0} = fine;
-    assign {prop_w1, prop_w0} = prop_w;
+    assign {prop_w3, prop_w2, prop_w1, prop_w0} = prop_w;
     assign {s1, s0} = s;
 
     // Release the bus master on the same edge as the logic
@@ -97,9 +96,10 @@ module gc_logic_cosim (
     // A write may start when the bus is idle or a write is in its access phase
     assign boundary = !psel || penable;
 
-    // Write CONTROL once out of reset, then PRESET, PRESET_INTEGRAL and
-    // COMMAND.load each time preset_load is seen high. A pin that falls part
-    // way through drops the rest of the sequence.
+    // Read CONTROL out of reset and write it back with the pins' ndiv, so that
+    // the gains and bias_wait keep their reset values. Then write PRESET,
+    // PRESET_INTEGRAL and COMMAND.load each time preset_load is seen high. A
+    // pin that falls part way through drops the rest of the sequence.
     always_ff @(posedge clk_ref or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
             psel    <= 1'b0;
@@ -107,18 +107,24 @@ module gc_logic_cosim (
             pwrite  <= 1'b0;
             paddr   <= ADDR_CONTROL;
             pwdata  <= 32'd0;
-            next    <= NEXT_CONTROL;
+            next    <= NEXT_READ;
         end else if (!boundary) begin
             penable <= 1'b1;
         end else begin
             psel    <= 1'b0;
             penable <= 1'b0;
             case (next)
+                NEXT_READ: begin
+                    psel   <= 1'b1;
+                    pwrite <= 1'b0;
+                    paddr  <= ADDR_CONTROL;
+                    next   <= NEXT_CONTROL;
+                end
                 NEXT_CONTROL: begin
                     psel   <= 1'b1;
                     pwrite <= 1'b1;
                     paddr  <= ADDR_CONTROL;
-                    pwdata <= {8'd0, BIAS_WAIT_DEFAULT, 6'd0, PROP_W_DEFAULT, 3'd0, ndiv};
+                    pwdata <= {prdata[31:5], ndiv};
                     next   <= NEXT_PRESET;
                 end
                 NEXT_PRESET: begin

@@ -6,21 +6,17 @@
 
 namespace gcmodel {
 
-namespace {
-
-constexpr double kPropWeightAtReset = 0.5;
-
-}  // namespace
-
 Dco::Dco(const DcoTable& table, const Parameters& parameters)
     : table_(table),
-      prop_step_hz_(parameters.prop_step_hz),
+      prop_cell_hz_(parameters.prop_cells()),
       lag_s_(parameters.lag_s),
       carry_kick_s_(parameters.carry_kick_s) {}
 
 double Dco::code_frequency(const Codes& codes) const {
-  const double weight = 0.25 * (codes.prop_w & 1) + 0.5 * ((codes.prop_w >> 1) & 1);
-  const double prop = codes.prop_up ? prop_step_hz_ * weight / kPropWeightAtReset : 0.0;
+  double prop = 0;
+  if (codes.prop_up)
+    for (int cell = 0; cell < 4; ++cell)
+      if (codes.prop_w >> cell & 1) prop += prop_cell_hz_[cell];
   return table_.frequency(codes.band, codes.fine) + prop;
 }
 

@@ -1,6 +1,7 @@
 // Oscillator phase
 #pragma once
 
+#include <array>
 #include <optional>
 
 #include "dco_table.h"
@@ -13,7 +14,7 @@ struct Codes {
   int band = 32;
   int fine = 128;
   bool prop_up = false;
-  int prop_w = 2;
+  int prop_w = 8;
   int msel = 1;
   int swallow = 3;
 
@@ -52,7 +53,7 @@ class Dco {
 
  private:
   const DcoTable& table_;
-  double prop_step_hz_;
+  std::array<double, 4> prop_cell_hz_;
   double lag_s_;
   double carry_kick_s_;
 

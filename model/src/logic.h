@@ -54,9 +54,15 @@ constexpr std::uint32_t kCommand = 0x0C;
 constexpr std::uint32_t kStatus = 0x10;
 constexpr std::uint32_t kIntegral = 0x14;
 
-constexpr std::uint32_t control(int ndiv, int prop_w = 2, int bias_wait = 32) {
-  return static_cast<std::uint32_t>(ndiv & 0x1F) | static_cast<std::uint32_t>(prop_w & 3) << 8 |
-         static_cast<std::uint32_t>(bias_wait & 0xFF) << 16;
+// prop_w is the proportional weight in eighths of a fine LSB; ki_track shifts the tracking Ki
+// down from 1/32 LSB
+constexpr int kPropWeightReset = 8;
+constexpr int kKiTrackReset = 0;
+
+constexpr std::uint32_t control(int ndiv, int prop_w = kPropWeightReset, int bias_wait = 32,
+                                int ki_track = kKiTrackReset) {
+  return static_cast<std::uint32_t>(ndiv & 0x1F) | static_cast<std::uint32_t>(prop_w & 0xF) << 8 |
+         static_cast<std::uint32_t>(ki_track & 3) << 12 | static_cast<std::uint32_t>(bias_wait & 0xFF) << 16;
 }
 
 constexpr std::uint32_t preset(int band, int fine, int gear) {

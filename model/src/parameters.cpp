@@ -95,7 +95,8 @@ Parameters parse_parameters(std::istream& input, const std::string& source) {
     const std::string value = trim(text.substr(equals + 1));
     if (key.empty()) line.fail("no key before '='");
     if (value.empty()) line.fail(key + ": no value");
-    const bool known = key == "corner" || key == "ndiv" || key == "dco_point" || numbers.count(key);
+    const bool known =
+        key == "corner" || key == "ndiv" || key == "dco_point" || key == "prop_cell_hz" || numbers.count(key);
     if (!known) line.fail("unknown key '" + key + "'");
     if (key != "dco_point" && seen.count(key))
       line.fail(key + " is given twice (first on line " + std::to_string(seen[key]) + ")");
@@ -121,6 +122,16 @@ Parameters parse_parameters(std::istream& input, const std::string& source) {
         line.fail("dco_point: band " + band + " code " + code + " is given twice (first on line " +
                   std::to_string(where.first->second) + ")");
       found.dco_points.push_back(point);
+    } else if (key == "prop_cell_hz") {
+      std::istringstream words(value);
+      std::string cell[4], extra;
+      if (!(words >> cell[0] >> cell[1] >> cell[2] >> cell[3]) || (words >> extra))
+        line.fail("prop_cell_hz: expected four steps, the 1/8, 1/4, 1/2 and 1 LSB cells'");
+      for (int index = 0; index < 4; ++index) {
+        found.prop_cell_hz[index] = line.number("prop_cell_hz", cell[index]);
+        if (found.prop_cell_hz[index] < 0) line.fail("prop_cell_hz: a step must not be negative");
+      }
+      found.prop_cells_given = true;
     } else {
       *numbers.at(key) = line.number(key, value);
     }

@@ -1,6 +1,7 @@
 // Model parameter file
 #pragma once
 
+#include <array>
 #include <istream>
 #include <stdexcept>
 #include <string>
@@ -25,7 +26,11 @@ struct Parameters {
   int ndiv = 0;
   double reference_hz = 0;
   std::vector<DcoPoint> dco_points;
-  double prop_step_hz = 0;          // at prop_w = 2'b10
+  double prop_step_hz = 0;          // at prop_w = 4'b1000, one LSB
+  // Steps of the cells of weight 1/8, 1/4, 1/2 and 1 LSB; binary scalings of prop_step_hz
+  // where the file gives no prop_cell_hz
+  std::array<double, 4> prop_cell_hz{};
+  bool prop_cells_given = false;
   double lag_s = 0;
   double carry_kick_s = 0;          // positive moves output edges earlier
   double code_delay_s = 0;
@@ -39,6 +44,11 @@ struct Parameters {
   bool noise_given = false;         // the three noise keys, which only noiseless runs may go without
 
   double reference_period() const { return 1.0 / reference_hz; }
+
+  std::array<double, 4> prop_cells() const {
+    if (prop_cells_given) return prop_cell_hz;
+    return {prop_step_hz / 8, prop_step_hz / 4, prop_step_hz / 2, prop_step_hz};
+  }
 };
 
 Parameters parse_parameters(std::istream& input, const std::string& source);

@@ -714,7 +714,7 @@ void refused_case(const Parameters& parameters, const LogicFactory& factory, std
   const Write refused[] = {
       {"N 12", registers::kControl, registers::control(12)},
       {"N 20", registers::kControl, registers::control(20)},
-      {"bias_wait 0", registers::kControl, registers::control(parameters.ndiv, 2, 0)},
+      {"bias_wait 0", registers::kControl, registers::control(parameters.ndiv, registers::kPropWeightReset, 0)},
       {"band 64", registers::kPreset, registers::preset(64, 128, 0)},
       {"gear 5", registers::kPreset, registers::preset(40, 128, 5)},
       {"an integral of 2^18", registers::kPresetIntegral, 1u << 18},
@@ -734,7 +734,7 @@ void refused_case(const Parameters& parameters, const LogicFactory& factory, std
   checks.expect(loop.write(registers::kPreset, registers::preset(kBandTop, 255, kGearTrack)),
                 "PRESET refused band 63, code 255, gear 4");
   checks.expect(loop.write(registers::kPresetIntegral, (1u << 18) - 1), "PRESET_INTEGRAL refused 2^18 - 1");
-  checks.expect(loop.write(registers::kControl, registers::control(parameters.ndiv, 2, 255)),
+  checks.expect(loop.write(registers::kControl, registers::control(parameters.ndiv, registers::kPropWeightReset, 255)),
                 "CONTROL refused bias_wait 255");
   checks.expect((loop.peek(registers::kStatus) & registers::kRefusedBit) == 0, "an accepted write set STATUS.refused");
   harness.run(64);
@@ -835,6 +835,7 @@ Parameters scaled_ring(const Parameters& parameters, double factor) {
   Parameters scaled = parameters;
   for (DcoPoint& point : scaled.dco_points) point.hertz *= factor;
   scaled.prop_step_hz *= factor;
+  for (double& cell : scaled.prop_cell_hz) cell *= factor;
   return scaled;
 }
 

@@ -26,7 +26,7 @@ Parameters hand_parameters() {
   return parameters;
 }
 
-Codes codes_at(int band, int fine, bool prop_up = false, int prop_w = 2) {
+Codes codes_at(int band, int fine, bool prop_up = false, int prop_w = 8) {
   Codes codes;
   codes.band = band;
   codes.fine = fine;
@@ -131,15 +131,30 @@ TEST(Dco, BandSwitchIsImmediate) {
 }
 
 TEST(Dco, ProportionalStepFollowsItsWeight) {
-  announce("prop_up adds prop_step_hz at prop_w 2'b10, half at 2'b01 and 1.5 times at 2'b11");
+  announce("prop_up adds prop_step_hz at prop_w 8, an eighth at 1, 3/8 at 3 and 15/8 at 15");
   const Parameters parameters = hand_parameters();
   const DcoTable table(parameters.dco_points);
   const Dco dco(table, parameters);
   const double base = table.frequency(10, 100);
-  EXPECT_NEAR(dco.code_frequency(codes_at(10, 100, true, 2)) - base, 0.8e6, 1e-3);
-  EXPECT_NEAR(dco.code_frequency(codes_at(10, 100, true, 1)) - base, 0.4e6, 1e-3);
-  EXPECT_NEAR(dco.code_frequency(codes_at(10, 100, true, 3)) - base, 1.2e6, 1e-3);
-  EXPECT_NEAR(dco.code_frequency(codes_at(10, 100, false, 3)) - base, 0, 1e-3);
+  EXPECT_NEAR(dco.code_frequency(codes_at(10, 100, true, 8)) - base, 0.8e6, 1e-3);
+  EXPECT_NEAR(dco.code_frequency(codes_at(10, 100, true, 1)) - base, 0.1e6, 1e-3);
+  EXPECT_NEAR(dco.code_frequency(codes_at(10, 100, true, 3)) - base, 0.3e6, 1e-3);
+  EXPECT_NEAR(dco.code_frequency(codes_at(10, 100, true, 15)) - base, 1.5e6, 1e-3);
+  EXPECT_NEAR(dco.code_frequency(codes_at(10, 100, false, 15)) - base, 0, 1e-3);
+}
+
+TEST(Dco, ProportionalCellsTakeTheirOwnSteps) {
+  announce("with prop_cell_hz given, each weight bit adds its own cell's measured step");
+  Parameters parameters = hand_parameters();
+  parameters.prop_cell_hz = {0.11e6, 0.19e6, 0.42e6, 0.8e6};
+  parameters.prop_cells_given = true;
+  const DcoTable table(parameters.dco_points);
+  const Dco dco(table, parameters);
+  const double base = table.frequency(10, 100);
+  EXPECT_NEAR(dco.code_frequency(codes_at(10, 100, true, 1)) - base, 0.11e6, 1e-3);
+  EXPECT_NEAR(dco.code_frequency(codes_at(10, 100, true, 2)) - base, 0.19e6, 1e-3);
+  EXPECT_NEAR(dco.code_frequency(codes_at(10, 100, true, 5)) - base, 0.53e6, 1e-3);
+  EXPECT_NEAR(dco.code_frequency(codes_at(10, 100, true, 12)) - base, 1.22e6, 1e-3);
 }
 
 TEST(Dco, CarryKickMovesEdgesEarlier) {

@@ -53,7 +53,7 @@ class StandInLogic : public Logic {
     LogicOutputs outputs;
     outputs.band = band_;
     outputs.fine = fine_;
-    outputs.prop_w = 2;
+    outputs.prop_w = 8;
     outputs.prop_up = prop_up_;
     outputs.msel = msel_;
     outputs.swallow = swallow_;
