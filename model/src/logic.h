@@ -58,8 +58,9 @@ constexpr std::uint32_t kIntegral = 0x14;
 // down from 1/32 LSB
 constexpr int kPropWeightReset = 8;
 constexpr int kKiTrackReset = 0;
+constexpr int kBiasWaitReset = 32;
 
-constexpr std::uint32_t control(int ndiv, int prop_w = kPropWeightReset, int bias_wait = 32,
+constexpr std::uint32_t control(int ndiv, int prop_w = kPropWeightReset, int bias_wait = kBiasWaitReset,
                                 int ki_track = kKiTrackReset) {
   return static_cast<std::uint32_t>(ndiv & 0x1F) | static_cast<std::uint32_t>(prop_w & 0xF) << 8 |
          static_cast<std::uint32_t>(ki_track & 3) << 12 | static_cast<std::uint32_t>(bias_wait & 0xFF) << 16;

@@ -20,14 +20,16 @@ namespace {
 
 const char* kUsage =
     "usage: gcmodel COMMAND PARAMS [options]\n"
-    "  relock PARAMS [--ndiv N] [--phases 64] [--seed S]\n"
-    "  cold   PARAMS [--ndiv N] [--offset-pct X] [--seed S]\n"
-    "  noise  PARAMS [--seed S] [--cycles C]\n"
-    "  step   PARAMS --band B --fine F --integral I --gear G --start-s X --cycles C --out FILE\n"
+    "  relock PARAMS [--ndiv N] [--phases 64] [--seed S] [GAINS]\n"
+    "  cold   PARAMS [--ndiv N] [--offset-pct X] [--seed S] [GAINS]\n"
+    "  noise  PARAMS [--seed S] [--cycles C] [GAINS]\n"
+    "  step   PARAMS --band B --fine F --integral I --gear G --start-s X --cycles C --out FILE [GAINS]\n"
     "         [--step-at K --step-s S]  the reference steps S seconds later from cycle K on\n"
     "         [--decisions BITS]  the detector's decisions, 1 for early, one a cycle from the load's\n"
     "                             edge on, which sets the proportional cell through cycle 0\n"
     "  scenarios PARAMS [--case NAME] [--seed S]\n"
+    "GAINS are --prop-w W, the tracking proportional weight in eighths of a fine LSB (1 to 15,\n"
+    "default 8), and --ki-track K, which sets the tracking Ki to 1/32 LSB >> K (0 to 3, default 0).\n"
     "PARAMS is the model's parameter file. Exit status 2 is a bad file or argument,\n"
     "1 a run that failed. The scenarios exit 0 with failed checks and print how many.\n";
 
@@ -82,6 +84,13 @@ class Options {
   std::map<std::string, std::string> values_;
 };
 
+Gains gains_from(const Options& options) {
+  Gains gains;
+  gains.prop_w = static_cast<int>(options.integer("--prop-w", registers::kPropWeightReset, 1, 15));
+  gains.ki_track = static_cast<int>(options.integer("--ki-track", registers::kKiTrackReset, 0, 3));
+  return gains;
+}
+
 void print(const char* name, double value) { std::printf("%s = %.6g\n", name, value); }
 void print(const char* name, long value) { std::printf("%s = %ld\n", name, value); }
 
@@ -97,7 +106,7 @@ int relock_command(const Parameters& parameters, const Options& options) {
   const double period_us = parameters.reference_period() * 1e6;
 
   progress("relock at N = " + std::to_string(ndiv) + " over " + std::to_string(phases) + " start phases, noise on");
-  const RelockResult result = relock(parameters, make_gc_logic, ndiv, phases, kRelockLimit, seed, progress);
+  const RelockResult result = relock(parameters, make_gc_logic, ndiv, phases, kRelockLimit, seed, progress, gains_from(options));
   print("preset_band", static_cast<long>(result.preset.band));
   print("preset_fine", static_cast<long>(result.preset.fine));
   print("relock_us", result.worst_cycles * period_us);
@@ -116,7 +125,7 @@ int cold_command(const Parameters& parameters, const Options& options) {
   char line[96];
   std::snprintf(line, sizeof line, "cold start at N = %d with the ring %+g %% off, noise on", ndiv, offset * 100);
   progress(line);
-  const ColdResult result = cold_start(parameters, make_gc_logic, ndiv, offset, kColdLimit, seed, progress);
+  const ColdResult result = cold_start(parameters, make_gc_logic, ndiv, offset, kColdLimit, seed, progress, gains_from(options));
   if (result.locked) print("cold_start_us", result.cycles * parameters.reference_period() * 1e6);
   print("cold_cycles", result.cycles);
   print("band", static_cast<long>(result.band));
@@ -138,7 +147,7 @@ int noise_command(const Parameters& parameters, const Options& options) {
   const auto seed = static_cast<std::uint64_t>(options.integer("--seed", 1, 0, 1L << 40));
 
   progress("noise run, every figure an estimate from the parameter file's noise");
-  const NoiseResult result = noise_run(parameters, make_gc_logic, settings, seed, progress);
+  const NoiseResult result = noise_run(parameters, make_gc_logic, settings, seed, progress, gains_from(options));
   for (std::size_t index = 0; index < result.tone_hz.size(); ++index) {
     char line[96];
     std::snprintf(line, sizeof line, "transfer at %.4g MHz: %+.2f dB", result.tone_hz[index] * 1e-6,
@@ -187,6 +196,7 @@ int step_command(const Parameters& parameters, const Options& options) {
       throw UsageError("option --decisions takes one 0 or 1 a cycle, at most one more than --cycles");
     for (const char bit : bits) settings.decisions.push_back(bit == '1');
   }
+  settings.gains = gains_from(options);
   const std::string path = options.text("--out");
   std::ofstream out(path);
   if (!out) throw UsageError("cannot write " + path);
@@ -246,10 +256,11 @@ int main(int argc, char** argv) {
   const std::string path = argv[2];
   try {
     const std::map<std::string, std::set<std::string>> allowed{
-        {"relock", {"--ndiv", "--phases", "--seed"}},
-        {"cold", {"--ndiv", "--offset-pct", "--seed"}},
-        {"noise", {"--seed", "--cycles"}},
-        {"step", {"--band", "--fine", "--integral", "--gear", "--start-s", "--cycles", "--out", "--step-at", "--step-s", "--decisions"}},
+        {"relock", {"--ndiv", "--phases", "--seed", "--prop-w", "--ki-track"}},
+        {"cold", {"--ndiv", "--offset-pct", "--seed", "--prop-w", "--ki-track"}},
+        {"noise", {"--seed", "--cycles", "--prop-w", "--ki-track"}},
+        {"step", {"--band", "--fine", "--integral", "--gear", "--start-s", "--cycles", "--out", "--step-at", "--step-s",
+                  "--decisions", "--prop-w", "--ki-track"}},
         {"scenarios", {"--case", "--seed"}},
     };
     const auto found = allowed.find(command);

@@ -34,14 +34,15 @@ Preset preset_for(const Parameters& parameters, int ndiv) {
 }
 
 std::unique_ptr<Loop> start_loop(const Parameters& parameters, const LogicFactory& factory, std::uint64_t seed,
-                                 bool noise, int ndiv) {
+                                 bool noise, int ndiv, const Gains& gains) {
   auto loop = std::make_unique<Loop>(parameters, factory(), seed);
   loop->set_noise(noise);
   loop->set_reset(true);
   loop->run(kResetCycles);
   loop->set_reset(false);
   loop->run(kSynchroniserCycles);
-  require_write(*loop, registers::kControl, registers::control(ndiv), "CONTROL");
+  require_write(*loop, registers::kControl,
+                registers::control(ndiv, gains.prop_w, registers::kBiasWaitReset, gains.ki_track), "CONTROL");
   return loop;
 }
 
@@ -54,7 +55,7 @@ long load_preset(Loop& loop, const Preset& preset, int gear) {
 }
 
 RelockResult relock(const Parameters& parameters, const LogicFactory& factory, int ndiv, int phases,
-                    long limit_cycles, std::uint64_t seed, const Progress& progress) {
+                    long limit_cycles, std::uint64_t seed, const Progress& progress, const Gains& gains) {
   RelockResult result;
   result.preset = preset_for(parameters, ndiv);
   const double period = parameters.reference_period();
@@ -62,7 +63,7 @@ RelockResult relock(const Parameters& parameters, const LogicFactory& factory, i
 
   for (int phase = 0; phase < phases; ++phase) {
     // Load the presets, then place fb's edge at this phase of the reference
-    auto loop = start_loop(parameters, factory, seed + phase, true, ndiv);
+    auto loop = start_loop(parameters, factory, seed + phase, true, ndiv, gains);
     const long loaded = load_preset(*loop, result.preset, kAcquireGearFirst);
     loop->place(result.preset.band, result.preset.fine, period * phase / phases);
 
@@ -90,8 +91,8 @@ RelockResult relock(const Parameters& parameters, const LogicFactory& factory, i
 }
 
 ColdResult cold_start(const Parameters& parameters, const LogicFactory& factory, int ndiv, double offset,
-                      long limit_cycles, std::uint64_t seed, const Progress& progress) {
-  auto loop = start_loop(parameters, factory, seed, true, ndiv);
+                      long limit_cycles, std::uint64_t seed, const Progress& progress, const Gains& gains) {
+  auto loop = start_loop(parameters, factory, seed, true, ndiv, gains);
   loop->set_frequency_offset(offset);
 
   // Raise en and run to lock or to a failed calibration
@@ -114,13 +115,13 @@ ColdResult cold_start(const Parameters& parameters, const LogicFactory& factory,
 }
 
 NoiseResult noise_run(const Parameters& parameters, const LogicFactory& factory, const NoiseSettings& settings,
-                      std::uint64_t seed, const Progress& progress) {
+                      std::uint64_t seed, const Progress& progress, const Gains& gains) {
   NoiseResult result;
   const Preset preset = preset_for(parameters, parameters.ndiv);
   const double period = parameters.reference_period();
 
   // Preset and lock
-  auto loop = start_loop(parameters, factory, seed, true, parameters.ndiv);
+  auto loop = start_loop(parameters, factory, seed, true, parameters.ndiv, gains);
   const long loaded = load_preset(*loop, preset, kAcquireGearFirst);
   loop->place(preset.band, preset.fine, 0.5 * period);
   loop->run(settings.lock_limit, [](const Cycle& cycle) { return cycle.locked; });
@@ -163,7 +164,7 @@ NoiseResult noise_run(const Parameters& parameters, const LogicFactory& factory,
 }
 
 std::vector<Cycle> step_run(const Parameters& parameters, const LogicFactory& factory, const StepSettings& settings) {
-  auto loop = start_loop(parameters, factory, 1, false, parameters.ndiv);
+  auto loop = start_loop(parameters, factory, 1, false, parameters.ndiv, settings.gains);
   load_preset(*loop, settings.preset, settings.gear);
 
   // Let the codes come out on the edge after the load, so that cycle 0 is the first decision. The given

@@ -23,6 +23,12 @@ class RunError : public std::runtime_error {
 using LogicFactory = std::function<std::unique_ptr<Logic>()>;
 using Progress = std::function<void(const std::string&)>;
 
+// Tracking gains as written to CONTROL
+struct Gains {
+  int prop_w = registers::kPropWeightReset;  // eighths of a fine LSB, 1 to 15
+  int ki_track = registers::kKiTrackReset;   // Ki = 1/32 LSB >> ki_track
+};
+
 struct Preset {
   int band = 0;
   int fine = 0;
@@ -34,7 +40,7 @@ Preset preset_for(const Parameters& parameters, int ndiv);
 
 // A loop out of reset with CONTROL written (ndiv, the gains at reset, bias_wait 32), en still low
 std::unique_ptr<Loop> start_loop(const Parameters& parameters, const LogicFactory& factory, std::uint64_t seed,
-                                 bool noise, int ndiv);
+                                 bool noise, int ndiv, const Gains& gains = {});
 
 // Write PRESET, PRESET_INTEGRAL and COMMAND.load with en high; returns the cycle whose edge loaded them
 long load_preset(Loop& loop, const Preset& preset, int gear);
@@ -48,7 +54,7 @@ struct RelockResult {
 };
 
 RelockResult relock(const Parameters& parameters, const LogicFactory& factory, int ndiv, int phases,
-                    long limit_cycles, std::uint64_t seed, const Progress& progress);
+                    long limit_cycles, std::uint64_t seed, const Progress& progress, const Gains& gains = {});
 
 struct ColdResult {
   bool locked = false;
@@ -60,7 +66,7 @@ struct ColdResult {
 };
 
 ColdResult cold_start(const Parameters& parameters, const LogicFactory& factory, int ndiv, double offset,
-                      long limit_cycles, std::uint64_t seed, const Progress& progress);
+                      long limit_cycles, std::uint64_t seed, const Progress& progress, const Gains& gains = {});
 
 struct NoiseResult {
   long lock_cycles = 0;
@@ -83,7 +89,7 @@ struct NoiseSettings {
 };
 
 NoiseResult noise_run(const Parameters& parameters, const LogicFactory& factory, const NoiseSettings& settings,
-                      std::uint64_t seed, const Progress& progress);
+                      std::uint64_t seed, const Progress& progress, const Gains& gains = {});
 
 struct StepSettings {
   Preset preset;
@@ -93,6 +99,7 @@ struct StepSettings {
   long step_cycle = -1;  // the reference steps later by step_s from this cycle on; none if negative
   double step_s = 0.0;
   std::vector<bool> decisions;  // these replace the detector's decisions from the load's edge on, one a cycle
+  Gains gains;
 };
 
 // Noiseless; the cycles start at the first regular reference edge
