@@ -68,7 +68,7 @@ def gcmodel(*arguments):
 
 
 def run_model(parameters, corner):
-    """Relock over start phases at both ends of N and at the corner's N, and a cold start"""
+    """Relock over start phases at both ends of N and at the corner's N, a cold start, and the noise run"""
     worst = 0.0
     for ratio in sorted(set(RELOCK_RATIOS + (corner.ndiv,))):
         figures = gcmodel("relock", parameters, "--ndiv", ratio, "--phases", 64)
@@ -84,9 +84,10 @@ def run_model(parameters, corner):
           f"cal_fail {cold.get('cal_fail')}", flush=True)
     print(f"cold_start_us = {float(cold['cold_start_us']):.4f}")
     noise = gcmodel("noise", parameters)
-    print("model: rj_ps and bw_mhz are estimates from the ring's simulated sensitivities and device noise", flush=True)
-    print(f"rj_ps = {float(noise['rj_ps']):.4f}")
-    print(f"bw_mhz = {float(noise['bw_mhz']):.4f}")
+    print("model: rj_ps, tj_ps and bw_mhz are estimates from the ring's simulated sensitivities and device noise, "
+          "and dj_model_pp_ps and lc_spur_dbc come from the noiseless twin (deterministic)", flush=True)
+    for name in ("rj_ps", "tj_ps", "dj_model_pp_ps", "lc_spur_dbc", "bw_mhz"):
+        print(f"{name} = {float(noise[name]):.4f}")
 
 
 def preset_code(table, band, target):

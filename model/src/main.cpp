@@ -146,10 +146,14 @@ int noise_command(const Parameters& parameters, const Options& options) {
   settings.cycles = options.integer("--cycles", kNoiseLeast, kNoiseLeast, 1L << 24);
   const auto seed = static_cast<std::uint64_t>(options.integer("--seed", 1, 0, 1L << 40));
 
-  progress("noise run, every figure an estimate from the parameter file's noise");
+  progress("noise run with its noiseless twin, both from one seed, start, gains and tones");
+  const auto started = std::chrono::steady_clock::now();
   const NoiseResult result = noise_run(parameters, make_gc_logic, settings, seed, progress, gains_from(options));
+  const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+  char line[200];
+  std::snprintf(line, sizeof line, "three records in %.1f s", wall);
+  progress(line);
   for (std::size_t index = 0; index < result.tone_hz.size(); ++index) {
-    char line[96];
     std::snprintf(line, sizeof line, "transfer at %.4g MHz: %+.2f dB", result.tone_hz[index] * 1e-6,
                   20 * std::log10(result.gain[index]));
     progress(line);
@@ -160,11 +164,44 @@ int noise_command(const Parameters& parameters, const Options& options) {
     std::fprintf(stderr, "gcmodel: locked fell during the noisy run\n");
     return 1;
   }
-  print("rj_ps", result.rj_s * 1e12);
+  if (!result.twin_held) {
+    std::fprintf(stderr, "gcmodel: locked fell during a noiseless run\n");
+    return 1;
+  }
+
+  // Random and total jitter, estimates
+  const JitterSplit& jitter = result.jitter;
+  progress("tj_ps, an estimate: jitter of the noisy run from 10 kHz to 30 MHz, tones removed");
+  print("tj_ps", jitter.total_s * 1e12);
+  std::snprintf(line, sizeof line,
+                "rj_ps, an estimate: the random part by power subtraction, sqrt(tj^2 - dj_rms^2), where dj_rms = "
+                "%.4g ps is the noiseless twin's jitter over the same band, tones removed alike",
+                jitter.deterministic_s * 1e12);
+  progress(line);
+  if (jitter.total_s < jitter.deterministic_s)
+    progress("rj_ps: the noisy run reads less jitter than its noiseless twin, so the random part is taken as 0");
+  print("rj_ps", jitter.random_s * 1e12);
+
+  // Limit cycle, deterministic
+  std::snprintf(line, sizeof line,
+                "dj_model_pp_ps, deterministic: worst %zu-cycle peak to peak of the noiseless time error "
+                "over %ld cycles without tones",
+                kDjSpan, result.cycles);
+  progress(line);
+  print("dj_model_pp_ps", result.dj_pp_s * 1e12);
+  std::snprintf(line, sizeof line,
+                "lc_spur_dbc, deterministic: largest spur off the reference, a %.3g ps tone at %.4g MHz offset in "
+                "the noiseless time error without tones",
+                result.spur.amplitude_s * 1e12, result.spur.hertz * 1e-6);
+  progress(line);
+  print("lc_spur_dbc", result.spur_dbc);
+
+  // Bandwidth, an estimate
   if (std::isnan(result.bandwidth_hz)) {
     std::fprintf(stderr, "gcmodel: the jitter transfer does not cross -3 dB on its tone grid\n");
     return 1;
   }
+  progress("bw_mhz, an estimate: -3 dB point of the noisy run's jitter transfer");
   print("bw_mhz", result.bandwidth_hz * 1e-6);
   return 0;
 }

@@ -21,6 +21,13 @@ void require_write(Loop& loop, std::uint32_t address, std::uint32_t value, const
   if (!loop.write(address, value)) throw RunError(std::string("the logic refused the write of ") + name);
 }
 
+struct Record {
+  long lock_cycles = 0;
+  bool held = true;
+  std::vector<double> output;
+  std::vector<double> input;
+};
+
 }  // namespace
 
 Preset preset_for(const Parameters& parameters, int ndiv) {
@@ -53,6 +60,47 @@ long load_preset(Loop& loop, const Preset& preset, int gear) {
   require_write(loop, registers::kCommand, registers::kLoad, "COMMAND");
   return loop.last_cycle().index;
 }
+
+namespace {
+
+// Lock from the presets with fb placed half a period off, add the tones, settle, and record
+// the output's time error and the tones' share of the reference once a cycle
+Record locked_record(const Parameters& parameters, const LogicFactory& factory, const NoiseSettings& settings,
+                     std::uint64_t seed, bool noise, const std::vector<double>& tone_hz, const Gains& gains,
+                     const std::string& name, const Progress& progress) {
+  const Preset preset = preset_for(parameters, parameters.ndiv);
+
+  // Preset and lock
+  auto loop = start_loop(parameters, factory, seed, noise, parameters.ndiv, gains);
+  const long loaded = load_preset(*loop, preset, kAcquireGearFirst);
+  loop->place(preset.band, preset.fine, 0.5 * parameters.reference_period());
+  loop->run(settings.lock_limit, [](const Cycle& cycle) { return cycle.locked; });
+  if (!loop->last_cycle().locked)
+    throw RunError("the " + name + " did not lock within " + std::to_string(settings.lock_limit) +
+                   " cycles of the preset");
+  Record record;
+  record.lock_cycles = loop->last_cycle().index - loaded;
+  if (progress) progress(name + " locked " + std::to_string(record.lock_cycles) + " cycles after the preset");
+
+  // Add the tones and settle
+  for (const double hertz : tone_hz) loop->add_reference_tone(hertz, settings.tone_amplitude_s);
+  loop->run(settings.settle_cycles);
+
+  // Record each cycle
+  record.output.reserve(settings.cycles);
+  record.input.reserve(settings.cycles);
+  loop->set_observer([&record](const Cycle& cycle) {
+    record.output.push_back(cycle.output_s);
+    record.input.push_back(cycle.reference_modulation_s);
+    record.held = record.held && cycle.locked;
+  });
+  if (progress) progress("recording " + std::to_string(settings.cycles) + " cycles of the " + name);
+  loop->run(settings.cycles);
+  loop->set_observer(nullptr);
+  return record;
+}
+
+}  // namespace
 
 RelockResult relock(const Parameters& parameters, const LogicFactory& factory, int ndiv, int phases,
                     long limit_cycles, std::uint64_t seed, const Progress& progress, const Gains& gains) {
@@ -116,50 +164,39 @@ ColdResult cold_start(const Parameters& parameters, const LogicFactory& factory,
 
 NoiseResult noise_run(const Parameters& parameters, const LogicFactory& factory, const NoiseSettings& settings,
                       std::uint64_t seed, const Progress& progress, const Gains& gains) {
+  if (settings.cycles < kDjLeastCycles)
+    throw RunError("a noise run records at least " + std::to_string(kDjLeastCycles) + " cycles");
   NoiseResult result;
-  const Preset preset = preset_for(parameters, parameters.ndiv);
-  const double period = parameters.reference_period();
-
-  // Preset and lock
-  auto loop = start_loop(parameters, factory, seed, true, parameters.ndiv, gains);
-  const long loaded = load_preset(*loop, preset, kAcquireGearFirst);
-  loop->place(preset.band, preset.fine, 0.5 * period);
-  loop->run(settings.lock_limit, [](const Cycle& cycle) { return cycle.locked; });
-  if (!loop->last_cycle().locked)
-    throw RunError("the loop did not lock within " + std::to_string(settings.lock_limit) + " cycles of the preset");
-  result.lock_cycles = loop->last_cycle().index - loaded;
-  if (progress) progress("locked " + std::to_string(result.lock_cycles) + " cycles after the preset");
-
-  // Modulate the reference with small tones and settle
   result.tone_hz = tone_grid(settings.tone_low_hz, settings.tone_high_hz, settings.tones, parameters.reference_hz,
                              static_cast<std::size_t>(settings.cycles));
-  for (const double hertz : result.tone_hz) loop->add_reference_tone(hertz, settings.tone_amplitude_s);
-  loop->run(settings.settle_cycles);
+  const double sample_hz = parameters.reference_hz;
 
-  // Record the output's time error each cycle
-  std::vector<double> output, input;
-  output.reserve(settings.cycles);
-  input.reserve(settings.cycles);
-  result.held = true;
-  loop->set_observer([&](const Cycle& cycle) {
-    output.push_back(cycle.output_s);
-    input.push_back(cycle.reference_modulation_s);
-    result.held = result.held && cycle.locked;
-  });
-  if (progress) progress("recording " + std::to_string(settings.cycles) + " noisy cycles");
-  loop->run(settings.cycles);
-  loop->set_observer(nullptr);
-  result.cycles = static_cast<long>(output.size());
+  // Record the noisy run, its noiseless twin, and the twin again without the tones
+  Record noisy =
+      locked_record(parameters, factory, settings, seed, true, result.tone_hz, gains, "noisy run", progress);
+  Record twin =
+      locked_record(parameters, factory, settings, seed, false, result.tone_hz, gains, "noiseless twin", progress);
+  const Record quiet =
+      locked_record(parameters, factory, settings, seed, false, {}, gains, "noiseless run without tones", progress);
+  result.lock_cycles = noisy.lock_cycles;
+  result.cycles = static_cast<long>(noisy.output.size());
+  result.held = noisy.held;
+  result.twin_held = twin.held && quiet.held;
 
-  // Jitter transfer at each tone, then the jitter without them
+  // Jitter transfer at each tone, then take the tones out of both toned records alike
   for (const double hertz : result.tone_hz) {
-    const auto ratio = tone_amplitude(output, parameters.reference_hz, hertz) /
-                       tone_amplitude(input, parameters.reference_hz, hertz);
+    const auto ratio = tone_amplitude(noisy.output, sample_hz, hertz) / tone_amplitude(noisy.input, sample_hz, hertz);
     result.gain.push_back(std::abs(ratio));
-    remove_tone(output, parameters.reference_hz, hertz);
+    remove_tone(noisy.output, sample_hz, hertz);
+    remove_tone(twin.output, sample_hz, hertz);
   }
   result.bandwidth_hz = corner_frequency(result.tone_hz, result.gain);
-  result.rj_s = integrated_jitter(output, parameters.reference_hz, kJitterLow, kJitterHigh);
+  result.jitter = split_jitter(noisy.output, twin.output, sample_hz, kJitterLow, kJitterHigh);
+
+  // Deterministic jitter and the largest spur from the record without tones
+  result.dj_pp_s = worst_peak_to_peak(quiet.output, kDjSpan);
+  result.spur = largest_tone(quiet.output, sample_hz, {});
+  result.spur_dbc = sideband_dbc(parameters.ndiv * parameters.reference_hz, result.spur.amplitude_s);
   return result;
 }
 

@@ -8,6 +8,7 @@
 #include <string>
 #include <vector>
 
+#include "jitter.h"
 #include "logic.h"
 #include "loop.h"
 #include "parameters.h"
@@ -68,15 +69,24 @@ struct ColdResult {
 ColdResult cold_start(const Parameters& parameters, const LogicFactory& factory, int ndiv, double offset,
                       long limit_cycles, std::uint64_t seed, const Progress& progress, const Gains& gains = {});
 
+// The noisy run comes with a noiseless twin from the same seed, start, gains and tones, and a
+// third, noiseless record without the tones for the peak to peak and the spur
 struct NoiseResult {
   long lock_cycles = 0;
   long cycles = 0;
-  bool held = false;           // locked through the whole record
-  double rj_s = 0;             // 10 kHz to 30 MHz, tones removed
+  bool held = false;           // locked through the whole noisy record
+  bool twin_held = false;      // locked through both noiseless records
+  JitterSplit jitter;          // 10 kHz to 30 MHz, tones removed from both toned records
+  double dj_pp_s = 0;          // worst peak to peak over kDjSpan cycles, noiseless without tones
+  Tone spur;                   // largest tone of the noiseless time error without tones
+  double spur_dbc = 0;
   std::vector<double> tone_hz;
   std::vector<double> gain;    // jitter transfer at each tone
   double bandwidth_hz = 0;     // NaN when the transfer does not cross -3 dB on the grid
 };
+
+constexpr std::size_t kDjSpan = 16;
+constexpr long kDjLeastCycles = 2048;
 
 struct NoiseSettings {
   long cycles = 1L << 16;

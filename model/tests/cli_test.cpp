@@ -266,11 +266,30 @@ TEST(Cli, ScenariosEndWithFailuresAndCases) {
 }
 
 TEST(Cli, NoisePrintsJitterAndBandwidth) {
-  announce("the noise run prints an rj and a bandwidth from 2^16 cycles");
+  announce("the noise run prints tj, rj, dj, the spur and a bandwidth from 2^16 cycles, with rj^2 = tj^2 - dj^2 "
+           "and each figure named as an estimate or deterministic");
   const Result result = run("noise " + kTyped + " --seed 3");
   EXPECT_EQ(result.status, 0) << result.error;
   EXPECT_EQ(figure(result, "noise_cycles"), 65536);
-  EXPECT_GT(figure(result, "rj_ps"), 0);
+  const double total = figure(result, "tj_ps");
+  const double random = figure(result, "rj_ps");
+  EXPECT_GT(random, 0);
+  EXPECT_LT(random, total);
+  EXPECT_GT(figure(result, "dj_model_pp_ps"), 0);
+  EXPECT_LT(figure(result, "lc_spur_dbc"), 0);
   EXPECT_GT(figure(result, "bw_mhz"), 0.1);
-  EXPECT_NE(result.output.find("estimate"), std::string::npos);
+  for (const std::string name : {"tj_ps, an estimate", "rj_ps, an estimate", "dj_model_pp_ps, deterministic",
+                                 "lc_spur_dbc, deterministic", "bw_mhz, an estimate", "power subtraction"})
+    EXPECT_NE(result.output.find(name), std::string::npos) << name;
+}
+
+TEST(Cli, NoiselessFiguresDoNotDependOnTheSeed) {
+  announce("seeds 3 and 4 give different rj but the same dj and spur, which come from the noiseless twin");
+  const Result first = run("noise " + kTyped + " --seed 3");
+  const Result second = run("noise " + kTyped + " --seed 4");
+  EXPECT_EQ(first.status, 0) << first.error;
+  EXPECT_EQ(second.status, 0) << second.error;
+  EXPECT_NE(figure(first, "rj_ps"), figure(second, "rj_ps"));
+  EXPECT_EQ(figure(first, "dj_model_pp_ps"), figure(second, "dj_model_pp_ps"));
+  EXPECT_EQ(figure(first, "lc_spur_dbc"), figure(second, "lc_spur_dbc"));
 }

@@ -5,7 +5,9 @@
 
 #include <algorithm>
 #include <cmath>
+#include <iostream>
 #include <memory>
+#include <utility>
 #include <vector>
 
 #include "support.h"
@@ -259,4 +261,45 @@ TEST(Loop, SlipDropsAndAddsFbPulses) {
     changed += dropped.decisions[index] != plain.decisions[index];
   EXPECT_EQ(changed, 2);
   EXPECT_EQ(std::count(dropped.decisions.begin(), dropped.decisions.end(), 0), 2);
+}
+
+namespace {
+
+// Output time error of a proportional loop over 200 cycles
+std::vector<double> proportional_record(const Parameters& parameters, std::uint64_t seed, bool noise) {
+  Loop loop(parameters, std::make_unique<ProportionalLogic>(kN), seed);
+  loop.set_status_polling(false);
+  loop.set_noise(noise);
+  loop.place(0, 128, -37e-12);
+  std::vector<double> record;
+  loop.set_observer([&record](const Cycle& cycle) { record.push_back(cycle.output_s); });
+  loop.run(200);
+  return record;
+}
+
+}  // namespace
+
+TEST(Loop, NoiseOffSilencesEverySource) {
+  announce("with every source at zero seeds 1 and 2 agree to the bit; the ring, the reference and the aperture "
+           "coin, each alone, make them differ with noise on and agree with noise off");
+  Parameters quiet = loop_parameters(-1e6);
+  quiet.prop_step_hz = 2e6;
+  quiet.ring_cycle_jitter_s = 0;
+  quiet.ring_flicker_pn_100k_dbc = -400;
+  quiet.ref_jitter_s = 0;
+  quiet.bbpd_aperture_s = 0;
+
+  EXPECT_EQ(proportional_record(quiet, 1, true), proportional_record(quiet, 2, true));
+
+  Parameters ring = quiet, reference = quiet, aperture = quiet;
+  ring.ring_cycle_jitter_s = 0.1e-12;
+  ring.ring_flicker_pn_100k_dbc = -72;
+  reference.ref_jitter_s = 1e-12;
+  aperture.bbpd_aperture_s = 40e-12;
+  for (const auto& [name, parameters] : {std::pair{"ring", ring}, std::pair{"reference", reference},
+                                         std::pair{"aperture", aperture}}) {
+    std::cout << "  " << name << " alone" << std::endl;
+    EXPECT_NE(proportional_record(parameters, 1, true), proportional_record(parameters, 2, true)) << name;
+    EXPECT_EQ(proportional_record(parameters, 1, false), proportional_record(parameters, 2, false)) << name;
+  }
 }
