@@ -38,6 +38,10 @@ module gc_logic (
     logic [2:0]  state;
     logic [17:0] integral;
     logic [1:0]  gear;
+    logic [3:0]  prop_w_set;
+    logic [1:0]  ki_shift;
+    logic        track_restart;
+    logic        settled;
     logic        filter_clear;
     logic        filter_load;
     logic        filter_run;
@@ -45,8 +49,8 @@ module gc_logic (
     logic [7:0]  load_fine;
     logic [17:0] load_integral;
     logic        quiet_short;
-    logic        quiet_long;
-    logic        run_lost;
+    logic        lock_ok;
+    logic        slipped;
     logic        rail_high;
     logic        rail_low;
     logic [11:0] fb_count;
@@ -92,7 +96,7 @@ module gc_logic (
         .fine            (fine),
         .integral        (integral),
         .ndiv            (ndiv),
-        .prop_w          (prop_w),
+        .prop_w          (prop_w_set),
         .ki_track        (ki_track),
         .bias_wait       (bias_wait),
         .preset_band     (preset_band),
@@ -156,11 +160,21 @@ module gc_logic (
         .rail_low  (rail_low)
     );
 
+    gc_slip_watch u_slip_watch (
+        .clk_ref  (clk_ref),
+        .rst_n    (rst_sync_n),
+        .armed    (locked),
+        .fb_count (fb_count),
+        .slipped  (slipped)
+    );
+
     gc_sequencer u_sequencer (
         .clk_ref           (clk_ref),
         .rst_n             (rst_sync_n),
         .en                (en),
         .bias_wait         (bias_wait),
+        .prop_w_set        (prop_w_set),
+        .ki_set            (ki_track),
         .preset_load       (preset_load),
         .preset_band       (preset_band),
         .preset_fine       (preset_fine),
@@ -168,8 +182,9 @@ module gc_logic (
         .preset_integral   (preset_integral),
         .ndiv_changed      (ndiv_changed),
         .quiet_short       (quiet_short),
-        .quiet_long        (quiet_long),
-        .run_lost          (run_lost),
+        .settled           (settled),
+        .lock_ok           (lock_ok),
+        .slipped           (slipped),
         .rail_high         (rail_high),
         .rail_low          (rail_low),
         .search_busy       (search_busy),
@@ -188,6 +203,9 @@ module gc_logic (
         .state_code        (state),
         .band              (band),
         .gear              (gear),
+        .prop_w            (prop_w),
+        .ki_shift          (ki_shift),
+        .track_restart     (track_restart),
         .locked            (locked),
         .cal_fail          (cal_fail),
         .range_limit       (range_limit),
@@ -204,10 +222,12 @@ module gc_logic (
         .rst_n       (rst_sync_n),
         .clear       (filter_clear || filter_load || !filter_run),
         .sample      (filter_run),
+        .track       (filter_track),
+        .restart     (track_restart),
         .early       (early),
         .quiet_short (quiet_short),
-        .quiet_long  (quiet_long),
-        .run_lost    (run_lost)
+        .settled     (settled),
+        .lock_ok     (lock_ok)
     );
 
     gc_pi_filter u_pi_filter (
@@ -219,7 +239,8 @@ module gc_logic (
         .run           (filter_run),
         .track         (filter_track),
         .gear          (gear),
-        .ki_track      (ki_track),
+        .ki_track      (ki_shift),
+        .prop_w        (prop_w),
         .load_fine     (load_fine),
         .load_integral (load_integral),
         .fine          (fine),

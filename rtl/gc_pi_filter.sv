@@ -10,6 +10,7 @@ module gc_pi_filter (
     input  logic        track,
     input  logic [1:0]  gear,
     input  logic [1:0]  ki_track,
+    input  logic [3:0]  prop_w,
     input  logic [7:0]  load_fine,
     input  logic [17:0] load_integral,
     output logic [7:0]  fine,
@@ -38,12 +39,31 @@ module gc_pi_filter (
     assign ki = track ? (KI_TRACK >> ki_track) : (KI_GEAR0 >> gear);
     assign kp = KP_GEAR0 >> gear;
 
+    logic [3:0]  weight_before;
+    logic [18:0] handover;
+    logic [18:0] integral_moved;
+    logic [17:0] integral_base;
+
+    // Hand a change of the proportional weight over to the integral. On for
+    // half the cycles, the cell's mean moves by half the change in eighths of
+    // an LSB, 64 integral units an eighth.
+    assign handover       = {9'd0, weight_before, 6'd0} - {9'd0, prop_w, 6'd0};
+    assign integral_moved = {1'b0, integral} + handover;
+    always_comb begin
+        if (handover[18] && integral_moved[18])
+            integral_base = 18'd0;
+        else if (!handover[18] && integral_moved[18])
+            integral_base = INTEGRAL_MAX;
+        else
+            integral_base = integral_moved[17:0];
+    end
+
     // Step the integral, clamped to 0 .. 255.999
     always_comb begin
         if (early)
-            integral_next = (integral < ki) ? 18'd0 : integral - ki;
+            integral_next = (integral_base < ki) ? 18'd0 : integral_base - ki;
         else
-            integral_next = (integral > INTEGRAL_MAX - ki) ? INTEGRAL_MAX : integral + ki;
+            integral_next = (integral_base > INTEGRAL_MAX - ki) ? INTEGRAL_MAX : integral_base + ki;
     end
 
     assign coarse = integral_next[17:10];
@@ -88,6 +108,13 @@ module gc_pi_filter (
             integral <= integral_next;
             dither   <= track ? dither_sum[9:0] : '0;
         end
+    end
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            weight_before <= 4'd8;
+        else
+            weight_before <= prop_w;
     end
 
 endmodule

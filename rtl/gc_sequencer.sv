@@ -5,6 +5,8 @@ module gc_sequencer (
     input  logic        rst_n,
     input  logic        en,
     input  logic [7:0]  bias_wait,
+    input  logic [3:0]  prop_w_set,
+    input  logic [1:0]  ki_set,
     input  logic        preset_load,
     input  logic [5:0]  preset_band,
     input  logic [7:0]  preset_fine,
@@ -12,8 +14,9 @@ module gc_sequencer (
     input  logic [17:0] preset_integral,
     input  logic        ndiv_changed,
     input  logic        quiet_short,
-    input  logic        quiet_long,
-    input  logic        run_lost,
+    input  logic        settled,
+    input  logic        lock_ok,
+    input  logic        slipped,
     input  logic        rail_high,
     input  logic        rail_low,
     input  logic        search_busy,
@@ -32,6 +35,9 @@ module gc_sequencer (
     output logic [2:0]  state_code,
     output logic [5:0]  band,
     output logic [1:0]  gear,
+    output logic [3:0]  prop_w,
+    output logic [1:0]  ki_shift,
+    output logic        track_restart,
     output logic        locked,
     output logic        cal_fail,
     output logic        range_limit,
@@ -58,7 +64,6 @@ module gc_sequencer (
     localparam logic [1:0]  GEAR_LAST    = 2'd3;
     localparam logic [2:0]  PRESET_TRACK = 3'd4;
     localparam logic [5:0]  GEAR_DWELL   = 6'd16;
-    localparam logic [5:0]  LOCK_DWELL   = 6'd32;
     localparam logic [5:0]  DWELL_MAX    = 6'd63;
     localparam logic [11:0] COUNT_LOW    = 12'd63;
     localparam logic [11:0] COUNT_HIGH   = 12'd65;
@@ -78,6 +83,11 @@ module gc_sequencer (
     logic       count_good;
     logic       lock_ready;
     logic       timed_out;
+    logic [1:0] track_gear;
+    logic       track_final;
+    logic [1:0] gear_final;
+    logic [1:0] gear_for_weight;
+    logic [3:0] floor_weight;
 
     assign state_code = state;
     assign searching  = state == BAND_SEARCH || state == FINE_SEARCH;
@@ -89,9 +99,32 @@ module gc_sequencer (
     // A done in the same cycle as a start belongs to an older window
     assign count_seen = state == TRACK && count_done && !count_start;
     assign count_good = count >= COUNT_LOW && count <= COUNT_HIGH;
-    assign lock_ready = !locked && dwell >= LOCK_DWELL && quiet_long
+    assign lock_ready = !locked && track_final && lock_ok
                         && (count_ok || (count_seen && count_good));
     assign timed_out  = timer_armed && timer == TIMEOUT_LAST;
+
+    // Tracking gears start at 1 LSB and Ki 1/32 LSB and halve both, each
+    // down to its programmed value, once the gear's first 32 decisions
+    // dither. A shift from the last acquisition gear's 2 LSB straight to an
+    // eighth left integral errors that took hundreds of cycles and hundreds of
+    // ps of phase to clear. The proportional cell runs at the first tracking
+    // gear's weight in ACQUIRE too.
+    always_comb begin
+        if (prop_w_set[3])
+            gear_for_weight = 2'd0;
+        else if (prop_w_set[2])
+            gear_for_weight = 2'd1;
+        else if (prop_w_set[1])
+            gear_for_weight = 2'd2;
+        else
+            gear_for_weight = 2'd3;
+    end
+
+    assign gear_final   = (ki_set > gear_for_weight) ? ki_set : gear_for_weight;
+    assign track_final  = track_gear == gear_final;
+    assign floor_weight = 4'd8 >> track_gear;
+    assign prop_w       = (prop_w_set > floor_weight) ? prop_w_set : floor_weight;
+    assign ki_shift     = (ki_set < track_gear) ? ki_set : track_gear;
 
     // Filter controls
     assign filter_load   = preset_load || search_report;
@@ -106,6 +139,8 @@ module gc_sequencer (
             state             <= RESET;
             band              <= BAND_START;
             gear              <= 2'd0;
+            track_gear        <= 2'd0;
+            track_restart     <= 1'b0;
             locked            <= 1'b0;
             cal_fail          <= 1'b0;
             range_limit       <= 1'b0;
@@ -124,6 +159,7 @@ module gc_sequencer (
             search_start_fine <= 1'b0;
             search_abort      <= 1'b0;
             count_start       <= 1'b0;
+            track_restart     <= 1'b0;
             if (timer_armed)
                 timer <= timer + 9'd1;
 
@@ -152,10 +188,13 @@ module gc_sequencer (
                 if (preset_gear >= PRESET_TRACK) begin
                     state       <= TRACK;
                     gear        <= GEAR_LAST;
-                    count_start <= 1'b1;
+                    track_gear    <= gear_final;
+                    track_restart <= 1'b1;
+                    count_start   <= 1'b1;
                 end else begin
-                    state <= ACQUIRE;
-                    gear  <= preset_gear[1:0];
+                    state       <= ACQUIRE;
+                    gear        <= preset_gear[1:0];
+                    track_gear  <= 2'd0;
                 end
             end else if (ndiv_changed && state != RESET && state != BIAS_WAIT) begin
                 state             <= BAND_SEARCH;
@@ -186,9 +225,10 @@ module gc_sequencer (
                             if (search_fine_stage)
                                 state <= FINE_SEARCH;
                             if (search_done) begin
-                                state <= ACQUIRE;
-                                gear  <= 2'd0;
-                                dwell <= 6'd0;
+                                state       <= ACQUIRE;
+                                gear        <= 2'd0;
+                                track_gear  <= 2'd0;
+                                dwell       <= 6'd0;
                             end else if (search_fail) begin
                                 state    <= HOLD;
                                 cal_fail <= 1'b1;
@@ -205,11 +245,12 @@ module gc_sequencer (
                             // Shift once the gear has run its dwell and is quiet
                             dwell <= 6'd0;
                             if (gear == GEAR_LAST) begin
-                                state       <= TRACK;
-                                count_ok    <= 1'b0;
-                                count_start <= 1'b1;
-                                timer_armed <= 1'b1;
-                                timer       <= 9'd0;
+                                state         <= TRACK;
+                                track_restart <= 1'b1;
+                                count_ok      <= 1'b0;
+                                count_start   <= 1'b1;
+                                timer_armed   <= 1'b1;
+                                timer         <= 9'd0;
                             end else begin
                                 gear <= gear + 2'd1;
                             end
@@ -223,13 +264,12 @@ module gc_sequencer (
                             count_ok <= 1'b1;
                         if (count_seen)
                             count_start <= 1'b1;
-                        if (dwell != DWELL_MAX)
-                            dwell <= dwell + 6'd1;
 
-                        if (locked && run_lost) begin
+                        if (locked && slipped) begin
                             // Loss of lock is armed only while locked
                             state       <= ACQUIRE;
                             gear        <= GEAR_LAST;
+                            track_gear  <= 2'd0;
                             locked      <= 1'b0;
                             dwell       <= 6'd0;
                             timer_armed <= 1'b1;
@@ -258,6 +298,9 @@ module gc_sequencer (
                             state             <= BAND_SEARCH;
                             timer_armed       <= 1'b0;
                             search_start_band <= 1'b1;
+                        end else if (!track_final && settled && !track_restart) begin
+                            track_gear    <= track_gear + 2'd1;
+                            track_restart <= 1'b1;
                         end
                     end
 

@@ -27,6 +27,8 @@ const char* kUsage =
     "         [--step-at K --step-s S]  the reference steps S seconds later from cycle K on\n"
     "         [--decisions BITS]  the detector's decisions, 1 for early, one a cycle from the load's\n"
     "                             edge on, which sets the proportional cell through cycle 0\n"
+    "  hold   PARAMS [--cycles C] [--offset-pct X] [--seed S] [GAINS]  falls of locked after lock,\n"
+    "         with the ring X % off from the record's start\n"
     "  scenarios PARAMS [--case NAME] [--seed S]\n"
     "GAINS are --prop-w W, the tracking proportional weight in eighths of a fine LSB (1 to 15,\n"
     "default 8), and --ki-track K, which sets the tracking Ki to 1/32 LSB >> K (0 to 3, default 0).\n"
@@ -206,6 +208,24 @@ int noise_command(const Parameters& parameters, const Options& options) {
   return 0;
 }
 
+int hold_command(const Parameters& parameters, const Options& options) {
+  const long cycles = options.integer("--cycles", 1000000, 1, 1L << 30);
+  const double offset = options.number("--offset-pct", 0) * 1e-2;
+  if (std::fabs(offset) >= 0.5) throw UsageError("option --offset-pct must lie within +-50");
+  const auto seed = static_cast<std::uint64_t>(options.integer("--seed", 1, 0, 1L << 40));
+
+  char line[128];
+  std::snprintf(line, sizeof line, "hold lock over %ld noisy cycles with the ring %+g %% off after lock", cycles,
+                offset * 100);
+  progress(line);
+  const HoldResult result = hold_run(parameters, make_gc_logic, cycles, offset, seed, progress, gains_from(options));
+  print("lock_cycles", result.lock_cycles);
+  print("hold_cycles", result.cycles);
+  print("lock_losses", static_cast<long>(result.losses));
+  print("first_loss_cycles", result.first_loss);
+  return 0;
+}
+
 int step_command(const Parameters& parameters, const Options& options) {
   for (const char* name : {"--band", "--fine", "--integral", "--gear", "--start-s", "--cycles", "--out"})
     options.require(name);
@@ -299,6 +319,7 @@ int main(int argc, char** argv) {
         {"step", {"--band", "--fine", "--integral", "--gear", "--start-s", "--cycles", "--out", "--step-at", "--step-s",
                   "--decisions", "--prop-w", "--ki-track"}},
         {"scenarios", {"--case", "--seed"}},
+        {"hold", {"--cycles", "--offset-pct", "--seed", "--prop-w", "--ki-track"}},
     };
     const auto found = allowed.find(command);
     if (found == allowed.end()) throw UsageError("unknown command " + command);
@@ -312,6 +333,7 @@ int main(int argc, char** argv) {
     if (command == "cold") return cold_command(parameters, options);
     if (command == "noise") return noise_command(parameters, options);
     if (command == "scenarios") return scenarios_command(parameters, options);
+    if (command == "hold") return hold_command(parameters, options);
     return step_command(parameters, options);
   } catch (const ParameterError& error) {
     std::fprintf(stderr, "gcmodel: %s\n", error.what());

@@ -200,6 +200,38 @@ NoiseResult noise_run(const Parameters& parameters, const LogicFactory& factory,
   return result;
 }
 
+HoldResult hold_run(const Parameters& parameters, const LogicFactory& factory, long cycles, double offset,
+                    std::uint64_t seed, const Progress& progress, const Gains& gains) {
+  constexpr long kLockLimit = 4000;
+  HoldResult result;
+  const Preset preset = preset_for(parameters, parameters.ndiv);
+
+  // Preset and lock
+  auto loop = start_loop(parameters, factory, seed, true, parameters.ndiv, gains);
+  const long loaded = load_preset(*loop, preset, kAcquireGearFirst);
+  loop->place(preset.band, preset.fine, 0.5 * parameters.reference_period());
+  loop->run(kLockLimit, [](const Cycle& cycle) { return cycle.locked; });
+  if (!loop->last_cycle().locked)
+    throw RunError("the loop did not lock within " + std::to_string(kLockLimit) + " cycles of the preset");
+  result.lock_cycles = loop->last_cycle().index - loaded;
+  if (progress) progress("locked " + std::to_string(result.lock_cycles) + " cycles after the preset");
+
+  // Count the falls of locked
+  if (offset != 0) loop->set_frequency_offset(offset);
+  bool was_locked = true;
+  loop->set_observer([&](const Cycle& cycle) {
+    if (was_locked && !cycle.locked) {
+      if (result.losses == 0) result.first_loss = result.cycles;
+      ++result.losses;
+    }
+    was_locked = cycle.locked;
+    ++result.cycles;
+  });
+  loop->run(cycles);
+  loop->set_observer(nullptr);
+  return result;
+}
+
 std::vector<Cycle> step_run(const Parameters& parameters, const LogicFactory& factory, const StepSettings& settings) {
   auto loop = start_loop(parameters, factory, 1, false, parameters.ndiv, settings.gains);
   load_preset(*loop, settings.preset, settings.gear);

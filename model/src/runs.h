@@ -101,6 +101,19 @@ struct NoiseSettings {
 NoiseResult noise_run(const Parameters& parameters, const LogicFactory& factory, const NoiseSettings& settings,
                       std::uint64_t seed, const Progress& progress, const Gains& gains = {});
 
+struct HoldResult {
+  long lock_cycles = 0;  // from the preset to locked
+  long cycles = 0;       // noisy cycles recorded after lock
+  int losses = 0;        // falls of locked in that record
+  long first_loss = -1;  // cycle of the first fall from the record's start, -1 for none
+};
+
+// Lock from presets with noise on, then count every fall of locked over a long record. With
+// offset nonzero the oscillator moves by that fraction at the record's start, so first_loss
+// is the time that the loss-of-lock rule takes to find it.
+HoldResult hold_run(const Parameters& parameters, const LogicFactory& factory, long cycles, double offset,
+                    std::uint64_t seed, const Progress& progress, const Gains& gains = {});
+
 struct StepSettings {
   Preset preset;
   int gear = 3;

@@ -16,10 +16,12 @@ namespace {
 // Rules of the logic
 constexpr int kBiasWait = 32;
 constexpr long kLockWindow = 64;
-constexpr int kLossRun = 16;
+constexpr int kLockChanges = 4;
 constexpr int kRunLimit = 6;
 constexpr int kGearDwell = 16;
-constexpr int kQuietDecisions = 32 - kRunLimit;
+constexpr long kSettleWindow = 32;
+constexpr int kSettleChanges = 3;
+constexpr int kSlipLimit = 2;
 constexpr long kTimeout = 512;
 constexpr long kRailCycles = 256;
 constexpr int kRailLow = 4;
@@ -29,6 +31,15 @@ constexpr int kSearchTolerance = 12;
 
 // A decision made at one edge is registered at the next and acts at the one after
 constexpr long kPipeline = 2;
+
+// The slip watch reads the fb count through a two-flop synchroniser
+constexpr long kSlipLatency = 3;
+constexpr long kSlipFindCycles = 256;
+
+// A tracking gear's window clears in the cycle after the gear starts, so a gear that dithers lasts its
+// settle window and two cycles, and lock rises a lock window and two cycles into the last gear
+constexpr long kTrackGearSpan = kSettleWindow + 2;
+constexpr long kLockSpan = kLockWindow + 2;
 
 // Limits of the runs
 constexpr long kColdLimit = 40000;
@@ -93,8 +104,6 @@ long force_runs(Harness& harness, bool first, const std::vector<long>& runs) {
 
 std::vector<long> repeated(long length, long count) { return std::vector<long>(count, length); }
 
-long total(const std::vector<long>& runs) { return std::accumulate(runs.begin(), runs.end(), 0L); }
-
 struct Locked {
   std::unique_ptr<Harness> harness;
   long start = 0;  // first step in TRACK
@@ -105,12 +114,12 @@ struct Locked {
 // Alternating decisions over the first count window make it exactly quiet, so lock rises at the
 // window's end.
 Locked preset_in_lock(const Parameters& typed, const LogicFactory& factory, int ndiv, bool wait_lock,
-                      int gear = kGearTrack) {
+                      int gear = kGearTrack, const Gains& gains = {}) {
   // Scale the ring so that the target sits at code 96, where no carry kick moves the phase
   const int band = preset_for(typed, ndiv).band;
   const Parameters parameters = ring_for_code(typed, ndiv, band, 96);
   Locked result;
-  result.harness = std::make_unique<Harness>(parameters, factory, 1, false, ndiv);
+  result.harness = std::make_unique<Harness>(parameters, factory, 1, false, ndiv, gains);
   Harness& harness = *result.harness;
   const DcoTable table(parameters.dco_points);
   Preset preset{band, 96, 96 << 10};
@@ -217,43 +226,71 @@ void relock_case(const Parameters& parameters, const LogicFactory& factory, std:
   if (locked) checks.note(format("preset into TRACK locked after %.0f cycles", harness.last().index - loaded));
 }
 
-// Loss of lock and recovery
-
-void loss_of_lock_case(const Parameters& parameters, const LogicFactory& factory, std::uint64_t seed,
-                       Checks& checks) {
-  Harness harness(parameters, factory, seed, true, parameters.ndiv);
+// Lock from the presets with noise on, then hold it a while
+bool lock_from_presets(Harness& harness, const Parameters& parameters, Checks& checks) {
   const Preset preset = preset_for(parameters, parameters.ndiv);
   harness.preset(preset, kGearFirst);
   harness.loop().place(preset.band, preset.fine, 0.5 * parameters.reference_period());
   if (!checks.expect(harness.run_until([](const Step& step) { return step.locked; }, kRelockLimit),
                      "no lock from the presets"))
-    return;
+    return false;
   harness.run(kHoldCycles);
+  return true;
+}
+
+// A small frequency step, tracked
+
+void track_step_case(const Parameters& parameters, const LogicFactory& factory, std::uint64_t seed, Checks& checks) {
+  Harness harness(parameters, factory, seed, true, parameters.ndiv);
+  if (!lock_from_presets(harness, parameters, checks)) return;
   const double before = harness.loop().read(registers::kIntegral) / 1024.0;
 
-  // Step the ring 4 LSB fast
+  // Step the ring 4 LSB fast: the integral follows without a slip
   constexpr double kStepLsb = 4;
+  const int band = harness.last().band;
   const long stepped = harness.next();
-  harness.loop().set_frequency_offset(kStepLsb * lsb_fraction(parameters, preset.band));
-  const bool fell = harness.run_until([](const Step& step) { return !step.locked; }, 400);
-  if (!checks.expect(fell, "a 4 LSB step did not drop lock within 400 cycles")) return;
-  const long drop = harness.last().index;
-  const long run = run_back(harness, drop - kPipeline, [&](const Step& step) {
-    return step.early == harness.at(drop - kPipeline).early;
-  });
-  checks.note(format("lock fell %.0f cycles after the step, after a run of %.0f", drop - stepped, run));
-  checks.expect(run == kLossRun, format("lock fell after a run of %.0f equal decisions, not 16", run));
-  checks.expect(harness.last().state == code(State::acquire), "loss of lock did not return to ACQUIRE");
-
-  // Relock in the same band with the integral moved by the step
-  const bool relocked = harness.run_until([](const Step& step) { return step.locked; }, kRelockLimit);
-  if (!checks.expect(relocked, "no relock within 2000 cycles of the loss")) return;
-  checks.expect(harness.find(drop, calibrating) < 0, "the recovery went through a search");
-  checks.note(format("locked again %.0f cycles after the loss", harness.last().index - drop));
-  harness.run(kHoldCycles);
+  harness.loop().set_frequency_offset(kStepLsb * lsb_fraction(parameters, band));
+  harness.run(4 * kHoldCycles);
+  checks.expect(harness.find(stepped, [](const Step& step) { return !step.locked; }) < 0,
+                "a 4 LSB step dropped lock");
   const double after = harness.loop().read(registers::kIntegral) / 1024.0;
+  checks.note(format("the integral moved %+.2f LSB for a %+.0f LSB step", after - before, -kStepLsb));
   checks.expect(std::fabs(after - before + kStepLsb) < 1.5,
                 format("the integral moved %+.2f LSB for a %+.0f LSB step", after - before, -kStepLsb));
+}
+
+// A large frequency step: cycle slips drop lock
+
+void slip_loss_case(const Parameters& parameters, const LogicFactory& factory, std::uint64_t seed, Checks& checks) {
+  constexpr double kOffset = 0.01;
+  for (const double offset : {kOffset, -kOffset}) {
+    Harness harness(parameters, factory, seed, true, parameters.ndiv);
+    if (!lock_from_presets(harness, parameters, checks)) return;
+
+    // Two slips at 1 % take 200 reference cycles, and up to a quarter more while the integral pulls
+    // against the error, so the rule is stated as 256 cycles
+    const long stepped = harness.next();
+    harness.loop().set_frequency_offset(offset);
+    const long bound = kSlipFindCycles;
+    const bool fell = harness.run_until([](const Step& step) { return !step.locked; }, 2 * bound);
+    const std::string what = format("a %+.0f %% step", offset * 100);
+    if (!checks.expect(fell, what + format(" did not drop lock within %.0f cycles", 2 * bound))) continue;
+    const long drop = harness.last().index;
+    checks.note(what + format(": lock fell %.0f cycles after the step", drop - stepped));
+    checks.expect(drop - stepped <= bound, what + format(" dropped lock after %.0f cycles, over %.0f", drop - stepped,
+                                                          bound));
+    checks.expect(harness.last().state == code(State::acquire), what + ": loss of lock did not return to ACQUIRE");
+
+    // Relock, through the band search if the last gear cannot pull the step in
+    harness.run_until([](const Step& step) { return step.locked; }, kColdLimit);
+    if (!checks.expect(harness.last().locked, what + ": no relock")) continue;
+    const long rose = harness.last().index;
+    checks.note(what + format(": locked again %.0f cycles after the loss", rose - drop));
+    harness.run(kHoldCycles);
+    const double error = mean_frequency(harness, rose + 1, kHoldCycles) / target_hz(parameters, parameters.ndiv) - 1;
+    checks.expect(std::fabs(error) < 1e-3, what + format(": mean frequency after relock %+.3f %% from N f_ref",
+                                                         error * 100));
+  }
 }
 
 // Slow drift to a rail
@@ -444,93 +481,80 @@ void lock_count_case(const Parameters& parameters, const LogicFactory& factory, 
                   what + format(" acted %.0f cycles into TRACK, not at the window's end (%.0f)",
                                 end.index - locked.start, kLockWindow + kPipeline));
   }
+}
 
-  // Repeat the count in TRACK
-  for (const int slip : {-1, 1, -2, 2}) {
+// Cycle slips in lock at their boundary
+
+void slip_case(const Parameters& parameters, const LogicFactory& factory, std::uint64_t, Checks& checks) {
+  const int ndiv = parameters.ndiv;
+  for (const int slip : {-1, 1, -kSlipLimit, kSlipLimit}) {
     Locked locked = preset_in_lock(parameters, factory, ndiv, true);
     Harness& harness = *locked.harness;
     const long slipped = harness.next();
     harness.loop().slip_fb(slip);
     harness.run(3 * kLockWindow);
-    const long search = harness.find(slipped, [](const Step& step) { return step.state == code(State::band_search); });
     const long fell = harness.find(slipped, [](const Step& step) { return !step.locked; });
-    const std::string what = format("in lock, a count of %.0f", kLockWindow + slip);
-    if (std::abs(slip) <= 1) {
-      checks.expect(search < 0 && fell < 0, what + " dropped lock or started BAND_SEARCH");
-    } else {
-      checks.expect(search >= 0 && search <= slipped + 2 * (kLockWindow + 1) + kPipeline,
-                    what + " did not start BAND_SEARCH within two windows");
-      checks.expect(fell == search, what + " did not drop lock as BAND_SEARCH started");
+    const std::string what = format("in lock, %.0f fb pulses ", std::abs(slip)) + (slip < 0 ? "dropped" : "added");
+    if (std::abs(slip) < kSlipLimit) {
+      checks.expect(fell < 0, what + " dropped lock");
+      continue;
     }
-  }
-}
-
-// Loss of lock at its boundary
-
-void loss_run_case(const Parameters& parameters, const LogicFactory& factory, std::uint64_t, Checks& checks) {
-  const int ndiv = parameters.ndiv;
-  for (const bool early : {true, false}) {
-    for (const long length : {kLossRun - 1L, static_cast<long>(kLossRun)}) {
-      Locked locked = preset_in_lock(parameters, factory, ndiv, true);
-      Harness& harness = *locked.harness;
-      const long first = force_runs(harness, early, {length, 1});
-      harness.run(harness.loop().forced_left() + kPipeline + 1);
-      const long fell = harness.find(first, [](const Step& step) { return !step.locked; });
-      const long boundary = first + kLossRun - 1 + kPipeline;
-      const std::string what = format("a run of %.0f ", length) + (early ? "early" : "late") + " decisions";
-      if (length < kLossRun) {
-        checks.expect(fell < 0 || fell > boundary, what + " dropped lock");
-        continue;
-      }
-      checks.expect(fell == boundary, what + format(" dropped lock %.0f cycles after its last, not %.0f",
-                                                    fell - (first + length - 1), kPipeline));
-      if (fell < 0) continue;
-      checks.expect(harness.at(fell).state == code(State::acquire), what + " did not return to ACQUIRE");
-      const bool relocked = harness.run_until([](const Step& step) { return step.locked; }, kRelockLimit);
-      checks.expect(relocked && harness.find(fell, calibrating) < 0, what + ": no relock without a search");
-    }
+    checks.expect(fell >= 0 && fell - slipped <= std::abs(slip) + kSlipLatency + kPipeline,
+                  what + format(" did not drop lock within %.0f cycles", std::abs(slip) + kSlipLatency + kPipeline));
+    if (fell < 0) continue;
+    checks.note(what + format(": lock fell %.0f cycles later", fell - slipped));
+    checks.expect(harness.at(fell).state == code(State::acquire), what + " did not return to ACQUIRE");
   }
 
-  // Loss of lock is armed only while locked
-  Locked locked = preset_in_lock(parameters, factory, ndiv, false);
-  Harness& harness = *locked.harness;
-  force_runs(harness, true, {24});
+  // The watch is armed only while locked: slips in ACQUIRE change nothing
+  Locked acquiring = preset_in_lock(parameters, factory, ndiv, false, kGearTrack - 1);
+  Harness& harness = *acquiring.harness;
+  force_runs(harness, !harness.last().early, repeated(1, 8));
+  harness.loop().slip_fb(2 * kSlipLimit);
   harness.run(harness.loop().forced_left());
-  const bool relocked = harness.run_until([](const Step& step) { return step.locked; }, kTimeout - 40);
-  checks.expect(harness.find(locked.start, [](const Step& step) { return step.state != code(State::track); }) < 0,
-                "a run of 24 before lock left TRACK");
-  checks.expect(relocked, "no lock after a run of 24 before lock");
+  checks.expect(harness.find(acquiring.start, [](const Step& step) { return step.state != code(State::acquire); }) < 0,
+                "slips before lock left ACQUIRE");
 }
 
-// Run-length lock detector at its boundaries
+// Change-count lock detector at its boundary
 
-void quiet_case(const Parameters& parameters, const LogicFactory& factory, std::uint64_t, Checks& checks) {
+void lock_changes_case(const Parameters& parameters, const LogicFactory& factory, std::uint64_t, Checks& checks) {
   const int ndiv = parameters.ndiv;
-  const long window = kLockWindow + kPipeline;
 
-  // Runs of 6, then one of 6 or 7 ending after the window, then single decisions
-  for (const long length : {static_cast<long>(kRunLimit), kRunLimit + 1L}) {
+  // A run that clears the window, then the changes: lock rises with the fourth change in a window
+  for (const int changes : {kLockChanges - 1, kLockChanges}) {
     Locked locked = preset_in_lock(parameters, factory, ndiv, false);
     Harness& harness = *locked.harness;
-    std::vector<long> runs = repeated(kRunLimit, 6);
-    runs.push_back(length);
-    const long last = harness.next() + total(runs) - 1;
-    const std::vector<long> singles = repeated(1, 60);
+    const long flush = 2 * kLockWindow;
+    std::vector<long> runs{flush};
+    const std::vector<long> singles = repeated(1, changes - 1);
     runs.insert(runs.end(), singles.begin(), singles.end());
+    runs.push_back(kLockWindow);
     const long first = force_runs(harness, true, runs);
-    const long last_of_run = last + (first - harness.next());
     harness.run(harness.loop().forced_left());
     const long rose = harness.find(locked.start, [](const Step& step) { return step.locked; });
-    if (length > kRunLimit) {
-      const long wanted = last_of_run + kQuietDecisions + kPipeline;
-      checks.expect(rose == wanted, format("after a run of 7 lock rose %.0f decisions after its last, not %.0f",
-                                           rose - last_of_run - kPipeline, kQuietDecisions));
+    const long last_change = first + flush + changes - 1;
+    const std::string what = format("%.0f changes in a window", changes);
+    if (changes < kLockChanges) {
+      checks.expect(rose < 0, what + " raised locked");
     } else {
-      checks.expect(rose - locked.start == window,
-                    format("with runs of 6 lock rose %.0f cycles into TRACK, not at the window's end (%.0f)",
-                           rose - locked.start, window));
+      checks.expect(rose == last_change + kPipeline,
+                    what + format(" raised locked %.0f cycles after the last change, not %.0f", rose - last_change,
+                                  kPipeline));
     }
   }
+
+  // Runs of 21 hold three changes in any window and never lock
+  const long slow = (kLockWindow - 1) / (kLockChanges - 1);
+  Locked slewing = preset_in_lock(parameters, factory, ndiv, false);
+  Harness& harness = *slewing.harness;
+  std::vector<long> runs{2 * kLockWindow};
+  const std::vector<long> slow_runs = repeated(slow, 20);
+  runs.insert(runs.end(), slow_runs.begin(), slow_runs.end());
+  force_runs(harness, true, runs);
+  harness.run(harness.loop().forced_left());
+  checks.expect(harness.find(slewing.start, [](const Step& step) { return step.locked; }) < 0,
+                format("runs of %.0f raised locked", slow));
 }
 
 // Timeouts
@@ -539,32 +563,30 @@ void timeout_case(const Parameters& parameters, const LogicFactory& factory, std
   const int ndiv = parameters.ndiv;
   const Preset preset = preset_for(parameters, ndiv);
   const auto band_search = [](const Step& step) { return step.state == code(State::band_search); };
-  const std::vector<long> noisy = repeated(kRunLimit + 1, kTimeout / (kRunLimit + 1) + 4);
 
-  // From a preset into ACQUIRE and into TRACK, with runs of 7 that are never quiet
+  // Runs of 7 are never quiet in ACQUIRE, and runs of 21 never lock in TRACK, forced from the load on
   for (const int gear : {kGearFirst, kGearTrack}) {
     Harness harness(parameters, factory, 1, false, ndiv);
+    const long length = gear == kGearTrack ? (kLockWindow - 1) / (kLockChanges - 1) : kRunLimit + 1;
     const long loaded = harness.preset(preset, gear);
+    force_runs(harness, true, repeated(length, kTimeout / length + 8));
     harness.loop().place(preset.band, preset.fine, parameters.bbpd_offset_s);
     const State entered = gear == kGearTrack ? State::track : State::acquire;
-    harness.run_until([&](const Step& step) { return step.state == code(entered); }, 8);
-    const long start = harness.find(loaded, [&](const Step& step) { return step.state == code(entered); });
-    force_runs(harness, true, noisy);
     harness.run(harness.loop().forced_left());
+    const long start = harness.find(loaded, [&](const Step& step) { return step.state == code(entered); });
     const long search = harness.find(start, band_search);
     checks.expect(search - start == kTimeout,
                   format("from a preset into gear %.0f BAND_SEARCH came %.0f cycles later, not 512", gear,
                          search - start));
     checks.expect(harness.find(start, [](const Step& step) { return step.locked; }) < 0,
-                  "never-quiet decisions raised locked");
+                  format("runs of %.0f raised locked", length));
   }
 
-  // From a loss of lock
+  // From a loss of lock, with runs of 7 in the last gear
   Locked locked = preset_in_lock(parameters, factory, ndiv, true);
   Harness& harness = *locked.harness;
-  std::vector<long> runs{kLossRun};
-  runs.insert(runs.end(), noisy.begin(), noisy.end());
-  force_runs(harness, true, runs);
+  harness.loop().slip_fb(kSlipLimit);
+  force_runs(harness, true, repeated(kRunLimit + 1, kTimeout / (kRunLimit + 1) + 8));
   harness.run(harness.loop().forced_left());
   const long fell = harness.find(locked.lock, [](const Step& step) { return !step.locked; });
   const long search = harness.find(locked.lock, band_search);
@@ -616,6 +638,78 @@ void gears_case(const Parameters& parameters, const LogicFactory& factory, std::
     const int wanted = 2 * (16 >> gear);
     checks.expect(low >= wanted - 1 && high <= wanted + 1,
                   format("gear %.0f after shifting swings fine by %.0f to %.0f LSB", gear, low, high));
+  }
+}
+
+// Tracking gears
+
+void track_gears_case(const Parameters& parameters, const LogicFactory& factory, std::uint64_t, Checks& checks) {
+  const int ndiv = parameters.ndiv;
+
+  // An eighth with Ki 1/128: weights 8, 4, 2 and 1 with Ki 1/32, 1/64, 1/128 and 1/128 LSB, one gear after
+  // another while the decisions dither, and lock a window into the last
+  const Gains gains{1, 2};
+  const int weights[] = {8, 4, 2, 1};
+  const long steps[] = {32, 16, 8, 8};
+  Locked preset = preset_in_lock(parameters, factory, ndiv, false, kGearTrack - 1, gains);
+  Harness& harness = *preset.harness;
+  force_runs(harness, !harness.last().early, repeated(1, kGearDwell + 4 * kTrackGearSpan + kLockSpan + 8));
+  std::vector<long> integral;
+  const long origin = harness.next();
+  while (harness.loop().forced_left() > 0) {
+    harness.run(1);
+    integral.push_back(harness.loop().peek(registers::kIntegral));
+  }
+  const long track = harness.find(preset.start, [](const Step& step) { return step.state == code(State::track); });
+  if (!checks.expect(track >= 0, "the preset into the last gear never reached TRACK")) return;
+  checks.expect(harness.at(track - 1).prop_w == weights[0],
+                format("ACQUIRE ran the cell at %.0f eighths, not the first tracking gear's 8", harness.at(track - 1).prop_w));
+  for (int gear = 0; gear < 4; ++gear) {
+    // Inside a gear the weight holds and the integral steps by Ki, away from the handover at its start
+    const long first = track + gear * kTrackGearSpan;
+    const long last = gear == 3 ? first + kLockSpan : first + kTrackGearSpan - 1;
+    bool weight_held = true, stepped = true;
+    for (long index = first; index <= last; ++index) {
+      weight_held = weight_held && harness.at(index).prop_w == weights[gear];
+      if (index > first + 1) stepped = stepped && std::labs(integral[index - origin] - integral[index - origin - 1]) == steps[gear];
+    }
+    checks.expect(weight_held, format("tracking gear %.0f did not hold weight %.0f for its span", gear, weights[gear]));
+    checks.expect(stepped, format("tracking gear %.0f did not step the integral by %.0f units", gear, steps[gear]));
+
+    // The weight's lost mean goes to the integral, 64 units an eighth
+    if (gear > 0) {
+      const long handover = integral[first + 1 - origin] - integral[first - origin];
+      const long wanted = 64L * (weights[gear - 1] - weights[gear]);
+      checks.expect(std::labs(handover - wanted) == steps[gear],
+                    format("tracking gear %.0f moved the integral by %.0f units at its start, not %.0f and a step",
+                           gear, handover, wanted));
+    }
+  }
+  const long rose = harness.find(track, [](const Step& step) { return step.locked; });
+  const long wanted = track + 3 * kTrackGearSpan + kLockSpan;
+  checks.expect(rose == wanted, format("locked rose %.0f cycles into TRACK, not %.0f", rose - track, wanted - track));
+
+  // A gear holds while its first window holds fewer than 3 changes
+  for (const int changes : {kSettleChanges - 1, kSettleChanges}) {
+    Harness gear_harness(parameters, factory, 1, false, ndiv, gains);
+    const Preset start = preset_for(parameters, ndiv);
+    std::vector<long> runs = repeated(1, kGearDwell + 1);
+    runs.push_back(kSettleWindow + 8);
+    const std::vector<long> singles = repeated(1, changes - 1);
+    runs.insert(runs.end(), singles.begin(), singles.end());
+    runs.push_back(kSettleWindow);
+    gear_harness.preset(start, kGearTrack - 1);
+    force_runs(gear_harness, true, runs);
+    gear_harness.loop().place(start.band, start.fine, parameters.bbpd_offset_s);
+    gear_harness.run(gear_harness.loop().forced_left());
+    const long entered = gear_harness.find(0, [](const Step& step) { return step.state == code(State::track); });
+    const long shifted = gear_harness.find(std::max(entered, 0L), [](const Step& step) { return step.prop_w != 8; });
+    const std::string what = format("%.0f changes in the first tracking gear's window", changes);
+    checks.expect(entered >= 0, what + ": TRACK never entered");
+    if (changes < kSettleChanges)
+      checks.expect(shifted < 0, what + " shifted the gear");
+    else
+      checks.expect(shifted >= 0, what + " did not shift the gear");
   }
 }
 
@@ -715,6 +809,7 @@ void refused_case(const Parameters& parameters, const LogicFactory& factory, std
       {"N 12", registers::kControl, registers::control(12)},
       {"N 20", registers::kControl, registers::control(20)},
       {"bias_wait 0", registers::kControl, registers::control(parameters.ndiv, registers::kPropWeightReset, 0)},
+      {"prop_w 0", registers::kControl, registers::control(parameters.ndiv, 0)},
       {"band 64", registers::kPreset, registers::preset(64, 128, 0)},
       {"gear 5", registers::kPreset, registers::preset(40, 128, 5)},
       {"an integral of 2^18", registers::kPresetIntegral, 1u << 18},
@@ -781,8 +876,9 @@ void Checks::end() {
 
 // Harness
 
-Harness::Harness(const Parameters& parameters, const LogicFactory& factory, std::uint64_t seed, bool noise, int ndiv)
-    : loop_(start_loop(parameters, factory, seed, noise, ndiv)) {
+Harness::Harness(const Parameters& parameters, const LogicFactory& factory, std::uint64_t seed, bool noise, int ndiv,
+                 const Gains& gains)
+    : loop_(start_loop(parameters, factory, seed, noise, ndiv, gains)) {
   loop_->set_observer([this](const Cycle& cycle) {
     const std::uint32_t status = loop_->peek(registers::kStatus);
     Step step;
@@ -791,6 +887,7 @@ Harness::Harness(const Parameters& parameters, const LogicFactory& factory, std:
     step.band = cycle.band;
     step.fine = cycle.fine;
     step.prop_up = cycle.prop_up;
+    step.prop_w = cycle.prop_w;
     step.locked = cycle.locked;
     step.cal_fail = cycle.cal_fail;
     step.range_limit = cycle.range_limit;
@@ -853,7 +950,8 @@ const std::vector<BenchCase>& bench_cases() {
       {"cold_n19", "cold start at N 19",
        [](const Parameters& p, const LogicFactory& f, std::uint64_t s, Checks& c) { cold_start_case(19, p, f, s, c); }},
       {"relock", "relock from presets over 16 start phases at N 13 and N 19", relock_case},
-      {"loss_recovery", "loss of lock after a 4 LSB step and recovery", loss_of_lock_case},
+      {"track_step", "a 4 LSB step in lock is tracked without a loss of lock", track_step_case},
+      {"slip_loss", "a 1 % step in lock drops lock within 256 cycles, and the loop locks again", slip_loss_case},
       {"rail_high", "slow drift to the high rail steps the band up",
        [](const Parameters& p, const LogicFactory& f, std::uint64_t s, Checks& c) { rail_case(true, p, f, s, c); }},
       {"rail_low", "slow drift to the low rail steps the band down",
@@ -882,10 +980,11 @@ const std::vector<BenchCase>& bench_cases() {
        }},
       {"cal_fail_gap", "a target between two bands: cal_fail and HOLD", band_gap_case},
       {"gears", "each preset gear swings fine by twice its Kp, and quiet gears shift every 17 cycles", gears_case},
-      {"lock_count", "lock counts of 63 and 65 lock, 62 and 66 start BAND_SEARCH, before and in lock",
-       lock_count_case},
-      {"loss_run", "a run of 15 keeps lock, 16 drops it, and only while locked", loss_run_case},
-      {"quiet_window", "runs of 6 lock, a run of 7 holds lock off for 26 decisions", quiet_case},
+      {"lock_count", "lock counts of 63 and 65 lock, 62 and 66 start BAND_SEARCH", lock_count_case},
+      {"slips", "one slip in lock keeps lock, two drop it, and only while locked", slip_case},
+      {"lock_changes", "three sign changes in the window hold lock off, the fourth raises it", lock_changes_case},
+      {"track_gears", "tracking gears halve the weight and Ki down to an eighth and 1/128, each once it dithers",
+       track_gears_case},
       {"timeout", "512-cycle timeout from ACQUIRE, from TRACK and after a loss of lock", timeout_case},
       {"ndiv_change", "a new N restarts BAND_SEARCH and the same N does not", ndiv_case},
       {"refused_writes", "refused writes set STATUS.refused and leave a locked loop alone", refused_case},

@@ -22,6 +22,7 @@ struct Step {
   int band = 0;
   int fine = 0;
   bool prop_up = false;
+  int prop_w = 0;
   bool locked = false;
   bool cal_fail = false;
   bool range_limit = false;
@@ -56,7 +57,8 @@ class Checks {
 // A loop out of reset with CONTROL written, whose cycles are kept as steps
 class Harness {
  public:
-  Harness(const Parameters& parameters, const LogicFactory& factory, std::uint64_t seed, bool noise, int ndiv);
+  Harness(const Parameters& parameters, const LogicFactory& factory, std::uint64_t seed, bool noise, int ndiv,
+          const Gains& gains = {});
 
   Loop& loop() { return *loop_; }
   const std::vector<Step>& trace() const { return trace_; }
