@@ -3,7 +3,7 @@ Design failures
 
 Each entry gives what failed, its cause and the fix. Entries are grouped by block, in the order they were met.
 
-The entries from "Preset that the loop deck never loaded" to the end give figures from ``signoff sim`` runs of the schematic, made while each fix was developed and not in CI. The DAC mismatch figures come from one ``make dac_mismatch`` run of 12 samples, and the ff-hot overlap from the one ``make crossings`` run that the README names.
+The entries from "Preset that the loop deck never loaded" to the end give figures from ``signoff sim`` runs of the schematic, made while each fix was developed and not in CI. The DAC mismatch figures come from one ``make dac_mismatch`` run of 12 samples, and the ff-hot overlap from the one ``make crossings`` run that the README names. The loop logic entries from "Run-length lock rules in a loop of small steps" to "Change window one pair long" give figures from ``gcmodel`` runs, outside CI, on the parameter files that ``signoff sim`` runs of the model bench wrote at tt, ss and ff for the schematic of commit c609455.
 
 DCO core
 --------
@@ -85,6 +85,18 @@ Long runs at ss
 
 Limit cycle of 30.7 ps at ff
    At ff the loop locked at cycle 70 with runs of at most 5, but the output's deterministic jitter read 30.7 ps peak to peak against 25 ps. This is still open, with the proportional path's lag as the first suspect.
+
+Run-length lock rules in a loop of small steps
+   With the proportional weight at an eighth of an LSB and Ki at 1/256 LSB, the model's noisy runs never locked by the run rule (no run over 6 in 32), and a change-count rule for loss of lock (3 or fewer sign changes in 64 decisions) fell 548 times in 300,000 cycles at ss. The step of an eighth holds only about ±22 kHz at ss, inside the ring's estimated flicker wander, so the locked loop drifts up to 95 ps and makes runs of up to 156 equal decisions. A 1 % frequency error, on the other hand, slips a cycle every 100 reference cycles and makes runs of about 50, so no rule on the decisions alone separates the two. Loss of lock now counts cycle slips of ``fb`` against the reference, which a locked loop that wanders 95 ps never makes, and lock needs only 4 sign changes in the last gear's 64 decisions. With 12 changes the same ss runs timed out in ``TRACK`` at 2 to 4 of 64 start phases.
+
+Shift from 2 LSB to an eighth
+   Entering tracking at an eighth of an LSB and Ki 1/256 LSB straight from the last acquisition gear, whose ±2 LSB hide an integral error of up to 2 LSB from its quiet rule, swung the phase ±350 ps with a period of about 600 cycles, and the 512-cycle timeout sent the loop back to the band search. Tracking now starts at 1 LSB and Ki 1/32 LSB and halves both in tracking gears down to the programmed values, and each change of the weight moves the integral by the cell's lost mean.
+
+Tracking gears shifted by the clock
+   Tracking gears that shifted every 32 cycles whatever the loop did left a quarter LSB and Ki 1/256 LSB slewing ±400 ps at ff, in 10 of 32 start phases, because the first gear had not pulled in the error of the last acquisition gear. A gear now shifts only once at least 3 of its first 32 decisions change sign.
+
+Change window one pair long
+   The change window kept 64 change flags, which cover 65 decisions, so runs of 21 put 4 changes in it and raised ``locked`` where the rule allows at most 3. It now keeps 63 flags for a window of 64 decisions.
 
 Benches and tools
 -----------------

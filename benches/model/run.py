@@ -36,6 +36,8 @@ DRIFT_LIMIT_PS = 25.0
 PRESET_GEAR = 3
 SETTLE_CYCLES = 400
 MODEL_HELD = 64
+HOLD_CYCLES = 1_000_000
+LOSS_SEARCH_CYCLES = 2000
 
 
 def fail(message):
@@ -88,6 +90,20 @@ def run_model(parameters, corner):
           "and dj_model_pp_ps and lc_spur_dbc come from the noiseless twin (deterministic)", flush=True)
     for name in ("rj_ps", "tj_ps", "dj_model_pp_ps", "lc_spur_dbc", "bw_mhz"):
         print(f"{name} = {float(noise[name]):.4f}")
+
+    # Falls of locked over a long noisy record, and the time to find a 1 % frequency step
+    hold = gcmodel("hold", parameters, "--cycles", HOLD_CYCLES)
+    print(f"model: {int(hold['lock_losses'])} falls of locked over {int(hold['hold_cycles'])} noisy cycles after lock",
+          flush=True)
+    print(f"false_lock_losses = {int(hold['lock_losses'])}")
+    slowest = 0
+    for offset in (1, -1):
+        step = gcmodel("hold", parameters, "--cycles", LOSS_SEARCH_CYCLES, "--offset-pct", offset)
+        found = int(step["first_loss_cycles"])
+        print(f"model: a {offset:+d} % step dropped lock after {found} cycles" if found >= 0 else
+              f"model: a {offset:+d} % step kept lock for {LOSS_SEARCH_CYCLES} cycles", flush=True)
+        slowest = max(slowest, found if found >= 0 else LOSS_SEARCH_CYCLES)
+    print(f"loss_found_cycles = {slowest}")
 
 
 def preset_code(table, band, target):
