@@ -50,7 +50,7 @@ module gc_logic_tb;
     logic [31:0] pwdata = 32'd0;
     logic [5:0]  band;
     logic [7:0]  fine;
-    logic [1:0]  prop_w;
+    logic [3:0]  prop_w;
     logic        prop_up;
     logic        msel;
     logic [1:0]  s;
@@ -68,6 +68,7 @@ module gc_logic_tb;
     // Bookkeeping
     int  cycle = 0;
     int  failures = 0;
+    int  checks = 0;
     int  cases = 0;
     int  cases_passed = 0;
     int  case_failures = 0;
@@ -101,6 +102,8 @@ module gc_logic_tb;
     // Pending start, applied on the next edge once armed
     bit  start_pending = 1'b0;
     bit  start_armed = 1'b0;
+    bit  start_fb_fixed = 1'b0;
+    int  start_source = SOURCE_MANUAL;
     real start_target = 0.0;
     real start_phase_ps = 0.0;
 
@@ -110,8 +113,9 @@ module gc_logic_tb;
     int  event_head = 0;
     int  event_tail = 0;
 
+    // The cell's weight is in eighths of a fine LSB
     function automatic real prop_weight();
-        return 0.25 * prop_w[0] + 0.5 * prop_w[1];
+        return prop_w / 8.0;
     endfunction
 
     function automatic real position();
@@ -125,7 +129,7 @@ module gc_logic_tb;
 
     // Icarus reads $isunknown of a concatenation as unknown, so gather the bits first
     function automatic bit codes_known();
-        logic [16:0] codes;
+        logic [18:0] codes;
         codes = {band, fine, prop_w, prop_up};
         return !$isunknown(codes);
     endfunction
@@ -191,6 +195,8 @@ module gc_logic_tb;
         if (start_pending && start_armed) begin
             start_pending = 1'b0;
             start_armed = 1'b0;
+            fb_fixed = start_fb_fixed;
+            early_source = start_source;
             target = start_target;
             jump_phase(start_phase_ps);
             phase_min = start_phase_ps;
@@ -327,6 +333,7 @@ module gc_logic_tb;
     endtask
 
     task automatic check(input bit condition, input string what);
+        checks = checks + 1;
         if (!condition) begin
             failures = failures + 1;
             case_failures = case_failures + 1;
@@ -419,8 +426,9 @@ module gc_logic_tb;
         check(error == refused, $sformatf("%s %s", what, refused ? "is refused" : "is accepted"));
     endtask
 
-    function automatic logic [31:0] control_word(input int ndiv, input int prop, input int wait_cycles_value);
-        return (32'(wait_cycles_value) << 16) | (32'(prop) << 8) | 32'(ndiv);
+    function automatic logic [31:0] control_word(input int ndiv, input int prop, input int ki_shift,
+                                                 input int wait_cycles_value);
+        return (32'(wait_cycles_value) << 16) | (32'(ki_shift) << 12) | (32'(prop) << 8) | 32'(ndiv);
     endfunction
 
     function automatic logic [31:0] preset_word(input int band_code, input int fine_code, input int gear_code);
@@ -446,10 +454,11 @@ module gc_logic_tb;
         preset_cycle = cycle;
     endtask
 
-    // Set the target and phase from the next preset
+    // Set the target and phase from the next preset. A fixed ratio holds
+    // until then, so that a locked loop keeps its lock through the bus writes.
     task automatic start_model(input real target_position, input real phase);
-        fb_fixed = 1'b0;
-        early_source = SOURCE_BBPD;
+        start_fb_fixed = 1'b0;
+        start_source = SOURCE_BBPD;
         start_target = target_position;
         start_phase_ps = phase;
         start_pending = 1'b1;
@@ -469,11 +478,24 @@ module gc_logic_tb;
         fb_fixed = 1'b1;
         fixed_ratio = fb_ratio;
         early_source = source;
+        start_fb_fixed = 1'b1;
+        start_source = source;
         start_target = target;
         start_phase_ps = phase;
         start_pending = 1'b1;
         start_armed = 1'b1;
         wait_cycles(4);
+    endtask
+
+    // Add or drop fb pulses in the next reference cycle of a fixed ratio,
+    // returning in that cycle
+    task automatic slip_fb(input int pulses);
+        real kept;
+        kept = fixed_ratio;
+        @(negedge clk_ref);
+        fixed_ratio = kept + pulses;
+        @(negedge clk_ref);
+        fixed_ratio = kept;
     endtask
 
     // Drive equal decisions, returning just after the edge that takes the last
@@ -525,7 +547,7 @@ module gc_logic_tb;
 
     // Icarus reads $isunknown of a concatenation as unknown, so gather the bits first
     function automatic bit outputs_known();
-        logic [22:0] outputs;
+        logic [24:0] outputs;
         outputs = {band, fine, prop_w, prop_up, msel, s, locked, cal_fail, range_limit};
         return !$isunknown(outputs);
     endfunction
@@ -619,6 +641,106 @@ module gc_logic_tb;
         check(mismatches_prop == 0, "prop_up follows the decision of the same edge");
     endtask
 
+    // Edge-by-edge record of the weight, integral, decision taken and locked
+    localparam int TRACE_EDGES = 200;
+    localparam int GEAR_SPAN   = 34;
+    localparam int LOCK_SPAN   = 66;
+
+    int trace_weight [0:TRACE_EDGES-1];
+    int trace_integral [0:TRACE_EDGES-1];
+    bit trace_early [0:TRACE_EDGES-1];
+    bit trace_locked [0:TRACE_EDGES-1];
+
+    // Record from the present edge on
+    task automatic trace_edges(input int count);
+        for (int k = 0; k < count; k++) begin
+            if (k > 0) begin
+                @(posedge clk_ref);
+                #1;
+            end
+            trace_weight[k] = prop_w;
+            trace_integral[k] = dut.u_pi_filter.integral;
+            trace_early[k] = early;
+            trace_locked[k] = locked;
+        end
+    endtask
+
+    // Last tracking gear of a weight and Ki
+    function automatic int final_gear(input int prop_set, input int ki_set);
+        int weight_gear;
+        if (prop_set >= 8)
+            weight_gear = 0;
+        else if (prop_set >= 4)
+            weight_gear = 1;
+        else if (prop_set >= 2)
+            weight_gear = 2;
+        else
+            weight_gear = 3;
+        return (ki_set > weight_gear) ? ki_set : weight_gear;
+    endfunction
+
+    function automatic int gear_at(input int k, input int first_gear, input int last_gear);
+        int gear;
+        gear = first_gear + k / GEAR_SPAN;
+        return (gear > last_gear) ? last_gear : gear;
+    endfunction
+
+    function automatic int weight_at(input int k, input int prop_set, input int first_gear, input int last_gear);
+        int floor_weight;
+        floor_weight = 8 >> gear_at(k, first_gear, last_gear);
+        return (prop_set > floor_weight) ? prop_set : floor_weight;
+    endfunction
+
+    function automatic int ki_at(input int k, input int ki_set, input int first_gear, input int last_gear);
+        int gear;
+        gear = gear_at(k, first_gear, last_gear);
+        return 32 >> ((ki_set < gear) ? ki_set : gear);
+    endfunction
+
+    // Compare a trace that starts on a TRACK entry or a preset edge with
+    // gears that dither, each GEAR_SPAN edges, and lock LOCK_SPAN edges into
+    // the last. The integral at edge k takes the handover of the weight
+    // change seen by edge k - 1 and the step of the gear before edge k.
+    task automatic check_gears(input int prop_set, input int ki_set, input int weight_entry, input int first_gear,
+                               input int last_gear);
+        int weight_misses;
+        int integral_misses;
+        int lock_misses;
+        int lock_edge;
+        lock_edge = (last_gear - first_gear) * GEAR_SPAN + LOCK_SPAN;
+        weight_misses = 0;
+        integral_misses = 0;
+        lock_misses = 0;
+        for (int k = 0; k < TRACE_EDGES; k++) begin
+            if (trace_weight[k] != weight_at(k, prop_set, first_gear, last_gear)) weight_misses++;
+            if (trace_locked[k] != (k >= lock_edge)) lock_misses++;
+            if (k > 0) begin
+                int weight_two_back;
+                int handover;
+                int step;
+                weight_two_back = (k == 1) ? weight_entry : weight_at(k - 2, prop_set, first_gear, last_gear);
+                handover = 64 * (weight_two_back - weight_at(k - 1, prop_set, first_gear, last_gear));
+                step = ki_at(k - 1, ki_set, first_gear, last_gear);
+                if (trace_integral[k] - trace_integral[k - 1] != handover + (trace_early[k] ? -step : step))
+                    integral_misses++;
+            end
+        end
+
+        // Report each gear by its first edges
+        for (int gear = first_gear; gear <= last_gear; gear++) begin
+            int entry;
+            entry = (gear - first_gear) * GEAR_SPAN;
+            $display("    gear %0d from edge %0d: weight %0d, Ki %0d units, integral %+0d and %+0d on its first edges",
+                     gear, entry, trace_weight[entry], ki_at(entry + 1, ki_set, first_gear, last_gear),
+                     trace_integral[entry + 1] - trace_integral[entry], trace_integral[entry + 2] - trace_integral[entry + 1]);
+        end
+        $display("    %0d edges: %0d weights, %0d integral steps and %0d locked levels off, lock expected on edge %0d",
+                 TRACE_EDGES, weight_misses, integral_misses, lock_misses, lock_edge);
+        check(weight_misses == 0, "the weight follows the gears edge by edge");
+        check(integral_misses == 0, "the integral steps by the gear's Ki and takes each weight change's handover");
+        check(lock_misses == 0, "locked rises exactly a full window into the last gear");
+    endtask
+
     // Start from reset with en high and wait for the end of the searches
     task automatic cold_start(input real target_position, input real phase);
         reset_dut();
@@ -668,8 +790,9 @@ module gc_logic_tb;
         int          runs;
         int          searched_band;
         int          searched_fine;
-        int          seventh;
         int          written;
+        int          weight_before;
+        int          mismatches;
         bit          error;
         logic [15:0] lfsr;
         logic [31:0] value;
@@ -692,7 +815,7 @@ module gc_logic_tb;
         check(outputs_known(), "outputs known while reset is asserted");
         check(band == 6'd32 && fine == 8'd128 && prop_up == 1'b0 && locked == 1'b0,
               "band 32, fine 128, prop_up 0, locked 0 in reset");
-        check(prop_w == 2'b10, "prop_w resets to 2'b10");
+        check(prop_w == 4'd8, "prop_w resets to 8 eighths");
         check(4 * (3 + msel) + s == 19, "divider set to N = 19 in reset");
         check(cal_fail == 1'b0 && range_limit == 1'b0, "cal_fail and range_limit low");
         reset_dut();
@@ -700,7 +823,8 @@ module gc_logic_tb;
         check(state_now() == STATE_RESET, "sequencer holds RESET while en is low");
         apb_read(ADDR_CONTROL, value);
         $display("    CONTROL %08h", value);
-        check(value == control_word(19, 2, 32), "CONTROL reads ndiv 19, prop_w 2'b10, bias_wait 32");
+        check(value == 32'h0020_0813 && value == control_word(19, 8, 0, 32),
+              "CONTROL reads ndiv 19, prop_w 8, ki_track 0, bias_wait 32");
         apb_read(ADDR_PRESET, value);
         check(value == preset_word(32, 128, 0), "PRESET reads band 32, fine 128, gear 0");
         apb_read(ADDR_PRESET_INTEGRAL, value);
@@ -723,7 +847,7 @@ module gc_logic_tb;
             int expected;
             bit refused;
             refused = n < 13 || n > 19;
-            apb_write(ADDR_CONTROL, control_word(n, 2, 32), error);
+            apb_write(ADDR_CONTROL, control_word(n, 8, 0, 32), error);
             wait_cycles(1);
             expected = refused ? written : n;
             $display("    ndiv %0d: pslverr %0d, msel %0d, s %0d, N %0d", n, error, msel, s, 4 * (3 + msel) + s);
@@ -731,7 +855,7 @@ module gc_logic_tb;
             check(4 * (3 + msel) + s == expected, $sformatf("N = 4M + S after writing ndiv %0d", n));
             if (!refused) written = n;
         end
-        apb_write(ADDR_CONTROL, control_word(19, 2, 32), error);
+        apb_write(ADDR_CONTROL, control_word(19, 8, 0, 32), error);
         end_case();
 
         // Refusals with en low, and the accepted edges of every field
@@ -752,7 +876,9 @@ module gc_logic_tb;
         apb_read(ADDR_STATUS, value);
         check(value[3] == 1'b0, "STATUS.refused clears on a write of 1");
         write_expect(ADDR_COMMAND, 32'd0, 1'b0, "COMMAND without load, en low");
-        write_expect(ADDR_CONTROL, control_word(19, 2, 0), 1'b1, "CONTROL with bias_wait 0");
+        write_expect(ADDR_CONTROL, control_word(19, 8, 0, 0), 1'b1, "CONTROL with bias_wait 0");
+        write_expect(ADDR_CONTROL, control_word(19, 0, 0, 32), 1'b1, "CONTROL with prop_w 0");
+        write_expect(ADDR_CONTROL, control_word(19, 0, 3, 32), 1'b1, "CONTROL with prop_w 0 and ki_track 3");
         write_expect(ADDR_PRESET, preset_word(64, 10, 0), 1'b1, "PRESET with band 64");
         write_expect(ADDR_PRESET, preset_word(10, 10, 5), 1'b1, "PRESET with gear 5");
         write_expect(ADDR_PRESET, preset_word(255, 10, 7), 1'b1, "PRESET with band 255 and gear 7");
@@ -764,10 +890,19 @@ module gc_logic_tb;
         check(value == preset_before, "PRESET unchanged by refused writes");
         apb_read(ADDR_PRESET_INTEGRAL, value);
         check(value == integral_before, "PRESET_INTEGRAL unchanged by refused writes");
-        write_expect(ADDR_CONTROL, control_word(13, 1, 1), 1'b0, "CONTROL with ndiv 13 and bias_wait 1");
+        write_expect(ADDR_CONTROL, control_word(13, 1, 3, 1), 1'b0, "CONTROL with ndiv 13, prop_w 1, ki_track 3, bias_wait 1");
         apb_read(ADDR_CONTROL, value);
-        check(value == control_word(13, 1, 1), "CONTROL takes ndiv 13, prop_w 1, bias_wait 1");
-        write_expect(ADDR_CONTROL, control_word(19, 2, 255), 1'b0, "CONTROL with ndiv 19 and bias_wait 255");
+        check(value == control_word(13, 1, 3, 1), "CONTROL takes ndiv 13, prop_w 1, ki_track 3, bias_wait 1");
+        write_expect(ADDR_CONTROL, control_word(19, 15, 2, 255), 1'b0, "CONTROL with ndiv 19, prop_w 15, ki_track 2, bias_wait 255");
+        apb_read(ADDR_CONTROL, value);
+        check(value == control_word(19, 15, 2, 255), "CONTROL takes ndiv 19, prop_w 15, ki_track 2, bias_wait 255");
+        check(prop_w == 4'd15, "prop_w drives 15 eighths while idle");
+
+        // Bits outside the fields are dropped and read back as zero
+        write_expect(ADDR_CONTROL, control_word(16, 4, 1, 64) | 32'hFF00_C0E0, 1'b0, "CONTROL with every spare bit set");
+        apb_read(ADDR_CONTROL, value);
+        check(value == control_word(16, 4, 1, 64), "spare CONTROL bits read as zero");
+        check(prop_w == 4'd8, "prop_w 4 drives the first tracking gear's 8 eighths");
         write_expect(ADDR_PRESET, preset_word(63, 255, 4), 1'b0, "PRESET with band 63, fine 255 and gear 4");
         apb_read(ADDR_PRESET, value);
         check(value == preset_word(63, 255, 4), "PRESET takes band 63, fine 255, gear 4");
@@ -777,7 +912,7 @@ module gc_logic_tb;
         write_expect(ADDR_INTEGRAL, 32'h0, 1'b0, "a write to the read-only INTEGRAL");
         apb_read(ADDR_INTEGRAL, value);
         check(value == 32'(128 << 10), "INTEGRAL unchanged by a write");
-        write_expect(ADDR_CONTROL, control_word(19, 2, 32), 1'b0, "CONTROL back to its reset values");
+        write_expect(ADDR_CONTROL, control_word(19, 8, 0, 32), 1'b0, "CONTROL back to its reset values");
         apb_write(ADDR_STATUS, 32'h8, error);
         end_case();
 
@@ -826,7 +961,7 @@ module gc_logic_tb;
               && gear_entry[3] > gear_entry[2] && track_entry > gear_entry[3],
               "gears Kp = 16, 8, 4, 2 in order, then tracking");
         check(shortest_gear >= 16, "every gear lasts at least 16 cycles");
-        check(lock_entry - track_entry >= 64, "locked waits for the 64-cycle count");
+        check(lock_entry - track_entry >= 66, "locked waits for a full window of 64 decisions and the count");
         measure_window(256, span, code_error);
         $display("    limit cycle %.2f ps peak to peak over 256 cycles, mean code %+.4f LSB from the target",
                  span, code_error);
@@ -1020,25 +1155,81 @@ module gc_logic_tb;
         start = cycle;
         wait_lock(start, SPEC_RELOCK, cycles_to_lock);
         $display("    locked after %0d cycles, lock count %0d", cycles_to_lock, dut.u_fb_meter.count);
-        check(cycles_to_lock >= 65 && cycles_to_lock <= 130, "locked after the 64-cycle count");
+        check(cycles_to_lock >= 66 && cycles_to_lock <= 130, "locked after a full window and the 64-cycle count");
         end_case();
 
-        // Loss of lock with the stand-in
-        begin_case("loss of lock and recovery after a 4 LSB step");
+        // Frequency steps with the stand-in
+        begin_case("a 4 LSB step in lock is tracked without a loss of lock");
         log_events = 1'b1;
         wait_cycles(64);
-        check(locked, "locked before the step");
-        @(negedge clk_ref);
-        target = target + 4.0;
-        start = cycle;
-        while (locked && cycle - start < 100) wait_cycles(1);
-        $display("    lock dropped %0d cycles after a 4 LSB step", cycle - start);
-        check(!locked && cycle - start >= 16, "locked drops after 16 equal decisions");
-        check(state_now() == STATE_ACQUIRE && dut.u_sequencer.gear == 2'd3,
-              "loop returns to ACQUIRE in gear Kp = 2");
-        wait_lock(start, SPEC_RELOCK, cycles_to_lock);
-        $display("    locked again %0d cycles after the step", cycles_to_lock);
-        check(cycles_to_lock > 0, "lock regained");
+        check(locked, "locked before the steps");
+        for (int sign = 0; sign < 2; sign++) begin
+            real integral_start;
+            real moved;
+            real step_lsb;
+            step_lsb = sign ? -4.0 : 4.0;
+            integral_start = dut.u_pi_filter.integral / 1024.0;
+            @(negedge clk_ref);
+            target = target + step_lsb;
+            wait_cycles(768);
+            measure_window(256, span, code_error);
+            moved = dut.u_pi_filter.integral / 1024.0 - integral_start;
+            $display("    %+.0f LSB step: integral moved %+.3f LSB, limit cycle %.2f ps, mean code %+.4f LSB",
+                     step_lsb, moved, span, code_error);
+            check(locked && lost_locks == 0 && state_now() == STATE_TRACK, "lock held through the step");
+            check(moved > step_lsb - 0.5 && moved < step_lsb + 0.5, "the integral follows the step");
+            check(code_error > -0.02 && code_error < 0.02, "mean code within 0.02 LSB of the new target");
+            check(span <= LIMIT_CYCLE_SPEC, "limit cycle within 25 ps peak to peak");
+        end
+        log_events = 1'b0;
+        end_case();
+
+        begin_case("a 1 % step in lock drops lock after one to two fb slips, and the loop locks again");
+        log_events = 1'b1;
+        for (int sign = 0; sign < 2; sign++) begin
+            real theta_step;
+            real drift [0:2];
+            real slips;
+            int  stepped;
+            start_model(position_at(12, 77.45), 5.0);
+            apply_preset(12, 77, 77.5, 4);
+            wait_lock(cycle, SPEC_RELOCK, cycles_to_lock);
+            wait_cycles(64);
+            check(locked && lost_locks == 0, "locked before the step");
+
+            // Move the stand-in 1 % fast, then 1 % slow, at the same codes
+            @(negedge clk_ref);
+            target = target - $ln(sign ? 0.99 : 1.01) / K_LSB;
+            @(posedge clk_ref);
+            #1;
+            stepped = cycle;
+            theta_step = theta;
+            drift = '{0.0, 0.0, 0.0};
+            while (locked && cycle - stepped < 400) begin
+                wait_cycles(1);
+                drift = '{drift[1], drift[2], (theta - theta_step) - (cycle - stepped)};
+            end
+
+            // Read the drift two edges before the loss, since the watch sees fb
+            // through its synchroniser, and allow the 0.01 cycle it moves an edge
+            slips = sign ? -drift[0] : drift[0];
+            $display("    %0s 1 %%: lock lost %0d cycles after the step, fb %+.3f cycles from the reference two edges before",
+                     sign ? "slow" : "fast", lock_lost - stepped, drift[0]);
+            check(!locked && lock_lost > stepped && lock_lost - stepped <= 256, "lock lost within 256 cycles");
+            check(slips >= 0.99 && slips <= 2.015, "lock lost after one to two whole slips");
+            check(state_now() == STATE_ACQUIRE && dut.u_sequencer.gear == 2'd3 && prop_w == 4'd8,
+                  "ACQUIRE in gear Kp = 2 with the first tracking gear's weight");
+
+            wait_lock(lock_lost, 8000, cycles_to_lock);
+            $display("    locked again %0d cycles after the loss, band search %0d cycles after the loss",
+                     cycles_to_lock, band_search_entry > lock_lost ? band_search_entry - lock_lost : -1);
+            check(band_search_entry == lock_lost + 512, "gear Kp = 2 never pulls in 1 %, and BAND_SEARCH follows 512 cycles after the loss");
+            check(cycles_to_lock > 0, "lock regained");
+            measure_window(256, span, code_error);
+            $display("    limit cycle %.2f ps peak to peak, mean code %+.4f LSB from the target", span, code_error);
+            check(locked && lost_locks == 1, "lock held after the recovery");
+            check(code_error > -0.02 && code_error < 0.02, "mean code within 0.02 LSB of the moved target");
+        end
         log_events = 1'b0;
         end_case();
 
@@ -1090,82 +1281,162 @@ module gc_logic_tb;
         apply_preset(20, 120, 120.5, 4);
         wait_lock(cycle, 200, cycles_to_lock);
         wait_cycles(200);
-        check(locked && state_now() == STATE_TRACK, "locked and tracking over three more counts");
-        fixed_ratio = 66.0 / 64.0;
-        start = cycle;
-        while (cycle - start < 200 && state_now() == STATE_TRACK) wait_cycles(1);
-        $display("    fb at 66/64: band search %0d cycles later, count %0d", cycle - start, dut.u_fb_meter.count);
-        check(state_now() == STATE_BAND_SEARCH && !locked, "a count of 66 in TRACK starts BAND_SEARCH and drops locked");
-        check(cycle - start <= 2 * 66, "within two counts");
+        check(locked && state_now() == STATE_TRACK && lost_locks == 0, "locked and tracking over three more counts");
+
+        // Hold lock off with runs of 21, because in lock a count off by two is two slips and acts first
+        for (int sign = 0; sign < 2; sign++) begin
+            start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_RUNS);
+            run_length = 21;
+            apply_preset(20, 120, 120.5, 4);
+            wait_cycles(200);
+            check(!locked && state_now() == STATE_TRACK, "runs of 21 keep TRACK unlocked over three counts");
+            fixed_ratio = sign ? 62.0 / 64.0 : 66.0 / 64.0;
+            start = cycle;
+            while (cycle - start < 200 && state_now() == STATE_TRACK) wait_cycles(1);
+            $display("    fb at %0d/64: band search %0d cycles later, count %0d", sign ? 62 : 66, cycle - start,
+                     dut.u_fb_meter.count);
+            check(state_now() == STATE_BAND_SEARCH && lock_entry < 0, "a count off by two in TRACK starts BAND_SEARCH");
+            check(cycle - start <= 2 * 66, "within two counts");
+        end
         end_case();
 
-        // Loss of lock at its edge
-        begin_case("loss of lock: a run of 15 keeps lock, 16 drops it");
+        // Cycle slips at their edge
+        begin_case("loss of lock: one fb slip in lock keeps lock, a second drops it");
         start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
         apply_preset(20, 120, 120.5, 4);
         wait_lock(cycle, 200, cycles_to_lock);
         wait_cycles(40);
         for (int sign = 0; sign < 2; sign++) begin
-            drive_decisions(sign ? 1'b0 : 1'b1, 1);
-            drive_decisions(sign ? 1'b1 : 1'b0, 15);
-            early_source = SOURCE_ALTERNATE;
-            wait_cycles(40);
-            check(locked && lost_locks == 0, $sformatf("a run of 15 %s decisions keeps lock", sign ? "early" : "late"));
+            int    pulses;
+            string what;
+            pulses = sign ? -1 : 1;
+            what = sign ? "dropped" : "added";
+            slip_fb(pulses);
+            wait_cycles(100);
+            check(locked && lost_locks == sign, $sformatf("one pulse %0s keeps lock", what));
+
+            // Back to the base and one slip again
+            slip_fb(-pulses);
+            wait_cycles(100);
+            slip_fb(pulses);
+            wait_cycles(100);
+            check(locked && lost_locks == sign, $sformatf("a pulse %0s, taken back and %0s again keeps lock", what, what));
+
+            slip_fb(pulses);
+            written = cycle;
+            wait_cycles(4);
+            $display("    a second pulse %0s: lock lost %0d edges after its cycle began", what, lock_lost - written);
+            check(!locked && lock_lost == written + 3, "a second slip drops locked through the synchroniser, 3 edges on");
+            check(state_now() == STATE_ACQUIRE && dut.u_sequencer.gear == 2'd3 && prop_w == 4'd8,
+                  "ACQUIRE at gear Kp = 2");
+            wait_lock(cycle, 300, cycles_to_lock);
+            wait_cycles(200);
+            check(locked && lost_locks == sign + 1, "lock regained and held, from a new base");
         end
-        drive_decisions(1'b0, 1);
-        drive_decisions(1'b1, 16);
-        written = cycle;
-        early_source = SOURCE_ALTERNATE;
-        wait_cycles(2);
-        $display("    16 early decisions: lock lost %0d cycle after the last", lock_lost - written);
-        check(!locked && lock_lost == written + 1, "a run of 16 drops locked on the next edge");
-        check(state_now() == STATE_ACQUIRE && dut.u_sequencer.gear == 2'd3, "ACQUIRE at gear Kp = 2");
-        wait_lock(cycle, 300, cycles_to_lock);
-        wait_cycles(40);
-        drive_decisions(1'b1, 1);
-        drive_decisions(1'b0, 16);
-        written = cycle;
-        early_source = SOURCE_ALTERNATE;
-        wait_cycles(2);
-        check(!locked && lock_lost == written + 1, "a run of 16 late decisions drops locked");
+
+        // Lose lock from the last of four tracking gears
+        write_expect(ADDR_CONTROL, control_word(19, 1, 2, 32), 1'b0, "CONTROL with prop_w 1 and ki_track 2");
+        apply_preset(20, 120, 120.5, 4);
+        wait_lock(cycle, 200, cycles_to_lock);
+        check(locked && prop_w == 4'd1, "locked in the last gear at weight 1");
+        slip_fb(1);
+        slip_fb(1);
+        wait_cycles(4);
+        check(!locked && state_now() == STATE_ACQUIRE && dut.u_sequencer.gear == 2'd3 && prop_w == 4'd8,
+              "two slips return to ACQUIRE at gear Kp = 2 in the first tracking gear");
+        wait_lock(cycle, 400, cycles_to_lock);
+        $display("    prop_w 1: locked again %0d cycles after the loss at weight %0d", cycle - lock_lost, prop_w);
+        check(locked && prop_w == 4'd1 && lock_entry - track_entry == 3 * GEAR_SPAN + LOCK_SPAN,
+              "lock regained through every tracking gear");
+        write_expect(ADDR_CONTROL, control_word(19, 8, 0, 32), 1'b0, "CONTROL back to its reset gains");
         end_case();
 
         begin_case("loss of lock is armed only while locked");
-        start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
-        apply_preset(20, 120, 120.5, 4);
+        start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_RUNS);
+        run_length = 7;
+        apply_preset(20, 120, 120.5, 3);
         wait_cycles(10);
-        drive_decisions(1'b0, 1);
-        drive_decisions(1'b1, 20);
+        for (int pulse = 0; pulse < 4; pulse++) begin
+            slip_fb(1);
+            wait_cycles(4);
+        end
+        wait_cycles(20);
+        check(state_now() == STATE_ACQUIRE && dut.u_sequencer.gear == 2'd3 && lock_entry < 0,
+              "four pulses added in ACQUIRE change nothing");
         early_source = SOURCE_ALTERNATE;
-        wait_cycles(1);
-        check(state_now() == STATE_TRACK && dut.u_sequencer.gear == 2'd3 && acquire_entry < 0,
-              "20 equal decisions before lock leave the loop in TRACK");
-        wait_lock(cycle, 200, cycles_to_lock);
-        check(locked, "locks once the run has left the window");
+        wait_state(STATE_TRACK, 100);
+        check(state_now() == STATE_TRACK, "TRACK once the decisions alternate");
+
+        // Add two and take them back inside the first count
+        wait_cycles(10);
+        slip_fb(1);
+        slip_fb(1);
+        wait_cycles(10);
+        slip_fb(-1);
+        slip_fb(-1);
+        wait_lock(track_entry, 200, cycles_to_lock);
+        $display("    locked %0d cycles into TRACK", cycles_to_lock);
+        check(cycles_to_lock == 66, "two slips before lock leave lock at 66 cycles into TRACK");
+        wait_cycles(200);
+        check(locked && lost_locks == 0, "the watch takes its base at lock, after every pulse");
         end_case();
 
-        // Run limit and window of the lock detector
-        begin_case("lock detector: runs of 6 lock, a run of 7 holds lock off for 32 decisions");
+        // Change-count window of the lock detector
+        begin_case("lock detector: three sign changes in the window hold lock off, the fourth raises it");
+        for (int changes = 3; changes <= 4; changes++) begin
+            start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_MANUAL);
+            apply_preset(20, 120, 120.5, 4);
+            drive_decisions(1'b1, 128);
+            for (int k = 1; k <= changes; k++) drive_decisions(k % 2 ? 1'b0 : 1'b1, 1);
+            written = cycle;
+            drive_decisions(changes % 2 ? 1'b0 : 1'b1, 100);
+            $display("    %0d changes after a run of 128: locked %0d edges after the last change", changes,
+                     lock_entry >= 0 ? lock_entry - written : -1);
+            if (changes < 4)
+                check(lock_entry < 0 && state_now() == STATE_TRACK, "three changes in the window hold lock off");
+            else
+                check(lock_entry == written + 1, "the fourth change raises locked on the next edge");
+        end
+
+        // Four changes across 64 decisions lock, across 65 they do not
+        for (int first = 20; first <= 21; first++) begin
+            start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_MANUAL);
+            apply_preset(20, 120, 120.5, 4);
+            drive_decisions(1'b1, 128);
+            drive_decisions(1'b0, first);
+            drive_decisions(1'b1, 21);
+            drive_decisions(1'b0, 21);
+            drive_decisions(1'b1, 1);
+            written = cycle;
+            drive_decisions(1'b1, 100);
+            $display("    changes across %0d decisions: locked %0d edges after the last change", first + 44,
+                     lock_entry >= 0 ? lock_entry - written : -1);
+            if (first == 20)
+                check(lock_entry == written + 1, "four changes across 64 decisions lock on the edge after the fourth");
+            else
+                check(lock_entry < 0 && state_now() == STATE_TRACK, "four changes across 65 decisions never lock");
+        end
+
+        start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_RUNS);
+        run_length = 21;
+        apply_preset(20, 120, 120.5, 4);
+        wait_cycles(500);
+        check(lock_entry < 0 && state_now() == STATE_TRACK, "runs of 21 never lock");
+        end_case();
+
+        // Gear shifts in ACQUIRE
+        begin_case("ACQUIRE shifts on runs of 6 once its 16-cycle dwell is over");
         start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_RUNS);
         run_length = 6;
         run_left = 0;
-        apply_preset(20, 120, 120.5, 4);
-        start = cycle;
-        wait_lock(start, 200, cycles_to_lock);
-        $display("    runs of 6: locked after %0d cycles", cycles_to_lock);
-        check(cycles_to_lock == 66, "runs of 6 lock as the first count lands");
-        start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
-        apply_preset(20, 120, 120.5, 4);
-        start = cycle;
-        wait_cycles(38);
-        drive_decisions(1'b1, 1);
-        drive_decisions(1'b0, 7);
-        seventh = cycle;
-        early_source = SOURCE_ALTERNATE;
-        wait_lock(start, 200, cycles_to_lock);
-        $display("    a run of 7 ending %0d cycles after the preset: locked %0d cycles after its seventh decision",
-                 seventh - start, lock_entry - seventh);
-        check(lock_entry == seventh + 27, "locked once 26 more decisions push the run out of the 32-decision window");
+        apply_preset(20, 120, 120.5, 0);
+        wait_state(STATE_TRACK, 100);
+        $display("    gears Kp 8, 4, 2 and tracking %0d, %0d, %0d and %0d cycles after the preset",
+                 gear_entry[1] - preset_cycle, gear_entry[2] - preset_cycle, gear_entry[3] - preset_cycle,
+                 track_entry - preset_cycle);
+        check(gear_entry[1] == preset_cycle + 17 && gear_entry[2] == preset_cycle + 34
+              && gear_entry[3] == preset_cycle + 51 && track_entry == preset_cycle + 68,
+              "each gear shifts on its 17th edge");
         end_case();
 
         // Timeout without lock
@@ -1174,15 +1445,17 @@ module gc_logic_tb;
         run_length = 7;
         apply_preset(20, 120, 120.5, 0);
         wait_cycles(511);
-        check(state_now() == STATE_ACQUIRE, "ACQUIRE 511 cycles after the preset");
+        check(state_now() == STATE_ACQUIRE && dut.u_sequencer.gear == 2'd0,
+              "runs of 7 hold ACQUIRE in gear Kp = 16 for 511 cycles");
         wait_cycles(1);
         $display("    preset into gear Kp 16: band search %0d cycles after the preset", band_search_entry - preset_cycle);
         check(band_search_entry == preset_cycle + 512, "BAND_SEARCH 512 cycles after the preset");
+        run_length = 21;
         apply_preset(20, 120, 120.5, 4);
         wait_cycles(512);
         $display("    preset into TRACK: band search %0d cycles after the preset", band_search_entry - preset_cycle);
         check(lock_entry < 0 && band_search_entry == preset_cycle + 512,
-              "runs of 7 never lock, and BAND_SEARCH comes 512 cycles after entering TRACK");
+              "runs of 21 never lock, and BAND_SEARCH comes 512 cycles after entering TRACK");
         start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
         apply_preset(20, 120, 120.5, 3);
         wait_state(STATE_TRACK, 100);
@@ -1190,17 +1463,171 @@ module gc_logic_tb;
         wait_cycles(530);
         $display("    preset into gear Kp 2: tracking %0d cycles after the preset, band search %0d cycles after that",
                  track_entry - preset_cycle, band_search_entry - track_entry);
-        check(band_search_entry == track_entry + 512, "the count restarts on entering TRACK");
+        check(lock_entry < 0 && band_search_entry == track_entry + 512, "the timer restarts on entering TRACK");
         early_source = SOURCE_ALTERNATE;
         apply_preset(20, 120, 120.5, 4);
         wait_lock(cycle, 200, cycles_to_lock);
         wait_cycles(10);
-        drive_decisions(1'b0, 1);
-        drive_decisions(1'b1, 16);
+        run_length = 7;
+        slip_fb(1);
+        slip_fb(1);
         early_source = SOURCE_RUNS;
         wait_cycles(520);
-        $display("    loss of lock: band search %0d cycles after", band_search_entry - lock_lost);
+        $display("    loss of lock from two slips: band search %0d cycles after", band_search_entry - lock_lost);
         check(lock_lost >= 0 && band_search_entry == lock_lost + 512, "BAND_SEARCH 512 cycles after loss of lock");
+        end_case();
+
+        // Tracking gears
+        begin_case("tracking gears step the weight and Ki down to the programmed gains, with a handover at each change");
+        for (int setting = 0; setting < 4; setting++) begin
+            int prop_set;
+            int ki_set;
+            int last;
+            int weight_first;
+            int weight_last;
+            case (setting)
+                0: begin prop_set = 12; ki_set = 1; end
+                1: begin prop_set = 3; ki_set = 0; end
+                2: begin prop_set = 8; ki_set = 3; end
+                default: begin prop_set = 1; ki_set = 2; end
+            endcase
+            last = final_gear(prop_set, ki_set);
+            weight_first = weight_at(0, prop_set, 0, last);
+            weight_last = weight_at(0, prop_set, last, last);
+            $display("    prop_w %0d, ki_track %0d: last gear %0d, weight %0d to %0d", prop_set, ki_set, last,
+                     weight_first, weight_last);
+
+            // Write the gains in ACQUIRE, held there by runs of 7
+            start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_RUNS);
+            run_length = 7;
+            apply_preset(20, 120, 120.5, 0);
+            write_expect(ADDR_CONTROL, control_word(19, prop_set, ki_set, 32), 1'b0,
+                         $sformatf("CONTROL with prop_w %0d and ki_track %0d", prop_set, ki_set));
+            wait_cycles(2);
+            check(prop_w == 4'(weight_first), "ACQUIRE runs the cell at the first tracking gear's weight");
+
+            // Straight into the last gear from a preset
+            start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
+            weight_before = prop_w;
+            apply_preset(20, 120, 120.5, 4);
+            trace_edges(TRACE_EDGES);
+            check(trace_integral[0] == 120 * 1024 + 512, "PRESET_INTEGRAL loaded");
+            check_gears(prop_set, ki_set, weight_before, last, last);
+
+            // Back to ACQUIRE, which hands the weight back, then through every gear
+            apply_preset(20, 120, 120.5, 3);
+            trace_edges(2);
+            check(trace_weight[0] == weight_first && trace_integral[0] == 120 * 1024 + 512
+                  && trace_integral[1] - trace_integral[0] == 64 * (weight_last - weight_first) + (trace_early[1] ? -64 : 64),
+                  "a preset into ACQUIRE takes the first gear's weight and hands the change to the integral");
+            wait_state(STATE_TRACK, 100);
+            check(state_now() == STATE_TRACK, "TRACK after the gear's dwell");
+            trace_edges(TRACE_EDGES);
+            check_gears(prop_set, ki_set, weight_first, 0, last);
+        end
+
+        // The stand-in through every tracking gear
+        for (int step = 0; step < 2; step++) begin
+            real code;
+            code = 100.3 + 40.0 * step;
+            start_model(position_at(32, code), step ? 300.0 : -300.0);
+            apply_preset(32, $rtoi(code), code, 3);
+            start = cycle;
+            wait_lock(start, SPEC_RELOCK, cycles_to_lock);
+            measure_window(256, span, code_error);
+            $display("    target %.1f, phase %+.0f ps: locked after %0d cycles at weight %0d, limit cycle %.2f ps, mean code %+.4f LSB",
+                     code, step ? 300.0 : -300.0, cycles_to_lock, prop_w, span, code_error);
+            check(cycles_to_lock > 0 && cycles_to_lock <= SPEC_RELOCK, "locked within 625 cycles");
+            check(locked && lost_locks == 0 && prop_w == 4'd1, "lock held in the last gear");
+            check(span <= LIMIT_CYCLE_SPEC, "limit cycle within 25 ps peak to peak");
+            check(code_error > -0.02 && code_error < 0.02, "mean code within 0.02 LSB of the target");
+        end
+        end_case();
+
+        begin_case("a tracking gear holds on 2 sign changes in its first 32 decisions and shifts on 3; only the last locks");
+        write_expect(ADDR_CONTROL, control_word(19, 1, 2, 32), 1'b0, "CONTROL with prop_w 1 and ki_track 2");
+        for (int changes = 2; changes <= 3; changes++) begin
+            start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
+            apply_preset(20, 120, 120.5, 3);
+            wait_state(STATE_TRACK, 100);
+            start = cycle;
+
+            // Take a decision on the restart edge unlike the gear's first, a change never counted
+            drive_decisions(1'b1, 1);
+            drive_decisions(1'b0, 32 - changes);
+            for (int k = 1; k <= changes; k++) drive_decisions(k % 2 ? 1'b1 : 1'b0, 1);
+            check(cycle == start + 33 && prop_w == 4'd8, "weight 8 through the gear's 32nd decision");
+            drive_decisions(changes % 2 ? 1'b1 : 1'b0, 1);
+            $display("    %0d changes: weight %0d on the 34th edge of the gear", changes, prop_w);
+            if (changes < 3) begin
+                check(prop_w == 4'd8, "two changes hold the gear");
+                drive_decisions(1'b0, 40);
+                check(prop_w == 4'd8 && state_now() == STATE_TRACK, "the gear holds while the decisions do");
+            end else begin
+                check(prop_w == 4'd4, "three changes shift the gear on the 34th edge");
+            end
+        end
+
+        // Fill a lock window with runs of 16, which never settle a gear
+        for (int setting = 0; setting < 2; setting++) begin
+            bit lock_window_seen;
+            write_expect(ADDR_CONTROL, setting ? control_word(19, 8, 0, 32) : control_word(19, 1, 2, 32), 1'b0,
+                         setting ? "CONTROL with the reset gains" : "CONTROL with prop_w 1 and ki_track 2");
+            start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
+            apply_preset(20, 120, 120.5, 3);
+            wait_state(STATE_TRACK, 100);
+            early_source = SOURCE_RUNS;
+            run_length = 16;
+            lock_window_seen = 1'b0;
+            for (int k = 0; k < 400 && !locked; k++) begin
+                wait_cycles(1);
+                if (dut.u_lock_detect.lock_ok) lock_window_seen = 1'b1;
+            end
+            $display("    runs of 16 at prop_w %0d: weight %0d, lock window full of changes %0d, locked %0d cycles into TRACK",
+                     setting ? 8 : 1, prop_w, lock_window_seen, locked ? lock_entry - track_entry : -1);
+            if (setting == 0)
+                check(lock_window_seen && !locked && prop_w == 4'd8 && state_now() == STATE_TRACK,
+                      "the first of four gears holds and never locks, though its window holds 4 changes");
+            else
+                check(locked && prop_w == 4'd8, "with the reset gains the first gear is the last, and runs of 16 lock");
+        end
+        end_case();
+
+        begin_case("tracking gains written in lock");
+        write_expect(ADDR_CONTROL, control_word(19, 8, 0, 32), 1'b0, "CONTROL back to its reset gains");
+        start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
+        apply_preset(20, 120, 120.5, 4);
+        wait_lock(cycle, 200, cycles_to_lock);
+        wait_cycles(20);
+
+        // Step a finer weight down a gear on the next edge, the window being full, then a gear every 34 edges
+        write_expect(ADDR_CONTROL, control_word(19, 1, 2, 32), 1'b0, "CONTROL with prop_w 1 and ki_track 2");
+        trace_edges(TRACE_EDGES);
+        mismatches = 0;
+        for (int k = 0; k < TRACE_EDGES; k++) begin
+            int expected;
+            expected = (k == 0) ? 8 : 8 >> gear_at(k + GEAR_SPAN - 1, 0, 3);
+            if (trace_weight[k] != expected || !trace_locked[k]) mismatches++;
+        end
+        $display("    prop_w 1 in lock: %0d edges off the steps 8, 4, 2, 1 or unlocked, weight %0d at the end",
+                 mismatches, prop_w);
+        check(mismatches == 0, "the weight steps 4, 2, 1 on the 1st, 35th and 69th edge, locked throughout");
+
+        // Take a coarser weight, whose last gear lies below the present one, at once and hold it
+        write_expect(ADDR_CONTROL, control_word(19, 4, 0, 32), 1'b0, "CONTROL with prop_w 4 and ki_track 0");
+        trace_edges(TRACE_EDGES);
+        mismatches = 0;
+        for (int k = 0; k < TRACE_EDGES; k++)
+            if (trace_weight[k] != 4 || !trace_locked[k]) mismatches++;
+        $display("    prop_w 4 in the last gear of prop_w 1: %0d edges off weight 4 or unlocked", mismatches);
+        check(mismatches == 0, "prop_w 4 runs at once and holds, locked throughout");
+
+        write_expect(ADDR_CONTROL, control_word(19, 8, 0, 32), 1'b0, "CONTROL back to its reset gains");
+        trace_edges(TRACE_EDGES);
+        mismatches = 0;
+        for (int k = 0; k < TRACE_EDGES; k++)
+            if (trace_weight[k] != 8 || !trace_locked[k]) mismatches++;
+        check(mismatches == 0, "prop_w 8 runs at once and holds, locked throughout");
         end_case();
 
         // Rail rule
@@ -1243,6 +1670,19 @@ module gc_logic_tb;
         wait_cycles(258);
         check(range_limit && locked && state_now() == STATE_TRACK && band == 6'd0,
               "band 0 on the low rail sets range_limit and keeps tracking");
+
+        // Step the band from the last of four tracking gears
+        write_expect(ADDR_CONTROL, control_word(19, 1, 2, 32), 1'b0, "CONTROL with prop_w 1 and ki_track 2");
+        apply_preset(20, 251, 251.5, 4);
+        wait_lock(cycle, 200, cycles_to_lock);
+        check(locked && prop_w == 4'd1, "locked in the last gear at weight 1");
+        wait_state(STATE_FINE_SEARCH, 300);
+        wait_state(STATE_ACQUIRE, 4000);
+        $display("    high rail at prop_w 1: fine search %0d cycles after lock, ACQUIRE at band %0d and weight %0d",
+                 fine_search_entry - lock_entry, band, prop_w);
+        check(fine_search_entry == lock_entry + 256 && band == 6'd21, "FINE_SEARCH at band 21 after 256 cycles");
+        check(state_now() == STATE_ACQUIRE && prop_w == 4'd8, "the search ends in ACQUIRE in the first tracking gear");
+        write_expect(ADDR_CONTROL, control_word(19, 8, 0, 32), 1'b0, "CONTROL back to its reset gains");
         log_events = 1'b0;
         end_case();
 
@@ -1256,13 +1696,14 @@ module gc_logic_tb;
         apb_read(ADDR_PRESET_INTEGRAL, integral_before);
         state_before = state_now();
         band_before = band;
-        for (int attempt = 0; attempt < 6; attempt++) begin
+        for (int attempt = 0; attempt < 7; attempt++) begin
             case (attempt)
-                0: write_expect(ADDR_CONTROL, control_word(12, 2, 32), 1'b1, "CONTROL with ndiv 12");
-                1: write_expect(ADDR_CONTROL, control_word(20, 2, 32), 1'b1, "CONTROL with ndiv 20");
-                2: write_expect(ADDR_CONTROL, control_word(13, 0, 0), 1'b1, "CONTROL with ndiv 13 and bias_wait 0");
-                3: write_expect(ADDR_PRESET, preset_word(64, 10, 0), 1'b1, "PRESET with band 64");
-                4: write_expect(ADDR_PRESET, preset_word(10, 10, 5), 1'b1, "PRESET with gear 5");
+                0: write_expect(ADDR_CONTROL, control_word(12, 8, 0, 32), 1'b1, "CONTROL with ndiv 12");
+                1: write_expect(ADDR_CONTROL, control_word(20, 8, 0, 32), 1'b1, "CONTROL with ndiv 20");
+                2: write_expect(ADDR_CONTROL, control_word(13, 8, 0, 0), 1'b1, "CONTROL with ndiv 13 and bias_wait 0");
+                3: write_expect(ADDR_CONTROL, control_word(13, 0, 2, 32), 1'b1, "CONTROL with ndiv 13 and prop_w 0");
+                4: write_expect(ADDR_PRESET, preset_word(64, 10, 0), 1'b1, "PRESET with band 64");
+                5: write_expect(ADDR_PRESET, preset_word(10, 10, 5), 1'b1, "PRESET with gear 5");
                 default: write_expect(ADDR_PRESET_INTEGRAL, 32'h0004_0000, 1'b1, "PRESET_INTEGRAL with bit 18 set");
             endcase
             wait_cycles(2);
@@ -1278,16 +1719,16 @@ module gc_logic_tb;
         check(value == integral_before, "PRESET_INTEGRAL unchanged");
         check(state_now() == state_before && band == band_before && locked && lost_locks == 0,
               "still locked in TRACK at the same band");
-        check(4 * (3 + msel) + s == 19 && prop_w == 2'b10, "divider and prop_w unchanged");
+        check(4 * (3 + msel) + s == 19 && prop_w == 4'd8, "divider and prop_w unchanged");
         end_case();
 
         // A new divide ratio
         begin_case("a new ndiv restarts BAND_SEARCH; the same ndiv does not");
-        write_expect(ADDR_CONTROL, control_word(19, 1, 32), 1'b0, "CONTROL with the same ndiv and prop_w 1");
+        write_expect(ADDR_CONTROL, control_word(19, 12, 0, 32), 1'b0, "CONTROL with the same ndiv and prop_w 12");
         wait_cycles(4);
-        check(prop_w == 2'b01 && locked && state_now() == STATE_TRACK, "prop_w follows, still locked");
-        write_expect(ADDR_CONTROL, control_word(19, 2, 32), 1'b0, "CONTROL back to prop_w 2");
-        write_expect(ADDR_CONTROL, control_word(13, 2, 32), 1'b0, "CONTROL with ndiv 13");
+        check(prop_w == 4'd12 && locked && state_now() == STATE_TRACK, "prop_w follows, still locked");
+        write_expect(ADDR_CONTROL, control_word(19, 8, 0, 32), 1'b0, "CONTROL back to prop_w 8");
+        write_expect(ADDR_CONTROL, control_word(13, 8, 0, 32), 1'b0, "CONTROL with ndiv 13");
         written = cycle;
         wait_cycles(1);
         $display("    band search %0d cycles after the write landed, N %0d", band_search_entry - written,
@@ -1296,7 +1737,7 @@ module gc_logic_tb;
         check(4 * (3 + msel) + s == 13, "divider set to N = 13 on the same edge");
         wait_cycles(300);
         check(band != 6'd32, "the search has left band 32");
-        write_expect(ADDR_CONTROL, control_word(19, 2, 32), 1'b0, "CONTROL with ndiv 19 during the search");
+        write_expect(ADDR_CONTROL, control_word(19, 8, 0, 32), 1'b0, "CONTROL with ndiv 19 during the search");
         wait_cycles(3);
         check(state_now() == STATE_BAND_SEARCH && band == 6'd32 && 4 * (3 + msel) + s == 19,
               "the search restarts from band 32 at N = 19");
@@ -1336,6 +1777,7 @@ module gc_logic_tb;
         end_case();
 
         // Summary
+        $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);
         $display("%0d passed, %0d failed", cases_passed, cases - cases_passed);

@@ -6,7 +6,7 @@ module reset_tb;
 
     localparam real T_REF_NS      = 16.0;
     localparam real FB_HALF_NS    = 0.42;
-    localparam int  OUTPUT_BITS   = 57;
+    localparam int  OUTPUT_BITS   = 59;
     localparam int  EN_LATE_CHECK = 40;
 
     // Registers sit at 0x00 to 0x14 and 0x18 is unmapped
@@ -25,7 +25,7 @@ module reset_tb;
     logic [31:0] pwdata;
     logic [5:0]  band;
     logic [7:0]  fine;
-    logic [1:0]  prop_w;
+    logic [3:0]  prop_w;
     logic        prop_up;
     logic        msel;
     logic [1:0]  s;
@@ -142,7 +142,7 @@ module reset_tb;
             #1;
             check_port("band", band, 6, counted);
             check_port("fine", fine, 8, counted);
-            check_port("prop_w", prop_w, 2, counted);
+            check_port("prop_w", prop_w, 4, counted);
             check_port("prop_up", prop_up, 1, counted);
             check_port("msel", msel, 1, counted);
             check_port("s", s, 2, counted);
