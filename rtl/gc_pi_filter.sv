@@ -40,14 +40,16 @@ module gc_pi_filter (
     assign kp = KP_GEAR0 >> gear;
 
     logic [3:0]  weight_before;
+    logic        reloaded;
     logic [18:0] handover;
     logic [18:0] integral_moved;
     logic [17:0] integral_base;
 
     // Hand a change of the proportional weight over to the integral. On for
     // half the cycles, the cell's mean moves by half the change in eighths of
-    // an LSB, 64 integral units an eighth.
-    assign handover       = {9'd0, weight_before, 6'd0} - {9'd0, prop_w, 6'd0};
+    // an LSB, 64 integral units an eighth. A loaded or cleared integral is
+    // taken as it is, whatever the weight of the gear it starts in.
+    assign handover       = reloaded ? 19'd0 : {9'd0, weight_before, 6'd0} - {9'd0, prop_w, 6'd0};
     assign integral_moved = {1'b0, integral} + handover;
     always_comb begin
         if (handover[18] && integral_moved[18])
@@ -111,10 +113,13 @@ module gc_pi_filter (
     end
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             weight_before <= 4'd8;
-        else
+            reloaded      <= 1'b1;
+        end else begin
             weight_before <= prop_w;
+            reloaded      <= clear || load;
+        end
     end
 
 endmodule

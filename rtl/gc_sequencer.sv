@@ -121,7 +121,8 @@ module gc_sequencer (
     end
 
     assign gear_final   = (ki_set > gear_for_weight) ? ki_set : gear_for_weight;
-    assign track_final  = track_gear == gear_final;
+    // A gain written in lock can lower the last gear below the present one
+    assign track_final  = track_gear >= gear_final;
     assign floor_weight = 4'd8 >> track_gear;
     assign prop_w       = (prop_w_set > floor_weight) ? prop_w_set : floor_weight;
     assign ki_shift     = (ki_set < track_gear) ? ki_set : track_gear;

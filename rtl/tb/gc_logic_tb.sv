@@ -791,7 +791,6 @@ module gc_logic_tb;
         int          searched_band;
         int          searched_fine;
         int          written;
-        int          weight_before;
         int          mismatches;
         bit          error;
         logic [15:0] lfsr;
@@ -1506,20 +1505,19 @@ module gc_logic_tb;
             wait_cycles(2);
             check(prop_w == 4'(weight_first), "ACQUIRE runs the cell at the first tracking gear's weight");
 
-            // Straight into the last gear from a preset
+            // Straight into the last gear from a preset, whose integral takes no handover
             start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
-            weight_before = prop_w;
             apply_preset(20, 120, 120.5, 4);
             trace_edges(TRACE_EDGES);
             check(trace_integral[0] == 120 * 1024 + 512, "PRESET_INTEGRAL loaded");
-            check_gears(prop_set, ki_set, weight_before, last, last);
+            check_gears(prop_set, ki_set, weight_last, last, last);
 
-            // Back to ACQUIRE, which hands the weight back, then through every gear
+            // Back to ACQUIRE by a preset, then through every gear
             apply_preset(20, 120, 120.5, 3);
             trace_edges(2);
             check(trace_weight[0] == weight_first && trace_integral[0] == 120 * 1024 + 512
-                  && trace_integral[1] - trace_integral[0] == 64 * (weight_last - weight_first) + (trace_early[1] ? -64 : 64),
-                  "a preset into ACQUIRE takes the first gear's weight and hands the change to the integral");
+                  && trace_integral[1] - trace_integral[0] == (trace_early[1] ? -64 : 64),
+                  "a preset into ACQUIRE takes the first gear's weight and keeps the loaded integral");
             wait_state(STATE_TRACK, 100);
             check(state_now() == STATE_TRACK, "TRACK after the gear's dwell");
             trace_edges(TRACE_EDGES);
