@@ -98,6 +98,12 @@ Tracking gears shifted by the clock
 Change window one pair long
    The change window kept 64 change flags, which cover 65 decisions, so runs of 21 put 4 changes in it and raised ``locked`` where the rule allows at most 3. It now keeps 63 flags for a window of 64 decisions.
 
+Gains written in lock
+   Writing a lower last gear while locked (``prop_w`` 4 and ``ki_track`` 0 after 1 and 2) left the tracking gear above the new last gear. The two-bit gear index then stepped on and wrapped to the first gear, so the weight ran at 1 LSB for 34 cycles and the integral took two handovers while ``locked`` stayed high. The Icarus logic bench found it. Every gear at or above the programmed last gear now counts as the last.
+
+Handover on a preset
+   A preset into the last gear at an eighth moved the loaded integral by 448 units, because the weight fell from the reset value of 1 LSB at the same edge. A loaded or cleared integral now takes no handover.
+
 Benches and tools
 -----------------
 
