@@ -34,7 +34,7 @@ const char* kUsage =
     "  rises FILE [--col K] [--threshold V] [--from T] [--to T]\n"
     "  series FILE --ref-col A --col B [--threshold V] [--from T] [--to T]\n"
     "  agreement MODEL REFERENCE --threshold S\n"
-    "  codestep FILE --at T [--col K] [--threshold V]\n"
+    "  codestep FILE --at T [--col K] [--threshold V] [--from T] [--to T]\n"
     "FILE is ngspice wrdata output, vectors counted from 0. Without --threshold\n"
     "each vector is cut midway between its extremes in the window. spur uses the\n"
     "whole reference periods from the window start, at least 16 of them. rises and\n"
@@ -194,12 +194,14 @@ int run(const std::string& command, const std::string& path, int argc, char** ar
   }
 
   if (command == "codestep") {
-    const Options options(argc, argv, {"--col", "--threshold", "--at"});
+    const Options options(argc, argv, {"--col", "--threshold", "--at", "--from", "--to"});
+    const Window window = options.window();
     const int column = options.column("--col", false);
     const double at = options.required_number("--at");
+    if (!(at > window.from && at < window.to)) throw MeasureError("the step lies outside the window");
     const Signal signal = read_wrdata(path).signal(column);
-    const double threshold = options.threshold(signal, Window{});
-    const CodeStep step = fit_code_step(rising_edges(signal, threshold, Window{}), at);
+    const double threshold = options.threshold(signal, window);
+    const CodeStep step = fit_code_step(rising_edges(signal, threshold, window), at);
     print("f_before_hz", step.before_hertz);
     print("f_after_hz", step.after_hertz);
     print("lag_cycles", step.lag_cycles);

@@ -151,6 +151,41 @@ TEST(Cli, CountAndRuns) {
   EXPECT_EQ(figure(runs, "samples"), 30);
 }
 
+TEST(Cli, CodeStepWindows) {
+  std::cout << "checks each step of a 1, 1.01 and 1.03 GHz staircase read in its own window" << std::endl;
+
+  // Build the staircase, 30 cycles then 80 at each later frequency
+  std::vector<double> periods(30, 1e-9);
+  periods.insert(periods.end(), 80, 1e-9 / 1.01);
+  periods.insert(periods.end(), 80, 1e-9 / 1.03);
+  const auto edges = clock_edges(0.5e-9, periods, std::vector<double>(periods.size(), 0.5));
+  const Signal clock = clock_from_edges(edges, 40e-12, 0, edges.back() + 0.5e-9, 5e-12);
+  const std::string file = kScratch + "/staircase_case.txt";
+  write_wrdata(file, clock, clock);
+  const auto seconds = [](double value) {
+    std::ostringstream text;
+    text.precision(12);
+    text << value;
+    return text.str();
+  };
+  const std::string first = seconds(edges[60] - 0.1e-9);
+  const std::string second = seconds(edges[220] - 0.1e-9);
+
+  // Read each step up to the next, then the later step from the first
+  const Result up = run("codestep " + file + " --col 0 --threshold 0.9 --at " + first + " --to " + second);
+  ASSERT_EQ(up.status, 0) << up.error;
+  EXPECT_NEAR(figure(up, "f_before_hz"), 1e9, 1e4);
+  EXPECT_NEAR(figure(up, "f_after_hz"), 1.01e9, 1e4);
+  const Result later = run("codestep " + file + " --col 0 --threshold 0.9 --at " + second + " --from " + first);
+  ASSERT_EQ(later.status, 0) << later.error;
+  EXPECT_NEAR(figure(later, "f_before_hz"), 1.01e9, 1e4);
+  EXPECT_NEAR(figure(later, "f_after_hz"), 1.03e9, 1e4);
+
+  // Refuse a step outside its window, and a window turned round
+  expect_failure("codestep " + file + " --col 0 --at " + first + " --from " + second);
+  expect_failure("codestep " + file + " --col 0 --at " + first + " --from " + second + " --to " + first);
+}
+
 TEST(Cli, FeedbackPhase) {
   std::cout << "checks a 19x feedback 37 ps before a 19 ns reference reads -37 ps" << std::endl;
   const double reference_period = 19e-9;

@@ -24,6 +24,7 @@ Every command takes `--from T` and `--to T` in seconds to limit the window. Edge
 | `spur FILE` | `--col K --fref HZ` | `carrier_mhz` and `ref_spur_dbc`, the larger sideband at the carrier plus or minus `fref` |
 | `power FILE` | `--col K --vdd V` | `power_mw`, the time average of -V·I of a supply source current |
 | `runs FILE` | `--clock-col A --col B [--threshold V]` | `longest_run` of equal values of B sampled at the rising edges of A, `samples` and `ones` |
+| `codestep FILE` | `--at T [--col K] [--threshold V]` | `f_before_hz` from the 20 rising edges before the step at T, `f_after_hz` from the edges in the second half of the window after it, and the lag behind an instant step as `lag_cycles` and `lag_s`. The window must hold T, so one run with several steps is read one step at a time |
 
 A missing file, a line that does not parse, too few edges or an empty window ends the command with exit status 2 and a message on stderr, and nothing is printed on stdout.
 
