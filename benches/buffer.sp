@@ -19,7 +19,7 @@ Rcells_decap cells_decap 0 1
 Ven en_source 0 {vdd}
 Xen_buffer en_source 0 0 vcell vcell en sky130_fd_sc_hd__buf_2
 
-* Codes: band 42 (101010), fine 140 (10001100), prop_w 2'b10, prop_up 0, near 1187.5 MHz at tt
+* Codes: band 42 (101010), fine 140 (10001100), prop_w 4'b1000, prop_up 0, near 1187.5 MHz at tt
 * The codes hold still through the run, so each is driven from a source through 50 ohm.
 * With kit tie cells on the cells' rail, that rail swung from 1.3 to 2.9 V in some mismatch
 * samples and the ring lost its oscillation.
@@ -53,15 +53,19 @@ Vfine7 fine7_source 0 {1*vdd}
 Rfine7 fine7_source fine7 50
 Vprop_w0 prop_w0_source 0 {0*vdd}
 Rprop_w0 prop_w0_source prop_w0 50
-Vprop_w1 prop_w1_source 0 {1*vdd}
+Vprop_w1 prop_w1_source 0 {0*vdd}
 Rprop_w1 prop_w1_source prop_w1 50
+Vprop_w2 prop_w2_source 0 {0*vdd}
+Rprop_w2 prop_w2_source prop_w2 50
+Vprop_w3 prop_w3_source 0 {1*vdd}
+Rprop_w3 prop_w3_source prop_w3 50
 Vprop_up prop_up_source 0 {0*vdd}
 Rprop_up prop_up_source prop_up 50
 
 * Bias and ring
 Xbias en iref_dco iref_dac vdd 0 bias
 Xdco en iref_dco iref_dac band0 band1 band2 band3 band4 band5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_up ck0 ck1 ck2 vdd 0 dco_core
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd 0 dco_core
 Cw_iref_dco iref_dco 0 10f
 Cw_iref_dac iref_dac 0 10f
 

@@ -101,8 +101,8 @@ Second review
    * - S5
      - An on/off proportional cell of w LSB moves the DCO by only ±w/2 about its mean, which halves the planned 2.5 ps step and the 2 MHz bandwidth.
      - medium
-     - The weights are doubled to w = ½·prop_w0 + 1·prop_w1 LSB, with 1 LSB by default, so a decision moves the DCO by ±½ LSB.
-     - ``dco_core`` and the logic's ``prop_w`` reset value of 2'b10. The DCO bench prints the proportional step at the middle band.
+     - The weights are doubled, to w = prop_w/8 LSB from four cells of ⅛, ¼, ½ and 1 LSB, with 1 LSB by default, so a decision moves the DCO by ±½ LSB.
+     - ``dco_core`` and the logic's ``prop_w`` reset value of 4'b1000. The DCO bench prints the proportional step at the middle band, and the model bench prints each cell's step at the loop's band.
 
 Review of the first loop
 ------------------------

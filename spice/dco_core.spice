@@ -93,7 +93,7 @@ XDUMPP2 dump_gate on_gate dump_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 .ends dac_steer
 
 .subckt dco_core en iref_dco iref_dac band0 band1 band2 band3 band4 band5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_up ck0 ck1 ck2 vdd vss
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd vss
 
 * ring
 XSTAGE0 node2 node0 ck0 vbp vctrl enb band0 band1 band2 band3 band4 band5
@@ -236,11 +236,27 @@ XPW0N prop_w0b prop_w0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 XPW0P prop_w0b prop_w0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPW1N prop_w1b prop_w1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPW1P prop_w1b prop_w1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPW2N prop_w2b prop_w2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPW2P prop_w2b prop_w2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPW3N prop_w3b prop_w3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPW3P prop_w3b prop_w3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * proportional cells
-* one unit for w0 (half an LSB) and two for w1 (one LSB)
-XPCELL0 pcell0 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPCELL1 pcell1 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Bit k adds 2^(k-3) LSB. Every cell is built from the DAC's own 0.5/2 unit (half an LSB), so
+* the weights follow the DAC over corners. A single longer device would sit in another model
+* bin and drift against the unit.
+* w0, an eighth of an LSB: four units in series act as one unit at four times the length
+XPCELL0A pstack0a iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPCELL0B pstack0b iref_dac pstack0a vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPCELL0C pstack0c iref_dac pstack0b vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPCELL0D pcell0 iref_dac pstack0c vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* w1, a quarter of an LSB: two units in series
+XPCELL1A pstack1 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPCELL1B pcell1 iref_dac pstack1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* w2, half an LSB: one unit
+XPCELL2 pcell2 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* w3, one LSB: two units in parallel, as the DAC's bit 0
+XPCELL3 pcell3 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * proportional steering
 * to vctrl through two series switches only when prop_up and its weight bit are both high
@@ -252,6 +268,14 @@ XPON1A pmid1 prop_upb pcell1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.
 XPON1B vctrl prop_w1b pmid1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPDUMP1A dump prop_up pcell1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPDUMP1B dump prop_w1 pcell1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPON2A pmid2 prop_upb pcell2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPON2B vctrl prop_w2b pmid2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDUMP2A dump prop_up pcell2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDUMP2B dump prop_w2 pcell2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPON3A pmid3 prop_upb pcell3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPON3B vctrl prop_w3b pmid3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDUMP3A dump prop_up pcell3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDUMP3B dump prop_w3 pcell3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads
 * 100 um along the three stages at 0.2 fF/um

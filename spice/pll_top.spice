@@ -5,13 +5,13 @@
 .subckt pll_top ref out early fb clk_ref
 + band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
-+ prop_w0 prop_w1 prop_up msel s0 s1 en vdd vss
++ prop_w0 prop_w1 prop_w2 prop_w3 prop_up msel s0 s1 en vdd vss
 
 * bias and oscillator
 Xbias en iref_dco iref_dac vdd vss bias
 Xdco en iref_dco iref_dac band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
-+ prop_w0 prop_w1 prop_up ck0 ck1 ck2 vdd vss dco_core
++ prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd vss dco_core
 
 * feedback path
 Xdiv ck1 msel s0 s1 fb vdd vss divider

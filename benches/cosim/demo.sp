@@ -49,7 +49,7 @@ Xlogic clk_ref rst_n en early vss
 + vss vss vss
 + band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
-+ prop_w0 prop_w1 prop_up msel s0 s1 locked cal_fail range_limit
++ prop_w0 prop_w1 prop_w2 prop_w3 prop_up msel s0 s1 locked cal_fail range_limit
 + vdd vss gc_logic_xs
 
 * Next-stage loads, an inverter input and about 25 um of route each
@@ -69,6 +69,8 @@ Xload_fine6 fine6 vss vss vdd vdd load_fine6 sky130_fd_sc_hd__inv_1
 Xload_fine7 fine7 vss vss vdd vdd load_fine7 sky130_fd_sc_hd__inv_1
 Xload_prop_w0 prop_w0 vss vss vdd vdd load_prop_w0 sky130_fd_sc_hd__inv_1
 Xload_prop_w1 prop_w1 vss vss vdd vdd load_prop_w1 sky130_fd_sc_hd__inv_1
+Xload_prop_w2 prop_w2 vss vss vdd vdd load_prop_w2 sky130_fd_sc_hd__inv_1
+Xload_prop_w3 prop_w3 vss vss vdd vdd load_prop_w3 sky130_fd_sc_hd__inv_1
 Xload_prop_up prop_up vss vss vdd vdd load_prop_up sky130_fd_sc_hd__inv_1
 Xload_msel msel vss vss vdd vdd load_msel sky130_fd_sc_hd__inv_1
 Xload_s0 s0 vss vss vdd vdd load_s0 sky130_fd_sc_hd__inv_1
@@ -94,6 +96,8 @@ Cw_fine6 fine6 vss 5f
 Cw_fine7 fine7 vss 5f
 Cw_prop_w0 prop_w0 vss 5f
 Cw_prop_w1 prop_w1 vss 5f
+Cw_prop_w2 prop_w2 vss 5f
+Cw_prop_w3 prop_w3 vss 5f
 Cw_prop_up prop_up vss 5f
 Cw_msel msel vss 5f
 Cw_s0 s0 vss 5f

@@ -17,7 +17,7 @@ SETTLE_CYCLES = 5
 MEASURE_CYCLES = 8
 MIDDLE_BAND = 32
 
-CONTROLS = ["en"] + [f"band{k}" for k in range(6)] + [f"fine{k}" for k in range(8)] + ["prop_w0", "prop_w1", "prop_up"]
+CONTROLS = ["en"] + [f"band{k}" for k in range(6)] + [f"fine{k}" for k in range(8)] + [f"prop_w{k}" for k in range(4)] + ["prop_up"]
 
 CIRCUIT = """\
 * supplies through package impedance
@@ -40,7 +40,7 @@ Ccells vdd_cells 0 10p
 {controls}
 Xbias en iref_dco iref_dac vdd_bias 0 bias
 Xdco en iref_dco iref_dac band0 band1 band2 band3 band4 band5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_up ck0 ck1 ck2 vdd_dco 0 {model}
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd_dco 0 {model}
 
 * next stages
 Xload0 ck0 0 0 vdd_cells vdd_cells load0 sky130_fd_sc_hd__inv_2
@@ -70,9 +70,10 @@ def environment():
     }
 
 
-def levels(band, code, prop_w=2, prop_up=0, en=1):
+def levels(band, code, prop_w=8, prop_up=0, en=1):
     """Control bits as a dict of 0/1"""
-    bits = {"en": en, "prop_w0": prop_w & 1, "prop_w1": prop_w >> 1 & 1, "prop_up": prop_up}
+    bits = {"en": en, "prop_up": prop_up}
+    bits.update({f"prop_w{k}": prop_w >> k & 1 for k in range(4)})
     bits.update({f"band{k}": band >> k & 1 for k in range(6)})
     bits.update({f"fine{k}": code >> k & 1 for k in range(8)})
     return bits
@@ -80,14 +81,22 @@ def levels(band, code, prop_w=2, prop_up=0, en=1):
 
 def control_lines(bits, after=None, when=0.0, edge=50e-12):
     """Sources through 50 ohm for every control input, stepping to after at when"""
+    return sequence_lines([(0.0, bits)] + ([(when, after)] if after is not None else []), edge)
+
+
+def sequence_lines(stages, edge=50e-12):
+    """Sources through 50 ohm for every control input, taking each stage's levels at its time"""
     lines = []
     for name in CONTROLS:
-        if after is not None and after[name] != bits[name]:
-            start, end = bits[name], after[name]
-            lines.append(f"V{name} {name}_source 0 PWL(0 {{{start}*vdd}} {when:.4g} {{{start}*vdd}} "
-                         f"{when + edge:.4g} {{{end}*vdd}})")
+        points = [(0.0, stages[0][1][name])]
+        for when, bits in stages[1:]:
+            if bits[name] != points[-1][1]:
+                points += [(when, points[-1][1]), (when + edge, bits[name])]
+        if len(points) == 1:
+            lines.append(f"V{name} {name}_source 0 {{{points[0][1]}*vdd}}")
         else:
-            lines.append(f"V{name} {name}_source 0 {{{bits[name]}*vdd}}")
+            body = " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
+            lines.append(f"V{name} {name}_source 0 PWL({body})")
         lines.append(f"R{name} {name}_source {name} 50")
     return "\n".join(lines)
 
@@ -143,15 +152,20 @@ def write_deck(path, title, settings, points, probes="v(ck1) i(vdco)", model="dc
 
 def write_step_deck(path, settings, band, before, after, when, stop, step, wave, prop_before=0, prop_after=0):
     """One run with a step of the fine code or of the proportional cell at when"""
+    stages = [(0.0, levels(band, before, prop_up=prop_before)), (when, levels(band, after, prop_up=prop_after))]
+    write_sequence_deck(path, settings, stages, stop, step, wave)
+
+
+def write_sequence_deck(path, settings, stages, stop, step, wave):
+    """One run through a list of (time, control bits) stages, the first at time zero"""
     text = "\n".join([
-        "DCO code step",
+        "DCO code steps",
         f".include {settings['header']}",
         f".include {settings['netlist']}",
         f".include {CELLS}",
         ".options method=trap bypass=0",
         "",
-        circuit(control_lines(levels(band, before, prop_up=prop_before), levels(band, after, prop_up=prop_after),
-                              when)),
+        circuit(sequence_lines(stages)),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

@@ -28,7 +28,7 @@ def main():
               for band in range(64) for code in CODES]
     points += [dcobench.point(settings, band, 128, f"b{band}_c128") for band in (0, 63)]
     points += [dcobench.point(settings, middle, code, f"b{middle}_c{code}") for code in MIDDLE_CODES]
-    points.append(dcobench.point(settings, middle, 128, f"b{middle}_c128_up", prop_w=2, prop_up=1))
+    points.append(dcobench.point(settings, middle, 128, f"b{middle}_c128_up", prop_w=8, prop_up=1))
     points.append(dcobench.point(settings, middle, 128, f"b{middle}_c128_off", en=0))
     print(f"dco_tune {corner}: {len(points)} points in {JOBS} decks", flush=True)
 

@@ -129,7 +129,7 @@ def start_state(corner, vctrl=None):
 def pll_instance():
     return ("Xpll ref out early fb clk_ref band0 band1 band2 band3 band4 band5\n"
             "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7\n"
-            "+ prop_w0 prop_w1 prop_up msel s0 s1 en vdd 0 pll_top\n"
+            "+ prop_w0 prop_w1 prop_w2 prop_w3 prop_up msel s0 s1 en vdd 0 pll_top\n"
             "Cload out 0 50f\n")
 
 
@@ -159,8 +159,8 @@ def dco_frequency(corner, band, fine, tag):
     for k, level in enumerate(bits(fine, 8)):
         deck += static_driver(f"fine{k}", f"fine{k}", level, corner)
     deck += start_state(corner)
-    for name, level in (("prop_w0", 0), ("prop_w1", 1), ("prop_up", 0), ("en", 1),
-                        ("msel", corner.msel), ("s0", corner.swallow & 1), ("s1", corner.swallow >> 1)):
+    for name, level in (("prop_w0", 0), ("prop_w1", 0), ("prop_w2", 0), ("prop_w3", 1), ("prop_up", 0),
+                        ("en", 1), ("msel", corner.msel), ("s0", corner.swallow & 1), ("s1", corner.swallow >> 1)):
         deck += static_driver(name, name, level, corner)
     deck += pll_instance()
     stop = 18e-9
@@ -284,7 +284,8 @@ def logic_instance():
              + ["preset_load"] + [f"preset_band{k}" for k in range(6)] + [f"preset_fine{k}" for k in range(8)]
              + [f"preset_integral{k}" for k in range(18)] + [f"preset_gear{k}" for k in range(3)]
              + [f"band{k}" for k in range(6)] + [f"fine{k}" for k in range(8)]
-             + ["prop_w0", "prop_w1", "prop_up", "msel", "s0", "s1", "locked", "cal_fail", "range_limit",
+             + [f"prop_w{k}" for k in range(4)]
+             + ["prop_up", "msel", "s0", "s1", "locked", "cal_fail", "range_limit",
                 "vdd", "0"])
     lines, line = [], "Xlogic"
     for port in ports:
@@ -301,8 +302,8 @@ def behavioural_top(corner, band, fine, slope, frequency):
     rise, fall = DIVIDER_FIT_PS[corner.name]
     f128 = frequency + (128 - fine) * slope
     text = (ROOT / "spice/pll_top.spice").read_text()
-    text = text.replace("+ prop_w0 prop_w1 prop_up ck0 ck1 ck2 vdd vss dco_core",
-                        "+ prop_w0 prop_w1 prop_up ck0 ck1 ck2 vdd vss dco_behav\n"
+    text = text.replace("+ prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd vss dco_core",
+                        "+ prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd vss dco_behav\n"
                         f"+ f128={f128:.6e} k_lsb={slope:.5e} tau={DCO_LAG_S:.3e} band_fit={band}")
     text = text.replace("Xdiv ck1 msel s0 s1 fb vdd vss divider",
                         f"Xdiv ck1 msel s0 s1 fb vdd vss divider_behav fb_rise_delay={rise}p "

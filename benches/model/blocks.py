@@ -19,6 +19,9 @@ BAND_CODES = (0, 64, 128, 192, 255)
 PROP_CODE = 128
 # The ring runs up to 0.25 % fast for its first 20 ns from the operating point
 PROP_SETTLE = 50e-9
+# Proportional cells in the order they turn on: the 1 LSB cell by prop_up, as the lag is read
+# from it, then the 1/8, 1/4 and 1/2 LSB cells by their weight bits
+PROP_ORDER = (3, 0, 1, 2)
 CARRY_STEPS = ((127, 128), (128, 127))
 STEP_BEFORE_CYCLES = 30
 STEP_AFTER_CYCLES = 70
@@ -87,20 +90,51 @@ def dco_table(settings, jobs):
     return {(entry["band"], entry["code"]): dcobench.frequency_mhz(entry) * 1e6 for entry in points}
 
 
-def step_deck(settings, band, before, after, frequency, tag, prop=(0, 0), settle=0.0):
+def step_deck(settings, band, before, after, frequency, tag):
     cycle = 1.0 / frequency
-    when = settle + STEP_BEFORE_CYCLES * cycle
+    when = STEP_BEFORE_CYCLES * cycle
     stop = when + STEP_AFTER_CYCLES * cycle
     deck = settings["folder"] / f"{tag}.sp"
     wave = settings["folder"] / f"wave_{tag}.txt"
     dcobench.write_step_deck(deck, settings, band, before, after, when, stop,
-                             cycle / (1.15 * dcobench.STEPS_PER_CYCLE), wave, *prop)
+                             cycle / (1.15 * dcobench.STEPS_PER_CYCLE), wave)
     return {"deck": deck, "wave": wave, "when": when}
 
 
 def code_step(settings, step):
     return dcobench.measure("codestep", step["wave"], "--col", 0, "--threshold", 0.5 * settings["vdd"],
                             "--at", step["when"])
+
+
+def prop_deck(settings, band, frequency):
+    """One run at code 128 that turns the proportional cells on one after another"""
+    cycle = 1.0 / frequency
+    first = PROP_SETTLE + STEP_BEFORE_CYCLES * cycle
+    times = [first + index * STEP_AFTER_CYCLES * cycle for index in range(len(PROP_ORDER))]
+    stop = times[-1] + STEP_AFTER_CYCLES * cycle
+    stages = [(0.0, dcobench.levels(band, PROP_CODE, prop_w=8))]
+    weight = 0
+    for cell, when in zip(PROP_ORDER, times):
+        weight |= 1 << cell
+        stages.append((when, dcobench.levels(band, PROP_CODE, prop_w=weight, prop_up=1)))
+    deck = settings["folder"] / "step_prop.sp"
+    wave = settings["folder"] / "wave_step_prop.txt"
+    dcobench.write_sequence_deck(deck, settings, stages, stop, cycle / (1.15 * dcobench.STEPS_PER_CYCLE), wave)
+    # Each step is read from the 30 cycles before it to the next step, as a lone step would be
+    windows = [(when - STEP_BEFORE_CYCLES * cycle, when + STEP_AFTER_CYCLES * cycle) for when in times]
+    return {"deck": deck, "wave": wave, "cells": dict(zip(PROP_ORDER, zip(times, windows)))}
+
+
+def prop_steps(settings, run):
+    """Each proportional cell's frequency step, by cell, and the 1 LSB cell's whole fit"""
+    fits = {}
+    for cell, (when, (start, stop)) in run["cells"].items():
+        fits[cell] = dcobench.measure("codestep", run["wave"], "--col", 0, "--threshold", 0.5 * settings["vdd"],
+                                      "--at", when, "--from", start, "--to", stop)
+        step = fits[cell]["f_after_hz"] - fits[cell]["f_before_hz"]
+        if not step > 0:
+            raise RuntimeError(f"proportional cell {cell} stepped the frequency by {step:.4g} Hz")
+    return [fits[cell]["f_after_hz"] - fits[cell]["f_before_hz"] for cell in range(len(PROP_ORDER))], fits[3]
 
 
 def detector_deck(settings, offsets, tag, step):
@@ -224,8 +258,8 @@ def environment_run(settings, loopdeck, corner, band, code, jobs):
     for k, level in enumerate(loopdeck.bits(code, 8)):
         deck += loopdeck.static_driver(f"fine{k}", f"fine{k}", level, corner)
     deck += loopdeck.start_state(corner)
-    for name, level in (("prop_w0", 0), ("prop_w1", 1), ("prop_up", 0), ("en", 1),
-                        ("msel", corner.msel), ("s0", corner.swallow & 1), ("s1", corner.swallow >> 1)):
+    for name, level in (("prop_w0", 0), ("prop_w1", 0), ("prop_w2", 0), ("prop_w3", 1), ("prop_up", 0),
+                        ("en", 1), ("msel", corner.msel), ("s0", corner.swallow & 1), ("s1", corner.swallow >> 1)):
         deck += loopdeck.static_driver(name, name, level, corner)
     deck += loopdeck.pll_instance()
     step = 1.0 / (corner.target * loopdeck.STEPS_PER_DCO_CYCLE)
@@ -269,10 +303,10 @@ def fit(settings, corner, jobs=2):
     # Codes across the chosen band, the proportional step, the code steps and the top level
     guess = 1.0 / period_at(table, band, 128)
     points = [dcobench.point(settings, band, code, f"band_b{band}_c{code}") for code in BAND_CODES]
-    # The proportional step is a difference of 0.07 %, so it is read from one settled run, 20 cycles
-    # before and the last 35 of 70 after the cell turns on, rather than from two short runs.
-    steps = {"prop": step_deck(settings, band, PROP_CODE, PROP_CODE, guess, "step_prop", prop=(0, 1),
-                               settle=PROP_SETTLE)}
+    # The proportional step is a difference of 0.07 %, so every cell is read from one settled run, 20
+    # cycles before and the last 35 of 70 after it turns on, rather than from two short runs a cell.
+    prop = prop_deck(settings, band, guess)
+    steps = {"prop": prop}
     for before, after in CARRY_STEPS:
         steps[(before, after)] = step_deck(settings, band, before, after, guess, f"step_{before}_{after}")
     top = environment_run(settings, loopdeck, corner, band, 128, jobs)
@@ -281,8 +315,8 @@ def fit(settings, corner, jobs=2):
     for entry in points:
         table[band, entry["code"]] = dcobench.frequency_mhz(entry) * 1e6
 
-    lag = code_step(settings, steps["prop"])
-    prop_step = lag["f_after_hz"] - lag["f_before_hz"]
+    cells, lag = prop_steps(settings, prop)
+    prop_step = cells[3]
     kicks = []
     for key in CARRY_STEPS:
         step = code_step(settings, steps[key])
@@ -295,6 +329,7 @@ def fit(settings, corner, jobs=2):
     offset, aperture, code_delay = detector(settings, jobs)
     return {
         "table": table, "band": band, "ratio": ratio, "prop_step_hz": prop_step * ratio,
+        "prop_cell_hz": [step * ratio for step in cells],
         "lag_s": lag["lag_s"], "carry_kicks_s": kicks, "divider_delay_s": divider_delay,
         "fb_high_fraction": fb_high, "bbpd_offset_s": offset, "bbpd_aperture_s": aperture,
         "code_delay_s": code_delay,
@@ -327,6 +362,7 @@ def write_parameters(path, corner, figures, in_place=None):
     for key in ("prop_step_hz", "lag_s", "code_delay_s", "divider_delay_s", "fb_high_fraction",
                 "bbpd_offset_s", "bbpd_aperture_s"):
         lines.append(f"{key} = {figures[key]:.6e}")
+    lines.append("prop_cell_hz = " + " ".join(f"{step:.6e}" for step in figures["prop_cell_hz"]))
     lines.append(f"carry_kick_s = {kick:.6e}")
     noise_keys = ("ring_cycle_jitter_s", "ring_flicker_pn_100k_dbc", "ref_jitter_s")
     if all(key in figures for key in noise_keys):
@@ -341,6 +377,7 @@ def print_figures(figures):
     for name, value, scale, unit in (
             ("table_ratio", figures["ratio"], 1, ""),
             ("prop_step_khz", figures["prop_step_hz"], 1e-3, "kHz"),
+            *((f"prop_cell{cell}_khz", step, 1e-3, "kHz") for cell, step in enumerate(figures["prop_cell_hz"])),
             ("lag_ns", figures["lag_s"], 1e9, "ns"),
             ("carry_kick_up_ps", figures["carry_kicks_s"][0], 1e12, "ps"),
             ("carry_kick_down_ps", figures["carry_kicks_s"][1], 1e12, "ps"),

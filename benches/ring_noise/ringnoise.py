@@ -312,7 +312,7 @@ Xdecap vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=40 m=40
 
     def ring_deck(self, title, band, fine, stop_time, from_time, step, saved, preset=""):
         bits = {f"band{i}": band >> i & 1 for i in range(6)} | {f"fine{i}": fine >> i & 1 for i in range(8)}
-        bits |= {"prop_w0": 0, "prop_w1": 1, "prop_up": 0}
+        bits |= {"prop_w0": 0, "prop_w1": 0, "prop_w2": 0, "prop_w3": 1, "prop_up": 0}
         codes = "\n".join(f"V{name} {name}_source 0 {{{bit}*vdd}}\nR{name} {name}_source {name} 50"
                           for name, bit in bits.items())
         ports = " ".join("0" if p == "vss" else p for p in self.core["ports"])

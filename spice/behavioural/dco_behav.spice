@@ -4,7 +4,7 @@
 * for any corner and band). Bands other than band_fit follow linear cap steps through
 * cap_step, which is only a rough guide; close a loop inside band_fit.
 .subckt dco_behav en iref_dco iref_dac band0 band1 band2 band3 band4 band5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_up ck0 ck1 ck2 vdd vss
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd vss
 + f128=9.1844e+08 k_lsb=4.2649e+05 tau=3.67e-09 band_fit=32 cap_step=0.05815 edge=40e-12 drive=200
 
 * reference loads
@@ -21,7 +21,8 @@ Bfine fine 0 V = (v(fine0,vss) > 0.5*v(vdd,vss) ? 1 : 0) + 2*(v(fine1,vss) > 0.5
 + + 16*(v(fine4,vss) > 0.5*v(vdd,vss) ? 1 : 0) + 32*(v(fine5,vss) > 0.5*v(vdd,vss) ? 1 : 0)
 + + 64*(v(fine6,vss) > 0.5*v(vdd,vss) ? 1 : 0) + 128*(v(fine7,vss) > 0.5*v(vdd,vss) ? 1 : 0)
 Bprop prop 0 V = (v(prop_up,vss) > 0.5*v(vdd,vss) ? 1 : 0)
-+ * (0.5*(v(prop_w0,vss) > 0.5*v(vdd,vss) ? 1 : 0) + (v(prop_w1,vss) > 0.5*v(vdd,vss) ? 1 : 0))
++ * (0.125*(v(prop_w0,vss) > 0.5*v(vdd,vss) ? 1 : 0) + 0.25*(v(prop_w1,vss) > 0.5*v(vdd,vss) ? 1 : 0)
++ + 0.5*(v(prop_w2,vss) > 0.5*v(vdd,vss) ? 1 : 0) + (v(prop_w3,vss) > 0.5*v(vdd,vss) ? 1 : 0))
 Brun run 0 V = (v(en,vss) > 0.5*v(vdd,vss) ? 1 : 0)
 
 * target frequency in GHz
