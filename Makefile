@@ -81,7 +81,7 @@ dac_mismatch: tools
 	$(EXTRA) dac_mismatch --corner tt --samples 12 -j 2 --out build/signoff/dac_mismatch
 
 # Each block bench once at the crossings (ss cold, ff hot at 1.71 V); failures are recorded, not fatal
-CROSSING_BENCHES := bias_startup dco_tune divider bbpd_sense buffer
+CROSSING_BENCHES := bias_startup dco_tune divider bbpd_sense buffer dump_headroom
 crossings: tools
 	for corner in ss_cold ff_hot; do \
 	  for bench in $(CROSSING_BENCHES); do \

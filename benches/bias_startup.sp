@@ -1,8 +1,8 @@
 Bias start-up and shut-off
 
 * Loads copy the DCO's reference diodes, with the gates of the mirrors that they feed
-* (the main mirror, 510 DAC cell units, 9 proportional units, and the dump amplifier's tail and bleed of
-* 32 units each), each shorted under its gate
+* (the main mirror, 510 DAC cell units, 9 proportional units, and the dump amplifier's bias of 16 units
+* and bleed of 32), each shorted under its gate
 
 * Slow supply ramp, 100 us
 vsupply_slow source_slow 0 pwl(0 0 100u {vdd})
@@ -15,7 +15,7 @@ vmeas_dac_slow vdd_slow load_dac_slow 0
 xbias_slow en_slow iref_dco_slow iref_dac_slow vdd_slow 0 bias
 xload_dco_slow iref_dco_slow iref_dco_slow load_dco_slow vdd_slow sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xload_dac_slow iref_dac_slow iref_dac_slow load_dac_slow vdd_slow sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=174 m=174 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xgate_dac_slow vdd_slow iref_dac_slow vdd_slow vdd_slow sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=583 m=583 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgate_dac_slow vdd_slow iref_dac_slow vdd_slow vdd_slow sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=567 m=567 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xgate_dco_slow vdd_slow iref_dco_slow vdd_slow vdd_slow sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Fast supply ramp, 100 ns
@@ -29,7 +29,7 @@ vmeas_dac_fast vdd_fast load_dac_fast 0
 xbias_fast en_fast iref_dco_fast iref_dac_fast vdd_fast 0 bias
 xload_dco_fast iref_dco_fast iref_dco_fast load_dco_fast vdd_fast sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xload_dac_fast iref_dac_fast iref_dac_fast load_dac_fast vdd_fast sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=174 m=174 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xgate_dac_fast vdd_fast iref_dac_fast vdd_fast vdd_fast sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=583 m=583 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgate_dac_fast vdd_fast iref_dac_fast vdd_fast vdd_fast sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=567 m=567 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xgate_dco_fast vdd_fast iref_dco_fast vdd_fast vdd_fast sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Enable pulse on a settled supply
@@ -43,7 +43,7 @@ vmeas_dac_enable vdd_enable load_dac_enable 0
 xbias_enable en_enable iref_dco_enable iref_dac_enable vdd_enable 0 bias
 xload_dco_enable iref_dco_enable iref_dco_enable load_dco_enable vdd_enable sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xload_dac_enable iref_dac_enable iref_dac_enable load_dac_enable vdd_enable sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=174 m=174 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xgate_dac_enable vdd_enable iref_dac_enable vdd_enable vdd_enable sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=583 m=583 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xgate_dac_enable vdd_enable iref_dac_enable vdd_enable vdd_enable sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=567 m=567 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xgate_dco_enable vdd_enable iref_dco_enable vdd_enable vdd_enable sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .options method=trap

@@ -142,20 +142,39 @@ XFILTER vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 m=1
 * A PMOS follower sinks the dumped current and an amplifier sets its gate, so the dump node
 * sits at the vctrl level at every code. A diode here sat 31 mV above vctrl at code 128, and
 * the drains of the arriving cells carried that step into vctrl at each major carry.
-* follower: lvt in its own well, 20 um so that its gate stays near 0.35 to 0.4 V at code 128,
-* inside the amplifier's output range (4 um needed 0.77 V of source-gate and railed it)
-XDUMPF vss dgate dump dump sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 mult=4 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* amplifier: lvt pair on a tail of 32 DAC units (3.7 uA), vctrl on the mirror's diode side so
-* that its input drain barely moves, long loads for 2 mV of systematic offset. The tail sets
-* the slew of the follower's gate: a step from code 255 to 0 settles in about 30 ns at tt.
-XDTAIL dtail iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=32 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XDINREF dmirror vctrl dtail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDINFB dgate dump dtail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDLOADA dmirror dmirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDLOADB dgate dmirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 100 fF on the gate keeps the loop's unity gain below the dump node's pole at light dump current
-XDCOMP dgate vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=1
-* bleed of 32 DAC units, so the follower stays on at the top code with the proportional cell up
+* follower: lvt in its own well, 120 um so that its gate stays above 0.24 V at code 0 at ss
+* cold, which leaves the amplifier's pull-down 170 mV over saturation (20 um put it at 0.11 V)
+XDUMPF vss dgate dump dump sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 mult=24 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* dump amplifier bias
+* 16 DAC units (1.8 uA) into an NMOS diode at W/L = 8, near weak inversion, so that the tail's
+* saturation voltage is only about 60 mV
+XDBIASP dbias iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=16 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDBIASN dbias dbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* dump amplifier
+* The pair is NMOS because vctrl sits at 0.89 to 0.99 V at every corner and crossing, and a
+* PMOS pair above it left its tail in triode at 1.71 V. The tail then sits 130 to 250 mV over
+* saturation. Each side's PMOS diode is copied to the output, the vctrl side directly and the
+* dump side through an NMOS mirror, so the output swings from 0.1 V to near vdd and reaches
+* the follower's gate at every code.
+* tail: twice the bias diode, 3.7 uA
+XDTAIL dtail dbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDINREF dref vctrl dtail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDINFB dfb dump dtail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirrors: L = 3 for 1.4 mV of systematic offset at the corners. At L = 4 the two mirror poles
+* in the dump path fell to about 25 MHz, where the loop rang at 14 MHz with 0.2 pF on the gate,
+* and at L = 2 the offset reached 4 mV at ss cold.
+XDLOADA dref dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDLOADB dfb dfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDUPA dgate dref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDUPB dmirror dfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDMIRA dmirror dmirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDMIRB dgate dmirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.5 pF on the gate holds the loop's unity gain near 10 MHz, below the mirror poles and the
+* dump node's pole at light dump current
+XDCOMP dgate vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1
+* bleed of 32 DAC units, so the follower stays on at the top code with the proportional cells up
 * and its gate swings less between the top and bottom codes
 XDBLEED dump iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=32 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
