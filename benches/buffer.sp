@@ -79,9 +79,14 @@ Cload out 0 50f
 Xdivider_input ck1 0 0 vdd vdd divider_clock sky130_fd_sc_hd__inv_1
 Cw_ck1 ck1 0 8f
 
-* Spare phase, a second buffer into 50 fF as on the top level
-Xspare ck2 spare vdd 0 outbuf
-Cspare spare 0 50f
+* Spare phase, the first two stages' copy as on the top level
+XSPAREN1 spare_n1 ck2 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XSPAREP1 spare_n1 ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XSPAREN2 spare_n2 spare_n1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSPAREP2 spare_n2 spare_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Cw_spare_n1 spare_n1 0 1f
+Cw_spare_n2 spare_n2 0 1f
+Cw_ck2 ck2 0 8f
 
 .ic v(xdco.node0)=0
 .options method=trap

@@ -17,11 +17,19 @@ Xdco en iref_dco iref_dac band0 band1 band2 band3 band4 band5
 Xdiv ck1 msel s0 s1 fb vdd vss divider
 Xpd ref fb early clk_ref vdd vss bbpd
 
-* output and the spare phase
-* ck2 carries a second output buffer into its own 50 fF so that the three taps see equal loads.
+* output buffer
 Xout ck0 out vdd vss outbuf
-Xspare ck2 spare vdd vss outbuf
-Cw_spare spare vss 50f
+
+* spare phase load
+* ck2 drives a copy of the buffer's first stage into the gates of a copy of its second stage,
+* which is all of the buffer that a tap sees, so that ck0 and ck2 carry the same load. A whole
+* spare buffer into 50 fF did the same and burned about 0.45 mW.
+XSPAREN1 spare_n1 ck2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XSPAREP1 spare_n1 ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+XSPAREN2 spare_n2 spare_n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSPAREP2 spare_n2 spare_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Cw_spare_n1 spare_n1 vss 1f
+Cw_spare_n2 spare_n2 vss 1f
 
 * supply decoupling, 40 MIM units of 30 um x 30 um (about 72 pF)
 * 72 pF against the 1 nH bond wire puts the rail resonance near 600 MHz, below the output band.
@@ -32,6 +40,8 @@ Cw_iref_dco iref_dco vss 10f
 Cw_iref_dac iref_dac vss 10f
 Cw_ck1 ck1 vss 8f
 Cw_ck0 ck0 vss 8f
+* the dummy sits beside the output buffer, so ck2 has ck0's route
+Cw_ck2 ck2 vss 8f
 Cw_fb fb vss 6f
 Cw_clk_ref clk_ref vss 10f
 Cw_early early vss 4f
