@@ -3,7 +3,7 @@ Design failures
 
 Each entry gives what failed, its cause and the fix. Entries are grouped by block, in the order they were met.
 
-The entries from "Preset that the loop deck never loaded" to the end give figures from ``signoff sim`` runs of the schematic, made while each fix was developed and not in CI. The DAC mismatch figures come from one ``make dac_mismatch`` run of 12 samples, and the ff-hot overlap from the one ``make crossings`` run that the README names.
+The entries from "Preset that the loop deck never loaded" to the end, and those from "Dump amplifier tail in triode" to the end of the DCO core's and the output buffer's groups, give figures from ``signoff sim`` runs of the schematic, made while each fix was developed and not in CI. The DAC mismatch figures come from one ``make dac_mismatch`` run of 12 samples, and the ff-hot overlap from the one ``make crossings`` run that the README names.
 
 DCO core
 --------
@@ -38,6 +38,12 @@ Band capacitors that drift at ss
 DAC cells drawn with one mismatch
    The DAC cells and the other arrayed transistors of the core used ``m`` without ``mult``, the slip already fixed for the MIM banks, so a mismatch run drew one threshold for a whole array and overstated bit 7's mismatch 16 times. Every arrayed device now also sets ``mult``.
 
+Dump amplifier tail in triode
+   The dump follower's amplifier had a PMOS pair on vctrl, which sits at 0.89 to 0.99 V at every corner and crossing, so the pair's sources sat about 0.75 V higher still. At tt the tail had 15 mV of drain-source voltage over its saturation voltage at code 0 and was in triode at code 255, and at ss at -40 °C it had 26 mV against a saturation voltage of 91 mV. With the gain gone, the dump node sat 10.3 mV above vctrl at code 0 at tt and 13.6 mV at ss cold, where the follower's gate fell to 0.12 V. The pair is now NMOS on a tail biased from 16 DAC units, and its PMOS diode loads are copied to the output, the dump side through an NMOS mirror, so the output reaches the follower's gate at every code. The follower went from 20 to 120 µm so that its gate stays above 0.24 V. The ``dump_headroom`` bench reads the tail 134 to 250 mV over saturation at the corners and crossings, and the dump node within 1.4 mV of vctrl at the corners and 2.6 mV at the crossings.
+
+Dump loop that rang
+   The first sizing of the new amplifier had L = 4 mirrors for gain. The two mirror poles in the dump path then fell to about 25 MHz, and with 0.2 pF on the follower's gate the loop rang at 14 MHz. After the carry from code 127 to 128 at tt the dump node swung from -34 to +25 mV about vctrl, and each swing was still about half the one before. At L = 2 the loop settled cleanly but the offset reached 4.2 mV at ss cold. L = 3 with 0.5 pF on the gate keeps the carries within 3.6 mV at every corner and crossing and settles a step from code 255 to 0 in about 80 ns at tt.
+
 Divider
 -------
 
@@ -58,6 +64,9 @@ Duty spread under mismatch
 
 Duty shift across corners
    With the largest fanout in the first stage, the buffer's duty shift swung by 5.7 % between ss and ff. The middle stage now carries the largest fanout, whose skew enters with the opposite sign, and the shift stays under 0.9 % at every corner.
+
+Spare buffer on the third tap
+   ``ck2`` drove a whole second buffer into 50 fF so that the taps would see equal loads, but a tap sees only the buffer's first stage, and ``ck2`` also lacked the 8 fF route that ``ck0`` carries. Its edges were 30 ps faster than those of ``ck0`` at tt (93 ps against 125 ps of rise), and the spare burned power for nothing. ``ck2`` now drives a copy of the first stage into the gates of a copy of the second, with ``ck0``'s route, and its edges fall within 2 ps of those of ``ck0``. The buffer bench's supply reads 0.34 mW less at tt.
 
 Bias
 ----

@@ -17,7 +17,8 @@ SETTLE_CYCLES = 5
 MEASURE_CYCLES = 8
 MIDDLE_BAND = 32
 
-CONTROLS = ["en"] + [f"band{k}" for k in range(6)] + [f"fine{k}" for k in range(8)] + [f"prop_w{k}" for k in range(4)] + ["prop_up"]
+CONTROLS = (["en"] + [f"band{k}" for k in range(6)] + [f"fine{k}" for k in range(8)]
+            + [f"prop_w{k}" for k in range(4)] + ["prop_up"])
 
 CIRCUIT = """\
 * supplies through package impedance
@@ -79,9 +80,9 @@ def levels(band, code, prop_w=8, prop_up=0, en=1):
     return bits
 
 
-def control_lines(bits, after=None, when=0.0, edge=50e-12):
-    """Sources through 50 ohm for every control input, stepping to after at when"""
-    return sequence_lines([(0.0, bits)] + ([(when, after)] if after is not None else []), edge)
+def control_lines(bits):
+    """Sources through 50 ohm for every control input, held at bits"""
+    return sequence_lines([(0.0, bits)])
 
 
 def sequence_lines(stages, edge=50e-12):
@@ -150,9 +151,9 @@ def write_deck(path, title, settings, points, probes="v(ck1) i(vdco)", model="dc
     path.write_text(text)
 
 
-def write_step_deck(path, settings, band, before, after, when, stop, step, wave, prop_before=0, prop_after=0):
-    """One run with a step of the fine code or of the proportional cell at when"""
-    stages = [(0.0, levels(band, before, prop_up=prop_before)), (when, levels(band, after, prop_up=prop_after))]
+def write_step_deck(path, settings, band, before, after, when, stop, step, wave):
+    """One run with a step of the fine code at when"""
+    stages = [(0.0, levels(band, before)), (when, levels(band, after))]
     write_sequence_deck(path, settings, stages, stop, step, wave)
 
 
