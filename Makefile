@@ -8,7 +8,7 @@ CMAKE_BUILD := $(BUILD)/cmake
 SIM = signoff sim $(CONFIG)
 EXTRA = signoff sim benches/characterisation.toml
 
-.PHONY: all deps tools cosim test logic flow char loop loop-full model loop-behavioural crossings check \
+.PHONY: all deps tools cosim test logic flow char loop loop-full model gains loop-behavioural crossings check \
         dco_tune buffer divider bias bbpd ring_noise dac_mismatch signoff pending clean
 
 all: tools cosim
@@ -52,6 +52,14 @@ loop-full: tools cosim
 
 model: tools cosim
 	$(SIM) model --corner $(CORNER)
+
+# Tracking gain table from the model bench at every corner, written into the README
+gains: tools cosim
+	for corner in tt ss ff; do \
+	  $(SIM) model --corner $$corner --out $(BUILD)/signoff/gains_$$corner || exit 1; \
+	done
+	python3 scripts/gain_table.py --run "make gains on commit $$(git rev-parse --short HEAD)" --jobs 2 --readme README.md \
+	  --params $(foreach corner,tt ss ff,$(corner)=$(BUILD)/signoff/gains_$(corner)/spec/model/$(corner)/model_$(corner).params)
 
 loop-behavioural: tools cosim
 	$(EXTRA) loop_behavioural --corner $(CORNER)

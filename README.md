@@ -77,6 +77,37 @@ Both runs of the two-run form use the same model parameter file. The loop bench 
 
 The model bench (`model`) measures the same blocks, adds the ring's noise estimate, and prints the model's relock time over 64 start phases at N = 13, the corner's N and N = 19, its cold start through band and fine search, and its random jitter from 10 kHz to 30 MHz and bandwidth from a noisy run. The full transistor run is the make target `make loop-full`.
 
+### Loop gains
+
+In tracking the loop is a bang-bang PI filter: each decision switches the proportional cell (`prop_w` eighths of a fine LSB, on or off) and steps the integral by Ki, whose fraction a first-order accumulator dithers onto `fine`. Both are fields of CONTROL: `prop_w` from 1 to 15 eighths and `ki_track`, which sets Ki to 1/32 LSB shifted down by 0 to 3. Tracking starts at 1 LSB and Ki 1/32 LSB and halves both, in tracking gears, down to the programmed values. Each gear shifts once at least 3 of its first 32 decisions change sign, and each change of the weight moves the integral by the cell's lost mean (half the change, because the cell is on half the time). A loop with a step this small is led by noise rather than by a limit cycle, so its decisions say little about lock. `locked` rises once the last gear's 64 decisions hold at least 4 sign changes and the feedback count of the first 64 cycles in `TRACK` is 63 to 65, and it falls at two cycle slips of `fb` against the reference (a 1 % frequency step is found within 256 cycles). The rail watch and the 512-cycle timeouts are as before.
+
+The table below sweeps the tracking gains in the C++ model at each corner. The design takes the point nearest 2 MHz, the specification's bandwidth, by the worst corner's distance on a log scale, that holds the model's DJ to 17.5 ps at every corner (the 25 ps limit with margin), relocks within 10 µs from every start phase, and does not lose lock in a million noisy cycles. The register reset values stay at 1 LSB and Ki 1/32 LSB, the point that the transistor loop in CI runs today, until the transistor loop takes the chosen point.
+
+<!-- gains: written by scripts/gain_table.py; do not edit by hand -->
+
+Run: signoff sim signoff/gatherclock.toml model at tt, ss and ff on commit 96a6b50, the model's parameter files of those runs. Each cell gives tt / ss / ff. `bw_mhz`, `rj_ps` and `relock_us` are estimates from the model's noisy runs; `dj_model_pp_ps` and `lc_spur_dbc` come from its noiseless records. Relock is the worst over 64 start phases at N = 13, 19 and the corner's N, and losses are falls of `locked` over 1,000,000 noisy cycles after lock.
+
+| Weight (LSB) | Ki (LSB) | `bw_mhz` | `rj_ps` | `dj_model_pp_ps` | `lc_spur_dbc` | `relock_us` | Losses | Result |
+|---|---|---|---|---|---|---|---|---|
+| 1/8 | 1/32 | 2.78 / 1.93 / 2.77 | 7.84 / 12.01 / 0.00 | 22.8 / 9.6 / 59.1 | -41.9 / -52.7 / -35.9 | 5.78 / 32.00 (1 unlocked) / 32.00 (1 unlocked) | 0 / 0 / 0 | DJ 22.8 ps at tt; relock at ss; DJ 59.1 ps at ff; relock at ff |
+| 1/8 | 1/64 | 2.79 / 1.92 / 2.89 | 3.02 / 4.56 / 1.32 | 7.0 / 5.0 / 23.2 | -50.7 / -53.8 / -39.3 | 5.78 / 6.38 / 6.75 | 0 / 0 / 0 | DJ 23.2 ps at ff |
+| 1/8 | 1/128 | 2.35 / 1.62 / 2.44 | 2.26 / 3.86 / 2.48 | 6.8 / 4.9 / 22.2 | -48.8 / -53.6 / -42.2 | 5.78 / 6.35 / 6.75 | 0 / 0 / 0 | DJ 22.2 ps at ff |
+| 1/8 | 1/256 | 2.08 / 1.11 / 2.02 | 2.24 / 3.98 / 3.00 | 5.7 / 5.0 / 13.1 | -48.0 / -53.1 / -41.3 | 5.78 / 6.02 / 6.75 | 0 / 0 / 0 | chosen |
+| 1/4 | 1/32 | 5.28 / 3.34 / 4.99 | 2.04 / 3.63 / 0.38 | 11.9 / 6.7 / 25.5 | -51.6 / -52.1 / -39.0 | 5.23 / 5.47 / 6.21 | 0 / 0 / 0 | DJ 25.5 ps at ff |
+| 1/4 | 1/64 | 5.47 / 3.10 / 5.41 | 1.64 / 2.59 / 2.65 | 9.8 / 5.7 / 23.1 | -49.4 / -50.6 / -44.3 | 5.23 / 5.47 / 6.21 | 0 / 0 / 0 | DJ 23.1 ps at ff |
+| 1/4 | 1/128 | 5.27 / 2.72 / 6.43 | 1.60 / 2.33 / 2.83 | 8.1 / 4.6 / 15.6 | -48.7 / -50.5 / -43.3 | 5.23 / 5.47 / 6.21 | 0 / 0 / 0 | meets the rules |
+| 1/4 | 1/256 | 5.12 / 2.17 / 6.55 | 1.56 / 2.42 / 2.23 | 6.7 / 4.6 / 15.5 | -48.5 / -50.4 / -42.4 | 5.78 / 6.02 / 6.75 | 0 / 0 / 0 | meets the rules |
+| 1/2 | 1/32 | 9.35 / 6.88 / 9.87 | 1.65 / 1.69 / 2.33 | 9.4 / 6.7 / 16.2 | -42.8 / -40.4 / -37.5 | 4.69 / 4.93 / 5.66 | 0 / 0 / 0 | meets the rules |
+| 1/2 | 1/64 | 9.04 / 7.32 / 9.21 | 1.55 / 1.34 / 2.33 | 9.3 / 7.1 / 14.8 | -44.5 / -40.1 / -37.8 | 4.69 / 4.93 / 5.66 | 0 / 0 / 0 | meets the rules |
+| 1/2 | 1/128 | 9.32 / 7.61 / 10.54 | 1.52 / 1.26 / 2.19 | 9.3 / 7.1 / 14.8 | -42.1 / -39.8 / -37.6 | 5.23 / 5.47 / 6.21 | 0 / 0 / 0 | meets the rules |
+| 1/2 | 1/256 | 9.33 / 7.71 / 10.09 | 1.48 / 1.23 / 2.10 | 8.3 / 7.1 / 15.2 | -41.9 / -39.7 / -37.3 | 5.78 / 6.02 / 6.75 | 0 / 0 / 0 | meets the rules |
+| 1 | 1/32 | 10.43 / 9.77 / 11.38 | 2.13 / 1.49 / 0.00 | 19.6 / 12.0 / 29.6 | -39.6 / -37.4 / -32.4 | 3.87 / 4.18 / 4.69 | 0 / 0 / 0 | DJ 19.6 ps at tt; DJ 29.6 ps at ff |
+| 1 | 1/64 | 10.59 / 10.05 / 10.99 | 1.91 / 1.07 / 0.00 | 17.3 / 12.0 / 29.6 | -39.2 / -36.6 / -33.9 | 4.69 / 4.93 / 5.66 | 0 / 0 / 0 | DJ 29.6 ps at ff |
+| 1 | 1/128 | 10.58 / 10.10 / 11.41 | 1.54 / 1.01 / 0.00 | 16.9 / 12.0 / 29.6 | -34.5 / -35.8 / -32.5 | 5.23 / 5.47 / 6.21 | 0 / 0 / 0 | DJ 29.6 ps at ff |
+| 1 | 1/256 | 10.81 / 10.01 / 11.41 | 1.55 / 1.25 / 0.00 | 16.9 / 12.0 / 29.6 | -35.0 / -35.6 / -32.7 | 5.78 / 6.02 / 6.75 | 0 / 0 / 0 | DJ 29.6 ps at ff |
+
+<!-- gains end -->
+
 ### The logic
 
 The loop logic goes through the kit's stock OpenROAD flow on `sky130hd` (bench `flow`, `python3 flow/run.py`), timed at the slow and fast corners with a 5 % derate on cells and nets. `clk_ref` is timed at 16 ns and the feedback counter's `fb` at 3.5 ns, its fastest rate during band search. In the CI run of commit 2420a70 the routed logic had 2236 cells on a core of 44,510 µm², and the flow estimated 3.38 mW at the typical corner with its default switching activity (with `fb` at 286 MHz). The loop's `power` row is the transistor run's supply power and leaves the logic out, so the two add up to about 10.7 mW at tt against the 14 mW limit.
