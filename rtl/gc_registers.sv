@@ -42,8 +42,8 @@ module gc_registers (
     localparam logic [4:0] NDIV_MIN        = 5'd13;
     localparam logic [4:0] NDIV_MAX        = 5'd19;
     // One LSB of proportional weight, in eighths
-    localparam logic [3:0] PROP_W_RESET    = 4'd8;
-    localparam logic [1:0] KI_TRACK_RESET  = 2'd0;
+    localparam logic [3:0] PROP_W_RESET    = 4'd1;
+    localparam logic [1:0] KI_TRACK_RESET  = 2'd3;
     localparam logic [7:0] BIAS_WAIT_RESET = 8'd32;
     localparam logic [7:0] BAND_MAX        = 8'd63;
     localparam logic [2:0] GEAR_MAX        = 3'd4;

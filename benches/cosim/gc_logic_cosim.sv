@@ -38,6 +38,9 @@ module gc_logic_cosim (
     localparam logic [4:0] ADDR_PRESET          = 5'h04;
     localparam logic [4:0] ADDR_PRESET_INTEGRAL = 5'h08;
     localparam logic [4:0] ADDR_COMMAND         = 5'h0C;
+    localparam logic [2:0] GEAR_TRACK           = 3'd4;
+    localparam logic [2:0] GEAR_LOCKED          = 3'd5;
+    localparam logic [2:0] STATE_TRACK          = 3'd5;
 
     typedef enum logic [2:0] {
         NEXT_READ,
@@ -68,6 +71,9 @@ module gc_logic_cosim (
     logic [1:0]  s;
     next_t       next;
     logic        boundary;
+    logic [2:0]  gear_written;
+    logic        lock_set;
+    logic        lock_held;
 
     assign ndiv            = {ndiv4, ndiv3, ndiv2, ndiv1, ndiv0};
     assign preset_band     = {preset_band5, preset_band4, preset_band3,
@@ -132,7 +138,7 @@ module gc_logic_cosim (
                         psel   <= 1'b1;
                         pwrite <= 1'b1;
                         paddr  <= ADDR_PRESET;
-                        pwdata <= {13'd0, preset_gear, preset_fine, 2'd0, preset_band};
+                        pwdata <= {13'd0, gear_written, preset_fine, 2'd0, preset_band};
                         next   <= NEXT_INTEGRAL;
                     end
                 end
@@ -163,6 +169,27 @@ module gc_logic_cosim (
                         next <= NEXT_PRESET;
                 end
             endcase
+        end
+    end
+
+    // Gear 5 on the pins is TRACK, started in lock: the bench's own start
+    // state, as .ic is on the analog nodes. Once the preset has put the
+    // sequencer in TRACK, its lock flag is set and its timeout stopped
+    // between two reference edges, and the logic keeps them from there.
+    assign gear_written = (preset_gear == GEAR_LOCKED) ? GEAR_TRACK : preset_gear;
+
+    always @(negedge clk_ref or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            lock_set = 1'b0;
+            lock_held = 1'b0;
+        end else if (lock_set && !lock_held) begin
+            release u_logic.u_sequencer.locked;
+            release u_logic.u_sequencer.timer_armed;
+            lock_held = 1'b1;
+        end else if (!lock_set && preset_gear == GEAR_LOCKED && u_logic.u_sequencer.state_code == STATE_TRACK) begin
+            force u_logic.u_sequencer.locked = 1'b1;
+            force u_logic.u_sequencer.timer_armed = 1'b0;
+            lock_set = 1'b1;
         end
     end
 

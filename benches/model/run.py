@@ -20,18 +20,29 @@ JOBS = int(os.environ.get("MODEL_JOBS", "2"))
 LOOP = "--loop" in sys.argv[1:]
 F_REF = blocks.F_REF
 T_REF = blocks.T_REF
-WINDOW_CYCLES = 40
+WINDOW_CYCLES = 50
 HELD_FROM = 4
 STEP_CYCLE = 20
-REF_STEP = 60e-12
+# An eighth of an LSB and Ki 1/256 LSB recover three quarters of a 15 ps step in 18 to 26 cycles in
+# the model, against 34 and more for 30 ps, and 15 ps stands clear of the 3 to 13 ps limit cycle.
+REF_STEP = 15e-12
 RECOVERED = 0.75
 TRACK_GEAR = 4
+# The co-simulation wrapper reads gear 5 as TRACK started in lock
+LOCKED_GEAR = 5
+# Start states that the model searches for the window's worst held DJ: the preset integral within
+# 1/32 LSB of the lock point, and the reference within 6 ps of it
+START_INTEGRALS = range(-32, 33, 8)
+START_PHASES = [delta * 1e-12 for delta in range(-6, 7, 2)]
+DJ_LONG_CYCLES = 2100
+DJ_LONG_FROM = 50
 # The ring settles for about 80 ns after the preset moves it from the reset band, so the pre-run
 # reads the frequency from 80 ns on and the window starts after it.
 BAND_SETTLE = 80e-9
 PRERUN_CYCLES = 8
 SETTLE_STEP = 300e-12
-RUN_LIMIT = 6
+# The logic locks on 4 sign changes in 64 decisions, which runs of at most 15 always give
+RUN_LIMIT = 15
 DRIFT_LIMIT_PS = 25.0
 PRESET_GEAR = 3
 SETTLE_CYCLES = 400
@@ -178,35 +189,65 @@ def centre_code(corner, band, table, aim, loopdeck):
                        f"after {len(tried)} pre-runs")
 
 
+def reset_weight():
+    """The proportional weight that the logic's register block resets to, in eighths of an LSB"""
+    text = (ROOT / "rtl/gc_registers.sv").read_text()
+    match = re.search(r"PROP_W_RESET\s*=\s*4'd(\d+);", text)
+    if not match:
+        raise RuntimeError("rtl/gc_registers.sv gives no PROP_W_RESET")
+    return int(match.group(1))
+
+
+def worst_start(parameters, band, fine, integral, offset):
+    """The preset integral and reference phase near the lock point whose held cycles read the worst DJ
+    in the model"""
+    worst = None
+    for units in START_INTEGRALS:
+        for delta in START_PHASES:
+            figures = gcmodel("step", parameters, "--band", band, "--fine", fine, "--integral", integral + units,
+                              "--gear", TRACK_GEAR, "--start-s", delta - offset, "--cycles", STEP_CYCLE,
+                              "--worst-from", HELD_FROM, "--out", parameters.parent / "model_start.txt")
+            held = float(figures["worst16_pp_ps"])
+            if worst is None or held > worst[0]:
+                worst = (held, units, delta)
+    print(f"model: worst start {worst[1]:+d} integral units and {worst[2] * 1e12:+.0f} ps from the lock point, "
+          f"{worst[0]:.2f} ps over the held cycles", flush=True)
+    return worst
+
+
 def transistor_window(corner, figures, loopdeck):
     """Second run of the two-run form: the whole top level on transistors, started in lock"""
     table = {key: value * figures["ratio"] for key, value in figures["table"].items()}
     band = figures["band"]
 
-    # Centre the tracking code so that the proportional cell dithers about the target
-    aim = corner.target - figures["prop_step_hz"] / 2
+    # Centre the tracking code so that the proportional cell, on half the time at the logic's reset
+    # weight, dithers about the target
+    weight = reset_weight()
+    aim = corner.target - sum(step for bit, step in enumerate(figures["prop_cell_hz"]) if weight >> bit & 1) / 2
     fine, code, (frequency, vctrl, fb_edge, ref_delay), f_next = centre_code(corner, band, table, aim, loopdeck)
-    integral = round(code * 1024)
+    centre = round(code * 1024)
 
     # Anchor the model's band at the two codes measured in place, for both runs of the two-run form
     anchored = corner.directory / f"model_{corner.name}_in_place.params"
     blocks.write_parameters(anchored, corner, figures, {(band, fine): frequency, (band, fine + 1): f_next})
     print(f"model: wrote {anchored}, band {band} anchored at codes {fine} and {fine + 1} in the loop deck",
           flush=True)
+
+    # Start the window from the state that the model finds worst
+    offset = figures["bbpd_offset_s"]
+    model_held, units, delta = worst_start(anchored, band, fine, centre, offset)
+    integral = centre + units
     print(f"loop: preset band {band}, code {code:.3f} (fine {fine}, integral {integral}), "
           f"reference pin {ref_delay * 1e12:.1f} ps after its source", flush=True)
-
-    # Start on the lock point, then step the reference later part way through
-    offset = figures["bbpd_offset_s"]
-    start = fb_edge - offset - ref_delay
+    start = fb_edge - offset - ref_delay + delta
     edges = [start + k * T_REF + (REF_STEP if k >= STEP_CYCLE else 0.0) for k in range(WINDOW_CYCLES)]
     pulses = loopdeck.BURST + [(edge, edge + 0.5 * T_REF) for edge in edges]
     stop = edges[-1] + T_REF
     vectors = ["v(out)", "v(ref)", "v(early)", "v(locked)", "i(Vsupply)", "v(fb)"]
     path = loopdeck.loop_deck(corner, band, fine, vctrl, pulses, stop, "window", vectors,
-                              integral=integral, gear=TRACK_GEAR)
-    print(f"loop: running {WINDOW_CYCLES} reference cycles on transistors at {corner.name} in tracking from the "
-          f"lock point, the reference {REF_STEP * 1e12:.0f} ps later from cycle {STEP_CYCLE}", flush=True)
+                              integral=integral, gear=LOCKED_GEAR)
+    print(f"loop: running {WINDOW_CYCLES} reference cycles on transistors at {corner.name} in tracking, started in "
+          f"lock, the reference {REF_STEP * 1e12:.0f} ps later from cycle {STEP_CYCLE}", flush=True)
     before = cpu_minutes()
     reversals = loopdeck.run_ngspice(path, corner.directory / "window.log")
     window_cpu = cpu_minutes() - before
@@ -234,6 +275,14 @@ def transistor_window(corner, figures, loopdeck):
                     "--step-at", STEP_CYCLE, "--step-s", REF_STEP, "--decisions", decisions, "--out", model_file)
     model_phases = read_series_file(model_file)
 
+    # The model free from the same start: its limit cycle over the held cycles, and its long run
+    free = gcmodel("step", anchored, "--band", band, "--fine", fine, "--integral", integral,
+                   "--gear", TRACK_GEAR, "--start-s", -phases[0], "--cycles", STEP_CYCLE,
+                   "--worst-from", HELD_FROM, "--out", corner.directory / "model_free.txt")
+    long_run = gcmodel("step", anchored, "--band", band, "--fine", fine, "--integral", integral,
+                       "--gear", TRACK_GEAR, "--start-s", -phases[0], "--cycles", DJ_LONG_CYCLES,
+                       "--worst-from", DJ_LONG_FROM, "--out", corner.directory / "model_long.txt")
+
     # Compare the recoveries, each about its own mean phase before the step
     def recovery(series):
         base = sum(series[HELD_FROM:STEP_CYCLE]) / (STEP_CYCLE - HELD_FROM)
@@ -245,16 +294,24 @@ def transistor_window(corner, figures, loopdeck):
                                         corner.directory / "window_recovery.txt",
                                         "--threshold", -REF_STEP * (1 - RECOVERED))
 
-    # Lock before the step: the count, the total, the drift and the runs
+    # Lock before the step: the count, the total, the drift, the runs and the logic's own locked
     window = ["--from", edges[HELD_FROM] - 0.25 * T_REF, "--to", edges[STEP_CYCLE] - 0.25 * T_REF]
     counts = loopdeck.measure("count", data, "--ref-col", 1, "--col", 0, "--threshold", half, *window)
     decisions = loopdeck.measure("runs", data, "--clock-col", 1, "--col", 2, "--threshold", half, *window)
     phase = loopdeck.measure("phase", data, "--ref-col", 1, "--col", 5, "--threshold", half, *window)
+    lock_flag = loopdeck.measure("runs", data, "--clock-col", 1, "--col", 3, "--threshold", half,
+                                 "--from", edges[HELD_FROM] - 0.25 * T_REF, "--to", stop)
     held = STEP_CYCLE - HELD_FROM
     right_count = counts["count_min"] == corner.ndiv and counts["count_max"] == corner.ndiv
     right_total = counts["periods"] >= held - 1 and counts["count_total"] == corner.ndiv * counts["periods"]
     steady = abs(phase["phase_drift_ps"]) <= DRIFT_LIMIT_PS
     quiet = decisions["longest_run"] <= RUN_LIMIT
+    kept = lock_flag["samples"] > 0 and lock_flag["ones"] == lock_flag["samples"]
+
+    # The limit cycle before the step, free model against transistors
+    model_cycle = float(free["worst16_pp_ps"])
+    cycle_error = 100 * abs(model_cycle - phase["phase_pp_ps"]) / phase["phase_pp_ps"]
+    agreement_pct = max(agreement["agreement_pct"], cycle_error)
 
     # A later reference leaves fb early, so the right correction moves fb later
     right_sign = agreement["reference_slope_ps"] > 0
@@ -265,18 +322,25 @@ def transistor_window(corner, figures, loopdeck):
     print(f"count_periods = {counts['periods']:.0f}")
     print(f"phase_drift_ps = {phase['phase_drift_ps']:.2f}")
     print(f"phase_pp_ps = {phase['phase_pp_ps']:.2f}")
+    print(f"model_phase_pp_ps = {model_cycle:.2f}")
+    print(f"model_start_pp_ps = {model_held:.2f}")
+    print(f"model_dj_long_pp_ps = {float(long_run['worst16_pp_ps']):.2f}")
     print(f"longest_run = {decisions['longest_run']:.0f}")
+    print(f"locked_held = {int(kept)}")
     print(f"ramp_ps_per_cycle = {agreement['reference_slope_ps']:.3f}")
     print(f"model_ramp_ps_per_cycle = {agreement['model_slope_ps']:.3f}")
     print(f"crossing_cycle = {agreement['reference_crossing_cycle']:.3f}")
     print(f"model_crossing_cycle = {agreement['model_crossing_cycle']:.3f}")
-    print(f"agreement_pct = {agreement['agreement_pct']:.3f}")
+    print(f"recovery_agreement_pct = {agreement['agreement_pct']:.3f}")
+    print(f"limit_cycle_agreement_pct = {cycle_error:.3f}")
+    print(f"agreement_pct = {agreement_pct:.3f}")
     print(f"model_wall_ratio = {float(model['wall_s']) / max(window_cpu * 60.0, 1e-9):.3g}")
     print(f"cpu_minutes_window = {window_cpu:.2f}")
     print(f"cosim_time_reversals = {reversals}")
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine}")
-    return right_count and right_total and steady and quiet and right_sign, data, window, anchored, (band, fine, offset)
+    ok = right_count and right_total and steady and quiet and kept and right_sign
+    return ok, data, window, anchored, (band, fine, offset)
 
 
 def settling_run(parameters, corner, band, fine, offset):

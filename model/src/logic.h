@@ -56,8 +56,8 @@ constexpr std::uint32_t kIntegral = 0x14;
 
 // prop_w is the proportional weight in eighths of a fine LSB; ki_track shifts the tracking Ki
 // down from 1/32 LSB
-constexpr int kPropWeightReset = 8;
-constexpr int kKiTrackReset = 0;
+constexpr int kPropWeightReset = 1;
+constexpr int kKiTrackReset = 3;
 constexpr int kBiasWaitReset = 32;
 
 constexpr std::uint32_t control(int ndiv, int prop_w = kPropWeightReset, int bias_wait = kBiasWaitReset,

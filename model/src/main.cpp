@@ -10,6 +10,7 @@
 #include <string>
 
 #include "gc_logic.h"
+#include "jitter.h"
 #include "parameters.h"
 #include "runs.h"
 #include "scenarios.h"
@@ -27,6 +28,7 @@ const char* kUsage =
     "         [--step-at K --step-s S]  the reference steps S seconds later from cycle K on\n"
     "         [--decisions BITS]  the detector's decisions, 1 for early, one a cycle from the load's\n"
     "                             edge on, which sets the proportional cell through cycle 0\n"
+    "         [--worst-from K]  also print the worst 16-cycle peak to peak of the fb phase from cycle K\n"
     "  hold   PARAMS [--cycles C] [--offset-pct X] [--seed S] [GAINS]  falls of locked after lock,\n"
     "         with the ring X % off from the record's start\n"
     "  scenarios PARAMS [--case NAME] [--seed S]\n"
@@ -254,6 +256,9 @@ int step_command(const Parameters& parameters, const Options& options) {
     for (const char bit : bits) settings.decisions.push_back(bit == '1');
   }
   settings.gains = gains_from(options);
+  const long worst_from = options.has("--worst-from")
+                              ? options.integer("--worst-from", 0, 0, settings.cycles - static_cast<long>(kDjSpan))
+                              : -1;
   const std::string path = options.text("--out");
   std::ofstream out(path);
   if (!out) throw UsageError("cannot write " + path);
@@ -276,6 +281,12 @@ int step_command(const Parameters& parameters, const Options& options) {
   out.close();
   if (!out) throw std::runtime_error("writing " + path + " failed");
   print("step_cycles", static_cast<long>(cycles.size()));
+  if (worst_from >= 0) {
+    std::vector<double> phases;
+    for (const Cycle& cycle : cycles)
+      if (cycle.index - first >= worst_from) phases.push_back(cycle.phase_s);
+    print("worst16_pp_ps", worst_peak_to_peak(phases, kDjSpan) * 1e12);
+  }
   print("wall_s", wall);
   return 0;
 }
@@ -317,7 +328,7 @@ int main(int argc, char** argv) {
         {"cold", {"--ndiv", "--offset-pct", "--seed", "--prop-w", "--ki-track"}},
         {"noise", {"--seed", "--cycles", "--prop-w", "--ki-track"}},
         {"step", {"--band", "--fine", "--integral", "--gear", "--start-s", "--cycles", "--out", "--step-at", "--step-s",
-                  "--decisions", "--prop-w", "--ki-track"}},
+                  "--decisions", "--prop-w", "--ki-track", "--worst-from"}},
         {"scenarios", {"--case", "--seed"}},
         {"hold", {"--cycles", "--offset-pct", "--seed", "--prop-w", "--ki-track"}},
     };

@@ -45,6 +45,7 @@ constexpr long kLockSpan = kLockWindow + 2;
 constexpr long kColdLimit = 40000;
 constexpr long kRelockLimit = 2000;
 constexpr long kHoldCycles = 256;
+constexpr long kStepSettleCycles = 4096;
 constexpr int kGearFirst = 0;
 constexpr int kGearTrack = 4;
 
@@ -245,17 +246,19 @@ void track_step_case(const Parameters& parameters, const LogicFactory& factory, 
   if (!lock_from_presets(harness, parameters, checks)) return;
   const double before = harness.loop().read(registers::kIntegral) / 1024.0;
 
-  // Step the ring 4 LSB fast: the integral follows without a slip
-  constexpr double kStepLsb = 4;
+  // Step the ring 1 LSB fast, inside the pull-in of an eighth and Ki 1/256 LSB: the integral follows
+  // without a slip. A step of e LSB takes about e^2 / (2 w Ki) cycles, where w is half the weight, so
+  // 1 LSB takes about 2,000 cycles at the reset gains.
+  constexpr double kStepLsb = 1;
   const int band = harness.last().band;
   const long stepped = harness.next();
   harness.loop().set_frequency_offset(kStepLsb * lsb_fraction(parameters, band));
-  harness.run(4 * kHoldCycles);
+  harness.run(kStepSettleCycles);
   checks.expect(harness.find(stepped, [](const Step& step) { return !step.locked; }) < 0,
                 "a 4 LSB step dropped lock");
   const double after = harness.loop().read(registers::kIntegral) / 1024.0;
   checks.note(format("the integral moved %+.2f LSB for a %+.0f LSB step", after - before, -kStepLsb));
-  checks.expect(std::fabs(after - before + kStepLsb) < 1.5,
+  checks.expect(std::fabs(after - before + kStepLsb) < 0.5,
                 format("the integral moved %+.2f LSB for a %+.0f LSB step", after - before, -kStepLsb));
 }
 
@@ -314,10 +317,11 @@ RailRun drift_to_rail(Harness& harness, const Parameters& parameters, const Pres
   harness.run(kHoldCycles);
   result.band_before = harness.last().band;
 
-  // Drift at a quarter of the tracking integral's slew, 1/128 LSB a cycle
+  // Drift at a quarter of the last tracking gear's integral slew, 1/1024 LSB a cycle at the reset gains
   const DcoTable table(parameters.dco_points);
   const double lsb_hz = (table.frequency(preset.band, 255) - table.frequency(preset.band, 0)) / 255;
-  const double rate = lsb_hz / 128 * parameters.reference_hz;
+  const double slew_lsb = 1.0 / (32 << registers::kKiTrackReset);
+  const double rate = 0.25 * slew_lsb * lsb_hz * parameters.reference_hz;
   const long start = harness.next();
   harness.loop().set_frequency_drift(high ? -rate : rate);
   result.tripped = harness.run_until(
@@ -338,7 +342,7 @@ void rail_case(bool high, const Parameters& parameters, const LogicFactory& fact
                Checks& checks) {
   const int ndiv = parameters.ndiv;
   const int band = preset_for(parameters, ndiv).band;
-  const int start_code = high ? 240 : 15;
+  const int start_code = high ? 245 : 10;
   const Parameters ring = ring_for_code(parameters, ndiv, band, start_code);
   Harness harness(ring, factory, seed, true, ndiv);
   const Preset preset{band, start_code, static_cast<std::uint32_t>(start_code) << 10};
@@ -363,7 +367,7 @@ void range_limit_case(bool high, const Parameters& parameters, const LogicFactor
                       Checks& checks) {
   const int ndiv = high ? 19 : 13;
   const int band = high ? kBandTop : 0;
-  const int start_code = high ? 240 : 15;
+  const int start_code = high ? 245 : 10;
   const Parameters ring = ring_for_code(parameters, ndiv, band, start_code);
   Harness harness(ring, factory, seed, true, ndiv);
   const Preset preset{band, start_code, static_cast<std::uint32_t>(start_code) << 10};
@@ -950,7 +954,7 @@ const std::vector<BenchCase>& bench_cases() {
       {"cold_n19", "cold start at N 19",
        [](const Parameters& p, const LogicFactory& f, std::uint64_t s, Checks& c) { cold_start_case(19, p, f, s, c); }},
       {"relock", "relock from presets over 16 start phases at N 13 and N 19", relock_case},
-      {"track_step", "a 4 LSB step in lock is tracked without a loss of lock", track_step_case},
+      {"track_step", "a 1 LSB step in lock is tracked without a loss of lock", track_step_case},
       {"slip_loss", "a 1 % step in lock drops lock within 256 cycles, and the loop locks again", slip_loss_case},
       {"rail_high", "slow drift to the high rail steps the band up",
        [](const Parameters& p, const LogicFactory& f, std::uint64_t s, Checks& c) { rail_case(true, p, f, s, c); }},

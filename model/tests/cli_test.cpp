@@ -121,10 +121,11 @@ TEST(Cli, ColdStartPrintsItsFigures) {
 }
 
 TEST(Cli, StepWritesOneLineACycle) {
-  announce("a noiseless step writes one line a cycle, starting 300 ps after an fb edge, and locks after 64 cycles");
+  announce("a noiseless step at 1 LSB and Ki 1/32 LSB writes one line a cycle, starting 300 ps after an fb edge, "
+           "and locks after 64 cycles");
   const std::string out = kScratch + "/step.txt";
   const Result result = run("step " + kTyped + " --band 42 --fine 128 --integral 131072 --gear 3 --start-s 300e-12" +
-                            " --cycles 200 --out " + out);
+                            " --cycles 200 --prop-w 8 --ki-track 0 --out " + out);
   EXPECT_EQ(result.status, 0) << result.error;
   figure(result, "wall_s");
   std::istringstream lines(read_text(out));
@@ -163,7 +164,7 @@ TEST(Cli, StepWritesOneLineACycle) {
 }
 
 TEST(Cli, ReferenceStepMovesThePhaseAtItsCycle) {
-  announce("a 100 ps reference step at cycle 20 moves the phase by -100 ps there, and the loop pulls it back");
+  announce("a 100 ps reference step at cycle 20 moves the phase by -100 ps there, and a loop at 1 LSB pulls it back");
   const auto phases = [](const std::string& path) {
     std::istringstream lines(read_text(path));
     std::string line;
@@ -178,7 +179,8 @@ TEST(Cli, ReferenceStepMovesThePhaseAtItsCycle) {
     }
     return found;
   };
-  const std::string base = " --band 42 --fine 128 --integral 131072 --gear 4 --start-s -150e-12 --cycles 40 --out ";
+  const std::string base =
+      " --band 42 --fine 128 --integral 131072 --gear 4 --start-s -150e-12 --cycles 40 --prop-w 8 --ki-track 0 --out ";
   const std::string stepped = kScratch + "/stepped.txt";
   const std::string plain = kScratch + "/plain.txt";
   Result result = run("step " + kTyped + base + stepped + " --step-at 20 --step-s 100e-12");

@@ -13,6 +13,8 @@ module gc_logic_tb;
     localparam real LIMIT_CYCLE_SPEC   = 25.0;
     localparam real LIMIT_CYCLE_BUDGET = 10.0;
     localparam int  EVENT_SLOTS        = 256;
+    // Tracking Ki of the last gear at the reset gains, ki_track 3
+    localparam real KI_LAST_RESET      = 1.0 / 256.0;
 
     // Register map
     localparam logic [4:0] ADDR_CONTROL         = 5'h00;
@@ -587,7 +589,7 @@ module gc_logic_tb;
         real ki;
         int  kp;
         int  coarse;
-        ki = track ? 1.0 / 32.0 : 0.5 / (1 << gear);
+        ki = track ? KI_LAST_RESET : 0.5 / (1 << gear);
         kp = 16 >> gear;
         reference_integral = reference_integral + (value ? -ki : ki);
         if (reference_integral < 0.0) reference_integral = 0.0;
@@ -814,7 +816,7 @@ module gc_logic_tb;
         check(outputs_known(), "outputs known while reset is asserted");
         check(band == 6'd32 && fine == 8'd128 && prop_up == 1'b0 && locked == 1'b0,
               "band 32, fine 128, prop_up 0, locked 0 in reset");
-        check(prop_w == 4'd8, "prop_w resets to 8 eighths");
+        check(prop_w == 4'd8, "prop_w drives the first tracking gear's 8 eighths in reset");
         check(4 * (3 + msel) + s == 19, "divider set to N = 19 in reset");
         check(cal_fail == 1'b0 && range_limit == 1'b0, "cal_fail and range_limit low");
         reset_dut();
@@ -822,8 +824,8 @@ module gc_logic_tb;
         check(state_now() == STATE_RESET, "sequencer holds RESET while en is low");
         apb_read(ADDR_CONTROL, value);
         $display("    CONTROL %08h", value);
-        check(value == 32'h0020_0813 && value == control_word(19, 8, 0, 32),
-              "CONTROL reads ndiv 19, prop_w 8, ki_track 0, bias_wait 32");
+        check(value == 32'h0020_3113 && value == control_word(19, 1, 3, 32),
+              "CONTROL reads ndiv 19, prop_w 1, ki_track 3, bias_wait 32");
         apb_read(ADDR_PRESET, value);
         check(value == preset_word(32, 128, 0), "PRESET reads band 32, fine 128, gear 0");
         apb_read(ADDR_PRESET_INTEGRAL, value);
@@ -1158,7 +1160,10 @@ module gc_logic_tb;
         end_case();
 
         // Frequency steps with the stand-in
-        begin_case("a 4 LSB step in lock is tracked without a loss of lock");
+        // One LSB lies inside the pull-in of an eighth and Ki 1/256 LSB, about 2 LSB in the model. A
+        // step of e LSB settles in about e^2 / (2 w Ki) cycles, w being half the weight, so 1 LSB
+        // takes about 2,000 cycles and swings the phase by about e^2 / (2 Ki) LSB-cycles on the way.
+        begin_case("a 1 LSB step in lock is tracked without a loss of lock");
         log_events = 1'b1;
         wait_cycles(64);
         check(locked, "locked before the steps");
@@ -1166,11 +1171,11 @@ module gc_logic_tb;
             real integral_start;
             real moved;
             real step_lsb;
-            step_lsb = sign ? -4.0 : 4.0;
+            step_lsb = sign ? -1.0 : 1.0;
             integral_start = dut.u_pi_filter.integral / 1024.0;
             @(negedge clk_ref);
             target = target + step_lsb;
-            wait_cycles(768);
+            wait_cycles(3072);
             measure_window(256, span, code_error);
             moved = dut.u_pi_filter.integral / 1024.0 - integral_start;
             $display("    %+.0f LSB step: integral moved %+.3f LSB, limit cycle %.2f ps, mean code %+.4f LSB",
