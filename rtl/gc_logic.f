@@ -1,4 +1,5 @@
 gc_reset_sync.sv
+gc_sync.sv
 gc_registers.sv
 gc_divider_map.sv
 gc_fb_counter.sv

@@ -26,6 +26,7 @@ module gc_logic (
 );
 
     logic        rst_sync_n;
+    logic        en_sync;
     logic [4:0]  ndiv;
     logic [7:0]  bias_wait;
     logic [1:0]  ki_track;
@@ -76,6 +77,14 @@ module gc_logic (
         .rst_sync_n (rst_sync_n)
     );
 
+    // en may come from another clock domain
+    gc_sync u_en_sync (
+        .clk   (clk_ref),
+        .rst_n (rst_sync_n),
+        .d     (en),
+        .q     (en_sync)
+    );
+
     gc_registers u_registers (
         .clk_ref         (clk_ref),
         .rst_n           (rst_sync_n),
@@ -87,7 +96,7 @@ module gc_logic (
         .prdata          (prdata),
         .pready          (pready),
         .pslverr         (pslverr),
-        .en              (en),
+        .en              (en_sync),
         .locked          (locked),
         .cal_fail        (cal_fail),
         .range_limit     (range_limit),
@@ -171,7 +180,7 @@ module gc_logic (
     gc_sequencer u_sequencer (
         .clk_ref           (clk_ref),
         .rst_n             (rst_sync_n),
-        .en                (en),
+        .en                (en_sync),
         .bias_wait         (bias_wait),
         .prop_w_set        (prop_w_set),
         .ki_set            (ki_track),

@@ -68,6 +68,8 @@ module gc_sequencer (
     localparam logic [11:0] COUNT_LOW    = 12'd63;
     localparam logic [11:0] COUNT_HIGH   = 12'd65;
     localparam logic [8:0]  TIMEOUT_LAST = 9'd511;
+    localparam logic [7:0]  RAIL_LOW     = 8'd4;
+    localparam logic [7:0]  RAIL_HIGH    = 8'd251;
 
     state_t     state;
     logic [7:0] wait_count;
@@ -83,6 +85,8 @@ module gc_sequencer (
     logic       count_good;
     logic       lock_ready;
     logic       timed_out;
+    logic       end_rail;
+    logic       searched_to_rail;
     logic [1:0] track_gear;
     logic       track_final;
     logic [1:0] gear_final;
@@ -102,6 +106,12 @@ module gc_sequencer (
     assign lock_ready = !locked && track_final && lock_ok
                         && (count_ok || (count_seen && count_good));
     assign timed_out  = timer_armed && timer == TIMEOUT_LAST;
+
+    // A search that ends within 4 LSB of an end band's outer rail leaves a
+    // target that the fine range may not reach, so ACQUIRE timing out after
+    // it means that calibration cannot succeed
+    assign end_rail = (search_band == BAND_TOP && search_fine >= RAIL_HIGH)
+                      || (search_band == 6'd0 && search_fine <= RAIL_LOW);
 
     // Tracking gears start at 1 LSB and Ki 1/32 LSB and halve both, each
     // down to its programmed value, once the gear's first 32 decisions
@@ -148,6 +158,7 @@ module gc_sequencer (
             wait_count        <= 8'd0;
             dwell             <= 6'd0;
             count_ok          <= 1'b0;
+            searched_to_rail  <= 1'b0;
             timer_armed       <= 1'b0;
             timer             <= 9'd0;
             search_start_band <= 1'b0;
@@ -165,37 +176,39 @@ module gc_sequencer (
                 timer <= timer + 9'd1;
 
             if (!en) begin
-                state        <= RESET;
-                band         <= BAND_START;
-                gear         <= 2'd0;
-                locked       <= 1'b0;
-                cal_fail     <= 1'b0;
-                range_limit  <= 1'b0;
-                wait_count   <= 8'd0;
-                dwell        <= 6'd0;
-                timer_armed  <= 1'b0;
-                search_abort <= 1'b1;
+                state            <= RESET;
+                band             <= BAND_START;
+                gear             <= 2'd0;
+                locked           <= 1'b0;
+                cal_fail         <= 1'b0;
+                range_limit      <= 1'b0;
+                wait_count       <= 8'd0;
+                dwell            <= 6'd0;
+                timer_armed      <= 1'b0;
+                searched_to_rail <= 1'b0;
+                search_abort     <= 1'b1;
             end else if (preset_load) begin
                 // Skip BIAS_WAIT and both searches, start in the chosen gear
-                band         <= preset_band;
-                locked       <= 1'b0;
-                cal_fail     <= 1'b0;
-                range_limit  <= 1'b0;
-                dwell        <= 6'd0;
-                count_ok     <= 1'b0;
-                timer_armed  <= 1'b1;
-                timer        <= 9'd0;
-                search_abort <= 1'b1;
+                band             <= preset_band;
+                locked           <= 1'b0;
+                cal_fail         <= 1'b0;
+                range_limit      <= 1'b0;
+                dwell            <= 6'd0;
+                count_ok         <= 1'b0;
+                timer_armed      <= 1'b1;
+                timer            <= 9'd0;
+                searched_to_rail <= 1'b0;
+                search_abort     <= 1'b1;
                 if (preset_gear >= PRESET_TRACK) begin
-                    state       <= TRACK;
-                    gear        <= GEAR_LAST;
+                    state         <= TRACK;
+                    gear          <= GEAR_LAST;
                     track_gear    <= gear_final;
                     track_restart <= 1'b1;
                     count_start   <= 1'b1;
                 end else begin
-                    state       <= ACQUIRE;
-                    gear        <= preset_gear[1:0];
-                    track_gear  <= 2'd0;
+                    state      <= ACQUIRE;
+                    gear       <= preset_gear[1:0];
+                    track_gear <= 2'd0;
                 end
             end else if (ndiv_changed && state != RESET && state != BIAS_WAIT) begin
                 state             <= BAND_SEARCH;
@@ -226,10 +239,14 @@ module gc_sequencer (
                             if (search_fine_stage)
                                 state <= FINE_SEARCH;
                             if (search_done) begin
-                                state       <= ACQUIRE;
-                                gear        <= 2'd0;
-                                track_gear  <= 2'd0;
-                                dwell       <= 6'd0;
+                                // Every entry to ACQUIRE arms the timeout
+                                state            <= ACQUIRE;
+                                gear             <= 2'd0;
+                                track_gear       <= 2'd0;
+                                dwell            <= 6'd0;
+                                timer_armed      <= 1'b1;
+                                timer            <= 9'd0;
+                                searched_to_rail <= end_rail;
                             end else if (search_fail) begin
                                 state    <= HOLD;
                                 cal_fail <= 1'b1;
@@ -238,7 +255,11 @@ module gc_sequencer (
                     end
 
                     ACQUIRE: begin
-                        if (timed_out) begin
+                        if (timed_out && searched_to_rail) begin
+                            state       <= HOLD;
+                            cal_fail    <= 1'b1;
+                            timer_armed <= 1'b0;
+                        end else if (timed_out) begin
                             state             <= BAND_SEARCH;
                             timer_armed       <= 1'b0;
                             search_start_band <= 1'b1;
@@ -268,13 +289,14 @@ module gc_sequencer (
 
                         if (locked && slipped) begin
                             // Loss of lock is armed only while locked
-                            state       <= ACQUIRE;
-                            gear        <= GEAR_LAST;
-                            track_gear  <= 2'd0;
-                            locked      <= 1'b0;
-                            dwell       <= 6'd0;
-                            timer_armed <= 1'b1;
-                            timer       <= 9'd0;
+                            state            <= ACQUIRE;
+                            gear             <= GEAR_LAST;
+                            track_gear       <= 2'd0;
+                            locked           <= 1'b0;
+                            dwell            <= 6'd0;
+                            timer_armed      <= 1'b1;
+                            timer            <= 9'd0;
+                            searched_to_rail <= 1'b0;
                         end else if (count_seen && !count_good) begin
                             state             <= BAND_SEARCH;
                             locked            <= 1'b0;

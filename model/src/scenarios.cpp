@@ -29,6 +29,9 @@ constexpr int kRailHigh = 251;
 constexpr int kBandTop = 63;
 constexpr int kSearchTolerance = 12;
 
+// en reaches the logic through a two-flop synchroniser
+constexpr long kEnSyncCycles = 2;
+
 // A decision made at one edge is registered at the next and acts at the one after
 constexpr long kPipeline = 2;
 
@@ -444,7 +447,7 @@ void cal_fail_case(bool high, const Parameters& parameters, const LogicFactory& 
 
   // Clear with en low
   harness.loop().set_enable(false);
-  harness.run(2);
+  harness.run(kEnSyncCycles + 2);
   checks.expect(!harness.last().cal_fail && harness.last().state == code(State::reset),
                 "en low did not clear cal_fail and return to RESET");
 }
@@ -842,7 +845,7 @@ void refused_case(const Parameters& parameters, const LogicFactory& factory, std
 
   // Refuse a load with en low
   loop.set_enable(false);
-  harness.run(2);
+  harness.run(kEnSyncCycles + 2);
   checks.expect(!loop.write(registers::kCommand, registers::kLoad), "a load with en low was not refused");
   harness.run(4);
   checks.expect(harness.last().state == code(State::reset), "a load with en low left RESET");

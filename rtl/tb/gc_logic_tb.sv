@@ -15,6 +15,8 @@ module gc_logic_tb;
     localparam int  EVENT_SLOTS        = 256;
     // Tracking Ki of the last gear at the reset gains, ki_track 3
     localparam real KI_LAST_RESET      = 1.0 / 256.0;
+    // en reaches the logic through two flops
+    localparam int  EN_SYNC_CYCLES     = 2;
 
     // Register map
     localparam logic [4:0] ADDR_CONTROL         = 5'h00;
@@ -935,7 +937,8 @@ module gc_logic_tb;
                       "fine 128, band 32 and prop_up 0 during BIAS_WAIT");
         end
         $display("    BAND_SEARCH entered %0d cycles after en", cycle - start);
-        check(cycle - start == 1 + 32, "RESET for one cycle, then 32 cycles of BIAS_WAIT");
+        check(cycle - start == EN_SYNC_CYCLES + 1 + 32,
+              "two cycles through the en synchroniser, RESET for one cycle, then 32 cycles of BIAS_WAIT");
         wait_cycles(2);
         check(band == 6'd32 && fine == 8'd128, "first band trial is band 32 at code 128");
         wait_cycles(16 + 256 + 2);
@@ -1045,7 +1048,7 @@ module gc_logic_tb;
         check(cal_fail, "cal_fail set again");
         @(negedge clk_ref);
         en = 1'b0;
-        wait_cycles(1);
+        wait_cycles(EN_SYNC_CYCLES + 1);
         check(state_now() == STATE_RESET && !cal_fail, "en low returns to RESET and clears cal_fail");
         end_case();
 
@@ -1750,7 +1753,7 @@ module gc_logic_tb;
         begin_case("disable returns to RESET");
         @(negedge clk_ref);
         en = 1'b0;
-        wait_cycles(1);
+        wait_cycles(EN_SYNC_CYCLES + 1);
         check(state_now() == STATE_RESET, "en low returns to RESET");
         check(band == 6'd32 && fine == 8'd128 && prop_up == 1'b0 && locked == 1'b0,
               "safe outputs in RESET");
