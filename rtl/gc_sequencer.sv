@@ -68,8 +68,8 @@ module gc_sequencer (
     localparam logic [11:0] COUNT_LOW    = 12'd63;
     localparam logic [11:0] COUNT_HIGH   = 12'd65;
     localparam logic [8:0]  TIMEOUT_LAST = 9'd511;
-    localparam logic [7:0]  RAIL_LOW     = 8'd4;
-    localparam logic [7:0]  RAIL_HIGH    = 8'd251;
+    localparam logic [7:0]  REACH_LOW    = 8'd31;
+    localparam logic [7:0]  REACH_HIGH   = 8'd224;
 
     state_t     state;
     logic [7:0] wait_count;
@@ -107,11 +107,12 @@ module gc_sequencer (
                         && (count_ok || (count_seen && count_good));
     assign timed_out  = timer_armed && timer == TIMEOUT_LAST;
 
-    // A search that ends within 4 LSB of an end band's outer rail leaves a
-    // target that the fine range may not reach, so ACQUIRE timing out after
-    // it means that calibration cannot succeed
-    assign end_rail = (search_band == BAND_TOP && search_fine >= RAIL_HIGH)
-                      || (search_band == 6'd0 && search_fine <= RAIL_LOW);
+    // A search that ends within 32 LSB of an end band's outer rail may have
+    // left a target past the rail: its 256-cycle count resolves about 15 LSB
+    // of the top band. ACQUIRE timing out after such a search means that
+    // calibration cannot succeed.
+    assign end_rail = (search_band == BAND_TOP && search_fine >= REACH_HIGH)
+                      || (search_band == 6'd0 && search_fine <= REACH_LOW);
 
     // Tracking gears start at 1 LSB and Ki 1/32 LSB and halve both, each
     // down to its programmed value, once the gear's first 32 decisions

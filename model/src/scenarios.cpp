@@ -46,6 +46,8 @@ constexpr long kLockSpan = kLockWindow + 2;
 
 // Limits of the runs
 constexpr long kColdLimit = 40000;
+// Bias wait, band search, fine search, the adjacent band's fine search and ACQUIRE's timeout, with margin
+constexpr long kCalFailLimit = 8000;
 constexpr long kRelockLimit = 2000;
 constexpr long kHoldCycles = 256;
 constexpr long kStepSettleCycles = 4096;
@@ -419,12 +421,13 @@ void wrong_preset_case(double offset, const Parameters& parameters, const LogicF
 
 // Calibration that cannot succeed
 
-void cal_fail_case(bool high, const Parameters& parameters, const LogicFactory& factory, std::uint64_t seed,
-                   Checks& checks) {
+// The end band's outer code short of the target by a ratio, below 1 at the top and above 1 at the bottom
+void cal_fail_case(bool high, double ratio, const Parameters& parameters, const LogicFactory& factory,
+                   std::uint64_t seed, Checks& checks) {
   const int ndiv = high ? 19 : 13;
   const DcoTable table(parameters.dco_points);
   const double target = target_hz(parameters, ndiv);
-  const double factor = high ? 0.99 * target / table.frequency(kBandTop, 255) : 1.01 * target / table.frequency(0, 0);
+  const double factor = ratio * target / (high ? table.frequency(kBandTop, 255) : table.frequency(0, 0));
   const Parameters ring = scaled_ring(parameters, factor);
   Harness harness(ring, factory, seed, true, ndiv);
   const long enabled = harness.next();
@@ -434,6 +437,8 @@ void cal_fail_case(bool high, const Parameters& parameters, const LogicFactory& 
   if (!checks.expect(end.cal_fail && !end.locked, format("no cal_fail within %.0f cycles (locked %.0f)", kColdLimit,
                                                          end.locked)))
     return;
+  checks.expect(end.index - enabled <= kCalFailLimit,
+                format("cal_fail came %.0f cycles after en, over %.0f", end.index - enabled, kCalFailLimit));
   checks.note(format("cal_fail %.0f cycles after en, band %.0f, code %.0f", end.index - enabled, end.band, end.fine));
   checks.expect(end.band == (high ? kBandTop : 0), format("cal_fail in band %.0f, not the end band", end.band));
   checks.expect(end.state == code(State::hold), format("cal_fail in state %.0f, not HOLD", end.state));
@@ -726,13 +731,17 @@ void band_gap_case(const Parameters& parameters, const LogicFactory& factory, st
   const int ndiv = parameters.ndiv;
   const int band = preset_for(parameters, ndiv).band;
 
-  // Narrow every band's fine range to a tenth about code 128, leaving gaps of about 2 %, then centre the
-  // target in one, two counts of 256 from either band
+  // Narrow every band's fine range about code 128 to a third of the step from this band to the next,
+  // then centre the target in the gap left, a third of the step (at least two counts of 256) from
+  // either band. A fixed share of the span leaves no gap where the bands lie close, as at ff.
   Parameters gapped = parameters;
   const DcoTable table(parameters.dco_points);
+  const double step = table.frequency(band + 1, 128) / table.frequency(band, 128) - 1;
+  const double span = (table.frequency(band, 255) - table.frequency(band, 0)) / table.frequency(band, 128);
+  const double share = step / (3 * span);
   for (DcoPoint& point : gapped.dco_points) {
     const double middle = table.frequency(point.band, 128);
-    point.hertz = middle + 0.1 * (point.hertz - middle);
+    point.hertz = middle + share * (point.hertz - middle);
   }
   const double between = 0.5 * (table.frequency(band, 128) + table.frequency(band + 1, 128));
   gapped = scaled_ring(gapped, target_hz(parameters, ndiv) / between);
@@ -980,10 +989,28 @@ const std::vector<BenchCase>& bench_cases() {
          wrong_preset_case(-0.10, p, f, s, c);
        }},
       {"cal_fail_top", "the top band 1 % short of the target: cal_fail and HOLD",
-       [](const Parameters& p, const LogicFactory& f, std::uint64_t s, Checks& c) { cal_fail_case(true, p, f, s, c); }},
+       [](const Parameters& p, const LogicFactory& f, std::uint64_t s, Checks& c) {
+         cal_fail_case(true, 0.99, p, f, s, c);
+       }},
+      {"cal_fail_top_near", "the top band 0.2 % short of the target: cal_fail and HOLD",
+       [](const Parameters& p, const LogicFactory& f, std::uint64_t s, Checks& c) {
+         cal_fail_case(true, 0.998, p, f, s, c);
+       }},
+      {"cal_fail_top_nearest", "the top band 0.05 % short of the target: cal_fail and HOLD",
+       [](const Parameters& p, const LogicFactory& f, std::uint64_t s, Checks& c) {
+         cal_fail_case(true, 0.9995, p, f, s, c);
+       }},
       {"cal_fail_bottom", "the bottom band 1 % fast at code 0: cal_fail and HOLD",
        [](const Parameters& p, const LogicFactory& f, std::uint64_t s, Checks& c) {
-         cal_fail_case(false, p, f, s, c);
+         cal_fail_case(false, 1.01, p, f, s, c);
+       }},
+      {"cal_fail_bottom_near", "the bottom band 0.2 % fast at code 0: cal_fail and HOLD",
+       [](const Parameters& p, const LogicFactory& f, std::uint64_t s, Checks& c) {
+         cal_fail_case(false, 1.002, p, f, s, c);
+       }},
+      {"cal_fail_bottom_nearest", "the bottom band 0.05 % fast at code 0: cal_fail and HOLD",
+       [](const Parameters& p, const LogicFactory& f, std::uint64_t s, Checks& c) {
+         cal_fail_case(false, 1.0005, p, f, s, c);
        }},
       {"cal_fail_gap", "a target between two bands: cal_fail and HOLD", band_gap_case},
       {"gears", "each preset gear swings fine by twice its Kp, and quiet gears shift every 17 cycles", gears_case},
