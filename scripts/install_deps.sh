@@ -2,7 +2,24 @@
 # Build dependencies from Debian's packages
 set -euo pipefail
 
-# List what is missing
+# Check the tools that the machine itself must provide, before anything runs, so that a machine
+# without one fails at once rather than part way through the sign-off. With --check, only this.
+missing_tools=()
+for tool in signoff ngspice iverilog vvp verilator openroad yosys patch; do
+  command -v "$tool" >/dev/null || missing_tools+=("$tool")
+done
+[ -d "${PDK_ROOT:-/nonexistent}/sky130A" ] || missing_tools+=("the sky130A PDK under \$PDK_ROOT")
+[ -f "${FLOW_HOME:-/nonexistent}/Makefile" ] || missing_tools+=("OpenROAD-flow-scripts under \$FLOW_HOME")
+if [ ${#missing_tools[@]} -gt 0 ]; then
+  for tool in "${missing_tools[@]}"; do
+    echo "install_deps: $tool is missing; it is not installed by this script"
+  done
+  exit 1
+fi
+echo "install_deps: the machine's tools are present"
+[ "${1:-}" = "--check" ] && exit 0
+
+# List the Debian packages that are missing
 missing=()
 command -v cmake >/dev/null || missing+=(cmake)
 command -v g++ >/dev/null || missing+=(g++)
@@ -10,17 +27,11 @@ command -v python3 >/dev/null || missing+=(python3)
 [ -f /usr/include/fftw3.h ] || missing+=(libfftw3-dev)
 [ -f /usr/include/gtest/gtest.h ] || missing+=(libgtest-dev)
 
-# Install it, which needs root
+# Install them, which needs root
 if [ ${#missing[@]} -gt 0 ]; then
   echo "install_deps: installing ${missing[*]}"
   export DEBIAN_FRONTEND=noninteractive
   apt-get update -qq
   apt-get install -y -qq --no-install-recommends "${missing[@]}" >/dev/null
 fi
-
-# Check the tools that the machine itself must provide
-for tool in signoff ngspice iverilog verilator; do
-  command -v "$tool" >/dev/null || { echo "install_deps: $tool is not on PATH"; exit 1; }
-done
-[ -d "${PDK_ROOT:-/nonexistent}/sky130A" ] || { echo "install_deps: no sky130A under PDK_ROOT"; exit 1; }
 echo "install_deps: all present"
