@@ -3,7 +3,10 @@
 source /opt/signoff/sdc.tcl
 
 # Clocks
-create_clock -name clk_ref -period 16.0 [get_ports clk_ref]
+# The reference may be high for 45 to 55 % of its period. Timing it at 55 %
+# leaves early's half-cycle path, from the falling edge to the next rising
+# edge, at its shortest. Every flop of the logic takes the rising edge.
+create_clock -name clk_ref -period 16.0 -waveform {0 8.8} [get_ports clk_ref]
 
 # Time the feedback clock at its fastest, not at the reference rate, because
 # the counter runs free during band search. That is 1.1 times the schematic

@@ -29,21 +29,21 @@ module gc_pi_filter (
 
     logic [17:0] ki;
     logic [7:0]  kp;
-    logic [17:0] integral_next;
-    logic [7:0]  coarse;
-    logic [7:0]  fine_next;
     logic [9:0]  dither;
-    logic [10:0] dither_sum;
-
-    // Halve both gains at each gear
-    assign ki = track ? (KI_TRACK >> ki_track) : (KI_GEAR0 >> gear);
-    assign kp = KP_GEAR0 >> gear;
-
     logic [3:0]  weight_before;
     logic        reloaded;
     logic [18:0] handover;
     logic [18:0] integral_moved;
     logic [17:0] integral_base;
+
+    // Next state for each decision, index 1 for early
+    logic [17:0] integral_next [2];
+    logic [7:0]  fine_next [2];
+    logic [9:0]  dither_next [2];
+
+    // Halve both gains at each gear
+    assign ki = track ? (KI_TRACK >> ki_track) : (KI_GEAR0 >> gear);
+    assign kp = KP_GEAR0 >> gear;
 
     // Hand a change of the proportional weight over to the integral. On for
     // half the cycles, the cell's mean moves by half the change in eighths of
@@ -60,29 +60,38 @@ module gc_pi_filter (
             integral_base = integral_moved[17:0];
     end
 
-    // Step the integral, clamped to 0 .. 255.999
-    always_comb begin
-        if (early)
-            integral_next = (integral_base < ki) ? 18'd0 : integral_base - ki;
-        else
-            integral_next = (integral_base > INTEGRAL_MAX - ki) ? INTEGRAL_MAX : integral_base + ki;
-    end
+    // Work out the next state for both decisions, so that early only picks
+    // one of two ready values. early leaves the detector's retiming flop on
+    // the falling reference edge and has under half a cycle to arrive.
+    for (genvar decision = 0; decision < 2; decision++) begin : g_next
+        logic [7:0]  coarse;
+        logic [10:0] dither_sum;
 
-    assign coarse = integral_next[17:10];
+        // Step the integral, clamped to 0 .. 255.999
+        always_comb begin
+            if (decision == 1)
+                integral_next[decision] = (integral_base < ki) ? 18'd0 : integral_base - ki;
+            else
+                integral_next[decision] = (integral_base > INTEGRAL_MAX - ki) ? INTEGRAL_MAX : integral_base + ki;
+        end
 
-    // Dither the integral's fraction onto fine in tracking, first order. With
-    // fine at the integer part alone, the on/off proportional cell had to make
-    // up the fraction, and fractions near 0 or 1 gave runs far beyond 6.
-    assign dither_sum = {1'b0, integral_next[9:0]} + {1'b0, dither};
+        assign coarse = integral_next[decision][17:10];
 
-    // Add the proportional step in the gears, clamped to the code range
-    always_comb begin
-        if (track)
-            fine_next = (dither_sum[10] && coarse != 8'd255) ? coarse + 8'd1 : coarse;
-        else if (early)
-            fine_next = (coarse < kp) ? 8'd0 : coarse - kp;
-        else
-            fine_next = (coarse > 8'd255 - kp) ? 8'd255 : coarse + kp;
+        // Dither the integral's fraction onto fine in tracking, first order. With
+        // fine at the integer part alone, the on/off proportional cell had to make
+        // up the fraction, and fractions near 0 or 1 gave runs far beyond 6.
+        assign dither_sum = {1'b0, integral_next[decision][9:0]} + {1'b0, dither};
+        assign dither_next[decision] = track ? dither_sum[9:0] : '0;
+
+        // Add the proportional step in the gears, clamped to the code range
+        always_comb begin
+            if (track)
+                fine_next[decision] = (dither_sum[10] && coarse != 8'd255) ? coarse + 8'd1 : coarse;
+            else if (decision == 1)
+                fine_next[decision] = (coarse < kp) ? 8'd0 : coarse - kp;
+            else
+                fine_next[decision] = (coarse > 8'd255 - kp) ? 8'd255 : coarse + kp;
+        end
     end
 
     // Register fine and prop_up straight from early, which gives one cycle of
@@ -105,10 +114,10 @@ module gc_pi_filter (
             integral <= load_integral;
             dither   <= '0;
         end else if (run) begin
-            fine     <= fine_next;
+            fine     <= fine_next[early];
             prop_up  <= !early;
-            integral <= integral_next;
-            dither   <= track ? dither_sum[9:0] : '0;
+            integral <= integral_next[early];
+            dither   <= dither_next[early];
         end
     end
 
