@@ -182,6 +182,9 @@ Acquisition step in a short transistor window
 Window started from another pre-run's state
    The transistor window took the mirror level that its pre-run ended at as its own starting level, while that pre-run had itself started from the level of the one before. The two decks then differed from time zero, and the first feedback edge fell 34 ps away from the pre-run's, so the window began 26 ps off the lock point and its first ten decisions ran one way. The window now starts from exactly the state that its pre-run started from.
 
+Presets lost after the wrapper's CONTROL read
+   The co-simulation wrapper was changed to read CONTROL before writing it back with the pins' divide ratio, so that the gains keep their reset values. The read took two more reference edges, the codes came out on the fourteenth, and the twelve-edge burst ended before them, so every pre-run measured the reset codes (band 32, code 128, 916 MHz at tt) whatever code it asked for. The burst is now fourteen edges and ``preset_load`` is held to 28.5 ns.
+
 Carry kick at the major carry
    Crossing fine code 127↔128 advanced the phase by 7.1 ps at tt, 6.7 ps at ss and 9.3 ps at ff, in either direction. The dump node was a diode that sat 31 mV above ``vctrl`` at code 128, so the drains of the arriving cells carried that step into ``vctrl`` at each major carry. A PMOS follower whose gate an amplifier sets now holds the dump node at the ``vctrl`` level, and each bit is steered make-before-break by cross-coupled NOR gates fed from a matched true and complement. The worst kick is now 1.3 ps at tt, 1.2 ps at ss and 3.5 ps at ff. A driver of eight transistors a bit ran faster in simulation but kicked 0.47 of a decision at ff, so the latch was kept, at twice the simulation time of every deck that holds the DCO.
 

@@ -30,13 +30,14 @@ Xearly_buffer early_in vss vss vdd vdd early sky130_fd_sc_hd__buf_2
 Cw_early early vss 5f
 
 * Controls: reset pulsed low after time zero and released at 1 ns. The
-* wrapper's bus writes land the preset on the twelfth clk_ref edge after that,
-* at 178 ns, and preset_load is held until 200 ns.
+* wrapper's read of CONTROL and its bus writes land the preset on the
+* fourteenth clk_ref edge after that, at 210 ns, and preset_load is held until
+* 240 ns.
 Vrst rst_source 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 1n 0 1.1n {vdd})
 Rrst rst_source rst_n 50
 Ven en_source 0 pwl(0 0 1n 0 1.1n {vdd})
 Ren en_source en 50
-Vpreset preset_source 0 pwl(0 0 1n 0 1.1n {vdd} 200n {vdd} 200.1n 0)
+Vpreset preset_source 0 pwl(0 0 1n 0 1.1n {vdd} 240n {vdd} 240.1n 0)
 Rpreset preset_source preset_load 50
 
 * Static inputs: ndiv 19, preset band 20, fine 104, integral 104.0, gear Kp = 16

@@ -247,11 +247,12 @@ def reference_source(pulses, corner, stop):
     return f"Vref ref_source 0 PWL({body})\nRref ref_source ref 50\nCw_ref ref 0 300f\n"
 
 
-# Start-up burst of exactly 12 fast edges: the wrapper's APB writes land on edges 4 to 10 and
-# the preset codes appear at the twelfth, so one more edge would already apply a decision.
-BURST = [(1.0e-9 + 2.0e-9 * k, 2.0e-9 + 2.0e-9 * k) for k in range(12)]
+# Start-up burst of exactly 14 fast edges: the wrapper's read of CONTROL and its APB writes land
+# on edges 4 to 12 and the preset codes appear at the fourteenth, so one more edge would already
+# apply a decision.
+BURST = [(1.0e-9 + 2.0e-9 * k, 2.0e-9 + 2.0e-9 * k) for k in range(14)]
 RESET_RELEASE = 0.5e-9
-PRESET_END = 24.5e-9
+PRESET_END = 28.5e-9
 
 
 def logic_inputs(corner, band, fine, integral, gear=PRESET_GEAR):
