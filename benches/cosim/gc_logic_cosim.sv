@@ -74,6 +74,7 @@ module gc_logic_cosim (
     logic [2:0]  gear_written;
     logic        lock_set;
     logic        lock_held;
+    logic [1:0]  track_edges;
 
     assign ndiv            = {ndiv4, ndiv3, ndiv2, ndiv1, ndiv0};
     assign preset_band     = {preset_band5, preset_band4, preset_band3,
@@ -176,7 +177,20 @@ module gc_logic_cosim (
     // state, as .ic is on the analog nodes. Once the preset has put the
     // sequencer in TRACK, its lock flag is set and its timeout stopped
     // between two reference edges, and the logic keeps them from there.
+    // The flag waits for the third edge in TRACK, because the feedback count
+    // reaches the slip watch through two flops: the fb edges of the gap
+    // between the start-up burst and the regular reference would otherwise
+    // read as slips against the count taken at lock.
     assign gear_written = (preset_gear == GEAR_LOCKED) ? GEAR_TRACK : preset_gear;
+
+    always @(posedge clk_ref or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            track_edges <= 2'd0;
+        else if (u_logic.u_sequencer.state_code != STATE_TRACK)
+            track_edges <= 2'd0;
+        else if (track_edges != 2'd3)
+            track_edges <= track_edges + 2'd1;
+    end
 
     always @(negedge clk_ref or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
@@ -186,7 +200,7 @@ module gc_logic_cosim (
             release u_logic.u_sequencer.locked;
             release u_logic.u_sequencer.timer_armed;
             lock_held = 1'b1;
-        end else if (!lock_set && preset_gear == GEAR_LOCKED && u_logic.u_sequencer.state_code == STATE_TRACK) begin
+        end else if (!lock_set && preset_gear == GEAR_LOCKED && track_edges == 2'd3) begin
             force u_logic.u_sequencer.locked = 1'b1;
             force u_logic.u_sequencer.timer_armed = 1'b0;
             lock_set = 1'b1;

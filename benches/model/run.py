@@ -30,10 +30,11 @@ RECOVERED = 0.75
 TRACK_GEAR = 4
 # The co-simulation wrapper reads gear 5 as TRACK started in lock
 LOCKED_GEAR = 5
-# Start states that the model searches for the window's worst held DJ: the preset integral within
-# 1/32 LSB of the lock point, and the reference within 6 ps of it
-START_INTEGRALS = range(-32, 33, 8)
-START_PHASES = [delta * 1e-12 for delta in range(-6, 7, 2)]
+# Start states that the model searches for the window's worst held DJ: the preset integral within two
+# tracking Ki steps of the lock point and the reference within a picosecond of it. Farther starts read
+# their own slow return, at under half a picosecond a cycle, rather than the limit cycle.
+START_INTEGRALS = range(-8, 9, 4)
+START_PHASES = [delta * 0.5e-12 for delta in range(-2, 3)]
 DJ_LONG_CYCLES = 2100
 DJ_LONG_FROM = 50
 # The ring settles for about 80 ns after the preset moves it from the reset band, so the pre-run

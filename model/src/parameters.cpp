@@ -128,8 +128,8 @@ Parameters parse_parameters(std::istream& input, const std::string& source) {
       if (!(words >> cell[0] >> cell[1] >> cell[2] >> cell[3]) || (words >> extra))
         line.fail("prop_cell_hz: expected four steps, the 1/8, 1/4, 1/2 and 1 LSB cells'");
       for (int index = 0; index < 4; ++index) {
+        // A cell steered the wrong way reads a negative step, which the model then runs as it is
         found.prop_cell_hz[index] = line.number("prop_cell_hz", cell[index]);
-        if (found.prop_cell_hz[index] < 0) line.fail("prop_cell_hz: a step must not be negative");
       }
       found.prop_cells_given = true;
     } else {
