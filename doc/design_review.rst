@@ -19,17 +19,17 @@ First review
      - A shift from Kp = 16 straight to tracking leaves up to 120 ps of phase and 0.75 LSB of integral error. Tracking removes about 5 ps a cycle, so 21 to 42 equal decisions follow and the loss-of-lock detector fires again.
      - high
      - Acquisition gears Kp = 16, 8, 4, 2 with Ki scaled, each held until no run of more than 6 equal decisions in the last 16. Loss of lock is armed only while ``locked`` is high.
-     - Logic bench: 24 shifts into tracking over all six limit-cycle phases and both integral extremes, with no loss of lock in 256 cycles. The phases are reached by the start phase, not forced. The transistor loop prints the cycle at which ``locked`` rose.
+     - Logic bench: 24 shifts into tracking over all six limit-cycle phases and both integral extremes, with no loss of lock in 256 cycles (the Icarus bench), and relock from presets over 16 start phases at N = 13 and 19 on the tt and ff parameter files (the ``logic`` bench). The model bench's relock over 64 start phases (row ``relock_time``).
    * - R2
      - Relock through ``BIAS_WAIT`` and fixed 64-cycle windows takes about 520 cycles (8.4 µs) at the worst start phase, and one retry exceeds 10 µs. The transistor run could end before ``locked``.
      - high
-     - A preset write with ``en`` high skips ``BIAS_WAIT`` and the searches and starts in a chosen gear. Windows slide. ``bias_wait`` is a register, 32 by default. Tracking uses Ki = 1/32 LSB rather than 1/256, because the proportional cell holds only ±½ LSB and the integral error left by the last gear otherwise takes up to 380 cycles to clear. The transistor run starts from measured codes in gear Kp = 2 and prints its CPU time.
-     - Logic bench relock case: 16 runs over target fractions and both signs of a 300 ps phase error, slowest 110 cycles. The loop bench prints ``lock_cycle`` and ``cpu_minutes``. Relock over 64 start phases in the C++ model is not built yet (``gatherclock:spec:relock_time``).
+     - A preset write with ``en`` high skips ``BIAS_WAIT`` and the searches and starts in a chosen gear. Windows slide. ``bias_wait`` is a register, 32 by default. Tracking starts at 1 LSB and Ki 1/32 LSB and halves both, in tracking gears, down to the programmed gains (an eighth and 1/256 LSB at reset), because the integral error left by the last acquisition gear took hundreds of cycles and of picoseconds to clear at the small gains. The transistor run of the two-run form starts in lock at measured codes and prints its CPU time.
+     - The ``logic`` bench's relock case (16 start phases at N = 13 and 19, tt and ff parameter files) and the model bench's relock over 64 start phases at N = 13, 19 and the corner's N (row ``relock_time``). The loop bench prints its CPU minutes.
    * - R3
      - At N = 13 to 15 ``fb`` is high for a third of its period, so a level-sampling detector pulls the integral the wrong way once the DCO is more than 3·Kp LSB fast. After a band search the residual can be 60 to 120 LSB.
      - high
      - ``FINE_SEARCH`` after ``BAND_SEARCH`` leaves the start within 12 LSB. The model samples the level of ``fb`` at its measured duty.
-     - Not built yet: the searches and the model (``fine_search``, ``gatherclock:spec:logic_cases``).
+     - The ``logic`` bench's cold starts at N = 13 and 19, which check that the search leaves the start within 12 LSB, on the tt and ff parameter files, and the Icarus bench's cold start with ``fb`` high a third of its period, 60 LSB below code 128. The model's detector samples ``fb`` at the duty measured in the top level (``fb_high_fraction``).
    * - R4
      - A beta-multiplier current goes as 1/(µR²), so the ring's frequency rises with temperature and the slow corner can be the fast one. 32 bands cover at most a 1.85× spread.
      - high
@@ -39,7 +39,7 @@ First review
      - A 5 % margin on the top target is lost to an extraction slowdown of 0.45 to 0.8.
      - high
      - Schematic targets with estimated wire loads: top ≥ 1485 MHz and bottom ≤ 690 MHz at every corner. The first extraction calibrates the estimates.
-     - ``dco_tune`` with wire loads at every corner. The extracted core is not drawn yet (``dco_core_layout``).
+     - ``dco_tune`` with wire loads at every corner. The extracted core is not drawn yet (``dco_core_layout``, ``dco_core:spec:range_high_drawn``).
    * - R6
      - During band search the DCO visits bands far above the target, and a divider sized for 1187.5 MHz miscounts there.
      - medium
@@ -49,7 +49,7 @@ First review
      - Band search at ``fine`` = 128 cannot reach the outer 4 % of an end band, so it reports ``cal_fail`` although a code would lock.
      - high
      - ``FINE_SEARCH`` decides reachability, and ``cal_fail`` is set only when the target lies outside the chosen band's fine range. At an end band a rail sets ``range_limit`` and tracking continues.
-     - Not built yet (``fine_search``).
+     - The ``logic`` bench's ``cal_fail`` cases at the top band 1 %, 0.2 % and 0.05 % short of the target and at the bottom band as far fast, and ``range_top`` and ``range_bottom`` (an end band's rail sets ``range_limit`` and keeps tracking). The Icarus bench reaches the top band's target only above code 128 and the bottom band's through the adjacent band.
    * - R8
      - Opening one stage and shaping its spectrum directly reads the ring 4.8 dB low, because the delay-line spectrum of the relation is that of the whole three-stage line.
      - high
@@ -63,8 +63,8 @@ First review
    * - R10
      - A proportional step of 1 LSB (5 ps a cycle) gives an effective bandwidth of 4 to 8 MHz, not 2 MHz.
      - medium
-     - A separate proportional cell in ``dco_core`` sets the tracking step independently of the fine span.
-     - The model's bandwidth figure is not built yet (``gatherclock:spec:loop_bandwidth`` is a stretch row).
+     - A separate proportional cell in ``dco_core`` sets the tracking step independently of the fine span, from an eighth of an LSB up, and the tracking gains are register fields chosen in the model (G3).
+     - The gain table in the README and row ``loop_bandwidth`` (the model bench's ``bw_mhz``).
 
 Second review
 -------------
@@ -82,27 +82,27 @@ Second review
      - In lock a 256-cycle count reads 255, 256 or 257 at random, so a rail check that steps the band toward the counted error goes in a random direction. A step the wrong way leaves the target out of reach and ``FINE_SEARCH`` sets ``cal_fail`` on a working clock.
      - high
      - The rail gives the direction: the high rail selects the next faster band and the low rail the next slower one.
-     - Not built yet: the rail rule comes with the band search, with a slow-drift case at each rail in the logic bench (``case_rail_direction``).
+     - The ``logic`` bench's ``rail_high`` and ``rail_low`` cases (a slow drift to each rail steps the band toward it and locks there) and the Icarus bench's rails case.
    * - S2
      - With presets from another temperature the DCO runs 10 % fast. ``fb`` at 1.1× the reference gives alternating runs of about five decisions, so every gear is quiet and ``locked`` rises on a wrong frequency.
      - high
      - Before ``locked`` rises, 64 ± 1 ``fb`` edges must fall in 64 reference cycles, and the count is repeated in ``TRACK``. A mismatch starts ``BAND_SEARCH``.
-     - Not built yet: the ``fb`` counter comes with the band search (``case_lock_count``). The transistor loop already requires exactly N output edges in every reference cycle before it prints ``locked`` = 1.
+     - The ``logic`` bench's ``lock_count`` case (counts of 63 and 65 lock, 62 and 66 start ``BAND_SEARCH``) and its ``preset_fast`` and ``preset_slow`` cases (a ring 10 % off starts ``BAND_SEARCH`` before lock). The transistor window requires exactly N output edges in every held cycle.
    * - S3
      - With band steps of 5 % and codes 128 to 255 adding 4 %, binary band search can settle one band low, where code 255 falls short of the target, and ``FINE_SEARCH`` sets ``cal_fail``.
      - high
      - Keep the band whose count at code 128 lies nearest the target, and try the adjacent band before ``cal_fail``.
-     - The loop bench's own preset search keeps the band nearest the target at code 128. The logic's search is not built yet (``case_band_nearest``).
+     - The ``logic`` bench's cold starts check that the search keeps the band nearest the target or its neighbour, and the Icarus bench tries the adjacent band when the nearest misses.
    * - S4
      - A supply step that needs 48 LSB more than the rail allows gives 16 late decisions, ``locked`` falls, and no state leads on to ``BAND_SEARCH``. The loop stays unlocked until reset.
      - high
-     - Sixteen equal decisions enter ``ACQUIRE`` with a timeout that leads to ``BAND_SEARCH``. The same timeout applies in ``TRACK`` before lock and after a preset write.
-     - Partly built: loss of lock now returns to gear Kp = 2, and the logic bench shows the relock after a 4 LSB step. The timeout waits for the band search (``case_lol_timeout``).
+     - Loss of lock, now two cycle slips of ``fb`` against the reference, enters ``ACQUIRE`` with a timeout that leads to ``BAND_SEARCH``. The same timeout applies in ``TRACK`` before lock, after a preset write and after every search.
+     - The ``logic`` bench's ``slip_loss`` case (a 1 % step drops lock within 256 cycles and the loop locks again through the band search) and its ``timeout`` case (512 cycles from ``ACQUIRE``, from ``TRACK`` and from a loss of lock).
    * - S5
      - An on/off proportional cell of w LSB moves the DCO by only ±w/2 about its mean, which halves the planned 2.5 ps step and the 2 MHz bandwidth.
      - medium
-     - The weights are doubled, to w = prop_w/8 LSB from four cells of ⅛, ¼, ½ and 1 LSB, with 1 LSB by default, so a decision moves the DCO by ±½ LSB.
-     - ``dco_core`` and the logic's ``prop_w`` reset value of 4'b1000. The DCO bench prints the proportional step at the middle band, and the model bench prints each cell's step at the loop's band.
+     - The weights are doubled, to w = prop_w/8 LSB from four cells of ⅛, ¼, ½ and 1 LSB, so that a decision moves the DCO by ±w/2.
+     - ``dco_core`` and the logic's ``prop_w`` field. The DCO bench prints the 1 LSB cell's step at the middle band, and the model bench prints each cell's step at the loop's band.
 
 Review of the first loop
 ------------------------
@@ -126,7 +126,7 @@ The first landing was reviewed by reading its netlists, benches, logic and measu
    * - F2
      - The fine DAC and the proportional cell reach the ring through two poles (``vctrl`` 1.5 ns, ``vbp`` 4.6 ns at tt), so a quarter to a third of a proportional step lands in the next reference cycle.
      - high
-     - Measured at the corner and used in the model: the model and loop benches turn the proportional cell on in a settled run of the DCO at the corner, fit the step and its lag, and print the lag with the share of a proportional step that lands in its own reference cycle. The circuit is not changed yet (``proportional_lag``).
+     - Measured at the corner and used in the model: the model and loop benches turn the proportional cells on in a settled run of the DCO at the corner, fit each step and the lag, and print the lag with the share of a proportional step that lands in its own reference cycle. At the chosen gains the lag does not set the DJ (G2), so the circuit keeps its two poles.
      - The model bench prints ``lag_ns`` and ``prop_in_cycle_pct`` at every corner; the transistor loop prints DJ.
    * - F3
      - Crossing code 127↔128 kicks the phase 7 to 10 ps, because the dump node sits 31 to 47 mV above ``vctrl``.
@@ -186,5 +186,5 @@ The first landing was reviewed by reading its netlists, benches, logic and measu
    * - F14
      - The Icarus logic bench misses four of sixteen single changes to the RTL and checks against the plan's gains.
      - medium
-     - The ``logic`` bench runs the Verilated logic in the C++ loop model with the parameter file's gains, lag, carry kick, noise and drift, and checks each rule at its boundary: lock counts of 63 and 65 lock while 62 and 66 start ``BAND_SEARCH``, a run of 15 keeps lock and 16 drops it, runs of 6 lock and a run of 7 holds lock off, the 512-cycle timeout, 256 cycles at a rail, and loss of lock only while ``locked`` is high.
-     - The ``logic`` bench (rows ``logic_bench`` and ``logic_cases``). A hand run of 32 single changes to the RTL failed the bench in 31. The other, a lock dwell of 48 cycles for 32, cannot be observed, because every entry to ``TRACK`` starts a new 64-cycle count.
+     - The ``logic`` bench runs the Verilated logic in the C++ loop model with the gains, lag, carry kick, noise and drift of the tt and ff parameter files, and checks each rule at its boundary: lock counts of 63 and 65 lock while 62 and 66 start ``BAND_SEARCH``, three sign changes in the last gear's window hold lock off and the fourth raises it, one slip in lock keeps it and two drop it, a tracking gear shifts on its third change in 32 decisions, the 512-cycle timeout, 256 cycles at a rail, and loss of lock only while ``locked`` is high.
+     - The ``logic`` bench (rows ``logic_bench`` and ``logic_cases``) and the Icarus bench. Single changes to the new rules, each applied to a copy of the RTL (the slip limit, the lock and settle change counts, the handover and its sign, the Ki shift, the weight floor, the window restart, lock in any gear, loss of lock into gear 2, and the gear not reset after a loss or a search), each failed the Icarus bench. A change of the lock detector's first-decision guard cannot be seen, because that flag leaves the window exactly as the window fills.

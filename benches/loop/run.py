@@ -280,6 +280,15 @@ def logic_inputs(corner, band, fine, integral, gear=PRESET_GEAR):
     return "\n".join(lines) + "\n"
 
 
+def logic_input_loads():
+    # The logic's input buffers on the detector's outputs and fb, as the co-simulation wrapper has them
+    lines = ["* logic input buffers"]
+    for net in ("clk_ref", "early", "fb"):
+        lines.append(f"Xin_{net} {net} 0 0 vdd vdd {net}_buffered sky130_fd_sc_hd__buf_2")
+        lines.append(f"Cw_{net}_buffered {net}_buffered 0 2f")
+    return "\n".join(lines) + "\n"
+
+
 def logic_instance():
     ports = (["clk_ref", "rst_n", "en_logic", "early", "fb"] + [f"ndiv{k}" for k in range(5)]
              + ["preset_load"] + [f"preset_band{k}" for k in range(6)] + [f"preset_fine{k}" for k in range(8)]

@@ -249,10 +249,17 @@ def detector(settings, jobs):
     return turn, DETECTOR_GRIDS[-1], code_delay + BRIDGE_DELAY
 
 
-def environment_run(settings, loopdeck, corner, band, code, jobs):
-    """The whole top level at fixed codes: frequency, divider delay and fb duty in place"""
+def environment_run(settings, loopdeck, corner, band, code, jobs, reference=False):
+    """The whole top level at fixed codes: frequency, divider delay and fb duty in place, with the
+    reference still or running into the detector and the logic's input buffers"""
+    tag = "environment_reference" if reference else "environment"
     deck = loopdeck.deck_head(corner, f"top level at band {band} code {code}")
-    deck += "Vref ref 0 0\n"
+    if reference:
+        pulses = [(2e-9 + k * T_REF, 2e-9 + (k + 0.5) * T_REF) for k in range(int(ENVIRONMENT_STOP / T_REF) + 1)]
+        deck += loopdeck.reference_source(pulses, corner, ENVIRONMENT_STOP)
+        deck += loopdeck.logic_input_loads()
+    else:
+        deck += "Vref ref 0 0\n"
     for k, level in enumerate(loopdeck.bits(band, 6)):
         deck += loopdeck.static_driver(f"band{k}", f"band{k}", level, corner)
     for k, level in enumerate(loopdeck.bits(code, 8)):
@@ -263,10 +270,16 @@ def environment_run(settings, loopdeck, corner, band, code, jobs):
         deck += loopdeck.static_driver(name, name, level, corner)
     deck += loopdeck.pll_instance()
     step = 1.0 / (corner.target * loopdeck.STEPS_PER_DCO_CYCLE)
-    deck += loopdeck.control(corner, ENVIRONMENT_STOP, ["v(xpll.ck1)", "v(fb)"], "environment.dat", step)
-    path = settings["folder"] / "environment.sp"
+    deck += loopdeck.control(corner, ENVIRONMENT_STOP, ["v(xpll.ck1)", "v(fb)"], f"{tag}.dat", step)
+    path = settings["folder"] / f"{tag}.sp"
     path.write_text(deck)
     return path
+
+
+def environment_frequency(settings, tag):
+    wave = settings["folder"] / f"{tag}.dat"
+    return dcobench.measure("freq", wave, "--col", 0, "--threshold", 0.5 * settings["vdd"],
+                            "--from", ENVIRONMENT_SETTLE)["freq_mhz"] * 1e6
 
 
 def environment_result(settings, corner):
@@ -309,9 +322,13 @@ def fit(settings, corner, jobs=2):
     steps = {"prop": prop}
     for before, after in CARRY_STEPS:
         steps[(before, after)] = step_deck(settings, band, before, after, guess, f"step_{before}_{after}")
+    # The reference draws supply current through the package, which moves the ring by tens of ppm, so
+    # the table is scaled to the top level with the reference running, and the shift is kept for
+    # frequencies measured in place without it
     top = environment_run(settings, loopdeck, corner, band, 128, jobs)
+    top_reference = environment_run(settings, loopdeck, corner, band, 128, jobs, reference=True)
     dcobench.run_points(settings, points, "Band sweep", jobs,
-                        extra=[step["deck"] for step in steps.values()] + [top])
+                        extra=[step["deck"] for step in steps.values()] + [top, top_reference])
     for entry in points:
         table[band, entry["code"]] = dcobench.frequency_mhz(entry) * 1e6
 
@@ -324,11 +341,13 @@ def fit(settings, corner, jobs=2):
         expected = (step["f_after_hz"] - step["f_before_hz"]) * lag["lag_s"]
         kicks.append((expected - step["lag_cycles"]) / step["f_after_hz"])
     in_place, divider_delay, fb_high = environment_result(settings, corner)
-    ratio = in_place / table[band, 128]
+    running = environment_frequency(settings, "environment_reference")
+    ratio = running / table[band, 128]
 
     offset, aperture, code_delay = detector(settings, jobs)
     return {
-        "table": table, "band": band, "ratio": ratio, "prop_step_hz": prop_step * ratio,
+        "table": table, "band": band, "ratio": ratio, "supply_shift": running / in_place,
+        "prop_step_hz": prop_step * ratio,
         "prop_cell_hz": [step * ratio for step in cells],
         "lag_s": lag["lag_s"], "carry_kicks_s": kicks, "divider_delay_s": divider_delay,
         "fb_high_fraction": fb_high, "bbpd_offset_s": offset, "bbpd_aperture_s": aperture,
@@ -344,12 +363,12 @@ def write_parameters(path, corner, figures, in_place=None):
     lines = [
         f"# Loop model parameters at {corner.name}, written by benches/model/run.py from block",
         "# simulations of the schematic at this corner. Oscillator points are the DCO bench's,",
-        f"# scaled by {figures['ratio']:.5f}, the top level's frequency over the DCO bench's at band",
-        f"# {figures['band']} code 128.",
+        f"# scaled by {figures['ratio']:.5f}, the top level's frequency with the reference running over the",
+        f"# DCO bench's at band {figures['band']} code 128.",
     ]
     if in_place:
         lines.append("# Points " + ", ".join(f"band {band} code {code}" for band, code in sorted(in_place))
-                     + " are measured in the loop deck itself, unscaled.")
+                     + " are measured in the loop deck itself and moved by the reference's supply shift.")
     lines += [
         f"corner = {corner.name}",
         f"ndiv = {corner.ndiv}",
@@ -376,6 +395,7 @@ def write_parameters(path, corner, figures, in_place=None):
 def print_figures(figures):
     for name, value, scale, unit in (
             ("table_ratio", figures["ratio"], 1, ""),
+            ("supply_shift_ppm", figures["supply_shift"] - 1, 1e6, "ppm"),
             ("prop_step_khz", figures["prop_step_hz"], 1e-3, "kHz"),
             *((f"prop_cell{cell}_khz", step, 1e-3, "kHz") for cell, step in enumerate(figures["prop_cell_hz"])),
             ("lag_ns", figures["lag_s"], 1e9, "ns"),

@@ -222,15 +222,21 @@ def transistor_window(corner, figures, loopdeck):
     band = figures["band"]
 
     # Centre the tracking code so that the proportional cell, on half the time at the logic's reset
-    # weight, dithers about the target
+    # weight, dithers about the target. The pre-runs run without the reference, whose supply current
+    # moves the ring by supply_shift in the window, so they aim below the target by that much.
     weight = reset_weight()
     aim = corner.target - sum(step for bit, step in enumerate(figures["prop_cell_hz"]) if weight >> bit & 1) / 2
+    aim /= figures["supply_shift"]
     fine, code, (frequency, vctrl, fb_edge, ref_delay), f_next = centre_code(corner, band, table, aim, loopdeck)
     centre = round(code * 1024)
 
-    # Anchor the model's band at the two codes measured in place, for both runs of the two-run form
+    # Anchor the model's band at the two codes measured in place, for both runs of the two-run form. The
+    # pre-runs hold the codes by stopping the reference, so they take the shift that its supply current
+    # gives the ring in the window.
+    shift = figures["supply_shift"]
     anchored = corner.directory / f"model_{corner.name}_in_place.params"
-    blocks.write_parameters(anchored, corner, figures, {(band, fine): frequency, (band, fine + 1): f_next})
+    blocks.write_parameters(anchored, corner, figures,
+                            {(band, fine): frequency * shift, (band, fine + 1): f_next * shift})
     print(f"model: wrote {anchored}, band {band} anchored at codes {fine} and {fine + 1} in the loop deck",
           flush=True)
 
