@@ -188,3 +188,83 @@ The first landing was reviewed by reading its netlists, benches, logic and measu
      - medium
      - The ``logic`` bench runs the Verilated logic in the C++ loop model with the gains, lag, carry kick, noise and drift of the tt and ff parameter files, and checks each rule at its boundary: lock counts of 63 and 65 lock while 62 and 66 start ``BAND_SEARCH``, three sign changes in the last gear's window hold lock off and the fourth raises it, one slip in lock keeps it and two drop it, a tracking gear shifts on its third change in 32 decisions, the 512-cycle timeout, 256 cycles at a rail, and loss of lock only while ``locked`` is high.
      - The ``logic`` bench (rows ``logic_bench`` and ``logic_cases``) and the Icarus bench. Single changes to the new rules, each applied to a copy of the RTL (the slip limit, the lock and settle change counts, the handover and its sign, the Ki shift, the weight floor, the window restart, lock in any gear, loss of lock into gear 2, and the gear not reset after a loss or a search), each failed the Icarus bench. A change of the lock detector's first-decision guard cannot be seen, because that flag leaves the window exactly as the window fills.
+
+Review of the model and corners
+-------------------------------
+
+The landing that built the C++ loop model, the full logic, the flow and the two-run form at tt, ss and ff was reviewed by reading its netlists, benches, logic and model code, by running the model on the parameter files of a clean-clone CI run with other gains, lags and tables, and by running the full transistor loop at tt, ss and ff. Figures below that name no other run come from ``signoff sim`` runs of the benches named, on the schematic, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - ``rj_ps`` was mostly the limit cycle: at tt a noisy run read 4.85 ps and the same run without noise 4.45 ps.
+     - high
+     - The model's noise run has a noiseless twin with the same seed, start, gains and test tones. ``rj_ps`` is the random part, sqrt(tj² - dj²) over 10 kHz to 30 MHz, ``tj_ps`` the total, ``dj_model_pp_ps`` the worst 16-cycle peak to peak of a noiseless record without tones over 65,536 cycles, and ``lc_spur_dbc`` the largest tone of that record.
+     - Unit tests of the split (a triangle with seeded white noise split within 5 %, two equal records giving zero), of the 16-cycle window and of the spur reading. The model bench prints the five figures at every corner (row ``random_jitter`` reads ``rj_ps``).
+   * - G2
+     - The transistor window started at the dither's first state and read DJ low, 17.9 to 26.2 ps against the model's long-run 12.4 to 29.7 ps.
+     - high
+     - The model searches starts within two tracking Ki steps and a picosecond of the lock point for the worst DJ in the window's held cycles, and the window starts there; the loop bench prints the model's long-run DJ beside the window's. At the chosen gains the lag does not set the DJ: cutting it from 5.0, 6.3 and 3.9 ns to 0.3 ns in the model moved ``dj_model_pp_ps`` from 5.7, 5.0 and 13.1 ps to 6.7, 6.1 and 13.4 ps, so the circuit keeps its two poles.
+     - The loop bench at every corner (``dj_pp_ps``, ``model_dj_long_pp_ps``) and ``gcmodel noise`` on the model bench's parameter files.
+   * - G3
+     - The proportional step was about ten times what 2 MHz needs, so the loop lived in its limit cycle; the run-length lock rules never locked or never held with small gains and noise.
+     - high
+     - Tracking weight (``prop_w``, eighths of an LSB from four cells of ⅛ to 1 LSB) and Ki (``ki_track``, 1/32 to 1/256 LSB) are CONTROL fields. Tracking gears start at 1 LSB and Ki 1/32 LSB and halve both, each once it dithers, down to the programmed gains, handing each change of the weight's mean to the integral. Lock needs 4 sign changes in the last gear's 64 decisions and the count check; loss of lock is two cycle slips of ``fb``. The gain table in the README picks an eighth and 1/256 LSB, the reset values: 2.08, 1.11 and 2.02 MHz in the model, DJ 5.7, 5.0 and 13.1 ps, relock within 6.8 µs, and no loss of lock in a million noisy cycles.
+     - The gain table (``make gains``), rows ``false_lock_losses`` and ``loss_found``, the ``logic`` bench's rule cases, and the transistor loop at tt, ss and ff with the chosen gains.
+   * - G4
+     - ``agreement_pct`` replayed the transistor decisions up to the step and compared only the recovery, so a model with twice the lag passed.
+     - medium
+     - ``agreement_pct`` also compares the limit cycle before the step: the model runs free from the same start, and its ``fb`` phase peak to peak over the held cycles is compared with the window's. The loop bench prints the model settling run's lock cycle.
+     - Row ``model_agreement`` at every corner (``recovery_agreement_pct``, ``limit_cycle_agreement_pct``).
+   * - G5
+     - The settling run of the two-run form was the C++ model, with an ideal level sampler for the detector.
+     - medium
+     - Not built yet: a behavioural oscillator and divider in ngspice with the transistor detector and the co-simulated logic (``settling_run_ngspice``).
+     - The loop bench at every corner, once built.
+   * - G6
+     - ACQUIRE after a search had no timeout, so a target just past an end band hung with ``locked``, ``cal_fail`` and ``range_limit`` low.
+     - high
+     - Every entry to ``ACQUIRE`` arms the 512-cycle timeout, and a timeout after a search that ended within 32 LSB of an end band's outer rail sets ``cal_fail`` and holds.
+     - The ``logic`` bench's ``cal_fail`` cases with the top band 0.2 % and 0.05 % short of the target and the bottom band as far fast, each ending in ``cal_fail`` within 8,000 cycles of ``en`` on the tt and ff parameter files.
+   * - G7
+     - The dump follower's amplifier had no headroom: its tail sat 64 to 84 mV from the supply at ss and collapsed at ss, -40 °C, 1.71 V.
+     - medium
+     - An NMOS pair on a tail of 16 DAC units, its loads mirrored to a wider follower.
+     - Rows ``dump_tail_headroom`` (at least 100 mV past saturation) and ``dump_offset`` (within 3 mV) at every corner, from the ``dump_headroom`` bench: 146 to 227 mV and -0.8 to +1.4 mV. At the crossings the bench read 135 to 250 mV and -2.0 to +2.6 mV.
+   * - G8
+     - The logic bench ran on a tt parameter file older than the DCO core, whose header named no run, and there was no ff file.
+     - medium
+     - ``make logic-params`` writes the tt and ff files from the model bench with a header naming the run, and the bench runs on both.
+     - The ``logic`` bench (``scripts/logic_bench.sh``), 26 cases on each file.
+   * - G9
+     - This table said "not built" for parts that were built and named pending keys that did not exist.
+     - low
+     - Each row names its case or run.
+     - This table.
+   * - G10
+     - The README had no port table or register map, and a machine without OpenROAD-flow-scripts, ``openroad``, ``yosys`` or ``patch`` failed about 50 minutes into ``make check``.
+     - medium
+     - ``scripts/install_deps.sh`` checks the machine's tools and the flow before anything runs. The README gives the IP's ports and registers.
+     - ``deps.MissingToolFailsAtOnce``, which takes each tool off ``PATH`` in turn.
+   * - G11
+     - ``make check`` took 333.8 CPU-minutes, about three hours on two cores.
+     - high
+     - Not met yet (``cpu_budget``).
+     - ``.ci/run`` prints the CPU minutes of ``make check`` and of each loop corner.
+   * - G12
+     - A spare three-stage buffer on ``ck2`` burned about 0.45 mW to give the taps equal loads.
+     - low
+     - ``ck2`` drives a copy of the buffer's first stage into the gates of a copy of its second, with ``ck0``'s route.
+     - Rows ``power`` and ``duty_loop`` of the transistor loop, and ``duty_mismatch``.
+   * - G13
+     - ``make loop-full`` read ``locked = 0`` at tt and ss because its 180 cycles left fewer than the 64 held cycles after the logic locked.
+     - medium
+     - Not built yet: the full run until ``locked`` has held 64 cycles, with its results recorded (``loop_full_results``).
+     - ``make loop-full`` at tt, ss and ff, once built.
