@@ -5,13 +5,13 @@ gatherclock is an integer-N bang-bang digital PLL for the PHY of a wide memory i
 ```
  ref ──► bbpd ── early ──────────────► gc_logic (SystemVerilog, clk_ref)
           │  ▲ fb                        │ PI gears, lock detect, presets
-          │  │                           │ band[5:0] fine[7:0] prop_w[1:0] prop_up
+          │  │                           │ band[5:0] fine[7:0] prop_w[3:0] prop_up
           ▼  │                           ▼
       clk_ref│        bias ──► dco_core: 3 starved stages, 6-bit MIM bands,
-             │                 8-bit fine DAC, proportional cell, 3 taps
+             │                 8-bit fine DAC, proportional cells, 3 taps
              │                   │ ck1            │ ck0          │ ck2
              └──── divider ◄─────┘                ▼              ▼
-                  ÷4/5 TSPC + M/S counters     outbuf ─► out   equal load
+                  ÷4/5 TSPC + M/S counters     outbuf ─► out   first-stage load
                   ◄── msel s[1:0]
 ```
 
@@ -107,6 +107,34 @@ Run: signoff sim signoff/gatherclock.toml model at tt, ss and ff on commit 96a6b
 | 1 | 1/256 | 10.81 / 10.01 / 11.41 | 1.55 / 1.25 / 0.00 | 16.9 / 12.0 / 29.6 | -35.0 / -35.6 / -32.7 | 5.78 / 6.02 / 6.75 | 0 / 0 / 0 | DJ 29.6 ps at ff |
 
 <!-- gains end -->
+
+### Ports and registers
+
+The IP is the analog top level `pll_top` with the logic `gc_logic` beside it. Its pins:
+
+| Pin | Direction | What it carries |
+|---|---|---|
+| `ref` | in | 62.5 MHz reference, CMOS levels |
+| `out` | out | 812.5 to 1187.5 MHz output, into up to 50 fF |
+| `en` | in | enable; low holds the logic in `RESET` and stops the ring. It is synchronised into `clk_ref` by two flops. |
+| `rst_n` | in | asynchronous reset of the logic, released on `clk_ref` |
+| `psel`, `penable`, `pwrite`, `paddr[4:0]`, `pwdata[31:0]` | in | APB bus |
+| `prdata[31:0]`, `pready`, `pslverr` | out | APB bus; `pready` is always high |
+| `locked`, `cal_fail`, `range_limit` | out | status, also in STATUS |
+| `vdd`, `vss` | supply | 1.8 V ± 5 % |
+
+The APB block runs on `clk_ref`, the buffered reference that the phase detector passes on, so a bus master must run from the same clock: each transfer takes a setup and an access cycle of `clk_ref`. The registers:
+
+| Address | Name | Fields | Reset |
+|---|---|---|---|
+| 0x00 | CONTROL | [4:0] `ndiv`, 13 to 19; [11:8] `prop_w`, the tracking proportional weight in eighths of a fine LSB, 1 to 15; [13:12] `ki_track`, the tracking Ki of 1/32 LSB shifted down by 0 to 3; [23:16] `bias_wait`, cycles of `BIAS_WAIT`, 1 to 255 | 0x00203113: N = 19, an eighth, 1/256 LSB, 32 cycles |
+| 0x04 | PRESET | [5:0] band; [15:8] fine code; [18:16] gear, 0 to 3 for the acquisition gears Kp = 16 to 2 and 4 for the last tracking gear | band 32, code 128, gear 0 |
+| 0x08 | PRESET_INTEGRAL | [17:0] integral, 8 integer and 10 fraction bits of a fine LSB | 128.0 |
+| 0x0C | COMMAND | [0] `load`: write 1 to load the presets, which skips `BIAS_WAIT` and the searches | reads 0 |
+| 0x10 | STATUS | [0] `locked`; [1] `cal_fail`; [2] `range_limit`; [3] `refused`, write 1 to clear; [6:4] state; [13:8] band; [23:16] fine code | read only but for `refused` |
+| 0x14 | INTEGRAL | [17:0] the integral | read only |
+
+A write whose field is out of range is refused whole: an `ndiv` outside 13 to 19, a `prop_w` or `bias_wait` of 0, a band above 63, a gear above 4, bits above 17 of PRESET_INTEGRAL, or a `load` while `en` is low. The register keeps its value, `pslverr` is high in the access cycle, and STATUS.`refused` is set until it is cleared. A new `ndiv` restarts the band search. Gains written in lock keep `locked` high: a larger weight or Ki takes effect at once, and a smaller one through the tracking gears.
 
 ### The logic
 
