@@ -20,11 +20,12 @@ JOBS = int(os.environ.get("MODEL_JOBS", "2"))
 LOOP = "--loop" in sys.argv[1:]
 F_REF = blocks.F_REF
 T_REF = blocks.T_REF
-WINDOW_CYCLES = 50
+WINDOW_CYCLES = 56
 HELD_FROM = 4
 STEP_CYCLE = 20
-# An eighth of an LSB and Ki 1/256 LSB recover three quarters of a 15 ps step in 18 to 26 cycles in
-# the model, against 34 and more for 30 ps, and 15 ps stands clear of the 3 to 13 ps limit cycle.
+# An eighth of an LSB and Ki 1/256 LSB recover three quarters of a 15 ps step in 15 to 27 cycles on
+# transistors, against 34 and more for 30 ps in the model, and 15 ps stands clear of the 3 to 13 ps
+# limit cycle. The 36 cycles after the step leave the slowest corner, ss, a quarter of margin.
 REF_STEP = 15e-12
 RECOVERED = 0.75
 TRACK_GEAR = 4
@@ -290,9 +291,11 @@ def transistor_window(corner, figures, loopdeck):
                        "--gear", TRACK_GEAR, "--start-s", -phases[0], "--cycles", DJ_LONG_CYCLES,
                        "--worst-from", DJ_LONG_FROM, "--out", corner.directory / "model_long.txt")
 
-    # Compare the recoveries, each about its own mean phase before the step
+    # Compare the recoveries, each about its own phase in the cycle before the step. The replayed
+    # decisions leave both loops in the same dither state there, while the held cycles' mean moves by
+    # half of any drift between them, which a loop this slow takes many cycles to pull back.
     def recovery(series):
-        base = sum(series[HELD_FROM:STEP_CYCLE]) / (STEP_CYCLE - HELD_FROM)
+        base = series[STEP_CYCLE - 1]
         return "".join(f"{phase - base:.6e}\n" for phase in series[STEP_CYCLE:])
 
     (corner.directory / "window_recovery.txt").write_text(recovery(phases))
