@@ -1,0 +1,193 @@
+#!/usr/bin/env python3
+# Datasheet from a sign-off run
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import results_table  # noqa: E402
+
+CORNERS = results_table.CORNERS
+
+INTRODUCTION = """\
+gatherclock datasheet
+=====================
+
+gatherclock is an integer-N bang-bang digital PLL for the PHY of a wide memory interface, on SKY130. It multiplies a 62.5 MHz reference by N = 13 to 19 and delivers 812.5 to 1187.5 MHz into 50 fF, from one 1.8 V supply (1.71 to 1.89 V) at -40 to 105 °C. A three-stage current-starved ring with 64 switched MIM-capacitor bands and an 8-bit current DAC is locked by a TSPC bang-bang phase detector and a proportional-integral filter in synthesisable logic clocked by the reference. The ring's core is drawn by a script and checked, and the logic goes through the kit's OpenROAD flow.
+
+This file is written by ``scripts/datasheet.py`` from a sign-off run; do not edit it by hand. {run}
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 10 65
+
+   * - Pin
+     - Direction
+     - What it carries
+   * - ``ref``
+     - in
+     - 62.5 MHz reference, CMOS levels
+   * - ``out``
+     - out
+     - 812.5 to 1187.5 MHz output, into up to 50 fF
+   * - ``en``
+     - in
+     - enable, synchronised into ``clk_ref`` by two flops; low holds the logic in ``RESET`` and stops the ring
+   * - ``rst_n``
+     - in
+     - asynchronous reset of the logic, released on ``clk_ref``
+   * - ``psel``, ``penable``, ``pwrite``, ``paddr[4:0]``, ``pwdata[31:0]``
+     - in
+     - APB bus, on ``clk_ref``, the reference as the phase detector passes it on
+   * - ``prdata[31:0]``, ``pready``, ``pslverr``
+     - out
+     - APB bus; ``pready`` is always high
+   * - ``locked``, ``cal_fail``, ``range_limit``
+     - out
+     - status, also in STATUS
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.8 V, 5 % either way
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 17 55 20
+
+   * - Address
+     - Name
+     - Fields
+     - Reset
+   * - 0x00
+     - CONTROL
+     - [4:0] ``ndiv``, 13 to 19; [11:8] ``prop_w``, the tracking proportional weight in eighths of a fine LSB, 1 to 15; [13:12] ``ki_track``, the tracking Ki of 1/32 LSB shifted down by 0 to 3; [23:16] ``bias_wait``, 1 to 255 cycles
+     - 0x00203113
+   * - 0x04
+     - PRESET
+     - [5:0] band; [15:8] fine code; [18:16] gear, 0 to 3 for the acquisition gears and 4 for the last tracking gear
+     - band 32, code 128, gear 0
+   * - 0x08
+     - PRESET_INTEGRAL
+     - [17:0] integral, 8 integer and 10 fraction bits of a fine LSB
+     - 128.0
+   * - 0x0C
+     - COMMAND
+     - [0] ``load``: write 1 to load the presets
+     - reads 0
+   * - 0x10
+     - STATUS
+     - [0] ``locked``; [1] ``cal_fail``; [2] ``range_limit``; [3] ``refused``, write 1 to clear; [6:4] state; [13:8] band; [23:16] fine code
+     - read only but for ``refused``
+   * - 0x14
+     - INTEGRAL
+     - [17:0] the integral
+     - read only
+
+A write with a field out of range is refused whole: the register keeps its value, ``pslverr`` is high in the access cycle and STATUS.``refused`` is set.
+
+Operating modes
+---------------
+
+With ``en`` and ``rst_n`` high the logic waits ``bias_wait`` cycles for the bias, searches the 64 bands and then the fine code with 256-cycle counts of the feedback, and acquires in four gears (Kp = 16 to 2 LSB). Tracking starts at 1 LSB and Ki 1/32 LSB and halves both, in tracking gears, down to ``prop_w`` and ``ki_track``. ``locked`` rises when the last gear's 64 decisions hold at least 4 sign changes and the feedback count is 63 to 65 in 64 cycles, and falls at two cycle slips of the feedback against the reference. A loss of lock returns to the last acquisition gear, and every entry to acquisition has a 512-cycle timeout that restarts the band search.
+
+A write of the presets and COMMAND.``load`` with ``en`` high skips the bias wait and the searches and starts in the chosen gear: this is the relock from stored codes. A fine code held within 4 LSB of a rail for 256 cycles in lock steps the band toward it and searches the fine code again, or at an end band sets ``range_limit`` and keeps tracking. A target that no band reaches sets ``cal_fail`` and holds the codes.
+
+Figures
+-------
+
+Each figure gives its corner (tt: 1.8 V, 27 °C, N = 19; ss: 1.71 V, 105 °C, N = 19; ff: 1.89 V, -40 °C, N = 13) and where it comes from: the C++ loop model, the schematic or the transistor loop on it, or the extracted layout. Random jitter and bandwidth are estimates from the ring's simulated sensitivities and device noise; jitter read from a noiseless run is deterministic jitter only.
+
+"""
+
+PLOTS = """
+Plots
+-----
+
+.. image:: img/dco_tuning.png
+
+DCO tuning curves at tt, ss and ff: every band at codes 0, 128 and 255, from the DCO bench.
+
+.. image:: img/lock_transient.png
+
+Lock transient from the presets: the phase of the feedback against the reference and the codes, reference cycle by reference cycle.
+
+.. image:: img/phase_noise_by_source.png
+
+Phase noise of the ring by source, an estimate from the delay-line relation.
+
+.. image:: img/dco_core_layout.png
+
+The drawn DCO core.
+"""
+
+
+def source(row, netlists):
+    about = row.get("about", "")
+    if "(model" in about:
+        return "model"
+    if "extracted layout" in about or "extracted" in netlists:
+        return "extracted layout"
+    if "transistors, loop run" in about or "loop run" in about:
+        return "transistor loop"
+    return "schematic"
+
+
+def figures_table(configs, runs):
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 18 38 10 10 10 14", "",
+             "   * - Figure", "     - What it is", "     - tt", "     - ss", "     - ff", "     - Limit"]
+    for config, run in zip(configs, runs):
+        values = results_table.values_of(run)
+        netlists = netlists_of(run)
+        for row in results_table.rows_of(config):
+            found = values.get(row["name"], {})
+            judged = row.get("corners", CORNERS)
+            cells = [results_table.cell(found.get(corner, []), row.get("unit", "")) if corner in judged else "-"
+                     for corner in CORNERS]
+            about = row.get("about", "")
+            lines += [f"   * - ``{row['name']}``", f"     - {about}; {source(row, netlists.get(row['name'], ''))}"]
+            lines += [f"     - {text}" for text in cells]
+            lines.append(f"     - {results_table.limit(row) or 'printed'}")
+    return "\n".join(lines) + "\n"
+
+
+def netlists_of(run):
+    # The netlist column of each row, where the run gives one
+    found = {}
+    path = run / "spec" / "values.csv"
+    with path.open(newline="") as handle:
+        for record in csv.DictReader(handle):
+            found.setdefault(record["row"], "")
+            found[record["row"]] += " " + record.get("netlist", "")
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the datasheet from a sign-off run")
+    parser.add_argument("pairs", nargs="+", metavar="CONFIG=RUN")
+    parser.add_argument("--label", required=True, help="the run's name, as the datasheet should give it")
+    parser.add_argument("--out", type=Path, default=Path("doc/datasheet.rst"))
+    arguments = parser.parse_args()
+
+    configs, runs = [], []
+    for pair in arguments.pairs:
+        if "=" not in pair:
+            sys.exit(f"datasheet: expected CONFIG=RUN, got {pair!r}")
+        config, run = (Path(part) for part in pair.split("=", 1))
+        if not config.is_file():
+            sys.exit(f"datasheet: {config} is missing")
+        configs.append(config)
+        runs.append(run)
+    text = INTRODUCTION.format(run=f"Run: {arguments.label}.") + figures_table(configs, runs) + PLOTS
+    arguments.out.write_text(text)
+    print(f"datasheet: wrote {arguments.out} from {', '.join(map(str, runs))}")
+
+
+if __name__ == "__main__":
+    main()
