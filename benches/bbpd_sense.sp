@@ -144,5 +144,7 @@ echo logic_capture_ok = $&logic_ok
 echo clk_to_early_ps = $&delay_ps
 echo clk_ref_delay_ps = $&clock_ps
 echo power_mw = $&power_mw
+* CPU seconds of the analyses, for the CI's time table
+rusage time
 .endc
 .end

@@ -108,6 +108,8 @@ echo "iref_dco_off_na = $&iref_dco_off_na"
 echo "iref_dac_off_na = $&iref_dac_off_na"
 echo "iref_dco_never_na = $&iref_dco_never_na"
 echo "started = $&started"
+* CPU seconds of the analyses, for the CI's time table
+rusage time
 .endc
 
 .end

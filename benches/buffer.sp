@@ -98,5 +98,7 @@ tran 17p 65n 0 17p
 * Save the output for the post command, which measures the duty cycle
 * of every cycle from 35 ns, after the ring and its mirror node have settled
 wrdata buffer_out.txt v(out) v(ck0) i(Vbuffer_current)
+* CPU seconds of the analyses, for the CI's time table
+rusage time
 .endc
 .end

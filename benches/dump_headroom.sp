@@ -103,5 +103,7 @@ foreach code 0 255
     destroy all
   end
 end
+* CPU seconds of the analyses, for the CI's time table
+rusage time
 .endc
 .end

@@ -31,3 +31,7 @@ done
 # Totals, which the rows read
 echo "failures = $failures"
 echo "cases = $cases"
+# times must run in this shell, as a pipe would time a child
+times > "${TMPDIR:-/tmp}/times.$$"
+echo "cpu_minutes = $(tail -n 1 "${TMPDIR:-/tmp}/times.$$" | awk -f scripts/cpu_minutes.awk)"
+rm -f "${TMPDIR:-/tmp}/times.$$"

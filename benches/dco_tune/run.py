@@ -3,6 +3,7 @@
 
 import csv
 import os
+import resource
 import sys
 import time
 
@@ -103,6 +104,8 @@ def main():
         writer.writerow(["name", "value"])
         for name, value in figures.items():
             writer.writerow([name, f"{value:.6g}"])
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
     print(f"dco_tune {corner}: done in {time.time() - started:.0f} s", flush=True)
 
 

@@ -5,6 +5,7 @@ import argparse
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -351,6 +352,8 @@ def main():
     except (RuntimeError, KeyError, ValueError) as error:
         print(f"divider_count: {error}", file=sys.stderr)
         return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
     return 0
 
 

@@ -41,6 +41,10 @@ figure() {
 case "${1:-}" in
     "")
         run_test "$root/rtl" "${SIGNOFF_DIR:-$root/build/rtl}"
+        # times must run in this shell, as a pipe would time a child
+        times > "${TMPDIR:-/tmp}/times.$$"
+        echo "cpu_minutes = $(tail -n 1 "${TMPDIR:-/tmp}/times.$$" | awk -f "$root/scripts/cpu_minutes.awk")"
+        rm -f "${TMPDIR:-/tmp}/times.$$"
         ;;
 
     --selftest)
