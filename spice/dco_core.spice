@@ -58,12 +58,6 @@ XHALT out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XTAPN tap out vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XTAPP tap out vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* wire loads
-* 50 um of ring route at 0.2 fF/um
-Cw_out out vss 10f
-* 15 um to the block edge
-Cw_tap tap vss 3f
-
 .ends dco_stage
 
 .subckt dac_steer fineb on_gate dump_gate vdd vss
@@ -295,28 +289,5 @@ XPON3A pmid3 prop_upb pcell3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.
 XPON3B vctrl prop_w3b pmid3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPDUMP3A dump prop_up pcell3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPDUMP3B dump prop_w3 pcell3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire loads
-* 100 um along the three stages at 0.2 fF/um
-Cw_vctrl vctrl vss 20f
-Cw_vbp vbp vss 20f
-* 25 um between neighbouring stages
-Cw_node0 node0 vss 5f
-Cw_node1 node1 vss 5f
-* 75 um closing the ring
-Cw_node2 node2 vss 15f
-* band and select lines along the three stages, 75 um each
-Cw_band0 band0 vss 15f
-Cw_band1 band1 vss 15f
-Cw_band2 band2 vss 15f
-Cw_band3 band3 vss 15f
-Cw_band4 band4 vss 15f
-Cw_band5 band5 vss 15f
-Cw_sel0 sel0 vss 15f
-Cw_sel1 sel1 vss 15f
-Cw_sel2 sel2 vss 15f
-Cw_sel3 sel3 vss 15f
-Cw_sel4 sel4 vss 15f
-Cw_sel5 sel5 vss 15f
 
 .ends dco_core
