@@ -1,0 +1,857 @@
+#!/usr/bin/env python3
+"""DCO core layout"""
+
+import pathlib
+import sys
+from dataclasses import dataclass, field
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "spice/dco_core.spice"
+OUTPUT = ROOT / "build/gds/dco_core.gds"
+
+GRID = 0.005
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
+    "lvtn": (125, 44),
+}
+LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p", "sky130_fd_pr__pfet_01v8_lvt": "plvt"}
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# transistor geometry
+END = 0.29          # outer source or drain, contact to gate 0.06
+INNER = 0.28        # inner source or drain, contact to gate 0.055
+ENDCAP = 0.13
+BAR_GAP = 0.23      # diffusion to the gate bar
+BAR = 0.27
+TRACK = 0.26
+PITCH = 0.40        # met1 track pitch in a channel
+GAP = 0.34          # diffusion to diffusion in a row
+LVT_GAP = 0.60      # an lvt device beside a standard one
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+# schematic
+@dataclass
+class Device:
+    name: str
+    kind: str
+    nets: list
+    w: float
+    l: float
+    m: int
+    placed: int = 0
+
+
+def read_schematic(path):
+    """Subcircuits of a SPICE file as {name: (ports, [words])}"""
+    lines = []
+    for raw in path.read_text().splitlines():
+        text = raw.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            lines[-1] += " " + text[1:]
+        else:
+            lines.append(text)
+    circuits, inside = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = circuits[words[1]] = (words[2:], [])
+        elif words[0].lower() == ".ends":
+            inside = None
+        elif inside is not None:
+            inside[1].append(words)
+    return circuits
+
+
+def flatten(circuits, name, prefix="", nets=None):
+    """Every device below name, with hierarchical names and nets"""
+    ports, lines = circuits[name]
+    bound = dict(zip(ports, nets or ports))
+    devices = {}
+    for words in lines:
+        values = dict(word.lower().split("=") for word in words if "=" in word)
+        plain = [word for word in words if "=" not in word]
+        here = [bound.get(word, prefix + word) for word in plain[1:-1]]
+        model = plain[-1]
+        if model in circuits:
+            devices.update(flatten(circuits, model, f"{prefix}{plain[0]}/", here))
+        elif model in MODELS or model == MIM:
+            devices[prefix + plain[0]] = Device(prefix + plain[0], MODELS.get(model, "mim"), here,
+                                                float(values["w"]), float(values["l"]), int(values.get("m", 1)))
+        else:
+            raise SystemExit(f"dco_core layout: {prefix}{plain[0]} ({model}) is no kit device that this layout draws")
+    return devices
+
+
+# drawing
+class Drawing:
+    def __init__(self):
+        self.cell = gdstk.Cell("dco_core")
+        self.metal = []
+        self.merged = {"nsdm": [], "psdm": [], "nwell": [], "lvtn": [], "npc": []}
+
+    def box(self, layer, x0, y0, x1, y1, net=None):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if layer in self.merged:
+            self.merged[layer].append(gdstk.rectangle((x0, y0), (x1, y1)))
+            return
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYER[layer]))
+        if net is not None:
+            self.metal.append((layer, net, x0, y0, x1, y1))
+
+    def label(self, layer, net, x, y):
+        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        """As many square cuts as fit in the box, centred"""
+        for x in spread(x0, x1, size, space):
+            for y in spread(y0, y1, size, space):
+                self.box(layer, x, y, x + size, y + size)
+
+    def finish(self):
+        """Merge the implants and wells, closing gaps under their spacing rules"""
+        for layer, close in (("nsdm", 0.19), ("psdm", 0.19), ("nwell", 0.64), ("lvtn", 0.19), ("npc", 0.135)):
+            shapes = self.merged[layer]
+            if not shapes:
+                continue
+            grown = gdstk.offset(shapes, close, join="miter", use_union=True)
+            self.merged[layer] = gdstk.offset(grown, -close, join="miter", use_union=True)
+
+        # An n implant gives way to a p implant that it meets.
+        self.merged["nsdm"] = gdstk.boolean(self.merged["nsdm"], self.merged["psdm"], "not")
+        for layer, shapes in self.merged.items():
+            for shape in shapes:
+                shape.layer, shape.datatype = LAYER[layer]
+                self.cell.add(shape)
+        return self.cell
+
+
+def spread(start, end, size, space):
+    count = int((end - start + space + 1e-9) // (size + space))
+    if count < 1:
+        raise SystemExit(f"dco_core layout: no {size} um cut fits between {start:.3f} and {end:.3f}")
+    span = count * size + (count - 1) * space
+    first = snap(start + (end - start - span) / 2)
+    return [snap(first + n * (size + space)) for n in range(count)]
+
+
+def via_stack(draw, net, x, y, low, high):
+    """Vias from one metal up to another at (x, y), each metal on a pad that holds its vias"""
+    order = ["met1", "met2", "met3", "met4"]
+    cuts = {"met1": ("via", 0.15), "met2": ("via2", 0.20), "met3": ("via3", 0.20)}
+    # half sizes (x, y) of the pad on each metal under or over each cut
+    pads = {("via", "met1"): (0.13, 0.16), ("via", "met2"): (0.13, 0.16), ("via2", "met2"): (0.14, 0.185),
+            ("via2", "met3"): (0.25, 0.25), ("via3", "met3"): (0.25, 0.25), ("via3", "met4"): (0.25, 0.25)}
+    metals = order[order.index(low):order.index(high) + 1]
+    for lower in metals[:-1]:
+        layer, size = cuts[lower]
+        draw.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    for metal in metals:
+        near = []
+        if metal != metals[-1]:
+            near.append(pads[cuts[metal][0], metal])
+        if metal != metals[0]:
+            near.append(pads[cuts[order[order.index(metal) - 1]][0], metal])
+        half_x, half_y = max(pad[0] for pad in near), max(pad[1] for pad in near)
+        draw.box(metal, x - half_x, y - half_y, x + half_x, y + half_y, net)
+
+
+# transistors and the channels that wire them
+@dataclass
+class Piece:
+    device: Device
+    fingers: int
+    x: float = 0.0
+    rename: dict = field(default_factory=dict)
+
+    @property
+    def width(self):
+        return 2 * END + self.fingers * self.device.l + (self.fingers - 1) * INNER
+
+    def finger_x(self, index):
+        return self.x + END + index * (self.device.l + INNER)
+
+    def column_x(self, index):
+        return self.x + END / 2 if index == 0 else self.finger_x(index - 1) + self.device.l + INNER / 2
+
+
+@dataclass
+class Channel:
+    side: int
+    stubs: list = field(default_factory=list)
+    links: dict = field(default_factory=dict)
+    tracks: dict = field(default_factory=dict)
+    count: int = 0
+    edge: float = 0.0
+    spans: dict = field(default_factory=dict)
+
+    def assign(self):
+        """One track for each net, nets that do not overlap sharing one, by the left-edge rule"""
+        reach = {}
+        for net, x, _ in self.stubs:
+            reach.setdefault(net, []).append(x)
+        for net, xs in self.links.items():
+            reach.setdefault(net, []).extend(xs)
+        ends = []
+        for net, xs in sorted(reach.items(), key=lambda item: (min(item[1]), item[0])):
+            left, right = min(xs) - 0.25, max(xs) + 0.25
+            free = next((index for index, end in enumerate(ends) if end + 0.30 <= left), None)
+            if free is None:
+                ends.append(right)
+                free = len(ends) - 1
+            ends[free] = right
+            self.tracks[net] = free
+            self.spans[net] = (left, right)
+        self.count = len(ends)
+
+    @property
+    def height(self):
+        return PITCH * self.count - (PITCH - TRACK) if self.count else 0.0
+
+    def track_y(self, net):
+        return snap(self.edge + self.side * (TRACK / 2 + PITCH * self.tracks[net]))
+
+    def draw(self, draw):
+        for net, (left, right) in self.spans.items():
+            y = self.track_y(net)
+            draw.box("met1", left, y - TRACK / 2, right, y + TRACK / 2, net)
+        for net, x, start in self.stubs:
+            y = self.track_y(net)
+            draw.box("li", x - 0.085, start, x + 0.085, y + self.side * 0.085, net)
+            draw.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+
+
+class Row:
+    """Transistors of one type side by side, gates to the channel on one side and sources and
+    drains to the channel on the other"""
+
+    def __init__(self, kind, up=True):
+        self.kind, self.up = kind, up
+        self.in_nwell = kind != "n"
+        self.pieces, self.x, self.moved = [], 0.0, False
+        self.y = 0.0
+        self.source_channel = Channel(-1 if up else 1)
+        self.gate_channel = Channel(1 if up else -1)
+
+    def add(self, device, fingers=None, gap=GAP, rename=None):
+        fingers = fingers or device.m - device.placed
+        if device.placed + fingers > device.m:
+            raise SystemExit(f"dco_core layout: {device.name} placed {device.placed + fingers} times, has m={device.m}")
+        if self.pieces and not self.moved:
+            last = self.pieces[-1].device.kind
+            self.x += max(gap, LVT_GAP if (last == "plvt") != (device.kind == "plvt") else gap)
+        self.moved = False
+        piece = Piece(device, fingers, self.x, rename or {})
+        device.placed += fingers
+        self.pieces.append(piece)
+        self.x += piece.width
+        return piece
+
+    def move(self, x):
+        if self.pieces and x < self.x + GAP:
+            raise SystemExit(f"dco_core layout: {self.pieces[-1].device.name} reaches past {x:.3f}")
+        self.x, self.moved = x, True
+
+    @property
+    def tallest(self):
+        return max(piece.device.w for piece in self.pieces)
+
+    def piece(self, name):
+        return next(piece for piece in self.pieces if piece.device.name == name)
+
+    def stubs(self):
+        """Register every terminal's stub with the two channels (rows are placed at y = 0 first)"""
+        for piece in self.pieces:
+            drain, gate, source = (piece.rename.get(net, net) for net in piece.device.nets[:3])
+            w = piece.device.w
+            bottom, _ = contact_span(w)
+            for index in range(piece.fingers + 1):
+                net = source if index % 2 == 0 else drain
+                self.source_channel.stubs.append((net, piece.column_x(index), bottom - 0.08))
+            middle = piece.fingers // 2
+            self.gate_channel.stubs.append((gate, piece.finger_x(middle) + piece.device.l / 2, w + BAR_GAP + 0.05 - 0.08))
+
+    def extent(self):
+        """(below, above) the row's base line, channels included"""
+        low = 0.22 + self.source_channel.height
+        high = self.tallest + 0.62 + self.gate_channel.height
+        return (low, high) if self.up else (high, low)
+
+    def place(self, y):
+        self.y = y
+        sign = 1 if self.up else -1
+        self.source_channel.edge = y - sign * 0.22
+        self.gate_channel.edge = y + sign * (self.tallest + 0.62)
+        for channel in (self.source_channel, self.gate_channel):
+            channel.stubs = [(net, x, snap(y + sign * start)) for net, x, start in channel.stubs]
+
+    def draw(self, draw):
+        sign = 1 if self.up else -1
+
+        def box(layer, x0, y0, x1, y1):
+            draw.box(layer, x0, self.y + sign * y0, x1, self.y + sign * y1)
+
+        for piece in self.pieces:
+            device, w, l = piece.device, piece.device.w, piece.device.l
+            x0, x1 = piece.x, piece.x + piece.width
+            box("diff", x0, 0, x1, w)
+            implant = "nsdm" if device.kind == "n" else "psdm"
+            box(implant, x0 - 0.125, -0.125, x1 + 0.125, w + 0.125)
+            if device.kind != "n":
+                box("nwell", x0 - 0.18, -0.18, x1 + 0.18, w + 0.18)
+            if device.kind == "plvt":
+                box("lvtn", x0 - 0.18, -0.18, x1 + 0.18, w + 0.18)
+
+            # gates and their bar
+            middle = piece.finger_x(piece.fingers // 2) + l / 2
+            for index in range(piece.fingers):
+                left = piece.finger_x(index)
+                box("poly", left, -ENDCAP, left + l, w + BAR_GAP + BAR)
+            box("poly", min(piece.finger_x(0), middle - 0.165), w + BAR_GAP,
+                max(piece.finger_x(piece.fingers - 1) + l, middle + 0.165), w + BAR_GAP + BAR)
+            box("licon", middle - 0.085, w + BAR_GAP + 0.05, middle + 0.085, w + BAR_GAP + 0.22)
+            box("npc", middle - 0.185, w + BAR_GAP, middle + 0.185, w + BAR_GAP + BAR + 0.05)
+
+            # source and drain contacts
+            bottom, top = contact_span(w)
+            for index in range(piece.fingers + 1):
+                x = piece.column_x(index)
+                for y in spread(bottom, top, 0.17, 0.17):
+                    box("licon", x - 0.085, y, x + 0.085, y + 0.17)
+                box("li", x - 0.085, bottom - 0.08, x + 0.085, top + 0.08)
+        for channel in (self.source_channel, self.gate_channel):
+            channel.draw(draw)
+
+
+def contact_span(w):
+    """Lowest and highest edge of a source or drain's contact column"""
+    count = int((w - 0.12 + 0.17 + 1e-9) // 0.34)
+    span = count * 0.34 - 0.17
+    bottom = snap((w - span) / 2)
+    return bottom, snap(bottom + span)
+
+
+class TapStrip:
+    """A contacted tap across a stack, under a met1 rail of its supply"""
+
+    def __init__(self, kind, net, x0, x1):
+        self.kind, self.net, self.x0, self.x1 = kind, net, x0, x1
+        self.in_nwell = kind == "n"
+        self.y = 0.0
+
+    def extent(self):
+        return 0.2, 0.61
+
+    def place(self, y):
+        self.y = y
+
+    def track_y(self, net):
+        if net != self.net:
+            raise SystemExit(f"dco_core layout: a link of {net} lands on the {self.net} rail")
+        return snap(self.y + 0.205)
+
+    def draw(self, draw):
+        x0, x1, y = self.x0, self.x1, self.y
+        draw.box("tap", x0, y, x1, y + 0.41)
+        draw.box("psdm" if self.kind == "p" else "nsdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.535)
+        if self.kind == "n":
+            draw.box("nwell", x0 - 0.18, y - 0.18, x1 + 0.18, y + 0.59)
+        places = spread(x0 + 0.12, x1 - 0.12, 0.17, 0.17)
+        for x in places:
+            draw.box("licon", x, y + 0.12, x + 0.17, y + 0.29)
+        draw.box("li", places[0] - 0.08, y + 0.12, places[-1] + 0.25, y + 0.29)
+        for x in spread(places[0], places[-1] + 0.17, 0.17, 0.19):
+            draw.box("mcon", x, y + 0.12, x + 0.17, y + 0.29)
+        draw.box("met1", places[0] - 0.08, y + 0.04, places[-1] + 0.25, y + 0.37, self.net)
+
+
+class Space:
+    """Room between two wells of different nets"""
+    kind, in_nwell = "n", False
+
+    def __init__(self, height):
+        self.height = height
+
+    def extent(self):
+        return 0.0, self.height
+
+    def place(self, y):
+        pass
+
+    def draw(self, draw):
+        pass
+
+
+class Stack:
+    """Rows and tap strips from the bottom up, each row with its two channels"""
+
+    def __init__(self, slabs, x0, x1, y=0.0, gap=0.3):
+        self.slabs, self.x0, self.x1, self.y, self.gap = slabs, x0, x1, y, gap
+        self.top = y
+
+    def assign(self):
+        for slab in self.slabs:
+            if isinstance(slab, Row):
+                slab.source_channel.assign()
+                slab.gate_channel.assign()
+
+    def place(self):
+        cursor = self.y
+        self.bounds = []
+        for slab in self.slabs:
+            below, above = slab.extent()
+            slab.place(snap(cursor + below))
+            self.bounds.append((cursor, cursor + below + above))
+            cursor = snap(cursor + below + above + self.gap)
+        self.top = cursor - self.gap
+
+    def draw(self, draw):
+        # wells over each run of p slabs, edges half way across the gaps
+        run = None
+        for (low, high), slab in zip(self.bounds, self.slabs):
+            if slab.in_nwell and run is None:
+                run = low - self.gap / 2
+            if not slab.in_nwell and run is not None:
+                draw.box("nwell", self.x0 - 0.3, run, self.x1 + 0.3, low - self.gap / 2)
+                run = None
+        if run is not None:
+            draw.box("nwell", self.x0 - 0.3, run, self.x1 + 0.3, self.bounds[-1][1] + self.gap / 2)
+        for slab in self.slabs:
+            slab.draw(draw)
+
+
+class Links:
+    """met2 verticals that join one net's tracks and rails at one x"""
+
+    def __init__(self):
+        self.items = []
+
+    def add(self, net, x, *places):
+        for place in places:
+            if isinstance(place, Channel):
+                place.links.setdefault(net, []).append(x)
+        self.items.append((net, snap(x), places))
+
+    def reach(self, net, x, channel):
+        """Extend a net's track to x without a via there, for a label or a wire"""
+        channel.links.setdefault(net, []).append(x)
+
+    def draw(self, draw):
+        for net, x, places in self.items:
+            heights = [place.track_y(net) for place in places]
+            draw.box("met2", x - 0.13, min(heights) - 0.16, x + 0.13, max(heights) + 0.16, net)
+            for y in heights:
+                draw.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
+# ring
+TILE = 27.5
+UNIT = 2.25          # band capacitor side
+UNIT_GAP = 0.84      # capacitors of one bank
+BANK_GAP = 1.50      # capacitors of two banks, 1.34 from the other plate
+TAB = 0.74           # plate below the bottom row, for its vias
+
+
+def ring(devices, links):
+    """Three stage tiles side by side, each with its bank above it"""
+    rows = {name: Row(kind, up) for name, kind, up in (
+        ("head", "plvt", False), ("up", "plvt", False), ("down", "n", True), ("foot", "n", True),
+        ("switch_a", "n", True), ("switch_b", "n", True))}
+    for stage in range(3):
+        tile, name = stage * TILE, f"XSTAGE{stage}/"
+        node, before = f"node{stage}", f"node{(stage + 2) % 3}"
+        entry = {before: f"{before}~in"}
+
+        def part(row, device, x=None, **options):
+            if x is not None:
+                rows[row].move(tile + x)
+            return rows[row].add(devices[name + device], **options)
+
+        part("head", "XHEAD", 1.9)
+        part("up", "XUP", 9.0, rename=entry)
+        part("up", "XTAPP")
+        part("down", "XDOWN", 9.0, rename=entry)
+        part("down", "XTAPN")
+        part("down", "XHALT")
+        part("foot", "XFOOT", 1.9)
+        part("switch_a", "XSW5", 2.0)
+        part("switch_a", "XSW4")
+        part("switch_b", "XSW3", 2.0)
+        for device in ("XSW2", "XSW1", "XSW0", "XCO0", "XCO1", "XCO2", "XCO3", "XCO4", "XCO5"):
+            part("switch_b", device)
+    for row in rows.values():
+        row.stubs()
+    width = 3 * TILE
+    taps = [TapStrip("n", "vdd", 0.5, width - 0.5), TapStrip("n", "vdd", 0.5, width - 0.5),
+            TapStrip("p", "vss", 0.5, width - 0.5), TapStrip("p", "vss", 0.5, width - 0.5)]
+    stack = Stack([taps[0], rows["head"], rows["up"], taps[1], taps[2], rows["down"], rows["foot"], taps[3],
+                   rows["switch_a"], rows["switch_b"]], 0.5, width - 0.5)
+    rows["taps"] = taps
+
+    # nets of each tile
+    for stage in range(3):
+        tile, name = stage * TILE, f"XSTAGE{stage}/"
+        node, before = f"node{stage}", f"node{(stage + 2) % 3}"
+        links.add(name + "top", tile + 11.5, rows["head"].source_channel, rows["up"].source_channel)
+        links.add(node, tile + 13.5, rows["up"].gate_channel, rows["up"].source_channel, rows["down"].source_channel,
+                  rows["down"].gate_channel, rows["switch_b"].source_channel)
+        links.add(f"{before}~in", tile + 9.5, rows["up"].gate_channel, rows["down"].gate_channel)
+        links.add(name + "bot", tile + 10.5, rows["down"].source_channel, rows["foot"].source_channel)
+        links.add(f"ck{stage}", tile + 16.8, rows["up"].source_channel, rows["down"].source_channel)
+        links.add("vdd", tile + 1.0, taps[0], rows["head"].source_channel, rows["up"].source_channel, taps[1])
+        links.add("vss", tile + 1.0, taps[2], rows["down"].source_channel, rows["foot"].source_channel, taps[3],
+                  rows["switch_a"].source_channel, rows["switch_b"].source_channel)
+    return stack, rows
+
+
+def bank_columns():
+    """Left edge of each capacitor column in a tile; banks 5, 4, 3 and the stacked 2, 1, 0"""
+    edges, x = [], 0.82
+    for column in range(8):
+        edges.append(snap(x))
+        x += UNIT + (BANK_GAP if column in (3, 5, 6) else UNIT_GAP)
+    return edges
+
+
+def bank_units():
+    """(bank, column, bottom edge over the lowest row) of every capacitor in a tile"""
+    units = []
+    for column in range(8):
+        bank = 5 if column < 4 else 4 if column < 6 else 3 if column == 6 else None
+        if bank is not None:
+            units += [(bank, column, row * (UNIT + UNIT_GAP)) for row in range(8)]
+    # Banks 2, 1, 0 share the last column, 2.1 um apart so that each upper plate has room for its vias.
+    y = 0.0
+    for bank in (0, 1, 2):
+        for _ in range(2 ** bank):
+            units.append((bank, 7, snap(y)))
+            y += UNIT + UNIT_GAP
+        y += 2.1 - UNIT_GAP
+    return units
+
+
+PLATE_X = {5: 4.0, 4: 16.6, 3: 21.3, 0: 24.55, 1: 25.25, 2: 25.95}
+
+
+def bank(draw, devices, stage, y0):
+    """Band capacitors of one stage: plates on met3, tops through via3 to met4 strips that meet in a bar below"""
+    tile, name = stage * TILE, f"XSTAGE{stage}/"
+    columns = bank_columns()
+    units = bank_units()
+    plates = {}
+    for index, (number, column, y) in enumerate(units):
+        capacitor = devices[f"{name}XCAP{number}"]
+        capacitor.placed += 1
+        x = tile + columns[column]
+        draw.box("capm", x, y0 + y, x + UNIT, y0 + y + UNIT)
+        draw.cuts("via3", x + 0.8, y0 + y + 0.8, x + UNIT - 0.8, y0 + y + UNIT - 0.8, 0.2, 0.2)
+        low = plates.setdefault(number, [x, y0 + y, x + UNIT, y0 + y + UNIT])
+        plates[number] = [min(low[0], x), min(low[1], y0 + y), max(low[2], x + UNIT), max(low[3], y0 + y + UNIT)]
+    for number, (x0, y_low, x1, y_high) in plates.items():
+        net = f"{name}plate{number}"
+        draw.box("met3", x0 - 0.14, y_low - TAB, x1 + 0.14, y_high + 0.14, net)
+        via_stack(draw, net, tile + PLATE_X[number], y_low - 0.49, "met2", "met3")
+    node = f"node{stage}"
+    for column, x in enumerate(columns):
+        top = max(y for _, at, y in units if at == column) + UNIT
+        draw.box("met4", tile + x + 0.625, y0 - 2.0, tile + x + 1.625, y0 + top - 0.3, node)
+    draw.box("met4", tile + columns[0] + 0.625, y0 - 2.0, tile + columns[-1] + 1.625, y0 - 1.0, node)
+    return plates
+
+
+# bias, fine DAC and the control inputs
+ROW_START, ROW_END = 1.0, 82.0
+INPUTS = [(f"XSELN{bit}", f"XSELP{bit}") for bit in range(6)] + [("XENN", "XENP"), ("XPUPN", "XPUPP")] + \
+    [(f"XPW{bit}N", f"XPW{bit}P") for bit in range(4)]
+STEER_N = ["XTRUEN", "XPASSN", "XONN1", "XONN2", "XDUMPN1", "XDUMPN2"]
+STEER_P = ["XTRUEP", "XPASSP", "XONP1", "XONP2", "XDUMPP1", "XDUMPP2"]
+UNITS = [["XCELL7"], ["XCELL6"], ["XCELL5"], ["XCELL4"], ["XCELL3"], ["XCELL2"], ["XCELL1"], ["XCELL0"], ["XPCELL3"],
+         ["XDACREF"], ["XDBIASP"], ["XDBLEED"], ["XPCELL2"], ["XPCELL1A", "XPCELL1B"],
+         ["XPCELL0A", "XPCELL0B", "XPCELL0C", "XPCELL0D"]]
+ARRAY_START = 5.5
+ROW_UNITS = 32
+
+
+def unit_rows(devices):
+    """The unit array in rows of at most 32 fingers. A device that does not fit is split, but the units of
+    a series stack keep to one row."""
+    rows = [Row("p")]
+    rows[0].move(ARRAY_START)
+    for group in UNITS:
+        for name in group:
+            device = devices[name]
+            while device.placed < device.m:
+                room = ROW_UNITS - sum(piece.fingers for piece in rows[-1].pieces)
+                needed = len(group) if len(group) > 1 else min(2, device.m - device.placed)
+                if room < needed and name == group[0]:
+                    rows.append(Row("p"))
+                    rows[-1].move(ARRAY_START)
+                    continue
+                rows[-1].add(device, min(room, device.m - device.placed))
+    return rows
+
+
+def lower(devices, links):
+    """The stack under the ring, from the unit array at the bottom to the bias under the ring"""
+    units = unit_rows(devices)
+    steer_lvt, steer_p, steer_n = Row("plvt"), Row("p"), Row("n", up=False)
+    bias_n, follower, bias_p = Row("n"), Row("plvt"), Row("plvt", up=False)
+
+    # control inputs and the eight steering slices
+    slices = []
+    for row in (steer_lvt, steer_p, steer_n, bias_n, follower, bias_p):
+        row.move(ROW_START)
+    for n_name, p_name in INPUTS:
+        steer_n.add(devices[n_name])
+        steer_p.add(devices[p_name])
+    for bit in range(8):
+        # N and P pieces are of one width, so the two rows stay in step
+        steer_p.move(steer_n.x + GAP + 0.6)
+        steer_n.move(steer_n.x + GAP + 0.6)
+        slices.append(steer_n.x)
+        steer_n.add(devices[f"XFINV{bit}N"])
+        steer_p.add(devices[f"XFINV{bit}P"])
+        for n_name, p_name in zip(STEER_N, STEER_P):
+            steer_n.add(devices[f"XSTEER{bit}/{n_name}"])
+            steer_p.add(devices[f"XSTEER{bit}/{p_name}"])
+
+    # switches, proportional cells first
+    for bit in range(4):
+        for name in (f"XPON{bit}A", f"XPON{bit}B", f"XPDUMP{bit}A", f"XPDUMP{bit}B"):
+            steer_lvt.add(devices[name])
+    for bit in range(8):
+        if steer_lvt.x + GAP < slices[bit] + 1.0:
+            steer_lvt.move(slices[bit] + 1.0)
+        steer_lvt.add(devices[f"XON{bit}"])
+        steer_lvt.add(devices[f"XDUMP{bit}"])
+
+    # bias
+    for name in ("XDIODE", "XPBN", "XDBIASN", "XDTAIL", "XDINREF", "XDINFB", "XDMIRA", "XDMIRB", "XOFFCTL"):
+        bias_n.add(devices[name])
+    follower.add(devices["XDUMPF"])
+    for name in ("XREF", "XMAIN", "XPBP", "XDLOADA", "XDLOADB", "XDUPA", "XDUPB", "XOFFREF", "XOFFDAC", "XOFFVBP"):
+        bias_p.add(devices[name])
+    for row in units + [steer_lvt, steer_p, steer_n, bias_n, follower, bias_p]:
+        row.stubs()
+
+    def tap(kind, net):
+        return TapStrip(kind, net, 0.5, ROW_END + 0.5)
+
+    slabs, array_taps = [tap("n", "vdd")], []
+    for index, row in enumerate(units):
+        slabs.append(row)
+        if index % 4 == 3:
+            array_taps.append(tap("n", "vdd"))
+            slabs.append(array_taps[-1])
+    taps = {name: tap(kind, net) for name, kind, net in (
+        ("steer_vdd", "n", "vdd"), ("steer_vss", "p", "vss"), ("bias_vss", "p", "vss"), ("dump", "n", "dump"),
+        ("follower_vss", "p", "vss"), ("bias_vdd", "n", "vdd"), ("top_vdd", "n", "vdd"))}
+    slabs += [steer_lvt, steer_p, taps["steer_vdd"], taps["steer_vss"], steer_n, bias_n, taps["bias_vss"], taps["dump"],
+              follower, taps["follower_vss"], Space(0.6), taps["bias_vdd"], bias_p, taps["top_vdd"]]
+    stack = Stack(slabs, 0.5, ROW_END + 0.5)
+    rows = {"units": units, "steer_lvt": steer_lvt, "steer_p": steer_p, "steer_n": steer_n, "bias_n": bias_n,
+            "follower": follower, "bias_p": bias_p, "array_taps": [slabs[0]] + array_taps, "taps": taps,
+            "slices": slices}
+    return stack, rows
+
+
+# wiring between rows
+LANES = ["vctrl", "enb", "en"] + [f"sel{bit}" for bit in range(6)] + [f"band{bit}" for bit in range(6)]
+LANE_X = {net: snap(-0.6 - 0.5 * index) for index, net in enumerate(LANES)}
+EDGE = snap(min(LANE_X.values()) - 0.6)
+RIGHT = {"dump": 78.6, "dbias": 79.2, "iref_dac": 79.8, "vdd": 80.5, "vss": 81.2}
+
+
+def wire(links, ring_rows, low):
+    """Every link between channels and rails, registered before the tracks are assigned"""
+    n, p, lvt = low["steer_n"], low["steer_p"], low["steer_lvt"]
+    bias_n, bias_p, follower, taps, units = low["bias_n"], low["bias_p"], low["follower"], low["taps"], low["units"]
+
+    # ring plates
+    for stage in range(3):
+        for number in range(6):
+            places = ([ring_rows["switch_a"].source_channel] if number >= 4 else []) + [ring_rows["switch_b"].source_channel]
+            links.add(f"XSTAGE{stage}/plate{number}", stage * TILE + PLATE_X[number], *places)
+
+    # lanes up the left side
+    switch_gates = {f"sel{bit}": ring_rows["switch_a" if bit >= 4 else "switch_b"].gate_channel for bit in range(6)}
+    for bit in range(6):
+        links.add(f"sel{bit}", LANE_X[f"sel{bit}"], n.source_channel, switch_gates[f"sel{bit}"])
+        links.add(f"band{bit}", LANE_X[f"band{bit}"], n.gate_channel, ring_rows["switch_b"].gate_channel)
+    links.add("enb", LANE_X["enb"], n.source_channel, bias_n.gate_channel, ring_rows["down"].gate_channel)
+    links.add("en", LANE_X["en"], n.gate_channel, bias_p.gate_channel)
+    links.add("vctrl", LANE_X["vctrl"], lvt.source_channel, bias_n.source_channel, bias_n.gate_channel,
+              bias_p.source_channel, ring_rows["foot"].gate_channel)
+
+    # control inputs: gates at the middle, outputs in the gap after each inverter
+    proportional = {"prop_up", "prop_upb"} | {f"prop_w{bit}" for bit in range(4)} | {f"prop_w{bit}b" for bit in range(4)}
+    for piece in n.pieces[:len(INPUTS)]:
+        output, gate = piece.device.nets[:2]
+        extra = [lvt.gate_channel] if gate in proportional else []
+        links.add(gate, piece.x + 0.365, n.gate_channel, p.gate_channel, *extra)
+        links.add(output, piece.x + 0.9, n.source_channel, p.source_channel, *extra)
+        if output.startswith("prop") or gate.startswith("band") or gate == "en":
+            links.reach(gate, EDGE, n.gate_channel)
+
+    # steering slices
+    for bit, x0 in enumerate(low["slices"]):
+        name = f"XSTEER{bit}/"
+        both = (n.source_channel, n.gate_channel, p.gate_channel, p.source_channel)
+        links.add(f"fine{bit}", x0 + 0.365, n.gate_channel, p.gate_channel)
+        links.reach(f"fine{bit}", EDGE, n.gate_channel)
+        links.add(f"fineb{bit}", x0 + 0.9, *both)
+        links.add(name + "fine", x0 + 1.97, *both)
+        links.add(name + "finec", x0 + 3.04, *both)
+        links.add(f"on_gate{bit}", x0 + 4.11, *both, lvt.gate_channel)
+        links.add(f"dump_gate{bit}", x0 + 5.18, *both, lvt.gate_channel)
+        links.add("vdd", x0 + 6.25, n.gate_channel, taps["steer_vdd"])
+        links.add("vss", x0 + 6.8, p.gate_channel, taps["steer_vss"])
+
+    # switches down to the unit array
+    def unit_channels(net):
+        return [row.source_channel for row in units if any(net in piece.device.nets[:1] for piece in row.pieces)]
+
+    for bit in range(8):
+        links.add(f"cell{bit}", lvt.piece(f"XON{bit}").x - 0.17, lvt.source_channel, *unit_channels(f"cell{bit}"))
+    for bit in range(4):
+        links.add(f"pcell{bit}", lvt.piece(f"XPON{bit}B").x - 0.17, lvt.source_channel, *unit_channels(f"pcell{bit}"))
+    links.add("dump", RIGHT["dump"], *unit_channels("dump"), lvt.source_channel, taps["dump"], follower.source_channel,
+              bias_n.gate_channel)
+    links.add("dbias", RIGHT["dbias"], *unit_channels("dbias"), bias_n.source_channel, bias_n.gate_channel)
+    links.add("iref_dac", RIGHT["iref_dac"], *(row.gate_channel for row in units), *unit_channels("iref_dac"),
+              bias_p.source_channel)
+    links.reach("iref_dac", EDGE, bias_p.source_channel)
+    supplies = {"vdd": [*low["array_taps"], *(row.source_channel for row in units), p.source_channel, taps["steer_vdd"],
+                        taps["bias_vdd"], bias_p.source_channel, taps["top_vdd"], *ring_rows["taps"][:2]],
+                "vss": [taps["steer_vss"], n.source_channel, bias_n.source_channel, taps["bias_vss"],
+                        follower.source_channel, taps["follower_vss"], *ring_rows["taps"][2:]]}
+    for net, places in supplies.items():
+        links.add(net, RIGHT[net], *places)
+
+    # bias
+    links.add("iref_dco", bias_p.piece("XREF").x + 0.5, bias_p.source_channel, bias_p.gate_channel)
+    links.reach("iref_dco", EDGE, bias_p.source_channel)
+    links.add("vbp", bias_p.piece("XPBP").x + 0.54, bias_n.source_channel, bias_p.gate_channel,
+              bias_p.source_channel, ring_rows["head"].gate_channel)
+    links.add("dref", bias_p.piece("XDLOADA").x + 0.6, bias_n.source_channel, bias_p.gate_channel, bias_p.source_channel)
+    links.add("dfb", bias_p.piece("XDLOADB").x + 0.6, bias_n.source_channel, bias_p.gate_channel, bias_p.source_channel)
+    links.add("dgate", bias_p.piece("XDUPA").x + 0.6, bias_n.source_channel, follower.gate_channel, bias_p.source_channel)
+    links.add("dmirror", bias_p.piece("XDUPB").x + 0.6, bias_n.source_channel, bias_n.gate_channel,
+              bias_p.source_channel)
+
+    # the filter and compensation capacitors over the empty half of the bias
+    links.add("vctrl", FILTER_X - 2.5, bias_n.gate_channel, bias_p.source_channel)
+    links.add("vss", COMPENSATION_X - 2.0, taps["bias_vss"], taps["follower_vss"])
+    links.add("dgate", COMPENSATION_X + 18.5, bias_n.source_channel, bias_p.source_channel)
+
+
+FILTER_X, COMPENSATION_X = 38.0, 57.0
+
+
+def capacitors(draw, devices, low):
+    """The vctrl filter and the compensation capacitor: tops on met4, bottoms on one vss plate"""
+    bottom = low["taps"]["bias_vss"].y + 1.0
+    placed = {}
+    for name, x, net in (("XFILTER", FILTER_X, "vctrl"), ("XDCOMP", COMPENSATION_X, "dgate")):
+        device = devices[name]
+        device.placed += 1
+        draw.box("capm", x, bottom, x + device.w, bottom + device.l)
+        draw.cuts("via3", x + 0.5, bottom + 0.5, x + device.w - 0.5, bottom + device.l - 0.5, 0.2, 1.8)
+        draw.box("met4", x, bottom, x + device.w, bottom + device.l, net)
+        placed[name] = (x, x + device.w, bottom + device.l)
+    right = placed["XDCOMP"][1]
+    draw.box("met3", FILTER_X - 0.14, bottom - 0.14, right + 0.14, bottom + devices["XDCOMP"].l + 0.14, "vss")
+
+    # tops to their links, the plate to the vss link between the two
+    middle = bottom + 4.0
+    via_stack(draw, "vss", COMPENSATION_X - 2.0, middle, "met2", "met3")
+    via_stack(draw, "vctrl", FILTER_X - 2.5, middle, "met2", "met4")
+    draw.box("met4", FILTER_X - 2.75, middle - 0.5, FILTER_X + 0.5, middle + 0.5, "vctrl")
+    via_stack(draw, "dgate", COMPENSATION_X + 18.5, middle, "met2", "met4")
+    draw.box("met4", right - 0.5, middle - 0.5, COMPENSATION_X + 18.75, middle + 0.5, "dgate")
+    return bottom
+
+
+PORTS_ON_TRACKS = [("band", 6), ("fine", 8), ("prop_w", 4)]
+
+
+def main():
+    devices = flatten(read_schematic(SCHEMATIC), "dco_core")
+    draw, links = Drawing(), Links()
+    ring_stack, ring_rows = ring(devices, links)
+    low_stack, low = lower(devices, links)
+    wire(links, ring_rows, low)
+
+    # tracks, then heights
+    for stack in (low_stack, ring_stack):
+        stack.assign()
+    low_stack.place()
+    ring_stack.y = snap(low_stack.top + 0.6)
+    ring_stack.place()
+    for stack in (low_stack, ring_stack):
+        stack.draw(draw)
+    links.draw(draw)
+
+    # banks, with the out node and the plates brought up to them
+    bank_y = snap(ring_stack.top + 2.5)
+    switches = ring_rows["switch_b"].source_channel
+    for stage in range(3):
+        tile, node = stage * TILE, f"node{stage}"
+        bank(draw, devices, stage, bank_y)
+        draw.box("met2", tile + 13.37, switches.track_y(node), tile + 13.63, bank_y - 1.7, node)
+        via_stack(draw, node, tile + 13.5, bank_y - 1.7, "met2", "met4")
+        for number in range(6):
+            net, x = f"XSTAGE{stage}/plate{number}", tile + PLATE_X[number]
+            low_edge = bank_y + min(y for bank_number, _, y in bank_units() if bank_number == number)
+            draw.box("met2", x - 0.13, switches.track_y(net), x + 0.13, low_edge - 0.49, net)
+
+    # ring: neighbours on met3 across the DOWN row, the closing node across the UP row
+    down_y = ring_rows["down"].y + 2.5
+    up_y = ring_rows["up"].y - 2.5
+    for stage in range(3):
+        node = f"node{stage}"
+        start, end = stage * TILE + 13.5, ((stage + 1) % 3) * TILE + 9.5
+        y = down_y if stage < 2 else up_y
+        for x in (start, end):
+            via_stack(draw, node, x, y, "met2", "met3")
+        draw.box("met3", min(start, end), y - 0.2, max(start, end), y + 0.2, node)
+
+    capacitors(draw, devices, low)
+
+    # ports
+    gates = low["steer_n"].gate_channel
+    for stem, count in PORTS_ON_TRACKS:
+        for bit in range(count):
+            draw.label("met1", f"{stem}{bit}", EDGE + 0.15, gates.track_y(f"{stem}{bit}"))
+    for net in ("prop_up", "en"):
+        draw.label("met1", net, EDGE + 0.15, gates.track_y(net))
+    for net in ("iref_dco", "iref_dac"):
+        draw.label("met1", net, EDGE + 0.15, low["bias_p"].source_channel.track_y(net))
+    for stage in range(3):
+        draw.label("met2", f"ck{stage}", stage * TILE + 16.8, ring_rows["up"].source_channel.track_y(f"ck{stage}"))
+    draw.label("met1", "vdd", 1.0, low["taps"]["top_vdd"].track_y("vdd"))
+    draw.label("met1", "vss", 1.0, low["taps"]["steer_vss"].track_y("vss"))
+
+    missing = [f"{device.name} ({device.placed} of {device.m})" for device in devices.values() if device.placed != device.m]
+    if missing:
+        raise SystemExit("dco_core layout: not drawn in full: " + ", ".join(missing))
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library("dco_core")
+    library.add(draw.finish())
+    library.write_gds(OUTPUT)
+    print(f"dco_core layout: {len(devices)} devices, {OUTPUT.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
