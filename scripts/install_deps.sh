@@ -24,6 +24,7 @@ missing=()
 command -v cmake >/dev/null || missing+=(cmake)
 command -v g++ >/dev/null || missing+=(g++)
 command -v python3 >/dev/null || missing+=(python3)
+python3 -m pip --version >/dev/null 2>&1 || missing+=(python3-pip)
 [ -f /usr/include/fftw3.h ] || missing+=(libfftw3-dev)
 [ -f /usr/include/gtest/gtest.h ] || missing+=(libgtest-dev)
 
@@ -33,5 +34,12 @@ if [ ${#missing[@]} -gt 0 ]; then
   export DEBIAN_FRONTEND=noninteractive
   apt-get update -qq
   apt-get install -y -qq --no-install-recommends "${missing[@]}" >/dev/null
+fi
+
+# gdstk for the layout script, from PyPI
+# Debian's own python3 refuses a plain pip install into it, so that case takes the override.
+if ! python3 -c "import gdstk" 2>/dev/null; then
+  echo "install_deps: installing gdstk with pip"
+  python3 -m pip install -q gdstk 2>/dev/null || python3 -m pip install -q --break-system-packages gdstk
 fi
 echo "install_deps: all present"

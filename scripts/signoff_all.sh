@@ -7,6 +7,11 @@ echo "== open items (signoff/pending)"
 cat signoff/pending
 echo
 
+# Draw the DCO core, which the configurations check and simulate extracted
+echo "== python3 layout/dco_core.py"
+python3 layout/dco_core.py || { echo "signoff_all: the DCO core layout failed"; exit 1; }
+echo
+
 status=0
 found=0
 for config in signoff/*.toml; do
