@@ -97,18 +97,15 @@ def flatten(circuits, name, prefix="", nets=None):
 class Drawing:
     def __init__(self):
         self.cell = gdstk.Cell("dco_core")
-        self.metal = []
         self.merged = {"nsdm": [], "psdm": [], "nwell": [], "lvtn": [], "npc": []}
 
-    def box(self, layer, x0, y0, x1, y1, net=None):
+    def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
         if layer in self.merged:
             self.merged[layer].append(gdstk.rectangle((x0, y0), (x1, y1)))
             return
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), *LAYER[layer]))
-        if net is not None:
-            self.metal.append((layer, net, x0, y0, x1, y1))
 
     def label(self, layer, net, x, y):
         self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
@@ -128,6 +125,7 @@ class Drawing:
             grown = gdstk.offset(shapes, close, join="miter", use_union=True)
             self.merged[layer] = gdstk.offset(grown, -close, join="miter", use_union=True)
 
+        # Wells closer than their spacing merge here, so the stacks keep wells of two nets 2 um apart.
         # An n implant gives way to a p implant that it meets.
         self.merged["nsdm"] = gdstk.boolean(self.merged["nsdm"], self.merged["psdm"], "not")
         for layer, shapes in self.merged.items():
@@ -146,7 +144,7 @@ def spread(start, end, size, space):
     return [snap(first + n * (size + space)) for n in range(count)]
 
 
-def via_stack(draw, net, x, y, low, high):
+def via_stack(draw, x, y, low, high):
     """Vias from one metal up to another at (x, y), each metal on a pad that holds its vias"""
     order = ["met1", "met2", "met3", "met4"]
     cuts = {"met1": ("via", 0.15), "met2": ("via2", 0.20), "met3": ("via3", 0.20)}
@@ -164,7 +162,7 @@ def via_stack(draw, net, x, y, low, high):
         if metal != metals[0]:
             near.append(pads[cuts[order[order.index(metal) - 1]][0], metal])
         half_x, half_y = max(pad[0] for pad in near), max(pad[1] for pad in near)
-        draw.box(metal, x - half_x, y - half_y, x + half_x, y + half_y, net)
+        draw.box(metal, x - half_x, y - half_y, x + half_x, y + half_y)
 
 
 # transistors and the channels that wire them
@@ -225,10 +223,10 @@ class Channel:
     def draw(self, draw):
         for net, (left, right) in self.spans.items():
             y = self.track_y(net)
-            draw.box("met1", left, y - TRACK / 2, right, y + TRACK / 2, net)
+            draw.box("met1", left, y - TRACK / 2, right, y + TRACK / 2)
         for net, x, start in self.stubs:
             y = self.track_y(net)
-            draw.box("li", x - 0.085, start, x + 0.085, y + self.side * 0.085, net)
+            draw.box("li", x - 0.085, start, x + 0.085, y + self.side * 0.085)
             draw.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
 
 
@@ -308,12 +306,10 @@ class Row:
             box("diff", x0, 0, x1, w)
             implant = "nsdm" if device.kind == "n" else "psdm"
             box(implant, x0 - 0.125, -0.125, x1 + 0.125, w + 0.125)
-            if device.kind != "n":
-                box("nwell", x0 - 0.18, -0.18, x1 + 0.18, w + 0.18)
             if device.kind == "plvt":
                 box("lvtn", x0 - 0.18, -0.18, x1 + 0.18, w + 0.18)
 
-            # gates and their bar
+            # draw the gates and their bar
             middle = piece.finger_x(piece.fingers // 2) + l / 2
             for index in range(piece.fingers):
                 left = piece.finger_x(index)
@@ -323,7 +319,7 @@ class Row:
             box("licon", middle - 0.085, w + BAR_GAP + 0.05, middle + 0.085, w + BAR_GAP + 0.22)
             box("npc", middle - 0.185, w + BAR_GAP, middle + 0.185, w + BAR_GAP + BAR + 0.05)
 
-            # source and drain contacts
+            # contact the sources and drains
             bottom, top = contact_span(w)
             for index in range(piece.fingers + 1):
                 x = piece.column_x(index)
@@ -365,15 +361,13 @@ class TapStrip:
         x0, x1, y = self.x0, self.x1, self.y
         draw.box("tap", x0, y, x1, y + 0.41)
         draw.box("psdm" if self.kind == "p" else "nsdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.535)
-        if self.kind == "n":
-            draw.box("nwell", x0 - 0.18, y - 0.18, x1 + 0.18, y + 0.59)
         places = spread(x0 + 0.12, x1 - 0.12, 0.17, 0.17)
         for x in places:
             draw.box("licon", x, y + 0.12, x + 0.17, y + 0.29)
         draw.box("li", places[0] - 0.08, y + 0.12, places[-1] + 0.25, y + 0.29)
         for x in spread(places[0], places[-1] + 0.17, 0.17, 0.19):
             draw.box("mcon", x, y + 0.12, x + 0.17, y + 0.29)
-        draw.box("met1", places[0] - 0.08, y + 0.04, places[-1] + 0.25, y + 0.37, self.net)
+        draw.box("met1", places[0] - 0.08, y + 0.04, places[-1] + 0.25, y + 0.37)
 
 
 class Space:
@@ -417,7 +411,7 @@ class Stack:
         self.top = cursor - self.gap
 
     def draw(self, draw):
-        # wells over each run of p slabs, edges half way across the gaps
+        # cover each run of p slabs with well, to half way across the gaps
         run = None
         for (low, high), slab in zip(self.bounds, self.slabs):
             if slab.in_nwell and run is None:
@@ -450,7 +444,7 @@ class Links:
     def draw(self, draw):
         for net, x, places in self.items:
             heights = [place.track_y(net) for place in places]
-            draw.box("met2", x - 0.13, min(heights) - 0.16, x + 0.13, max(heights) + 0.16, net)
+            draw.box("met2", x - 0.13, min(heights) - 0.16, x + 0.13, max(heights) + 0.16)
             for y in heights:
                 draw.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
@@ -461,16 +455,19 @@ UNIT = 2.25          # band capacitor side
 UNIT_GAP = 0.84      # capacitors of one bank
 BANK_GAP = 1.50      # capacitors of two banks, 1.34 from the other plate
 TAB = 0.74           # plate below the bottom row, for its vias
+IN_X, OUT_X, TAP_X = 9.5, 13.5, 16.8   # links of a stage's input, output and tap in its tile
 
 
 def ring(devices, links):
-    """Three stage tiles side by side, each with its bank above it"""
+    """Three stage tiles side by side, each with its bank above it. The tiles are alike, so the node that
+    closes the ring is the one that runs two tiles."""
     rows = {name: Row(kind, up) for name, kind, up in (
         ("head", "plvt", False), ("up", "plvt", False), ("down", "n", True), ("foot", "n", True),
         ("switch_a", "n", True), ("switch_b", "n", True))}
     for stage in range(3):
         tile, name = stage * TILE, f"XSTAGE{stage}/"
-        node, before = f"node{stage}", f"node{(stage + 2) % 3}"
+        before = f"node{(stage + 2) % 3}"
+        # The input's tracks are the tile's own, joined to the stage before by a wire of their own.
         entry = {before: f"{before}~in"}
 
         def part(row, device, x=None, **options):
@@ -499,16 +496,16 @@ def ring(devices, links):
                    rows["switch_a"], rows["switch_b"]], 0.5, width - 0.5)
     rows["taps"] = taps
 
-    # nets of each tile
+    # join the nets of each tile
     for stage in range(3):
         tile, name = stage * TILE, f"XSTAGE{stage}/"
         node, before = f"node{stage}", f"node{(stage + 2) % 3}"
         links.add(name + "top", tile + 11.5, rows["head"].source_channel, rows["up"].source_channel)
-        links.add(node, tile + 13.5, rows["up"].gate_channel, rows["up"].source_channel, rows["down"].source_channel,
+        links.add(node, tile + OUT_X, rows["up"].gate_channel, rows["up"].source_channel, rows["down"].source_channel,
                   rows["down"].gate_channel, rows["switch_b"].source_channel)
-        links.add(f"{before}~in", tile + 9.5, rows["up"].gate_channel, rows["down"].gate_channel)
+        links.add(f"{before}~in", tile + IN_X, rows["up"].gate_channel, rows["down"].gate_channel)
         links.add(name + "bot", tile + 10.5, rows["down"].source_channel, rows["foot"].source_channel)
-        links.add(f"ck{stage}", tile + 16.8, rows["up"].source_channel, rows["down"].source_channel)
+        links.add(f"ck{stage}", tile + TAP_X, rows["up"].source_channel, rows["down"].source_channel)
         links.add("vdd", tile + 1.0, taps[0], rows["head"].source_channel, rows["up"].source_channel, taps[1])
         links.add("vss", tile + 1.0, taps[2], rows["down"].source_channel, rows["foot"].source_channel, taps[3],
                   rows["switch_a"].source_channel, rows["switch_b"].source_channel)
@@ -550,7 +547,7 @@ def bank(draw, devices, stage, y0):
     columns = bank_columns()
     units = bank_units()
     plates = {}
-    for index, (number, column, y) in enumerate(units):
+    for number, column, y in units:
         capacitor = devices[f"{name}XCAP{number}"]
         capacitor.placed += 1
         x = tile + columns[column]
@@ -559,15 +556,12 @@ def bank(draw, devices, stage, y0):
         low = plates.setdefault(number, [x, y0 + y, x + UNIT, y0 + y + UNIT])
         plates[number] = [min(low[0], x), min(low[1], y0 + y), max(low[2], x + UNIT), max(low[3], y0 + y + UNIT)]
     for number, (x0, y_low, x1, y_high) in plates.items():
-        net = f"{name}plate{number}"
-        draw.box("met3", x0 - 0.14, y_low - TAB, x1 + 0.14, y_high + 0.14, net)
-        via_stack(draw, net, tile + PLATE_X[number], y_low - 0.49, "met2", "met3")
-    node = f"node{stage}"
+        draw.box("met3", x0 - 0.14, y_low - TAB, x1 + 0.14, y_high + 0.14)
+        via_stack(draw, tile + PLATE_X[number], y_low - 0.49, "met2", "met3")
     for column, x in enumerate(columns):
         top = max(y for _, at, y in units if at == column) + UNIT
-        draw.box("met4", tile + x + 0.625, y0 - 2.0, tile + x + 1.625, y0 + top - 0.3, node)
-    draw.box("met4", tile + columns[0] + 0.625, y0 - 2.0, tile + columns[-1] + 1.625, y0 - 1.0, node)
-    return plates
+        draw.box("met4", tile + x + 0.625, y0 - 2.0, tile + x + 1.625, y0 + top - 0.3)
+    draw.box("met4", tile + columns[0] + 0.625, y0 - 2.0, tile + columns[-1] + 1.625, y0 - 1.0)
 
 
 # bias, fine DAC and the control inputs
@@ -603,12 +597,13 @@ def unit_rows(devices):
 
 
 def lower(devices, links):
-    """The stack under the ring, from the unit array at the bottom to the bias under the ring"""
+    """The stack under the ring: the unit array at the bottom, farthest from the ring nodes, then the
+    switches, the control inputs and the bias, which feeds vbp and vctrl up to the ring"""
     units = unit_rows(devices)
     steer_lvt, steer_p, steer_n = Row("plvt"), Row("p"), Row("n", up=False)
     bias_n, follower, bias_p = Row("n"), Row("plvt"), Row("plvt", up=False)
 
-    # control inputs and the eight steering slices
+    # place the control inputs and the eight steering slices
     slices = []
     for row in (steer_lvt, steer_p, steer_n, bias_n, follower, bias_p):
         row.move(ROW_START)
@@ -626,7 +621,7 @@ def lower(devices, links):
             steer_n.add(devices[f"XSTEER{bit}/{n_name}"])
             steer_p.add(devices[f"XSTEER{bit}/{p_name}"])
 
-    # switches, proportional cells first
+    # place the switches, proportional cells first
     for bit in range(4):
         for name in (f"XPON{bit}A", f"XPON{bit}B", f"XPDUMP{bit}A", f"XPDUMP{bit}B"):
             steer_lvt.add(devices[name])
@@ -636,7 +631,7 @@ def lower(devices, links):
         steer_lvt.add(devices[f"XON{bit}"])
         steer_lvt.add(devices[f"XDUMP{bit}"])
 
-    # bias
+    # place the bias
     for name in ("XDIODE", "XPBN", "XDBIASN", "XDTAIL", "XDINREF", "XDINFB", "XDMIRA", "XDMIRB", "XOFFCTL"):
         bias_n.add(devices[name])
     follower.add(devices["XDUMPF"])
@@ -657,6 +652,7 @@ def lower(devices, links):
     taps = {name: tap(kind, net) for name, kind, net in (
         ("steer_vdd", "n", "vdd"), ("steer_vss", "p", "vss"), ("bias_vss", "p", "vss"), ("dump", "n", "dump"),
         ("follower_vss", "p", "vss"), ("bias_vdd", "n", "vdd"), ("top_vdd", "n", "vdd"))}
+    # The follower's well is on dump, so p-taps on both sides and a space keep it off the vdd wells.
     slabs += [steer_lvt, steer_p, taps["steer_vdd"], taps["steer_vss"], steer_n, bias_n, taps["bias_vss"], taps["dump"],
               follower, taps["follower_vss"], Space(0.6), taps["bias_vdd"], bias_p, taps["top_vdd"]]
     stack = Stack(slabs, 0.5, ROW_END + 0.5)
@@ -678,13 +674,13 @@ def wire(links, ring_rows, low):
     n, p, lvt = low["steer_n"], low["steer_p"], low["steer_lvt"]
     bias_n, bias_p, follower, taps, units = low["bias_n"], low["bias_p"], low["follower"], low["taps"], low["units"]
 
-    # ring plates
+    # bring the ring plates to their switches
     for stage in range(3):
         for number in range(6):
             places = ([ring_rows["switch_a"].source_channel] if number >= 4 else []) + [ring_rows["switch_b"].source_channel]
             links.add(f"XSTAGE{stage}/plate{number}", stage * TILE + PLATE_X[number], *places)
 
-    # lanes up the left side
+    # run lanes up the left side
     switch_gates = {f"sel{bit}": ring_rows["switch_a" if bit >= 4 else "switch_b"].gate_channel for bit in range(6)}
     for bit in range(6):
         links.add(f"sel{bit}", LANE_X[f"sel{bit}"], n.source_channel, switch_gates[f"sel{bit}"])
@@ -694,7 +690,7 @@ def wire(links, ring_rows, low):
     links.add("vctrl", LANE_X["vctrl"], lvt.source_channel, bias_n.source_channel, bias_n.gate_channel,
               bias_p.source_channel, ring_rows["foot"].gate_channel)
 
-    # control inputs: gates at the middle, outputs in the gap after each inverter
+    # join the control inputs, gates at the middle and outputs in the gap after each inverter
     proportional = {"prop_up", "prop_upb"} | {f"prop_w{bit}" for bit in range(4)} | {f"prop_w{bit}b" for bit in range(4)}
     for piece in n.pieces[:len(INPUTS)]:
         output, gate = piece.device.nets[:2]
@@ -704,7 +700,7 @@ def wire(links, ring_rows, low):
         if output.startswith("prop") or gate.startswith("band") or gate == "en":
             links.reach(gate, EDGE, n.gate_channel)
 
-    # steering slices
+    # join each steering slice
     for bit, x0 in enumerate(low["slices"]):
         name = f"XSTEER{bit}/"
         both = (n.source_channel, n.gate_channel, p.gate_channel, p.source_channel)
@@ -718,7 +714,7 @@ def wire(links, ring_rows, low):
         links.add("vdd", x0 + 6.25, n.gate_channel, taps["steer_vdd"])
         links.add("vss", x0 + 6.8, p.gate_channel, taps["steer_vss"])
 
-    # switches down to the unit array
+    # join the switches to the unit array
     def unit_channels(net):
         return [row.source_channel for row in units if any(net in piece.device.nets[:1] for piece in row.pieces)]
 
@@ -739,7 +735,7 @@ def wire(links, ring_rows, low):
     for net, places in supplies.items():
         links.add(net, RIGHT[net], *places)
 
-    # bias
+    # join the bias
     links.add("iref_dco", bias_p.piece("XREF").x + 0.5, bias_p.source_channel, bias_p.gate_channel)
     links.reach("iref_dco", EDGE, bias_p.source_channel)
     links.add("vbp", bias_p.piece("XPBP").x + 0.54, bias_n.source_channel, bias_p.gate_channel,
@@ -750,7 +746,7 @@ def wire(links, ring_rows, low):
     links.add("dmirror", bias_p.piece("XDUPB").x + 0.6, bias_n.source_channel, bias_n.gate_channel,
               bias_p.source_channel)
 
-    # the filter and compensation capacitors over the empty half of the bias
+    # join the filter and compensation capacitors, over the empty half of the bias
     links.add("vctrl", FILTER_X - 2.5, bias_n.gate_channel, bias_p.source_channel)
     links.add("vss", COMPENSATION_X - 2.0, taps["bias_vss"], taps["follower_vss"])
     links.add("dgate", COMPENSATION_X + 18.5, bias_n.source_channel, bias_p.source_channel)
@@ -762,25 +758,22 @@ FILTER_X, COMPENSATION_X = 38.0, 57.0
 def capacitors(draw, devices, low):
     """The vctrl filter and the compensation capacitor: tops on met4, bottoms on one vss plate"""
     bottom = low["taps"]["bias_vss"].y + 1.0
-    placed = {}
-    for name, x, net in (("XFILTER", FILTER_X, "vctrl"), ("XDCOMP", COMPENSATION_X, "dgate")):
+    for name, x in (("XFILTER", FILTER_X), ("XDCOMP", COMPENSATION_X)):
         device = devices[name]
         device.placed += 1
         draw.box("capm", x, bottom, x + device.w, bottom + device.l)
         draw.cuts("via3", x + 0.5, bottom + 0.5, x + device.w - 0.5, bottom + device.l - 0.5, 0.2, 1.8)
-        draw.box("met4", x, bottom, x + device.w, bottom + device.l, net)
-        placed[name] = (x, x + device.w, bottom + device.l)
-    right = placed["XDCOMP"][1]
-    draw.box("met3", FILTER_X - 0.14, bottom - 0.14, right + 0.14, bottom + devices["XDCOMP"].l + 0.14, "vss")
+        draw.box("met4", x, bottom, x + device.w, bottom + device.l)
+    right = COMPENSATION_X + devices["XDCOMP"].w
+    draw.box("met3", FILTER_X - 0.14, bottom - 0.14, right + 0.14, bottom + devices["XDCOMP"].l + 0.14)
 
-    # tops to their links, the plate to the vss link between the two
+    # bring the tops to their links and the plate to the vss link between the two
     middle = bottom + 4.0
-    via_stack(draw, "vss", COMPENSATION_X - 2.0, middle, "met2", "met3")
-    via_stack(draw, "vctrl", FILTER_X - 2.5, middle, "met2", "met4")
-    draw.box("met4", FILTER_X - 2.75, middle - 0.5, FILTER_X + 0.5, middle + 0.5, "vctrl")
-    via_stack(draw, "dgate", COMPENSATION_X + 18.5, middle, "met2", "met4")
-    draw.box("met4", right - 0.5, middle - 0.5, COMPENSATION_X + 18.75, middle + 0.5, "dgate")
-    return bottom
+    via_stack(draw, COMPENSATION_X - 2.0, middle, "met2", "met3")
+    via_stack(draw, FILTER_X - 2.5, middle, "met2", "met4")
+    draw.box("met4", FILTER_X - 2.75, middle - 0.5, FILTER_X + 0.5, middle + 0.5)
+    via_stack(draw, COMPENSATION_X + 18.5, middle, "met2", "met4")
+    draw.box("met4", right - 0.5, middle - 0.5, COMPENSATION_X + 18.75, middle + 0.5)
 
 
 PORTS_ON_TRACKS = [("band", 6), ("fine", 8), ("prop_w", 4)]
@@ -793,7 +786,7 @@ def main():
     low_stack, low = lower(devices, links)
     wire(links, ring_rows, low)
 
-    # tracks, then heights
+    # assign the tracks, then stack the rows
     for stack in (low_stack, ring_stack):
         stack.assign()
     low_stack.place()
@@ -803,33 +796,35 @@ def main():
         stack.draw(draw)
     links.draw(draw)
 
-    # banks, with the out node and the plates brought up to them
+    # draw the banks, and bring the out node and the plates up to them
     bank_y = snap(ring_stack.top + 2.5)
     switches = ring_rows["switch_b"].source_channel
     for stage in range(3):
         tile, node = stage * TILE, f"node{stage}"
         bank(draw, devices, stage, bank_y)
-        draw.box("met2", tile + 13.37, switches.track_y(node), tile + 13.63, bank_y - 1.7, node)
-        via_stack(draw, node, tile + 13.5, bank_y - 1.7, "met2", "met4")
+        draw.box("met2", tile + OUT_X - 0.13, switches.track_y(node), tile + OUT_X + 0.13, bank_y - 1.7)
+        via_stack(draw, tile + OUT_X, bank_y - 1.7, "met2", "met4")
         for number in range(6):
             net, x = f"XSTAGE{stage}/plate{number}", tile + PLATE_X[number]
             low_edge = bank_y + min(y for bank_number, _, y in bank_units() if bank_number == number)
-            draw.box("met2", x - 0.13, switches.track_y(net), x + 0.13, low_edge - 0.49, net)
+            draw.box("met2", x - 0.13, switches.track_y(net), x + 0.13, low_edge - 0.49)
 
-    # ring: neighbours on met3 across the DOWN row, the closing node across the UP row
+    # close the ring on met3
+    # The closing node crosses the UP row, well away from the other two across the DOWN row, so that
+    # the long wire does not couple to them.
     down_y = ring_rows["down"].y + 2.5
     up_y = ring_rows["up"].y - 2.5
     for stage in range(3):
         node = f"node{stage}"
-        start, end = stage * TILE + 13.5, ((stage + 1) % 3) * TILE + 9.5
+        start, end = stage * TILE + OUT_X, ((stage + 1) % 3) * TILE + IN_X
         y = down_y if stage < 2 else up_y
         for x in (start, end):
-            via_stack(draw, node, x, y, "met2", "met3")
-        draw.box("met3", min(start, end), y - 0.2, max(start, end), y + 0.2, node)
+            via_stack(draw, x, y, "met2", "met3")
+        draw.box("met3", min(start, end), y - 0.2, max(start, end), y + 0.2)
 
     capacitors(draw, devices, low)
 
-    # ports
+    # label the ports
     gates = low["steer_n"].gate_channel
     for stem, count in PORTS_ON_TRACKS:
         for bit in range(count):
@@ -839,7 +834,7 @@ def main():
     for net in ("iref_dco", "iref_dac"):
         draw.label("met1", net, EDGE + 0.15, low["bias_p"].source_channel.track_y(net))
     for stage in range(3):
-        draw.label("met2", f"ck{stage}", stage * TILE + 16.8, ring_rows["up"].source_channel.track_y(f"ck{stage}"))
+        draw.label("met2", f"ck{stage}", stage * TILE + TAP_X, ring_rows["up"].source_channel.track_y(f"ck{stage}"))
     draw.label("met1", "vdd", 1.0, low["taps"]["top_vdd"].track_y("vdd"))
     draw.label("met1", "vss", 1.0, low["taps"]["steer_vss"].track_y("vss"))
 

@@ -2,6 +2,7 @@
 """Drawn DCO core tuning bench"""
 
 import pathlib
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -55,6 +56,8 @@ def main():
         "ratio_high": frequency["extracted", "high"] / frequency["schematic", "high"],
         "ratio_low": frequency["extracted", "low"] / frequency["schematic", "low"],
     }
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60.0
     for name, value in figures.items():
         if value != value:
             raise RuntimeError(f"{name} is not a number")
