@@ -26,9 +26,9 @@ tools: deps
 cosim: deps
 	bash scripts/build_cosim.sh
 
-# The drawn DCO core, build/gds/dco_core.gds, which every bench of the core simulates extracted
+# The drawn DCO core, build/gds/dco_core.gds, and its extracted netlists, which every bench of the core simulates
 layout: deps
-	python3 layout/dco_core.py
+	bash layout/build.sh
 
 # Unit tests of the measurement and noise code
 test: tools

@@ -7,9 +7,9 @@ echo "== open items (signoff/pending)"
 cat signoff/pending
 echo
 
-# Draw the DCO core, which the configurations check and simulate extracted
-echo "== python3 layout/dco_core.py"
-python3 layout/dco_core.py || { echo "signoff_all: the DCO core layout failed"; exit 1; }
+# Draw and extract the DCO core, which the configurations check and simulate
+echo "== bash layout/build.sh"
+bash layout/build.sh || { echo "signoff_all: the DCO core layout failed"; exit 1; }
 echo
 
 status=0
