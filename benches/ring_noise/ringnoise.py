@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+SCHEMATIC = ROOT / "spice/dco_core.spice"
 TARGET_HZ = 1187.5e6
 SEARCH_STOP = 60e-9
 SEARCH_FROM = 30e-9
@@ -232,6 +233,12 @@ class RingBench:
 
     def read_ring(self):
         netlist = subcircuits(Path(self.netlist).read_text())
+
+        # A drawn core is flat, so its stages come from the schematic and each ring node's wiring, to
+        # every other net, from the extraction.
+        drawn = netlist.get("dco_core") if "dco_stage" not in netlist else None
+        if drawn:
+            netlist = subcircuits(SCHEMATIC.read_text().split("\n", 1)[1])
         if "dco_stage" not in netlist or "dco_core" not in netlist:
             raise BenchError("the netlist holds no dco_stage inside dco_core")
         stage, core = netlist["dco_stage"], netlist["dco_core"]
@@ -255,10 +262,14 @@ class RingBench:
         self.held_ports = [p for p in stage["ports"] if p not in ("in", "out", "tap", "vdd", "vss")]
         self.internal = sorted({n for words in stage["elements"] for n in nodes_of(words)} - set(stage["ports"]) - {"0"})
         self.wire = {}
-        for words in core["elements"]:
+        for words in (drawn or core)["elements"]:
             if words[0][0] in "Cc":
                 first, second = nodes_of(words)
-                self.wire[first if second in ("vss", "0") else second] = capacitance(words[3])
+                if drawn:
+                    for node in (first, second):
+                        self.wire[node] = self.wire.get(node, 0.0) + capacitance(words[3])
+                else:
+                    self.wire[first if second in ("vss", "0") else second] = capacitance(words[3])
         self.say(f"opening {instances[order[0]][0]} ({self.dut['in']} to {self.dut['out']}), loaded by "
                  f"{' and '.join(instances[i][0] for i in order[1:])} in turn, at {self.corner}")
 
@@ -289,6 +300,7 @@ class RingBench:
 .options method=trap bypass=0
 {subcircuit_text("outbuf", buffers["outbuf"], buffers["outbuf"]["ports"])}
 {subcircuit_text("ring_noise_stage", stage, stage["ports"] + self.internal)}
+{subcircuit_text("dco_stage", stage, stage["ports"]) if drawn else ""}
 """
 
     def ring_net(self, net):
