@@ -44,6 +44,15 @@ Dump amplifier tail in triode
 Dump loop that rang
    The first sizing of the new amplifier had L = 4 mirrors for gain. The two mirror poles in the dump path then fell to about 25 MHz, and with 0.2 pF on the follower's gate the loop rang at 14 MHz. After the carry from code 127 to 128 at tt the dump node swung from -34 to +25 mV about vctrl, and each swing was still about half the one before. At L = 2 the loop settled cleanly but the offset reached 4.2 mV at ss cold. L = 3 with 0.5 pF on the gate keeps the carries within 3.6 mV at every corner and crossing and settles a step from code 255 to 0 in about 80 ns at tt.
 
+Well of the dump follower joined to vdd
+   In the first drawing of the core the follower's own well, on ``dump``, lay 1.1 µm from the bias well on ``vdd`` across a p-tap strip. The layout script merges each well over gaps under the 1.27 µm well spacing, so the two wells became one and covered the tap, which Magic's rules reported as a p-tap 0 µm from an n-well. A 0.6 µm space now keeps the two wells 2 µm apart.
+
+Ring supplies joined only through the wells
+   The ring's tap rails and supply tracks met those of the bias and the fine DAC only through the n-well and the substrate, so the sign-off's LVS found a header at (41.6, 149.9) and a footer at (60.6, 175.0) whose sources reached ``vdd`` and ``vss`` only through their wells. The supply links at the core's right edge now also land on the ring's four tap rails.
+
+Drawn ring slower than the schematic
+   In ``signoff sim`` runs of ``core_tune`` on the extracted core, the top band at code 255 read 2192 MHz at tt, 1712 MHz at ss and 2854 MHz at ff. The same deck on the schematic, whose wire-load capacitors were taken out when the layout replaced them, read 2801, 2128 and 3818 MHz, so the drawn ring runs at 0.78, 0.80 and 0.75 of it, below the 0.81 to 0.93 that the design review estimated against the schematic with its wire loads (2526, 1934 and 3395 MHz, against which the ratios are 0.87, 0.89 and 0.84). The bottom band at code 0 read 473, 355 and 613 MHz, 0.93, 0.94 and 0.91 of the schematic. Each ring node carries 69 fF of extracted wiring where the wire loads gave 15 to 25 fF. About 40 fF of it couples the met4 strips over the bank to the met3 plates under them, and the plates add 34 fF a stage of their own to the substrate. In the top band the changeover switches tie every plate to its node, so the node carries the plates' own capacitance through those switches. In the bottom band the plates sit at ground, where the coupling only adds to the 725 fF of band capacitors. The header's and footer's drains (``top`` and ``bot``) carry another 23 and 19 fF. The top band still clears 1187.5 MHz at ss by 44 %, so the drawing was kept.
+
 Divider
 -------
 
@@ -148,6 +157,12 @@ Lock criterion that passed a slipping loop
 
 Benches over the CPU budget
    A clean-clone CI run on a loaded machine timed out the loop bench at 40 minutes at every corner, and the pending list then described results that the run had not made. The benches spent their time where no figure was read: the buffer bench let the bias settle for 150 ns from a rising enable before a 40 ns window, the tuning bench ran code 128 at every band, and the divider counted nine periods after three of settling. The buffer bench now starts from the operating point with the enable high, which holds the settled bias, and measures from 35 ns. The tuning bench runs code 128 only where a figure reads it, and the divider counts six periods after two. Benches that set no row (the phase detector's metastability search, the ring noise estimate and its check, the behavioural loop) moved to ``benches/characterisation.toml`` and run as make targets. CI prints the CPU minutes of ``make check`` and of each loop corner.
+
+Extracted core too slow for the PLL benches
+   Magic's extraction of the drawn core holds every finger as an instance of its own, 1581 devices where the schematic has 284 with ``m``. In ``core_tune`` at tt a point of 13 cycles took 68 s on it against 5.7 s on the schematic, which would have taken the tuning bench's 135 points past its time. The benches of the whole PLL now simulate that extraction with each set of parallel fingers merged into one instance with ``m`` (``layout/merge_fingers.py``), which took 13 s for the same point. In two hand runs of one deck the two netlists gave the same top-band frequency within 1 ppm. ``core_tune`` itself still runs on Magic's netlist as it stands.
+
+Ring noise estimate on a flat core
+   The ring noise estimate, which the model bench runs, opens one stage of the ``dco_stage`` subcircuits that it finds inside ``dco_core``, but the extracted core is flat and holds none. It now takes the stages from the schematic when the core is drawn, and loads each node of the opened line with all of that ring node's extracted wiring (about 69 fF) in place of the wire-load capacitors that the schematic no longer has.
 
 Results that no run made
    The README's results table carried figures from runs that were not the named one, among them loop figures from a run that had timed out. The table is now written by ``scripts/results_table.py`` from a sign-off run's own logs, and names that run.

@@ -35,7 +35,8 @@ def schematic_names():
 
 def merge(lines):
     """Device lines with the fingers that share every terminal and size as one instance with m, named
-    after its schematic device, so that a bench can probe it as it would the schematic's"""
+    after its schematic device, so that a bench can probe it as it would the schematic's. Each also sets
+    mult, as the schematic does, so that a mismatch run draws for the whole set at its own area."""
     groups = collections.OrderedDict()
     for line in lines:
         words = line.split()
@@ -59,7 +60,7 @@ def merge(lines):
         if copies != count:
             raise SystemExit(f"merge_fingers: {name} has m={copies} and {count} fingers")
         if model.startswith("sky130_fd_pr__cap_mim"):
-            merged.append(f"{name} {' '.join(nets)} {model} w={values['w']} l={values['l']} m={count}")
+            merged.append(f"{name} {' '.join(nets)} {model} w={values['w']} l={values['l']} mult={count} m={count}")
             continue
 
         # Junction areas go with the net they lie on, since fingers may face either way; the instance
@@ -74,7 +75,7 @@ def merge(lines):
         share = 2 * count if drain == source else count
         merged.append(f"{name} {drain} {gate} {source} {body} {model} ad={area[drain] / share:.6g} "
                       f"pd={perimeter[drain] / share:.6g} as={area[source] / share:.6g} "
-                      f"ps={perimeter[source] / share:.6g} w={values['w']} l={values['l']} m={count}")
+                      f"ps={perimeter[source] / share:.6g} w={values['w']} l={values['l']} mult={count} m={count}")
     return merged
 
 
