@@ -681,6 +681,7 @@ def wire(links, ring_rows, low):
             links.add(f"XSTAGE{stage}/plate{number}", stage * TILE + PLATE_X[number], *places)
 
     # run lanes up the left side
+    # The band, select and enable lines and vctrl reach the ring along its left edge, away from its nodes.
     switch_gates = {f"sel{bit}": ring_rows["switch_a" if bit >= 4 else "switch_b"].gate_channel for bit in range(6)}
     for bit in range(6):
         links.add(f"sel{bit}", LANE_X[f"sel{bit}"], n.source_channel, switch_gates[f"sel{bit}"])
