@@ -705,8 +705,9 @@ def wire(links, ring_rows, low):
     for bit, x0 in enumerate(low["slices"]):
         name = f"XSTEER{bit}/"
         both = (n.source_channel, n.gate_channel, p.gate_channel, p.source_channel)
+        # The fine bits' pins sit at their own slices: a track to the edge slowed their edges, and the
+        # major carry then kicked the phase by three decisions.
         links.add(f"fine{bit}", x0 + 0.365, n.gate_channel, p.gate_channel)
-        links.reach(f"fine{bit}", EDGE, n.gate_channel)
         links.add(f"fineb{bit}", x0 + 0.9, *both)
         links.add(name + "fine", x0 + 1.97, *both)
         links.add(name + "finec", x0 + 3.04, *both)
@@ -777,7 +778,7 @@ def capacitors(draw, devices, low):
     draw.box("met4", right - 0.5, middle - 0.5, COMPENSATION_X + 18.75, middle + 0.5)
 
 
-PORTS_ON_TRACKS = [("band", 6), ("fine", 8), ("prop_w", 4)]
+PORTS_ON_TRACKS = [("band", 6), ("prop_w", 4)]
 
 
 def main():
@@ -832,6 +833,8 @@ def main():
             draw.label("met1", f"{stem}{bit}", EDGE + 0.15, gates.track_y(f"{stem}{bit}"))
     for net in ("prop_up", "en"):
         draw.label("met1", net, EDGE + 0.15, gates.track_y(net))
+    for bit, x0 in enumerate(low["slices"]):
+        draw.label("met1", f"fine{bit}", x0 + 0.365, gates.track_y(f"fine{bit}"))
     for net in ("iref_dco", "iref_dac"):
         draw.label("met1", net, EDGE + 0.15, low["bias_p"].source_channel.track_y(net))
     for stage in range(3):
