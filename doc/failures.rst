@@ -53,6 +53,9 @@ Ring supplies joined only through the wells
 Drawn ring slower than the schematic
    In ``signoff sim`` runs of ``core_tune`` on the extracted core, the top band at code 255 read 2192 MHz at tt, 1712 MHz at ss and 2854 MHz at ff. The same deck on the schematic, whose wire-load capacitors were taken out when the layout replaced them, read 2801, 2128 and 3818 MHz, so the drawn ring runs at 0.78, 0.80 and 0.75 of it, below the 0.81 to 0.93 that the design review estimated against the schematic with its wire loads (2526, 1934 and 3395 MHz, against which the ratios are 0.87, 0.89 and 0.84). The bottom band at code 0 read 473, 355 and 613 MHz, 0.93, 0.94 and 0.91 of the schematic. Each ring node carries 69 fF of extracted wiring where the wire loads gave 15 to 25 fF. About 40 fF of it couples the met4 strips over the bank to the met3 plates under them, and the plates add 34 fF a stage of their own to the substrate. In the top band the changeover switches tie every plate to its node, so the node carries the plates' own capacitance through those switches. In the bottom band the plates sit at ground, where the coupling only adds to the 725 fF of band capacitors. The header's and footer's drains (``top`` and ``bot``) carry another 23 and 19 fF. The top band still clears 1187.5 MHz at ss by 44 %, so the drawing was kept.
 
+Major carry kicked by the fine inputs' tracks
+   In the first drawing each fine bit's pin lay at the core's left edge, and its met1 track ran to the bit's steering slice, 21 to 26 fF of wiring on each input. ``carry_kick`` on the extracted core then read 18.8 ps for the step from code 127 to 128 at tt, 2.8 decisions against the limit of 0.5, while the step down read 0.4 ps. With the capacitance of those eight tracks taken out of the extraction the kick fell to 2.1 ps, and with every track drawn the full length of the row, so that all bits carried the same 21 to 26 fF, it rose to 21.3 ps, so the load on each input rather than its spread between the bits set the kick. Each fine bit's pin now sits on its own short track at its slice. ``carry_kick`` reads 0.07 decisions at tt, 0.44 at ss and 0.32 at ff, against 0.15 and 0.31 on the schematic at tt and ss.
+
 Divider
 -------
 
