@@ -86,7 +86,7 @@ dco_tune: tools layout
 core_tune: tools layout
 	signoff sim signoff/dco_core.toml core_tune --corner $(CORNER)
 
-buffer: tools
+buffer: tools layout
 	$(SIM) buffer --corner $(CORNER)
 
 divider: tools layout
