@@ -2,7 +2,6 @@
 """DCO core layout"""
 
 import pathlib
-import sys
 from dataclasses import dataclass, field
 
 import gdstk
@@ -372,7 +371,7 @@ class TapStrip:
 
 class Space:
     """Room between two wells of different nets"""
-    kind, in_nwell = "n", False
+    in_nwell = False
 
     def __init__(self, height):
         self.height = height
