@@ -7,6 +7,11 @@ echo "== open items (signoff/pending)"
 cat signoff/pending
 echo
 
+# Draw and extract the DCO core, which the configurations check and simulate
+echo "== bash layout/build.sh"
+bash layout/build.sh || { echo "signoff_all: the DCO core layout failed"; exit 1; }
+echo
+
 status=0
 found=0
 for config in signoff/*.toml; do
