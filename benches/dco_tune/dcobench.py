@@ -231,7 +231,7 @@ def deck_key(deck):
     def add(path, depth):
         text = path.read_text(errors="replace")
         digest.update(text.replace(folder, "@RUN").encode())
-        if depth > 2:
+        if depth > 5:
             return
         for name in INCLUDE.findall(text):
             included = pathlib.Path(name if os.path.isabs(name) else path.parent / name)
