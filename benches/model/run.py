@@ -300,9 +300,18 @@ def transistor_window(corner, figures, loopdeck):
 
     (corner.directory / "window_recovery.txt").write_text(recovery(phases))
     (corner.directory / "model_recovery.txt").write_text(recovery(model_phases))
-    agreement = blocks.dcobench.measure("agreement", corner.directory / "model_recovery.txt",
-                                        corner.directory / "window_recovery.txt",
-                                        "--threshold", -REF_STEP * (1 - RECOVERED))
+    threshold = ["--threshold", -REF_STEP * (1 - RECOVERED)]
+    own = blocks.dcobench.measure("agreement", corner.directory / "window_recovery.txt",
+                                  corner.directory / "window_recovery.txt", *threshold)
+
+    # A model that never recovers the step in the window leaves the agreement without a figure, and the
+    # transistor window's own figures stand
+    try:
+        agreement = blocks.dcobench.measure("agreement", corner.directory / "model_recovery.txt",
+                                            corner.directory / "window_recovery.txt", *threshold)
+    except RuntimeError as error:
+        print(f"model: no agreement figure: {error}", flush=True)
+        agreement = None
 
     # Lock before the step: the count, the total, the drift, the runs and the logic's own locked
     window = ["--from", edges[HELD_FROM] - 0.25 * T_REF, "--to", edges[STEP_CYCLE] - 0.25 * T_REF]
@@ -321,10 +330,9 @@ def transistor_window(corner, figures, loopdeck):
     # The limit cycle before the step, free model against transistors
     model_cycle = float(free["worst16_pp_ps"])
     cycle_error = 100 * abs(model_cycle - phase["phase_pp_ps"]) / phase["phase_pp_ps"]
-    agreement_pct = max(agreement["agreement_pct"], cycle_error)
 
     # A later reference leaves fb early, so the right correction moves fb later
-    right_sign = agreement["reference_slope_ps"] > 0
+    right_sign = own["reference_slope_ps"] > 0
 
     print(f"count_min = {counts['count_min']:.0f}")
     print(f"count_max = {counts['count_max']:.0f}")
@@ -337,13 +345,14 @@ def transistor_window(corner, figures, loopdeck):
     print(f"model_dj_long_pp_ps = {float(long_run['worst16_pp_ps']):.2f}")
     print(f"longest_run = {decisions['longest_run']:.0f}")
     print(f"locked_held = {int(kept)}")
-    print(f"ramp_ps_per_cycle = {agreement['reference_slope_ps']:.3f}")
-    print(f"model_ramp_ps_per_cycle = {agreement['model_slope_ps']:.3f}")
-    print(f"crossing_cycle = {agreement['reference_crossing_cycle']:.3f}")
-    print(f"model_crossing_cycle = {agreement['model_crossing_cycle']:.3f}")
-    print(f"recovery_agreement_pct = {agreement['agreement_pct']:.3f}")
+    print(f"ramp_ps_per_cycle = {own['reference_slope_ps']:.3f}")
+    print(f"crossing_cycle = {own['reference_crossing_cycle']:.3f}")
     print(f"limit_cycle_agreement_pct = {cycle_error:.3f}")
-    print(f"agreement_pct = {agreement_pct:.3f}")
+    if agreement is not None:
+        print(f"model_ramp_ps_per_cycle = {agreement['model_slope_ps']:.3f}")
+        print(f"model_crossing_cycle = {agreement['model_crossing_cycle']:.3f}")
+        print(f"recovery_agreement_pct = {agreement['agreement_pct']:.3f}")
+        print(f"agreement_pct = {max(agreement['agreement_pct'], cycle_error):.3f}")
     print(f"model_wall_ratio = {float(model['wall_s']) / max(window_cpu * 60.0, 1e-9):.3g}")
     print(f"cpu_minutes_window = {window_cpu:.2f}")
     print(f"cosim_time_reversals = {reversals}")
