@@ -83,7 +83,21 @@ def read_figures(path):
 def route_violations(path):
     if not path.is_file():
         raise FlowError(f"missing routing metrics {path}")
-    metrics = json.loads(path.read_text())
+    # The flow logs the antenna check again after each repair, so a key may repeat with its value
+    def unique(pairs):
+        values = {}
+        for key, value in pairs:
+            if key in values and values[key] != value:
+                raise FlowError(f"{key} given twice with different values in {path}")
+            values[key] = value
+        return values
+
+    try:
+        metrics = json.loads(path.read_text(), object_pairs_hook=unique)
+    except json.JSONDecodeError as error:
+        raise FlowError(f"unreadable routing metrics {path}: {error}") from None
+    if not isinstance(metrics, dict):
+        raise FlowError(f"routing metrics {path} hold no object")
     counts = {}
     for kind, key in [("DRC", "detailedroute__route__drc_errors"),
                       ("antenna", "detailedroute__antenna__violating__nets")]:
@@ -98,10 +112,10 @@ def route_violations(path):
 def check_derates(path):
     if not path.is_file():
         raise FlowError(f"missing final constraints {path}")
-    text = path.read_text()
-    for line in DERATES:
-        if line not in text:
-            raise FlowError(f"final constraints {path} lack '{line}'")
+    # Every derate in the written constraints must be one of the two set, each exactly once
+    found = [line.strip() for line in path.read_text().splitlines() if line.strip().startswith("set_timing_derate")]
+    if sorted(found) != sorted(DERATES):
+        raise FlowError(f"final constraints {path} hold the derates {found}, not {list(DERATES)}")
 
 
 def main():

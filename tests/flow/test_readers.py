@@ -117,6 +117,11 @@ check("3 DRC violations and 4 antenna nets add to 7", violations == 7, error or 
 check("the DRC and antenna counts are not swapped",
       "3 DRC violations and 4 antenna nets" in printed, error or printed.strip())
 
+# The antenna check logged again after a repair, with the same counts, reads once
+violations, printed, error = reads(run.route_violations, CASES / "route" / "antenna_rechecked.json")
+check("an antenna check logged twice alike reads 2 and 5", violations == 7
+      and "2 DRC violations and 5 antenna nets" in printed, error or f"read {violations}: {printed.strip()}")
+
 # Final constraints with both derates pass
 _, _, error = reads(run.check_derates, GOOD_SDC)
 check("the known final constraints pass", not error, error)
