@@ -230,7 +230,9 @@ def deck_key(deck):
 
     def add(path, depth):
         text = path.read_text(errors="replace")
-        digest.update(text.replace(folder, "@RUN").encode())
+        # Comment lines name the bench that wrote a file and change no result
+        kept = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+        digest.update(kept.replace(folder, "@RUN").encode())
         if depth > 5:
             return
         for name in INCLUDE.findall(text):

@@ -29,7 +29,7 @@ set terminal pngcairo size 760,480 font "DejaVu Sans,9"
 set output "$image"
 set xlabel "band"
 set ylabel "frequency, MHz"
-set title "DCO tuning, every band from fine code 0 to 255, schematic ($label)" noenhanced
+set title "DCO tuning, every band from fine code 0 to 255, extracted core ($label)" noenhanced
 set grid
 set key top left noenhanced
 set xrange [-1:64]
