@@ -66,14 +66,14 @@ Run: CI sign-off, `.ci/run` on a clean clone of commit 2420a70 on 2026-12-21 wit
 
 ### The closed loop
 
-A full transistor run of the loop from its presets to a held lock cost about 40 CPU-minutes a corner before the fine DAC gained its steering latch, over the 30 that a corner may take, so every corner uses the specification's two-run form, and each figure names its run. The latch has since doubled the simulation time of every deck that holds the DCO, and the two-run form itself took 33 to 39 CPU-minutes a corner in the run above on a loaded machine (20.7 to 32.5 in `signoff sim` runs beside two to five other benches), so the budget is not met yet (`cpu_budget` in `signoff/pending`).
+A full transistor run of the loop from its presets to a held lock takes well over the 30 minutes a corner that the specification allows, so every corner uses the specification's two-run form, and each figure names its run.
 
-1. The settling run is the C++ loop model, with the Verilated logic, from the preset band and code in gear Kp = 2 with a 300 ps phase error, for 400 reference cycles. It must raise `locked` and hold it for at least 64 cycles.
-2. The transistor run is the whole top level on transistors with the logic co-simulated in Icarus, for 40 reference cycles. It starts on the lock point in tracking, with the integral's fraction set so that the proportional cell dithers about the target, and the reference steps 60 ps later at cycle 20.
+1. The settling run is the C++ loop model with the Verilated logic, from the preset band and code in gear Kp = 2 LSB with a 300 ps phase error, for 400 reference cycles. It must raise `locked` and hold it for at least 64 cycles. The specification's own settling run, with a behavioural oscillator and divider in ngspice beside the transistor detector, is not in the bench yet (`settling_run_ngspice` in `signoff/pending`).
+2. The transistor run is the whole top level on transistors, with the DCO core as extracted from its layout and the logic co-simulated in Icarus, for 56 reference cycles. It starts in lock in the last tracking gear at the chosen gains, from the preset integral and reference phase (within two Ki steps and a picosecond of the lock point) whose held cycles read the worst DJ in the model. The reference steps 15 ps later at cycle 20.
 
-The loop bench's `locked` is 1 when the settling run holds lock and the transistor run shows the lock before the step: exactly N output edges in every one of the 16 cycles from cycle 4 to the step and N times the cycles in all, no run of more than 6 equal decisions, and at most 25 ps of phase drift of `fb` against the reference pin. The recovery from the step must also have the right sign. Jitter, spur, duty and power are read from those 16 cycles.
+The loop bench's `locked` is 1 when the settling run holds lock and the transistor run shows the lock before the step: exactly N output edges in each of the 16 cycles from cycle 4 to the step and N times the cycles in all, no run of more than 15 equal decisions (runs of at most 15 always give the 4 sign changes that the logic's lock rule needs), at most 25 ps of phase drift of `fb` against the reference pin, and the logic's own `locked` high through the window. The recovery from the step must also have the right sign. Jitter, spur, duty and power are read from the 16 held cycles, and the bench prints the model's DJ over 2,100 cycles from the same start beside them.
 
-Both runs of the two-run form use the same model parameter file. The loop bench measures every parameter at the corner: the oscillator table (anchored at the two codes that bracket the target in the loop deck itself), the proportional step, its lag, the carry kick, the divider's delay and duty, and the detector's offset. `agreement_pct` is the larger of two errors of the model against the transistors in their recovery from the same 60 ps reference step, each taken about its own mean phase before the step: the error in the slope of the recovery, fitted over the cycles before three quarters of the step are recovered, and the error in the cycle at which that happens. Up to the step the model is given the transistor loop's own decisions, read from the window, so that both loops meet the step with the same codes and at the same point of their limit cycle; from the step on, the model decides for itself.
+Both runs use the same model parameter file. The loop bench measures every parameter at the corner: the oscillator table (anchored at the two codes that bracket the target in the loop deck itself, with the reference running), the four proportional cells and their lag, the carry kick, the divider's delay and duty, and the detector's offset. `agreement_pct` is the largest of three errors of the model against the transistors: the slope of the recovery from the step and the cycle at which three quarters of it is recovered, each taken about the loop's own phase in the cycle before the step, with the model given the transistor loop's own decisions up to the step; and the `fb` phase peak to peak over the held cycles, with the model running free from the same start.
 
 The model bench (`model`) measures the same blocks, adds the ring's noise estimate, and prints the model's relock time over 64 start phases at N = 13, the corner's N and N = 19, its cold start through band and fine search, and its random jitter from 10 kHz to 30 MHz and bandwidth from a noisy run. The full transistor run is the make target `make loop-full`.
 
@@ -81,7 +81,7 @@ The model bench (`model`) measures the same blocks, adds the ring's noise estima
 
 In tracking the loop is a bang-bang PI filter: each decision switches the proportional cell (`prop_w` eighths of a fine LSB, on or off) and steps the integral by Ki, whose fraction a first-order accumulator dithers onto `fine`. Both are fields of CONTROL: `prop_w` from 1 to 15 eighths and `ki_track`, which sets Ki to 1/32 LSB shifted down by 0 to 3. Tracking starts at 1 LSB and Ki 1/32 LSB and halves both, in tracking gears, down to the programmed values. Each gear shifts once at least 3 of its first 32 decisions change sign, and each change of the weight moves the integral by the cell's lost mean (half the change, because the cell is on half the time). A loop with a step this small is led by noise rather than by a limit cycle, so its decisions say little about lock. `locked` rises once the last gear's 64 decisions hold at least 4 sign changes and the feedback count of the first 64 cycles in `TRACK` is 63 to 65, and it falls at two cycle slips of `fb` against the reference (a 1 % frequency step is found within 256 cycles). The rail watch and the 512-cycle timeouts are as before.
 
-The table below sweeps the tracking gains in the C++ model at each corner. The design takes the point nearest 2 MHz, the specification's bandwidth, by the worst corner's distance on a log scale, that holds the model's DJ to 17.5 ps at every corner (the 25 ps limit with margin), relocks within 10 µs from every start phase, and does not lose lock in a million noisy cycles. The register reset values stay at 1 LSB and Ki 1/32 LSB, the point that the transistor loop in CI runs today, until the transistor loop takes the chosen point.
+The table below sweeps the tracking gains in the C++ model at each corner. The design takes the point nearest 2 MHz, the specification's bandwidth, by the worst corner's distance on a log scale, that holds the model's DJ to 17.5 ps at every corner (the 25 ps limit with margin), relocks within 10 µs from every start phase, and does not lose lock in a million noisy cycles. The chosen point is the register reset value at every corner, with no trim, and the transistor loop runs it.
 
 <!-- gains: written by scripts/gain_table.py; do not edit by hand -->
 
@@ -164,16 +164,23 @@ You need the machine's EDA tools on `PATH` (ngspice 45, Icarus Verilog, Verilato
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the tools and the logic's co-simulation model, then runs the loop bench at tt: the block fits, the model's settling run and the 40-cycle transistor run, and prints its figures (about 20 to 40 CPU-minutes, depending on the machine's load). `CORNER=ss` or `CORNER=ff` picks another corner. |
+| `make loop` | Builds the tools and the logic's co-simulation model, draws and extracts the DCO core, then runs the loop bench at tt: the block fits, the model's settling run and the 56-cycle transistor run, and prints its figures (about 40 to 60 CPU-minutes, depending on the machine's load). `CORNER=ss` or `CORNER=ff` picks another corner. |
 | `make check` | Runs the unit tests, the Icarus logic bench with the reset test's self check, and `signoff run` on every configuration in `signoff/`. This is what CI runs. |
 
-One target runs each bench at one corner: `make model`, `make dco_tune`, `make buffer`, `make divider`, `make bias`, `make bbpd`, `make ring_noise` and `make logic`. `make flow` takes the logic through the kit's OpenROAD flow (OpenROAD-flow-scripts under `$FLOW_HOME`, about 25 CPU-minutes). `make loop-full` runs the whole transistor loop from its presets to 64 held cycles (over an hour of one core a corner), and `make crossings` runs each block bench once at ss at -40 °C and at ff at 105 °C and 1.71 V. The benches that set no row of the specification (the full loop, the phase detector's metastability search, the ring noise estimate and its check, and `make loop-behavioural`) are configured in `benches/characterisation.toml` and run only from these targets, not in CI. `make char` writes the kit's gm/ID and inverter delay tables to `build/char/`.
+`make layout` draws the DCO core into `build/gds/dco_core.gds` and writes its extracted netlists to `build/extracted/`. One target runs each bench at one corner: `make model`, `make dco_tune`, `make core_tune`, `make buffer`, `make divider`, `make bias`, `make bbpd`, `make ring_noise` and `make logic`. `make flow` takes the logic through the kit's OpenROAD flow (OpenROAD-flow-scripts under `$FLOW_HOME`, about 25 CPU-minutes). `make loop-full` runs the whole transistor loop from its presets to 64 held cycles (over an hour of one core a corner), and `make crossings` runs each block bench once at ss at -40 °C and at ff at 105 °C and 1.71 V. The benches that set no row of the specification (the full loop, the phase detector's metastability search, the ring noise estimate and its check, and `make loop-behavioural`) are configured in `benches/characterisation.toml` and run only from these targets, not in CI. `make char` writes the kit's gm/ID and inverter delay tables to `build/char/`.
 
 ## Sign-off
 
 The project is judged by `signoff`, the machine's sign-off command, which this project needs and does not contain. The locked limits are in `signoff/*.limits.toml` and are copied unchanged. The design is signed off only when the last line of `signoff run` reads `SIGNOFF PASS`. While rows are open, the verdict is `SIGNOFF OPEN` and every failing item stands in `signoff/pending` with its reason.
 
-Two planted faults in `tests/faults/` are applied by `signoff` to a copy of the project, and each must turn a passing row into a failing one: bit 6 of the fine DAC with 64 unit cells instead of 128, which the carry-kick row must catch, and the logic stepping the band away from the rail that the fine code drifted to, which the logic bench must catch.
+Four planted faults in `tests/faults/` are applied by `signoff` to a copy of the project, and each must turn a passing check into a failing one:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `dco_bit6_cells` | bit 6 of the fine DAC with 64 unit cells instead of 128, drawn and extracted | row `carry_kick` |
+| `prop_cell_steering` | the eighth-LSB proportional cell's two steering gates swapped, drawn and extracted | row `relock_time` of the model |
+| `logic_rail_direction` | the logic stepping the band away from the rail that the fine code drifted to | row `logic_bench` |
+| `fault_layout` | the largest band bank of stage 1 without the via between its plate and its switches, in the layout script | LVS of `dco_core` |
 
 ## Layout of the repository
 
@@ -186,6 +193,7 @@ Two planted faults in `tests/faults/` are applied by `signoff` to a copy of the 
 | `model/` | The C++ loop model `gcmodel` around the Verilated logic, with its tests. Its test inputs are in `tests/cases/model/`. |
 | `pnoise/` | The C++ ring phase-noise estimator `gcnoise` with its tests. |
 | `flow/` | The logic's OpenROAD flow: its configuration, constraints, hooks and the script that runs it and prints its figures. |
+| `layout/` | The DCO core's layout script (gdstk), the script that draws and extracts it, and the merging of the extraction's parallel fingers for the PLL benches. |
 | `char/` | The script that writes the device tables used for sizing. |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list. |
 | `doc/` | The design review table, the failure log and plots. |
