@@ -166,8 +166,8 @@ The first landing was reviewed by reading its netlists, benches, logic and measu
    * - F10
      - No configuration judges the drawn core's row.
      - medium
-     - ``signoff/dco_core.toml``, with no layout yet.
-     - ``signoff run signoff/dco_core.toml`` in CI, its row pending (``dco_core:spec:range_high_drawn``).
+     - ``signoff/dco_core.toml`` names the core's layout, drawn by ``layout/dco_core.py``, and runs ``core_tune`` on its extraction at tt, ss and ff.
+     - ``signoff run signoff/dco_core.toml`` in CI: DRC, LVS, extraction and row ``range_high_drawn``, with the planted fault ``fault_layout``.
    * - F11
      - The bias bench loads ``iref_dac`` with 256 units where the DCO has 174, without the mirrors' gates.
      - low
@@ -256,8 +256,8 @@ The landing that built the C++ loop model, the full logic, the flow and the two-
    * - G11
      - ``make check`` took 333.8 CPU-minutes, about three hours on two cores.
      - high
-     - Not met yet (``cpu_budget``).
-     - ``.ci/run`` prints the CPU minutes of ``make check`` and of each loop corner.
+     - A deck that two benches run alike at one corner (the model's block fits, which the loop bench also takes) runs once and is kept under a key of its text and included files. Every bench prints its CPU minutes. The budget is not met yet (``cpu_budget``).
+     - ``.ci/run`` prints the CPU minutes of ``make check`` and a table of every bench's CPU minutes at each corner, the planted faults' runs included (``scripts/cpu_table.py``, tested by ``scripts.CpuTable``).
    * - G12
      - A spare three-stage buffer on ``ck2`` burned about 0.45 mW to give the taps equal loads.
      - low
