@@ -12,20 +12,30 @@ echo "== bash layout/build.sh"
 bash layout/build.sh || { echo "signoff_all: the DCO core layout failed"; exit 1; }
 echo
 
+# Run the configurations side by side, since the core's own is short beside the PLL's, and print
+# each log whole once all have ended
 status=0
 found=0
+names=()
+mkdir -p build
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue ;; esac
   found=1
   name=$(basename "$config" .toml)
-  echo "== signoff run $config"
+  names+=("$name")
+  echo "== signoff run $config, started $(date -u +%H:%M:%S)"
+  signoff run "$config" > "build/signoff-$name.log" 2>&1 &
+done
+wait
+
+for name in "${names[@]}"; do
   log="build/signoff-$name.log"
-  mkdir -p build
-  signoff run "$config" 2>&1 | tee "$log"
+  echo "== signoff run signoff/$name.toml"
+  cat "$log"
   verdict=$(tail -n 1 "$log")
   case "$verdict" in
     "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
-    *) echo "signoff_all: $config ended with: $verdict"; status=1 ;;
+    *) echo "signoff_all: signoff/$name.toml ended with: $verdict"; status=1 ;;
   esac
 done
 
