@@ -101,8 +101,10 @@ def route_violations(path):
     counts = {}
     for kind, key in [("DRC", "detailedroute__route__drc_errors"),
                       ("antenna", "detailedroute__antenna__violating__nets")]:
-        if not isinstance(metrics.get(key), int):
+        if not isinstance(metrics.get(key), int) or isinstance(metrics.get(key), bool):
             raise FlowError(f"no {kind} count in {path}")
+        if metrics[key] < 0:
+            raise FlowError(f"negative {kind} count in {path}")
         counts[kind] = metrics[key]
     print(f"flow: {counts['DRC']} DRC violations and {counts['antenna']} antenna nets after routing",
           flush=True)

@@ -164,7 +164,8 @@ for what, reason, case in [
         ("the DRC count given twice", "twice", "drc_twice.json"),
         ("no antenna count", "no antenna count", "no_antenna_count.json"),
         ("a DRC count in quotes", "no DRC count", "drc_as_text.json"),
-        ("a DRC count of 3.0", "no DRC count", "drc_as_real.json")]:
+        ("a DRC count of 3.0", "no DRC count", "drc_as_real.json"),
+        ("a negative DRC count", "negative DRC count", "drc_negative.json")]:
     refuses(f"route: {what}", reason, run.route_violations, CASES / "route" / case)
 
 # Final constraints
