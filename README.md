@@ -140,6 +140,23 @@ A write whose field is out of range is refused whole: an `ndiv` outside 13 to 19
 
 The loop logic goes through the kit's stock OpenROAD flow on `sky130hd` (bench `flow`, `python3 flow/run.py`), timed at the slow and fast corners with a 5 % derate on cells and nets. `clk_ref` is timed at 16 ns and the feedback counter's `fb` at 3.5 ns, its fastest rate during band search. In the CI run of commit 2420a70 the routed logic had 2236 cells on a core of 44,510 µm², and the flow estimated 3.38 mW at the typical corner with its default switching activity (with `fb` at 286 MHz). The loop's `power` row is the transistor run's supply power and leaves the logic out, so the two add up to about 10.7 mW at tt against the 14 mW limit.
 
+### The DCO core layout
+
+The DCO core (the ring, its band banks and changeover switches, the fine DAC, the proportional cells and the dump follower) is drawn by `layout/dco_core.py`, a gdstk script for this block alone, on 91.3 × 214.5 µm (19,570 µm²). The three stages sit side by side, each with its node's band bank above it. The bias, the fine DAC and the control inputs lie below the ring, and the band, select and enable lines and `vctrl` reach the ring along its left edge, away from its nodes. `doc/img/dco_core_layout.png` is drawn from the GDS by `doc/img/dco_core_layout.py`.
+
+![DCO core layout](doc/img/dco_core_layout.png)
+
+`signoff/dco_core.toml` checks the layout: DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic's extraction and netgen, and a capacitance-only extraction. Its bench `core_tune` runs both ends of the range on the extracted core and the same deck on the schematic, whose wire-load capacitors the extraction replaces. Every bench of `signoff/gatherclock.toml` simulates the extracted core, with each set of parallel fingers merged into one device (`layout/merge_fingers.py`). In `signoff run signoff/dco_core.toml` on commit d2e28ff, outside CI, DRC, LVS and extraction passed and `core_tune` read:
+
+| Figure (extracted layout) | tt | ss | ff |
+|---|---|---|---|
+| Top band at code 255 | 2192.1 MHz | 1712.0 MHz | 2854.0 MHz |
+| Bottom band at code 0 | 473.0 MHz | 354.7 MHz | 613.4 MHz |
+| Top band, extracted against schematic | 0.783 | 0.805 | 0.747 |
+| Bottom band, extracted against schematic | 0.930 | 0.943 | 0.915 |
+
+The drawn ring's top band runs below the 0.81 to 0.93 of the schematic that the design review estimated, because the ring nodes carry about 69 fF of wiring each, and the failure log gives the cause. The top of the output range still holds at ss with 44 % to spare.
+
 ### Crossings
 
 `make crossings` runs each block bench once at ss at -40 °C and 1.71 V and at ff at 105 °C and 1.71 V, where process and temperature pull against each other. It ran once on the schematic of commit 130d5a3, outside CI, with these results. Every check held except the band overlap at ff hot, which fell just short of the 0.25 that the corners hold. The loop was not run at the crossings.
