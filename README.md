@@ -17,7 +17,7 @@ gatherclock is an integer-N bang-bang digital PLL for the PHY of a wide memory i
 
 ## Results
 
-The table below gives every row of the specification and of the project's own, at each corner, from one sign-off run. Each row's description says where its figure comes from: the schematic (ngspice on the hand-written transistor netlists with junction areas and estimated wire loads, since no block is drawn yet), the transistor loop, or the C++ loop model. The loop runs are noiseless, so their jitter is deterministic jitter only. Random jitter and the loop bandwidth come from the model, with the ring's noise estimated from its simulated edge sensitivities and device noise, and are estimates. The table is written by `scripts/results_table.py` from the run's `spec/values.csv`, and a cell reads "no figure" where that run printed none (the loop prints jitter, spur, duty and power only once it has locked by the bench's criterion).
+The table below gives every row of the specification and of the project's own, at each corner, from one sign-off run. Each row's description says where its figure comes from: the extracted layout (the DCO core as drawn, with its extracted capacitance, and the other blocks as hand-written transistor netlists with junction areas and estimated wire loads), the schematic (a block bench that holds no DCO core), the transistor loop, or the C++ loop model. The loop runs are noiseless, so their jitter is deterministic jitter only. Random jitter and the loop bandwidth come from the model, with the ring's noise estimated from its simulated edge sensitivities and device noise, and are estimates. The table is written by `scripts/results_table.py` from the run's `spec/values.csv`, and a cell reads "no figure" where that run printed none (the loop prints jitter, spur, duty and power only once it has locked by the bench's criterion).
 
 <!-- results: written by scripts/results_table.py from a sign-off run; do not edit by hand -->
 
