@@ -15,6 +15,7 @@ from collections import defaultdict
 from pathlib import Path
 
 COMMAND = re.compile(r"(?m)^cpu_minutes = ([0-9.]+)\s*$")
+SAMPLE = re.compile(r"_sample_\d+$")
 DECK = re.compile(r"(?m)^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$")
 
 
@@ -49,13 +50,21 @@ def main():
     corners = []
     for config, fault, bench, corner, folder in runs(arguments.folder):
         row = (config, fault, bench)
-        table[row][corner] = minutes(folder)
+        # Mismatch samples of a deck bench add up under their corner
+        corner = SAMPLE.sub("", corner)
+        value = minutes(folder)
+        if corner in table[row]:
+            known = table[row][corner]
+            value = None if known is None or value is None else known + value
+        table[row][corner] = value
         if corner not in corners:
             corners.append(corner)
     if not table:
         print(f"cpu_table: no bench runs under {arguments.folder}", file=sys.stderr)
         return 1
 
+    order = {corner: rank for rank, corner in enumerate(("tt", "ss", "ff"))}
+    corners.sort(key=lambda corner: (order.get(corner, len(order)), corner))
     width = max(len(" ".join(filter(None, (config, f"fault {fault}" if fault else "", bench))))
                 for config, fault, bench in table)
     print(f"{'bench':<{width}} " + " ".join(f"{corner:>8}" for corner in corners) + f" {'all':>8}")

@@ -36,14 +36,15 @@ check("loop reads 12.5 at tt and 20.3 at ss", loop[2:5] == ["12.5", "20.3", "32.
 # Deck benches sum their logs' seconds as minutes
 buffer = next(line for line in lines if line.startswith("gatherclock buffer")).split()
 check("two decks of 60 s and 30 s read 1.5 minutes", buffer[2] == "1.5", out)
+check("two samples of 60 s and 90 s read 2.5 minutes under ss", buffer[3] == "2.5" and len(header) == 4, out)
 
 # Faults are listed apart, and the total takes them
 fault = next((line for line in lines if "fault prop_cell_steering model" in line), "")
 check("the fault's run is listed", fault.split()[-1:] == ["3.0"], out)
 total = next(line for line in lines if line.startswith("benches in all")).split()
-check("the benches add to 37.3", total[-1] == "37.3", out)
+check("the benches add to 39.8", total[-1] == "39.8", out)
 rest = next(line for line in lines if line.startswith("outside the benches")).split()
-check("50 minutes leave 12.7 outside the benches", rest[3] == "12.7", out)
+check("50 minutes leave 10.2 outside the benches", rest[3] == "10.2", out)
 
 # A run without a figure fails and is named
 code, out, err = table("missing")
