@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Band drift bench"""
 
+import os
 import pathlib
 import sys
 import time
@@ -44,6 +45,9 @@ def window_mhz(corner, wave, start, stop):
 
 
 def main():
+    # Yield the cores to the loop bench, which runs longest, when both are running
+    os.nice(10)
+
     corner = dcocodes.settings()
     started = time.time()
     cpu_start = dcocodes.cpu_seconds()

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Carry kick bench"""
 
+import os
 import pathlib
 import sys
 import time
@@ -41,6 +42,9 @@ def write_step(corner, tag, before, after):
 
 
 def main():
+    # Yield the cores to the loop bench, which runs longest, when both are running
+    os.nice(10)
+
     corner = dcocodes.settings()
     started = time.time()
     cpu_start = dcocodes.cpu_seconds()

@@ -16,6 +16,9 @@ JOBS = int(os.environ.get("DCO_TUNE_JOBS", "2"))
 
 
 def main():
+    # Yield the cores to the loop bench, which runs longest, when both are running
+    os.nice(10)
+
     settings = dcobench.environment()
     folder = settings["folder"]
     corner = settings["corner"]

@@ -2,6 +2,7 @@
 """Time step convergence bench"""
 
 import math
+import os
 import pathlib
 import sys
 import time
@@ -47,6 +48,9 @@ def wander_ps(corner, wave, periods):
 
 
 def main():
+    # Yield the cores to the loop bench, which runs longest, when both are running
+    os.nice(10)
+
     corner = dcocodes.settings()
     started = time.time()
     cpu_start = dcocodes.cpu_seconds()
