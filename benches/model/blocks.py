@@ -362,7 +362,8 @@ def write_parameters(path, corner, figures, in_place=None):
     kick = max(figures["carry_kicks_s"], key=abs)
     lines = [
         f"# Loop model parameters at {corner.name}, written by benches/model/run.py from block",
-        "# simulations of the schematic at this corner. Oscillator points are the DCO bench's,",
+        "# simulations at this corner of the netlists that the sign-off run gives each cell (the drawn",
+        "# DCO core as extracted). Oscillator points are the DCO bench's,",
         f"# scaled by {figures['ratio']:.5f}, the top level's frequency with the reference running over the",
         f"# DCO bench's at band {figures['band']} code 128.",
     ]
