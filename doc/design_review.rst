@@ -211,12 +211,12 @@ The landing that built the C++ loop model, the full logic, the flow and the two-
    * - G2
      - The transistor window started at the dither's first state and read DJ low, 17.9 to 26.2 ps against the model's long-run 12.4 to 29.7 ps.
      - high
-     - The model searches starts within two tracking Ki steps and a picosecond of the lock point for the worst DJ in the window's held cycles, and the window starts there; the loop bench prints the model's long-run DJ beside the window's. At the chosen gains the lag does not set the DJ: cutting it from 5.0, 6.3 and 3.9 ns to 0.3 ns in the model moved ``dj_model_pp_ps`` from 5.7, 5.0 and 13.1 ps to 6.7, 6.1 and 13.4 ps, so the circuit keeps its two poles.
+     - The model searches starts within two tracking Ki steps and a picosecond of the lock point for the worst DJ in the window's held cycles, and the window starts there; the loop bench prints the model's long-run DJ beside the window's. At the chosen gains the lag does not set the DJ: on the schematic, cutting it from 5.0, 6.3 and 3.9 ns to 0.3 ns in the model moved ``dj_model_pp_ps`` from 5.7, 5.0 and 13.1 ps to 6.7, 6.1 and 13.4 ps at tt, ss and ff, and on the extracted core (the model bench's parameter files of the ``signoff run`` of d2e28ff) cutting 7.4, 9.6 and 6.2 ns to 0.3 ns moved it from 9.0, 3.6 and 11.0 ps to 9.4, 4.8 and 13.4 ps, so the circuit keeps its two poles.
      - The loop bench at every corner (``dj_pp_ps``, ``model_dj_long_pp_ps``) and ``gcmodel noise`` on the model bench's parameter files.
    * - G3
      - The proportional step was about ten times what 2 MHz needs, so the loop lived in its limit cycle; the run-length lock rules never locked or never held with small gains and noise.
      - high
-     - Tracking weight (``prop_w``, eighths of an LSB from four cells of ⅛ to 1 LSB) and Ki (``ki_track``, 1/32 to 1/256 LSB) are CONTROL fields. Tracking gears start at 1 LSB and Ki 1/32 LSB and halve both, each once it dithers, down to the programmed gains, handing each change of the weight's mean to the integral. Lock needs 4 sign changes in the last gear's 64 decisions and the count check; loss of lock is two cycle slips of ``fb``. The gain table in the README picks an eighth and 1/256 LSB, the reset values: 2.08, 1.11 and 2.02 MHz in the model, DJ 5.7, 5.0 and 13.1 ps, relock within 6.8 µs, and no loss of lock in a million noisy cycles.
+     - Tracking weight (``prop_w``, eighths of an LSB from four cells of ⅛ to 1 LSB) and Ki (``ki_track``, 1/32 to 1/256 LSB) are CONTROL fields. Tracking gears start at 1 LSB and Ki 1/32 LSB and halve both, each once it dithers, down to the programmed gains, handing each change of the weight's mean to the integral. Lock needs 4 sign changes in the last gear's 64 decisions and the count check; loss of lock is two cycle slips of ``fb``. The gain table in the README picks an eighth and 1/256 LSB, the reset values. On the extracted core (``signoff run`` of d2e28ff, outside CI) the model reads 1.71, 1.14 and 3.27 MHz at tt, ss and ff, DJ 9.0, 3.6 and 11.0 ps, relock within 6.4 µs, and no loss of lock in a million noisy cycles; on the schematic the same point read 2.08, 1.11 and 2.02 MHz.
      - The gain table (``make gains``), rows ``false_lock_losses`` and ``loss_found``, the ``logic`` bench's rule cases, and the transistor loop at tt, ss and ff with the chosen gains.
    * - G4
      - ``agreement_pct`` replayed the transistor decisions up to the step and compared only the recovery, so a model with twice the lag passed.
