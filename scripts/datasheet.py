@@ -102,7 +102,7 @@ A write of the presets and COMMAND.``load`` with ``en`` high skips the bias wait
 Figures
 -------
 
-Each figure gives its corner (tt: 1.8 V, 27 °C, N = 19; ss: 1.71 V, 105 °C, N = 19; ff: 1.89 V, -40 °C, N = 13) and where it comes from: the C++ loop model, the schematic or the transistor loop on it, or the extracted layout. Random jitter and bandwidth are estimates from the ring's simulated sensitivities and device noise; jitter read from a noiseless run is deterministic jitter only.
+Each figure gives its corner (tt: 1.8 V, 27 °C, N = 19; ss: 1.71 V, 105 °C, N = 19; ff: 1.89 V, -40 °C, N = 13) and where it comes from: the C++ loop model, the transistor loop, the extracted layout (the DCO core as drawn) or the schematic. Random jitter and bandwidth are estimates from the ring's simulated sensitivities and device noise; jitter read from a noiseless run is deterministic jitter only.
 
 """
 
@@ -112,7 +112,7 @@ Plots
 
 .. image:: img/dco_tuning.png
 
-DCO tuning curves at tt, ss and ff: every band at codes 0, 128 and 255, from the DCO bench.
+DCO tuning curves at tt, ss and ff: every band from code 0 to 255, from the DCO bench on the extracted core.
 
 .. image:: img/lock_transient.png
 
@@ -130,13 +130,12 @@ The drawn DCO core.
 
 def source(row, netlists):
     about = row.get("about", "")
+    drawn = "extracted" in about or "extracted" in netlists
     if "(model" in about:
         return "model"
-    if "extracted layout" in about or "extracted" in netlists:
-        return "extracted layout"
-    if "transistors, loop run" in about or "loop run" in about:
-        return "transistor loop"
-    return "schematic"
+    if "loop run" in about:
+        return "transistor loop, extracted DCO core" if drawn else "transistor loop, schematic"
+    return "extracted layout" if drawn else "schematic"
 
 
 def figures_table(configs, runs):
