@@ -15,7 +15,8 @@ F_REF = 62.5e6
 STEPS_PER_CYCLE = 50
 CODE_EDGE = 100e-12
 
-# Bands that the loop bench presets for each corner's target (N times 62.5 MHz)
+# Bands that the loop bench preset on the schematic for each corner's target (N times 62.5 MHz). The
+# drawn core runs slower, and the loop bench now presets bands 45, 53 and 14.
 PRESET_BANDS = {"tt": 42, "ss": 50, "ff": 9}
 
 SUPPLIES = """\

@@ -28,7 +28,8 @@ def write_run(corner, steps, periods):
     wave = corner["folder"] / f"steps_{steps}.txt"
     if wave.exists():
         wave.unlink()
-    stop = SETTLE + max(FREQUENCY_WINDOW, (periods + 1) * corner["ndiv"] / corner["target"])
+    # The held band may run up to a fifth below the target, so the run is long enough for that too
+    stop = SETTLE + max(FREQUENCY_WINDOW, (periods + 1) * corner["ndiv"] / (0.8 * corner["target"]))
     body = "\n".join([dcocodes.drivers(dcobench.levels(band, FINE)), "", dcocodes.CORE])
     path = corner["folder"] / f"steps_{steps}.sp"
     path.write_text(dcocodes.deck(f"Held codes, band {band}, fine {FINE}, {steps} steps a cycle", corner, body,
@@ -42,6 +43,7 @@ def wander_ps(corner, wave, periods):
     edges = [float(value) for value in rises][::corner["ndiv"]]
     if len(edges) < periods + 1:
         raise RuntimeError(f"{wave.name}: {len(edges) - 1} divided periods, {periods} needed")
+    edges = edges[:periods + 1]
     lengths = [later - earlier for earlier, later in zip(edges, edges[1:])]
     mean = sum(lengths) / len(lengths)
     return math.sqrt(sum((length - mean) ** 2 for length in lengths) / len(lengths)) * 1e12
