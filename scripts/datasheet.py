@@ -174,15 +174,7 @@ def main():
     parser.add_argument("--out", type=Path, default=Path("doc/datasheet.rst"))
     arguments = parser.parse_args()
 
-    configs, runs = [], []
-    for pair in arguments.pairs:
-        if "=" not in pair:
-            sys.exit(f"datasheet: expected CONFIG=RUN, got {pair!r}")
-        config, run = (Path(part) for part in pair.split("=", 1))
-        if not config.is_file():
-            sys.exit(f"datasheet: {config} is missing")
-        configs.append(config)
-        runs.append(run)
+    configs, runs = results_table.split_pairs(arguments.pairs, "datasheet")
     text = INTRODUCTION.format(run=f"Run: {arguments.label}.") + figures_table(configs, runs) + PLOTS
     arguments.out.write_text(text)
     print(f"datasheet: wrote {arguments.out} from {', '.join(map(str, runs))}")

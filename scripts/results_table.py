@@ -82,6 +82,20 @@ def table(configs, runs, label):
     return "\n".join([BEGIN, "", f"Run: {label}.", ""] + lines + ["", END])
 
 
+def split_pairs(pairs, tool):
+    # Each CONFIG=RUN argument as a configuration that exists and its run folder
+    configs, runs = [], []
+    for pair in pairs:
+        if "=" not in pair:
+            sys.exit(f"{tool}: expected CONFIG=RUN, got {pair!r}")
+        config, run = (Path(part) for part in pair.split("=", 1))
+        if not config.is_file():
+            sys.exit(f"{tool}: {config} is missing")
+        configs.append(config)
+        runs.append(run)
+    return configs, runs
+
+
 def main():
     parser = argparse.ArgumentParser(description="Write the README results table from a sign-off run")
     parser.add_argument("pairs", nargs="+", metavar="CONFIG=RUN",
@@ -91,15 +105,7 @@ def main():
     parser.add_argument("--readme", type=Path, default=Path("README.md"))
     arguments = parser.parse_args()
 
-    configs, runs = [], []
-    for pair in arguments.pairs:
-        if "=" not in pair:
-            sys.exit(f"results_table: expected CONFIG=RUN, got {pair!r}")
-        config, run = (Path(part) for part in pair.split("=", 1))
-        if not config.is_file():
-            sys.exit(f"results_table: {config} is missing")
-        configs.append(config)
-        runs.append(run)
+    configs, runs = split_pairs(arguments.pairs, "results_table")
     text = arguments.readme.read_text()
     if BEGIN not in text or END not in text:
         sys.exit(f"results_table: {arguments.readme} has no results markers")
