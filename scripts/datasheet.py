@@ -2,7 +2,7 @@
 # Datasheet from a sign-off run
 
 import argparse
-import csv
+import tomllib
 import sys
 from pathlib import Path
 
@@ -128,14 +128,33 @@ The drawn DCO core.
 """
 
 
-def source(row, netlists):
+def source(row, drawn):
+    # Every transistor row of the specification holds the DCO core, which is drawn once the configuration
+    # gives its extraction; the project's own rows say in their text what they hold
     about = row.get("about", "")
-    drawn = "extracted" in about or "extracted" in netlists
+    bench = row.get("figure", "").split(".")[0]
+    if bench in ("logic", "reset"):
+        return "RTL"
+    if bench == "flow":
+        return "routed logic"
+    if about.startswith("model against"):
+        return "model against the transistor loop, extracted DCO core" if drawn else "model against the transistor loop"
     if "(model" in about:
         return "model"
     if "loop run" in about:
         return "transistor loop, extracted DCO core" if drawn else "transistor loop, schematic"
-    return "extracted layout" if drawn else "schematic"
+    if "extracted" in about or ("(transistors" in about and drawn):
+        return "extracted layout"
+    return "schematic"
+
+
+def drawn_cells(config):
+    # Cells that the configuration simulates from an extraction
+    data = tomllib.loads(config.read_text())
+    cells = [cell["name"] for cell in data.get("cell", []) if "extracted" in cell]
+    if "layout" in data.get("library", {}):
+        cells += data["library"].get("cells", [])
+    return cells
 
 
 def figures_table(configs, runs):
@@ -143,28 +162,19 @@ def figures_table(configs, runs):
              "   * - Figure", "     - What it is", "     - tt", "     - ss", "     - ff", "     - Limit"]
     for config, run in zip(configs, runs):
         values = results_table.values_of(run)
-        netlists = netlists_of(run)
+        drawn = bool(drawn_cells(config))
         for row in results_table.rows_of(config):
             found = values.get(row["name"], {})
             judged = row.get("corners", CORNERS)
             cells = [results_table.cell(found.get(corner, []), row.get("unit", "")) if corner in judged else "-"
                      for corner in CORNERS]
             about = row.get("about", "")
-            lines += [f"   * - ``{row['name']}``", f"     - {about}; {source(row, netlists.get(row['name'], ''))}"]
+            lines += [f"   * - ``{row['name']}``", f"     - {about}; {source(row, drawn)}"]
             lines += [f"     - {text}" for text in cells]
             lines.append(f"     - {results_table.limit(row) or 'printed'}")
     return "\n".join(lines) + "\n"
 
 
-def netlists_of(run):
-    # The netlist column of each row, where the run gives one
-    found = {}
-    path = run / "spec" / "values.csv"
-    with path.open(newline="") as handle:
-        for record in csv.DictReader(handle):
-            found.setdefault(record["row"], "")
-            found[record["row"]] += " " + record.get("netlist", "")
-    return found
 
 
 def main():
