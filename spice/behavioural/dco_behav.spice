@@ -1,52 +1,81 @@
 * Behavioural DCO
 
-* Fitted to dco_tune at tt, band 32 (benches/dco_tune/fit_behav.py prints these lines
-* for any corner and band). Bands other than band_fit follow linear cap steps through
-* cap_step, which is only a rough guide; close a loop inside band_fit.
+* The deck defines dco_band_hz(code), the fitted curve of the loop's band at its corner. The
+* bands are not modelled, and the bench checks that the band code stays at band_fit.
 .subckt dco_behav en iref_dco iref_dac band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd vss
-+ f128=9.1844e+08 k_lsb=4.2649e+05 tau=3.67e-09 band_fit=32 cap_step=0.05815 edge=40e-12 drive=200
++ phase band_code band_fit=32 cell0=0 cell1=0 cell2=0 cell3=0 lag=5n
 
-* reference loads
-* Each stands for the diode-connected PMOS that the bias output works into.
-Rref_dco iref_dco vdd 8k
-Rref_dac iref_dac vdd 50k
+* reference diodes of the core, the bias generator's loads
+XREF iref_dco iref_dco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDACREF iref_dac iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=174 m=174 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* gates that the core mirrors from them: 40 um2 of main mirror, 567 um2 of DAC, cell and dump units
+Cg_iref_dco iref_dco vss 330f
+Cg_iref_dac iref_dac vss 4.7p
 
-* input decode
-Bband band 0 V = (v(band0,vss) > 0.5*v(vdd,vss) ? 1 : 0) + 2*(v(band1,vss) > 0.5*v(vdd,vss) ? 1 : 0)
-+ + 4*(v(band2,vss) > 0.5*v(vdd,vss) ? 1 : 0) + 8*(v(band3,vss) > 0.5*v(vdd,vss) ? 1 : 0)
-+ + 16*(v(band4,vss) > 0.5*v(vdd,vss) ? 1 : 0) + 32*(v(band5,vss) > 0.5*v(vdd,vss) ? 1 : 0)
-Bfine fine 0 V = (v(fine0,vss) > 0.5*v(vdd,vss) ? 1 : 0) + 2*(v(fine1,vss) > 0.5*v(vdd,vss) ? 1 : 0)
-+ + 4*(v(fine2,vss) > 0.5*v(vdd,vss) ? 1 : 0) + 8*(v(fine3,vss) > 0.5*v(vdd,vss) ? 1 : 0)
-+ + 16*(v(fine4,vss) > 0.5*v(vdd,vss) ? 1 : 0) + 32*(v(fine5,vss) > 0.5*v(vdd,vss) ? 1 : 0)
-+ + 64*(v(fine6,vss) > 0.5*v(vdd,vss) ? 1 : 0) + 128*(v(fine7,vss) > 0.5*v(vdd,vss) ? 1 : 0)
-Bprop prop 0 V = (v(prop_up,vss) > 0.5*v(vdd,vss) ? 1 : 0)
-+ * (0.125*(v(prop_w0,vss) > 0.5*v(vdd,vss) ? 1 : 0) + 0.25*(v(prop_w1,vss) > 0.5*v(vdd,vss) ? 1 : 0)
-+ + 0.5*(v(prop_w2,vss) > 0.5*v(vdd,vss) ? 1 : 0) + (v(prop_w3,vss) > 0.5*v(vdd,vss) ? 1 : 0))
-Brun run 0 V = (v(en,vss) > 0.5*v(vdd,vss) ? 1 : 0)
+* code inputs
+* Each line carries the gates that it drives in the core: a select inverter and three
+* changeover switches a band bit, a bit inverter a fine bit, and the steering gates of the
+* proportional cells.
+Cg_band0 band0 vss 3.2f
+Cg_band1 band1 vss 3.2f
+Cg_band2 band2 vss 3.2f
+Cg_band3 band3 vss 3.2f
+Cg_band4 band4 vss 3.2f
+Cg_band5 band5 vss 3.2f
+Cg_fine0 fine0 vss 1.6f
+Cg_fine1 fine1 vss 1.6f
+Cg_fine2 fine2 vss 1.6f
+Cg_fine3 fine3 vss 1.6f
+Cg_fine4 fine4 vss 1.6f
+Cg_fine5 fine5 vss 1.6f
+Cg_fine6 fine6 vss 1.6f
+Cg_fine7 fine7 vss 1.6f
+Cg_prop_w0 prop_w0 vss 2.8f
+Cg_prop_w1 prop_w1 vss 2.8f
+Cg_prop_w2 prop_w2 vss 2.8f
+Cg_prop_w3 prop_w3 vss 2.8f
+Cg_prop_up prop_up vss 6.5f
+Cg_en en vss 3f
 
-* target frequency in GHz
-Btarget target 0 V = v(run) * (f128 * (1 + cap_step*(63 - band_fit)) / (1 + cap_step*(63 - v(band)))
-+ + (v(fine) - 128 + v(prop)) * k_lsb) * 1e-9
+* decode
+* A settled code line sits on a rail, so a linear decode reads it exactly, and cheaply.
+Bband band_code vss V = (v(band0,vss) + 2*v(band1,vss) + 4*v(band2,vss) + 8*v(band3,vss)
++ + 16*v(band4,vss) + 32*v(band5,vss)) / v(vdd,vss)
+Bfine fine_code vss V = (v(fine0,vss) + 2*v(fine1,vss) + 4*v(fine2,vss) + 8*v(fine3,vss)
++ + 16*v(fine4,vss) + 32*v(fine5,vss) + 64*v(fine6,vss) + 128*v(fine7,vss)) / v(vdd,vss)
+Bprop prop_hz vss V = v(prop_up,vss) * (cell0*v(prop_w0,vss) + cell1*v(prop_w1,vss) + cell2*v(prop_w2,vss)
++ + cell3*v(prop_w3,vss)) / (v(vdd,vss) * v(vdd,vss))
 
-* code filter lag
-* Preset freq_ghz with .ic (in GHz) where the transistor core would have vctrl preset.
+* frequency in GHz, through the code path's first-order lag
+Btarget target vss V = v(en,vss) / v(vdd,vss) * (dco_band_hz(v(fine_code,vss)) + v(prop_hz,vss)) * 1e-9
 Rlag target freq_ghz 1k
-Clag freq_ghz 0 {tau/1k}
+Clag freq_ghz vss {lag/1k}
 
 * phase in cycles
-* The integrator starts at t = 0, so the operating point leaves the phase at zero.
-Bphase 0 phase I = v(freq_ghz) * 1e9 * (time > 0 ? 1 : 0)
-Cphase phase 0 1
-Rphase phase 0 1e12
+* The integrator starts after the operating point, which would otherwise charge it through its leak.
+Bphase vss phase I = v(freq_ghz,vss) * 1e9 * (time > 0 ? 1 : 0)
+Cphase phase vss 1
+Rphase phase vss 1e12
 
-* tap outputs
-* Taps sit a third of a cycle apart, as the nodes of a three-stage ring do.
-Bck0 ck0_drive vss V = 0.5*v(vdd,vss)*(1 + tanh(0.22/(edge*max(v(freq_ghz),0.01)*1e9) * sin(6.2831853*v(phase))))
-Bck1 ck1_drive vss V = 0.5*v(vdd,vss)*(1 + tanh(0.22/(edge*max(v(freq_ghz),0.01)*1e9) * sin(6.2831853*(v(phase) + 1/3))))
-Bck2 ck2_drive vss V = 0.5*v(vdd,vss)*(1 + tanh(0.22/(edge*max(v(freq_ghz),0.01)*1e9) * sin(6.2831853*(v(phase) + 2/3))))
-Rck0 ck0_drive ck0 {drive}
-Rck1 ck1_drive ck1 {drive}
-Rck2 ck2_drive ck2 {drive}
+* ring nodes
+* Each node falls through mid-rail as its phase passes a whole cycle, a third of a cycle from the
+* next as in a three-stage ring. The starved stages hold their nodes about 0.3 V inside the rails,
+* which a sine over 60 % of the rail follows, and the tap inverters then give the core's tap edges
+* (ck1 rises in about 120 ps at tt).
+Bnode0 node0 vss V = v(vdd,vss) * (0.5 - 0.3*sin(6.2831853*v(phase,vss)))
+Bnode1 node1 vss V = v(vdd,vss) * (0.5 - 0.3*sin(6.2831853*(v(phase,vss) + 1/3)))
+Bnode2 node2 vss V = v(vdd,vss) * (0.5 - 0.3*sin(6.2831853*(v(phase,vss) + 2/3)))
+
+* tap inverters of the core, into the taps' own loads
+XTAP0N ck0 node0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTAP0P ck0 node0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTAP1N ck1 node1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTAP1P ck1 node1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTAP2N ck2 node2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTAP2P ck2 node2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Cw_ck0 ck0 vss 3f
+Cw_ck1 ck1 vss 3f
+Cw_ck2 ck2 vss 3f
 
 .ends dco_behav
