@@ -7,26 +7,26 @@ import resource
 import subprocess
 import sys
 import time
+from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path.cwd()
 F_REF = 62.5e6
 T_REF = 1.0 / F_REF
 PHASE_ERROR = 300e-12
-CYCLES = 180
-HELD = 64
-RUN_LIMIT = 6
-DRIFT_LIMIT_PS = 25.0
 PRESET_GEAR = 3
+HELD = 64
+# From gear 3 and a 300 ps phase error the model raises locked within 150 to 250 cycles at every
+# corner, so a loop that has not locked by cycle 400, 1.6 times the slowest, has failed.
+LOCK_LIMIT = 400
+# The logic locks on 4 sign changes in 64 decisions, which runs of at most 15 always give
+RUN_LIMIT = 15
+DRIFT_LIMIT_PS = 25.0
 STEPS_PER_DCO_CYCLE = 50
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 GCMEASURE = ROOT / "build/cmake/measure/gcmeasure"
 COSIM = ROOT / "benches/cosim/gc_logic_cosim.spice"
-
-# Behavioural settling run: divider delays fitted on the divider bench, in ps (rise, fall)
-DIVIDER_FIT_PS = {"tt": (558, 558), "ss": (759, 756), "ff": (417, 428)}
-DCO_LAG_S = 3.67e-9
-behavioural = None
+BEHAVIOURAL = ROOT / "spice/behavioural"
 
 
 def fail(message):
@@ -60,6 +60,21 @@ def run_ngspice(deck_path, log_path):
     return reversals
 
 
+def time_points(log_path):
+    """Time points, Newton iterations and load time from the run's rusage report"""
+    log = Path(log_path).read_text(errors="replace")
+    figures = {}
+    for key, pattern in (("accepted", r"Accepted timepoints = (\d+)"), ("rejected", r"Rejected timepoints = (\d+)"),
+                         ("iterations", r"Total iterations = (\d+)"),
+                         ("load_s", r"Transient load time = ([-+0-9.eE]+)"),
+                         ("analysis_s", r"Transient analysis time = ([-+0-9.eE]+)")):
+        match = re.search(pattern, log)
+        if not match:
+            fail(f"{log_path} gives no rusage line for {key}")
+        figures[key] = float(match.group(1))
+    return figures
+
+
 def measure(command, *arguments):
     result = subprocess.run([str(GCMEASURE), command, *map(str, arguments)], capture_output=True, text=True)
     if result.returncode != 0:
@@ -89,6 +104,9 @@ class Corner:
 
 # Deck pieces
 
+Top = namedtuple("Top", "path start")
+
+
 def deck_head(corner, title, top=None):
     return f"""{title}
 .include {corner.header}
@@ -111,7 +129,7 @@ def static_driver(name, net, level, corner):
     return f"Xtie_{name} 0 0 vdd vdd {tie} sky130_fd_sc_hd__conb_1\n"
 
 
-def start_state(corner, vctrl=None):
+def start_state(corner, vctrl=None, top=None):
     # Hold two ring nodes apart in the operating point, so the ring starts at once, and set the
     # divider's flops, whose operating point is otherwise metastable. The start is then the
     # same in every deck, which the alignment of the reference to the feedback edge relies on.
@@ -119,8 +137,8 @@ def start_state(corner, vctrl=None):
     nodes = {"xpll.xdco.node0": "0", "xpll.xdco.node1": high,
              "xpll.xdiv.q1": "0", "xpll.xdiv.q2_b": high, "xpll.xdiv.q3": "0",
              "xpll.xdiv.k0": "0", "xpll.xdiv.k0_b": high, "xpll.xdiv.k1": "0", "xpll.xdiv.k1_b": high}
-    if behavioural:
-        nodes = {"xpll.xdco.freq_ghz": f"{behavioural['frequency'] * 1e-9:.6f}"}
+    if top is not None:
+        nodes = top.start
     elif vctrl is not None:
         nodes["xpll.xdco.vctrl"] = f"{vctrl:.5f}"
     return "".join(f".ic v({node})={value}\n" for node, value in nodes.items())
@@ -133,7 +151,9 @@ def pll_instance():
             "Cload out 0 50f\n")
 
 
-def control(corner, stop, vectors, data_name, step):
+def control(corner, stop, vectors, data_name, step, until=None):
+    # until stops the run early on a condition of the saved vectors
+    stop_when = f"stop when {until}\n" if until else ""
     return f"""
 .save {' '.join(vectors)}
 .options method=trap bypass=0 xtrtol=7
@@ -142,7 +162,8 @@ def control(corner, stop, vectors, data_name, step):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-run
+{stop_when}run
+rusage all
 wrdata {data_name} {' '.join(vectors)}
 .endc
 .end
@@ -186,6 +207,22 @@ def last_value(path, column):
     if last is None:
         fail(f"{path} holds no samples")
     return float(last[1 + column])
+
+
+def column_range(path, column, start):
+    # Lowest and highest value of one vector from a time on, in a single-scale wrdata file
+    low = high = None
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields or not re.match(r"^[-+0-9.eE]+$", fields[0]) or float(fields[0]) < start:
+                continue
+            value = float(fields[1 + column])
+            low = value if low is None else min(low, value)
+            high = value if high is None else max(high, value)
+    if low is None:
+        fail(f"{path} holds no samples after {start:.3g} s")
+    return low, high
 
 
 def choose_band(corner):
@@ -298,75 +335,131 @@ def logic_instance():
     return "\n".join(lines) + "\n"
 
 
-def behavioural_top(corner, band, fine, slope, frequency):
-    # Write pll_top with the behavioural DCO and divider, fitted to this corner and band.
-    rise, fall = DIVIDER_FIT_PS[corner.name]
-    f128 = frequency + (128 - fine) * slope
+def behavioural_top(corner, band, points, cells, lag, delay, duty, preset_hz):
+    """pll_top with the behavioural DCO and divider: the band's curve as (code, Hz) points, the
+    proportional cells' steps, the code lag, and the divider's delay in seconds and duty"""
+    curve = ", ".join(f"{code}, {hertz:.9e}" for code, hertz in sorted(points.items()))
     text = (ROOT / "spice/pll_top.spice").read_text()
-    text = text.replace("+ prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd vss dco_core",
-                        "+ prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd vss dco_behav\n"
-                        f"+ f128={f128:.6e} k_lsb={slope:.5e} tau={DCO_LAG_S:.3e} band_fit={band}")
-    text = text.replace("Xdiv ck1 msel s0 s1 fb vdd vss divider",
-                        f"Xdiv ck1 msel s0 s1 fb vdd vss divider_behav fb_rise_delay={rise}p "
-                        f"fb_fall_delay={fall}p level={corner.vdd}")
-    if "dco_behav" not in text or "divider_behav" not in text:
+    core = "+ prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd vss dco_core"
+    divider = "Xdiv ck1 msel s0 s1 fb vdd vss divider"
+    if text.count(core) != 1 or text.count(divider + "\n") != 1:
         fail("pll_top no longer has the DCO and divider lines that the behavioural run replaces")
+    text = text.replace(core, core.replace("dco_core", "phase band_code dco_behav") + "\n"
+                        + f"+ band_fit={band} " + " ".join(f"cell{k}={step:.6e}" for k, step in enumerate(cells))
+                        + f" lag={lag:.6e}")
+    text = text.replace(divider + "\n", f"Xdiv ck1 msel s0 s1 fb vdd vss phase divider_behav "
+                        f"delay={delay * corner.target:.6f} duty={duty:.6f}\n")
     path = corner.directory / "pll_top_behavioural.spice"
-    path.write_text(f".include {ROOT / 'spice/behavioural/dco_behav.spice'}\n"
-                    f".include {ROOT / 'spice/behavioural/divider_behav.spice'}\n" + text)
-    return path, f128 + (fine - 128) * slope
+    path.write_text(f"* gatherclock top level with the behavioural DCO and divider, written by benches/loop/run.py\n"
+                    f".func dco_band_hz(code) {{pwl(code, {curve})}}\n"
+                    f".include {BEHAVIOURAL / 'dco_behav.spice'}\n"
+                    f".include {BEHAVIOURAL / 'divider_behav.spice'}\n" + text)
+    return Top(path, {"xpll.xdco.freq_ghz": f"{preset_hz * 1e-9:.9f}"})
 
 
-def loop_deck(corner, band, fine, vctrl, pulses, stop, tag, vectors, extra="", integral=None, gear=PRESET_GEAR):
-    top = behavioural["top"] if behavioural else None
-    deck = deck_head(corner, f"closed loop at {corner.name}", top)
+def loop_deck(corner, band, fine, vctrl, pulses, stop, tag, vectors, extra="", integral=None, gear=PRESET_GEAR,
+              top=None, until=None):
+    deck = deck_head(corner, f"closed loop at {corner.name}", top.path if top else None)
     deck += COSIM.read_text().replace("$ROOT", str(ROOT)) + "\n"
     deck += reference_source(pulses, corner, stop)
     deck += logic_inputs(corner, band, fine, fine << 10 if integral is None else integral, gear)
     deck += logic_instance()
     deck += static_driver("en", "en", 1, corner)
     deck += pll_instance()
-    deck += start_state(corner, vctrl)
+    deck += start_state(corner, vctrl, top)
     deck += extra
-    # The behavioural divider passes its input edge at the first time point past the threshold,
-    # so its run holds the step at 5 ps, which bounds that timing error.
-    step = 5e-12 if behavioural else 1.0 / (corner.target * STEPS_PER_DCO_CYCLE)
-    deck += control(corner, stop, vectors, f"{tag}.dat", step)
+    step = 1.0 / (corner.target * STEPS_PER_DCO_CYCLE)
+    deck += control(corner, stop, vectors, f"{tag}.dat", step, until)
     path = corner.directory / f"{tag}.sp"
     path.write_text(deck)
     return path
 
 
-def prerun(corner, band, fine, vctrl, tag):
-    # Run the loop deck through its start-up burst alone, with the presets held, to find
-    # its settled frequency, the mirror node's level and where the feedback edges fall.
+def prerun(corner, band, fine, vctrl, tag, top=None):
+    # Run the loop deck through its start-up burst alone, with the presets held, to find its
+    # settled frequency, the mirror node's level, where the feedback edges fall and how late the
+    # reference pin follows its source.
     stop = PRESET_END + 3 * T_REF
-    control_node = "v(xpll.xdco.freq_ghz)" if behavioural else "v(xpll.xdco.vctrl)"
-    path = loop_deck(corner, band, fine, vctrl, BURST, stop, tag, ["v(out)", "v(fb)", control_node])
+    vectors = ["v(out)", "v(fb)", "v(ref)"] + ([] if top else ["v(xpll.xdco.vctrl)"])
+    path = loop_deck(corner, band, fine, vctrl, BURST, stop, tag, vectors, top=top)
     run_ngspice(path, corner.directory / f"{tag}.log")
     data = corner.directory / f"{tag}.dat"
     half = corner.vdd / 2
     frequency = measure("freq", data, "--col", 0, "--threshold", half, "--from", PRESET_END + 12e-9)["freq_mhz"] * 1e6
     edge = measure("edges", data, "--col", 1, "--threshold", half, "--from", PRESET_END + T_REF)["first_rise_s"]
-    print(f"loop:   in the loop deck, band {band} code {fine}: {frequency / 1e6:8.2f} MHz", flush=True)
-    return frequency, last_value(data, 2), edge
+    last_burst = BURST[-1][0]
+    ref_delay = measure("edges", data, "--col", 2, "--threshold", half,
+                        "--from", last_burst - 0.1e-9)["first_rise_s"] - last_burst
+    print(f"loop:   in the loop deck, band {band} code {fine}: {frequency / 1e6:8.3f} MHz", flush=True)
+    return frequency, None if top else last_value(data, 3), edge, ref_delay
 
 
 def refine_code(corner, band, fine, slope, vctrl):
     # Step the code by secant until the loop deck itself runs within half an LSB of the target.
     tried = {}
     for attempt in range(4):
-        frequency, vctrl_here, edge = prerun(corner, band, fine, vctrl, f"prerun_{attempt}")
-        tried[fine] = (frequency, vctrl_here, edge)
+        frequency, vctrl_here, edge, ref_delay = prerun(corner, band, fine, vctrl, f"prerun_{attempt}")
+        tried[fine] = (frequency, vctrl_here, edge, ref_delay)
         step = round((corner.target - frequency) / slope)
         if step == 0 or fine + step in tried:
             break
         fine = max(0, min(255, fine + step))
         vctrl = vctrl_here
     fine = min(tried, key=lambda code: abs(tried[code][0] - corner.target))
-    frequency, vctrl, edge = tried[fine]
+    frequency, vctrl, edge, ref_delay = tried[fine]
     print(f"loop: preset band {band}, code {fine}: {frequency / 1e6:.2f} MHz, vctrl {vctrl:.4f} V", flush=True)
-    return fine, vctrl, edge
+    return fine, vctrl, edge, ref_delay
+
+
+# Run from the presets to a held lock
+
+# The bench counts the reference cycles for which locked is high, and the run stops once they pass
+# the held cycles and the cycle after the rise, whose edges the figures read.
+LOCK_COUNTER = f"""
+* bench's count of the reference cycles with locked high
+Block_count 0 locked_cycles I = v(locked) / {{vdd}} / {T_REF:.6e}
+Clock_count locked_cycles 0 1
+Rlock_count locked_cycles 0 1e12
+"""
+
+
+def settle(corner, band, fine, vctrl, fb_edge, ref_delay, tag, vectors, top=None, offset=0.0):
+    """From the presets in gear Kp = 2 with the reference pin 300 ps late on the feedback edge,
+    less the detector's offset, until locked has held HELD cycles or LOCK_LIMIT cycles have passed
+    without a rise. vectors must hold v(clk_ref), v(early), v(locked) and v(fb) first."""
+    start = fb_edge + PHASE_ERROR - offset - ref_delay
+    cycles = LOCK_LIMIT + HELD + 2
+    pulses = BURST + [(start + k * T_REF, start + (k + 0.5) * T_REF) for k in range(cycles)]
+    stop = start + cycles * T_REF
+    path = loop_deck(corner, band, fine, vctrl, pulses, stop, tag, vectors + ["v(locked_cycles)"], LOCK_COUNTER,
+                     top=top, until=f"v(locked_cycles) > {HELD + 1.5}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    reversals = run_ngspice(path, corner.directory / f"{tag}.log")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime - usage.ru_utime - usage.ru_stime) / 60
+    points = time_points(corner.directory / f"{tag}.log")
+    print(f"loop: {points['accepted']:.0f} time points accepted and {points['rejected']:.0f} rejected, "
+          f"{points['iterations'] / max(points['accepted'], 1):.2f} Newton iterations a point, "
+          f"{1e3 * points['analysis_s'] / max(points['accepted'], 1):.2f} ms a point "
+          f"({100 * points['load_s'] / max(points['analysis_s'], 1e-9):.0f} % in device loads), "
+          f"{reversals} time reversals in the logic", flush=True)
+
+    # The rise of locked and the held cycles after it
+    data = corner.directory / f"{tag}.dat"
+    half = corner.vdd / 2
+    ever = measure("runs", data, "--clock-col", 0, "--col", 2, "--threshold", half, "--from", start - 0.25 * T_REF)
+    result = {"start": start, "data": data, "cpu": cpu, "reversals": reversals, "points": points,
+              "rise_cycle": None, "held": False, "window": None}
+    if ever["ones"]:
+        rise = measure("edges", data, "--col", 2, "--threshold", half, "--from", start - 0.25 * T_REF)["first_rise_s"]
+        cycle = int((rise - start) / T_REF)
+        first = start + (cycle + 1) * T_REF
+        window = ["--from", first - 0.25 * T_REF, "--to", first + (HELD - 0.25) * T_REF]
+        flag = measure("runs", data, "--clock-col", 0, "--col", 2, "--threshold", half, *window)
+        result.update(rise_cycle=cycle, window=window,
+                      held=cycle < LOCK_LIMIT and flag["samples"] == HELD and flag["ones"] == HELD,
+                      runs=measure("runs", data, "--clock-col", 0, "--col", 1, "--threshold", half, *window))
+    return result
 
 
 def main():
@@ -378,78 +471,58 @@ def main():
         fail(f"{GCMEASURE} is missing; run make tools")
 
     band, fine, slope, vctrl = choose_band(corner)
-    if "--behavioural" in sys.argv[1:]:
-        # Close the loop on the behavioural DCO and divider, fitted to the band just measured
-        global behavioural
-        frequency = dco_frequency(corner, band, fine, f"dco_b{band}_f{fine}")[0]
-        top, fitted = behavioural_top(corner, band, fine, slope, frequency)
-        behavioural = {"top": top, "frequency": fitted}
-        print(f"loop: behavioural DCO and divider fitted at band {band}: "
-              f"{frequency / 1e6:.2f} MHz at code {fine}, {slope / 1e3:.1f} kHz per LSB", flush=True)
-    fine, vctrl, fb_edge = refine_code(corner, band, fine, slope, vctrl)
+    fine, vctrl, fb_edge, ref_delay = refine_code(corner, band, fine, slope, vctrl)
 
-    # Start the regular reference 300 ps after a feedback edge, so the loop sees a phase error
-    start = fb_edge + PHASE_ERROR
-    pulses = BURST + [(start + k * T_REF, start + (k + 0.5) * T_REF) for k in range(CYCLES)]
-    stop = start + CYCLES * T_REF
-    vectors = ["v(out)", "v(clk_ref)", "v(early)", "v(locked)", "i(Vsupply)", "v(fb)"]
-    path = loop_deck(corner, band, fine, vctrl, pulses, stop, "loop", vectors)
-    blocks = "the behavioural DCO and divider" if behavioural else "transistors"
-    print(f"loop: running {CYCLES} reference cycles on {blocks} at {corner.name} "
-          f"(band {band}, code {fine}, gear Kp = 2, 300 ps phase error)", flush=True)
-    usage_before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    reversals = run_ngspice(path, corner.directory / "loop.log")
-    usage_after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (usage_after.ru_utime + usage_after.ru_stime) - (usage_before.ru_utime + usage_before.ru_stime)
-
-    data = corner.directory / "loop.dat"
-    held_from = stop - HELD * T_REF
-    window = ["--from", held_from, "--to", stop]
+    # The detector's offset is not fitted here, so the reference pin starts 300 ps after fb
+    vectors = ["v(clk_ref)", "v(early)", "v(locked)", "v(fb)", "v(out)", "i(Vsupply)"]
+    print(f"loop: running on transistors at {corner.name} from band {band}, code {fine}, gear Kp = 2 and a "
+          f"300 ps phase error until locked holds {HELD} cycles, at most {LOCK_LIMIT} cycles to the rise",
+          flush=True)
+    run = settle(corner, band, fine, vctrl, fb_edge, ref_delay, "loop", vectors)
+    data = run["data"]
     half = corner.vdd / 2
-    counts = measure("count", data, "--ref-col", 1, "--col", 0, "--threshold", half, *window)
-    decisions = measure("runs", data, "--clock-col", 1, "--col", 2, "--threshold", half, *window)
-    lock_flag = measure("runs", data, "--clock-col", 1, "--col", 3, "--threshold", half, *window)
-    ever = measure("runs", data, "--clock-col", 1, "--col", 3, "--threshold", half, "--from", start)
-    lock_rise = measure("edges", data, "--col", 3, "--threshold", half, "--from", start) if ever["ones"] else {}
-
-    phase = measure("phase", data, "--ref-col", 1, "--col", 5, "--threshold", half, *window)
-
-    # A slipping loop can still count N edges in every cycle, because its output edges sit
-    # hundreds of picoseconds from the reference edges, so the total and the drift are checked too.
-    right_count = counts["count_min"] == corner.ndiv and counts["count_max"] == corner.ndiv
-    right_total = counts["periods"] >= HELD - 1 and counts["count_total"] == corner.ndiv * counts["periods"]
-    steady = abs(phase["phase_drift_ps"]) <= DRIFT_LIMIT_PS
-    quiet = decisions["longest_run"] <= RUN_LIMIT
-    held = lock_flag["ones"] == lock_flag["samples"]
-    locked = int(right_count and right_total and steady and quiet and held)
-
-    print(f"count_min = {counts['count_min']:.0f}")
-    print(f"count_max = {counts['count_max']:.0f}")
-    print(f"count_total = {counts['count_total']:.0f}")
-    print(f"count_periods = {counts['periods']:.0f}")
-    print(f"phase_drift_ps = {phase['phase_drift_ps']:.2f}")
-    print(f"phase_pp_ps = {phase['phase_pp_ps']:.2f}")
-    print(f"longest_run = {decisions['longest_run']:.0f}")
-    if "first_rise_s" in lock_rise:
-        print(f"lock_cycle = {(lock_rise['first_rise_s'] - start) / T_REF:.1f}")
-    usage_end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_total = (usage_end.ru_utime + usage_end.ru_stime) - (usage_start.ru_utime + usage_start.ru_stime)
-    print(f"cpu_minutes_loop = {cpu / 60:.2f}")
-    print(f"cpu_minutes = {cpu_total / 60:.2f}")
-    print(f"cosim_time_reversals = {reversals}")
+    print(f"cpu_minutes_loop = {run['cpu']:.2f}")
+    print(f"cosim_time_reversals = {run['reversals']}")
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine}")
-    print(f"locked = {locked}")
-    if locked:
-        dj = measure("dj", data, "--col", 0, "--threshold", half, *window)
-        spur = measure("spur", data, "--col", 0, "--fref", F_REF, *window)
-        duty = measure("duty", data, "--col", 0, "--threshold", half, *window)
-        power = measure("power", data, "--col", 4, "--vdd", corner.vdd, *window)
-        print(f"dj_pp_ps = {dj['dj_pp_ps']:.3f}")
-        print(f"ref_spur_dbc = {spur['ref_spur_dbc']:.2f}")
-        print(f"duty_pct = {duty['duty_min_pct']:.2f}")
-        print(f"duty_pct = {duty['duty_max_pct']:.2f}")
-        print(f"power_mw = {power['power_mw']:.3f}")
+    if run["rise_cycle"] is None:
+        print(f"loop: locked never rose in {LOCK_LIMIT} cycles", flush=True)
+        print("locked = 0")
+    else:
+        window = run["window"]
+        counts = measure("count", data, "--ref-col", 0, "--col", 4, "--threshold", half, *window)
+        phase = measure("phase", data, "--ref-col", 0, "--col", 3, "--threshold", half, *window)
+
+        # A slipping loop can still count N edges in every cycle, because its output edges sit
+        # hundreds of picoseconds from the reference edges, so the total and the drift are checked too.
+        right_count = counts["count_min"] == corner.ndiv and counts["count_max"] == corner.ndiv
+        right_total = counts["periods"] >= HELD - 1 and counts["count_total"] == corner.ndiv * counts["periods"]
+        steady = abs(phase["phase_drift_ps"]) <= DRIFT_LIMIT_PS
+        quiet = run["runs"]["longest_run"] <= RUN_LIMIT
+        locked = int(right_count and right_total and steady and quiet and run["held"])
+        print(f"lock_cycle = {run['rise_cycle']}")
+        print(f"locked_held = {int(run['held'])}")
+        print(f"count_min = {counts['count_min']:.0f}")
+        print(f"count_max = {counts['count_max']:.0f}")
+        print(f"count_total = {counts['count_total']:.0f}")
+        print(f"count_periods = {counts['periods']:.0f}")
+        print(f"phase_drift_ps = {phase['phase_drift_ps']:.2f}")
+        print(f"phase_pp_ps = {phase['phase_pp_ps']:.2f}")
+        print(f"longest_run = {run['runs']['longest_run']:.0f}")
+        print(f"locked = {locked}")
+        if locked:
+            dj = measure("dj", data, "--col", 4, "--threshold", half, *window)
+            spur = measure("spur", data, "--col", 4, "--fref", F_REF, *window)
+            duty = measure("duty", data, "--col", 4, "--threshold", half, *window)
+            power = measure("power", data, "--col", 5, "--vdd", corner.vdd, *window)
+            print(f"dj_pp_ps = {dj['dj_pp_ps']:.3f}")
+            print(f"ref_spur_dbc = {spur['ref_spur_dbc']:.2f}")
+            print(f"duty_pct = {duty['duty_min_pct']:.2f}")
+            print(f"duty_pct = {duty['duty_max_pct']:.2f}")
+            print(f"power_mw = {power['power_mw']:.3f}")
+    usage_end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_total = (usage_end.ru_utime + usage_end.ru_stime) - (usage_start.ru_utime + usage_start.ru_stime)
+    print(f"cpu_minutes = {cpu_total / 60:.2f}")
     print(f"loop: done in {(time.time() - started) / 60:.1f} minutes of wall time", flush=True)
 
 

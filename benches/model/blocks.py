@@ -373,6 +373,30 @@ def write_parameters(path, corner, figures, in_place=None):
     path.write_text("\n".join(lines) + "\n")
 
 
+def read_parameters(path):
+    """The figures of a parameter file, with its oscillator points as {(band, code): Hz}"""
+    figures = {"points": {}}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split("#")[0].split("=")
+        if len(fields) != 2:
+            if line.split("#")[0].strip():
+                raise RuntimeError(f"{path}:{number}: cannot read '{line}'")
+            continue
+        key, values = fields[0].strip(), fields[1].split()
+        try:
+            if key == "dco_point":
+                band, code, hertz = values
+                figures["points"][int(band), int(code)] = float(hertz)
+            elif key == "corner":
+                figures[key] = values[0]
+            else:
+                numbers = [float(value) for value in values]
+                figures[key] = numbers if key == "prop_cell_hz" else numbers[0]
+        except (ValueError, IndexError):
+            raise RuntimeError(f"{path}:{number}: cannot read '{line}'") from None
+    return figures
+
+
 def print_figures(figures):
     for name, value, scale, unit in (
             ("table_ratio", figures["ratio"], 1, ""),

@@ -41,13 +41,9 @@ DJ_LONG_FROM = 50
 # reads the frequency from 80 ns on and the window starts after it.
 BAND_SETTLE = 80e-9
 PRERUN_CYCLES = 8
-SETTLE_STEP = 300e-12
 # The logic locks on 4 sign changes in 64 decisions, which runs of at most 15 always give
 RUN_LIMIT = 15
 DRIFT_LIMIT_PS = 25.0
-PRESET_GEAR = 3
-SETTLE_CYCLES = 400
-MODEL_HELD = 64
 HOLD_CYCLES = 1_000_000
 LOSS_SEARCH_CYCLES = 2000
 
@@ -344,20 +340,59 @@ def transistor_window(corner, figures, loopdeck):
     return ok, data, window, anchored, (band, fine, offset)
 
 
-def settling_run(parameters, corner, band, fine, offset):
-    """First run of the two-run form: the model from the same presets until it settles and holds"""
+def settling_run(parameters, corner, band, fine, offset, loopdeck):
+    """First run of the two-run form: ngspice from the preset codes in gear Kp = 2 with a 300 ps
+    phase error, the DCO and the divider behavioural and fitted from the parameter file, until the
+    logic's locked has held its cycles; the model from the same start beside it"""
+    fitted = blocks.read_parameters(parameters)
+    points = {code: hertz for (b, code), hertz in fitted["points"].items() if b == band}
+    if fine not in points or fine + 1 not in points:
+        raise RuntimeError(f"{parameters} holds no points of band {band} at codes {fine} and {fine + 1}")
+    top = loopdeck.behavioural_top(corner, band, points, fitted["prop_cell_hz"], fitted["lag_s"],
+                                   fitted["divider_delay_s"], fitted["fb_high_fraction"], points[fine])
+    print(f"model: behavioural DCO on band {band} at codes {sorted(points)}, lag {fitted['lag_s'] * 1e9:.2f} ns, "
+          f"divider {fitted['divider_delay_s'] * 1e12:.0f} ps and {100 * fitted['fb_high_fraction']:.1f} % high",
+          flush=True)
+
+    # Where the feedback edges fall with the presets held
+    before = cpu_minutes()
+    _, _, fb_edge, ref_delay = loopdeck.prerun(corner, band, fine, None, "settle_prerun", top)
+
+    # The run, and the band, which the behavioural DCO does not model
+    vectors = ["v(clk_ref)", "v(early)", "v(locked)", "v(fb)", "v(xpll.band_code)"]
+    print(f"loop: running ngspice with the behavioural DCO and divider at {corner.name} from band {band}, "
+          f"code {fine}, gear Kp = 2 and a 300 ps phase error", flush=True)
+    run = loopdeck.settle(corner, band, fine, None, fb_edge, ref_delay, "settle", vectors, top, offset)
+    low, high = loopdeck.column_range(run["data"], 4, loopdeck.PRESET_END + 1e-9)
+    band_kept = abs(low - band) < 0.5 and abs(high - band) < 0.5
+    if not band_kept:
+        print(f"model: the band code moved from {band} to between {low:.1f} and {high:.1f}, "
+              f"where the behavioural DCO has no curve", flush=True)
+    held = run["held"] and band_kept
+    points_run = run["points"]
+    print(f"settle_lock_cycle = {run['rise_cycle'] if run['rise_cycle'] is not None else -1}")
+    print(f"settle_longest_run = {run['runs']['longest_run'] if run['rise_cycle'] is not None else -1:.0f}")
+    print(f"settle_held = {int(held)}")
+    print(f"settle_time_points = {points_run['accepted']:.0f}")
+    print(f"settle_rejected_points = {points_run['rejected']:.0f}")
+    print(f"settle_iterations_per_point = {points_run['iterations'] / max(points_run['accepted'], 1):.3f}")
+    print(f"settle_time_reversals = {run['reversals']}")
+    print(f"cpu_minutes_settle = {cpu_minutes() - before:.2f}")
+
+    # The model from the same presets, printed beside it
+    cycles = loopdeck.LOCK_LIMIT + loopdeck.HELD + 2
     settle_file = corner.directory / "model_settle.txt"
     gcmodel("step", parameters, "--band", band, "--fine", fine, "--integral", fine << 10,
-            "--gear", PRESET_GEAR, "--start-s", SETTLE_STEP - offset, "--cycles", SETTLE_CYCLES,
+            "--gear", loopdeck.PRESET_GEAR, "--start-s", loopdeck.PHASE_ERROR - offset, "--cycles", cycles,
             "--out", settle_file)
     rows = [line.split() for line in settle_file.read_text().splitlines() if line.strip() and line[0] != "#"]
-    if len(rows) != SETTLE_CYCLES or any(len(row) < 6 for row in rows):
-        raise RuntimeError(f"{settle_file} does not hold {SETTLE_CYCLES} cycles with a locked column")
+    if len(rows) != cycles or any(len(row) < 6 for row in rows):
+        raise RuntimeError(f"{settle_file} does not hold {cycles} cycles with a locked column")
     locked = [int(row[5]) for row in rows]
     rise = next((cycle for cycle, flag in enumerate(locked) if flag), None)
-    held = rise is not None and all(locked[rise:]) and SETTLE_CYCLES - rise >= MODEL_HELD
-    print(f"settle_lock_cycle = {rise if rise is not None else -1}")
-    print(f"settle_held = {int(held)}")
+    model_held = rise is not None and rise < loopdeck.LOCK_LIMIT and all(locked[rise:rise + loopdeck.HELD])
+    print(f"model_settle_lock_cycle = {rise if rise is not None else -1}")
+    print(f"model_settle_held = {int(model_held)}")
     return held
 
 
@@ -391,7 +426,7 @@ def main():
         run_model(parameters, corner)
     else:
         held, data, window, anchored, preset = transistor_window(corner, figures, loopdeck)
-        settled = settling_run(anchored, corner, *preset)
+        settled = settling_run(anchored, corner, *preset, loopdeck)
         locked = int(held and settled)
         print(f"locked = {locked}")
         if locked:
