@@ -8,7 +8,7 @@ CMAKE_BUILD := $(BUILD)/cmake
 SIM = signoff sim $(CONFIG)
 EXTRA = signoff sim benches/characterisation.toml
 
-.PHONY: all deps tools cosim test logic logic-params flow char loop loop-full model gains loop-behavioural crossings check \
+.PHONY: all deps tools cosim test logic logic-params flow char loop loop-full model gains crossings check \
         dco_tune buffer divider bias bbpd ring_noise dac_mismatch signoff pending clean
 
 all: tools cosim
@@ -72,9 +72,6 @@ gains: tools cosim
 	done
 	python3 scripts/gain_table.py --run "make gains on commit $$(git rev-parse --short HEAD)" --jobs 2 --readme README.md \
 	  --params $(foreach corner,tt ss ff,$(corner)=$(BUILD)/signoff/gains_$(corner)/spec/model/$(corner)/model_$(corner).params)
-
-loop-behavioural: tools cosim
-	$(EXTRA) loop_behavioural --corner $(CORNER)
 
 dco_tune: tools
 	$(SIM) dco_tune --corner $(CORNER)

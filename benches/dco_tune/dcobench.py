@@ -41,7 +41,7 @@ Ccells vdd_cells 0 10p
 {controls}
 Xbias en iref_dco iref_dac vdd_bias 0 bias
 Xdco en iref_dco iref_dac band0 band1 band2 band3 band4 band5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd_dco 0 {model}
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd_dco 0 dco_core
 
 * next stages
 Xload0 ck0 0 0 vdd_cells vdd_cells load0 sky130_fd_sc_hd__inv_2
@@ -117,14 +117,12 @@ def timing(corner, band):
     return step, stop, settle
 
 
-def circuit(controls, model="dco_core"):
-    """The bench circuit around one DCO model"""
-    start = RING_START if model == "dco_core" else ""
-    include = f".include {ROOT / 'spice/behavioural/dco_behav.spice'}\n" if model == "dco_behav" else ""
-    return include + CIRCUIT.format(controls=controls, model=model, start=start)
+def circuit(controls):
+    """The bench circuit around the DCO core"""
+    return CIRCUIT.format(controls=controls, start=RING_START)
 
 
-def write_deck(path, title, settings, points, probes="v(ck1) i(vdco)", model="dco_core"):
+def write_deck(path, title, settings, points, probes="v(ck1) i(vdco)"):
     """One deck that runs every point by alter, each to its own wave file"""
     first = points[0]["bits"]
     control = ["set num_threads=1", "set wr_singlescale"]
@@ -141,7 +139,7 @@ def write_deck(path, title, settings, points, probes="v(ck1) i(vdco)", model="dc
         f".include {CELLS}",
         ".options method=trap bypass=0",
         "",
-        circuit(control_lines(first), model),
+        circuit(control_lines(first)),
         ".control",
         *control,
         ".endc",
@@ -226,7 +224,7 @@ def run_deck(deck):
     return log
 
 
-def run_points(settings, points, title, jobs, probes="v(ck1) i(vdco)", extra=(), model="dco_core"):
+def run_points(settings, points, title, jobs, probes="v(ck1) i(vdco)", extra=()):
     """Split the points over a few decks and run them side by side, with any extra decks"""
     groups = [points[index::jobs] for index in range(jobs)]
     decks = []
@@ -234,7 +232,7 @@ def run_points(settings, points, title, jobs, probes="v(ck1) i(vdco)", extra=(),
         if not group:
             continue
         deck = settings["folder"] / f"{title.split()[0].lower()}_{index}.sp"
-        write_deck(deck, f"{title}, part {index}", settings, group, probes, model)
+        write_deck(deck, f"{title}, part {index}", settings, group, probes)
         decks.append(deck)
     decks += list(extra)
     with ThreadPoolExecutor(max_workers=jobs) as pool:

@@ -4,13 +4,11 @@
 import argparse
 import os
 import pathlib
-import re
 import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 GCMEASURE = pathlib.Path(os.environ.get("GCMEASURE", ROOT / "build/cmake/measure/gcmeasure"))
-BEHAVIOURAL_MODEL = ROOT / "spice/behavioural/divider_behav.spice"
 CELLS = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DEFAULT_FIN_MHZ = {"tt": 1650, "ss": 1300, "ff": 2500}
 RATIOS = range(13, 20)
@@ -18,7 +16,6 @@ POWER_RATIO = 19
 SETTLE_PERIODS = 2
 COUNT_PERIODS = 6
 STEPS_PER_CYCLE = 50
-BEHAVIOURAL_STEP = 2e-12
 
 # Power-up states of the prescaler (q1 q2_b q3) and the counter (k0 k1)
 STARTS = {
@@ -68,39 +65,15 @@ Xdivider ckin msel s0 s1 fb vdd_divider 0 divider
 * next stage and the route to it
 Xload fb 0 0 vdd_cells vdd_cells fb_load sky130_fd_sc_hd__inv_1
 Croute_fb fb 0 6f
-{extra}{initial}
+{initial}
 .control
 set num_threads=1
 set wr_singlescale
-tran {step} {stop} 0 {max_step}
-{measures}wrdata {wave} v(fb) v(ckin) i(vdivider){vectors}
+tran {step} {stop} 0 {step}
+wrdata {wave} v(fb) v(ckin) i(vdivider)
 .endc
 .end
 """
-
-# Behavioural copies on the same input: one fitted, one with no delay
-BEHAVIOURAL = """
-* behavioural dividers on the same input
-.include {behavioural}
-Xfitted ckin msel s0 s1 fb_fitted vdd_divider 0 divider_behav level={{vdd}}
-Xmark ckin msel s0 s1 fb_mark vdd_divider 0 divider_behav level={{vdd}}
-+ fb_rise_delay=1p fb_fall_delay=1p fb_rise_time=1p fb_fall_time=1p
-"""
-
-# Edge times of the third fb period, and the input edge that starts each
-EDGES = """\
-meas tran mark_rise when v(fb_mark)={half} rise=3
-meas tran mark_fall when v(fb_mark)={half} fall=3
-let rise_from = mark_rise - {window}
-let fall_from = mark_fall - {window}
-meas tran input_rise when v(ckin)={half} rise=1 td=$&rise_from
-meas tran input_fall when v(ckin)={half} rise=1 td=$&fall_from
-meas tran transistor_rise when v(fb)={half} rise=3
-meas tran transistor_fall when v(fb)={half} fall=3
-meas tran fitted_rise when v(fb_fitted)={half} rise=3
-meas tran fitted_fall when v(fb_fitted)={half} fall=3
-"""
-
 
 def initial_lines(start):
     """.ic lines that set one power-up state"""
@@ -146,32 +119,22 @@ def run_ngspice(deck, log):
     return text
 
 
-def simulate(folder, ratio, fin_mhz, start=None, periods=COUNT_PERIODS, behavioural=False):
+def simulate(folder, ratio, fin_mhz, start=None, periods=COUNT_PERIODS):
     """Write and run one deck, return the wave file, the window and the log"""
     msel, s0, s1 = controls(ratio)
 
     # Name the files and time the run
-    tag = f"n{ratio}_f{fin_mhz:g}" + (f"_{start}" if start else "") + ("_behavioural" if behavioural else "")
+    tag = f"n{ratio}_f{fin_mhz:g}" + (f"_{start}" if start else "")
     deck = folder / f"count_{tag}.sp"
     wave = folder / f"count_{tag}.txt"
     period = 1e-6 / fin_mhz
     settle = (SETTLE_PERIODS * ratio + 2) * period
     stop = settle + (periods + 1) * ratio * period
     step = period / STEPS_PER_CYCLE
-    vdd = float(os.environ["SIGNOFF_VDD"])
-
-    # Add the behavioural copies when asked
-    extra, measures, vectors = "", "", ""
-    if behavioural:
-        extra = BEHAVIOURAL.format(behavioural=BEHAVIOURAL_MODEL)
-        measures = EDGES.format(half=vdd / 2, window=f"{0.5 * period:.4g}")
-        vectors = " v(fb_fitted)"
     deck.write_text(DECK.format(
         ratio=ratio, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
         cells=CELLS, fin_mhz=fin_mhz, msel=msel, s0=s0, s1=s1, initial=initial_lines(start),
-        extra=extra, step=f"{step:.4g}", stop=f"{stop:.4g}",
-        max_step=f"{min(step, BEHAVIOURAL_STEP) if behavioural else step:.4g}",
-        measures=measures, wave=wave, vectors=vectors))
+        step=f"{step:.4g}", stop=f"{stop:.4g}", wave=wave))
 
     # Drop an old waveform so that a failed run can't pass
     if wave.exists():
@@ -247,59 +210,6 @@ def run_sweep(folder, low_mhz, high_mhz, resolution_mhz):
         print(f"f_max_n{ratio}_mhz = {works:g}")
 
 
-def meas_values(text):
-    """Values printed by ngspice meas lines"""
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^(\w+)\s+=\s+([-+0-9.eE]+)", line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
-
-
-def run_behavioural(folder, fin_mhz):
-    vdd = float(os.environ["SIGNOFF_VDD"])
-
-    # Read the fitted output delays
-    model = BEHAVIOURAL_MODEL.read_text()
-    fitted_delays = {}
-    for edge in ("rise", "fall"):
-        match = re.search(rf"fb_{edge}_delay=([0-9.]+)p", model)
-        if not match:
-            raise RuntimeError(f"no fb_{edge}_delay default in {BEHAVIOURAL_MODEL}")
-        fitted_delays[edge] = float(match.group(1))
-
-    # Compare edges and duty at both ends of the range
-    worst = {"rise": 0.0, "fall": 0.0}
-    errors_n19 = {}
-    for ratio in (19, 13):
-        wave, begin, _, log = simulate(folder, ratio, fin_mhz, start="zeros", behavioural=True)
-        edges = meas_values(log)
-        for edge in ("rise", "fall"):
-            delay = edges[f"transistor_{edge}"] - edges[f"input_{edge}"]
-            error = edges[f"fitted_{edge}"] - edges[f"transistor_{edge}"]
-            if abs(error) > 0.5e-6 / fin_mhz:
-                raise RuntimeError(f"N {ratio}: behavioural fb {edge} is out of step by {error * 1e12:.0f} ps")
-            print(f"divider_count: N {ratio} fb {edge} {delay * 1e12:.1f} ps after ckin,"
-                  f" behavioural {error * 1e12:+.1f} ps", flush=True)
-            if abs(error) > abs(worst[edge]):
-                worst[edge] = error
-            if ratio == 19:
-                errors_n19[edge] = error
-                print(f"fb_delay_{edge}_ps = {delay * 1e12:.1f}")
-        for column, name in ((0, "fb"), (3, "behavioural")):
-            duty = measure("duty", wave, "--col", str(column), "--threshold", str(vdd / 2),
-                           "--from", f"{begin:.6g}")["duty_mean_pct"]
-            print(f"{name}_duty_n{ratio}_pct = {duty:.2f}")
-    print(f"behavioural_rise_error_ps = {worst['rise'] * 1e12:.1f}")
-    print(f"behavioural_fall_error_ps = {worst['fall'] * 1e12:.1f}")
-
-    # Give the output delays that fit this corner at N = 19
-    for edge in ("rise", "fall"):
-        fitted = fitted_delays[edge] - errors_n19[edge] * 1e12
-        print(f"fit_fb_{edge}_delay_ps = {fitted:.1f}")
-
-
 def dco_top_mhz():
     # Measure the DCO's top band at code 255 at this corner, with the tuning bench's circuit.
     sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "dco_tune"))
@@ -316,8 +226,6 @@ def main():
                         help="count at 1.1 times the DCO's top frequency at this corner")
     parser.add_argument("--fin-mhz", type=float, help="input frequency (default by corner)")
     parser.add_argument("--starts", action="store_true", help="count from set power-up states")
-    parser.add_argument("--behavioural", action="store_true",
-                        help="compare the behavioural divider's fb edges and duty")
     parser.add_argument("--sweep", nargs=3, type=float, metavar=("LOW", "HIGH", "STEP"),
                         help="highest input frequency in MHz that still counts right")
     arguments = parser.parse_args()
@@ -342,8 +250,6 @@ def main():
     try:
         if arguments.sweep:
             run_sweep(folder, *arguments.sweep)
-        elif arguments.behavioural:
-            run_behavioural(folder, fin_mhz)
         elif arguments.starts:
             run_starts(folder, fin_mhz)
         else:
