@@ -11,6 +11,9 @@ from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT / "benches/model"))
+import blocks  # noqa: E402
+
 F_REF = 62.5e6
 T_REF = 1.0 / F_REF
 PHASE_ERROR = 300e-12
@@ -473,12 +476,14 @@ def main():
     band, fine, slope, vctrl = choose_band(corner)
     fine, vctrl, fb_edge, ref_delay = refine_code(corner, band, fine, slope, vctrl)
 
-    # The detector's offset is not fitted here, so the reference pin starts 300 ps after fb
+    # Start 300 ps from the detector's own balance point, as the loop bench's settling run does
+    offset = blocks.detector(blocks.dcobench.environment(), 1)[0]
+    print(f"loop: the detector balances with fb {offset * 1e12:.1f} ps after the reference pin", flush=True)
     vectors = ["v(clk_ref)", "v(early)", "v(locked)", "v(fb)", "v(out)", "i(Vsupply)"]
     print(f"loop: running on transistors at {corner.name} from band {band}, code {fine}, gear Kp = 2 and a "
           f"300 ps phase error until locked holds {HELD} cycles, at most {LOCK_LIMIT} cycles to the rise",
           flush=True)
-    run = settle(corner, band, fine, vctrl, fb_edge, ref_delay, "loop", vectors)
+    run = settle(corner, band, fine, vctrl, fb_edge, ref_delay, "loop", vectors, offset=offset)
     data = run["data"]
     half = corner.vdd / 2
     print(f"cpu_minutes_loop = {run['cpu']:.2f}")
