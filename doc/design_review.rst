@@ -161,7 +161,7 @@ The first landing was reviewed by reading its netlists, benches, logic and measu
    * - F9
      - The behavioural DCO lag and the divider delays are constants fitted on other runs.
      - medium
-     - The model and loop benches fit every model parameter at the corner inside their own command: the oscillator table, the proportional step, the lag, the carry kick, the divider's delay and duty, the detector's offset, and the ring's noise. The behavioural loop runs only as a make target.
+     - The model and loop benches fit every model parameter at the corner inside their own command: the oscillator table, the proportional step, the lag, the carry kick, the divider's delay and duty, the detector's offset, and the ring's noise. The loop bench's settling run takes its behavioural DCO and divider from the same fits.
      - The model and loop benches print the fitted values they use.
    * - F10
      - No configuration judges the drawn core's row.
