@@ -338,9 +338,9 @@ def logic_instance():
     return "\n".join(lines) + "\n"
 
 
-def behavioural_top(corner, band, points, cells, lag, delay, duty, preset_hz):
+def behavioural_top(corner, band, points, cells, lag, kick, delay, duty, preset_hz):
     """pll_top with the behavioural DCO and divider: the band's curve as (code, Hz) points, the
-    proportional cells' steps, the code lag, and the divider's delay in seconds and duty"""
+    proportional cells' steps, the code lag, the carry kick, and the divider's delay and duty"""
     curve = ", ".join(f"{code}, {hertz:.9e}" for code, hertz in sorted(points.items()))
     text = (ROOT / "spice/pll_top.spice").read_text()
     core = "+ prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd vss dco_core"
@@ -349,7 +349,7 @@ def behavioural_top(corner, band, points, cells, lag, delay, duty, preset_hz):
         fail("pll_top no longer has the DCO and divider lines that the behavioural run replaces")
     text = text.replace(core, core.replace("dco_core", "phase band_code dco_behav") + "\n"
                         + f"+ band_fit={band} " + " ".join(f"cell{k}={step:.6e}" for k, step in enumerate(cells))
-                        + f" lag={lag:.6e}")
+                        + f" lag={lag:.6e} kick={kick:.6e}")
     text = text.replace(divider + "\n", f"Xdiv ck1 msel s0 s1 fb vdd vss phase divider_behav "
                         f"delay={delay * corner.target:.6f} duty={duty:.6f}\n")
     path = corner.directory / "pll_top_behavioural.spice"

@@ -349,10 +349,11 @@ def settling_run(parameters, corner, band, fine, offset, loopdeck):
     if fine not in points or fine + 1 not in points:
         raise RuntimeError(f"{parameters} holds no points of band {band} at codes {fine} and {fine + 1}")
     top = loopdeck.behavioural_top(corner, band, points, fitted["prop_cell_hz"], fitted["lag_s"],
-                                   fitted["divider_delay_s"], fitted["fb_high_fraction"], points[fine])
+                                   fitted["carry_kick_s"], fitted["divider_delay_s"], fitted["fb_high_fraction"],
+                                   points[fine])
     print(f"model: behavioural DCO on band {band} at codes {sorted(points)}, lag {fitted['lag_s'] * 1e9:.2f} ns, "
-          f"divider {fitted['divider_delay_s'] * 1e12:.0f} ps and {100 * fitted['fb_high_fraction']:.1f} % high",
-          flush=True)
+          f"carry kick {fitted['carry_kick_s'] * 1e12:.2f} ps, divider {fitted['divider_delay_s'] * 1e12:.0f} ps "
+          f"and {100 * fitted['fb_high_fraction']:.1f} % high", flush=True)
 
     # Where the feedback edges fall with the presets held
     before = cpu_minutes()

@@ -4,7 +4,7 @@
 * bands are not modelled, and the bench checks that the band code stays at band_fit.
 .subckt dco_behav en iref_dco iref_dac band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd vss
-+ phase band_code band_fit=32 cell0=0 cell1=0 cell2=0 cell3=0 lag=5n
++ phase band_code band_fit=32 cell0=0 cell1=0 cell2=0 cell3=0 lag=5n kick=0
 
 * reference diodes of the core, the bias generator's loads
 XREF iref_dco iref_dco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -53,8 +53,10 @@ Rlag target freq_ghz 1k
 Clag freq_ghz vss {lag/1k}
 
 * phase in cycles
-* The integrator starts after the operating point, which would otherwise charge it through its leak.
-Bphase vss phase I = v(freq_ghz,vss) * 1e9 * (time > 0 ? 1 : 0)
+* A change of the top fine bit moves the phase by kick seconds of the present cycle, earlier when
+* positive, as the fits measure it across code 127 to 128. The integrator starts after the operating
+* point, which would otherwise charge it through its leak.
+Bphase vss phase I = v(freq_ghz,vss) * 1e9 * (1 + kick * abs(ddt(v(fine7,vss) / v(vdd,vss)))) * (time > 0 ? 1 : 0)
 Cphase phase vss 1
 Rphase phase vss 1e12
 
