@@ -416,8 +416,8 @@ def refine_code(corner, band, fine, slope, vctrl):
 
 # Run from the presets to a held lock
 
-# The bench counts the reference cycles for which locked is high, and the run stops once they pass
-# the held cycles and the cycle after the rise, whose edges the figures read.
+# The bench counts the reference cycles with locked high, and the run stops a cycle and a half past
+# the held cycles, which the figures read from the reference edge after the rise.
 LOCK_COUNTER = f"""
 * bench's count of the reference cycles with locked high
 Block_count 0 locked_cycles I = v(locked) / {{vdd}} / {T_REF:.6e}
@@ -427,9 +427,9 @@ Rlock_count locked_cycles 0 1e12
 
 
 def settle(corner, band, fine, vctrl, fb_edge, ref_delay, tag, vectors, top=None, offset=0.0):
-    """From the presets in gear Kp = 2 with the reference pin 300 ps late on the feedback edge,
-    less the detector's offset, until locked has held HELD cycles or LOCK_LIMIT cycles have passed
-    without a rise. vectors must hold v(clk_ref), v(early), v(locked) and v(fb) first."""
+    """From the presets in gear Kp = 2, with fb 300 ps ahead of the detector's balance point (fb
+    offset after the reference pin), until locked has held HELD cycles or LOCK_LIMIT cycles pass
+    without a rise. vectors must begin with v(clk_ref), v(early), v(locked) and v(fb)."""
     start = fb_edge + PHASE_ERROR - offset - ref_delay
     cycles = LOCK_LIMIT + HELD + 2
     pulses = BURST + [(start + k * T_REF, start + (k + 0.5) * T_REF) for k in range(cycles)]
