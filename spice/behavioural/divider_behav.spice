@@ -13,7 +13,9 @@ Cg_s0 s0 vss 3f
 Cg_s1 s1 vss 3f
 
 * ratio, 4 (3 + msel) + s
-Bratio ratio vss V = 12 + (4*v(msel,vss) + v(s0,vss) + 2*v(s1,vss)) / v(vdd,vss)
+* Round it: a ripple on the pins would move the divided phase by that share of the whole count,
+* which after 200 reference cycles put 15 ps glitches on fb at ss.
+Bratio ratio vss V = 12 + floor((4*v(msel,vss) + v(s0,vss) + 2*v(s1,vss)) / v(vdd,vss) + 0.5)
 
 * count
 * fb_b is low while the divided phase, counted from ck1's edge at a third of a cycle, lies in
