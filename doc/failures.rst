@@ -206,3 +206,15 @@ Feedback counter against its fastest clock
 ``early`` to ``fine`` in half a cycle
    ``early`` leaves the phase detector's retiming flop on the falling reference edge, so the PI filter's adders and clamp have about 6.3 ns. On the first synthesised netlist this path read -2.27 ns at the slow corner, three ``clkbuf_1`` fanout buffers on ``early`` included. With ABC's adders and the flow's repair it meets with 0.47 ns, which holds while the retiming flop's delay and its wire stay within the 1.5 ns input budget of the constraints.
 
+
+Behavioural loop held to picosecond steps
+   ``make loop-behavioural`` closed the loop on a behavioural DCO with a lag of 3.67 ns at every corner and an XSPICE divider whose output delays came from the divider bench. The divider's gates took 1 ps each, which held the time step to 2 ps, and at tt the run stopped at 604 ns with "timestep too small" on the divider's output bridge, after 10.8 CPU-minutes. Both blocks now follow the oscillator's own phase integrator. The frequency comes from the band's fitted curve, the four proportional cells, the carry kick and the first-order lag, and ``fb`` is a smooth function of the phase over N, with the fitted delay as a phase offset and the fitted duty. No gate or bridge bounds the time step, so the run keeps the decks' 50 steps a DCO cycle, and every figure comes from the loop bench's own fits at the corner. This run is now the settling run of the ``loop`` bench, and the make target and the old fit scripts are gone.
+
+Tap edges of a rail-to-rail ring node
+   The first behavioural DCO drove its tap inverters from ring nodes that swung rail to rail, and ``ck1`` rose in 71 ps and fell in 49 ps at tt, against 118 and 107 ps in the transistor top level. The starved stages hold their nodes about 0.3 V inside the rails, so the nodes are now sines over 60 % of the rail, which give 123 and 89 ps.
+
+Threshold decode in the behavioural DCO
+   The first behavioural DCO read each code line through a steep tanh threshold, so that a line part way through its edge would still read as a bit. In a 120 ns deck of the behavioural blocks alone the decode took a third of the run (3.7 s against 2.4 s with constant codes). A settled line sits on a rail, so the decode is now linear over ``vdd``.
+
+Full loop read before its held cycles
+   ``make loop-full`` read ``locked = 0`` at tt and ss although the loop locked, because its 180 cycles left fewer than the 64 held cycles that it read at the end. The run now stops once a bench counter of the cycles with ``locked`` high passes 65.5 (``stop when``), or after 466 cycles, and reads every figure over the 64 cycles after the rise. A ``stop when`` on a vector that ``.save`` leaves out reads "no such node" at every time point, so the counter is saved too. The run starts as the settling run does, 300 ps from the detector's balance point, which it now fits itself. It had started 300 ps after the feedback edge, which at tt lies 544 ps from that point. Its run limit is the window's 15, since runs of at most 15 always give the 4 sign changes that raise ``locked``.
