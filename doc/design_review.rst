@@ -19,17 +19,17 @@ First review
      - A shift from Kp = 16 straight to tracking leaves up to 120 ps of phase and 0.75 LSB of integral error. Tracking removes about 5 ps a cycle, so 21 to 42 equal decisions follow and the loss-of-lock detector fires again.
      - high
      - Acquisition gears Kp = 16, 8, 4, 2 with Ki scaled, each held until no run of more than 6 equal decisions in the last 16. Loss of lock is armed only while ``locked`` is high.
-     - Logic bench: 24 shifts into tracking over all six limit-cycle phases and both integral extremes, with no loss of lock in 256 cycles. The phases are reached by the start phase, not forced. The transistor loop prints the cycle at which ``locked`` rose.
+     - Logic bench: 24 shifts into tracking over all six limit-cycle phases and both integral extremes, with no loss of lock in 256 cycles (the Icarus bench), and relock from presets over 16 start phases at N = 13 and 19 on the tt and ff parameter files (the ``logic`` bench). The model bench's relock over 64 start phases (row ``relock_time``).
    * - R2
      - Relock through ``BIAS_WAIT`` and fixed 64-cycle windows takes about 520 cycles (8.4 µs) at the worst start phase, and one retry exceeds 10 µs. The transistor run could end before ``locked``.
      - high
-     - A preset write with ``en`` high skips ``BIAS_WAIT`` and the searches and starts in a chosen gear. Windows slide. ``bias_wait`` is a register, 32 by default. Tracking uses Ki = 1/32 LSB rather than 1/256, because the proportional cell holds only ±½ LSB and the integral error left by the last gear otherwise takes up to 380 cycles to clear. The transistor run starts from measured codes in gear Kp = 2 and prints its CPU time.
-     - Logic bench relock case: 16 runs over target fractions and both signs of a 300 ps phase error, slowest 110 cycles. The loop bench prints ``lock_cycle`` and ``cpu_minutes``. Relock over 64 start phases in the C++ model is not built yet (``gatherclock:spec:relock_time``).
+     - A preset write with ``en`` high skips ``BIAS_WAIT`` and the searches and starts in a chosen gear. Windows slide. ``bias_wait`` is a register, 32 by default. Tracking starts at 1 LSB and Ki 1/32 LSB and halves both, in tracking gears, down to the programmed gains (an eighth and 1/256 LSB at reset), because the integral error left by the last acquisition gear took hundreds of cycles and of picoseconds to clear at the small gains. The transistor run of the two-run form starts in lock at measured codes and prints its CPU time.
+     - The ``logic`` bench's relock case (16 start phases at N = 13 and 19, tt and ff parameter files) and the model bench's relock over 64 start phases at N = 13, 19 and the corner's N (row ``relock_time``). The loop bench prints its CPU minutes.
    * - R3
      - At N = 13 to 15 ``fb`` is high for a third of its period, so a level-sampling detector pulls the integral the wrong way once the DCO is more than 3·Kp LSB fast. After a band search the residual can be 60 to 120 LSB.
      - high
      - ``FINE_SEARCH`` after ``BAND_SEARCH`` leaves the start within 12 LSB. The model samples the level of ``fb`` at its measured duty.
-     - Not built yet: the searches and the model (``fine_search``, ``gatherclock:spec:logic_cases``).
+     - The ``logic`` bench's cold starts at N = 13 and 19, which check that the search leaves the start within 12 LSB, on the tt and ff parameter files, and the Icarus bench's cold start with ``fb`` high a third of its period, 60 LSB below code 128. The model's detector samples ``fb`` at the duty measured in the top level (``fb_high_fraction``).
    * - R4
      - A beta-multiplier current goes as 1/(µR²), so the ring's frequency rises with temperature and the slow corner can be the fast one. 32 bands cover at most a 1.85× spread.
      - high
@@ -39,7 +39,7 @@ First review
      - A 5 % margin on the top target is lost to an extraction slowdown of 0.45 to 0.8.
      - high
      - Schematic targets with estimated wire loads: top ≥ 1485 MHz and bottom ≤ 690 MHz at every corner. The first extraction calibrates the estimates.
-     - ``dco_tune`` with wire loads at every corner. The extracted core is not drawn yet (``dco_core_layout``).
+     - ``dco_tune`` with wire loads at every corner. The extracted core is not drawn yet (``dco_core_layout``, ``dco_core:spec:range_high_drawn``).
    * - R6
      - During band search the DCO visits bands far above the target, and a divider sized for 1187.5 MHz miscounts there.
      - medium
@@ -49,7 +49,7 @@ First review
      - Band search at ``fine`` = 128 cannot reach the outer 4 % of an end band, so it reports ``cal_fail`` although a code would lock.
      - high
      - ``FINE_SEARCH`` decides reachability, and ``cal_fail`` is set only when the target lies outside the chosen band's fine range. At an end band a rail sets ``range_limit`` and tracking continues.
-     - Not built yet (``fine_search``).
+     - The ``logic`` bench's ``cal_fail`` cases at the top band 1 %, 0.2 % and 0.05 % short of the target and at the bottom band as far fast, and ``range_top`` and ``range_bottom`` (an end band's rail sets ``range_limit`` and keeps tracking). The Icarus bench reaches the top band's target only above code 128 and the bottom band's through the adjacent band.
    * - R8
      - Opening one stage and shaping its spectrum directly reads the ring 4.8 dB low, because the delay-line spectrum of the relation is that of the whole three-stage line.
      - high
@@ -63,8 +63,8 @@ First review
    * - R10
      - A proportional step of 1 LSB (5 ps a cycle) gives an effective bandwidth of 4 to 8 MHz, not 2 MHz.
      - medium
-     - A separate proportional cell in ``dco_core`` sets the tracking step independently of the fine span.
-     - The model's bandwidth figure is not built yet (``gatherclock:spec:loop_bandwidth`` is a stretch row).
+     - A separate proportional cell in ``dco_core`` sets the tracking step independently of the fine span, from an eighth of an LSB up, and the tracking gains are register fields chosen in the model (G3).
+     - The gain table in the README and row ``loop_bandwidth`` (the model bench's ``bw_mhz``).
 
 Second review
 -------------
@@ -82,27 +82,27 @@ Second review
      - In lock a 256-cycle count reads 255, 256 or 257 at random, so a rail check that steps the band toward the counted error goes in a random direction. A step the wrong way leaves the target out of reach and ``FINE_SEARCH`` sets ``cal_fail`` on a working clock.
      - high
      - The rail gives the direction: the high rail selects the next faster band and the low rail the next slower one.
-     - Not built yet: the rail rule comes with the band search, with a slow-drift case at each rail in the logic bench (``case_rail_direction``).
+     - The ``logic`` bench's ``rail_high`` and ``rail_low`` cases (a slow drift to each rail steps the band toward it and locks there) and the Icarus bench's rails case.
    * - S2
      - With presets from another temperature the DCO runs 10 % fast. ``fb`` at 1.1× the reference gives alternating runs of about five decisions, so every gear is quiet and ``locked`` rises on a wrong frequency.
      - high
      - Before ``locked`` rises, 64 ± 1 ``fb`` edges must fall in 64 reference cycles, and the count is repeated in ``TRACK``. A mismatch starts ``BAND_SEARCH``.
-     - Not built yet: the ``fb`` counter comes with the band search (``case_lock_count``). The transistor loop already requires exactly N output edges in every reference cycle before it prints ``locked`` = 1.
+     - The ``logic`` bench's ``lock_count`` case (counts of 63 and 65 lock, 62 and 66 start ``BAND_SEARCH``) and its ``preset_fast`` and ``preset_slow`` cases (a ring 10 % off starts ``BAND_SEARCH`` before lock). The transistor window requires exactly N output edges in every held cycle.
    * - S3
      - With band steps of 5 % and codes 128 to 255 adding 4 %, binary band search can settle one band low, where code 255 falls short of the target, and ``FINE_SEARCH`` sets ``cal_fail``.
      - high
      - Keep the band whose count at code 128 lies nearest the target, and try the adjacent band before ``cal_fail``.
-     - The loop bench's own preset search keeps the band nearest the target at code 128. The logic's search is not built yet (``case_band_nearest``).
+     - The ``logic`` bench's cold starts check that the search keeps the band nearest the target or its neighbour, and the Icarus bench tries the adjacent band when the nearest misses.
    * - S4
      - A supply step that needs 48 LSB more than the rail allows gives 16 late decisions, ``locked`` falls, and no state leads on to ``BAND_SEARCH``. The loop stays unlocked until reset.
      - high
-     - Sixteen equal decisions enter ``ACQUIRE`` with a timeout that leads to ``BAND_SEARCH``. The same timeout applies in ``TRACK`` before lock and after a preset write.
-     - Partly built: loss of lock now returns to gear Kp = 2, and the logic bench shows the relock after a 4 LSB step. The timeout waits for the band search (``case_lol_timeout``).
+     - Loss of lock, now two cycle slips of ``fb`` against the reference, enters ``ACQUIRE`` with a timeout that leads to ``BAND_SEARCH``. The same timeout applies in ``TRACK`` before lock, after a preset write and after every search.
+     - The ``logic`` bench's ``slip_loss`` case (a 1 % step drops lock within 256 cycles and the loop locks again through the band search) and its ``timeout`` case (512 cycles from ``ACQUIRE``, from ``TRACK`` and from a loss of lock).
    * - S5
      - An on/off proportional cell of w LSB moves the DCO by only ±w/2 about its mean, which halves the planned 2.5 ps step and the 2 MHz bandwidth.
      - medium
-     - The weights are doubled, to w = prop_w/8 LSB from four cells of ⅛, ¼, ½ and 1 LSB, with 1 LSB by default, so a decision moves the DCO by ±½ LSB.
-     - ``dco_core`` and the logic's ``prop_w`` reset value of 4'b1000. The DCO bench prints the proportional step at the middle band, and the model bench prints each cell's step at the loop's band.
+     - The weights are doubled, to w = prop_w/8 LSB from four cells of ⅛, ¼, ½ and 1 LSB, so that a decision moves the DCO by ±w/2.
+     - ``dco_core`` and the logic's ``prop_w`` field. The DCO bench prints the 1 LSB cell's step at the middle band, and the model bench prints each cell's step at the loop's band.
 
 Review of the first loop
 ------------------------
@@ -126,7 +126,7 @@ The first landing was reviewed by reading its netlists, benches, logic and measu
    * - F2
      - The fine DAC and the proportional cell reach the ring through two poles (``vctrl`` 1.5 ns, ``vbp`` 4.6 ns at tt), so a quarter to a third of a proportional step lands in the next reference cycle.
      - high
-     - Measured at the corner and used in the model: the model and loop benches turn the proportional cell on in a settled run of the DCO at the corner, fit the step and its lag, and print the lag with the share of a proportional step that lands in its own reference cycle. The circuit is not changed yet (``proportional_lag``).
+     - Measured at the corner and used in the model: the model and loop benches turn the proportional cells on in a settled run of the DCO at the corner, fit each step and the lag, and print the lag with the share of a proportional step that lands in its own reference cycle. At the chosen gains the lag does not set the DJ (G2), so the circuit keeps its two poles.
      - The model bench prints ``lag_ns`` and ``prop_in_cycle_pct`` at every corner; the transistor loop prints DJ.
    * - F3
      - Crossing code 127↔128 kicks the phase 7 to 10 ps, because the dump node sits 31 to 47 mV above ``vctrl``.
@@ -186,5 +186,85 @@ The first landing was reviewed by reading its netlists, benches, logic and measu
    * - F14
      - The Icarus logic bench misses four of sixteen single changes to the RTL and checks against the plan's gains.
      - medium
-     - The ``logic`` bench runs the Verilated logic in the C++ loop model with the parameter file's gains, lag, carry kick, noise and drift, and checks each rule at its boundary: lock counts of 63 and 65 lock while 62 and 66 start ``BAND_SEARCH``, a run of 15 keeps lock and 16 drops it, runs of 6 lock and a run of 7 holds lock off, the 512-cycle timeout, 256 cycles at a rail, and loss of lock only while ``locked`` is high.
-     - The ``logic`` bench (rows ``logic_bench`` and ``logic_cases``). A hand run of 32 single changes to the RTL failed the bench in 31. The other, a lock dwell of 48 cycles for 32, cannot be observed, because every entry to ``TRACK`` starts a new 64-cycle count.
+     - The ``logic`` bench runs the Verilated logic in the C++ loop model with the gains, lag, carry kick, noise and drift of the tt and ff parameter files, and checks each rule at its boundary: lock counts of 63 and 65 lock while 62 and 66 start ``BAND_SEARCH``, three sign changes in the last gear's window hold lock off and the fourth raises it, one slip in lock keeps it and two drop it, a tracking gear shifts on its third change in 32 decisions, the 512-cycle timeout, 256 cycles at a rail, and loss of lock only while ``locked`` is high.
+     - The ``logic`` bench (rows ``logic_bench`` and ``logic_cases``) and the Icarus bench. Single changes to the new rules, each applied to a copy of the RTL (the slip limit, the lock and settle change counts, the handover and its sign, the Ki shift, the weight floor, the window restart, lock in any gear, loss of lock into gear 2, and the gear not reset after a loss or a search), each failed the Icarus bench. A change of the lock detector's first-decision guard cannot be seen, because that flag leaves the window exactly as the window fills.
+
+Review of the model and corners
+-------------------------------
+
+The landing that built the C++ loop model, the full logic, the flow and the two-run form at tt, ss and ff was reviewed by reading its netlists, benches, logic and model code, by running the model on the parameter files of a clean-clone CI run with other gains, lags and tables, and by running the full transistor loop at tt, ss and ff. Figures below that name no other run come from ``signoff sim`` runs of the benches named, on the schematic, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - ``rj_ps`` was mostly the limit cycle: at tt a noisy run read 4.85 ps and the same run without noise 4.45 ps.
+     - high
+     - The model's noise run has a noiseless twin with the same seed, start, gains and test tones. ``rj_ps`` is the random part, sqrt(tj² - dj²) over 10 kHz to 30 MHz, ``tj_ps`` the total, ``dj_model_pp_ps`` the worst 16-cycle peak to peak of a noiseless record without tones over 65,536 cycles, and ``lc_spur_dbc`` the largest tone of that record.
+     - Unit tests of the split (a triangle with seeded white noise split within 5 %, two equal records giving zero), of the 16-cycle window and of the spur reading. The model bench prints the five figures at every corner (row ``random_jitter`` reads ``rj_ps``).
+   * - G2
+     - The transistor window started at the dither's first state and read DJ low, 17.9 to 26.2 ps against the model's long-run 12.4 to 29.7 ps.
+     - high
+     - The model searches starts within two tracking Ki steps and a picosecond of the lock point for the worst DJ in the window's held cycles, and the window starts there; the loop bench prints the model's long-run DJ beside the window's. At the chosen gains the lag does not set the DJ: cutting it from 5.0, 6.3 and 3.9 ns to 0.3 ns in the model moved ``dj_model_pp_ps`` from 5.7, 5.0 and 13.1 ps to 6.7, 6.1 and 13.4 ps, so the circuit keeps its two poles.
+     - The loop bench at every corner (``dj_pp_ps``, ``model_dj_long_pp_ps``) and ``gcmodel noise`` on the model bench's parameter files.
+   * - G3
+     - The proportional step was about ten times what 2 MHz needs, so the loop lived in its limit cycle; the run-length lock rules never locked or never held with small gains and noise.
+     - high
+     - Tracking weight (``prop_w``, eighths of an LSB from four cells of ⅛ to 1 LSB) and Ki (``ki_track``, 1/32 to 1/256 LSB) are CONTROL fields. Tracking gears start at 1 LSB and Ki 1/32 LSB and halve both, each once it dithers, down to the programmed gains, handing each change of the weight's mean to the integral. Lock needs 4 sign changes in the last gear's 64 decisions and the count check; loss of lock is two cycle slips of ``fb``. The gain table in the README picks an eighth and 1/256 LSB, the reset values: 2.08, 1.11 and 2.02 MHz in the model, DJ 5.7, 5.0 and 13.1 ps, relock within 6.8 µs, and no loss of lock in a million noisy cycles.
+     - The gain table (``make gains``), rows ``false_lock_losses`` and ``loss_found``, the ``logic`` bench's rule cases, and the transistor loop at tt, ss and ff with the chosen gains.
+   * - G4
+     - ``agreement_pct`` replayed the transistor decisions up to the step and compared only the recovery, so a model with twice the lag passed.
+     - medium
+     - ``agreement_pct`` also compares the limit cycle before the step: the model runs free from the same start, and its ``fb`` phase peak to peak over the held cycles is compared with the window's. The loop bench prints the model settling run's lock cycle.
+     - Row ``model_agreement`` at every corner (``recovery_agreement_pct``, ``limit_cycle_agreement_pct``).
+   * - G5
+     - The settling run of the two-run form was the C++ model, with an ideal level sampler for the detector.
+     - medium
+     - Not built yet: a behavioural oscillator and divider in ngspice with the transistor detector and the co-simulated logic (``settling_run_ngspice``).
+     - The loop bench at every corner, once built.
+   * - G6
+     - ACQUIRE after a search had no timeout, so a target just past an end band hung with ``locked``, ``cal_fail`` and ``range_limit`` low.
+     - high
+     - Every entry to ``ACQUIRE`` arms the 512-cycle timeout, and a timeout after a search that ended within 32 LSB of an end band's outer rail sets ``cal_fail`` and holds.
+     - The ``logic`` bench's ``cal_fail`` cases with the top band 0.2 % and 0.05 % short of the target and the bottom band as far fast, each ending in ``cal_fail`` within 8,000 cycles of ``en`` on the tt and ff parameter files.
+   * - G7
+     - The dump follower's amplifier had no headroom: its tail sat 64 to 84 mV from the supply at ss and collapsed at ss, -40 °C, 1.71 V.
+     - medium
+     - An NMOS pair on a tail of 16 DAC units, its loads mirrored to a wider follower.
+     - Rows ``dump_tail_headroom`` (at least 100 mV past saturation) and ``dump_offset`` (within 3 mV) at every corner, from the ``dump_headroom`` bench: 146 to 227 mV and -0.8 to +1.4 mV. At the crossings the bench read 135 to 250 mV and -2.0 to +2.6 mV.
+   * - G8
+     - The logic bench ran on a tt parameter file older than the DCO core, whose header named no run, and there was no ff file.
+     - medium
+     - ``make logic-params`` writes the tt and ff files from the model bench with a header naming the run, and the bench runs on both.
+     - The ``logic`` bench (``scripts/logic_bench.sh``), 26 cases on each file.
+   * - G9
+     - This table said "not built" for parts that were built and named pending keys that did not exist.
+     - low
+     - Each row names its case or run.
+     - This table.
+   * - G10
+     - The README had no port table or register map, and a machine without OpenROAD-flow-scripts, ``openroad``, ``yosys`` or ``patch`` failed about 50 minutes into ``make check``.
+     - medium
+     - ``scripts/install_deps.sh`` checks the machine's tools and the flow before anything runs. The README gives the IP's ports and registers.
+     - ``deps.MissingToolFailsAtOnce``, which takes each tool off ``PATH`` in turn.
+   * - G11
+     - ``make check`` took 333.8 CPU-minutes, about three hours on two cores.
+     - high
+     - Not met yet (``cpu_budget``).
+     - ``.ci/run`` prints the CPU minutes of ``make check`` and of each loop corner.
+   * - G12
+     - A spare three-stage buffer on ``ck2`` burned about 0.45 mW to give the taps equal loads.
+     - low
+     - ``ck2`` drives a copy of the buffer's first stage into the gates of a copy of its second, with ``ck0``'s route.
+     - Rows ``power`` and ``duty_loop`` of the transistor loop, and ``duty_mismatch``.
+   * - G13
+     - ``make loop-full`` read ``locked = 0`` at tt and ss because its 180 cycles left fewer than the 64 held cycles after the logic locked.
+     - medium
+     - Not built yet: the full run until ``locked`` has held 64 cycles, with its results recorded (``loop_full_results``).
+     - ``make loop-full`` at tt, ss and ff, once built.

@@ -20,11 +20,12 @@ JOBS = int(os.environ.get("MODEL_JOBS", "2"))
 LOOP = "--loop" in sys.argv[1:]
 F_REF = blocks.F_REF
 T_REF = blocks.T_REF
-WINDOW_CYCLES = 50
+WINDOW_CYCLES = 56
 HELD_FROM = 4
 STEP_CYCLE = 20
-# An eighth of an LSB and Ki 1/256 LSB recover three quarters of a 15 ps step in 18 to 26 cycles in
-# the model, against 34 and more for 30 ps, and 15 ps stands clear of the 3 to 13 ps limit cycle.
+# An eighth of an LSB and Ki 1/256 LSB recover three quarters of a 15 ps step in 15 to 27 cycles on
+# transistors, against 34 and more for 30 ps in the model, and 15 ps stands clear of the 3 to 13 ps
+# limit cycle. The 36 cycles after the step leave the slowest corner, ss, a quarter of margin.
 REF_STEP = 15e-12
 RECOVERED = 0.75
 TRACK_GEAR = 4
@@ -218,15 +219,21 @@ def transistor_window(corner, figures, loopdeck):
     band = figures["band"]
 
     # Centre the tracking code so that the proportional cell, on half the time at the logic's reset
-    # weight, dithers about the target
+    # weight, dithers about the target. The pre-runs run without the reference, whose supply current
+    # moves the ring by supply_shift in the window, so they aim below the target by that much.
     weight = reset_weight()
     aim = corner.target - sum(step for bit, step in enumerate(figures["prop_cell_hz"]) if weight >> bit & 1) / 2
+    aim /= figures["supply_shift"]
     fine, code, (frequency, vctrl, fb_edge, ref_delay), f_next = centre_code(corner, band, table, aim, loopdeck)
     centre = round(code * 1024)
 
-    # Anchor the model's band at the two codes measured in place, for both runs of the two-run form
+    # Anchor the model's band at the two codes measured in place, for both runs of the two-run form. The
+    # pre-runs hold the codes by stopping the reference, so they take the shift that its supply current
+    # gives the ring in the window.
+    shift = figures["supply_shift"]
     anchored = corner.directory / f"model_{corner.name}_in_place.params"
-    blocks.write_parameters(anchored, corner, figures, {(band, fine): frequency, (band, fine + 1): f_next})
+    blocks.write_parameters(anchored, corner, figures,
+                            {(band, fine): frequency * shift, (band, fine + 1): f_next * shift})
     print(f"model: wrote {anchored}, band {band} anchored at codes {fine} and {fine + 1} in the loop deck",
           flush=True)
 
@@ -280,9 +287,11 @@ def transistor_window(corner, figures, loopdeck):
                        "--gear", TRACK_GEAR, "--start-s", -phases[0], "--cycles", DJ_LONG_CYCLES,
                        "--worst-from", DJ_LONG_FROM, "--out", corner.directory / "model_long.txt")
 
-    # Compare the recoveries, each about its own mean phase before the step
+    # Compare the recoveries, each about its own phase in the cycle before the step. The replayed
+    # decisions leave both loops in the same dither state there, while the held cycles' mean moves by
+    # half of any drift between them, which a loop this slow takes many cycles to pull back.
     def recovery(series):
-        base = sum(series[HELD_FROM:STEP_CYCLE]) / (STEP_CYCLE - HELD_FROM)
+        base = series[STEP_CYCLE - 1]
         return "".join(f"{phase - base:.6e}\n" for phase in series[STEP_CYCLE:])
 
     (corner.directory / "window_recovery.txt").write_text(recovery(phases))
