@@ -154,9 +154,9 @@ def pll_instance():
             "Cload out 0 50f\n")
 
 
-def control(corner, stop, vectors, data_name, step, until=None):
-    # until stops the run early on a condition of the saved vectors
-    stop_when = f"stop when {until}\n" if until else ""
+def control(corner, stop, vectors, data_name, step, until=()):
+    # Each condition of until, on the saved vectors, stops the run early
+    stop_when = "".join(f"stop when {condition}\n" for condition in until)
     return f"""
 .save {' '.join(vectors)}
 .options method=trap bypass=0 xtrtol=7
@@ -370,7 +370,7 @@ def behavioural_top(corner, band, points, cells, lag, kick, delay, duty, preset_
 
 
 def loop_deck(corner, band, fine, vctrl, pulses, stop, tag, vectors, extra="", integral=None, gear=PRESET_GEAR,
-              top=None, until=None):
+              top=None, until=()):
     deck = deck_head(corner, f"closed loop at {corner.name}", top.path if top else None)
     deck += COSIM.read_text().replace("$ROOT", str(ROOT)) + "\n"
     deck += reference_source(pulses, corner, stop)
@@ -437,14 +437,21 @@ Rlock_count locked_cycles 0 1e12
 
 def settle(corner, band, fine, vctrl, fb_edge, ref_delay, tag, vectors, top=None, offset=0.0):
     """From the presets in gear Kp = 2, with fb 300 ps ahead of the detector's balance point (fb
-    offset after the reference pin), until locked has held HELD cycles or LOCK_LIMIT cycles pass
-    without a rise. vectors must begin with v(clk_ref), v(early), v(locked) and v(fb)."""
+    offset after the reference pin), until locked has held HELD cycles, falls before that, or
+    LOCK_LIMIT cycles pass without a rise. vectors must begin with v(clk_ref), v(early), v(locked)
+    and v(fb)."""
     start = fb_edge + PHASE_ERROR - offset - ref_delay
     cycles = LOCK_LIMIT + HELD + 2
     pulses = BURST + [(start + k * T_REF, start + (k + 0.5) * T_REF) for k in range(cycles)]
     stop = start + cycles * T_REF
+
+    # Stop once the outcome is known. A fall of locked after half a held cycle, or no rise by one
+    # cycle past the limit, already fails the held figure, and the cycles after it are never read.
+    until = [f"v(locked_cycles) > {HELD + 1.5}",
+             f"v(locked_cycles) > 0.5 when v(locked) < {corner.vdd / 2:.4g}",
+             f"time > {start + (LOCK_LIMIT + 1) * T_REF:.6e} when v(locked_cycles) < 0.5"]
     path = loop_deck(corner, band, fine, vctrl, pulses, stop, tag, vectors + ["v(locked_cycles)"], LOCK_COUNTER,
-                     top=top, until=f"v(locked_cycles) > {HELD + 1.5}")
+                     top=top, until=until)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     reversals = run_ngspice(path, corner.directory / f"{tag}.log")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -471,6 +478,9 @@ def settle(corner, band, fine, vctrl, fb_edge, ref_delay, tag, vectors, top=None
         result.update(rise_cycle=cycle, window=window,
                       held=cycle < LOCK_LIMIT and flag["samples"] == HELD and flag["ones"] == HELD,
                       runs=measure("runs", data, "--clock-col", 0, "--col", 1, "--threshold", half, *window))
+        if not result["held"]:
+            print(f"loop: locked rose at cycle {cycle} and held {flag['ones']:.0f} of the {HELD} cycles after it",
+                  flush=True)
     return result
 
 
