@@ -241,4 +241,4 @@ Feedback glitches late in the ss settling run
    At ss the settling run raised ``locked`` at cycle 223 and lost it 15 cycles later, while the model held from cycle 230. From about 2.2 µs on, each falling edge of ``fb`` was followed 240 ps later, at the reference's falling edge, by a bump that grew with every cycle. It passed mid-supply at 2.87 µs, the feedback counter then saw two or three edges a reference cycle, and TRACK read a bad count and restarted the band search. The behavioural divider took its ratio as the sum of the ``msel`` and ``s`` pins over ``vdd``, which rippled by 0.0017 at each reference edge, and it divides the oscillator's phase, about 3000 cycles at that time, by the ratio. The ripple therefore moved the divided phase by a quarter of an oscillator cycle. The ratio is now rounded to the nearest integer. The same deck rerun with the rounded ratio to 2.95 µs shows no bump above 3 mV and exactly one ``fb`` edge in every reference cycle. In a later ``signoff sim`` run of the loop bench at ss on the drawn core, the settling run locked at cycle 223 and held, against the model's 222, and no bump passed 5 mV.
 
 CPU time of the settling run
-   At tt the settling run took 1331 s of CPU for 282 111 time points over 5521 oscillator cycles, that is 51.1 points a cycle and 971 a reference cycle. It averaged 4.1 Newton iterations a point, rejected 1.4 % of its points and spent 71 % of its time in device loads. The co-simulation made no time reversals. In 300 ns runs of the same deck with one block left out for measurement only, the logic with its 25 kit buffers accounted for about three quarters of the time, and the buffers alone for 60 % and 555 of the 1160 circuit equations. The phase detector took 28 %, the output buffer 14 % and the bias 9 %, while the behavioural DCO and divider with their tap inverters ran the same 300 ns in 8 % of the time. The time points sit at the decks' 50 steps a DCO cycle and each point loads about 190 kit transistors at least three times, so the run cannot be made much cheaper without ``bypass`` or without cutting a block that stays in transistors. KLU gave the same points and iterations as Sparse and no faster factorisation at this size. A failing run no longer runs on to its limit of 466 cycles. It stops once ``locked`` falls before its held cycles or has not risen one cycle past the limit of 400, because no figure reads the cycles after that. The ss run above would have stopped at cycle 240, after about half of its 34.5 CPU-minutes. In the ``signoff sim`` runs on the drawn core the settling run took 17.0 CPU-minutes at tt, 18.2 at ss and 14.5 at ff, against the 5 that the CI budget wants. At ff it rejected 7.3 % of its points and the co-simulation logged 216 time reversals, while tt and ss logged none.
+   At tt the settling run took 1331 s of CPU for 282 111 time points over 5521 oscillator cycles, that is 51.1 points a cycle and 971 a reference cycle. It averaged 4.1 Newton iterations a point, rejected 1.4 % of its points and spent 71 % of its time in device loads. The co-simulation made no time reversals. In 300 ns runs of the same deck with one block left out for measurement only, the logic with its 25 kit buffers accounted for about three quarters of the time, and the buffers alone for 60 % and 555 of the 1160 circuit equations. The phase detector took 28 %, the output buffer 14 % and the bias 9 %, while the behavioural DCO and divider with their tap inverters ran the same 300 ns in 8 % of the time. The time points sit at the decks' 50 steps a DCO cycle and each point loads about 190 kit transistors at least three times, so the run cannot be made much cheaper without ``bypass`` or without cutting a block that stays in transistors. KLU gave the same points and iterations as Sparse and no faster factorisation at this size. A failing run no longer runs on to its limit of 466 cycles. It stops once ``locked`` falls before its held cycles or has not risen one cycle past the limit of 400, because no figure reads the cycles after that. The ss run above would have stopped at cycle 240, after about half of its 34.5 CPU-minutes. In the ``signoff sim`` runs on the drawn core the settling run took 17.0 CPU-minutes at tt and 18.2 at ss, and 14.5 at ff in a settling run on the ff run's own fits, because that run stopped at its agreement measure before it. The CI budget wants 5. At ff it rejected 7.3 % of its points and the co-simulation logged 216 time reversals, while tt and ss logged none.
