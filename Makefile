@@ -8,7 +8,7 @@ CMAKE_BUILD := $(BUILD)/cmake
 SIM = signoff sim $(CONFIG)
 EXTRA = signoff sim benches/characterisation.toml
 
-.PHONY: all deps tools cosim layout test logic logic-params flow char loop loop-full model gains loop-behavioural crossings check \
+.PHONY: all deps tools cosim layout test logic logic-params flow char loop loop-full model gains crossings check \
         dco_tune core_tune buffer divider bias bbpd ring_noise dac_mismatch signoff pending clean
 
 all: tools cosim
@@ -76,9 +76,6 @@ gains: tools cosim layout
 	done
 	python3 scripts/gain_table.py --run "make gains on commit $$(git rev-parse --short HEAD)" --jobs 2 --readme README.md \
 	  --params $(foreach corner,tt ss ff,$(corner)=$(BUILD)/signoff/gains_$(corner)/spec/model/$(corner)/model_$(corner).params)
-
-loop-behavioural: tools cosim layout
-	$(EXTRA) loop_behavioural --corner $(CORNER)
 
 dco_tune: tools layout
 	$(SIM) dco_tune --corner $(CORNER)
