@@ -31,7 +31,7 @@ Xsampler clk_ref early_logic 0 0 vcell vcell logic_q sky130_fd_sc_hd__dfxtp_1
 Cclock_pins clk_ref 0 28f
 Cw_clk_ref clk_ref 0 10f
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 

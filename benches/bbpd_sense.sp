@@ -39,7 +39,7 @@ Xclock_pin3 clk_ref 0 0 0 vcell vcell spare3 sky130_fd_sc_hd__dfxtp_1
 Cclock_tree clk_ref 0 24f
 Cw_clk_ref clk_ref 0 10f
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 

@@ -46,7 +46,7 @@ xload_dac_enable iref_dac_enable iref_dac_enable load_dac_enable vdd_enable sky1
 xgate_dac_enable vdd_enable iref_dac_enable vdd_enable vdd_enable sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=567 m=567 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xgate_dco_enable vdd_enable iref_dco_enable vdd_enable vdd_enable sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-.options method=trap
+.options method=trap klu
 
 .control
 set num_threads=1

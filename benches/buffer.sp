@@ -89,7 +89,7 @@ Cw_spare_n2 spare_n2 0 1f
 Cw_ck2 ck2 0 8f
 
 .ic v(xdco.node0)=0
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale

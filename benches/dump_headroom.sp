@@ -63,7 +63,7 @@ Xload0 ck0 0 0 vdd_cells vdd_cells load0 sky130_fd_sc_hd__inv_2
 Xload1 ck1 0 0 vdd_cells vdd_cells load1 sky130_fd_sc_hd__inv_2
 Xload2 ck2 0 0 vdd_cells vdd_cells load2 sky130_fd_sc_hd__inv_2
 
-.options method=trap bypass=0
+.options method=trap bypass=0 klu
 
 .control
 set num_threads=1

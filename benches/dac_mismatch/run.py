@@ -46,13 +46,6 @@ def main():
     deck = folder / "dac_mismatch.sp"
     dcobench.write_deck(deck, f"DAC codes at band {band}", corner, points, probes="v(ck1)")
 
-    # turn device bypass off
-    # The sweep writer sets only the method, and device bypass adds simulator noise to a ring's period.
-    text = deck.read_text()
-    if text.count(".options method=trap\n") != 1:
-        raise RuntimeError(f"{deck.name}: no options line to set bypass=0 on")
-    deck.write_text(text.replace(".options method=trap\n", ".options method=trap bypass=0\n"))
-
     # simulate
     dcobench.run_deck(deck)
     print(f"dac_mismatch {corner['corner']}: simulated in {time.time() - started:.0f} s", flush=True)

@@ -103,7 +103,7 @@ def deck(title, corner, body, stop, step, wave, vectors):
         f".include {corner['header']}",
         f".include {corner['netlist']}",
         f".include {CELLS}",
-        ".options method=trap bypass=0",
+        ".options method=trap bypass=0 klu",
         "",
         SUPPLIES,
         body,

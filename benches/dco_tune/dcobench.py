@@ -142,7 +142,7 @@ def write_deck(path, title, settings, points, probes="v(ck1) i(vdco)", model="dc
         f".include {settings['header']}",
         f".include {settings['netlist']}",
         f".include {CELLS}",
-        ".options method=trap bypass=0",
+        ".options method=trap bypass=0 klu",
         "",
         circuit(control_lines(first), model),
         ".control",
@@ -167,7 +167,7 @@ def write_sequence_deck(path, settings, stages, stop, step, wave):
         f".include {settings['header']}",
         f".include {settings['netlist']}",
         f".include {CELLS}",
-        ".options method=trap bypass=0",
+        ".options method=trap bypass=0 klu",
         "",
         circuit(sequence_lines(stages)),
         ".control",
@@ -352,6 +352,29 @@ def point(settings, band, code, tag, **options):
     return {"band": band, "code": code, "tag": tag, "bits": levels(band, code, **options),
             "step": step, "stop": stop, "settle": settle,
             "wave": str(settings["folder"] / f"wave_{tag}.txt")}
+
+
+# The coarse table that the loop model's block fits take, every eighth band at codes 0, 128 and 255.
+# The DCO tuning bench reads the same points, so both write the same two decks, which the deck cache
+# then runs once at each corner.
+TABLE_BANDS = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+TABLE_CODES = (0, 128, 255)
+TABLE_DECKS = 2
+
+
+def table_points(settings):
+    """The coarse table's operating points"""
+    return [point(settings, band, code, f"table_b{band}_c{code}") for band in TABLE_BANDS for code in TABLE_CODES]
+
+
+def table_decks(settings, points):
+    """Write the coarse table's decks, always split alike, and return their paths"""
+    decks = []
+    for index in range(TABLE_DECKS):
+        deck = settings["folder"] / f"table_{index}.sp"
+        write_deck(deck, f"Table sweep, part {index}", settings, points[index::TABLE_DECKS])
+        decks.append(deck)
+    return decks
 
 
 def frequency_mhz(entry):

@@ -26,15 +26,21 @@ def main():
 
     # list every operating point
     # Take the band ends at every band and the middle codes at the ends and the middle band.
-    # Code 128 at every band cost a third of the run and set no row.
+    # Code 128 at every band cost a third of the run and set no row. The coarse table of the loop
+    # model's fits holds every eighth band's ends and centre; its decks go last, so that the deck
+    # cache hands over what the model and loop benches have run by then.
     middle = dcobench.MIDDLE_BAND
-    points = [dcobench.point(settings, band, code, f"b{band}_c{code}")
-              for band in range(64) for code in CODES]
-    points += [dcobench.point(settings, band, 128, f"b{band}_c128") for band in (0, 63)]
-    points += [dcobench.point(settings, middle, code, f"b{middle}_c{code}") for code in MIDDLE_CODES]
+    coarse = dcobench.table_points(settings)
+    held = {(entry["band"], entry["code"]) for entry in coarse}
+    wanted = [(band, code) for band in range(64) for code in CODES] + [(band, 128) for band in (0, middle, 63)]
+    points = [dcobench.point(settings, band, code, f"b{band}_c{code}") for band, code in wanted
+              if (band, code) not in held]
+    points += [dcobench.point(settings, middle, code, f"b{middle}_c{code}") for code in MIDDLE_CODES
+               if (middle, code) not in held]
     points.append(dcobench.point(settings, middle, 128, f"b{middle}_c128_up", prop_w=8, prop_up=1))
     points.append(dcobench.point(settings, middle, 128, f"b{middle}_c128_off", en=0))
-    print(f"dco_tune {corner}: {len(points)} points in {JOBS} decks", flush=True)
+    print(f"dco_tune {corner}: {len(points)} points in {JOBS} decks and {len(coarse)} in the coarse table's "
+          f"{dcobench.TABLE_DECKS}", flush=True)
 
     # simulate the sweep and the fine code step
     step_deck = folder / "fine_step.sp"
@@ -43,7 +49,8 @@ def main():
     step_time, step_stop = 24 * cycle, 24 * cycle + 40 * cycle
     dcobench.write_step_deck(step_deck, settings, middle, STEP_CODES[0], STEP_CODES[1], step_time, step_stop,
                              cycle / (1.15 * dcobench.STEPS_PER_CYCLE), step_wave)
-    dcobench.run_points(settings, points, "DCO tuning sweep", JOBS, extra=[step_deck])
+    dcobench.run_points(settings, points, "DCO tuning sweep", JOBS,
+                        extra=[step_deck] + dcobench.table_decks(settings, coarse))
     print(f"dco_tune {corner}: simulated in {time.time() - started:.0f} s", flush=True)
 
     # measure frequencies
@@ -51,6 +58,8 @@ def main():
     for entry in points:
         if entry["bits"]["en"]:
             frequency[entry["tag"]] = dcobench.frequency_mhz(entry)
+    for entry in coarse:
+        frequency[f"b{entry['band']}_c{entry['code']}"] = dcobench.frequency_mhz(entry)
     table = {(band, code): frequency[f"b{band}_c{code}"] for band in range(64) for code in CODES}
     table.update({(band, 128): frequency[f"b{band}_c128"] for band in (0, middle, 63)})
 
@@ -72,7 +81,8 @@ def main():
     centre = table[middle, 128]
     k_lsb = (frequency[f"b{middle}_c129"] - frequency[f"b{middle}_c127"]) / 2.0 / centre
     prop = (frequency[f"b{middle}_c128_up"] - centre) / centre
-    supply = next(entry for entry in points if entry["tag"] == f"b{middle}_c128")
+    supply = next(entry for entry in points + coarse if (entry["band"], entry["code"]) == (middle, 128)
+                  and entry["bits"] == dcobench.levels(middle, 128))
     power = dcobench.measure("power", supply["wave"], "--col", 1, "--vdd", settings["vdd"],
                              "--from", supply["settle"])["power_mw"]
 

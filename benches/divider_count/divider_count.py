@@ -36,7 +36,7 @@ Divider count, N = {ratio}
 .include {cells}
 .param fin_mhz = {fin_mhz}
 .param period = {{1u/fin_mhz}}
-.options method=trap bypass=0
+.options method=trap bypass=0 klu
 
 * supplies through package impedance, with damped decoupling
 Vdivider divider_source 0 {{vdd}}

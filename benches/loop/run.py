@@ -136,7 +136,7 @@ def pll_instance():
 def control(corner, stop, vectors, data_name, step):
     return f"""
 .save {' '.join(vectors)}
-.options method=trap bypass=0 xtrtol=7
+.options method=trap bypass=0 xtrtol=7 klu
 .tran {step:.4g} {stop:.6g} 0 {step:.4g}
 .control
 set num_threads=1

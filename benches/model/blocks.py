@@ -3,6 +3,7 @@
 import importlib.util
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -13,8 +14,6 @@ import ringnoise  # noqa: E402
 
 F_REF = 62.5e6
 T_REF = 1.0 / F_REF
-TABLE_BANDS = (0, 8, 16, 24, 32, 40, 48, 56, 63)
-TABLE_CODES = (0, 128, 255)
 BAND_CODES = (0, 64, 128, 192, 255)
 PROP_CODE = 128
 # The ring runs up to 0.25 % fast for its first 20 ns from the operating point
@@ -84,9 +83,9 @@ def nearest_band(table, target):
 
 
 def dco_table(settings, jobs):
-    points = [dcobench.point(settings, band, code, f"table_b{band}_c{code}")
-              for band in TABLE_BANDS for code in TABLE_CODES]
-    dcobench.run_points(settings, points, "Table sweep", jobs)
+    points = dcobench.table_points(settings)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        list(pool.map(dcobench.run_deck, dcobench.table_decks(settings, points)))
     return {(entry["band"], entry["code"]): dcobench.frequency_mhz(entry) * 1e6 for entry in points}
 
 
@@ -162,7 +161,7 @@ def detector_deck(settings, offsets, tag, step):
 .include {settings['header']}
 .include {settings['netlist']}
 .include {dcobench.CELLS}
-.options method=trap bypass=0
+.options method=trap bypass=0 klu
 
 * supplies through package impedance
 Vsup supply 0 {vdd}

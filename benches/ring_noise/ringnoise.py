@@ -330,6 +330,7 @@ Xdecap vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=40 m=40
         ports = " ".join("0" if p == "vss" else p for p in self.core["ports"])
         return f"""ring_noise {title} at band {band} fine {fine}
 {self.preamble}
+.options klu
 {self.supply}
 * codes and enable through 50 ohm
 {codes}
@@ -481,6 +482,7 @@ wrdata {title}.txt {" ".join(f"v({n})" for n in saved)}
         step = self.period / self.effort.steps_per_cycle
         return f"""ring_noise {title}
 {self.preamble}
+.options klu
 {self.supply}
 * copied input and bias
 {chr(10).join(sources)}
