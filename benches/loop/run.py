@@ -159,7 +159,7 @@ def control(corner, stop, vectors, data_name, step, until=()):
     stop_when = "".join(f"stop when {condition}\n" for condition in until)
     return f"""
 .save {' '.join(vectors)}
-.options method=trap bypass=0 xtrtol=7
+.options method=trap bypass=0 xtrtol=7 klu
 .tran {step:.4g} {stop:.6g} 0 {step:.4g}
 .control
 set num_threads=1
