@@ -68,7 +68,7 @@ Run: CI sign-off, `.ci/run` on a clean clone of commit 2420a70 on 2026-12-21 wit
 
 A full transistor run of the loop from its presets to a held lock takes well over the 30 minutes a corner that the specification allows, so every corner uses the specification's two-run form, and each figure names its run.
 
-1. The settling run is the C++ loop model with the Verilated logic, from the preset band and code in gear Kp = 2 LSB with a 300 ps phase error, for 400 reference cycles. It must raise `locked` and hold it for at least 64 cycles. The specification's own settling run, with a behavioural oscillator and divider in ngspice beside the transistor detector, is not in the bench yet (`settling_run_ngspice` in `signoff/pending`).
+1. The settling run is ngspice with a behavioural oscillator and divider in place of the DCO core and the divider, beside the transistor detector, bias and output buffer and the logic co-simulated in Icarus. The behavioural DCO follows the band's curve through the codes that the bench measured at the corner (codes 0, 64, 128, 192 and 255, and the two that bracket the target in the loop deck itself), the four proportional cells with their first-order lag, and the carry kick; the behavioural divider makes `fb` from the oscillator's own phase over N, with the fitted delay as a phase offset and the fitted duty. No gate or bridge bounds the time step, so the run keeps the decks' 50 steps a DCO cycle. It starts from the preset band and code in gear Kp = 2 LSB with `fb` 300 ps from the detector's balance point, and runs until the logic's `locked` has held 64 reference cycles; `locked` must rise by cycle 400. The C++ loop model's settling run from the same start is printed beside it (`model_settle_lock_cycle`).
 2. The transistor run is the whole top level on transistors, with the DCO core as extracted from its layout and the logic co-simulated in Icarus, for 56 reference cycles. It starts in lock in the last tracking gear at the chosen gains, from the preset integral and reference phase (within two Ki steps and a picosecond of the lock point) whose held cycles read the worst DJ in the model. The reference steps 15 ps later at cycle 20.
 
 The loop bench's `locked` is 1 when the settling run holds lock and the transistor run shows the lock before the step: exactly N output edges in each of the 16 cycles from cycle 4 to the step and N times the cycles in all, no run of more than 15 equal decisions (runs of at most 15 always give the 4 sign changes that the logic's lock rule needs), at most 25 ps of phase drift of `fb` against the reference pin, and the logic's own `locked` high through the window. The recovery from the step must also have the right sign. Jitter, spur, duty and power are read from the 16 held cycles, and the bench prints the model's DJ over 2,100 cycles from the same start beside them.
