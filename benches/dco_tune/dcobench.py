@@ -353,11 +353,11 @@ def point(settings, band, code, tag, **options):
 
 
 # The coarse table that the loop model's block fits take, every eighth band at codes 0, 128 and 255.
-# The DCO tuning bench reads the same points, so both write the same two decks, which the deck cache
+# The DCO tuning bench reads the same points, so both write the same four decks, which the deck cache
 # then runs once at each corner.
 TABLE_BANDS = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 TABLE_CODES = (0, 128, 255)
-TABLE_DECKS = 2
+TABLE_DECKS = 4
 
 
 def table_points(settings):

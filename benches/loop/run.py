@@ -48,9 +48,20 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
+# CPU seconds of each ngspice run by its deck's name. Each run's own figure is kept, since the loop
+# bench runs its settling run beside the transistor window and the process-wide child times of
+# either would hold both.
+CPU_SECONDS = {}
+
+
 def run_ngspice(deck_path, log_path):
-    result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=open(log_path, "w"),
-                            stderr=subprocess.STDOUT, cwd=deck_path.parent)
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", str(deck_path)], stdout=log_file, stderr=subprocess.STDOUT,
+                                   cwd=deck_path.parent)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[Path(deck_path).name] = usage.ru_utime + usage.ru_stime
+    result = process
     log = Path(log_path).read_text(errors="replace")
 
     # Icarus cannot step back when ngspice rejects a time point after a logic event. The shim
@@ -452,10 +463,8 @@ def settle(corner, band, fine, vctrl, fb_edge, ref_delay, tag, vectors, top=None
              f"time > {start + (LOCK_LIMIT + 1) * T_REF:.6e} when v(locked_cycles) < 0.5"]
     path = loop_deck(corner, band, fine, vctrl, pulses, stop, tag, vectors + ["v(locked_cycles)"], LOCK_COUNTER,
                      top=top, until=until)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     reversals = run_ngspice(path, corner.directory / f"{tag}.log")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime - usage.ru_utime - usage.ru_stime) / 60
+    cpu = CPU_SECONDS[path.name] / 60
     points = time_points(corner.directory / f"{tag}.log")
     print(f"loop: {points['accepted']:.0f} time points accepted and {points['rejected']:.0f} rejected, "
           f"{points['iterations'] / max(points['accepted'], 1):.2f} Newton iterations a point, "

@@ -8,6 +8,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -16,7 +17,9 @@ import blocks  # noqa: E402
 ROOT = blocks.ROOT
 GCMODEL = ROOT / "build/cmake/model/gcmodel"
 RELOCK_RATIOS = (13, 19)
-JOBS = int(os.environ.get("MODEL_JOBS", "2"))
+# Decks run side by side in the block fits. Four keep the fits short where cores are free, as in the
+# planted faults' runs, which start only once every bench has ended.
+JOBS = int(os.environ.get("MODEL_JOBS", "4"))
 LOOP = "--loop" in sys.argv[1:]
 F_REF = blocks.F_REF
 T_REF = blocks.T_REF
@@ -213,8 +216,9 @@ def worst_start(parameters, band, fine, integral, offset):
     return worst
 
 
-def transistor_window(corner, figures, loopdeck):
-    """Second run of the two-run form: the whole top level on transistors, started in lock"""
+def transistor_window(corner, figures, loopdeck, beside):
+    """Second run of the two-run form: the whole top level on transistors, started in lock, with beside(anchored
+    parameter file, band, fine, detector offset) run alongside the window deck; returns its result last"""
     table = {key: value * figures["ratio"] for key, value in figures["table"].items()}
     band = figures["band"]
 
@@ -252,9 +256,13 @@ def transistor_window(corner, figures, loopdeck):
                               integral=integral, gear=LOCKED_GEAR)
     print(f"loop: running {WINDOW_CYCLES} reference cycles on transistors at {corner.name} in tracking, started in "
           f"lock, the reference {REF_STEP * 1e12:.0f} ps later from cycle {STEP_CYCLE}", flush=True)
-    before = cpu_minutes()
-    reversals = loopdeck.run_ngspice(path, corner.directory / "window.log")
-    window_cpu = cpu_minutes() - before
+    # The settling run needs only the anchored parameter file and the presets, so it runs beside the
+    # window rather than after it, which keeps the bench's wall time to the longer of the two
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        alongside = pool.submit(beside, anchored, band, fine, offset)
+        reversals = loopdeck.run_ngspice(path, corner.directory / "window.log")
+        settled = alongside.result()
+    window_cpu = loopdeck.CPU_SECONDS[path.name] / 60
 
     # Phase of fb against the reference pin in every cycle
     data = corner.directory / "window.dat"
@@ -355,7 +363,7 @@ def transistor_window(corner, figures, loopdeck):
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine}")
     ok = right_count and right_total and steady and quiet and kept and right_sign
-    return ok, data, window, anchored, (band, fine, offset)
+    return ok, data, window, settled
 
 
 def settling_run(parameters, corner, band, fine, offset, loopdeck):
@@ -374,7 +382,6 @@ def settling_run(parameters, corner, band, fine, offset, loopdeck):
           f"and {100 * fitted['fb_high_fraction']:.1f} % high", flush=True)
 
     # Where the feedback edges fall with the presets held
-    before = cpu_minutes()
     _, _, fb_edge, ref_delay = loopdeck.prerun(corner, band, fine, None, "settle_prerun", top)
 
     # The run, and the band, which the behavioural DCO does not model
@@ -396,7 +403,8 @@ def settling_run(parameters, corner, band, fine, offset, loopdeck):
     print(f"settle_rejected_points = {points_run['rejected']:.0f}")
     print(f"settle_iterations_per_point = {points_run['iterations'] / max(points_run['accepted'], 1):.3f}")
     print(f"settle_time_reversals = {run['reversals']}")
-    print(f"cpu_minutes_settle = {cpu_minutes() - before:.2f}")
+    cpu = sum(loopdeck.CPU_SECONDS[name] for name in ("settle_prerun.sp", "settle.sp")) / 60
+    print(f"cpu_minutes_settle = {cpu:.2f}")
 
     # The model from the same presets, printed beside it
     cycles = loopdeck.LOCK_LIMIT + loopdeck.HELD + 2
@@ -444,8 +452,9 @@ def main():
     if not LOOP:
         run_model(parameters, corner)
     else:
-        held, data, window, anchored, preset = transistor_window(corner, figures, loopdeck)
-        settled = settling_run(anchored, corner, *preset, loopdeck)
+        held, data, window, settled = transistor_window(
+            corner, figures, loopdeck, lambda anchored, band, fine, offset:
+            settling_run(anchored, corner, band, fine, offset, loopdeck))
         locked = int(held and settled)
         print(f"locked = {locked}")
         if locked:
