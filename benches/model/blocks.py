@@ -131,8 +131,12 @@ def prop_steps(settings, run):
         fits[cell] = dcobench.measure("codestep", run["wave"], "--col", 0, "--threshold", 0.5 * settings["vdd"],
                                       "--at", when, "--from", start, "--to", stop)
         step = fits[cell]["f_after_hz"] - fits[cell]["f_before_hz"]
+        if step != step:
+            raise RuntimeError(f"proportional cell {cell} gave no frequency step")
+        # A cell steered the wrong way steps down; the model runs it as measured, and the loop's rows judge it
         if not step > 0:
-            raise RuntimeError(f"proportional cell {cell} stepped the frequency by {step:.4g} Hz")
+            print(f"model blocks: proportional cell {cell} stepped the frequency by {step:.4g} Hz, "
+                  f"the wrong way or not at all", flush=True)
     return [fits[cell]["f_after_hz"] - fits[cell]["f_before_hz"] for cell in range(len(PROP_ORDER))], fits[3]
 
 

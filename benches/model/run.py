@@ -63,14 +63,19 @@ def cpu_minutes():
     return (usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime) / 60.0
 
 
-def gcmodel(*arguments):
-    """Run the loop model and return its figures"""
+def gcmodel(*arguments, lock_may_fail=False):
+    """Run the loop model and return its figures. With lock_may_fail, a run whose loop never locks, which
+    gcmodel reports with exit status 1, returns None, so that the figures it would have made are left
+    without a value and their rows fail, while the bench's other figures stand."""
     if not GCMODEL.is_file():
         fail(f"{GCMODEL} is missing; run make tools")
     done = subprocess.run([str(GCMODEL), *map(str, arguments)], capture_output=True, text=True)
     for line in done.stdout.splitlines():
         if line.startswith("gcmodel:"):
             print(line, flush=True)
+    if lock_may_fail and done.returncode == 1 and "did not lock" in done.stderr:
+        print(f"model: gcmodel {arguments[0]} made no figure: {done.stderr.strip()}", flush=True)
+        return None
     if done.returncode != 0:
         fail(f"gcmodel {arguments[0]} exited {done.returncode}: {done.stderr.strip()}")
     figures = {}
@@ -97,25 +102,31 @@ def run_model(parameters, corner):
     print(f"model: cold start at N = {corner.ndiv}: band {cold.get('band')}, fine {cold.get('fine')}, "
           f"cal_fail {cold.get('cal_fail')}", flush=True)
     print(f"cold_start_us = {float(cold['cold_start_us']):.4f}")
-    noise = gcmodel("noise", parameters)
-    print("model: rj_ps, tj_ps and bw_mhz are estimates from the ring's simulated sensitivities and device noise, "
-          "and dj_model_pp_ps and lc_spur_dbc come from the noiseless twin (deterministic)", flush=True)
-    for name in ("rj_ps", "tj_ps", "dj_model_pp_ps", "lc_spur_dbc", "bw_mhz"):
-        print(f"{name} = {float(noise[name]):.4f}")
+    # The runs below start from lock; a loop that never locks leaves their figures without a value
+    noise = gcmodel("noise", parameters, lock_may_fail=True)
+    if noise is not None:
+        print("model: rj_ps, tj_ps and bw_mhz are estimates from the ring's simulated sensitivities and device "
+              "noise, and dj_model_pp_ps and lc_spur_dbc come from the noiseless twin (deterministic)", flush=True)
+        for name in ("rj_ps", "tj_ps", "dj_model_pp_ps", "lc_spur_dbc", "bw_mhz"):
+            print(f"{name} = {float(noise[name]):.4f}")
 
     # Falls of locked over a long noisy record, and the time to find a 1 % frequency step
-    hold = gcmodel("hold", parameters, "--cycles", HOLD_CYCLES)
-    print(f"model: {int(hold['lock_losses'])} falls of locked over {int(hold['hold_cycles'])} noisy cycles after lock",
-          flush=True)
-    print(f"false_lock_losses = {int(hold['lock_losses'])}")
-    slowest = 0
+    hold = gcmodel("hold", parameters, "--cycles", HOLD_CYCLES, lock_may_fail=True)
+    if hold is not None:
+        print(f"model: {int(hold['lock_losses'])} falls of locked over {int(hold['hold_cycles'])} noisy cycles "
+              f"after lock", flush=True)
+        print(f"false_lock_losses = {int(hold['lock_losses'])}")
+    found = []
     for offset in (1, -1):
-        step = gcmodel("hold", parameters, "--cycles", LOSS_SEARCH_CYCLES, "--offset-pct", offset)
-        found = int(step["first_loss_cycles"])
-        print(f"model: a {offset:+d} % step dropped lock after {found} cycles" if found >= 0 else
+        step = gcmodel("hold", parameters, "--cycles", LOSS_SEARCH_CYCLES, "--offset-pct", offset, lock_may_fail=True)
+        if step is None:
+            break
+        cycles = int(step["first_loss_cycles"])
+        print(f"model: a {offset:+d} % step dropped lock after {cycles} cycles" if cycles >= 0 else
               f"model: a {offset:+d} % step kept lock for {LOSS_SEARCH_CYCLES} cycles", flush=True)
-        slowest = max(slowest, found if found >= 0 else LOSS_SEARCH_CYCLES)
-    print(f"loss_found_cycles = {slowest}")
+        found.append(cycles if cycles >= 0 else LOSS_SEARCH_CYCLES)
+    if len(found) == 2:
+        print(f"loss_found_cycles = {max(found)}")
 
 
 def preset_code(table, band, target):
