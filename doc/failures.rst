@@ -245,3 +245,6 @@ Feedback glitches late in the ss settling run
 
 CPU time of the settling run
    At tt the settling run took 1331 s of CPU for 282 111 time points over 5521 oscillator cycles, that is 51.1 points a cycle and 971 a reference cycle. It averaged 4.1 Newton iterations a point, rejected 1.4 % of its points and spent 71 % of its time in device loads. The co-simulation made no time reversals. In 300 ns runs of the same deck with one block left out for measurement only, the logic with its 25 kit buffers accounted for about three quarters of the time, and the buffers alone for 60 % and 555 of the 1160 circuit equations. The phase detector took 28 %, the output buffer 14 % and the bias 9 %, while the behavioural DCO and divider with their tap inverters ran the same 300 ns in 8 % of the time. The time points sit at the decks' 50 steps a DCO cycle and each point loads about 190 kit transistors at least three times, so the run cannot be made much cheaper without ``bypass`` or without cutting a block that stays in transistors. KLU gave the same points and iterations as Sparse and no faster factorisation at this size. A failing run no longer runs on to its limit of 466 cycles. It stops once ``locked`` falls before its held cycles or has not risen one cycle past the limit of 400, because no figure reads the cycles after that. The ss run above would have stopped at cycle 240, after about half of its 34.5 CPU-minutes. In the ``signoff sim`` runs on the drawn core the settling run took 17.0 CPU-minutes at tt and 18.2 at ss, and 14.5 at ff in a settling run on the ff run's own fits, because that run stopped at its agreement measure before it. The CI budget wants 5. At ff it rejected 7.3 % of its points and the co-simulation logged 216 time reversals, while tt and ss logged none.
+
+Planted model fault that stopped the bench
+   On the drawn core the model's planted fault, the eighth-LSB proportional cell with its two steering gates swapped, was not caught in the clean-clone CI run of 1e77ab5. Its relock figure went to 32 µs at tt and ss, past the 10 µs bound, but at tt the bench then stopped, because the noise run's noiseless twin never locked, and at ff the block fit stopped on the cell's measured step of -2 kHz. Two corners thus gave no figure, and a run without a figure counts as a crash, not a catch. The fits now keep a step of the wrong sign as measured, and the model runs it as it is. A model run that never locks leaves its own figures (the jitter, the bandwidth, the false losses of lock and the time to find a 1 % step) without a value, so those rows fail while the relock figure stands. On the ff parameter file of the same run with the cell's step set to -2 kHz, the model's relock at N = 13 read 32 µs.
