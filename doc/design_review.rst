@@ -266,5 +266,5 @@ The landing that built the C++ loop model, the full logic, the flow and the two-
    * - G13
      - ``make loop-full`` read ``locked = 0`` at tt and ss because its 180 cycles left fewer than the 64 held cycles after the logic locked.
      - medium
-     - Not built yet: the full run until ``locked`` has held 64 cycles, with its results recorded (``loop_full_results``).
-     - ``make loop-full`` at tt, ss and ff, once built.
+     - The full run goes on until ``locked`` has held 64 cycles, with at most 400 cycles to the rise, and reads every figure over those 64 cycles. It starts, as the settling run does, 300 ps from the detector's balance point, which it fits itself.
+     - ``make loop-full`` at tt, ss and ff on commit 70e52fb (``signoff sim`` runs, extracted DCO core): ``locked`` rose at cycles 193, 210 and 194 and held, with DJ of 7.91, 5.67 and 13.42 ps; the README gives every figure.

@@ -75,7 +75,18 @@ The loop bench's `locked` is 1 when the settling run holds lock and the transist
 
 Both runs use the same model parameter file. The loop bench measures every parameter at the corner: the oscillator table (anchored at the two codes that bracket the target in the loop deck itself, with the reference running), the four proportional cells and their lag, the carry kick, the divider's delay and duty, and the detector's offset. `agreement_pct` is the largest of three errors of the model against the transistors: the slope of the recovery from the step and the cycle at which three quarters of it is recovered, each taken about the loop's own phase in the cycle before the step, with the model given the transistor loop's own decisions up to the step; and the `fb` phase peak to peak over the held cycles, with the model running free from the same start.
 
-The model bench (`model`) measures the same blocks, adds the ring's noise estimate, and prints the model's relock time over 64 start phases at N = 13, the corner's N and N = 19, its cold start through band and fine search, and its random jitter from 10 kHz to 30 MHz and bandwidth from a noisy run. The full transistor run is the make target `make loop-full`.
+The model bench (`model`) measures the same blocks, adds the ring's noise estimate, and prints the model's relock time over 64 start phases at N = 13, the corner's N and N = 19, its cold start through band and fine search, and its random jitter from 10 kHz to 30 MHz and bandwidth from a noisy run. The full transistor run is the make target `make loop-full`. It runs the whole top level on transistors, with the extracted DCO core, from its own preset codes in gear Kp = 2 LSB with `fb` 300 ps from the detector's balance point, until the logic's `locked` has held 64 reference cycles (it must rise within 400), and reads its figures over those 64 cycles. The run is noiseless, so its jitter is deterministic. Its results, from `signoff sim benches/characterisation.toml loop_full` runs of commit 70e52fb at each corner:
+
+| Full transistor run | tt | ss | ff |
+|---|---|---|---|
+| `locked` rose at reference cycle | 193 | 210 | 194 |
+| `locked` held 64 cycles | yes | yes | yes |
+| DJ, peak to peak | 7.91 ps | 5.67 ps | 13.42 ps |
+| reference spur | -84.89 dBc | -77.08 dBc | -71.88 dBc |
+| output duty | 50.56 to 50.73 % | 50.03 to 50.15 % | 50.52 to 51.06 % |
+| power | 6.912 mW | 5.614 mW | 8.093 mW |
+| co-simulation time reversals | 0 | 0 | 199 |
+| CPU time | 82.2 min | 75.4 min | 69.4 min |
 
 ### Loop gains
 
@@ -181,7 +192,7 @@ You need the machine's EDA tools on `PATH` (ngspice 45, Icarus Verilog, Verilato
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the tools and the logic's co-simulation model, draws and extracts the DCO core, then runs the loop bench at tt: the block fits, the model's settling run and the 56-cycle transistor run, and prints its figures (about 40 to 60 CPU-minutes, depending on the machine's load). `CORNER=ss` or `CORNER=ff` picks another corner. |
+| `make loop` | Builds the tools and the logic's co-simulation model, draws and extracts the DCO core, then runs the loop bench at tt: the block fits, the pre-runs, and the 56-cycle transistor run with the settling run in ngspice beside it, and prints its figures (in a `signoff sim` run of 96cdc65 at tt, the transistor run took 20 CPU-minutes and the settling run 18; the block fits and pre-runs take about 20 more). `CORNER=ss` or `CORNER=ff` picks another corner. |
 | `make check` | Runs the unit tests, the Icarus logic bench with the reset test's self check, and `signoff run` on every configuration in `signoff/`. This is what CI runs. |
 
 `make layout` draws the DCO core into `build/gds/dco_core.gds` and writes its extracted netlists to `build/extracted/`. One target runs each bench at one corner: `make model`, `make dco_tune`, `make core_tune`, `make buffer`, `make divider`, `make bias`, `make bbpd`, `make ring_noise` and `make logic`. `make flow` takes the logic through the kit's OpenROAD flow (OpenROAD-flow-scripts under `$FLOW_HOME`, about 25 CPU-minutes). `make loop-full` runs the whole transistor loop from its presets to 64 held cycles (over an hour of one core a corner), and `make crossings` runs each block bench once at ss at -40 °C and at ff at 105 °C and 1.71 V. The benches that set no row of the specification (the full loop, the phase detector's metastability search, the ring noise estimate and its check, and `make loop-behavioural`) are configured in `benches/characterisation.toml` and run only from these targets, not in CI. `make char` writes the kit's gm/ID and inverter delay tables to `build/char/`.
