@@ -89,6 +89,16 @@ def time_points(log_path):
     return figures
 
 
+def print_lock_counts(counts, phase):
+    """The edge counts and the phase figures of a lock criterion's window, as both loop runs print them"""
+    print(f"count_min = {counts['count_min']:.0f}")
+    print(f"count_max = {counts['count_max']:.0f}")
+    print(f"count_total = {counts['count_total']:.0f}")
+    print(f"count_periods = {counts['periods']:.0f}")
+    print(f"phase_drift_ps = {phase['phase_drift_ps']:.2f}")
+    print(f"phase_pp_ps = {phase['phase_pp_ps']:.2f}")
+
+
 def measure(command, *arguments):
     result = subprocess.run([str(GCMEASURE), command, *map(str, arguments)], capture_output=True, text=True)
     if result.returncode != 0:
@@ -535,12 +545,7 @@ def main():
         locked = int(right_count and right_total and steady and quiet and run["held"])
         print(f"lock_cycle = {run['rise_cycle']}")
         print(f"locked_held = {int(run['held'])}")
-        print(f"count_min = {counts['count_min']:.0f}")
-        print(f"count_max = {counts['count_max']:.0f}")
-        print(f"count_total = {counts['count_total']:.0f}")
-        print(f"count_periods = {counts['periods']:.0f}")
-        print(f"phase_drift_ps = {phase['phase_drift_ps']:.2f}")
-        print(f"phase_pp_ps = {phase['phase_pp_ps']:.2f}")
+        print_lock_counts(counts, phase)
         print(f"longest_run = {run['runs']['longest_run']:.0f}")
         print(f"locked = {locked}")
         if locked:

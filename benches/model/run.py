@@ -349,12 +349,7 @@ def transistor_window(corner, figures, loopdeck, beside):
     # A later reference leaves fb early, so the right correction moves fb later
     right_sign = own["reference_slope_ps"] > 0
 
-    print(f"count_min = {counts['count_min']:.0f}")
-    print(f"count_max = {counts['count_max']:.0f}")
-    print(f"count_total = {counts['count_total']:.0f}")
-    print(f"count_periods = {counts['periods']:.0f}")
-    print(f"phase_drift_ps = {phase['phase_drift_ps']:.2f}")
-    print(f"phase_pp_ps = {phase['phase_pp_ps']:.2f}")
+    loopdeck.print_lock_counts(counts, phase)
     print(f"model_phase_pp_ps = {model_cycle:.2f}")
     print(f"model_start_pp_ps = {model_held:.2f}")
     print(f"model_dj_long_pp_ps = {float(long_run['worst16_pp_ps']):.2f}")
