@@ -175,12 +175,12 @@ def pll_instance():
             "Cload out 0 50f\n")
 
 
-def control(corner, stop, vectors, data_name, step, until=()):
+def control(corner, stop, vectors, data_name, step, until=(), solver="klu"):
     # Each condition of until, on the saved vectors, stops the run early
     stop_when = "".join(f"stop when {condition}\n" for condition in until)
     return f"""
 .save {' '.join(vectors)}
-.options method=trap bypass=0 xtrtol=7 klu
+.options method=trap bypass=0 xtrtol=7 {solver}
 .tran {step:.4g} {stop:.6g} 0 {step:.4g}
 .control
 set num_threads=1
@@ -402,7 +402,9 @@ def loop_deck(corner, band, fine, vctrl, pulses, stop, tag, vectors, extra="", i
     deck += start_state(corner, vctrl, top)
     deck += extra
     step = 1.0 / (corner.target * STEPS_PER_DCO_CYCLE)
-    deck += control(corner, stop, vectors, f"{tag}.dat", step, until)
+    # KLU stopped the behavioural divider's start at ff with "timestep too small", where Sparse runs it, so
+    # the behavioural decks keep Sparse
+    deck += control(corner, stop, vectors, f"{tag}.dat", step, until, "sparse" if top else "klu")
     path = corner.directory / f"{tag}.sp"
     path.write_text(deck)
     return path
