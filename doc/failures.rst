@@ -250,4 +250,4 @@ Planted model fault that stopped the bench
    On the drawn core the model's planted fault, the eighth-LSB proportional cell with its two steering gates swapped, was not caught in the clean-clone CI run of 1e77ab5. Its relock figure went to 32 µs at tt and ss, past the 10 µs bound, but at tt the bench then stopped, because the noise run's noiseless twin never locked, and at ff the block fit stopped on the cell's measured step of -2 kHz. Two corners thus gave no figure, and a run without a figure counts as a crash, not a catch. The fits now keep a step of the wrong sign as measured, and the model runs it as it is. A model run that never locks leaves its own figures (the jitter, the bandwidth, the false losses of lock and the time to find a 1 % step) without a value, so those rows fail while the relock figure stands. On the ff parameter file of the same run with the cell's step set to -2 kHz, the model's relock at N = 13 read 32 µs.
 
 Behavioural divider stopped by the KLU solver
-   In the clean-clone CI run of 2f19bcf, the first with every transient deck on the KLU solver, the ff settling run's pre-run stopped at 0.53 ns with "timestep too small" on the behavioural divider's count source (``b.xpll.xdiv.bcount``), and the loop bench gave no figure at ff. The same deck with Sparse ran through. The behavioural decks of the loop bench now keep Sparse; every other transient deck keeps KLU. In the decks compared by hand at tt, KLU took the same 3813 Newton iterations as Sparse on a DCO point and factored in 1.5 s against 3.9 s of an 18.6 s run, and on the top level at fixed codes and a transistor pre-run its waveforms stayed within 1 nV and its edges within 0.1 ps of Sparse's.
+   In the clean-clone CI run of 2f19bcf, the first with every transient deck on the KLU solver, the ff settling run's pre-run stopped at 0.53 ns with "timestep too small" on the behavioural divider's count source (``b.xpll.xdiv.bcount``), and the loop bench gave no figure at ff. The same deck with Sparse ran through. The behavioural decks of the loop bench now keep Sparse; every other transient deck keeps KLU. In the decks compared by hand at tt, KLU took the same 3813 Newton iterations as Sparse on a DCO point and factored in 1.5 s against 3.9 s of an 18.6 s run, its waveforms on the top level at fixed codes stayed within 1 nV of Sparse's, and its output edges on a transistor pre-run within 0.1 ps.
