@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Carry kick bench"""
 
-import os
 import pathlib
 import sys
 import time
@@ -42,8 +41,6 @@ def write_step(corner, tag, before, after):
 
 
 def main():
-    # Yield the cores to the loop bench, which runs longest, when both are running
-    os.nice(10)
 
     corner = dcocodes.settings()
     started = time.time()

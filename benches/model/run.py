@@ -64,8 +64,8 @@ def cpu_minutes():
 
 
 def gcmodel(*arguments, lock_may_fail=False):
-    """Run the loop model and return its figures. With lock_may_fail, a run whose loop never locks, which
-    gcmodel reports with exit status 1, returns None, so that the figures it would have made are left
+    """Run the loop model and return its figures. With lock_may_fail, a run whose loop never locks or loses
+    lock, which gcmodel reports with exit status 1, returns None, so that the figures it would have made are left
     without a value and their rows fail, while the bench's other figures stand."""
     if not GCMODEL.is_file():
         fail(f"{GCMODEL} is missing; run make tools")
@@ -73,7 +73,7 @@ def gcmodel(*arguments, lock_may_fail=False):
     for line in done.stdout.splitlines():
         if line.startswith("gcmodel:"):
             print(line, flush=True)
-    if lock_may_fail and done.returncode == 1 and "did not lock" in done.stderr:
+    if lock_may_fail and done.returncode == 1 and ("did not lock" in done.stderr or "locked fell" in done.stderr):
         print(f"model: gcmodel {arguments[0]} made no figure: {done.stderr.strip()}", flush=True)
         return None
     if done.returncode != 0:

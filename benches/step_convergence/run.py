@@ -2,7 +2,6 @@
 """Time step convergence bench"""
 
 import math
-import os
 import pathlib
 import sys
 import time
@@ -50,8 +49,6 @@ def wander_ps(corner, wave, periods):
 
 
 def main():
-    # Yield the cores to the loop bench, which runs longest, when both are running
-    os.nice(10)
 
     corner = dcocodes.settings()
     started = time.time()
