@@ -226,8 +226,8 @@ The landing that built the C++ loop model, the full logic, the flow and the two-
    * - G5
      - The settling run of the two-run form was the C++ model, with an ideal level sampler for the detector.
      - medium
-     - Not built yet: a behavioural oscillator and divider in ngspice with the transistor detector and the co-simulated logic (``settling_run_ngspice``).
-     - The loop bench at every corner, once built.
+     - The loop bench's settling run is ngspice with a behavioural oscillator and divider, fitted at the corner from the bench's own block fits, beside the transistor detector, bias and output buffer and the co-simulated logic. It runs beside the transistor window, and the model's settling run from the same start is printed next to it.
+     - The loop bench at tt, ss and ff in the clean-clone CI run of 8b8f434: ``locked`` rose at cycles 196, 223 and 190 in ngspice against 204, 222 and 190 in the model and held 64 cycles, for 19.5, 19.6 and 14.6 CPU-minutes.
    * - G6
      - ACQUIRE after a search had no timeout, so a target just past an end band hung with ``locked``, ``cal_fail`` and ``range_limit`` low.
      - high
@@ -256,8 +256,8 @@ The landing that built the C++ loop model, the full logic, the flow and the two-
    * - G11
      - ``make check`` took 333.8 CPU-minutes, about three hours on two cores.
      - high
-     - A deck that two benches run alike at one corner (the model's block fits, which the loop bench also takes) runs once and is kept under a key of its text and included files. Every bench prints its CPU minutes. The budget is not met yet (``cpu_budget``).
-     - ``.ci/run`` prints the CPU minutes of ``make check`` and a table of every bench's CPU minutes at each corner, the planted faults' runs included (``scripts/cpu_table.py``, tested by ``scripts.CpuTable``).
+     - A deck that two benches run alike at one corner (the model's block fits, which the loop bench also takes, and the coarse table, which the tuning bench also takes) runs once and is kept under a key of its text and included files. Every transient deck but the behavioural ones uses the KLU solver. The block fits run four decks at a time, and the settling run goes beside the transistor window. Every bench prints its CPU minutes. The budget is not met yet (``cpu_budget``).
+     - ``.ci/run`` prints the CPU minutes of ``make check`` and a table of every bench's CPU minutes at each corner, the planted faults' runs included (``scripts/cpu_table.py``, tested by ``scripts.CpuTable``). The clean-clone CI run of 8b8f434 spent 400.5 CPU-minutes in ``make check``, against 537.3 in that of 1e77ab5.
    * - G12
      - A spare three-stage buffer on ``ck2`` burned about 0.45 mW to give the taps equal loads.
      - low
