@@ -41,7 +41,6 @@ def write_step(corner, tag, before, after):
 
 
 def main():
-
     corner = dcocodes.settings()
     started = time.time()
     cpu_start = dcocodes.cpu_seconds()

@@ -61,14 +61,13 @@ def run_ngspice(deck_path, log_path):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     CPU_SECONDS[Path(deck_path).name] = usage.ru_utime + usage.ru_stime
-    result = process
     log = Path(log_path).read_text(errors="replace")
 
     # Icarus cannot step back when ngspice rejects a time point after a logic event. The shim
     # reports each case as an error and the run goes on; they are counted and printed instead.
     reversals = len(re.findall(r"time reversal .* in Icarus Shim VPI", log))
     log = re.sub(r"^Error: time reversal .* in Icarus Shim VPI!$", "", log, flags=re.M)
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small|mismatched",
+    if process.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small|mismatched",
                                            log, re.M):
         fail(f"ngspice failed on {deck_path.name}, see {log_path}")
     return reversals
