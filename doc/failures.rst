@@ -254,3 +254,6 @@ Behavioural divider stopped by the KLU solver
 
 CPU budget on the drawn core
    ``make check`` must stay within 150 CPU-minutes, so that a two-core machine finishes CI within 120 minutes, and on the extracted core it has not. The sign-off run of d2e28ff outside CI spent 526 CPU-minutes in the benches alone, and the clean-clone CI run of 1e77ab5 spent 537.3 CPU-minutes in ``make check`` (6324 s of wall time on eight cores that four other loop runs shared). Three changes followed, and all three are kept. Every transient deck but the behavioural ones now factors its matrix with KLU in place of Sparse (see "Behavioural divider stopped by the KLU solver"): between the CI runs of 1e77ab5 and 2f19bcf the tuning bench fell from 86.0 to 48.8 CPU-minutes over three corners, the band-drift bench from 76.5 to 43.1, ``core_tune`` from 15.4 to 5.5 and the time-step bench from 21.0 to 11.3. The tuning bench runs the loop model's coarse table as the same decks, which the deck cache runs once a corner. The block fits run four decks at a time, and the settling run goes beside the transistor window, which shortens the wall time but not the CPU time. The clean-clone CI run of 8b8f434 spent 400.5 CPU-minutes in ``make check`` (4402 s of wall time on eight cores, which another CI run shared for its first 40 minutes), of which the ngspice settling run, the specification's form at every corner, took 53.7 CPU-minutes. What is left is spent where figures are read: the transistor window (18 to 20 CPU-minutes a corner), the settling run (13 to 18), the block fits that the loop and model benches share, the band-drift bench's 2 µs (12 to 16), the tuning bench's 128 band ends (about 16), the flow (26), and the model fault's rerun of the model bench at three corners (about 16 a corner). Meeting the budget needs cheaper circuits in the decks or a cheaper settling run, which spends three quarters of its time in the logic's 25 kit buffers and the detector.
+
+Planted carry fault starved of the cores
+   In the clean-clone CI run of 2f19bcf the planted carry fault gave no figure at any corner: its carry-kick runs, which the bench set to nice 10, had not finished after the bench's 12 minutes. The model fault's runs at three corners, four decks each at normal priority, held the cores, and a second CI run shared the machine. The carry-kick and time-step benches are short and now run at normal priority, and their time-outs are 30 and 40 minutes. In the clean-clone CI run of 8b8f434 the carry fault finished at every corner and read 2.1 to 3.3 against its bound of 0.5.
