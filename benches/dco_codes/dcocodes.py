@@ -15,9 +15,10 @@ F_REF = 62.5e6
 STEPS_PER_CYCLE = 50
 CODE_EDGE = 100e-12
 
-# Bands that the loop bench preset on the schematic for each corner's target (N times 62.5 MHz). The
-# drawn core runs slower, and the loop bench now presets bands 45, 53 and 14.
-PRESET_BANDS = {"tt": 42, "ss": 50, "ff": 9}
+# Bands that the loop bench presets on the extracted core for each corner's target (N times 62.5 MHz),
+# as its clean-clone CI run of 8b8f434 printed them, so that these benches read the core where the loop
+# runs it
+PRESET_BANDS = {"tt": 45, "ss": 53, "ff": 14}
 
 SUPPLIES = """\
 * supplies through package impedance, with damped decoupling
