@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
 from collections import namedtuple
 from pathlib import Path
@@ -53,12 +54,36 @@ def bits(value, width):
 # either would hold both.
 CPU_SECONDS = {}
 
+# ngspice runs in progress, so that when one of the two runs side by side fails the other is stopped
+# rather than waited for; once stopped, no further run starts
+RUNNING = set()
+RUNNING_LOCK = threading.Lock()
+STOPPED = []
+
+
+def stop_runs(reason):
+    """Kill every ngspice run in progress and refuse new ones, saying why"""
+    with RUNNING_LOCK:
+        if not STOPPED:
+            print(f"loop: stopping the ngspice runs in progress, since {reason}", file=sys.stderr, flush=True)
+        STOPPED.append(reason)
+        for process in RUNNING:
+            process.kill()
+
 
 def run_ngspice(deck_path, log_path):
     with open(log_path, "w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", str(deck_path)], stdout=log_file, stderr=subprocess.STDOUT,
-                                   cwd=deck_path.parent)
-        _, status, usage = os.wait4(process.pid, 0)
+        with RUNNING_LOCK:
+            if STOPPED:
+                fail(f"{deck_path.name} not started, since {STOPPED[0]}")
+            process = subprocess.Popen(["ngspice", "-b", str(deck_path)], stdout=log_file,
+                                       stderr=subprocess.STDOUT, cwd=deck_path.parent)
+            RUNNING.add(process)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            with RUNNING_LOCK:
+                RUNNING.discard(process)
         process.returncode = os.waitstatus_to_exitcode(status)
     CPU_SECONDS[Path(deck_path).name] = usage.ru_utime + usage.ru_stime
     log = Path(log_path).read_text(errors="replace")

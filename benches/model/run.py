@@ -16,6 +16,8 @@ import blocks  # noqa: E402
 
 ROOT = blocks.ROOT
 GCMODEL = ROOT / "build/cmake/model/gcmodel"
+# gcmodel's exit status for a loop that never locked or whose locked fell
+GCMODEL_LOCK_FAILED = 3
 RELOCK_RATIOS = (13, 19)
 # Decks run side by side in the block fits. Four keep the fits short where cores are free, as in the
 # planted faults' runs, which start only once every bench has ended.
@@ -65,7 +67,7 @@ def cpu_minutes():
 
 def gcmodel(*arguments, lock_may_fail=False):
     """Run the loop model and return its figures. With lock_may_fail, a run whose loop never locks or loses
-    lock, which gcmodel reports with exit status 1, returns None, so that the figures it would have made are left
+    lock, which gcmodel reports with exit status 3, returns None, so that the figures it would have made are left
     without a value and their rows fail, while the bench's other figures stand."""
     if not GCMODEL.is_file():
         fail(f"{GCMODEL} is missing; run make tools")
@@ -73,7 +75,7 @@ def gcmodel(*arguments, lock_may_fail=False):
     for line in done.stdout.splitlines():
         if line.startswith("gcmodel:"):
             print(line, flush=True)
-    if lock_may_fail and done.returncode == 1 and ("did not lock" in done.stderr or "locked fell" in done.stderr):
+    if lock_may_fail and done.returncode == GCMODEL_LOCK_FAILED:
         print(f"model: gcmodel {arguments[0]} made no figure: {done.stderr.strip()}", flush=True)
         return None
     if done.returncode != 0:
@@ -268,10 +270,17 @@ def transistor_window(corner, figures, loopdeck, beside):
     print(f"loop: running {WINDOW_CYCLES} reference cycles on transistors at {corner.name} in tracking, started in "
           f"lock, the reference {REF_STEP * 1e12:.0f} ps later from cycle {STEP_CYCLE}", flush=True)
     # The settling run needs only the anchored parameter file and the presets, so it runs beside the
-    # window rather than after it, which keeps the bench's wall time to the longer of the two
+    # window rather than after it, which keeps the bench's wall time to the longer of the two. A failure
+    # of either stops the other's ngspice run, since the bench fails either way.
     with ThreadPoolExecutor(max_workers=1) as pool:
         alongside = pool.submit(beside, anchored, band, fine, offset)
-        reversals = loopdeck.run_ngspice(path, corner.directory / "window.log")
+        alongside.add_done_callback(
+            lambda done: done.exception() is not None and loopdeck.stop_runs("the settling run failed"))
+        try:
+            reversals = loopdeck.run_ngspice(path, corner.directory / "window.log")
+        except BaseException:
+            loopdeck.stop_runs("the transistor window failed")
+            raise
         settled = alongside.result()
     window_cpu = loopdeck.CPU_SECONDS[path.name] / 60
 

@@ -19,6 +19,9 @@ using namespace gcmodel;
 
 namespace {
 
+// Exit status of a run whose loop never locked or lost its lock
+constexpr int kLockFailed = 3;
+
 const char* kUsage =
     "usage: gcmodel COMMAND PARAMS [options]\n"
     "  relock PARAMS [--ndiv N] [--phases 64] [--seed S] [GAINS]\n"
@@ -35,7 +38,8 @@ const char* kUsage =
     "GAINS are --prop-w W, the tracking proportional weight in eighths of a fine LSB (1 to 15,\n"
     "default 8), and --ki-track K, which sets the tracking Ki to 1/32 LSB >> K (0 to 3, default 0).\n"
     "PARAMS is the model's parameter file. Exit status 2 is a bad file or argument,\n"
-    "1 a run that failed. The scenarios exit 0 with failed checks and print how many.\n";
+    "3 a loop that never locked or whose locked fell, 1 a run that failed otherwise.\n"
+    "The scenarios exit 0 with failed checks and print how many.\n";
 
 constexpr long kRelockLimit = 2000;
 constexpr long kColdLimit = 40000;
@@ -140,7 +144,7 @@ int cold_command(const Parameters& parameters, const Options& options) {
   if (!result.locked) {
     std::fprintf(stderr, "gcmodel: no lock within %ld cycles of en%s\n", result.cycles,
                  result.cal_fail ? " (cal_fail set)" : "");
-    return 1;
+    return kLockFailed;
   }
   return 0;
 }
@@ -166,11 +170,11 @@ int noise_command(const Parameters& parameters, const Options& options) {
   print("noise_cycles", result.cycles);
   if (!result.held) {
     std::fprintf(stderr, "gcmodel: locked fell during the noisy run\n");
-    return 1;
+    return kLockFailed;
   }
   if (!result.twin_held) {
     std::fprintf(stderr, "gcmodel: locked fell during a noiseless run\n");
-    return 1;
+    return kLockFailed;
   }
 
   // Random and total jitter, estimates
@@ -352,7 +356,10 @@ int main(int argc, char** argv) {
   } catch (const UsageError& error) {
     std::fprintf(stderr, "gcmodel: %s\n%s", error.what(), kUsage);
     return 2;
-  } catch (const std::exception& error) {
+  } catch (const LockError& error) {
+    std::fprintf(stderr, "gcmodel: run failed: %s\n", error.what());
+    return kLockFailed;
+} catch (const std::exception& error) {
     std::fprintf(stderr, "gcmodel: run failed: %s\n", error.what());
     return 1;
   }

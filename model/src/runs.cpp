@@ -76,7 +76,7 @@ Record locked_record(const Parameters& parameters, const LogicFactory& factory, 
   loop->place(preset.band, preset.fine, 0.5 * parameters.reference_period());
   loop->run(settings.lock_limit, [](const Cycle& cycle) { return cycle.locked; });
   if (!loop->last_cycle().locked)
-    throw RunError("the " + name + " did not lock within " + std::to_string(settings.lock_limit) +
+    throw LockError("the " + name + " did not lock within " + std::to_string(settings.lock_limit) +
                    " cycles of the preset");
   Record record;
   record.lock_cycles = loop->last_cycle().index - loaded;
@@ -212,7 +212,7 @@ HoldResult hold_run(const Parameters& parameters, const LogicFactory& factory, l
   loop->place(preset.band, preset.fine, 0.5 * parameters.reference_period());
   loop->run(kLockLimit, [](const Cycle& cycle) { return cycle.locked; });
   if (!loop->last_cycle().locked)
-    throw RunError("the loop did not lock within " + std::to_string(kLockLimit) + " cycles of the preset");
+    throw LockError("the loop did not lock within " + std::to_string(kLockLimit) + " cycles of the preset");
   result.lock_cycles = loop->last_cycle().index - loaded;
   if (progress) progress("locked " + std::to_string(result.lock_cycles) + " cycles after the preset");
 

@@ -21,6 +21,12 @@ class RunError : public std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+// A run whose loop never locked, which the command line tells apart from other failures
+class LockError : public RunError {
+ public:
+  using RunError::RunError;
+};
+
 using LogicFactory = std::function<std::unique_ptr<Logic>()>;
 using Progress = std::function<void(const std::string&)>;
 

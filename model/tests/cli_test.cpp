@@ -120,6 +120,26 @@ TEST(Cli, ColdStartPrintsItsFigures) {
   EXPECT_GE(figure(result, "band"), 42);
 }
 
+TEST(Cli, ALoopThatNeverLocksExitsThree) {
+  announce("with the typed file's proportional step cut to 1 Hz the loop never locks: hold and noise exit 3 and say "
+           "so, where the typed file itself exits 0");
+  const std::string typed = read_text(kTyped);
+  const std::string key = "prop_step_hz = 571e3";
+  const std::size_t at = typed.find(key);
+  ASSERT_NE(at, std::string::npos) << "the typed file gives no " << key;
+  const std::string starved = kScratch + "/cli_starved.params";
+  {
+    std::ofstream out(starved);
+    out << typed.substr(0, at) << "prop_step_hz = 1" << typed.substr(at + key.size());
+  }
+  for (const std::string command : {"hold", "noise"}) {
+    const Result result = run(command + " " + starved + (command == "hold" ? " --cycles 1000" : ""));
+    EXPECT_EQ(result.status, 3) << command << ": " << result.error;
+    EXPECT_NE(result.error.find("did not lock"), std::string::npos) << command << ": " << result.error;
+  }
+  EXPECT_EQ(run("hold " + kTyped + " --cycles 1000").status, 0);
+}
+
 TEST(Cli, StepWritesOneLineACycle) {
   announce("a noiseless step at 1 LSB and Ki 1/32 LSB writes one line a cycle, starting 300 ps after an fb edge, "
            "and locks after 64 cycles");
