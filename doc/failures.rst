@@ -219,7 +219,7 @@ Proportional step read from two short runs
    The model's block fits took the proportional step as the difference of two 13-cycle oscillator runs, with the cell off and on, and its lag from a separate step of the fine code from 64 to 96. The step is about 0.07 % of the frequency, and each short run still carried a few hundredths of a percent of start-up: at ff the fits read 510 kHz, while hand runs of 400 ns of the same oscillator (band 9, code 130, with the start-up file that ``signoff`` writes) read 571 kHz, and a 48 ns square wave on the cell gave the mean of the two static frequencies within 2 kHz. With the transistor loop's decisions replayed, the model ran 1.1 ps a cycle behind the transistors at ff. The fits now read the proportional step and its lag from one run in which the cell turns on 50 ns and 30 cycles after the start, fitting 20 cycles before the step and the last 35 of the 70 after it. The 50 ns matter: the ring runs 0.24 % fast for its first 20 ns from the operating point (815.2 against 813.25 MHz in those hand runs), and a first version of the step run with only 30 cycles before the step read the step as 434 kHz at ff and as -324 kHz at tt. In ``signoff sim`` runs of the loop bench the settled step run read 575 kHz and a lag of 4.4 ns at ff (3.4 ns from the fine code step) and 518 kHz and 5.0 ns at tt. In the clean-clone CI run of 2420a70 the agreement read 3.3 % at tt, 13.4 % at ss and 10.1 % at ff.
 
 Model agreement at the chosen gains
-   With the tracking weight at an eighth of an LSB and Ki at 1/256 LSB, ``agreement_pct`` has missed its 20 % at one corner or another in every run. Three attempts were recorded in ``signoff sim`` runs of the loop bench on the schematic, each at tt, ss and ff. In the first (50 cycles, the reference 15 ps later from cycle 20) it read 19.5 % at tt and 18.9 % at ss, both from the limit cycle's peak to peak, while at ff the model did not recover three quarters of the step within the window, so the bench stopped without a figure. In the second, with the worst start searched within two Ki steps and a picosecond of the lock point and the model taking each proportional cell's step with its own sign, it read 24.1 % at tt and 34.8 % at ff (three quarters recovered at cycle 14.9 on transistors and 20.0 in the model), and at ss the model again did not recover. In the third, with the table anchored with the reference running and 36 cycles after the step, it read 30.9 % at ss (a limit cycle of 3.41 ps on transistors against 4.47 ps in the model, and a recovery of 0.52 against 0.43 ps a cycle); the runs at tt and ff did not finish. On the extracted core, in the ``signoff run`` of d2e28ff, it read 6.8 % at tt (a limit cycle of 5.87 ps on transistors against 6.27 ps in the model, and ramps of 0.450 and 0.439 ps a cycle), 117 % at ss, where the model run free from the worst start swung 8.72 ps over the held cycles against the transistors' 4.01 ps and recovered at 0.35 against 0.58 ps a cycle, and no figure at ff, where the model did not recover three quarters of the step in the 36 cycles after it (its limit cycle 12.2 ps against 7.8 ps). At these gains the loop recovers a 15 ps step at 0.35 to 1.1 ps a cycle and holds a limit cycle of 3 to 8 ps, so the row compares figures a few picoseconds wide: one picosecond of limit cycle, or two cycles of a slow ramp's crossing, is already 20 to 30 %. The slopes agreed within 1 to 2 % at tt and ff in the first two attempts and within 3 % at tt on the extracted core. The extracted core's ss and ff runs also show a model that swings more than the transistors from the same start, by 4.7 and 4.4 ps, whose cause is not found yet: the extracted lag (9.6 ns at ss) and the model's reading of the preset integral are the first suspects. The row is listed in ``signoff/pending`` with its best figures, and a model that never recovers the step now leaves the row without a figure while the window's other figures stand. A later ``signoff sim`` run of the loop bench at tt on the extracted core, with every transient deck on the KLU solver, gave block fits that differed from the Sparse run's in the sixth figure. The preset moved from code 201.168 to 201.167, the model's worst start from +8 to -8 integral units, and the row read 48.6 %: a limit cycle of 4.89 ps on transistors against 7.26 ps in the model, and ramps of 0.529 and 0.571 ps a cycle. The row therefore moves by tens of percent with the start that the worst-start search picks among starts whose held DJ differs by a fraction of a picosecond. The ss window of the clean-clone CI run of 8b8f434 was then read cycle by cycle beside the model, by ``gcmodel step`` runs on that run's parameter file with the window's decisions replayed up to the step. The model fell by about 0.3 ps a cycle over the held cycles, where the transistors stayed within 4 ps, and after the step it climbed at 0.35 against 0.58 ps a cycle. Cycle by cycle the two agreed within 0.2 ps wherever the fine code stepped down or held, and parted where it stepped up from 112 to 113: there the transistors moved 1.4 ps further over the next two cycles. Lowering the model's two points measured in place by 20 kHz (17 ppm) brought the held cycles within 1 ps of the transistors, but the recovery still parted by 0.18 ps a cycle, and a lag of 2 to 6 ns in place of the fitted 9.6 ns changed neither. The DCO alone does not do this: in runs of the extracted core outside the benches at ss (band 53, kit buffers on the code pins, the DCO bench's supplies), codes 112 and 113 held still read 1186.808 and 1187.182 MHz, and bit 0 stepped 112, 113, 113, 113 every 16 ns read 1187.090 MHz over eight patterns, within 1.3 kHz of the static mean. So the 17 ppm and the one-sided step come from the top level around the core, which the model does not hold; the shared supply that the logic's code buffers and the detector draw from is the first suspect. The carry-kick bench, rerun at tt on band 45, reads its reference steps of one LSB as +478 and -554 kHz 50 ns after they are made, which a single lag taken from the proportional cell does not describe either.
+   With the tracking weight at an eighth of an LSB and Ki at 1/256 LSB, ``agreement_pct`` has missed its 20 % at one corner or another in every run. Three attempts were recorded in ``signoff sim`` runs of the loop bench on the schematic, each at tt, ss and ff. In the first (50 cycles, the reference 15 ps later from cycle 20) it read 19.5 % at tt and 18.9 % at ss, both from the limit cycle's peak to peak, while at ff the model did not recover three quarters of the step within the window, so the bench stopped without a figure. In the second, with the worst start searched within two Ki steps and a picosecond of the lock point and the model taking each proportional cell's step with its own sign, it read 24.1 % at tt and 34.8 % at ff (three quarters recovered at cycle 14.9 on transistors and 20.0 in the model), and at ss the model again did not recover. In the third, with the table anchored with the reference running and 36 cycles after the step, it read 30.9 % at ss (a limit cycle of 3.41 ps on transistors against 4.47 ps in the model, and a recovery of 0.52 against 0.43 ps a cycle); the runs at tt and ff did not finish. On the extracted core, in the ``signoff run`` of d2e28ff, it read 6.8 % at tt (a limit cycle of 5.87 ps on transistors against 6.27 ps in the model, and ramps of 0.450 and 0.439 ps a cycle), 117 % at ss, where the model run free from the worst start swung 8.72 ps over the held cycles against the transistors' 4.01 ps and recovered at 0.35 against 0.58 ps a cycle, and no figure at ff, where the model did not recover three quarters of the step in the 36 cycles after it (its limit cycle 12.2 ps against 7.8 ps). At these gains the loop recovers a 15 ps step at 0.35 to 1.1 ps a cycle and holds a limit cycle of 3 to 8 ps, so the row compares figures a few picoseconds wide: one picosecond of limit cycle, or two cycles of a slow ramp's crossing, is already 20 to 30 %. The slopes agreed within 1 to 2 % at tt and ff in the first two attempts and within 3 % at tt on the extracted core. The extracted core's ss and ff runs also show a model that swings more than the transistors from the same start, by 4.7 and 4.4 ps, whose cause is not found yet: the extracted lag (9.6 ns at ss) and the model's reading of the preset integral are the first suspects. The row is listed in ``signoff/pending`` with its best figures, and a model that never recovers the step now leaves the row without a figure while the window's other figures stand. A later ``signoff sim`` run of the loop bench at tt on the extracted core, with every transient deck on the KLU solver, gave block fits that differed from the Sparse run's in the sixth figure. The preset moved from code 201.168 to 201.167, the model's worst start from +8 to -8 integral units, and the row read 48.6 %: a limit cycle of 4.89 ps on transistors against 7.26 ps in the model, and ramps of 0.529 and 0.571 ps a cycle. The row therefore moves by tens of percent with the start that the worst-start search picks among starts whose held DJ differs by a fraction of a picosecond. The ss window of the clean-clone CI run of 8b8f434 was then read cycle by cycle beside the model, by ``gcmodel step`` runs on that run's parameter file with the window's decisions replayed up to the step. The model fell by about 0.3 ps a cycle over the held cycles, where the transistors stayed within 4 ps, and after the step it climbed at 0.35 against 0.58 ps a cycle. Cycle by cycle the two agreed within 0.2 ps wherever the fine code stepped down or held, and parted where it stepped up from 112 to 113: there the transistors moved 1.4 ps further over the next two cycles. Lowering the model's two points measured in place by 20 kHz (17 ppm) brought the held cycles within 1 ps of the transistors, but the recovery still parted by 0.18 ps a cycle, and a lag of 2 to 6 ns in place of the fitted 9.6 ns changed neither. The DCO alone does not do this: in runs of the extracted core outside the benches at ss (band 53, kit buffers on the code pins, the DCO bench's supplies), codes 112 and 113 held still read 1186.808 and 1187.182 MHz, and bit 0 stepped 112, 113, 113, 113 every 16 ns read 1187.090 MHz over eight patterns, within 1.3 kHz of the static mean. So the 17 ppm and the one-sided step come from the top level around the core, which the model does not hold, and their cause is not found yet. The carry-kick bench, rerun at tt on band 45, reads its reference steps of one LSB as +478 and -554 kHz 50 ns after they are made, which a single lag taken from the proportional cell does not describe either.
 
 Feedback counter against its fastest clock
    The flow's default adder mapping built the 12-bit ``fb_binary`` incrementer as a chain of ten ``sky130_fd_sc_hd__ha_1`` cells. On the synthesised netlist at the slow corner, with ideal clocks and no wires, the path to ``fb_binary[11]`` took 5.40 ns against 3.0 ns required at the 3.5 ns feedback period that the counter sees at its fastest (the ff top band divided by 13, with 10 % margin). The flow now leaves the adders to ABC (``ADDER_MAP_FILE`` empty), and the routed logic meets with 0.13 to 0.24 ns of slack there. The flow was never routed with the ripple adders.
