@@ -34,7 +34,7 @@ First review
      - A beta-multiplier current goes as 1/(µR²), so the ring's frequency rises with temperature and the slow corner can be the fast one. 32 bands cover at most a 1.85× spread.
      - high
      - 64 bands of at most 5 % each. A bias whose temperature behaviour keeps the DCO's spread within 1.9×.
-     - ``dco_tune`` at tt, ss and ff in sign-off. The bias bench shows a current spread of 1.94× between ss at -40 °C and ff at 105 °C, so the compensated bias is still open (``bias_spread``).
+     - ``dco_tune`` at tt, ss and ff in sign-off. The bias bench shows a current spread of 1.94× between ss at -40 °C and ff at 105 °C, so the compensated bias is still open (``bias_spread``). ``make crossings`` on the extracted core at 362f00f read a range of 293.6 to 1773 MHz at ss, -40 °C and 617.8 to 2180 MHz at ff, 105 °C, 1.71 V, both covering 812.5 to 1187.5 MHz, and the DCO's spread between them at fixed codes as 1.23× to 2.10×.
    * - R5
      - A 5 % margin on the top target is lost to an extraction slowdown of 0.45 to 0.8.
      - high
@@ -237,7 +237,7 @@ The landing that built the C++ loop model, the full logic, the flow and the two-
      - The dump follower's amplifier had no headroom: its tail sat 64 to 84 mV from the supply at ss and collapsed at ss, -40 °C, 1.71 V.
      - medium
      - An NMOS pair on a tail of 16 DAC units, its loads mirrored to a wider follower.
-     - Rows ``dump_tail_headroom`` (at least 100 mV past saturation) and ``dump_offset`` (within 3 mV) at every corner, from the ``dump_headroom`` bench: 146 to 227 mV and -0.8 to +1.4 mV. At the crossings the bench read 135 to 250 mV and -2.0 to +2.6 mV.
+     - Rows ``dump_tail_headroom`` (at least 100 mV past saturation) and ``dump_offset`` (within 3 mV) at every corner, from the ``dump_headroom`` bench: 146 to 227 mV and -0.8 to +1.4 mV. At the crossings the bench read 135 to 250 mV and -2.0 to +2.6 mV. With the DAC reference at 24 µA (failure log, "Band overlap at the hot corners"), ``signoff sim`` runs read 134 to 221 mV and -0.7 to +1.5 mV at the corners, and 124 to 243 mV and -2.0 to +2.8 mV at the crossings.
    * - G8
      - The logic bench ran on a tt parameter file older than the DCO core, whose header named no run, and there was no ff file.
      - medium
