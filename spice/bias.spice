@@ -26,9 +26,8 @@ XR_DEGEN degen vss vss sky130_fd_pr__res_high_po_0p35 l=3.15
 * Output mirrors
 * five diode units for 100 uA, vdsat 0.16 V
 XMN_DCO iref_dco ngate vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 nf=5
-* 1.2 diode units for 24 uA: with one unit the fine DAC spanned only 4.6 to 5.6 % of the band at the
-* hot corners, and adjacent bands overlapped by 0.24 of it at ff, 1.71 V and 105 C, below 0.25
-XMN_DAC iref_dac ngate vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+* one diode unit for 20 uA
+XMN_DAC iref_dac ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
 
 * Start-up
 * long and narrow, 1.4 uA into the detector once running

@@ -16,9 +16,9 @@ STEPS_PER_CYCLE = 50
 CODE_EDGE = 100e-12
 
 # Bands that the loop bench presets on the extracted core for each corner's target (N times 62.5 MHz),
-# so that these benches read the core where the loop runs it: 45 and 53 at tt and ss as its clean-clone
-# CI run of 8b8f434 printed them, and 12 at ff as its run with the 24 uA DAC reference printed it
-PRESET_BANDS = {"tt": 45, "ss": 53, "ff": 12}
+# as its clean-clone CI run of 8b8f434 printed them, so that these benches read the core where the loop
+# runs it
+PRESET_BANDS = {"tt": 45, "ss": 53, "ff": 14}
 
 SUPPLIES = """\
 * supplies through package impedance, with damped decoupling
