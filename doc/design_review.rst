@@ -237,7 +237,7 @@ The landing that built the C++ loop model, the full logic, the flow and the two-
      - The dump follower's amplifier had no headroom: its tail sat 64 to 84 mV from the supply at ss and collapsed at ss, -40 °C, 1.71 V.
      - medium
      - An NMOS pair on a tail of 16 DAC units, its loads mirrored to a wider follower.
-     - Rows ``dump_tail_headroom`` (at least 100 mV past saturation) and ``dump_offset`` (within 3 mV) at every corner, from the ``dump_headroom`` bench: 146 to 227 mV and -0.8 to +1.4 mV. At the crossings the bench read 135 to 250 mV and -2.0 to +2.6 mV. With the DAC reference at 24 µA (failure log, "Band overlap at the hot corners"), ``signoff sim`` runs read 134 to 221 mV and -0.7 to +1.5 mV at the corners, and 124 to 243 mV and -2.0 to +2.8 mV at the crossings.
+     - Rows ``dump_tail_headroom`` (at least 100 mV past saturation) and ``dump_offset`` (within 3 mV) at every corner, from the ``dump_headroom`` bench: 146 to 227 mV and -0.8 to +1.4 mV. At the crossings the bench read 135 to 250 mV and -2.0 to +2.6 mV.
    * - G8
      - The logic bench ran on a tt parameter file older than the DCO core, whose header named no run, and there was no ff file.
      - medium

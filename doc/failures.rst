@@ -87,7 +87,7 @@ Current spread over the crossings
    The beta multiplier's current spreads 1.94× between ss at -40 °C and ff at 105 °C, so the DCO's spread at fixed codes is not yet held within 1.9×. Mixing in a current from the gate voltage over a second poly resistor cut the spread to 1.29× in a probe with an ideal buffer. This is still open. On the extracted core, ``make crossings`` at 362f00f read the DCO's spread between those two crossings at the tuning bench's fixed codes as 1.23× (band 63, code 255) to 2.10× (band 0, code 0); the range still covers 812.5 to 1187.5 MHz at both, from 293.6 to 1773 MHz at ss cold and from 617.8 to 2180 MHz at ff hot.
 
 Band overlap at the hot corners
-   The fine DAC spans least where the ring runs hot: 5.6 % of the band at ss (105 °C) in the clean-clone CI run of 8b8f434 and 4.6 % at ff, 1.71 V and 105 °C in ``make crossings`` at 362f00f, against 8 to 17 % at the other corners. Adjacent bands therefore overlapped by only 0.261 of the fine range at ss and by 0.240 at ff hot, below the 0.25 that ``band_overlap`` asks. The bias's DAC reference is now 1.2 diode units, 24 µA in place of 20 µA, which scales the DAC's cells, the proportional cells and the dump amplifier's bias alike. ``signoff sim`` runs of the tuning bench then read 0.374 at ss and 0.355 at ff hot, and the LSB grew by 19 and 22 % there. The dump amplifier's tail headroom fell by 11 to 16 mV at tt, ss and ff, to 134 mV at least, and at ss cold it read 123.7 mV with an offset of 2.79 mV (rows: at least 100 mV, within 3 mV). The bias bench read 0.395 mW at ff hot against 0.384 mW before, within the architecture's 0.4 mW, and the bias started at both crossings. The loop's gains are set in LSB, so the proportional and integral steps are about a fifth larger in hertz at every corner; the tracking gain table in the README was made with the 20 µA reference.
+   The fine DAC spans least where the ring runs hot: 5.6 % of the band at ss (105 °C) in the clean-clone CI run of 8b8f434 and 4.6 % at ff, 1.71 V and 105 °C in ``make crossings`` at 362f00f, against 8 to 17 % at the other corners. Adjacent bands therefore overlapped by only 0.261 of the fine range at ss and by 0.240 at ff hot, below the 0.25 that ``band_overlap`` asks. One attempt raised the bias's DAC reference to 1.2 diode units, 24 µA in place of 20 µA, which scales the DAC's cells, the proportional cells and the dump amplifier's bias alike. ``signoff sim`` runs of the tuning bench then read 0.374 at ss, 0.355 at ff hot and 0.644 at ss cold, and the LSB grew by 19 and 22 % at ss and ff hot. The dump amplifier's tail headroom fell by 11 to 16 mV at tt, ss and ff, to 134 mV at least, and at ss cold it read 123.7 mV with an offset of 2.79 mV (rows: at least 100 mV, within 3 mV); the bias read 0.395 mW at ff hot against 0.384 mW and started at both crossings. The loop's gains are set in LSB, so its steps grew by about a fifth in hertz. In the clean-clone CI run of c6ae341 the loop locked at tt and ff (DJ 7.2 and 15.4 ps, spur -67.5 and -57.8 dBc), but at ss the transistor window gave one decision through all 16 held cycles, a run of 16 against the 15 that the bench's lock rule allows, so ``locked`` read 0 there, although the logic's own ``locked`` held through the window and the settling run locked at cycle 227 and held. The window starts at the state that the model picks, and in the ss window of 8b8f434 the model ran about 17 ppm from the transistors (see "Model agreement at the chosen gains"); a start that far from the transistors' own lock point is the likely cause, which no run has shown yet. The reference is back at 20 µA, and the overlap at ff hot stays below 0.25 at that crossing and is listed under ``crossings``. A larger DAC needs the window's start taken from a model that agrees with the transistors in place, or a start that the transistor loop itself settles.
 
 Loop logic
 ----------
