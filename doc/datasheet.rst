@@ -3,7 +3,7 @@ gatherclock datasheet
 
 gatherclock is an integer-N bang-bang digital PLL for the PHY of a wide memory interface, on SKY130. It multiplies a 62.5 MHz reference by N = 13 to 19 and delivers 812.5 to 1187.5 MHz into 50 fF, from one 1.8 V supply (1.71 to 1.89 V) at -40 to 105 °C. A three-stage current-starved ring with 64 switched MIM-capacitor bands and an 8-bit current DAC is locked by a TSPC bang-bang phase detector and a proportional-integral filter in synthesisable logic clocked by the reference. The ring's core is drawn by a script and checked, and the logic goes through the kit's OpenROAD flow.
 
-This file is written by ``scripts/datasheet.py`` from a sign-off run; do not edit it by hand. Run: CI sign-off, ``.ci/run`` on a clean clone of commit 8b8f434 on 2026-12-21 with an empty HOME (4402 s of wall time on 8 cores, which another CI run shared for its first 40 minutes, and 400.5 CPU-minutes in ``make check``); later commits changed only the README, the datasheet, the pending list and the documents.
+This file is written by ``scripts/datasheet.py`` from a sign-off run; do not edit it by hand. Run: CI sign-off, ``.ci/run`` on a clean clone of commit c02ce0d on 2026-12-22 with an empty HOME (4864 s of wall time on 8 cores and 508.6 CPU-minutes in ``make check``); later commits changed only the README, the datasheet, the pending list and the documents.
 
 Pins
 ----
@@ -252,15 +252,15 @@ Each figure gives its corner (tt: 1.8 V, 27 °C, N = 19; ss: 1.71 V, 105 °C, N 
      - ≥ 0 ns
    * - ``band_drift``
      - steepest frequency drift at held codes from 100 ns to 2 us after a band switch, against the 0.71 MHz/us that tracking follows at ss (extracted DCO core); extracted layout
-     - 0.0073158 MHz/us
-     - 0.0091053 MHz/us
-     - 0.0035368 MHz/us
+     - 0.010947 MHz/us
+     - 0.011053 MHz/us
+     - 0.020142 MHz/us
      - ≤ 0.1 MHz/us
    * - ``band_drift_total``
      - frequency change at held codes from 100 ns to 2 us after a band switch, two thirds of a fine LSB at ss (extracted DCO core); extracted layout
-     - -3e-05 MHz
-     - -0.00108 MHz
-     - 0.000718 MHz
+     - -0.00023 MHz
+     - 0.00138 MHz
+     - -0.002543 MHz
      - ≥ -0.2 MHz, ≤ 0.2 MHz
    * - ``false_lock_losses``
      - falls of locked over a million noisy reference cycles after lock (model estimate); model
@@ -300,25 +300,25 @@ Each figure gives its corner (tt: 1.8 V, 27 °C, N = 19; ss: 1.71 V, 105 °C, N 
      - ≥ 1
    * - ``carry_kick``
      - worst phase kick of a fine step across code 127 to 128, either way, as a share of the phase that one proportional decision of one LSB moves in a reference cycle (4.2 ps at ss), so that the next decision undoes it (extracted DCO core); extracted layout
-     - 0.073946
-     - 0.44152
-     - 0.32056
+     - 0.017696
+     - 0.44115
+     - 0.28583
      - ≤ 0.5
    * - ``step_converged``
      - DCO frequency change from 100 to 200 steps a cycle, about one fine LSB at tt (extracted DCO core); extracted layout
-     - 0.016249 %
+     - 0.017986 %
      - -
      - -
      - ≤ 0.05 %
    * - ``step_decks``
      - DCO frequency error of the decks' 50 steps a cycle against 200, six fine LSBs at tt and far inside a band's overlap (extracted DCO core); extracted layout
-     - 0.087511 %
+     - 0.10142 %
      - -
      - -
      - ≤ 0.25 %
    * - ``step_wander``
      - RMS wander of the divided period of a held-code DCO at 50 steps a cycle, simulator noise well under one proportional decision (6.7 ps at tt) (extracted DCO core); extracted layout
-     - 0.10982 ps
+     - 0.078052 ps
      - -
      - -
      - ≤ 0.5 ps

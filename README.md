@@ -21,7 +21,7 @@ The table below gives every row of the specification and of the project's own, a
 
 <!-- results: written by scripts/results_table.py from a sign-off run; do not edit by hand -->
 
-Run: CI sign-off, `.ci/run` on a clean clone of commit 8b8f434 on 2026-12-21 with an empty HOME (4402 s of wall time on 8 cores, which another CI run shared for its first 40 minutes, and 400.5 CPU-minutes in `make check`); later commits changed only the README, the datasheet, the pending list and the documents.
+Run: CI sign-off, `.ci/run` on a clean clone of commit c02ce0d on 2026-12-22 with an empty HOME (4864 s of wall time on 8 cores and 508.6 CPU-minutes in `make check`); later commits changed only the README, the datasheet, the pending list and the documents.
 
 | Row | What it holds | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
@@ -50,18 +50,18 @@ Run: CI sign-off, `.ci/run` on a clean clone of commit 8b8f434 on 2026-12-21 wit
 | `hold_slack_slow` | worst hold slack at the slow corner with a 5% derate | 0.2839 ns | – | – | ≥ 0 ns |
 | `setup_slack_fast` | worst setup slack at the fast corner with a 5% derate | 2.3168 ns | – | – | ≥ 0 ns |
 | `hold_slack_fast` | worst hold slack at the fast corner with a 5% derate | 0.1115 ns | – | – | ≥ 0 ns |
-| `band_drift` | steepest frequency drift at held codes from 100 ns to 2 us after a band switch, against the 0.71 MHz/us that tracking follows at ss (extracted DCO core) | 0.0073158 MHz/us | 0.0091053 MHz/us | 0.0035368 MHz/us | ≤ 0.1 MHz/us |
-| `band_drift_total` | frequency change at held codes from 100 ns to 2 us after a band switch, two thirds of a fine LSB at ss (extracted DCO core) | -3e-05 MHz | -0.00108 MHz | 0.000718 MHz | ≥ -0.2 MHz, ≤ 0.2 MHz |
+| `band_drift` | steepest frequency drift at held codes from 100 ns to 2 us after a band switch, against the 0.71 MHz/us that tracking follows at ss (extracted DCO core) | 0.010947 MHz/us | 0.011053 MHz/us | 0.020142 MHz/us | ≤ 0.1 MHz/us |
+| `band_drift_total` | frequency change at held codes from 100 ns to 2 us after a band switch, two thirds of a fine LSB at ss (extracted DCO core) | -0.00023 MHz | 0.00138 MHz | -0.002543 MHz | ≥ -0.2 MHz, ≤ 0.2 MHz |
 | `false_lock_losses` | falls of locked over a million noisy reference cycles after lock (model estimate) | 0 | 0 | 0 | ≤ 0 |
 | `loss_found` | reference cycles from a 1 % frequency step in lock to the fall of locked, the slower sign; the loss-of-lock rule finds two cycle slips, stated as 256 cycles at 1 % (model) | 201 cycles | 201 cycles | 205 cycles | ≤ 256 cycles |
 | `bias_starts` | the bias starts from a slow and a fast supply ramp (schematic) | 1 | 1 | 1 | ≥ 1 |
 | `divider_counts` | the divider counts exactly N for N = 13 to 19 at 1.1 times the top frequency of the corner's extracted DCO core (schematic divider) | 1 | 1 | 1 | ≥ 1 |
 | `bbpd_senses` | the phase detector reads an early feedback edge as early (schematic) | 1 | 1 | 1 | ≥ 1 |
 | `bbpd_senses_late` | the phase detector reads a late feedback edge as late (schematic) | 1 | 1 | 1 | ≥ 1 |
-| `carry_kick` | worst phase kick of a fine step across code 127 to 128, either way, as a share of the phase that one proportional decision of one LSB moves in a reference cycle (4.2 ps at ss), so that the next decision undoes it (extracted DCO core) | 0.073946 | 0.44152 | 0.32056 | ≤ 0.5 |
-| `step_converged` | DCO frequency change from 100 to 200 steps a cycle, about one fine LSB at tt (extracted DCO core) | 0.016249 % | – | – | ≤ 0.05 % |
-| `step_decks` | DCO frequency error of the decks' 50 steps a cycle against 200, six fine LSBs at tt and far inside a band's overlap (extracted DCO core) | 0.087511 % | – | – | ≤ 0.25 % |
-| `step_wander` | RMS wander of the divided period of a held-code DCO at 50 steps a cycle, simulator noise well under one proportional decision (6.7 ps at tt) (extracted DCO core) | 0.10982 ps | – | – | ≤ 0.5 ps |
+| `carry_kick` | worst phase kick of a fine step across code 127 to 128, either way, as a share of the phase that one proportional decision of one LSB moves in a reference cycle (4.2 ps at ss), so that the next decision undoes it (extracted DCO core) | 0.017696 | 0.44115 | 0.28583 | ≤ 0.5 |
+| `step_converged` | DCO frequency change from 100 to 200 steps a cycle, about one fine LSB at tt (extracted DCO core) | 0.017986 % | – | – | ≤ 0.05 % |
+| `step_decks` | DCO frequency error of the decks' 50 steps a cycle against 200, six fine LSBs at tt and far inside a band's overlap (extracted DCO core) | 0.10142 % | – | – | ≤ 0.25 % |
+| `step_wander` | RMS wander of the divided period of a held-code DCO at 50 steps a cycle, simulator noise well under one proportional decision (6.7 ps at tt) (extracted DCO core) | 0.078052 ps | – | – | ≤ 0.5 ps |
 | `dump_tail_headroom` | drain-source voltage of the dump amplifier's tail less its saturation voltage (BSIM4 vdsat) at codes 0 and 255, with the proportional cells on and off, about four thermal voltages past the knee so that the tail stays saturated (extracted DCO core) | 164.58 to 197.9 mV | 187.03 to 227.4 mV | 145.56 to 172.42 mV | ≥ 100 mV |
 | `dump_offset` | dump node against vctrl at codes 0 and 255, with the proportional cells on and off, a tenth of the 31 mV that a diode gave, whose step reached vctrl at each major carry (extracted DCO core) | -0.15772 to 1.012 mV | -0.79505 to 0.56792 mV | 0.33868 to 1.3777 mV | ≥ -3 mV, ≤ 3 mV |
 | `range_high_drawn` | highest frequency of the drawn DCO core, top band at fine code 255 (extracted layout) | 2192.1 MHz | 1712 MHz | 2854 MHz | ≥ 1187.5 MHz |
