@@ -70,9 +70,11 @@ module gc_sequencer (
     localparam logic [8:0]  TIMEOUT_LAST = 9'd511;
     localparam logic [7:0]  REACH_LOW    = 8'd31;
     localparam logic [7:0]  REACH_HIGH   = 8'd224;
+    localparam logic [5:0]  UNIT_LAST    = 6'd63;
 
     state_t     state;
     logic [7:0] wait_count;
+    logic [5:0] wait_prescale;
     logic [5:0] dwell;
     logic       count_ok;
     logic       timer_armed;
@@ -157,6 +159,7 @@ module gc_sequencer (
             cal_fail          <= 1'b0;
             range_limit       <= 1'b0;
             wait_count        <= 8'd0;
+            wait_prescale     <= 6'd0;
             dwell             <= 6'd0;
             count_ok          <= 1'b0;
             searched_to_rail  <= 1'b0;
@@ -184,6 +187,7 @@ module gc_sequencer (
                 cal_fail         <= 1'b0;
                 range_limit      <= 1'b0;
                 wait_count       <= 8'd0;
+                wait_prescale    <= 6'd0;
                 dwell            <= 6'd0;
                 timer_armed      <= 1'b0;
                 searched_to_rail <= 1'b0;
@@ -221,16 +225,21 @@ module gc_sequencer (
             end else begin
                 case (state)
                     RESET: begin
-                        state      <= BIAS_WAIT;
-                        wait_count <= 8'd0;
+                        state         <= BIAS_WAIT;
+                        wait_count    <= 8'd0;
+                        wait_prescale <= 6'd0;
                     end
 
+                    // Count bias_wait units of 64 cycles
                     BIAS_WAIT: begin
-                        if (wait_count + 8'd1 >= bias_wait) begin
-                            state             <= BAND_SEARCH;
-                            search_start_band <= 1'b1;
-                        end else begin
-                            wait_count <= wait_count + 8'd1;
+                        wait_prescale <= wait_prescale + 6'd1;
+                        if (wait_prescale == UNIT_LAST) begin
+                            if (wait_count + 8'd1 >= bias_wait) begin
+                                state             <= BAND_SEARCH;
+                                search_start_band <= 1'b1;
+                            end else begin
+                                wait_count <= wait_count + 8'd1;
+                            end
                         end
                     end
 

@@ -2,7 +2,7 @@
 .subckt bias en iref_dco iref_dac vdd vss
 
 * Enable inverter
-* minimum device, drives three gates
+* minimum device, drives five gates
 XMN_INV disable en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 * twice the NMOS width for a balanced threshold
 XMP_INV disable en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
@@ -23,11 +23,34 @@ XMP_MIRROR ngate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd
 * about 4.1 kohm carries 20 uA across the 83 mV gate difference of the K = 4 pair, length set at tt
 XR_DEGEN degen vss vss sky130_fd_pr__res_high_po_0p35 l=3.15
 
+* Filtered reference
+* A .noise run put the beta multiplier's own devices at 95 % of the DCO's frequency noise from
+* the bias path, so its current is copied into a degenerated diode and reaches the output mirrors
+* through a low-pass RC near 12 kHz. With 0.3 V across each source resistor the mirrors turn
+* gate noise into current about four times less than at gm/ID 10, which keeps the filter
+* resistor's own noise small. The pole is slow (13 us), so the logic's start-up wait covers it.
+* 1:1 copy of the core current, 20 uA
+XMP_COPY nref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+* the output unit at L = 2, 2 uA/um
+XMN_REF nref nref sref vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+* 15 kohm unit, 0.3 V at 20 uA
+XR_REF sref vss vss sky130_fd_pr__res_high_po_0p35 l=13.7
+* about 385 kohm
+XR_FILT nref nfilt vss sky130_fd_pr__res_xhigh_po_0p35 l=52
+* 34 pF of gate in inversion, 4000 um2
+XC_FILT vss nfilt vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 mult=10 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * Output mirrors
-* five diode units for 100 uA, vdsat 0.16 V
-XMN_DCO iref_dco ngate vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 nf=5
-* one diode unit for 20 uA
-XMN_DAC iref_dac ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
+* five reference units for 100 uA, each with its own source resistor
+XMN_DCO iref_dco nfilt sdco vss sky130_fd_pr__nfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=5
+XR_DCO0 sdco vss vss sky130_fd_pr__res_high_po_0p35 l=13.7
+XR_DCO1 sdco vss vss sky130_fd_pr__res_high_po_0p35 l=13.7
+XR_DCO2 sdco vss vss sky130_fd_pr__res_high_po_0p35 l=13.7
+XR_DCO3 sdco vss vss sky130_fd_pr__res_high_po_0p35 l=13.7
+XR_DCO4 sdco vss vss sky130_fd_pr__res_high_po_0p35 l=13.7
+* one reference unit for 20 uA
+XMN_DAC iref_dac nfilt sdac vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+XR_DAC sdac vss vss sky130_fd_pr__res_high_po_0p35 l=13.7
 
 * Start-up
 * long and narrow, 1.4 uA into the detector once running
@@ -44,6 +67,9 @@ XMN_CLEAR kick disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 XMP_OFF pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 * grounds the NMOS gates while en is low
 XMN_OFF ngate disable vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XMN_OFFREF nref disable vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+* empties the filter capacitor, so every start begins from zero current
+XMN_OFFFILT nfilt disable vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
 * Wire loads
 * 30 um of route to five gates, 0.2 fF/um
@@ -54,8 +80,12 @@ Cw_pgate pgate vdd 4f
 Cw_degen degen vss 2f
 * 10 um of route, 0.2 fF/um
 Cw_kick kick vss 2f
-* 15 um of route, 0.2 fF/um
-Cw_disable disable vss 3f
+* 25 um of route, 0.2 fF/um
+Cw_disable disable vss 5f
+* 20 um of route, 0.2 fF/um
+Cw_nref nref vss 4f
+* 30 um of route to two gates, 0.2 fF/um
+Cw_sdco sdco vss 6f
 * 100 um of route to the DCO, 0.2 fF/um
 Cw_iref_dco iref_dco vss 20f
 * 100 um of route to the DCO, 0.2 fF/um

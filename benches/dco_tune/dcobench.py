@@ -158,16 +158,16 @@ def write_step_deck(path, settings, band, before, after, when, stop, step, wave)
     write_sequence_deck(path, settings, stages, stop, step, wave)
 
 
-def write_sequence_deck(path, settings, stages, stop, step, wave):
-    """One run through a list of (time, control bits) stages, the first at time zero"""
+def write_sequence_deck(path, settings, stages, stop, step, wave, extra="", title="DCO code steps"):
+    """One run through a list of (time, control bits) stages, the first at time zero, with any extra lines"""
     text = "\n".join([
-        "DCO code steps",
+        title,
         f".include {settings['header']}",
         f".include {settings['netlist']}",
         f".include {CELLS}",
         ".options method=trap bypass=0 klu",
         "",
-        circuit(sequence_lines(stages)),
+        circuit(sequence_lines(stages) + extra),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

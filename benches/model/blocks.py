@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches/dco_tune"))
 import dcobench  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches/ring_noise"))
 import ringnoise  # noqa: E402
+import biasnoise  # noqa: E402
 
 F_REF = 62.5e6
 T_REF = 1.0 / F_REF
@@ -387,9 +388,11 @@ def write_parameters(path, corner, figures, in_place=None):
         lines.append(f"{key} = {figures[key]:.6e}")
     lines.append("prop_cell_hz = " + " ".join(f"{step:.6e}" for step in figures["prop_cell_hz"]))
     lines.append(f"carry_kick_s = {kick:.6e}")
-    noise_keys = ("ring_cycle_jitter_s", "ring_flicker_pn_100k_dbc", "ref_jitter_s")
+    noise_keys = ("ring_cycle_jitter_s", "ring_flicker_pn_100k_dbc", "ref_jitter_s", "bias_fm_white_hz2",
+                  "bias_fm_flicker_100k_hz2")
     if all(key in figures for key in noise_keys):
-        lines.append("# Noise, estimates from the ring's simulated edge sensitivities and device noise")
+        lines.append("# Noise, estimates from the ring's simulated edge sensitivities and device noise, and from")
+        lines.append("# .noise of the bias path over its measured frequency gains")
         lines += [f"{key} = {figures[key]:.6e}" for key in noise_keys]
     else:
         lines.append("# No noise keys: this file serves noiseless runs only")
@@ -438,7 +441,13 @@ def print_figures(figures):
         print(f"{name} = {value * scale:.6g}")
 
 
-def noise(settings, corner, band, jobs):
-    """The ring's noise estimate at the loop's band and code 128, and the reference's"""
-    return ringnoise.noise_keys(settings["header"], settings["netlist"], corner.name, band, 128,
-                                settings["folder"] / "noise", jobs=jobs)
+def noise(settings, corner, band, jobs, table):
+    """The ring's noise estimate at the loop's band and code 128, the bias path's, and the reference's"""
+    frequency = 1.0 / period_at(table, band, 128)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ring = pool.submit(ringnoise.noise_keys, settings["header"], settings["netlist"], corner.name, band, 128,
+                           settings["folder"] / "noise", jobs=jobs)
+        bias = pool.submit(biasnoise.bias_keys, settings, band, 128, frequency, settings["folder"] / "bias_noise")
+        keys = ring.result()
+        keys.update(bias.result())
+    return keys

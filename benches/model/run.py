@@ -455,10 +455,12 @@ def main():
     if not LOOP:
         print("model: noise keys, estimates from the ring's simulated edge sensitivities and device noise",
               flush=True)
-        figures.update(blocks.noise(settings, corner, figures["band"], JOBS))
+        figures.update(blocks.noise(settings, corner, figures["band"], JOBS, figures["table"]))
         print(f"ring_cycle_jitter_fs = {figures['ring_cycle_jitter_s'] * 1e15:.4g}")
         print(f"ring_flicker_pn_100k_dbc = {figures['ring_flicker_pn_100k_dbc']:.2f}")
         print(f"ref_jitter_fs = {figures['ref_jitter_s'] * 1e15:.4g}")
+        print(f"bias_fm_white_hz2 = {figures['bias_fm_white_hz2']:.4g}")
+        print(f"bias_fm_flicker_100k_hz2 = {figures['bias_fm_flicker_100k_hz2']:.4g}")
     parameters = settings["folder"] / f"model_{corner.name}.params"
     blocks.write_parameters(parameters, corner, figures)
     print(f"model: wrote {parameters}", flush=True)

@@ -55,10 +55,11 @@ constexpr std::uint32_t kStatus = 0x10;
 constexpr std::uint32_t kIntegral = 0x14;
 
 // prop_w is the proportional weight in eighths of a fine LSB; ki_track shifts the tracking Ki
-// down from 1/32 LSB
+// down from 1/32 LSB; bias_wait counts units of kBiasWaitUnit reference cycles
 constexpr int kPropWeightReset = 1;
 constexpr int kKiTrackReset = 3;
-constexpr int kBiasWaitReset = 32;
+constexpr int kBiasWaitReset = 128;
+constexpr long kBiasWaitUnit = 64;
 
 constexpr std::uint32_t control(int ndiv, int prop_w = kPropWeightReset, int bias_wait = kBiasWaitReset,
                                 int ki_track = kKiTrackReset) {

@@ -42,7 +42,7 @@ const char* kUsage =
     "The scenarios exit 0 with failed checks and print how many.\n";
 
 constexpr long kRelockLimit = 2000;
-constexpr long kColdLimit = 40000;
+constexpr long kColdLimit = registers::kBiasWaitReset * registers::kBiasWaitUnit + 40000;
 constexpr long kNoiseLeast = 1L << 16;
 
 class UsageError : public std::runtime_error {

@@ -14,8 +14,13 @@ constexpr double kFlickerPoint = 1e5;
 
 }  // namespace
 
-RingNoise::RingNoise(double cycle_jitter_s, double flicker_pn_100k_dbc, double step_s, std::uint64_t seed)
+RingNoise::RingNoise(double cycle_jitter_s, double flicker_pn_100k_dbc, double step_s, std::uint64_t seed,
+                     BiasNoise bias)
     : random_(seed), cycle_jitter_s_(cycle_jitter_s), step_(step_s) {
+  // White FM of one-sided density W, averaged over a step h, has variance W / (2 h)
+  bias_white_rms_hz_ = std::sqrt(bias.fm_white_hz2 / (2 * step_s));
+  flicker_100k_ = flicker_target(flicker_pn_100k_dbc, kFlickerPoint) + bias.fm_flicker_100k_hz2;
+
   // Give every source the same variance, which makes the sum fall as 1/f between the corners
   for (int index = 0; index < kCorners; ++index) {
     const double corner = kLowestCorner * std::pow(10.0, index);
@@ -24,7 +29,7 @@ RingNoise::RingNoise(double cycle_jitter_s, double flicker_pn_100k_dbc, double s
   variance_ = 1;
   double density = 0;
   for (const auto& source : sources_) density += source_density(source, kFlickerPoint);
-  variance_ = flicker_target(flicker_pn_100k_dbc, kFlickerPoint) / density;
+  variance_ = flicker_100k_ / density;
 
   // Start each source in its steady state
   for (auto& source : sources_) source.value = std::sqrt(variance_) * gauss_(random_);
@@ -35,6 +40,8 @@ double RingNoise::flicker_target(double pn_100k_dbc, double offset_hz) {
   const double at_point = 2 * std::pow(10.0, pn_100k_dbc / 10) * kFlickerPoint * kFlickerPoint;
   return at_point * kFlickerPoint / offset_hz;
 }
+
+double RingNoise::total_flicker_target(double offset_hz) const { return flicker_100k_ * kFlickerPoint / offset_hz; }
 
 double RingNoise::source_density(const Source& source, double offset_hz) const {
   // A first-order recursion sampled at the step, as the phase integrates it
@@ -54,6 +61,10 @@ double RingNoise::next(double hertz) {
   const double cycles = hertz * step_;
   const double phase = std::sqrt(cycles) * cycle_jitter_s_ * hertz * gauss_(random_);
   double noise = phase / step_;
+
+  // Add the bias path's white part. Draw it only when it is set, so that runs without it
+  // keep their earlier random sequences exactly.
+  if (bias_white_rms_hz_ > 0) noise += bias_white_rms_hz_ * gauss_(random_);
 
   // Step each flicker source
   for (auto& source : sources_) {

@@ -7,19 +7,29 @@
 
 namespace gcmodel {
 
+// Frequency noise common to the three stages, from the bias generator, the DAC and the vbp
+// generator: one-sided densities in Hz^2/Hz, white and the 1/f part at 100 kHz
+struct BiasNoise {
+  double fm_white_hz2 = 0;
+  double fm_flicker_100k_hz2 = 0;
+};
+
 // Frequency noise of the ring, held over fixed steps. The white part gives the set rms
 // period jitter a cycle. The flicker part is a sum of first-order filtered white sources
 // with corners a decade apart, scaled so that its phase noise at 100 kHz is the set figure.
-// Both are estimates from block simulations, and so is every figure made from them.
+// The bias path's white part is a further white draw, and its 1/f part adds to the flicker
+// target. All are estimates from block simulations, and so is every figure made from them.
 class RingNoise {
  public:
-  RingNoise(double cycle_jitter_s, double flicker_pn_100k_dbc, double step_s, std::uint64_t seed);
+  RingNoise(double cycle_jitter_s, double flicker_pn_100k_dbc, double step_s, std::uint64_t seed,
+            BiasNoise bias = {});
 
   // Frequency noise in Hz for the next step, at a ring frequency
   double next(double hertz);
 
   // One-sided density of the flicker frequency noise, Hz^2/Hz, as synthesised and as aimed at
   double flicker_density(double offset_hz) const;
+  double total_flicker_target(double offset_hz) const;
   static double flicker_target(double pn_100k_dbc, double offset_hz);
 
   double step() const { return step_; }
@@ -36,6 +46,8 @@ class RingNoise {
   std::normal_distribution<double> gauss_;
   double cycle_jitter_s_;
   double step_;
+  double bias_white_rms_hz_ = 0;
+  double flicker_100k_ = 0;
   double variance_ = 0;
   std::vector<Source> sources_;
 };

@@ -74,6 +74,8 @@ Parameters parse_parameters(std::istream& input, const std::string& source) {
       {"ring_cycle_jitter_s", &found.ring_cycle_jitter_s},
       {"ring_flicker_pn_100k_dbc", &found.ring_flicker_pn_100k_dbc},
       {"ref_jitter_s", &found.ref_jitter_s},
+      {"bias_fm_white_hz2", &found.bias_fm_white_hz2},
+      {"bias_fm_flicker_100k_hz2", &found.bias_fm_flicker_100k_hz2},
   };
 
   std::string text;
@@ -146,12 +148,21 @@ Parameters parse_parameters(std::istream& input, const std::string& source) {
     if (!seen.count(key)) throw ParameterError(source + ": no line gives " + key);
 
   // Take the noise keys all together or not at all
-  int noise_keys = 0;
-  for (const char* key : {"ring_cycle_jitter_s", "ring_flicker_pn_100k_dbc", "ref_jitter_s"})
-    noise_keys += seen.count(key) ? 1 : 0;
-  if (noise_keys != 0 && noise_keys != 3)
-    throw ParameterError(source + ": ring_cycle_jitter_s, ring_flicker_pn_100k_dbc and ref_jitter_s go together");
-  found.noise_given = noise_keys == 3;
+  const std::vector<std::string> noise_keys{"ring_cycle_jitter_s", "ring_flicker_pn_100k_dbc", "ref_jitter_s",
+                                            "bias_fm_white_hz2", "bias_fm_flicker_100k_hz2"};
+  std::string missing;
+  int noise_found = 0;
+  for (const auto& key : noise_keys) {
+    if (seen.count(key)) {
+      ++noise_found;
+    } else {
+      missing += (missing.empty() ? "" : ", ") + key;
+    }
+  }
+  if (noise_found != 0 && noise_found != static_cast<int>(noise_keys.size()))
+    throw ParameterError(source + ": the noise keys ring_cycle_jitter_s, ring_flicker_pn_100k_dbc, ref_jitter_s, "
+                         "bias_fm_white_hz2 and bias_fm_flicker_100k_hz2 go together, and no line gives " + missing);
+  found.noise_given = noise_found == static_cast<int>(noise_keys.size());
 
   // Check the oscillator table's shape
   std::map<int, std::vector<int>> codes;
@@ -186,6 +197,8 @@ Parameters parse_parameters(std::istream& input, const std::string& source) {
     require(found.ref_jitter_s >= 0 && found.ref_jitter_s < 0.05 * period, "ref_jitter_s",
             "must lie from 0 to 5 % of the reference period");
     require(found.ring_flicker_pn_100k_dbc < 0, "ring_flicker_pn_100k_dbc", "must be negative");
+    require(found.bias_fm_white_hz2 >= 0, "bias_fm_white_hz2", "must not be negative");
+    require(found.bias_fm_flicker_100k_hz2 >= 0, "bias_fm_flicker_100k_hz2", "must not be negative");
   }
   return found;
 }

@@ -41,7 +41,10 @@ struct Parameters {
   double ring_cycle_jitter_s = 0;
   double ring_flicker_pn_100k_dbc = 0;
   double ref_jitter_s = 0;
-  bool noise_given = false;         // the three noise keys, which only noiseless runs may go without
+  // One-sided frequency noise of the bias path in Hz^2/Hz, white and the 1/f part at 100 kHz
+  double bias_fm_white_hz2 = 0;
+  double bias_fm_flicker_100k_hz2 = 0;
+  bool noise_given = false;         // the five noise keys, which only noiseless runs may go without
 
   double reference_period() const { return 1.0 / reference_hz; }
 

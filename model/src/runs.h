@@ -45,7 +45,7 @@ struct Preset {
 // The band whose code 128 lies nearest N f_ref, and the code that reaches N f_ref in it
 Preset preset_for(const Parameters& parameters, int ndiv);
 
-// A loop out of reset with CONTROL written (ndiv, the gains at reset, bias_wait 32), en still low
+// A loop out of reset with CONTROL written (ndiv, the gains at reset, bias_wait 128), en still low
 std::unique_ptr<Loop> start_loop(const Parameters& parameters, const LogicFactory& factory, std::uint64_t seed,
                                  bool noise, int ndiv, const Gains& gains = {});
 

@@ -14,7 +14,7 @@ namespace gcmodel {
 namespace {
 
 // Rules of the logic
-constexpr int kBiasWait = 32;
+constexpr long kBiasWait = registers::kBiasWaitReset * registers::kBiasWaitUnit;
 constexpr long kLockWindow = 64;
 constexpr int kLockChanges = 4;
 constexpr int kRunLimit = 6;
@@ -45,9 +45,9 @@ constexpr long kTrackGearSpan = kSettleWindow + 2;
 constexpr long kLockSpan = kLockWindow + 2;
 
 // Limits of the runs
-constexpr long kColdLimit = 40000;
+constexpr long kColdLimit = kBiasWait + 40000;
 // Bias wait, band search, fine search, the adjacent band's fine search and ACQUIRE's timeout, with margin
-constexpr long kCalFailLimit = 8000;
+constexpr long kCalFailLimit = kBiasWait + 8000;
 constexpr long kRelockLimit = 2000;
 constexpr long kHoldCycles = 256;
 constexpr long kStepSettleCycles = 4096;
@@ -751,8 +751,8 @@ void band_gap_case(const Parameters& parameters, const LogicFactory& factory, st
   harness.run_until([](const Step& step) { return step.locked || step.cal_fail; }, kColdLimit);
   const Step& end = harness.last();
   checks.expect(end.cal_fail && !end.locked && end.state == code(State::hold),
-                format("a target between bands %.0f and %.0f gave no cal_fail and HOLD within 40000 cycles", band,
-                       band + 1));
+                format("a target between bands %.0f and %.0f gave no cal_fail and HOLD within %.0f cycles", band,
+                       band + 1, kColdLimit));
   if (end.cal_fail) checks.note(format("cal_fail in band %.0f, code %.0f", end.band, end.fine));
   checks.expect(end.band == band || end.band == band + 1,
                 format("cal_fail in band %.0f, away from the two bands about the target", end.band));

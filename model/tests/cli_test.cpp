@@ -268,6 +268,23 @@ TEST(Cli, NoiselessFileServesOnlyTheStep) {
     expect_refusal(command + " " + noiseless, "no noise keys");
 }
 
+TEST(Cli, FileWithoutBiasKeysIsRefused) {
+  announce("a file with the three ring and reference noise keys but no bias-path keys exits 2 and names them");
+  std::string text = read_text(kTyped);
+  for (const std::string key : {"bias_fm_white_hz2 = 0\n", "bias_fm_flicker_100k_hz2 = 0\n"}) {
+    const std::size_t at = text.find(key);
+    ASSERT_NE(at, std::string::npos) << "the typed file gives no " << key;
+    text.erase(at, key.size());
+  }
+  const std::string older = kScratch + "/cli_no_bias.params";
+  {
+    std::ofstream out(older);
+    out << text;
+  }
+  for (const std::string command : {"step", "noise"})
+    expect_refusal(command + " " + older, "no line gives bias_fm_white_hz2, bias_fm_flicker_100k_hz2");
+}
+
 TEST(Cli, ScenariosRefuseBadInput) {
   announce("the scenarios exit 2 with no figures for a garbled or missing file and an unknown case");
   expect_refusal("scenarios " + kCases + "/not_number.params", ":42:");

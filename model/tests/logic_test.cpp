@@ -106,7 +106,8 @@ TEST(Logic, RelocksFromPresets) {
 TEST(Logic, ColdStartFindsTheBand) {
   announce("a cold start at N = 19 searches to band 42 or a neighbour and locks, noise on");
   const Parameters parameters = typed_tt();
-  const ColdResult result = cold_start(parameters, make_gc_logic, parameters.ndiv, 0, 40000, 1, nullptr);
+  const long limit = registers::kBiasWaitReset * registers::kBiasWaitUnit + 40000;
+  const ColdResult result = cold_start(parameters, make_gc_logic, parameters.ndiv, 0, limit, 1, nullptr);
   show("cold start in cycles", result.cycles);
   show("band", result.band);
   EXPECT_TRUE(result.locked);

@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <utility>
 #include <vector>
 
 #include "jitter.h"
@@ -17,6 +18,28 @@ namespace {
 constexpr double kStep = 4e-9;
 constexpr double kRing = 1.2e9;
 constexpr double kNoFlicker = -300;
+
+// Rms of the frequency noise a step over many steps
+double step_rms(RingNoise& noise, int steps) {
+  double sum = 0;
+  for (int index = 0; index < steps; ++index) {
+    const double value = noise.next(kRing);
+    sum += value * value;
+  }
+  return std::sqrt(sum / steps);
+}
+
+// Rms from 50 to 200 kHz of a run of samples, and of the synthesised density over the same bins
+std::pair<double, double> flicker_rms(RingNoise& noise, std::size_t length) {
+  std::vector<double> samples(length);
+  for (auto& sample : samples) sample = noise.next(kRing);
+  const double measured = integrated_jitter(samples, 1 / kStep, 50e3, 200e3);
+  double expected = 0;
+  const double resolution = 1 / kStep / length;
+  for (double offset = resolution * std::ceil(50e3 / resolution); offset <= 200e3; offset += resolution)
+    expected += noise.flicker_density(offset) * resolution;
+  return {measured, std::sqrt(expected)};
+}
 
 }  // namespace
 
@@ -53,16 +76,68 @@ TEST(RingNoise, WhitePartGivesItsCycleJitter) {
 TEST(RingNoise, FlickerSamplesHaveTheirDensity) {
   announce("the flicker samples' rms from 50 to 200 kHz matches the synthesised density within 10 %");
   RingNoise noise(0, -80, kStep, 3);
-  const std::size_t length = 1 << 18;
-  std::vector<double> samples(length);
-  for (auto& sample : samples) sample = noise.next(kRing);
-  const double measured = integrated_jitter(samples, 1 / kStep, 50e3, 200e3);
-  double expected = 0;
-  const double resolution = 1 / kStep / length;
-  for (double offset = resolution * std::ceil(50e3 / resolution); offset <= 200e3; offset += resolution)
-    expected += noise.flicker_density(offset) * resolution;
-  expected = std::sqrt(expected);
+  const auto [measured, expected] = flicker_rms(noise, 1 << 18);
   report("flicker rms 50 to 200 kHz in Hz", measured, expected);
+  EXPECT_NEAR(measured / expected, 1, 0.10);
+}
+
+TEST(RingNoise, BiasWhiteGivesItsStepRms) {
+  announce("with the ring's parts off, bias white FM of 1e4 Hz^2/Hz gives sqrt(W / 2h) a 4 ns step");
+  RingNoise noise(0, kNoFlicker, kStep, 11, {1e4, 0});
+  const double rms = step_rms(noise, 200000);
+  const double expected = std::sqrt(1e4 / (2 * kStep));
+  report("step rms in Hz", rms, expected);
+  EXPECT_NEAR(rms / expected, 1, 0.02);
+}
+
+TEST(RingNoise, BiasWhiteAddsInPower) {
+  announce("bias white FM equal to the ring's white part gives sqrt(2) times either alone, not 2 times");
+  const double white = 1e4;
+  const double cycle_jitter = std::sqrt(white / (2 * kRing * kRing * kRing));
+  const double alone = std::sqrt(white / (2 * kStep));
+
+  RingNoise ring(cycle_jitter, kNoFlicker, kStep, 13);
+  RingNoise bias(0, kNoFlicker, kStep, 17, {white, 0});
+  RingNoise both(cycle_jitter, kNoFlicker, kStep, 19, {white, 0});
+  const double ring_rms = step_rms(ring, 200000);
+  const double bias_rms = step_rms(bias, 200000);
+  const double both_rms = step_rms(both, 200000);
+  report("ring alone, step rms in Hz", ring_rms, alone);
+  report("bias alone, step rms in Hz", bias_rms, alone);
+  report("both, step rms in Hz", both_rms, std::sqrt(2) * alone);
+  EXPECT_NEAR(ring_rms / alone, 1, 0.02);
+  EXPECT_NEAR(bias_rms / alone, 1, 0.02);
+  EXPECT_NEAR(both_rms / (std::sqrt(2) * alone), 1, 0.02);
+}
+
+TEST(RingNoise, BiasFlickerAddsToTheRing) {
+  announce("bias 1/f FM of 300 Hz^2/Hz at 100 kHz adds to the ring's 200, and the sum follows 1/f within 1 dB");
+  const RingNoise noise(0, -80, kStep, 1, {0, 300});
+  EXPECT_NEAR(noise.total_flicker_target(100e3), 500, 1e-9);
+  EXPECT_NEAR(noise.total_flicker_target(1e6), 50, 1e-9);
+  EXPECT_NEAR(noise.flicker_density(100e3) / 500, 1, 1e-9);
+  for (double offset : {10e3, 31.6e3, 100e3, 316e3, 1e6, 3.16e6, 10e6}) {
+    const double error_db = 10 * std::log10(noise.flicker_density(offset) / (500 * 100e3 / offset));
+    report("flicker error in dB at " + std::to_string(offset) + " Hz", error_db, 0);
+    EXPECT_LT(std::fabs(error_db), 1.0);
+  }
+
+  // Leave the ring's own target alone
+  EXPECT_NEAR(RingNoise::flicker_target(-80, 100e3), 200, 1e-9);
+}
+
+TEST(RingNoise, BiasFlickerAlone) {
+  announce("with the ring's flicker at -300 dBc/Hz, bias 1/f FM of 300 Hz^2/Hz reads 300 at 100 kHz, "
+           "in its target, its density and its samples from 50 to 200 kHz");
+  RingNoise noise(0, kNoFlicker, kStep, 23, {0, 300});
+  EXPECT_NEAR(noise.total_flicker_target(100e3) / 300, 1, 1e-9);
+  EXPECT_NEAR(noise.flicker_density(100e3) / 300, 1, 1e-9);
+
+  // Check the samples against the synthesised density. Take 2^20 steps, four times the
+  // ring's own check, because with 2^18 the spread between seeds nears the 10 % limit.
+  const auto [measured, expected] = flicker_rms(noise, 1 << 20);
+  report("flicker rms 50 to 200 kHz in Hz", measured, expected);
+  show("ideal 1/f rms 50 to 200 kHz in Hz", std::sqrt(300 * 100e3 * std::log(200e3 / 50e3)));
   EXPECT_NEAR(measured / expected, 1, 0.10);
 }
 

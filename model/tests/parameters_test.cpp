@@ -5,6 +5,7 @@
 
 #include <fstream>
 #include <sstream>
+#include <vector>
 
 #include "support.h"
 
@@ -68,6 +69,31 @@ TEST(Parameters, ReadsTypedFile) {
   EXPECT_DOUBLE_EQ(parameters.fb_high_fraction, 0.42);
   EXPECT_DOUBLE_EQ(parameters.ring_flicker_pn_100k_dbc, -80);
   EXPECT_DOUBLE_EQ(parameters.carry_kick_s, 8e-12);
+  EXPECT_DOUBLE_EQ(parameters.bias_fm_white_hz2, 0);
+  EXPECT_DOUBLE_EQ(parameters.bias_fm_flicker_100k_hz2, 0);
+}
+
+TEST(Parameters, ReadsBiasNoiseKeys) {
+  announce("bias_fm_white_hz2 = 2e3 and bias_fm_flicker_100k_hz2 = 5e4 land in their own fields, and so does the reverse");
+  for (const auto& [white, flicker] : {std::pair{"2e3", "5e4"}, std::pair{"5e4", "2e3"}}) {
+    std::string text = replaced("bias_fm_white_hz2 = 0", std::string("bias_fm_white_hz2 = ") + white);
+    text.replace(text.find("bias_fm_flicker_100k_hz2 = 0"), 28, std::string("bias_fm_flicker_100k_hz2 = ") + flicker);
+    std::istringstream input(text);
+    const Parameters parameters = parse_parameters(input, "case");
+    EXPECT_DOUBLE_EQ(parameters.bias_fm_white_hz2, std::stod(white));
+    EXPECT_DOUBLE_EQ(parameters.bias_fm_flicker_100k_hz2, std::stod(flicker));
+    EXPECT_TRUE(parameters.noise_given);
+  }
+}
+
+TEST(Parameters, BiasNoiseKeysAreChecked) {
+  announce("a negative, nan or inf bias-path density fails and names its key");
+  for (const std::string key : {"bias_fm_white_hz2", "bias_fm_flicker_100k_hz2"}) {
+    for (const std::string value : {"-1", "nan", "inf"}) {
+      const std::string error = error_of(replaced(key + " = 0", key + " = " + value));
+      EXPECT_NE(error.find(key), std::string::npos) << key << " = " << value;
+    }
+  }
 }
 
 TEST(Parameters, MissingKeyIsNamed) {
@@ -77,20 +103,36 @@ TEST(Parameters, MissingKeyIsNamed) {
 }
 
 TEST(Parameters, NoiseKeysGoTogether) {
-  announce("a file without its three noise keys reads as noiseless, and one with only some of them fails");
-  std::string text = typed_text();
-  for (const std::string key : {"ring_cycle_jitter_s", "ring_flicker_pn_100k_dbc", "ref_jitter_s"}) {
-    const auto where = text.find(key);
-    ASSERT_NE(where, std::string::npos) << key;
-    text.erase(where, text.find('\n', where) - where);
-  }
-  std::istringstream input(text);
+  announce("a file without its five noise keys reads as noiseless, and one with only some of them fails and "
+           "names the missing ones");
+  const std::vector<std::string> keys{"ring_cycle_jitter_s", "ring_flicker_pn_100k_dbc", "ref_jitter_s",
+                                      "bias_fm_white_hz2", "bias_fm_flicker_100k_hz2"};
+  const auto without = [](std::string text, const std::vector<std::string>& dropped) {
+    for (const auto& key : dropped) {
+      const auto where = text.find(key + " = ");
+      EXPECT_NE(where, std::string::npos) << key;
+      if (where != std::string::npos) text.erase(where, text.find('\n', where) - where);
+    }
+    return text;
+  };
+  std::istringstream input(without(typed_text(), keys));
   const Parameters noiseless = parse_parameters(input, "case");
   EXPECT_FALSE(noiseless.noise_given);
   EXPECT_TRUE(typed_tt().noise_given);
 
-  const std::string error = error_of(replaced("ref_jitter_s = 0.3e-12", ""));
-  EXPECT_NE(error.find("go together"), std::string::npos);
+  // Drop each key alone, then the two bias-path keys as an older file would
+  for (const auto& key : keys) {
+    std::cout << "  without " << key << std::endl;
+    const std::string error = error_of(without(typed_text(), {key}));
+    EXPECT_NE(error.find("go together"), std::string::npos) << key;
+    EXPECT_NE(error.find("no line gives " + key), std::string::npos) << key;
+  }
+  const std::string older = error_of(without(typed_text(), {"bias_fm_white_hz2", "bias_fm_flicker_100k_hz2"}));
+  EXPECT_NE(older.find("no line gives bias_fm_white_hz2, bias_fm_flicker_100k_hz2"), std::string::npos);
+  const std::string bias_only = error_of(without(typed_text(), {"ring_cycle_jitter_s", "ring_flicker_pn_100k_dbc",
+                                                                "ref_jitter_s"}));
+  EXPECT_NE(bias_only.find("no line gives ring_cycle_jitter_s, ring_flicker_pn_100k_dbc, ref_jitter_s"),
+            std::string::npos);
 }
 
 TEST(Parameters, RepeatedKeyNamesItsLine) {

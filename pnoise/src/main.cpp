@@ -11,6 +11,7 @@
 
 #include "case_file.h"
 #include "estimator.h"
+#include "fm_fit.h"
 #include "sensitivity.h"
 #include "wrdata.h"
 
@@ -25,6 +26,7 @@ const char* usage =
     "  gcnoise sensitivity --reference FILE --kicked FILE --schedule FILE --threshold V --window S --max-shift S "
     "[--col K] [--edges sum|largest]\n"
     "  gcnoise accumulation FILE --threshold V --lag K [--col K] [--from S]\n"
+    "  gcnoise fmfit FILE [--col K] [--from HZ] [--to HZ]\n"
     "A bad command, option or input file ends gcnoise with exit status 2 and a message on stderr.\n";
 
 struct Arguments {
@@ -233,6 +235,26 @@ int run_accumulation(const Arguments& arguments) {
   return 0;
 }
 
+int run_fmfit(const Arguments& arguments) {
+  check_known(arguments, {"col", "from", "to"});
+  if (arguments.plain.size() != 1) throw InputError("fmfit takes one noise file");
+  auto signals = read_wrdata(arguments.plain[0]);
+  double column = number(arguments, "col", 0);
+  if (column != std::floor(column) || column < 0 || column >= static_cast<double>(signals.size()))
+    throw InputError("--col is not in the file");
+  double from = number(arguments, "from", 1e4);
+  double to = number(arguments, "to", 3e7);
+
+  FmFit fit = fit_fm(signals[static_cast<std::size_t>(column)], from, to);
+  std::string window = hertz(from) + " to " + hertz(to);
+  std::printf("# one-sided frequency noise fitted as W + F (100 kHz / f), %s\n", window.c_str());
+  print("fm_white_hz2", fit.white, "Hz^2/Hz white part W (fit)");
+  print("fm_flicker_100k_hz2", fit.flicker_100k, "Hz^2/Hz 1/f part F at 100 kHz (fit)");
+  print("fit_worst_db", fit.worst_db, "dB largest error of the fit, " + window);
+  print("points", fit.points, "");
+  return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -247,6 +269,7 @@ int main(int argc, char** argv) {
     if (command == "split") return run_split(arguments);
     if (command == "sensitivity") return run_sensitivity(arguments);
     if (command == "accumulation") return run_accumulation(arguments);
+    if (command == "fmfit") return run_fmfit(arguments);
     std::fprintf(stderr, "gcnoise: unknown command '%s'\n%s", command.c_str(), usage);
     return 2;
   } catch (const std::exception& error) {

@@ -8,6 +8,8 @@
 #include <fstream>
 #include <sstream>
 #include <string>
+#include <utility>
+#include <vector>
 
 #include "synthetic.h"
 
@@ -153,4 +155,65 @@ TEST(Cli, BenchCaseFigures) {
     if (row.decibels) EXPECT_NEAR(printed, row.value, 0.1) << row.name;
     else EXPECT_NEAR(printed / row.value, 1.0, 0.005) << row.name;
   }
+}
+
+namespace {
+
+// A wrdata noise file on one frequency column, ten points a decade from 1 kHz to 100 MHz, one column a density
+std::string noise_file(const std::string& name, const std::vector<std::pair<double, double>>& parts,
+                       double zero_at = 0) {
+  std::ostringstream text;
+  char line[64];
+  for (int step = 30; step <= 80; ++step) {
+    double f = std::pow(10.0, step / 10.0);
+    std::snprintf(line, sizeof line, "%.10e", f);
+    text << line;
+    for (const auto& [white, flicker] : parts) {
+      double density = std::fabs(f / zero_at - 1) < 1e-6 ? 0.0 : white + flicker * 1e5 / f;
+      std::snprintf(line, sizeof line, " %.10e", density);
+      text << line;
+    }
+    text << '\n';
+  }
+  return scratch(name, text.str());
+}
+
+}  // namespace
+
+TEST(Cli, FmFitPrintsItsFigures) {
+  announce("gcnoise fmfit reads W = 2e3, F = 5e4 from column 0 and the swapped pair from --col 1, within 1e-4, "
+           "over the 35 points from 10 kHz to 30 MHz");
+  std::string file = noise_file("fm_two.txt", {{2e3, 5e4}, {5e4, 2e3}});
+  struct Expected {
+    const char* options;
+    double white;
+    double flicker;
+  };
+  for (const Expected& row : {Expected{"", 2e3, 5e4}, Expected{" --col 1", 5e4, 2e3}}) {
+    auto text = output("fmfit " + file + row.options);
+    std::cout << text;
+    double white = figure(text, "fm_white_hz2"), flicker = figure(text, "fm_flicker_100k_hz2");
+    ASSERT_TRUE(std::isfinite(white) && std::isfinite(flicker)) << text;
+    EXPECT_NEAR(white / row.white, 1, 1e-4);
+    EXPECT_NEAR(flicker / row.flicker, 1, 1e-4);
+    EXPECT_LT(figure(text, "fit_worst_db"), 1e-3);
+    EXPECT_EQ(figure(text, "points"), 35);
+  }
+  EXPECT_EQ(figure(output("fmfit " + file + " --from 1e3 --to 1e8"), "points"), 51);
+  EXPECT_EQ(run("fmfit " + file), 0);
+}
+
+TEST(Cli, FmFitRefusesBadInput) {
+  announce("gcnoise fmfit exits with status 2 on a missing or garbled file, a zero density, too few points, "
+           "an unknown option and a column that is not there");
+  std::string good = noise_file("fm_good.txt", {{2e3, 5e4}});
+  EXPECT_EQ(run("fmfit /nonexistent/noise.txt"), 2);
+  EXPECT_EQ(run("fmfit"), 2);
+  EXPECT_EQ(run("fmfit " + scratch("fm_garbled.txt", "1e4 2e3\n1.2e4 high\n1.5e4 2e3\n")), 2);
+  EXPECT_EQ(run("fmfit " + noise_file("fm_zero.txt", {{2e3, 5e4}}, 1e6)), 2);
+  EXPECT_EQ(run("fmfit " + good + " --from 1e4 --to 1.6e4"), 2);
+  EXPECT_EQ(run("fmfit " + good + " --from 1e4 --to 2e4"), 0);
+  EXPECT_EQ(run("fmfit " + good + " --bandwidth 2e6"), 2);
+  EXPECT_EQ(run("fmfit " + good + " --col 1"), 2);
+  EXPECT_EQ(run("fmfit " + good + " --col 0.5"), 2);
 }

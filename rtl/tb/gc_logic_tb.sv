@@ -17,6 +17,9 @@ module gc_logic_tb;
     localparam real KI_LAST_RESET      = 1.0 / 256.0;
     // en reaches the logic through two flops
     localparam int  EN_SYNC_CYCLES     = 2;
+    // bias_wait counts units of 64 cycles
+    localparam int  BIAS_WAIT_RESET    = 128;
+    localparam int  BIAS_WAIT_UNIT     = 64;
 
     // Register map
     localparam logic [4:0] ADDR_CONTROL         = 5'h00;
@@ -752,7 +755,7 @@ module gc_logic_tb;
         start_model_now(target_position, phase);
         @(negedge clk_ref);
         en = 1'b1;
-        wait_state(STATE_BAND_SEARCH, 100);
+        wait_state(STATE_BAND_SEARCH, BIAS_WAIT_RESET * BIAS_WAIT_UNIT + 100);
         wait_state(STATE_FINE_SEARCH, 3000);
         while (state_now() == STATE_FINE_SEARCH) wait_cycles(1);
     endtask
@@ -826,8 +829,8 @@ module gc_logic_tb;
         check(state_now() == STATE_RESET, "sequencer holds RESET while en is low");
         apb_read(ADDR_CONTROL, value);
         $display("    CONTROL %08h", value);
-        check(value == 32'h0020_3113 && value == control_word(19, 1, 3, 32),
-              "CONTROL reads ndiv 19, prop_w 1, ki_track 3, bias_wait 32");
+        check(value == 32'h0080_3113 && value == control_word(19, 1, 3, BIAS_WAIT_RESET),
+              "CONTROL reads ndiv 19, prop_w 1, ki_track 3, bias_wait 128");
         apb_read(ADDR_PRESET, value);
         check(value == preset_word(32, 128, 0), "PRESET reads band 32, fine 128, gear 0");
         apb_read(ADDR_PRESET_INTEGRAL, value);
@@ -850,7 +853,7 @@ module gc_logic_tb;
             int expected;
             bit refused;
             refused = n < 13 || n > 19;
-            apb_write(ADDR_CONTROL, control_word(n, 8, 0, 32), error);
+            apb_write(ADDR_CONTROL, control_word(n, 8, 0, BIAS_WAIT_RESET), error);
             wait_cycles(1);
             expected = refused ? written : n;
             $display("    ndiv %0d: pslverr %0d, msel %0d, s %0d, N %0d", n, error, msel, s, 4 * (3 + msel) + s);
@@ -858,7 +861,7 @@ module gc_logic_tb;
             check(4 * (3 + msel) + s == expected, $sformatf("N = 4M + S after writing ndiv %0d", n));
             if (!refused) written = n;
         end
-        apb_write(ADDR_CONTROL, control_word(19, 8, 0, 32), error);
+        apb_write(ADDR_CONTROL, control_word(19, 8, 0, BIAS_WAIT_RESET), error);
         end_case();
 
         // Refusals with en low, and the accepted edges of every field
@@ -880,8 +883,8 @@ module gc_logic_tb;
         check(value[3] == 1'b0, "STATUS.refused clears on a write of 1");
         write_expect(ADDR_COMMAND, 32'd0, 1'b0, "COMMAND without load, en low");
         write_expect(ADDR_CONTROL, control_word(19, 8, 0, 0), 1'b1, "CONTROL with bias_wait 0");
-        write_expect(ADDR_CONTROL, control_word(19, 0, 0, 32), 1'b1, "CONTROL with prop_w 0");
-        write_expect(ADDR_CONTROL, control_word(19, 0, 3, 32), 1'b1, "CONTROL with prop_w 0 and ki_track 3");
+        write_expect(ADDR_CONTROL, control_word(19, 0, 0, BIAS_WAIT_RESET), 1'b1, "CONTROL with prop_w 0");
+        write_expect(ADDR_CONTROL, control_word(19, 0, 3, BIAS_WAIT_RESET), 1'b1, "CONTROL with prop_w 0 and ki_track 3");
         write_expect(ADDR_PRESET, preset_word(64, 10, 0), 1'b1, "PRESET with band 64");
         write_expect(ADDR_PRESET, preset_word(10, 10, 5), 1'b1, "PRESET with gear 5");
         write_expect(ADDR_PRESET, preset_word(255, 10, 7), 1'b1, "PRESET with band 255 and gear 7");
@@ -915,7 +918,7 @@ module gc_logic_tb;
         write_expect(ADDR_INTEGRAL, 32'h0, 1'b0, "a write to the read-only INTEGRAL");
         apb_read(ADDR_INTEGRAL, value);
         check(value == 32'(128 << 10), "INTEGRAL unchanged by a write");
-        write_expect(ADDR_CONTROL, control_word(19, 8, 0, 32), 1'b0, "CONTROL back to its reset values");
+        write_expect(ADDR_CONTROL, control_word(19, 8, 0, BIAS_WAIT_RESET), 1'b0, "CONTROL back to its reset values");
         apb_write(ADDR_STATUS, 32'h8, error);
         end_case();
 
@@ -929,21 +932,57 @@ module gc_logic_tb;
         @(negedge clk_ref);
         en = 1'b1;
         start = cycle;
-        while (state_now() != STATE_BAND_SEARCH && cycle - start < 100) begin
+        mismatches = 0;
+        while (state_now() != STATE_BAND_SEARCH && cycle - start < BIAS_WAIT_RESET * BIAS_WAIT_UNIT + 100) begin
             @(posedge clk_ref);
             #1;
-            if (state_now() == STATE_BIAS_WAIT)
-                check(fine == 8'd128 && band == 6'd32 && prop_up == 1'b0,
-                      "fine 128, band 32 and prop_up 0 during BIAS_WAIT");
+            if (state_now() == STATE_BIAS_WAIT && !(fine == 8'd128 && band == 6'd32 && prop_up == 1'b0))
+                mismatches = mismatches + 1;
         end
         $display("    BAND_SEARCH entered %0d cycles after en", cycle - start);
-        check(cycle - start == EN_SYNC_CYCLES + 1 + 32,
-              "two cycles through the en synchroniser, RESET for one cycle, then 32 cycles of BIAS_WAIT");
+        check(mismatches == 0, "fine 128, band 32 and prop_up 0 through BIAS_WAIT");
+        check(cycle - start == EN_SYNC_CYCLES + 1 + BIAS_WAIT_RESET * BIAS_WAIT_UNIT,
+              "two cycles through the en synchroniser, RESET for one cycle, then 8192 cycles of BIAS_WAIT");
         wait_cycles(2);
         check(band == 6'd32 && fine == 8'd128, "first band trial is band 32 at code 128");
         wait_cycles(16 + 256 + 2);
         check(fine == 8'd128 && (band == 6'd48 || band == 6'd16), "second band trial is band 48 or 16 at code 128");
         log_events = 1'b0;
+        end_case();
+
+        begin_case("BIAS_WAIT lasts bias_wait units of 64 cycles");
+        for (int trial = 0; trial < 3; trial++) begin
+            int units;
+            units = (trial == 2) ? 255 : 1;
+            reset_dut();
+            clear_events();
+            start_model_now(target, 0.0);
+            write_expect(ADDR_CONTROL, control_word(19, 1, 3, units), 1'b0, $sformatf("CONTROL with bias_wait %0d", units));
+            @(negedge clk_ref);
+            en = 1'b1;
+
+            // Drop en 40 cycles into the first unit and raise it again
+            if (trial == 1) begin
+                wait_cycles(EN_SYNC_CYCLES + 1 + 40);
+                check(state_now() == STATE_BIAS_WAIT, "BIAS_WAIT 40 cycles into its first unit");
+                @(negedge clk_ref);
+                en = 1'b0;
+                wait_cycles(EN_SYNC_CYCLES + 1);
+                check(state_now() == STATE_RESET, "en low within a unit returns to RESET");
+                @(negedge clk_ref);
+                en = 1'b1;
+            end
+
+            start = cycle;
+            wait_state(STATE_BAND_SEARCH, units * BIAS_WAIT_UNIT + 100);
+            if (trial == 1)
+                $display("    bias_wait %0d, en low within a unit: BAND_SEARCH entered %0d cycles after en rose again",
+                         units, cycle - start);
+            else
+                $display("    bias_wait %0d: BAND_SEARCH entered %0d cycles after en", units, cycle - start);
+            check(cycle - start == EN_SYNC_CYCLES + 1 + units * BIAS_WAIT_UNIT,
+                  $sformatf("en synchroniser, RESET for one cycle, then %0d cycles of BIAS_WAIT", units * BIAS_WAIT_UNIT));
+        end
         end_case();
 
         begin_case("searches land on the nearest band and within 12 LSB");
@@ -1342,7 +1381,7 @@ module gc_logic_tb;
         end
 
         // Lose lock from the last of four tracking gears
-        write_expect(ADDR_CONTROL, control_word(19, 1, 2, 32), 1'b0, "CONTROL with prop_w 1 and ki_track 2");
+        write_expect(ADDR_CONTROL, control_word(19, 1, 2, BIAS_WAIT_RESET), 1'b0, "CONTROL with prop_w 1 and ki_track 2");
         apply_preset(20, 120, 120.5, 4);
         wait_lock(cycle, 200, cycles_to_lock);
         check(locked && prop_w == 4'd1, "locked in the last gear at weight 1");
@@ -1355,7 +1394,7 @@ module gc_logic_tb;
         $display("    prop_w 1: locked again %0d cycles after the loss at weight %0d", cycle - lock_lost, prop_w);
         check(locked && prop_w == 4'd1 && lock_entry - track_entry == 3 * GEAR_SPAN + LOCK_SPAN,
               "lock regained through every tracking gear");
-        write_expect(ADDR_CONTROL, control_word(19, 8, 0, 32), 1'b0, "CONTROL back to its reset gains");
+        write_expect(ADDR_CONTROL, control_word(19, 8, 0, BIAS_WAIT_RESET), 1'b0, "CONTROL back to its reset gains");
         end_case();
 
         begin_case("loss of lock is armed only while locked");
@@ -1508,7 +1547,7 @@ module gc_logic_tb;
             start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_RUNS);
             run_length = 7;
             apply_preset(20, 120, 120.5, 0);
-            write_expect(ADDR_CONTROL, control_word(19, prop_set, ki_set, 32), 1'b0,
+            write_expect(ADDR_CONTROL, control_word(19, prop_set, ki_set, BIAS_WAIT_RESET), 1'b0,
                          $sformatf("CONTROL with prop_w %0d and ki_track %0d", prop_set, ki_set));
             wait_cycles(2);
             check(prop_w == 4'(weight_first), "ACQUIRE runs the cell at the first tracking gear's weight");
@@ -1551,7 +1590,7 @@ module gc_logic_tb;
         end_case();
 
         begin_case("a tracking gear holds on 2 sign changes in its first 32 decisions and shifts on 3; only the last locks");
-        write_expect(ADDR_CONTROL, control_word(19, 1, 2, 32), 1'b0, "CONTROL with prop_w 1 and ki_track 2");
+        write_expect(ADDR_CONTROL, control_word(19, 1, 2, BIAS_WAIT_RESET), 1'b0, "CONTROL with prop_w 1 and ki_track 2");
         for (int changes = 2; changes <= 3; changes++) begin
             start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
             apply_preset(20, 120, 120.5, 3);
@@ -1577,7 +1616,7 @@ module gc_logic_tb;
         // Fill a lock window with runs of 16, which never settle a gear
         for (int setting = 0; setting < 2; setting++) begin
             bit lock_window_seen;
-            write_expect(ADDR_CONTROL, setting ? control_word(19, 8, 0, 32) : control_word(19, 1, 2, 32), 1'b0,
+            write_expect(ADDR_CONTROL, setting ? control_word(19, 8, 0, BIAS_WAIT_RESET) : control_word(19, 1, 2, BIAS_WAIT_RESET), 1'b0,
                          setting ? "CONTROL with the reset gains" : "CONTROL with prop_w 1 and ki_track 2");
             start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
             apply_preset(20, 120, 120.5, 3);
@@ -1600,14 +1639,14 @@ module gc_logic_tb;
         end_case();
 
         begin_case("tracking gains written in lock");
-        write_expect(ADDR_CONTROL, control_word(19, 8, 0, 32), 1'b0, "CONTROL back to its reset gains");
+        write_expect(ADDR_CONTROL, control_word(19, 8, 0, BIAS_WAIT_RESET), 1'b0, "CONTROL back to its reset gains");
         start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
         apply_preset(20, 120, 120.5, 4);
         wait_lock(cycle, 200, cycles_to_lock);
         wait_cycles(20);
 
         // Step a finer weight down a gear on the next edge, the window being full, then a gear every 34 edges
-        write_expect(ADDR_CONTROL, control_word(19, 1, 2, 32), 1'b0, "CONTROL with prop_w 1 and ki_track 2");
+        write_expect(ADDR_CONTROL, control_word(19, 1, 2, BIAS_WAIT_RESET), 1'b0, "CONTROL with prop_w 1 and ki_track 2");
         trace_edges(TRACE_EDGES);
         mismatches = 0;
         for (int k = 0; k < TRACE_EDGES; k++) begin
@@ -1620,7 +1659,7 @@ module gc_logic_tb;
         check(mismatches == 0, "the weight steps 4, 2, 1 on the 1st, 35th and 69th edge, locked throughout");
 
         // Take a coarser weight, whose last gear lies below the present one, at once and hold it
-        write_expect(ADDR_CONTROL, control_word(19, 4, 0, 32), 1'b0, "CONTROL with prop_w 4 and ki_track 0");
+        write_expect(ADDR_CONTROL, control_word(19, 4, 0, BIAS_WAIT_RESET), 1'b0, "CONTROL with prop_w 4 and ki_track 0");
         trace_edges(TRACE_EDGES);
         mismatches = 0;
         for (int k = 0; k < TRACE_EDGES; k++)
@@ -1628,7 +1667,7 @@ module gc_logic_tb;
         $display("    prop_w 4 in the last gear of prop_w 1: %0d edges off weight 4 or unlocked", mismatches);
         check(mismatches == 0, "prop_w 4 runs at once and holds, locked throughout");
 
-        write_expect(ADDR_CONTROL, control_word(19, 8, 0, 32), 1'b0, "CONTROL back to its reset gains");
+        write_expect(ADDR_CONTROL, control_word(19, 8, 0, BIAS_WAIT_RESET), 1'b0, "CONTROL back to its reset gains");
         trace_edges(TRACE_EDGES);
         mismatches = 0;
         for (int k = 0; k < TRACE_EDGES; k++)
@@ -1678,7 +1717,7 @@ module gc_logic_tb;
               "band 0 on the low rail sets range_limit and keeps tracking");
 
         // Step the band from the last of four tracking gears
-        write_expect(ADDR_CONTROL, control_word(19, 1, 2, 32), 1'b0, "CONTROL with prop_w 1 and ki_track 2");
+        write_expect(ADDR_CONTROL, control_word(19, 1, 2, BIAS_WAIT_RESET), 1'b0, "CONTROL with prop_w 1 and ki_track 2");
         apply_preset(20, 251, 251.5, 4);
         wait_lock(cycle, 200, cycles_to_lock);
         check(locked && prop_w == 4'd1, "locked in the last gear at weight 1");
@@ -1688,7 +1727,7 @@ module gc_logic_tb;
                  fine_search_entry - lock_entry, band, prop_w);
         check(fine_search_entry == lock_entry + 256 && band == 6'd21, "FINE_SEARCH at band 21 after 256 cycles");
         check(state_now() == STATE_ACQUIRE && prop_w == 4'd8, "the search ends in ACQUIRE in the first tracking gear");
-        write_expect(ADDR_CONTROL, control_word(19, 8, 0, 32), 1'b0, "CONTROL back to its reset gains");
+        write_expect(ADDR_CONTROL, control_word(19, 8, 0, BIAS_WAIT_RESET), 1'b0, "CONTROL back to its reset gains");
         log_events = 1'b0;
         end_case();
 
@@ -1704,10 +1743,10 @@ module gc_logic_tb;
         band_before = band;
         for (int attempt = 0; attempt < 7; attempt++) begin
             case (attempt)
-                0: write_expect(ADDR_CONTROL, control_word(12, 8, 0, 32), 1'b1, "CONTROL with ndiv 12");
-                1: write_expect(ADDR_CONTROL, control_word(20, 8, 0, 32), 1'b1, "CONTROL with ndiv 20");
+                0: write_expect(ADDR_CONTROL, control_word(12, 8, 0, BIAS_WAIT_RESET), 1'b1, "CONTROL with ndiv 12");
+                1: write_expect(ADDR_CONTROL, control_word(20, 8, 0, BIAS_WAIT_RESET), 1'b1, "CONTROL with ndiv 20");
                 2: write_expect(ADDR_CONTROL, control_word(13, 8, 0, 0), 1'b1, "CONTROL with ndiv 13 and bias_wait 0");
-                3: write_expect(ADDR_CONTROL, control_word(13, 0, 2, 32), 1'b1, "CONTROL with ndiv 13 and prop_w 0");
+                3: write_expect(ADDR_CONTROL, control_word(13, 0, 2, BIAS_WAIT_RESET), 1'b1, "CONTROL with ndiv 13 and prop_w 0");
                 4: write_expect(ADDR_PRESET, preset_word(64, 10, 0), 1'b1, "PRESET with band 64");
                 5: write_expect(ADDR_PRESET, preset_word(10, 10, 5), 1'b1, "PRESET with gear 5");
                 default: write_expect(ADDR_PRESET_INTEGRAL, 32'h0004_0000, 1'b1, "PRESET_INTEGRAL with bit 18 set");
@@ -1730,11 +1769,11 @@ module gc_logic_tb;
 
         // A new divide ratio
         begin_case("a new ndiv restarts BAND_SEARCH; the same ndiv does not");
-        write_expect(ADDR_CONTROL, control_word(19, 12, 0, 32), 1'b0, "CONTROL with the same ndiv and prop_w 12");
+        write_expect(ADDR_CONTROL, control_word(19, 12, 0, BIAS_WAIT_RESET), 1'b0, "CONTROL with the same ndiv and prop_w 12");
         wait_cycles(4);
         check(prop_w == 4'd12 && locked && state_now() == STATE_TRACK, "prop_w follows, still locked");
-        write_expect(ADDR_CONTROL, control_word(19, 8, 0, 32), 1'b0, "CONTROL back to prop_w 8");
-        write_expect(ADDR_CONTROL, control_word(13, 8, 0, 32), 1'b0, "CONTROL with ndiv 13");
+        write_expect(ADDR_CONTROL, control_word(19, 8, 0, BIAS_WAIT_RESET), 1'b0, "CONTROL back to prop_w 8");
+        write_expect(ADDR_CONTROL, control_word(13, 8, 0, BIAS_WAIT_RESET), 1'b0, "CONTROL with ndiv 13");
         written = cycle;
         wait_cycles(1);
         $display("    band search %0d cycles after the write landed, N %0d", band_search_entry - written,
@@ -1743,7 +1782,7 @@ module gc_logic_tb;
         check(4 * (3 + msel) + s == 13, "divider set to N = 13 on the same edge");
         wait_cycles(300);
         check(band != 6'd32, "the search has left band 32");
-        write_expect(ADDR_CONTROL, control_word(19, 8, 0, 32), 1'b0, "CONTROL with ndiv 19 during the search");
+        write_expect(ADDR_CONTROL, control_word(19, 8, 0, BIAS_WAIT_RESET), 1'b0, "CONTROL with ndiv 19 during the search");
         wait_cycles(3);
         check(state_now() == STATE_BAND_SEARCH && band == 6'd32 && 4 * (3 + msel) + s == 19,
               "the search restarts from band 32 at N = 19");

@@ -7,7 +7,8 @@ module reset_tb;
     localparam real T_REF_NS      = 16.0;
     localparam real FB_HALF_NS    = 0.42;
     localparam int  OUTPUT_BITS   = 59;
-    localparam int  EN_LATE_CHECK = 40;
+    // Past the 8195 cycles to BAND_SEARCH at the reset bias_wait
+    localparam int  EN_LATE_CHECK = 8200;
 
     // Registers sit at 0x00 to 0x14 and 0x18 is unmapped
     localparam int         ADDRESS_COUNT = 7;
@@ -204,7 +205,7 @@ module reset_tb;
         repeat (6) @(posedge clk_ref);
         check_point({name, " en high 8 cycles"}, 1);
         repeat (EN_LATE_CHECK - 8) @(posedge clk_ref);
-        check_point({name, " en high 40 cycles"}, 1);
+        check_point({name, $sformatf(" en high %0d cycles", EN_LATE_CHECK)}, 1);
         if (search_result_seen) begin
             $display("reset test error: a search result arrived before the last check of %s", name);
             $fatal(1);
