@@ -23,7 +23,7 @@ First review
    * - R2
      - Relock through ``BIAS_WAIT`` and fixed 64-cycle windows takes about 520 cycles (8.4 µs) at the worst start phase, and one retry exceeds 10 µs. The transistor run could end before ``locked``.
      - high
-     - A preset write with ``en`` high skips ``BIAS_WAIT`` and the searches and starts in a chosen gear. Windows slide. ``bias_wait`` is a register, 32 by default. Tracking starts at 1 LSB and Ki 1/32 LSB and halves both, in tracking gears, down to the programmed gains (an eighth and 1/256 LSB at reset), because the integral error left by the last acquisition gear took hundreds of cycles and of picoseconds to clear at the small gains. The transistor run of the two-run form starts in lock at measured codes and prints its CPU time.
+     - A preset write with ``en`` high skips the searches and starts in a chosen gear (a load during ``BIAS_WAIT`` is now held until the wait ends, see B1). Windows slide. ``bias_wait`` is a register, now counted in units of 64 cycles and 2 units by default (see B1). Tracking starts at 1 LSB and Ki 1/32 LSB and halves both, in tracking gears, down to the programmed gains (an eighth and 1/256 LSB at reset), because the integral error left by the last acquisition gear took hundreds of cycles and of picoseconds to clear at the small gains. The transistor run of the two-run form starts in lock at measured codes and prints its CPU time.
      - The ``logic`` bench's relock case (16 start phases at N = 13 and 19, tt and ff parameter files) and the model bench's relock over 64 start phases at N = 13, 19 and the corner's N (row ``relock_time``). The loop bench prints its CPU minutes.
    * - R3
      - At N = 13 to 15 ``fb`` is high for a third of its period, so a level-sampling detector pulls the integral the wrong way once the DCO is more than 3·Kp LSB fast. After a band search the residual can be 60 to 120 LSB.
@@ -268,3 +268,38 @@ The landing that built the C++ loop model, the full logic, the flow and the two-
      - medium
      - The full run goes on until ``locked`` has held 64 cycles, with at most 400 cycles to the rise, and reads every figure over those 64 cycles. It starts, as the settling run does, 300 ps from the detector's balance point, which it fits itself.
      - ``make loop-full`` at tt, ss and ff on commit 70e52fb (``signoff sim`` runs, extracted DCO core): ``locked`` rose at cycles 193, 210 and 194 and held, with DJ of 7.91, 5.67 and 13.42 ps; the README gives every figure.
+
+Review of the filtered bias
+---------------------------
+
+The RC filter on the bias's output mirrors and the start-up wait that it needed were reviewed by simulating the bias with the bias bench's loads at five transistor corners, three resistor corners, -40, 27 and 105 °C and 1.71, 1.8 and 1.89 V, and by running the sequencer in Icarus. The figures in the fix column come from transients of the bias with the same loads at tt, ss at -40 and 105 °C and 1.71 V, and ff at 105 °C and 1.71 V and at -40 °C and 1.89 V, run outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A preset load skipped ``BIAS_WAIT``, so a relock from stored codes written right after ``en`` rose started with the DCO's reference current near zero. With a 12 µs filter it was still 56 to 81 % short 10 µs after ``en``.
+     - high
+     - A one-shot from ``en`` closes an lvt switch across the filter resistor, so the 20 µA copy charges the 9 pF directly. The current is within 0.03 to 0.31 % of its final value 2 µs after ``en`` at every corner above. The logic holds a load that arrives in ``RESET`` or ``BIAS_WAIT`` until the wait ends, and the wait is 2 units of 64 cycles (2.05 µs) at reset.
+     - The Icarus logic bench (a load held through the wait, and one dropped when ``en`` falls), the model's relock through the held load (row ``relock_time``), and row ``bias_starts``.
+   * - B2
+     - An ``en`` pulse shorter than a reference cycle, which the logic's synchroniser can miss, emptied part of the filter and left the current 20 to 33 % low for tens of microseconds while the logic stayed in lock.
+     - medium
+     - A low pulse resets the one-shot faster than it empties the filter, so the switch closes again. An 8 ns pulse leaves the current within 1 % after 0.6 to 0.75 µs.
+     - Hand transients only. No bench row drives a glitch on ``en``.
+   * - B3
+     - The bias drew 0.424 mW at ff, 105 °C and 1.71 V with low resistors, against the 0.4 mW that the architecture allots it at typical (0.384 mW before the filter).
+     - low
+     - None yet. The allotment is at the typical corner, where the bias draws 0.324 mW, and the spread belongs to ``bias_spread``.
+     - Row ``power`` (typical, whole PLL) and ``bias_startup`` (``power_mw``). Listed under ``bias_spread``.
+   * - B4
+     - The bias bench read the current 30 µs into a 40 µs enable pulse, before a 12 µs filter had settled.
+     - low
+     - The fast charge settles the current within a microsecond of ``en``, and the bench reads 0.6 to 0.75 µs to 90 %.
+     - Row ``bias_starts`` at tt, ss and ff.

@@ -95,9 +95,11 @@ Bias noise left out of the jitter estimate
 Bias-path noise that holds the loop out of lock
    With the bias path's noise in, the model's noisy runs lost lock. Single-seed ``gcmodel noise`` runs on the tt parameters with the unfiltered figures scaled down showed what the loop can carry: it did not lock at 10 dB below them, read 21 ps of random jitter at 20 dB below and 4.0 ps at 30 dB below. The white part alone, at 20 dB below, gave 6.2 ps. So the common-mode noise must fall by about 25 dB in its 1/f part and 20 dB in its white part.
 
-   The bias now copies the beta multiplier's current into a degenerated diode (0.3 V across a 15 kΩ unit) and feeds the output mirrors, each unit with the same source resistor, through 385 kΩ and 34 pF of MOS gate (a pole near 12 kHz). Degeneration keeps the filter resistor's own noise small, because the mirrors turn gate noise into current about four times less than at gm/ID 10. The start-up wait now counts units of 64 reference cycles and waits 131 µs at reset, because the filter settles with a 12 µs time constant (``bias_startup`` reads 90 % of the current 25 to 27 µs after ``en`` at tt, ss and ff). In ``signoff sim`` runs of the model bench outside CI, the bias path read L = -53.5, -57.9 and -52.7 dBc/Hz at 100 kHz at tt, ss and ff, about 10 dB below the unfiltered -43.8 dBc/Hz at tt, and -83.2 dBc/Hz at 1 MHz at tt against -70.6. The loop still did not lock in the noisy runs.
+   The bias now copies the beta multiplier's current into a degenerated diode (0.3 V across a 15 kΩ unit) and feeds the output mirrors, each unit with the same source resistor, through a low-pass RC near 12 kHz. Degeneration keeps the filter resistor's own noise small, because the mirrors turn gate noise into current about four times less than at gm/ID 10. The first version (385 kΩ and 30 pF) settled with a 12 µs time constant, so the start-up wait was made to count units of 64 reference cycles, 131 µs at reset. A review of that version found that a preset load right after ``en`` skipped the wait while the current was still near zero, so a relock from stored codes would have started on no bias, and that an ``en`` glitch shorter than a reference cycle, which the logic's synchroniser can miss, left the current about 20 % low for tens of microseconds. The filter is now 1.5 MΩ and 9 pF, and a one-shot from ``en`` closes an lvt switch across the resistor for 1.2 to 2.2 µs, so that the 20 µA copy charges the capacitor directly. The current is then within 0.03 to 0.31 % of its final value 2 µs after ``en`` at tt, ss and ff, cold and hot, and the rest settles through the resistor. A first switch of standard PMOS, and one with its well on vdd, left the capacitor 0.5 V short at ss cold because of their threshold. A low pulse on ``en`` now resets the one-shot faster than it empties the filter, so an 8 ns glitch, which takes 28 to 35 % off the current, leaves it within 1 % after 0.6 to 0.75 µs. With the output mirrors at L = 2 µm the carry kick at ss rose from 0.441 to 0.509 of a decision in the clean-clone CI run of 290ea44, over the 0.5 of ``carry_kick``, because their drains add capacitance to ``iref_dco`` and ``iref_dac``. At L = 1 µm a ``signoff sim`` run of the carry bench at ss read 0.469. The logic holds a preset load that arrives during the wait until the wait ends. These start-up figures come from transients of the bias with the bias bench's loads, run by hand at each corner. In ``signoff sim`` runs of the model bench outside CI, with the first version of the filter, the bias path read L = -53.5, -57.9 and -52.7 dBc/Hz at 100 kHz at tt, ss and ff, about 10 dB below the unfiltered -43.8 dBc/Hz at tt, and -83.2 dBc/Hz at 1 MHz at tt against -70.6. The loop still did not lock in the noisy runs.
 
    The core's own reference devices are now on top: the ``vctrl`` diode (XDIODE, 5 µm² of gate) and the ``vbp`` generator (XPBN, 2.5 µm²) give 53 to 60 % of the noise integrated over 1 kHz to 100 MHz. In a ``.noise`` trial at tt, run by hand on the extracted netlist with both devices at 16 and at 64 times their gate area (W and L each four and eight times), the noise at 100 kHz fell from 6.5·10⁴ to 1.3·10⁴ and 9.2·10³ Hz²/Hz. The filtered bias then leads below 30 kHz. That resize changes the drawn core and is not made yet.
+
+   A second set of ``.noise`` trials at tt, run by hand on the extracted netlist with the schematic bias, looked for a design point that the loop can carry. Its figures are at 100 kHz, 1 MHz and 10 MHz, in Hz²/Hz, against 6.5·10⁴, 9.3·10³ and 1.8·10³ for the committed design. With the ``vctrl`` diode and the ``vbp`` generator at L = 4 µm (42 times their gate area, at the same ``vctrl``) and the bias pole at 3 kHz, they read 5.3·10³, 1.5·10³ and 860. With the core's PMOS mirror and ``vbp`` diode also at L = 2 µm (the ``vbp`` diode's width not yet retuned, so ``vbp`` sat 80 mV low), they read 3.8·10³, 1.3·10³ and 820. With the whole reference chain then at twice its current (200 µA from the bias, 400 µA into ``vctrl``, and the DAC reference doubled so that the LSB keeps its hertz), they read 2.1·10³, 630 and 450. The white floor falls only with current, because the ``vctrl`` diode's own thermal noise and the PMOS mirror's lead it at 10 MHz. Single-seed ``gcmodel noise`` runs on the tt parameters with these spectra fitted as W + F/f read 21 to 25, 17 to 18 and 9.5 to 11.8 ps of random jitter over seeds 1 to 3. Only the last meets the 12 ps of ``random_jitter``, with little margin. It costs about 0.7 mW, and the larger ``vctrl`` diode adds about 3.5 pF to ``vctrl``, which the doubled current partly offsets in the proportional path's lag. None of this is drawn yet.
 
 Loop logic
 ----------

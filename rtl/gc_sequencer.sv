@@ -75,6 +75,10 @@ module gc_sequencer (
     state_t     state;
     logic [7:0] wait_count;
     logic [5:0] wait_prescale;
+    logic       waiting;
+    logic       wait_done;
+    logic       preset_held;
+    logic       preset_take;
     logic [5:0] dwell;
     logic       count_ok;
     logic       timer_armed;
@@ -97,6 +101,14 @@ module gc_sequencer (
 
     assign state_code = state;
     assign searching  = state == BAND_SEARCH || state == FINE_SEARCH;
+
+    // A preset load during the start-up wait is held until the wait ends,
+    // because the bias current has not settled before then. The PRESET
+    // registers keep their values after a load, so a held load takes what
+    // they hold when the wait ends, including a PRESET write made meanwhile.
+    assign waiting     = state == RESET || state == BIAS_WAIT;
+    assign wait_done   = state == BIAS_WAIT && wait_prescale == UNIT_LAST && wait_count + 8'd1 >= bias_wait;
+    assign preset_take = en && (waiting ? wait_done && (preset_held || preset_load) : preset_load);
 
     // The search reports on its own codes from the cycle after its start
     assign search_pending = search_start_band || search_start_fine;
@@ -141,12 +153,12 @@ module gc_sequencer (
     assign ki_shift     = (ki_set < track_gear) ? ki_set : track_gear;
 
     // Filter controls
-    assign filter_load   = preset_load || search_report;
-    assign filter_clear  = !en || ((state == RESET || state == BIAS_WAIT) && !filter_load);
+    assign filter_load   = preset_take || search_report;
+    assign filter_clear  = !en || (waiting && !filter_load);
     assign filter_run    = state == ACQUIRE || state == TRACK;
     assign filter_track  = state == TRACK;
-    assign load_fine     = preset_load ? preset_fine : search_fine;
-    assign load_integral = preset_load ? preset_integral : {search_fine, 10'd0};
+    assign load_fine     = preset_take ? preset_fine : search_fine;
+    assign load_integral = preset_take ? preset_integral : {search_fine, 10'd0};
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -160,6 +172,7 @@ module gc_sequencer (
             range_limit       <= 1'b0;
             wait_count        <= 8'd0;
             wait_prescale     <= 6'd0;
+            preset_held       <= 1'b0;
             dwell             <= 6'd0;
             count_ok          <= 1'b0;
             searched_to_rail  <= 1'b0;
@@ -188,12 +201,14 @@ module gc_sequencer (
                 range_limit      <= 1'b0;
                 wait_count       <= 8'd0;
                 wait_prescale    <= 6'd0;
+                preset_held      <= 1'b0;
                 dwell            <= 6'd0;
                 timer_armed      <= 1'b0;
                 searched_to_rail <= 1'b0;
                 search_abort     <= 1'b1;
-            end else if (preset_load) begin
-                // Skip BIAS_WAIT and both searches, start in the chosen gear
+            end else if (preset_take) begin
+                // Skip both searches and start in the chosen gear
+                preset_held      <= 1'b0;
                 band             <= preset_band;
                 locked           <= 1'b0;
                 cal_fail         <= 1'b0;
@@ -215,7 +230,7 @@ module gc_sequencer (
                     gear       <= preset_gear[1:0];
                     track_gear <= 2'd0;
                 end
-            end else if (ndiv_changed && state != RESET && state != BIAS_WAIT) begin
+            end else if (ndiv_changed && !waiting) begin
                 state             <= BAND_SEARCH;
                 locked            <= 1'b0;
                 cal_fail          <= 1'b0;
@@ -223,6 +238,10 @@ module gc_sequencer (
                 timer_armed       <= 1'b0;
                 search_start_band <= 1'b1;
             end else begin
+                // Hold a load that arrives during the wait
+                if (preset_load)
+                    preset_held <= 1'b1;
+
                 case (state)
                     RESET: begin
                         state         <= BIAS_WAIT;
@@ -233,13 +252,11 @@ module gc_sequencer (
                     // Count bias_wait units of 64 cycles
                     BIAS_WAIT: begin
                         wait_prescale <= wait_prescale + 6'd1;
-                        if (wait_prescale == UNIT_LAST) begin
-                            if (wait_count + 8'd1 >= bias_wait) begin
-                                state             <= BAND_SEARCH;
-                                search_start_band <= 1'b1;
-                            end else begin
-                                wait_count <= wait_count + 8'd1;
-                            end
+                        if (wait_done) begin
+                            state             <= BAND_SEARCH;
+                            search_start_band <= 1'b1;
+                        end else if (wait_prescale == UNIT_LAST) begin
+                            wait_count <= wait_count + 8'd1;
                         end
                     end
 

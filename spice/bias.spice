@@ -2,7 +2,7 @@
 .subckt bias en iref_dco iref_dac vdd vss
 
 * Enable inverter
-* minimum device, drives five gates
+* minimum device, drives six gates
 XMN_INV disable en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 * twice the NMOS width for a balanced threshold
 XMP_INV disable en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
@@ -28,28 +28,53 @@ XR_DEGEN degen vss vss sky130_fd_pr__res_high_po_0p35 l=3.15
 * the bias path, so its current is copied into a degenerated diode and reaches the output mirrors
 * through a low-pass RC near 12 kHz. With 0.3 V across each source resistor the mirrors turn
 * gate noise into current about four times less than at gm/ID 10, which keeps the filter
-* resistor's own noise small. The pole is slow (13 us), so the logic's start-up wait covers it.
+* resistor's own noise small. The pole is slow (13 us), so a switch across the resistor lets the
+* copy charge the capacitor directly for the first microseconds after en rises.
 * 1:1 copy of the core current, 20 uA
 XMP_COPY nref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-* the output unit at L = 2, 2 uA/um
-XMN_REF nref nref sref vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+* the output unit, 4 uA/um at L = 1. At L = 2 the output mirrors' drains added enough capacitance
+* to raise the carry kick at ss from 0.47 to 0.51 of a decision.
+XMN_REF nref nref sref vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
 * 15 kohm unit, 0.3 V at 20 uA
 XR_REF sref vss vss sky130_fd_pr__res_high_po_0p35 l=13.7
-* about 385 kohm
-XR_FILT nref nfilt vss sky130_fd_pr__res_xhigh_po_0p35 l=52
-* 34 pF of gate in inversion, 4000 um2
-XC_FILT vss nfilt vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 mult=10 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* about 1.5 Mohm
+XR_FILT nref nfilt vss sky130_fd_pr__res_xhigh_po_0p35 l=208
+* 9 pF of gate in inversion, which the 20 uA copy charges in about half a microsecond
+XC_FILT vss nfilt vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 mult=3 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* Fast charge
+* The one-shot times its pulse from en through an RC, and the logic's start-up wait is longer
+* than its slowest corner. A supply that ramps with en tied high gives no pulse, and the filter
+* then follows through its resistor.
+* about 1.75 Mohm
+XR_ONESHOT en delayed vss sky130_fd_pr__res_xhigh_po_0p35 l=240
+* 3 pF of gate
+XC_ONESHOT vss delayed vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 mult=1 m=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* empties the timing capacitor while en is low, faster than the filter empties, so any low pulse
+* that moves the filter also restarts the one-shot
+XMN_ONECLR delayed disable vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* long channel, to limit the crowbar current on the slow input
+XMN_EARLY early delayed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMP_EARLY early delayed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+* fast_b is low while en is high and the pulse lasts
+XMP_FASTA fast_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XMP_FASTB fast_b early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XMN_FASTA fast_b en fast_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XMN_FASTB fast_mid early vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+* lvt PMOS in its own well on nref, because both ends sit near 1 V: the standard PMOS, or a well
+* on vdd, left it nearly off at ss cold
+XMP_FAST nfilt fast_b nref nref sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 
 * Output mirrors
 * five reference units for 100 uA, each with its own source resistor
-XMN_DCO iref_dco nfilt sdco vss sky130_fd_pr__nfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=5
+XMN_DCO iref_dco nfilt sdco vss sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 nf=5
 XR_DCO0 sdco vss vss sky130_fd_pr__res_high_po_0p35 l=13.7
 XR_DCO1 sdco vss vss sky130_fd_pr__res_high_po_0p35 l=13.7
 XR_DCO2 sdco vss vss sky130_fd_pr__res_high_po_0p35 l=13.7
 XR_DCO3 sdco vss vss sky130_fd_pr__res_high_po_0p35 l=13.7
 XR_DCO4 sdco vss vss sky130_fd_pr__res_high_po_0p35 l=13.7
 * one reference unit for 20 uA
-XMN_DAC iref_dac nfilt sdac vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+XMN_DAC iref_dac nfilt sdac vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
 XR_DAC sdac vss vss sky130_fd_pr__res_high_po_0p35 l=13.7
 
 * Start-up
@@ -68,8 +93,9 @@ XMP_OFF pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 * grounds the NMOS gates while en is low
 XMN_OFF ngate disable vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XMN_OFFREF nref disable vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-* empties the filter capacitor, so every start begins from zero current
-XMN_OFFFILT nfilt disable vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+* empties the filter capacitor in about half a microsecond, so the mirrors carry no current while
+* en is low, and slowly, so a glitch on en barely moves it
+XMN_OFFFILT nfilt disable vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * Wire loads
 * 30 um of route to five gates, 0.2 fF/um
@@ -86,6 +112,12 @@ Cw_disable disable vss 5f
 Cw_nref nref vss 4f
 * 30 um of route to two gates, 0.2 fF/um
 Cw_sdco sdco vss 6f
+* 20 um of route, 0.2 fF/um
+Cw_delayed delayed vss 4f
+* 10 um of route, 0.2 fF/um
+Cw_early early vss 2f
+* 20 um of route, 0.2 fF/um
+Cw_fast_b fast_b vss 4f
 * 100 um of route to the DCO, 0.2 fF/um
 Cw_iref_dco iref_dco vss 20f
 * 100 um of route to the DCO, 0.2 fF/um

@@ -389,11 +389,13 @@ def write_parameters(path, corner, figures, in_place=None):
     lines.append("prop_cell_hz = " + " ".join(f"{step:.6e}" for step in figures["prop_cell_hz"]))
     lines.append(f"carry_kick_s = {kick:.6e}")
     noise_keys = ("ring_cycle_jitter_s", "ring_flicker_pn_100k_dbc", "ref_jitter_s", "bias_fm_white_hz2",
-                  "bias_fm_flicker_100k_hz2")
+                  "bias_fm_decade_hz2")
     if all(key in figures for key in noise_keys):
         lines.append("# Noise, estimates from the ring's simulated edge sensitivities and device noise, and from")
         lines.append("# .noise of the bias path over its measured frequency gains")
-        lines += [f"{key} = {figures[key]:.6e}" for key in noise_keys]
+        for key in noise_keys:
+            values = figures[key] if key == "bias_fm_decade_hz2" else [figures[key]]
+            lines.append(f"{key} = " + " ".join(f"{value:.6e}" for value in values))
     else:
         lines.append("# No noise keys: this file serves noiseless runs only")
     path.write_text("\n".join(lines) + "\n")
@@ -417,7 +419,7 @@ def read_parameters(path):
                 figures[key] = values[0]
             else:
                 numbers = [float(value) for value in values]
-                figures[key] = numbers if key == "prop_cell_hz" else numbers[0]
+                figures[key] = numbers if key in ("prop_cell_hz", "bias_fm_decade_hz2") else numbers[0]
         except (ValueError, IndexError):
             raise RuntimeError(f"{path}:{number}: cannot read '{line}'") from None
     return figures

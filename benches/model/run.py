@@ -460,7 +460,8 @@ def main():
         print(f"ring_flicker_pn_100k_dbc = {figures['ring_flicker_pn_100k_dbc']:.2f}")
         print(f"ref_jitter_fs = {figures['ref_jitter_s'] * 1e15:.4g}")
         print(f"bias_fm_white_hz2 = {figures['bias_fm_white_hz2']:.4g}")
-        print(f"bias_fm_flicker_100k_hz2 = {figures['bias_fm_flicker_100k_hz2']:.4g}")
+        for index, value in enumerate(figures["bias_fm_decade_hz2"]):
+            print(f"bias_fm_decade{index}_hz2 = {value:.4g}")
     parameters = settings["folder"] / f"model_{corner.name}.params"
     blocks.write_parameters(parameters, corner, figures)
     print(f"model: wrote {parameters}", flush=True)

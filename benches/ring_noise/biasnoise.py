@@ -26,8 +26,9 @@ SETTLE_S = 50e-9
 BEFORE_CYCLES = 20
 AFTER_CYCLES = 40
 NOISE_SWEEP = "dec 5 1k 100meg"
-FIT_FROM_HZ = 1e4
-FIT_TO_HZ = 3e7
+FIT_FROM_HZ = 1e3
+FIT_TO_HZ = 1e8
+DECADES = 6
 
 
 def injections(times):
@@ -136,17 +137,32 @@ def contributors(log, count=6):
 
 
 def fit(spectrum):
-    """White and 1/f parts of the frequency noise, by gcnoise"""
+    """White part and the six decade sources of the frequency noise, by gcnoise"""
     gcnoise = tool_path("GCNOISE", "build/cmake/pnoise/gcnoise")
     done = subprocess.run([gcnoise, "fmfit", str(spectrum), "--from", str(FIT_FROM_HZ), "--to", str(FIT_TO_HZ)],
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"gcnoise fmfit: {done.stderr.strip()}")
     found = figures(done.stdout)
-    for name in ("fm_white_hz2", "fm_flicker_100k_hz2", "fit_worst_db"):
+    for name in ("fm_white_hz2", "fit_worst_db"):
         if not math.isfinite(found.get(name, math.nan)):
             raise BenchError(f"gcnoise fmfit gave no {name}")
+
+    # Read the decade line, which holds six numbers
+    line = re.search(r"(?m)^fm_decade_hz2 = (.*)$", done.stdout)
+    try:
+        decade = [float(word) for word in line.group(1).split()] if line else []
+    except ValueError:
+        decade = []
+    if len(decade) != DECADES or not all(math.isfinite(value) and value >= 0 for value in decade):
+        raise BenchError(f"gcnoise fmfit gave no line of {DECADES} decade densities")
+    found["fm_decade_hz2"] = decade
     return found
+
+
+def density(white, decade, offset):
+    """One-sided frequency noise of the fitted parts at an offset, Hz^2/Hz"""
+    return white + sum(value / (1 + (offset / (1e3 * 10 ** index)) ** 2) for index, value in enumerate(decade))
 
 
 def bias_keys(settings, band, fine, frequency, folder, say=None):
@@ -191,16 +207,16 @@ def bias_keys(settings, band, fine, frequency, folder, say=None):
     if not (steps["vctrl"] > 0 and steps["vbp"] > 0 and gains["vctrl"] > 0 and gains["vbp"] < 0):
         raise BenchError("a test current moved the frequency the wrong way or not at all")
 
-    # Run .noise of the frequency and fit its two parts
+    # Run .noise of the frequency and fit its white part and decade sources
     deck, spectrum = noise_deck(settings, bits, gains, folder)
     say(f".noise of the frequency, {NOISE_SWEEP}")
     log = dcobench.run_deck(deck)
     fitted = fit(spectrum)
     say("largest shares of the frequency noise, integrated over the sweep: "
         + ", ".join(f"{name} {share:.2f}" for name, share in contributors(log)))
-    keys = {"bias_fm_white_hz2": fitted["fm_white_hz2"], "bias_fm_flicker_100k_hz2": fitted["fm_flicker_100k_hz2"]}
+    keys = {"bias_fm_white_hz2": fitted["fm_white_hz2"], "bias_fm_decade_hz2": fitted["fm_decade_hz2"]}
     for offset in (1e5, 1e6):
-        density = keys["bias_fm_white_hz2"] + keys["bias_fm_flicker_100k_hz2"] * 1e5 / offset
-        say(f"L({offset / 1e3:g} kHz) of the bias path {10 * math.log10(density / (2 * offset ** 2)):.2f} dBc/Hz")
+        at = density(keys["bias_fm_white_hz2"], keys["bias_fm_decade_hz2"], offset)
+        say(f"L({offset / 1e3:g} kHz) of the bias path {10 * math.log10(at / (2 * offset ** 2)):.2f} dBc/Hz")
     say(f"fit within {fitted['fit_worst_db']:.2f} dB from {FIT_FROM_HZ:g} to {FIT_TO_HZ:g} Hz")
     return keys

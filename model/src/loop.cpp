@@ -33,7 +33,7 @@ Loop::Loop(const Parameters& parameters, std::unique_ptr<Logic> logic, std::uint
       logic_(std::move(logic)),
       ring_noise_(parameters.ring_cycle_jitter_s, parameters.ring_flicker_pn_100k_dbc,
                   parameters.reference_period() / kNoiseStepsPerCycle, stream_seed(seed, 1),
-                  {parameters.bias_fm_white_hz2, parameters.bias_fm_flicker_100k_hz2}),
+                  {parameters.bias_fm_white_hz2, parameters.bias_fm_decade_hz2}),
       reference_jitter_(parameters.ref_jitter_s, stream_seed(seed, 2)),
       aperture_random_(stream_seed(seed, 3)),
       period_(parameters.reference_period()),

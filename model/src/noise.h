@@ -1,24 +1,30 @@
 // Ring and reference noise
 #pragma once
 
+#include <array>
 #include <cstdint>
 #include <random>
 #include <vector>
 
 namespace gcmodel {
 
+// Corners of the flicker sources, a decade apart from 1 kHz to 100 MHz
+constexpr int kFlickerCorners = 6;
+
 // Frequency noise common to the three stages, from the bias generator, the DAC and the vbp
-// generator: one-sided densities in Hz^2/Hz, white and the 1/f part at 100 kHz
+// generator: one-sided densities in Hz^2/Hz, white, and the low-frequency density of a
+// first-order source at each flicker corner
 struct BiasNoise {
   double fm_white_hz2 = 0;
-  double fm_flicker_100k_hz2 = 0;
+  std::array<double, kFlickerCorners> fm_decade_hz2{};
 };
 
 // Frequency noise of the ring, held over fixed steps. The white part gives the set rms
 // period jitter a cycle. The flicker part is a sum of first-order filtered white sources
 // with corners a decade apart, scaled so that its phase noise at 100 kHz is the set figure.
-// The bias path's white part is a further white draw, and its 1/f part adds to the flicker
-// target. All are estimates from block simulations, and so is every figure made from them.
+// The bias path's white part is a further white draw, and each of its decade sources adds
+// its variance to the ring's source at the same corner. All are estimates from block
+// simulations, and so is every figure made from them.
 class RingNoise {
  public:
   RingNoise(double cycle_jitter_s, double flicker_pn_100k_dbc, double step_s, std::uint64_t seed,
@@ -27,7 +33,8 @@ class RingNoise {
   // Frequency noise in Hz for the next step, at a ring frequency
   double next(double hertz);
 
-  // One-sided density of the flicker frequency noise, Hz^2/Hz, as synthesised and as aimed at
+  // One-sided density of the filtered sources' frequency noise, Hz^2/Hz, as synthesised and as
+  // aimed at: the ring's 1/f target plus the bias path's decade sources as Lorentzians
   double flicker_density(double offset_hz) const;
   double total_flicker_target(double offset_hz) const;
   static double flicker_target(double pn_100k_dbc, double offset_hz);
@@ -36,8 +43,9 @@ class RingNoise {
 
  private:
   struct Source {
-    double hold;   // factor kept from one step to the next
-    double value;  // Hz
+    double hold;      // factor kept from one step to the next
+    double variance;  // Hz^2, the ring's share and the bias path's
+    double value;     // Hz
   };
 
   double source_density(const Source& source, double offset_hz) const;
@@ -48,7 +56,7 @@ class RingNoise {
   double step_;
   double bias_white_rms_hz_ = 0;
   double flicker_100k_ = 0;
-  double variance_ = 0;
+  BiasNoise bias_;
   std::vector<Source> sources_;
 };
 

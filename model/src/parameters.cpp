@@ -75,7 +75,6 @@ Parameters parse_parameters(std::istream& input, const std::string& source) {
       {"ring_flicker_pn_100k_dbc", &found.ring_flicker_pn_100k_dbc},
       {"ref_jitter_s", &found.ref_jitter_s},
       {"bias_fm_white_hz2", &found.bias_fm_white_hz2},
-      {"bias_fm_flicker_100k_hz2", &found.bias_fm_flicker_100k_hz2},
   };
 
   std::string text;
@@ -97,8 +96,8 @@ Parameters parse_parameters(std::istream& input, const std::string& source) {
     const std::string value = trim(text.substr(equals + 1));
     if (key.empty()) line.fail("no key before '='");
     if (value.empty()) line.fail(key + ": no value");
-    const bool known =
-        key == "corner" || key == "ndiv" || key == "dco_point" || key == "prop_cell_hz" || numbers.count(key);
+    const bool known = key == "corner" || key == "ndiv" || key == "dco_point" || key == "prop_cell_hz" ||
+                       key == "bias_fm_decade_hz2" || numbers.count(key);
     if (!known) line.fail("unknown key '" + key + "'");
     if (key != "dco_point" && seen.count(key))
       line.fail(key + " is given twice (first on line " + std::to_string(seen[key]) + ")");
@@ -134,6 +133,17 @@ Parameters parse_parameters(std::istream& input, const std::string& source) {
         found.prop_cell_hz[index] = line.number("prop_cell_hz", cell[index]);
       }
       found.prop_cells_given = true;
+    } else if (key == "bias_fm_decade_hz2") {
+      std::istringstream words(value);
+      std::vector<std::string> densities;
+      for (std::string word; words >> word;) densities.push_back(word);
+      if (densities.size() != found.bias_fm_decade_hz2.size())
+        line.fail("bias_fm_decade_hz2: expected " + std::to_string(found.bias_fm_decade_hz2.size()) +
+                  " densities, one a decade from 1 kHz to 100 MHz, got " + std::to_string(densities.size()));
+      for (std::size_t index = 0; index < densities.size(); ++index) {
+        found.bias_fm_decade_hz2[index] = line.number(key, densities[index]);
+        if (found.bias_fm_decade_hz2[index] < 0) line.fail(key + ": " + densities[index] + " must not be negative");
+      }
     } else {
       *numbers.at(key) = line.number(key, value);
     }
@@ -149,7 +159,7 @@ Parameters parse_parameters(std::istream& input, const std::string& source) {
 
   // Take the noise keys all together or not at all
   const std::vector<std::string> noise_keys{"ring_cycle_jitter_s", "ring_flicker_pn_100k_dbc", "ref_jitter_s",
-                                            "bias_fm_white_hz2", "bias_fm_flicker_100k_hz2"};
+                                            "bias_fm_white_hz2", "bias_fm_decade_hz2"};
   std::string missing;
   int noise_found = 0;
   for (const auto& key : noise_keys) {
@@ -161,7 +171,7 @@ Parameters parse_parameters(std::istream& input, const std::string& source) {
   }
   if (noise_found != 0 && noise_found != static_cast<int>(noise_keys.size()))
     throw ParameterError(source + ": the noise keys ring_cycle_jitter_s, ring_flicker_pn_100k_dbc, ref_jitter_s, "
-                         "bias_fm_white_hz2 and bias_fm_flicker_100k_hz2 go together, and no line gives " + missing);
+                         "bias_fm_white_hz2 and bias_fm_decade_hz2 go together, and no line gives " + missing);
   found.noise_given = noise_found == static_cast<int>(noise_keys.size());
 
   // Check the oscillator table's shape
@@ -198,7 +208,6 @@ Parameters parse_parameters(std::istream& input, const std::string& source) {
             "must lie from 0 to 5 % of the reference period");
     require(found.ring_flicker_pn_100k_dbc < 0, "ring_flicker_pn_100k_dbc", "must be negative");
     require(found.bias_fm_white_hz2 >= 0, "bias_fm_white_hz2", "must not be negative");
-    require(found.bias_fm_flicker_100k_hz2 >= 0, "bias_fm_flicker_100k_hz2", "must not be negative");
   }
   return found;
 }

@@ -7,6 +7,8 @@
 #include <string>
 #include <vector>
 
+#include "noise.h"
+
 namespace gcmodel {
 
 class ParameterError : public std::runtime_error {
@@ -41,9 +43,10 @@ struct Parameters {
   double ring_cycle_jitter_s = 0;
   double ring_flicker_pn_100k_dbc = 0;
   double ref_jitter_s = 0;
-  // One-sided frequency noise of the bias path in Hz^2/Hz, white and the 1/f part at 100 kHz
+  // One-sided frequency noise of the bias path in Hz^2/Hz, white and the low-frequency density
+  // of a first-order source at each flicker corner, 1 kHz to 100 MHz
   double bias_fm_white_hz2 = 0;
-  double bias_fm_flicker_100k_hz2 = 0;
+  std::array<double, kFlickerCorners> bias_fm_decade_hz2{};
   bool noise_given = false;         // the five noise keys, which only noiseless runs may go without
 
   double reference_period() const { return 1.0 / reference_hz; }

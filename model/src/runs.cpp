@@ -13,6 +13,7 @@ namespace {
 
 constexpr int kResetCycles = 2;
 constexpr int kSynchroniserCycles = 3;
+constexpr long kWaitEntryLimit = 8;
 constexpr int kAcquireGearFirst = 0;
 constexpr double kJitterLow = 10e3;
 constexpr double kJitterHigh = 30e6;
@@ -61,6 +62,24 @@ long load_preset(Loop& loop, const Preset& preset, int gear) {
   return loop.last_cycle().index;
 }
 
+long load_preset_after_wait(Loop& loop, const Preset& preset, int gear, long short_by) {
+  const auto waiting = [&loop] {
+    return registers::status_state(loop.peek(registers::kStatus)) == static_cast<int>(State::bias_wait);
+  };
+
+  // Raise en and run into BIAS_WAIT
+  loop.set_enable(true);
+  loop.run(kWaitEntryLimit, [&waiting](const Cycle&) { return waiting(); });
+  if (!waiting()) throw RunError("the logic did not enter BIAS_WAIT after en rose");
+  const long last = loop.last_cycle().index + registers::kBiasWaitReset * registers::kBiasWaitUnit - 1;
+
+  // Load during the wait and run toward its last cycle
+  load_preset(loop, preset, gear);
+  loop.run(last - short_by - loop.last_cycle().index);
+  if (!waiting()) throw RunError("BIAS_WAIT ended before its last cycle");
+  return last;
+}
+
 namespace {
 
 // Lock from the presets with fb placed half a period off, add the tones, settle, and record
@@ -72,7 +91,7 @@ Record locked_record(const Parameters& parameters, const LogicFactory& factory, 
 
   // Preset and lock
   auto loop = start_loop(parameters, factory, seed, noise, parameters.ndiv, gains);
-  const long loaded = load_preset(*loop, preset, kAcquireGearFirst);
+  const long loaded = load_preset_after_wait(*loop, preset, kAcquireGearFirst);
   loop->place(preset.band, preset.fine, 0.5 * parameters.reference_period());
   loop->run(settings.lock_limit, [](const Cycle& cycle) { return cycle.locked; });
   if (!loop->last_cycle().locked)
@@ -110,7 +129,8 @@ RelockResult relock(const Parameters& parameters, const LogicFactory& factory, i
   const auto locked = [](const Cycle& cycle) { return cycle.locked; };
 
   for (int phase = 0; phase < phases; ++phase) {
-    // Load the presets, then place fb's edge at this phase of the reference
+    // Load the presets, then place fb's edge at this phase of the reference. The logic holds the
+    // load through BIAS_WAIT, so the phase has moved on at the wait's codes when the load is taken.
     auto loop = start_loop(parameters, factory, seed + phase, true, ndiv, gains);
     const long loaded = load_preset(*loop, result.preset, kAcquireGearFirst);
     loop->place(result.preset.band, result.preset.fine, period * phase / phases);
@@ -208,7 +228,7 @@ HoldResult hold_run(const Parameters& parameters, const LogicFactory& factory, l
 
   // Preset and lock
   auto loop = start_loop(parameters, factory, seed, true, parameters.ndiv, gains);
-  const long loaded = load_preset(*loop, preset, kAcquireGearFirst);
+  const long loaded = load_preset_after_wait(*loop, preset, kAcquireGearFirst);
   loop->place(preset.band, preset.fine, 0.5 * parameters.reference_period());
   loop->run(kLockLimit, [](const Cycle& cycle) { return cycle.locked; });
   if (!loop->last_cycle().locked)
@@ -234,7 +254,7 @@ HoldResult hold_run(const Parameters& parameters, const LogicFactory& factory, l
 
 std::vector<Cycle> step_run(const Parameters& parameters, const LogicFactory& factory, const StepSettings& settings) {
   auto loop = start_loop(parameters, factory, 1, false, parameters.ndiv, settings.gains);
-  load_preset(*loop, settings.preset, settings.gear);
+  load_preset_after_wait(*loop, settings.preset, settings.gear);
 
   // Let the codes come out on the edge after the load, so that cycle 0 is the first decision. The given
   // decisions start at the load's edge, whose decision sets the proportional cell through cycle 0.

@@ -45,16 +45,22 @@ struct Preset {
 // The band whose code 128 lies nearest N f_ref, and the code that reaches N f_ref in it
 Preset preset_for(const Parameters& parameters, int ndiv);
 
-// A loop out of reset with CONTROL written (ndiv, the gains at reset, bias_wait 128), en still low
+// A loop out of reset with CONTROL written (ndiv, the gains at reset, bias_wait 2), en still low
 std::unique_ptr<Loop> start_loop(const Parameters& parameters, const LogicFactory& factory, std::uint64_t seed,
                                  bool noise, int ndiv, const Gains& gains = {});
 
-// Write PRESET, PRESET_INTEGRAL and COMMAND.load with en high; returns the cycle whose edge loaded them
+// Write PRESET, PRESET_INTEGRAL and COMMAND.load with en high; returns the cycle whose edge loaded them.
+// Right after en rises the logic holds the load until BIAS_WAIT ends.
 long load_preset(Loop& loop, const Preset& preset, int gear);
+
+// On a loop with en low and bias_wait at reset, raise en, load the presets during BIAS_WAIT and run to the
+// wait's last cycle, or stop the given cycles short of it; returns that last cycle, whose next edge takes the
+// held load
+long load_preset_after_wait(Loop& loop, const Preset& preset, int gear, long short_by = 0);
 
 struct RelockResult {
   Preset preset;
-  std::vector<long> cycles;  // from the load to locked, -1 where it did not lock
+  std::vector<long> cycles;  // from the load to locked, BIAS_WAIT included, -1 where it did not lock
   long worst_cycles = 0;     // an unlocked phase counts as the limit
   long best_cycles = 0;
   int unlocked = 0;

@@ -133,7 +133,10 @@ Locked preset_in_lock(const Parameters& typed, const LogicFactory& factory, int 
   // Take off the proportional cell's mean, on for half the cycles
   const double wanted = table.code_for(band, target_hz(parameters, ndiv) - 0.5 * parameters.prop_step_hz);
   preset.integral = static_cast<std::uint32_t>(std::lround(wanted * 1024));
-  const long loaded = harness.preset(preset, gear);
+  // The lock count opens on the edge before the load, so give that cycle its fb rise as in lock
+  const long loaded = load_preset_after_wait(harness.loop(), preset, gear, 1);
+  harness.loop().place(preset.band, preset.fine, 0.25 * parameters.reference_period());
+  harness.run(1);
   harness.loop().place(preset.band, preset.fine, parameters.bbpd_offset_s);
   const int entered = code(gear == kGearTrack ? State::track : State::acquire);
   harness.run_until([entered](const Step& step) { return step.state == entered; }, 8);
@@ -929,7 +932,7 @@ bool Harness::run_until(const std::function<bool(const Step&)>& done, long limit
   return done(trace_.back());
 }
 
-long Harness::preset(const Preset& preset, int gear) { return load_preset(*loop_, preset, gear); }
+long Harness::preset(const Preset& preset, int gear) { return load_preset_after_wait(*loop_, preset, gear); }
 
 const Step& Harness::at(long index) const {
   if (trace_.empty() || index < trace_.front().index || index > trace_.back().index)

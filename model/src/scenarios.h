@@ -69,7 +69,7 @@ class Harness {
   // Run until done holds or limit cycles pass; true when it held
   bool run_until(const std::function<bool(const Step&)>& done, long limit);
 
-  // Load presets with en high; returns the cycle whose edge took the load command
+  // Raise en and load presets during BIAS_WAIT; returns the wait's last cycle, whose next edge takes the load
   long preset(const Preset& preset, int gear);
 
   // The step of a cycle, which must be in the trace

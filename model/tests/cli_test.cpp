@@ -271,7 +271,7 @@ TEST(Cli, NoiselessFileServesOnlyTheStep) {
 TEST(Cli, FileWithoutBiasKeysIsRefused) {
   announce("a file with the three ring and reference noise keys but no bias-path keys exits 2 and names them");
   std::string text = read_text(kTyped);
-  for (const std::string key : {"bias_fm_white_hz2 = 0\n", "bias_fm_flicker_100k_hz2 = 0\n"}) {
+  for (const std::string key : {"bias_fm_white_hz2 = 0\n", "bias_fm_decade_hz2 = 0 0 0 0 0 0\n"}) {
     const std::size_t at = text.find(key);
     ASSERT_NE(at, std::string::npos) << "the typed file gives no " << key;
     text.erase(at, key.size());
@@ -282,7 +282,7 @@ TEST(Cli, FileWithoutBiasKeysIsRefused) {
     out << text;
   }
   for (const std::string command : {"step", "noise"})
-    expect_refusal(command + " " + older, "no line gives bias_fm_white_hz2, bias_fm_flicker_100k_hz2");
+    expect_refusal(command + " " + older, "no line gives bias_fm_white_hz2, bias_fm_decade_hz2");
 }
 
 TEST(Cli, ScenariosRefuseBadInput) {

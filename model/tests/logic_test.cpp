@@ -28,7 +28,7 @@ Ramp integral_ramp(int gear, double offset, long before, long between) {
   const Preset preset = preset_for(parameters, parameters.ndiv);
   auto loop = start_loop(parameters, make_gc_logic, 1, false, parameters.ndiv);
   loop->set_frequency_offset(offset);
-  load_preset(*loop, preset, gear);
+  load_preset_after_wait(*loop, preset, gear);
   loop->place(preset.band, preset.fine, parameters.bbpd_offset_s - 100e-12);
 
   std::vector<int> decisions;
@@ -59,7 +59,7 @@ TEST(Logic, PresetLoadTakesEffect) {
   EXPECT_EQ(preset.band, 42);
   EXPECT_EQ(preset.fine, 128);
   auto loop = start_loop(parameters, make_gc_logic, 1, false, parameters.ndiv);
-  load_preset(*loop, preset, kGearLast);
+  load_preset_after_wait(*loop, preset, kGearLast);
   loop->place(preset.band, preset.fine, 0);
   loop->run(6);
   EXPECT_EQ(loop->last_cycle().band, 42);

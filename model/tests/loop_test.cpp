@@ -281,29 +281,28 @@ std::vector<double> proportional_record(const Parameters& parameters, std::uint6
 
 TEST(Loop, NoiseOffSilencesEverySource) {
   announce("with every source at zero seeds 1 and 2 agree to the bit; the ring, the reference, the aperture "
-           "coin and the bias path's white and 1/f parts, each alone, make them differ with noise on and agree with "
-           "noise off");
+           "coin and the bias path's white part and a decade source, each alone, make them differ with noise on "
+           "and agree with noise off");
   Parameters quiet = loop_parameters(-1e6);
   quiet.prop_step_hz = 2e6;
   quiet.ring_cycle_jitter_s = 0;
   quiet.ring_flicker_pn_100k_dbc = -400;
   quiet.ref_jitter_s = 0;
   quiet.bias_fm_white_hz2 = 0;
-  quiet.bias_fm_flicker_100k_hz2 = 0;
   quiet.bbpd_aperture_s = 0;
 
   EXPECT_EQ(proportional_record(quiet, 1, true), proportional_record(quiet, 2, true));
 
-  Parameters ring = quiet, reference = quiet, aperture = quiet, bias_white = quiet, bias_flicker = quiet;
+  Parameters ring = quiet, reference = quiet, aperture = quiet, bias_white = quiet, bias_decade = quiet;
   ring.ring_cycle_jitter_s = 0.1e-12;
   ring.ring_flicker_pn_100k_dbc = -72;
   reference.ref_jitter_s = 1e-12;
   aperture.bbpd_aperture_s = 40e-12;
   bias_white.bias_fm_white_hz2 = 100;
-  bias_flicker.bias_fm_flicker_100k_hz2 = 1e3;
+  bias_decade.bias_fm_decade_hz2[2] = 1e4;
   for (const auto& [name, parameters] : {std::pair{"ring", ring}, std::pair{"reference", reference},
                                          std::pair{"aperture", aperture}, std::pair{"bias white", bias_white},
-                                         std::pair{"bias flicker", bias_flicker}}) {
+                                         std::pair{"bias decade", bias_decade}}) {
     std::cout << "  " << name << " alone" << std::endl;
     EXPECT_NE(proportional_record(parameters, 1, true), proportional_record(parameters, 2, true)) << name;
     EXPECT_EQ(proportional_record(parameters, 1, false), proportional_record(parameters, 2, false)) << name;

@@ -3,6 +3,7 @@
 
 #include <gtest/gtest.h>
 
+#include <array>
 #include <fstream>
 #include <sstream>
 #include <vector>
@@ -70,29 +71,37 @@ TEST(Parameters, ReadsTypedFile) {
   EXPECT_DOUBLE_EQ(parameters.ring_flicker_pn_100k_dbc, -80);
   EXPECT_DOUBLE_EQ(parameters.carry_kick_s, 8e-12);
   EXPECT_DOUBLE_EQ(parameters.bias_fm_white_hz2, 0);
-  EXPECT_DOUBLE_EQ(parameters.bias_fm_flicker_100k_hz2, 0);
+  for (double density : parameters.bias_fm_decade_hz2) EXPECT_DOUBLE_EQ(density, 0);
 }
 
 TEST(Parameters, ReadsBiasNoiseKeys) {
-  announce("bias_fm_white_hz2 = 2e3 and bias_fm_flicker_100k_hz2 = 5e4 land in their own fields, and so does the reverse");
-  for (const auto& [white, flicker] : {std::pair{"2e3", "5e4"}, std::pair{"5e4", "2e3"}}) {
-    std::string text = replaced("bias_fm_white_hz2 = 0", std::string("bias_fm_white_hz2 = ") + white);
-    text.replace(text.find("bias_fm_flicker_100k_hz2 = 0"), 28, std::string("bias_fm_flicker_100k_hz2 = ") + flicker);
-    std::istringstream input(text);
-    const Parameters parameters = parse_parameters(input, "case");
-    EXPECT_DOUBLE_EQ(parameters.bias_fm_white_hz2, std::stod(white));
-    EXPECT_DOUBLE_EQ(parameters.bias_fm_flicker_100k_hz2, std::stod(flicker));
-    EXPECT_TRUE(parameters.noise_given);
-  }
+  announce("bias_fm_white_hz2 = 2e3 and bias_fm_decade_hz2 = 5e6 4e5 3e4 2e3 100 0 land in their own fields, "
+           "in order");
+  std::string text = replaced("bias_fm_white_hz2 = 0", "bias_fm_white_hz2 = 2e3");
+  const std::string decade = "bias_fm_decade_hz2 = 0 0 0 0 0 0";
+  text.replace(text.find(decade), decade.size(), "bias_fm_decade_hz2 = 5e6 4e5  3e4\t2e3 100 0");
+  std::istringstream input(text);
+  const Parameters parameters = parse_parameters(input, "case");
+  EXPECT_DOUBLE_EQ(parameters.bias_fm_white_hz2, 2e3);
+  const std::array<double, 6> expected{5e6, 4e5, 3e4, 2e3, 100, 0};
+  for (std::size_t index = 0; index < expected.size(); ++index)
+    EXPECT_DOUBLE_EQ(parameters.bias_fm_decade_hz2[index], expected[index]) << index;
+  EXPECT_TRUE(parameters.noise_given);
 }
 
 TEST(Parameters, BiasNoiseKeysAreChecked) {
-  announce("a negative, nan or inf bias-path density fails and names its key");
-  for (const std::string key : {"bias_fm_white_hz2", "bias_fm_flicker_100k_hz2"}) {
-    for (const std::string value : {"-1", "nan", "inf"}) {
-      const std::string error = error_of(replaced(key + " = 0", key + " = " + value));
-      EXPECT_NE(error.find(key), std::string::npos) << key << " = " << value;
-    }
+  announce("a negative, nan, inf or word bias-path density fails and names its key, and so does a decade line "
+           "with other than six densities");
+  for (const std::string value : {"-1", "nan", "inf", "high"}) {
+    std::string error = error_of(replaced("bias_fm_white_hz2 = 0", "bias_fm_white_hz2 = " + value));
+    EXPECT_NE(error.find("bias_fm_white_hz2"), std::string::npos) << value;
+    error = error_of(replaced("bias_fm_decade_hz2 = 0 0 0 0 0 0", "bias_fm_decade_hz2 = 0 0 " + value + " 0 0 0"));
+    EXPECT_NE(error.find("bias_fm_decade_hz2"), std::string::npos) << value;
+  }
+  for (const std::string densities : {"0 0 0 0 0", "0 0 0 0 0 0 0", "1e4"}) {
+    const std::string error =
+        error_of(replaced("bias_fm_decade_hz2 = 0 0 0 0 0 0", "bias_fm_decade_hz2 = " + densities));
+    EXPECT_NE(error.find("bias_fm_decade_hz2: expected 6 densities"), std::string::npos) << densities;
   }
 }
 
@@ -106,7 +115,7 @@ TEST(Parameters, NoiseKeysGoTogether) {
   announce("a file without its five noise keys reads as noiseless, and one with only some of them fails and "
            "names the missing ones");
   const std::vector<std::string> keys{"ring_cycle_jitter_s", "ring_flicker_pn_100k_dbc", "ref_jitter_s",
-                                      "bias_fm_white_hz2", "bias_fm_flicker_100k_hz2"};
+                                      "bias_fm_white_hz2", "bias_fm_decade_hz2"};
   const auto without = [](std::string text, const std::vector<std::string>& dropped) {
     for (const auto& key : dropped) {
       const auto where = text.find(key + " = ");
@@ -127,8 +136,8 @@ TEST(Parameters, NoiseKeysGoTogether) {
     EXPECT_NE(error.find("go together"), std::string::npos) << key;
     EXPECT_NE(error.find("no line gives " + key), std::string::npos) << key;
   }
-  const std::string older = error_of(without(typed_text(), {"bias_fm_white_hz2", "bias_fm_flicker_100k_hz2"}));
-  EXPECT_NE(older.find("no line gives bias_fm_white_hz2, bias_fm_flicker_100k_hz2"), std::string::npos);
+  const std::string older = error_of(without(typed_text(), {"bias_fm_white_hz2", "bias_fm_decade_hz2"}));
+  EXPECT_NE(older.find("no line gives bias_fm_white_hz2, bias_fm_decade_hz2"), std::string::npos);
   const std::string bias_only = error_of(without(typed_text(), {"ring_cycle_jitter_s", "ring_flicker_pn_100k_dbc",
                                                                 "ref_jitter_s"}));
   EXPECT_NE(bias_only.find("no line gives ring_cycle_jitter_s, ring_flicker_pn_100k_dbc, ref_jitter_s"),

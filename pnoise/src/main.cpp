@@ -242,14 +242,17 @@ int run_fmfit(const Arguments& arguments) {
   double column = number(arguments, "col", 0);
   if (column != std::floor(column) || column < 0 || column >= static_cast<double>(signals.size()))
     throw InputError("--col is not in the file");
-  double from = number(arguments, "from", 1e4);
-  double to = number(arguments, "to", 3e7);
+  double from = number(arguments, "from", 1e3);
+  double to = number(arguments, "to", 1e8);
 
   FmFit fit = fit_fm(signals[static_cast<std::size_t>(column)], from, to);
   std::string window = hertz(from) + " to " + hertz(to);
-  std::printf("# one-sided frequency noise fitted as W + F (100 kHz / f), %s\n", window.c_str());
+  std::printf("# one-sided frequency noise in Hz^2/Hz fitted as W + sum of a_k / (1 + (f / f_k)^2), f_k = 1 kHz to "
+              "100 MHz a decade apart, %s\n", window.c_str());
   print("fm_white_hz2", fit.white, "Hz^2/Hz white part W (fit)");
-  print("fm_flicker_100k_hz2", fit.flicker_100k, "Hz^2/Hz 1/f part F at 100 kHz (fit)");
+  std::printf("fm_decade_hz2 =");
+  for (double density : fit.decade) std::printf(" %.5g", density);
+  std::printf("\n");
   print("fit_worst_db", fit.worst_db, "dB largest error of the fit, " + window);
   print("points", fit.points, "");
   return 0;

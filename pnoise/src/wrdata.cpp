@@ -17,6 +17,7 @@ std::vector<Signal> parse_wrdata(std::istream& input, const std::string& source)
   // Read the numeric rows
   while (std::getline(input, text)) {
     ++number;
+    text = text.substr(0, text.find('#'));
     std::istringstream line(text);
     std::vector<double> row;
     std::string word;

@@ -17,7 +17,7 @@ struct Edge {
   bool rising = true;
 };
 
-// Read wrdata output, either with a time column per vector or one for all
+// Read wrdata output, either with a time column per vector or one for all, skipping text after a #
 std::vector<Signal> read_wrdata(const std::string& path);
 std::vector<Signal> parse_wrdata(std::istream& input, const std::string& source);
 

@@ -23,8 +23,9 @@ int run(const std::string& arguments) {
   return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
 }
 
-std::string output(const std::string& arguments) {
-  std::string command = std::string(GCNOISE_BINARY) + " " + arguments + " 2>/dev/null";
+// Run gcnoise and return what it writes, with the shell redirection that picks the stream
+std::string captured(const std::string& arguments, const std::string& redirection) {
+  std::string command = std::string(GCNOISE_BINARY) + " " + arguments + " " + redirection;
   std::string text;
   if (FILE* pipe = popen(command.c_str(), "r")) {
     char buffer[512];
@@ -33,6 +34,8 @@ std::string output(const std::string& arguments) {
   }
   return text;
 }
+
+std::string output(const std::string& arguments) { return captured(arguments, "2>/dev/null"); }
 
 double figure(const std::string& text, const std::string& name) {
   auto at = text.find("\n" + name + " = ");
@@ -159,17 +162,25 @@ TEST(Cli, BenchCaseFigures) {
 
 namespace {
 
+using Parts = std::vector<double>;
+
 // A wrdata noise file on one frequency column, ten points a decade from 1 kHz to 100 MHz, one column a density
-std::string noise_file(const std::string& name, const std::vector<std::pair<double, double>>& parts,
-                       double zero_at = 0) {
+// of white plus Lorentzians at 1 kHz to 100 MHz, each column's parts given as W, a0 ... a5
+std::string noise_file(const std::string& name, const std::vector<Parts>& columns, double zero_at = 0) {
   std::ostringstream text;
   char line[64];
+  text << "# synthetic frequency noise\n";
   for (int step = 30; step <= 80; ++step) {
     double f = std::pow(10.0, step / 10.0);
     std::snprintf(line, sizeof line, "%.10e", f);
     text << line;
-    for (const auto& [white, flicker] : parts) {
-      double density = std::fabs(f / zero_at - 1) < 1e-6 ? 0.0 : white + flicker * 1e5 / f;
+    for (const auto& parts : columns) {
+      double density = parts[0];
+      for (std::size_t k = 1; k < parts.size(); ++k) {
+        double ratio = f / (1e3 * std::pow(10.0, k - 1));
+        density += parts[k] / (1 + ratio * ratio);
+      }
+      if (std::fabs(f / zero_at - 1) < 1e-6) density = 0;
       std::snprintf(line, sizeof line, " %.10e", density);
       text << line;
     }
@@ -178,42 +189,73 @@ std::string noise_file(const std::string& name, const std::vector<std::pair<doub
   return scratch(name, text.str());
 }
 
+// The numbers after "name =" on its own line
+std::vector<double> figures(const std::string& text, const std::string& name) {
+  std::vector<double> found;
+  auto at = text.find("\n" + name + " = ");
+  if (at == std::string::npos) return found;
+  std::istringstream words(text.substr(at + name.size() + 4, text.find('\n', at + 1) - at - name.size() - 4));
+  double value;
+  while (words >> value) found.push_back(value);
+  return found;
+}
+
+std::string error_text(const std::string& arguments) { return captured(arguments, "2>&1 >/dev/null"); }
+
 }  // namespace
 
 TEST(Cli, FmFitPrintsItsFigures) {
-  announce("gcnoise fmfit reads W = 2e3, F = 5e4 from column 0 and the swapped pair from --col 1, within 1e-4, "
-           "over the 35 points from 10 kHz to 30 MHz");
-  std::string file = noise_file("fm_two.txt", {{2e3, 5e4}, {5e4, 2e3}});
+  announce("gcnoise fmfit reads W and six decade densities from column 0 and another set from --col 1, within 1e-3, "
+           "over the 51 points from 1 kHz to 100 MHz, and 35 points from 10 kHz to 30 MHz");
+  const Parts spread{300, 2e7, 1e6, 5e4, 1e4, 3e3, 200};
+  const Parts single{0, 0, 0, 0, 4e3, 0, 0};
+  std::string file = noise_file("fm_two.txt", {spread, single});
   struct Expected {
     const char* options;
-    double white;
-    double flicker;
+    Parts parts;
   };
-  for (const Expected& row : {Expected{"", 2e3, 5e4}, Expected{" --col 1", 5e4, 2e3}}) {
+  for (const Expected& row : {Expected{"", spread}, Expected{" --col 1", single}}) {
     auto text = output("fmfit " + file + row.options);
     std::cout << text;
-    double white = figure(text, "fm_white_hz2"), flicker = figure(text, "fm_flicker_100k_hz2");
-    ASSERT_TRUE(std::isfinite(white) && std::isfinite(flicker)) << text;
-    EXPECT_NEAR(white / row.white, 1, 1e-4);
-    EXPECT_NEAR(flicker / row.flicker, 1, 1e-4);
+    ASSERT_EQ(text.rfind("# ", 0), 0u) << text;
+    Parts found = figures(text, "fm_white_hz2");
+    Parts decade = figures(text, "fm_decade_hz2");
+    ASSERT_EQ(decade.size(), 6u) << text;
+    found.insert(found.end(), decade.begin(), decade.end());
+    ASSERT_EQ(found.size(), 7u) << text;
+    for (std::size_t k = 0; k < found.size(); ++k) {
+      if (row.parts[k] > 0) EXPECT_NEAR(found[k] / row.parts[k], 1, 1e-3) << k;
+      else EXPECT_LT(found[k], 1e-6 * 2e7) << k;
+    }
     EXPECT_LT(figure(text, "fit_worst_db"), 1e-3);
-    EXPECT_EQ(figure(text, "points"), 35);
+    EXPECT_EQ(figure(text, "points"), 51);
   }
-  EXPECT_EQ(figure(output("fmfit " + file + " --from 1e3 --to 1e8"), "points"), 51);
+  EXPECT_EQ(figure(output("fmfit " + file + " --from 1e4 --to 3e7"), "points"), 35);
   EXPECT_EQ(run("fmfit " + file), 0);
 }
 
 TEST(Cli, FmFitRefusesBadInput) {
-  announce("gcnoise fmfit exits with status 2 on a missing or garbled file, a zero density, too few points, "
-           "an unknown option and a column that is not there");
-  std::string good = noise_file("fm_good.txt", {{2e3, 5e4}});
-  EXPECT_EQ(run("fmfit /nonexistent/noise.txt"), 2);
-  EXPECT_EQ(run("fmfit"), 2);
-  EXPECT_EQ(run("fmfit " + scratch("fm_garbled.txt", "1e4 2e3\n1.2e4 high\n1.5e4 2e3\n")), 2);
-  EXPECT_EQ(run("fmfit " + noise_file("fm_zero.txt", {{2e3, 5e4}}, 1e6)), 2);
-  EXPECT_EQ(run("fmfit " + good + " --from 1e4 --to 1.6e4"), 2);
-  EXPECT_EQ(run("fmfit " + good + " --from 1e4 --to 2e4"), 0);
-  EXPECT_EQ(run("fmfit " + good + " --bandwidth 2e6"), 2);
-  EXPECT_EQ(run("fmfit " + good + " --col 1"), 2);
-  EXPECT_EQ(run("fmfit " + good + " --col 0.5"), 2);
+  announce("gcnoise fmfit exits with status 2 and a message on stderr on a missing or garbled file, a zero or "
+           "negative density, fewer than seven points, an unknown option and a column that is not there");
+  std::string good = noise_file("fm_good.txt", {{300, 2e7, 1e6, 5e4, 1e4, 3e3, 200}});
+  std::string negative = scratch("fm_negative.txt", "1e3 5e3\n1e4 -2e3\n1e5 2e3\n1e6 2e3\n1e7 2e3\n2e7 2e3\n"
+                                                    "5e7 2e3\n1e8 2e3\n");
+  const std::vector<std::string> refused{
+      "fmfit /nonexistent/noise.txt",
+      "fmfit",
+      "fmfit " + scratch("fm_garbled.txt", "1e4 2e3\n1.2e4 high\n1.5e4 2e3\n"),
+      "fmfit " + noise_file("fm_zero.txt", {{300, 2e7, 1e6, 5e4, 1e4, 3e3, 200}}, 1e6),
+      "fmfit " + negative,
+      "fmfit " + good + " --from 1e4 --to 3.5e4",
+      "fmfit " + good + " --bandwidth 2e6",
+      "fmfit " + good + " --col 1",
+      "fmfit " + good + " --col 0.5",
+  };
+  for (const auto& arguments : refused) {
+    std::string message = error_text(arguments);
+    std::cout << "  " << message;
+    EXPECT_EQ(run(arguments), 2) << arguments;
+    EXPECT_EQ(message.rfind("gcnoise: ", 0), 0u) << arguments;
+  }
+  EXPECT_EQ(run("fmfit " + good + " --from 1e4 --to 4e4"), 0);
 }

@@ -2,6 +2,7 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <functional>
 #include <sstream>
@@ -16,6 +17,8 @@ using namespace pnoise;
 using pnoise::testing::announce;
 
 namespace {
+
+using Decades = std::array<double, kDecades>;
 
 // A density on a log grid, ten points a decade, from 1 kHz to 100 MHz
 Signal spectrum(const std::function<double(double)>& density, bool descending = false) {
@@ -32,104 +35,119 @@ Signal spectrum(const std::function<double(double)>& density, bool descending = 
   return found;
 }
 
-std::function<double(double)> white_and_flicker(double white, double flicker_100k) {
-  return [=](double f) { return white + flicker_100k * 1e5 / f; };
+// White plus Lorentzians at 1 kHz, 10 kHz, ... 100 MHz, written out apart from the fit's own code
+std::function<double(double)> decade_sum(double white, const Decades& decade) {
+  return [=](double f) {
+    double sum = white;
+    double corner = 1e3;
+    for (double density : decade) {
+      sum += density / (1 + (f / corner) * (f / corner));
+      corner *= 10;
+    }
+    return sum;
+  };
 }
+
+void show(const FmFit& fit) {
+  std::cout << "  W = " << fit.white << ", a =";
+  for (double density : fit.decade) std::cout << ' ' << density;
+  std::cout << ", worst " << fit.worst_db << " dB, " << fit.iterations << " steps" << std::endl;
+}
+
+void expect_parts(const FmFit& fit, double white, const Decades& decade, double tolerance) {
+  double largest = white;
+  for (double density : decade) largest = std::max(largest, density);
+  const auto check = [&](double found, double expected, const std::string& name) {
+    if (expected > 0) EXPECT_NEAR(found / expected, 1, tolerance) << name;
+    else EXPECT_LT(found, 1e-6 * largest) << name;
+    EXPECT_GE(found, 0) << name;
+  };
+  check(fit.white, white, "W");
+  for (int index = 0; index < kDecades; ++index) check(fit.decade[index], decade[index], "a" + std::to_string(index));
+}
+
+const Decades kSpread{2e7, 1e6, 5e4, 1e4, 3e3, 200};
 
 }  // namespace
 
 TEST(FmFit, KnownAnswer) {
-  announce("W = 2e3 and F = 5e4 Hz^2/Hz on 1 kHz to 100 MHz come back within 1e-6, with no fit error");
-  FmFit fit = fit_fm(spectrum(white_and_flicker(2e3, 5e4)), 1e3, 1e8);
-  std::cout << "  W = " << fit.white << ", F = " << fit.flicker_100k << ", worst " << fit.worst_db << " dB" << std::endl;
-  EXPECT_NEAR(fit.white / 2e3, 1, 1e-6);
-  EXPECT_NEAR(fit.flicker_100k / 5e4, 1, 1e-6);
-  EXPECT_LT(fit.worst_db, 1e-6);
-  EXPECT_EQ(fit.points, 51);
+  announce("W = 300 and a = 2e7, 1e6, 5e4, 1e4, 3e3 and 200 Hz^2/Hz on 1 kHz to 100 MHz come back within 1 %, "
+           "on rising and falling grids");
+  for (bool descending : {false, true}) {
+    FmFit fit = fit_fm(spectrum(decade_sum(300, kSpread), descending), 1e3, 1e8);
+    show(fit);
+    expect_parts(fit, 300, kSpread, 0.01);
+    EXPECT_LT(fit.worst_db, 0.01);
+    EXPECT_EQ(fit.points, 51);
+  }
 }
 
-TEST(FmFit, UnequalPartsInBothOrders) {
-  announce("white 100 times the 1/f part at 100 kHz and the reverse, on rising and falling grids, come back within 1e-6");
-  struct Case {
-    double white;
-    double flicker;
-  };
-  for (const Case& parts : {Case{1e4, 1e2}, Case{1e2, 1e4}}) {
-    for (bool descending : {false, true}) {
-      FmFit fit = fit_fm(spectrum(white_and_flicker(parts.white, parts.flicker), descending), 1e3, 1e8);
-      std::cout << "  W = " << fit.white << " (expect " << parts.white << "), F = " << fit.flicker_100k
-                << " (expect " << parts.flicker << ")" << (descending ? ", falling grid" : ", rising grid") << std::endl;
-      EXPECT_NEAR(fit.white / parts.white, 1, 1e-6);
-      EXPECT_NEAR(fit.flicker_100k / parts.flicker, 1, 1e-6);
-      EXPECT_EQ(fit.points, 51);
-    }
+TEST(FmFit, SingleDecadeComesBackAtItsCorner) {
+  announce("each decade source alone, 1e4 Hz^2/Hz, comes back at its own corner within 1 %, "
+           "with W and the other five under 1e-6 of it");
+  for (int index = 0; index < kDecades; ++index) {
+    Decades decade{};
+    decade[index] = 1e4;
+    std::cout << "  source at " << FmFit::corner(index) << " Hz" << std::endl;
+    FmFit fit = fit_fm(spectrum(decade_sum(0, decade)), 1e3, 1e8);
+    show(fit);
+    expect_parts(fit, 0, decade, 0.01);
+    EXPECT_LT(fit.worst_db, 0.01);
   }
 }
 
 TEST(FmFit, WindowSelectsItsPoints) {
   announce("only the 35 points from 10 kHz to 30 MHz are fitted, so wild values outside the window change nothing");
-  auto exact = white_and_flicker(2e3, 5e4);
+  auto exact = decade_sum(300, kSpread);
   FmFit fit = fit_fm(spectrum([&](double f) { return f < 1e4 || f > 3e7 ? 1e12 : exact(f); }), 1e4, 3e7);
+  show(fit);
   EXPECT_EQ(fit.points, 35);
-  EXPECT_NEAR(fit.white / 2e3, 1, 1e-6);
-  EXPECT_NEAR(fit.flicker_100k / 5e4, 1, 1e-6);
+  EXPECT_LT(fit.worst_db, 0.01);
 }
 
-TEST(FmFit, PureWhiteGivesNoFlicker) {
-  announce("a flat 3e3 Hz^2/Hz gives W = 3e3 and F = 0, and a density rising slowly with f gives F = 0 exactly");
-  FmFit flat = fit_fm(spectrum([](double) { return 3e3; }), 1e4, 3e7);
-  std::cout << "  flat: W = " << flat.white << ", F = " << flat.flicker_100k << std::endl;
-  EXPECT_NEAR(flat.white / 3e3, 1, 1e-9);
-  EXPECT_GE(flat.flicker_100k, 0);
-  EXPECT_LT(flat.flicker_100k, 1e-9 * 3e3);
-
-  // Rising density, where the free fit would take a negative 1/f part
-  FmFit rising = fit_fm(spectrum([](double f) { return 3e3 * std::pow(f / 1e5, 0.1); }), 1e4, 3e7);
-  std::cout << "  rising: W = " << rising.white << ", F = " << rising.flicker_100k << std::endl;
-  EXPECT_EQ(rising.flicker_100k, 0);
-  EXPECT_GT(rising.white, 3e3 * std::pow(0.1, 0.1));
-  EXPECT_LT(rising.white, 3e3 * std::pow(300.0, 0.1));
+TEST(FmFit, PureWhiteGivesNoDecades) {
+  announce("a flat 3e3 Hz^2/Hz gives W = 3e3 and every decade source under 1e-6 of it");
+  FmFit flat = fit_fm(spectrum([](double) { return 3e3; }), 1e3, 1e8);
+  show(flat);
+  expect_parts(flat, 3e3, {}, 0.01);
 }
 
-TEST(FmFit, PureFlickerGivesNoWhite) {
-  announce("a pure 1/f density of 4e4 Hz^2/Hz at 100 kHz gives W = 0, and one falling faster gives W = 0 exactly");
-  FmFit pure = fit_fm(spectrum(white_and_flicker(0, 4e4)), 1e4, 3e7);
-  std::cout << "  1/f: W = " << pure.white << ", F = " << pure.flicker_100k << std::endl;
-  EXPECT_NEAR(pure.flicker_100k / 4e4, 1, 1e-9);
-  EXPECT_GE(pure.white, 0);
-  EXPECT_LT(pure.white, 1e-9 * 4e4 * 1e5 / 3e7);
-
-  // Falling as 1/f^1.2, where the free fit would take a negative white part
-  FmFit steep = fit_fm(spectrum([](double f) { return 4e4 * std::pow(1e5 / f, 1.2); }), 1e4, 3e7);
-  std::cout << "  1/f^1.2: W = " << steep.white << ", F = " << steep.flicker_100k << std::endl;
-  EXPECT_EQ(steep.white, 0);
-  EXPECT_GT(steep.flicker_100k, 0);
+TEST(FmFit, PureFlickerWithinTwoDecibels) {
+  announce("a pure 1/f density of 4e4 Hz^2/Hz at 100 kHz is fitted within 2 dB from 1 kHz to 100 MHz");
+  FmFit fit = fit_fm(spectrum([](double f) { return 4e4 * 1e5 / f; }), 1e3, 1e8);
+  show(fit);
+  EXPECT_LT(fit.worst_db, 2.0);
+  EXPECT_GE(fit.white, 0);
 }
 
-TEST(FmFit, WorstErrorGrowsWithNoiseAndCurvature) {
-  announce("exact data fit to within 1e-6 dB; +-0.5 dB scatter and a 1/f^2 bump each read a larger worst error");
-  auto exact = white_and_flicker(2e3, 5e4);
-  FmFit clean = fit_fm(spectrum(exact), 1e4, 3e7);
-  EXPECT_LT(clean.worst_db, 1e-6);
+TEST(FmFit, FilteredBiasCase) {
+  announce("the filtered tt bias-path spectrum is fitted within 2.6 dB (2.590 dB when the test was written), "
+           "and its parts match an exhaustive search over the active sets within 1e-4");
+  auto signals = read_wrdata(std::string(PNOISE_CASES) + "/bias_fm_tt_filtered.txt");
+  ASSERT_EQ(signals.size(), 1u);
+  FmFit fit = fit_fm(signals[0], 1e3, 1e8);
+  show(fit);
+  EXPECT_EQ(fit.points, 26);
+  EXPECT_LT(fit.worst_db, 2.6);
 
-  // Scatter alternating +-0.5 dB
+  // Optimum found by solving every subset of the seven parts and keeping the best with all parts positive
+  expect_parts(fit, 0, {27267095, 0, 214.74763, 514.91029, 1264.4345, 103.16909}, 1e-4);
+}
+
+TEST(FmFit, WorstErrorGrowsWithScatter) {
+  announce("exact data fit to within 0.01 dB; +-0.5 dB scatter reads a worst error from 0.3 to 1 dB");
+  auto exact = decade_sum(300, kSpread);
   int index = 0;
   FmFit noisy = fit_fm(spectrum([&](double f) { return exact(f) * std::pow(10.0, (index++ % 2 ? 0.05 : -0.05)); }),
-                       1e4, 3e7);
-  std::cout << "  scatter: worst " << noisy.worst_db << " dB" << std::endl;
+                       1e3, 1e8);
+  show(noisy);
   EXPECT_GT(noisy.worst_db, 0.3);
   EXPECT_LT(noisy.worst_db, 1.0);
-
-  // Curvature from a 1/f^2 part equal to the rest at 10 kHz
-  double bump = exact(1e4) * 1e8;
-  FmFit curved = fit_fm(spectrum([&](double f) { return exact(f) + bump / (f * f); }), 1e4, 3e7);
-  std::cout << "  curved: worst " << curved.worst_db << " dB" << std::endl;
-  EXPECT_GT(curved.worst_db, 0.5);
 }
 
 TEST(FmFit, WorstErrorTakesTheLargerSpike) {
-  announce("a 3 dB spike at 20 kHz and a 1 dB spike at 10 MHz, and the reverse, each read near 3 dB");
-  auto exact = white_and_flicker(2e3, 5e4);
+  announce("a 3 dB spike at 20 kHz and a 1 dB spike at 10 MHz, and the reverse, each read from 2.5 to 3.1 dB");
+  auto exact = decade_sum(300, kSpread);
   auto spiked = [&](double large_at, double small_at) {
     return spectrum([=](double f) {
       if (std::fabs(f / large_at - 1) < 1e-9) return exact(f) * std::pow(10.0, 0.3);
@@ -138,7 +156,7 @@ TEST(FmFit, WorstErrorTakesTheLargerSpike) {
     });
   };
   for (const auto& [large_at, small_at] : {std::pair{1e4 * std::pow(10.0, 0.3), 1e7}, std::pair{1e7, 1e4 * std::pow(10.0, 0.3)}}) {
-    FmFit fit = fit_fm(spiked(large_at, small_at), 1e4, 3e7);
+    FmFit fit = fit_fm(spiked(large_at, small_at), 1e3, 1e8);
     std::cout << "  3 dB at " << large_at << " Hz, 1 dB at " << small_at << " Hz: worst " << fit.worst_db << " dB"
               << std::endl;
     EXPECT_GT(fit.worst_db, 2.5);
@@ -147,27 +165,42 @@ TEST(FmFit, WorstErrorTakesTheLargerSpike) {
 }
 
 TEST(FmFit, BadDensitiesFail) {
-  announce("a zero or negative density in the window, too few points and an empty window fail; a zero outside it does not");
-  auto exact = white_and_flicker(2e3, 5e4);
-  EXPECT_THROW(fit_fm(spectrum([&](double f) { return f > 1e6 && f < 1.3e6 ? 0.0 : exact(f); }), 1e4, 3e7),
+  announce("a zero, negative or nan density in the window, fewer than seven points and an empty or reversed window "
+           "fail; a zero outside the window does not");
+  auto exact = decade_sum(300, kSpread);
+  EXPECT_THROW(fit_fm(spectrum([&](double f) { return f > 1e6 && f < 1.3e6 ? 0.0 : exact(f); }), 1e3, 1e8),
                InputError);
-  EXPECT_THROW(fit_fm(spectrum([&](double f) { return f > 1e6 && f < 1.3e6 ? -exact(f) : exact(f); }), 1e4, 3e7),
+  EXPECT_THROW(fit_fm(spectrum([&](double f) { return f > 1e6 && f < 1.3e6 ? -exact(f) : exact(f); }), 1e3, 1e8),
                InputError);
-  EXPECT_THROW(fit_fm(spectrum([&](double f) { return f > 1e6 && f < 1.3e6 ? NAN : exact(f); }), 1e4, 3e7),
+  EXPECT_THROW(fit_fm(spectrum([&](double f) { return f > 1e6 && f < 1.3e6 ? NAN : exact(f); }), 1e3, 1e8),
                InputError);
-  EXPECT_NO_THROW(fit_fm(spectrum([&](double f) { return f < 5e3 ? 0.0 : exact(f); }), 1e4, 3e7));
+  EXPECT_NO_THROW(fit_fm(spectrum([&](double f) { return f < 5e3 ? 0.0 : exact(f); }), 1e4, 1e8));
 
-  // Three points from 10 kHz to 16 kHz, four to 20 kHz
-  EXPECT_THROW(fit_fm(spectrum(exact), 1e4, 1.6e4), InputError);
-  EXPECT_EQ(fit_fm(spectrum(exact), 1e4, 2e4).points, 4);
+  // Six points from 10 kHz to 35 kHz, seven to 40 kHz
+  EXPECT_THROW(fit_fm(spectrum(exact), 1e4, 3.5e4), InputError);
+  EXPECT_EQ(fit_fm(spectrum(exact), 1e4, 4e4).points, 7);
   EXPECT_THROW(fit_fm(spectrum(exact), 2e8, 3e8), InputError);
   EXPECT_THROW(fit_fm(spectrum(exact), 3e7, 1e4), InputError);
   EXPECT_THROW(fit_fm(spectrum(exact), 0, 1e4), InputError);
 }
 
+TEST(FmFit, UnsettledFitFails) {
+  announce("the spread spectrum needs more than one active-set step, so a limit of one step fails and the "
+           "default limit does not");
+  FmFit fit = fit_fm(spectrum(decade_sum(300, kSpread)), 1e3, 1e8);
+  std::cout << "  " << fit.iterations << " steps of " << kFitIterations << std::endl;
+  EXPECT_GT(fit.iterations, 1);
+  EXPECT_LT(fit.iterations, kFitIterations);
+  EXPECT_THROW(fit_fm(spectrum(decade_sum(300, kSpread)), 1e3, 1e8, 1), InputError);
+}
+
 TEST(FmFit, MissingOrGarbledFileFails) {
-  announce("a missing noise file and a garbled line fail before any fit");
+  announce("a missing noise file and a garbled line fail before any fit; a comment line does not");
   EXPECT_THROW(read_wrdata("/nonexistent/noise.txt"), InputError);
   std::istringstream garbled("1e4 2e3\n1.2e4 high\n1.5e4 2e3\n");
   EXPECT_THROW(parse_wrdata(garbled, "garbled"), InputError);
+  std::istringstream noted("# spectrum\n1e4 2e3\n1.2e4 2e3 # a note\n");
+  auto signals = parse_wrdata(noted, "noted");
+  ASSERT_EQ(signals.size(), 1u);
+  EXPECT_EQ(signals[0].value.size(), 2u);
 }

@@ -18,7 +18,7 @@ module gc_logic_tb;
     // en reaches the logic through two flops
     localparam int  EN_SYNC_CYCLES     = 2;
     // bias_wait counts units of 64 cycles
-    localparam int  BIAS_WAIT_RESET    = 128;
+    localparam int  BIAS_WAIT_RESET    = 2;
     localparam int  BIAS_WAIT_UNIT     = 64;
 
     // Register map
@@ -463,6 +463,18 @@ module gc_logic_tb;
 
     // Set the target and phase from the next preset. A fixed ratio holds
     // until then, so that a locked loop keeps its lock through the bus writes.
+    // Raise en and load a preset 8 cycles later, within BIAS_WAIT
+    task automatic start_held_load();
+        reset_dut();
+        clear_events();
+        start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
+        @(negedge clk_ref);
+        en = 1'b1;
+        wait_cycles(8);
+        write_expect(ADDR_PRESET, preset_word(20, 120, 2), 1'b0, "PRESET during BIAS_WAIT");
+        write_expect(ADDR_COMMAND, 32'd1, 1'b0, "COMMAND load during BIAS_WAIT");
+    endtask
+
     task automatic start_model(input real target_position, input real phase);
         start_fb_fixed = 1'b0;
         start_source = SOURCE_BBPD;
@@ -829,8 +841,8 @@ module gc_logic_tb;
         check(state_now() == STATE_RESET, "sequencer holds RESET while en is low");
         apb_read(ADDR_CONTROL, value);
         $display("    CONTROL %08h", value);
-        check(value == 32'h0080_3113 && value == control_word(19, 1, 3, BIAS_WAIT_RESET),
-              "CONTROL reads ndiv 19, prop_w 1, ki_track 3, bias_wait 128");
+        check(value == 32'h0002_3113 && value == control_word(19, 1, 3, BIAS_WAIT_RESET),
+              "CONTROL reads ndiv 19, prop_w 1, ki_track 3, bias_wait 2");
         apb_read(ADDR_PRESET, value);
         check(value == preset_word(32, 128, 0), "PRESET reads band 32, fine 128, gear 0");
         apb_read(ADDR_PRESET_INTEGRAL, value);
@@ -942,7 +954,7 @@ module gc_logic_tb;
         $display("    BAND_SEARCH entered %0d cycles after en", cycle - start);
         check(mismatches == 0, "fine 128, band 32 and prop_up 0 through BIAS_WAIT");
         check(cycle - start == EN_SYNC_CYCLES + 1 + BIAS_WAIT_RESET * BIAS_WAIT_UNIT,
-              "two cycles through the en synchroniser, RESET for one cycle, then 8192 cycles of BIAS_WAIT");
+              "two cycles through the en synchroniser, RESET for one cycle, then 128 cycles of BIAS_WAIT");
         wait_cycles(2);
         check(band == 6'd32 && fine == 8'd128, "first band trial is band 32 at code 128");
         wait_cycles(16 + 256 + 2);
@@ -983,6 +995,81 @@ module gc_logic_tb;
             check(cycle - start == EN_SYNC_CYCLES + 1 + units * BIAS_WAIT_UNIT,
                   $sformatf("en synchroniser, RESET for one cycle, then %0d cycles of BIAS_WAIT", units * BIAS_WAIT_UNIT));
         end
+        end_case();
+
+        begin_case("a preset load during BIAS_WAIT is held to the wait's end, and en low drops it");
+        for (int gear_code = 2; gear_code <= 4; gear_code += 2) begin
+            reset_dut();
+            clear_events();
+            start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
+            @(negedge clk_ref);
+            en = 1'b1;
+            start = cycle;
+
+            // Land COMMAND.load 14 cycles after en
+            wait_cycles(8);
+            write_expect(ADDR_PRESET, preset_word(20, 120, gear_code), 1'b0, "PRESET during BIAS_WAIT");
+            write_expect(ADDR_PRESET_INTEGRAL, 32'($rtoi(120.5 * 1024.0)), 1'b0, "PRESET_INTEGRAL during BIAS_WAIT");
+            write_expect(ADDR_COMMAND, 32'd1, 1'b0, "COMMAND load during BIAS_WAIT");
+            written = cycle - start;
+            check(written == 14, "COMMAND written 14 cycles after en");
+            wait_cycles(1);
+            check(state_now() == STATE_BIAS_WAIT && dut.u_sequencer.preset_held, "the load is held in BIAS_WAIT");
+
+            // Run out the wait, which must keep the filter cleared
+            mismatches = 0;
+            while ((state_now() == STATE_RESET || state_now() == STATE_BIAS_WAIT)
+                   && cycle - start < BIAS_WAIT_RESET * BIAS_WAIT_UNIT + 100) begin
+                @(posedge clk_ref);
+                #1;
+                if (state_now() == STATE_BIAS_WAIT && !(fine == 8'd128 && band == 6'd32 && prop_up == 1'b0))
+                    mismatches = mismatches + 1;
+            end
+            $display("    gear %0d: COMMAND written %0d cycles after en, preset taken %0d cycles after en in state %0d",
+                     gear_code, written, cycle - start, state_now());
+            check(mismatches == 0, "fine 128, band 32 and prop_up 0 through BIAS_WAIT with a load held");
+            check(cycle - start == EN_SYNC_CYCLES + 1 + BIAS_WAIT_RESET * BIAS_WAIT_UNIT,
+                  "the held load taken on the edge that ends BIAS_WAIT");
+            if (gear_code == 4)
+                check(state_now() == STATE_TRACK && dut.u_sequencer.gear == 2'd3, "preset gear 4 starts in TRACK");
+            else
+                check(state_now() == STATE_ACQUIRE && dut.u_sequencer.gear == 2'(gear_code),
+                      $sformatf("preset gear %0d starts ACQUIRE in that gear", gear_code));
+            check(band == 6'd20 && fine == 8'd120 && dut.u_pi_filter.integral == 18'($rtoi(120.5 * 1024.0)),
+                  "preset band, fine and integral loaded as the wait ends");
+            check(!dut.u_sequencer.preset_held, "the held load is cleared once taken");
+            wait_cycles(8);
+            check(band_search_entry < 0 && fine_search_entry < 0, "neither search ran");
+        end
+
+        // Rewrite PRESET after the load, within the wait
+        start_held_load();
+        write_expect(ADDR_PRESET, preset_word(24, 60, 1), 1'b0, "a second PRESET after the load, within the wait");
+        wait_state(STATE_ACQUIRE, BIAS_WAIT_RESET * BIAS_WAIT_UNIT + 100);
+        $display("    PRESET rewritten after the load: ACQUIRE at band %0d, fine %0d, gear %0d", band, fine,
+                 dut.u_sequencer.gear);
+        check(band == 6'd24 && fine == 8'd60 && dut.u_sequencer.gear == 2'd1 && band_search_entry < 0,
+              "the held load takes the PRESET written last");
+
+        // Drop a held load with en low
+        start_held_load();
+        wait_cycles(20);
+        check(state_now() == STATE_BIAS_WAIT && dut.u_sequencer.preset_held, "the load is held in BIAS_WAIT");
+        @(negedge clk_ref);
+        en = 1'b0;
+        wait_cycles(EN_SYNC_CYCLES + 1);
+        check(state_now() == STATE_RESET && !dut.u_sequencer.preset_held, "en low returns to RESET and drops the load");
+        @(negedge clk_ref);
+        en = 1'b1;
+        start = cycle;
+        while ((state_now() == STATE_RESET || state_now() == STATE_BIAS_WAIT)
+               && cycle - start < BIAS_WAIT_RESET * BIAS_WAIT_UNIT + 100)
+            wait_cycles(1);
+        $display("    load dropped: state %0d entered %0d cycles after en rose again", state_now(), cycle - start);
+        check(state_now() == STATE_BAND_SEARCH && cycle - start == EN_SYNC_CYCLES + 1 + BIAS_WAIT_RESET * BIAS_WAIT_UNIT,
+              "en high again runs the whole BIAS_WAIT into BAND_SEARCH");
+        wait_cycles(2);
+        check(band == 6'd32 && fine == 8'd128 && acquire_entry < 0, "the band search starts at band 32, code 128");
         end_case();
 
         begin_case("searches land on the nearest band and within 12 LSB");
@@ -1075,7 +1162,9 @@ module gc_logic_tb;
         cold_start(target, 0.0);
         wait_cycles(4);
         check(state_now() == STATE_HOLD && cal_fail && !locked, "HOLD with cal_fail");
-        check(band == 6'd0 && fine == 8'd0, "held at band 0, code 0");
+        // Codes 0 and 1 lie 0.08 counts apart, under the count's resolution, and the search keeps
+        // the measured code nearest the target, so either may be held
+        check(band == 6'd0 && fine <= 8'd1, "held at band 0, code 0 or 1");
         end_case();
 
         begin_case("cal_fail clears on a preset and on en low");
@@ -1801,8 +1890,10 @@ module gc_logic_tb;
         fb_fixed = 1'b0;
         start_model(position_at(5, 50.0), 0.0);
         apply_preset(5, 50, 50.0, 1);
-        check(state_now() == STATE_ACQUIRE && dut.u_sequencer.gear == 2'd1,
-              "preset with en high skips BIAS_WAIT into gear Kp = 8");
+        check(state_now() == STATE_BIAS_WAIT, "a preset written as en rises is held in BIAS_WAIT");
+        wait_state(STATE_ACQUIRE, BIAS_WAIT_RESET * BIAS_WAIT_UNIT + 100);
+        check(state_now() == STATE_ACQUIRE && dut.u_sequencer.gear == 2'd1 && band == 6'd5 && band_search_entry < 0,
+              "the held preset starts gear Kp = 8 in band 5 when the wait ends, without a search");
         end_case();
 
         // Saturation with forced decisions

@@ -7,8 +7,8 @@ module reset_tb;
     localparam real T_REF_NS      = 16.0;
     localparam real FB_HALF_NS    = 0.42;
     localparam int  OUTPUT_BITS   = 59;
-    // Past the 8195 cycles to BAND_SEARCH at the reset bias_wait
-    localparam int  EN_LATE_CHECK = 8200;
+    // Past the 131 cycles to BAND_SEARCH at the reset bias_wait
+    localparam int  EN_LATE_CHECK = 136;
 
     // Registers sit at 0x00 to 0x14 and 0x18 is unmapped
     localparam int         ADDRESS_COUNT = 7;

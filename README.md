@@ -142,10 +142,10 @@ The APB block runs on `clk_ref`, the buffered reference that the phase detector 
 
 | Address | Name | Fields | Reset |
 |---|---|---|---|
-| 0x00 | CONTROL | [4:0] `ndiv`, 13 to 19; [11:8] `prop_w`, the tracking proportional weight in eighths of a fine LSB, 1 to 15; [13:12] `ki_track`, the tracking Ki of 1/32 LSB shifted down by 0 to 3; [23:16] `bias_wait`, the length of `BIAS_WAIT` in units of 64 reference cycles (1.024 µs), 1 to 255 | 0x00803113: N = 19, an eighth, 1/256 LSB, 128 units (131 µs) |
+| 0x00 | CONTROL | [4:0] `ndiv`, 13 to 19; [11:8] `prop_w`, the tracking proportional weight in eighths of a fine LSB, 1 to 15; [13:12] `ki_track`, the tracking Ki of 1/32 LSB shifted down by 0 to 3; [23:16] `bias_wait`, the length of `BIAS_WAIT` in units of 64 reference cycles (1.024 µs), 1 to 255 | 0x00023113: N = 19, an eighth, 1/256 LSB, 2 units (2.05 µs) |
 | 0x04 | PRESET | [5:0] band; [15:8] fine code; [18:16] gear, 0 to 3 for the acquisition gears Kp = 16 to 2 and 4 for the last tracking gear | band 32, code 128, gear 0 |
 | 0x08 | PRESET_INTEGRAL | [17:0] integral, 8 integer and 10 fraction bits of a fine LSB | 128.0 |
-| 0x0C | COMMAND | [0] `load`: write 1 to load the presets, which skips `BIAS_WAIT` and the searches | reads 0 |
+| 0x0C | COMMAND | [0] `load`: write 1 to load the presets, which skips the searches; a load during `BIAS_WAIT` is held until the wait ends | reads 0 |
 | 0x10 | STATUS | [0] `locked`; [1] `cal_fail`; [2] `range_limit`; [3] `refused`, write 1 to clear; [6:4] state; [13:8] band; [23:16] fine code | read only but for `refused` |
 | 0x14 | INTEGRAL | [17:0] the integral | read only |
 
