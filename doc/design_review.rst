@@ -286,7 +286,7 @@ The RC filter on the bias's output mirrors and the start-up wait that it needed 
    * - B1
      - A preset load skipped ``BIAS_WAIT``, so a relock from stored codes written right after ``en`` rose started with the DCO's reference current near zero. With a 12 µs filter it was still 56 to 81 % short 10 µs after ``en``.
      - high
-     - A one-shot from ``en`` closes an lvt switch across the filter resistor, so the 20 µA copy charges the 9 pF directly. The current is within 0.03 to 0.31 % of its final value 2 µs after ``en`` at every corner above. The logic holds a load that arrives in ``RESET`` or ``BIAS_WAIT`` until the wait ends, and the wait is 2 units of 64 cycles (2.05 µs) at reset.
+     - A one-shot from ``en`` closes an lvt switch across the filter resistor, so the 20 µA copy charges the 9 pF directly. The current is within 0.03 to 0.31 % of its final value 2 µs after ``en`` at every corner above. The logic holds a load that arrives in ``RESET`` or ``BIAS_WAIT`` until the wait ends, and the wait is 2 units of 64 cycles (2.05 µs) at reset. A ``bias_wait`` of 0 ends the wait at once, for a bias that has been running; the transistor loop decks set it, because their bias starts at its operating point.
      - The Icarus logic bench (a load held through the wait, and one dropped when ``en`` falls), the model's relock through the held load (row ``relock_time``), and row ``bias_starts``.
    * - B2
      - An ``en`` pulse shorter than a reference cycle, which the logic's synchroniser can miss, emptied part of the filter and left the current 20 to 33 % low for tens of microseconds while the logic stayed in lock.

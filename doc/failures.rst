@@ -90,12 +90,12 @@ Band overlap at the hot corners
    The fine DAC spans least where the ring runs hot: 5.6 % of the band at ss (105 °C) in the clean-clone CI run of 8b8f434 and 4.6 % at ff, 1.71 V and 105 °C in ``make crossings`` at 362f00f, against 8 to 17 % at the other corners. Adjacent bands therefore overlapped by only 0.261 of the fine range at ss and by 0.240 at ff hot, below the 0.25 that ``band_overlap`` asks. One attempt raised the bias's DAC reference to 1.2 diode units, 24 µA in place of 20 µA, which scales the DAC's cells, the proportional cells and the dump amplifier's bias alike. ``signoff sim`` runs of the tuning bench then read 0.374 at ss, 0.355 at ff hot and 0.644 at ss cold, and the LSB grew by 19 and 22 % at ss and ff hot. The dump amplifier's tail headroom fell by 11 to 16 mV at tt, ss and ff, to 134 mV at least, and at ss cold it read 123.7 mV with an offset of 2.79 mV (rows: at least 100 mV, within 3 mV); the bias read 0.395 mW at ff hot against 0.384 mW and started at both crossings. The loop's gains are set in LSB, so its steps grew by about a fifth in hertz. In the clean-clone CI run of c6ae341 the loop locked at tt and ff (DJ 7.2 and 15.4 ps, spur -67.5 and -57.8 dBc), but at ss the transistor window gave one decision through all 16 held cycles, a run of 16 against the 15 that the bench's lock rule allows, so ``locked`` read 0 there, although the logic's own ``locked`` held through the window and the settling run locked at cycle 227 and held. The window starts at the state that the model picks, and in the ss window of 8b8f434 the model ran about 17 ppm from the transistors (see "Model agreement at the chosen gains"); a start that far from the transistors' own lock point is the likely cause, which no run has shown yet. The reference is back at 20 µA, and the overlap at ff hot stays below 0.25 at that crossing and is listed under ``crossings``. A larger DAC needs the window's start taken from a model that agrees with the transistors in place, or a start that the transistor loop itself settles.
 
 Bias noise left out of the jitter estimate
-   The random-jitter estimate takes the ring stage's own devices and the reference, but not the noise common to all three stages, which reaches the footers through ``vctrl`` and the headers through ``vbp``. A ``.noise`` run of the extracted core with the bias block at tt (band 45, fine 128, 3cc5e0c, run by hand outside ``signoff``), with its output weighted by the frequency gains that 2 µA test currents gave in a transient (1.48 GHz/V on ``vctrl`` and -1.13 GHz/V on ``vbp``), put this path's one-sided frequency noise at 8.4·10⁵ Hz²/Hz at 100 kHz (L = -43.8 dBc/Hz) and 1.7·10⁵ Hz²/Hz at 1 MHz (-70.6 dBc/Hz). The beta multiplier's own devices give 95 % of it, its NMOS diode 56 % alone. That is far above the ring's own flicker, so the model's ``rj_ps`` is not yet a bound. In a trial netlist, an RC of about 30 kΩ and 11 pF between the bias core's gate and its output mirrors cut the noise by 12 dB at 4 MHz, leaving the output mirror and the core's own ``vctrl`` diode and ``vbp`` generator on top. The model bench now runs this estimate at each corner (``benches/ring_noise/biasnoise.py``) and fits the spectrum from 10 kHz to 30 MHz as a white part and a 1/f part, which the loop model adds to the ring's own noise (``bias_fm_white_hz2`` and ``bias_fm_flicker_100k_hz2``).
+   The random-jitter estimate takes the ring stage's own devices and the reference, but not the noise common to all three stages, which reaches the footers through ``vctrl`` and the headers through ``vbp``. A ``.noise`` run of the extracted core with the bias block at tt (band 45, fine 128, 3cc5e0c, run by hand outside ``signoff``), with its output weighted by the frequency gains that 2 µA test currents gave in a transient (1.48 GHz/V on ``vctrl`` and -1.13 GHz/V on ``vbp``), put this path's one-sided frequency noise at 8.4·10⁵ Hz²/Hz at 100 kHz (L = -43.8 dBc/Hz) and 1.7·10⁵ Hz²/Hz at 1 MHz (-70.6 dBc/Hz). The beta multiplier's own devices give 95 % of it, its NMOS diode 56 % alone. That is far above the ring's own flicker, so the model's ``rj_ps`` is not yet a bound. In a trial netlist, an RC of about 30 kΩ and 11 pF between the bias core's gate and its output mirrors cut the noise by 12 dB at 4 MHz, leaving the output mirror and the core's own ``vctrl`` diode and ``vbp`` generator on top. The model bench now runs this estimate at each corner (``benches/ring_noise/biasnoise.py``) and fits the spectrum from 1 kHz to 100 MHz as a white part and six first-order sources a decade apart, which the loop model adds to the ring's own noise (``bias_fm_white_hz2`` and ``bias_fm_decade_hz2``). A first fit of a white and a 1/f part missed the filtered spectrum by 6 to 12 dB; the decade fit is within 1.2 to 2.6 dB on the same spectra.
 
 Bias-path noise that holds the loop out of lock
    With the bias path's noise in, the model's noisy runs lost lock. Single-seed ``gcmodel noise`` runs on the tt parameters with the unfiltered figures scaled down showed what the loop can carry: it did not lock at 10 dB below them, read 21 ps of random jitter at 20 dB below and 4.0 ps at 30 dB below. The white part alone, at 20 dB below, gave 6.2 ps. So the common-mode noise must fall by about 25 dB in its 1/f part and 20 dB in its white part.
 
-   The bias now copies the beta multiplier's current into a degenerated diode (0.3 V across a 15 kΩ unit) and feeds the output mirrors, each unit with the same source resistor, through a low-pass RC near 12 kHz. Degeneration keeps the filter resistor's own noise small, because the mirrors turn gate noise into current about four times less than at gm/ID 10. The first version (385 kΩ and 30 pF) settled with a 12 µs time constant, so the start-up wait was made to count units of 64 reference cycles, 131 µs at reset. A review of that version found that a preset load right after ``en`` skipped the wait while the current was still near zero, so a relock from stored codes would have started on no bias, and that an ``en`` glitch shorter than a reference cycle, which the logic's synchroniser can miss, left the current about 20 % low for tens of microseconds. The filter is now 1.5 MΩ and 9 pF, and a one-shot from ``en`` closes an lvt switch across the resistor for 1.2 to 2.2 µs, so that the 20 µA copy charges the capacitor directly. The current is then within 0.03 to 0.31 % of its final value 2 µs after ``en`` at tt, ss and ff, cold and hot, and the rest settles through the resistor. A first switch of standard PMOS, and one with its well on vdd, left the capacitor 0.5 V short at ss cold because of their threshold. A low pulse on ``en`` now resets the one-shot faster than it empties the filter, so an 8 ns glitch, which takes 28 to 35 % off the current, leaves it within 1 % after 0.6 to 0.75 µs. With the output mirrors at L = 2 µm the carry kick at ss rose from 0.441 to 0.509 of a decision in the clean-clone CI run of 290ea44, over the 0.5 of ``carry_kick``, because their drains add capacitance to ``iref_dco`` and ``iref_dac``. At L = 1 µm a ``signoff sim`` run of the carry bench at ss read 0.469. The logic holds a preset load that arrives during the wait until the wait ends. These start-up figures come from transients of the bias with the bias bench's loads, run by hand at each corner. In ``signoff sim`` runs of the model bench outside CI, with the first version of the filter, the bias path read L = -53.5, -57.9 and -52.7 dBc/Hz at 100 kHz at tt, ss and ff, about 10 dB below the unfiltered -43.8 dBc/Hz at tt, and -83.2 dBc/Hz at 1 MHz at tt against -70.6. The loop still did not lock in the noisy runs.
+   The bias now copies the beta multiplier's current into a degenerated diode (0.3 V across a 15 kΩ unit) and feeds the output mirrors, each unit with the same source resistor, through a low-pass RC near 12 kHz. Degeneration keeps the filter resistor's own noise small, because the mirrors turn gate noise into current about four times less than at gm/ID 10. The first version (385 kΩ and 30 pF) settled with a 12 µs time constant, so the start-up wait was made to count units of 64 reference cycles, 131 µs at reset. A review of that version found that a preset load right after ``en`` skipped the wait while the current was still near zero, so a relock from stored codes would have started on no bias, and that an ``en`` glitch shorter than a reference cycle, which the logic's synchroniser can miss, left the current about 20 % low for tens of microseconds. The filter is now 1.5 MΩ and 9 pF, and a one-shot from ``en`` closes an lvt switch across the resistor for 1.2 to 2.2 µs, so that the 20 µA copy charges the capacitor directly. The current is then within 0.03 to 0.31 % of its final value 2 µs after ``en`` at tt, ss and ff, cold and hot, and the rest settles through the resistor. A first switch of standard PMOS, and one with its well on vdd, left the capacitor 0.5 V short at ss cold because of their threshold. A low pulse on ``en`` now resets the one-shot faster than it empties the filter, so an 8 ns glitch, which takes 28 to 35 % off the current, leaves it within 1 % after 0.6 to 0.75 µs. With the output mirrors at L = 2 µm the carry kick at ss rose from 0.441 to 0.509 of a decision in the clean-clone CI run of 290ea44, over the 0.5 of ``carry_kick``, because their drains add capacitance to ``iref_dco`` and ``iref_dac``. At L = 1 µm a ``signoff sim`` run of the carry bench at ss read 0.469. The logic holds a preset load that arrives during the wait until the wait ends, and a ``bias_wait`` of 0, which the transistor loop decks set because their bias starts at its operating point, ends the wait at once. These start-up figures come from transients of the bias with the bias bench's loads, run by hand at each corner. In ``signoff sim`` runs of the model bench outside CI, with the first version of the filter, the bias path read L = -53.5, -57.9 and -52.7 dBc/Hz at 100 kHz at tt, ss and ff, about 10 dB below the unfiltered -43.8 dBc/Hz at tt, and -83.2 dBc/Hz at 1 MHz at tt against -70.6. The loop still did not lock in the noisy runs.
 
    The core's own reference devices are now on top: the ``vctrl`` diode (XDIODE, 5 µm² of gate) and the ``vbp`` generator (XPBN, 2.5 µm²) give 53 to 60 % of the noise integrated over 1 kHz to 100 MHz. In a ``.noise`` trial at tt, run by hand on the extracted netlist with both devices at 16 and at 64 times their gate area (W and L each four and eight times), the noise at 100 kHz fell from 6.5·10⁴ to 1.3·10⁴ and 9.2·10³ Hz²/Hz. The filtered bias then leads below 30 kHz. That resize changes the drawn core and is not made yet.
 

@@ -82,7 +82,7 @@ module gc_registers (
     always_comb begin
         case (paddr)
             ADDR_CONTROL:
-                refuse = write_ndiv < NDIV_MIN || write_ndiv > NDIV_MAX || write_bias_wait == 8'd0
+                refuse = write_ndiv < NDIV_MIN || write_ndiv > NDIV_MAX
                          || write_prop_w == 4'd0;
             ADDR_PRESET:
                 refuse = write_band > BAND_MAX || write_gear > GEAR_MAX;

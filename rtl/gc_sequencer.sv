@@ -107,7 +107,9 @@ module gc_sequencer (
     // registers keep their values after a load, so a held load takes what
     // they hold when the wait ends, including a PRESET write made meanwhile.
     assign waiting     = state == RESET || state == BIAS_WAIT;
-    assign wait_done   = state == BIAS_WAIT && wait_prescale == UNIT_LAST && wait_count + 8'd1 >= bias_wait;
+    // A bias_wait of 0 ends the wait at once, for a bias that has been running
+    assign wait_done   = state == BIAS_WAIT
+                         && (bias_wait == 8'd0 || (wait_prescale == UNIT_LAST && wait_count + 8'd1 >= bias_wait));
     assign preset_take = en && (waiting ? wait_done && (preset_held || preset_load) : preset_load);
 
     // The search reports on its own codes from the cycle after its start

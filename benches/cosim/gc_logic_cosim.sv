@@ -103,8 +103,9 @@ module gc_logic_cosim (
     // A write may start when the bus is idle or a write is in its access phase
     assign boundary = !psel || penable;
 
-    // Read CONTROL out of reset and write it back with the pins' ndiv, so that
-    // the gains and bias_wait keep their reset values. Then write PRESET,
+    // Read CONTROL out of reset and write it back with the pins' ndiv and a
+    // bias_wait of 0, so that the gains keep their reset values and a load is
+    // not held, because the decks start the bias at its operating point. Then write PRESET,
     // PRESET_INTEGRAL and COMMAND.load each time preset_load is seen high. A
     // pin that falls part way through drops the rest of the sequence.
     always_ff @(posedge clk_ref or negedge rst_sync_n) begin
@@ -131,7 +132,7 @@ module gc_logic_cosim (
                     psel   <= 1'b1;
                     pwrite <= 1'b1;
                     paddr  <= ADDR_CONTROL;
-                    pwdata <= {prdata[31:5], ndiv};
+                    pwdata <= {prdata[31:24], 8'd0, prdata[15:5], ndiv};
                     next   <= NEXT_PRESET;
                 end
                 NEXT_PRESET: begin

@@ -42,7 +42,7 @@ Preset preset_for(const Parameters& parameters, int ndiv) {
 }
 
 std::unique_ptr<Loop> start_loop(const Parameters& parameters, const LogicFactory& factory, std::uint64_t seed,
-                                 bool noise, int ndiv, const Gains& gains) {
+                                 bool noise, int ndiv, const Gains& gains, int bias_wait) {
   auto loop = std::make_unique<Loop>(parameters, factory(), seed);
   loop->set_noise(noise);
   loop->set_reset(true);
@@ -50,7 +50,7 @@ std::unique_ptr<Loop> start_loop(const Parameters& parameters, const LogicFactor
   loop->set_reset(false);
   loop->run(kSynchroniserCycles);
   require_write(*loop, registers::kControl,
-                registers::control(ndiv, gains.prop_w, registers::kBiasWaitReset, gains.ki_track), "CONTROL");
+                registers::control(ndiv, gains.prop_w, bias_wait, gains.ki_track), "CONTROL");
   return loop;
 }
 
@@ -253,8 +253,9 @@ HoldResult hold_run(const Parameters& parameters, const LogicFactory& factory, l
 }
 
 std::vector<Cycle> step_run(const Parameters& parameters, const LogicFactory& factory, const StepSettings& settings) {
-  auto loop = start_loop(parameters, factory, 1, false, parameters.ndiv, settings.gains);
-  load_preset_after_wait(*loop, settings.preset, settings.gear);
+  // Skip the start-up wait as the transistor loop decks do, whose bias starts at its operating point
+  auto loop = start_loop(parameters, factory, 1, false, parameters.ndiv, settings.gains, 0);
+  load_preset(*loop, settings.preset, settings.gear);
 
   // Let the codes come out on the edge after the load, so that cycle 0 is the first decision. The given
   // decisions start at the load's edge, whose decision sets the proportional cell through cycle 0.

@@ -45,9 +45,10 @@ struct Preset {
 // The band whose code 128 lies nearest N f_ref, and the code that reaches N f_ref in it
 Preset preset_for(const Parameters& parameters, int ndiv);
 
-// A loop out of reset with CONTROL written (ndiv, the gains at reset, bias_wait 2), en still low
+// A loop out of reset with CONTROL written (ndiv, the gains, bias_wait, 2 units at reset), en still low
 std::unique_ptr<Loop> start_loop(const Parameters& parameters, const LogicFactory& factory, std::uint64_t seed,
-                                 bool noise, int ndiv, const Gains& gains = {});
+                                 bool noise, int ndiv, const Gains& gains = {},
+                                 int bias_wait = registers::kBiasWaitReset);
 
 // Write PRESET, PRESET_INTEGRAL and COMMAND.load with en high; returns the cycle whose edge loaded them.
 // Right after en rises the logic holds the load until BIAS_WAIT ends.

@@ -827,7 +827,6 @@ void refused_case(const Parameters& parameters, const LogicFactory& factory, std
   const Write refused[] = {
       {"N 12", registers::kControl, registers::control(12)},
       {"N 20", registers::kControl, registers::control(20)},
-      {"bias_wait 0", registers::kControl, registers::control(parameters.ndiv, registers::kPropWeightReset, 0)},
       {"prop_w 0", registers::kControl, registers::control(parameters.ndiv, 0)},
       {"band 64", registers::kPreset, registers::preset(64, 128, 0)},
       {"gear 5", registers::kPreset, registers::preset(40, 128, 5)},
@@ -845,6 +844,9 @@ void refused_case(const Parameters& parameters, const LogicFactory& factory, std
                 "a refused write changed a register");
 
   // Accept the edge values
+  checks.expect(loop.write(registers::kControl, registers::control(parameters.ndiv, registers::kPropWeightReset, 0)),
+                "CONTROL refused bias_wait 0");
+  checks.expect(loop.write(registers::kControl, control), "CONTROL refused its earlier value");
   checks.expect(loop.write(registers::kPreset, registers::preset(kBandTop, 255, kGearTrack)),
                 "PRESET refused band 63, code 255, gear 4");
   checks.expect(loop.write(registers::kPresetIntegral, (1u << 18) - 1), "PRESET_INTEGRAL refused 2^18 - 1");

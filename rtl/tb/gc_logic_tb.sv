@@ -894,7 +894,6 @@ module gc_logic_tb;
         apb_read(ADDR_STATUS, value);
         check(value[3] == 1'b0, "STATUS.refused clears on a write of 1");
         write_expect(ADDR_COMMAND, 32'd0, 1'b0, "COMMAND without load, en low");
-        write_expect(ADDR_CONTROL, control_word(19, 8, 0, 0), 1'b1, "CONTROL with bias_wait 0");
         write_expect(ADDR_CONTROL, control_word(19, 0, 0, BIAS_WAIT_RESET), 1'b1, "CONTROL with prop_w 0");
         write_expect(ADDR_CONTROL, control_word(19, 0, 3, BIAS_WAIT_RESET), 1'b1, "CONTROL with prop_w 0 and ki_track 3");
         write_expect(ADDR_PRESET, preset_word(64, 10, 0), 1'b1, "PRESET with band 64");
@@ -911,6 +910,9 @@ module gc_logic_tb;
         write_expect(ADDR_CONTROL, control_word(13, 1, 3, 1), 1'b0, "CONTROL with ndiv 13, prop_w 1, ki_track 3, bias_wait 1");
         apb_read(ADDR_CONTROL, value);
         check(value == control_word(13, 1, 3, 1), "CONTROL takes ndiv 13, prop_w 1, ki_track 3, bias_wait 1");
+        write_expect(ADDR_CONTROL, control_word(13, 1, 3, 0), 1'b0, "CONTROL with bias_wait 0");
+        apb_read(ADDR_CONTROL, value);
+        check(value == control_word(13, 1, 3, 0), "CONTROL takes bias_wait 0");
         write_expect(ADDR_CONTROL, control_word(19, 15, 2, 255), 1'b0, "CONTROL with ndiv 19, prop_w 15, ki_track 2, bias_wait 255");
         apb_read(ADDR_CONTROL, value);
         check(value == control_word(19, 15, 2, 255), "CONTROL takes ndiv 19, prop_w 15, ki_track 2, bias_wait 255");
@@ -962,10 +964,12 @@ module gc_logic_tb;
         log_events = 1'b0;
         end_case();
 
-        begin_case("BIAS_WAIT lasts bias_wait units of 64 cycles");
-        for (int trial = 0; trial < 3; trial++) begin
+        begin_case("BIAS_WAIT lasts bias_wait units of 64 cycles, and one cycle at bias_wait 0");
+        for (int trial = 0; trial < 4; trial++) begin
             int units;
-            units = (trial == 2) ? 255 : 1;
+            int expected;
+            units = (trial == 2) ? 255 : (trial == 3) ? 0 : 1;
+            expected = (units == 0) ? EN_SYNC_CYCLES + 2 : EN_SYNC_CYCLES + 1 + units * BIAS_WAIT_UNIT;
             reset_dut();
             clear_events();
             start_model_now(target, 0.0);
@@ -992,8 +996,8 @@ module gc_logic_tb;
                          units, cycle - start);
             else
                 $display("    bias_wait %0d: BAND_SEARCH entered %0d cycles after en", units, cycle - start);
-            check(cycle - start == EN_SYNC_CYCLES + 1 + units * BIAS_WAIT_UNIT,
-                  $sformatf("en synchroniser, RESET for one cycle, then %0d cycles of BIAS_WAIT", units * BIAS_WAIT_UNIT));
+            check(cycle - start == expected,
+                  $sformatf("en synchroniser, RESET for one cycle, then %0d cycles of BIAS_WAIT", expected - EN_SYNC_CYCLES - 1));
         end
         end_case();
 
@@ -1834,7 +1838,7 @@ module gc_logic_tb;
             case (attempt)
                 0: write_expect(ADDR_CONTROL, control_word(12, 8, 0, BIAS_WAIT_RESET), 1'b1, "CONTROL with ndiv 12");
                 1: write_expect(ADDR_CONTROL, control_word(20, 8, 0, BIAS_WAIT_RESET), 1'b1, "CONTROL with ndiv 20");
-                2: write_expect(ADDR_CONTROL, control_word(13, 8, 0, 0), 1'b1, "CONTROL with ndiv 13 and bias_wait 0");
+                2: write_expect(ADDR_CONTROL, control_word(21, 8, 0, BIAS_WAIT_RESET), 1'b1, "CONTROL with ndiv 21");
                 3: write_expect(ADDR_CONTROL, control_word(13, 0, 2, BIAS_WAIT_RESET), 1'b1, "CONTROL with ndiv 13 and prop_w 0");
                 4: write_expect(ADDR_PRESET, preset_word(64, 10, 0), 1'b1, "PRESET with band 64");
                 5: write_expect(ADDR_PRESET, preset_word(10, 10, 5), 1'b1, "PRESET with gear 5");

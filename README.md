@@ -79,7 +79,7 @@ The loop bench's `locked` is 1 when the settling run holds lock and the transist
 
 Both runs use the same model parameter file. The loop bench measures every parameter at the corner: the oscillator table (anchored at the two codes that bracket the target in the loop deck itself, with the reference running), the four proportional cells and their lag, the carry kick, the divider's delay and duty, and the detector's offset. `agreement_pct` is the largest of three errors of the model against the transistors: the slope of the recovery from the step and the cycle at which three quarters of it is recovered, each taken about the loop's own phase in the cycle before the step, with the model given the transistor loop's own decisions up to the step; and the `fb` phase peak to peak over the held cycles, with the model running free from the same start.
 
-The model bench (`model`) measures the same blocks, adds the ring's noise estimate and the bias path's, and prints the model's relock time over 64 start phases at N = 13, the corner's N and N = 19, its cold start through band and fine search, and its random jitter from 10 kHz to 30 MHz and bandwidth from a noisy run. The bias path's estimate is a `.noise` run of the DCO core with the bias block, whose output is the frequency through the gains that 2 µA test currents into `vctrl` and out of `vbp` give in one transient. Its spectrum from 10 kHz to 30 MHz is fitted as a white and a 1/f part, which the model adds to the ring's own frequency noise. The full transistor run is the make target `make loop-full`. It runs the whole top level on transistors, with the extracted DCO core, from its own preset codes in gear Kp = 2 LSB with `fb` 300 ps from the detector's balance point, until the logic's `locked` has held 64 reference cycles (it must rise within 400), and reads its figures over those 64 cycles. The run is noiseless, so its jitter is deterministic. Its results, from `signoff sim benches/characterisation.toml loop_full` runs of commit 70e52fb at each corner:
+The model bench (`model`) measures the same blocks, adds the ring's noise estimate and the bias path's, and prints the model's relock time over 64 start phases at N = 13, the corner's N and N = 19, its cold start through band and fine search, and its random jitter from 10 kHz to 30 MHz and bandwidth from a noisy run. The bias path's estimate is a `.noise` run of the DCO core with the bias block, whose output is the frequency through the gains that 2 µA test currents into `vctrl` and out of `vbp` give in one transient. Its spectrum from 1 kHz to 100 MHz is fitted, by non-negative least squares, as a white part and six first-order sources with corners a decade apart, which the model adds to the ring's own frequency-noise sources at the same corners. The full transistor run is the make target `make loop-full`. It runs the whole top level on transistors, with the extracted DCO core, from its own preset codes in gear Kp = 2 LSB with `fb` 300 ps from the detector's balance point, until the logic's `locked` has held 64 reference cycles (it must rise within 400), and reads its figures over those 64 cycles. The run is noiseless, so its jitter is deterministic. Its results, from `signoff sim benches/characterisation.toml loop_full` runs of commit 70e52fb at each corner:
 
 | Full transistor run | tt | ss | ff |
 |---|---|---|---|
@@ -142,14 +142,14 @@ The APB block runs on `clk_ref`, the buffered reference that the phase detector 
 
 | Address | Name | Fields | Reset |
 |---|---|---|---|
-| 0x00 | CONTROL | [4:0] `ndiv`, 13 to 19; [11:8] `prop_w`, the tracking proportional weight in eighths of a fine LSB, 1 to 15; [13:12] `ki_track`, the tracking Ki of 1/32 LSB shifted down by 0 to 3; [23:16] `bias_wait`, the length of `BIAS_WAIT` in units of 64 reference cycles (1.024 µs), 1 to 255 | 0x00023113: N = 19, an eighth, 1/256 LSB, 2 units (2.05 µs) |
+| 0x00 | CONTROL | [4:0] `ndiv`, 13 to 19; [11:8] `prop_w`, the tracking proportional weight in eighths of a fine LSB, 1 to 15; [13:12] `ki_track`, the tracking Ki of 1/32 LSB shifted down by 0 to 3; [23:16] `bias_wait`, the length of `BIAS_WAIT` in units of 64 reference cycles (1.024 µs), 0 to 255; 0 ends the wait at once, for a bias that has been running | 0x00023113: N = 19, an eighth, 1/256 LSB, 2 units (2.05 µs) |
 | 0x04 | PRESET | [5:0] band; [15:8] fine code; [18:16] gear, 0 to 3 for the acquisition gears Kp = 16 to 2 and 4 for the last tracking gear | band 32, code 128, gear 0 |
 | 0x08 | PRESET_INTEGRAL | [17:0] integral, 8 integer and 10 fraction bits of a fine LSB | 128.0 |
 | 0x0C | COMMAND | [0] `load`: write 1 to load the presets, which skips the searches; a load during `BIAS_WAIT` is held until the wait ends | reads 0 |
 | 0x10 | STATUS | [0] `locked`; [1] `cal_fail`; [2] `range_limit`; [3] `refused`, write 1 to clear; [6:4] state; [13:8] band; [23:16] fine code | read only but for `refused` |
 | 0x14 | INTEGRAL | [17:0] the integral | read only |
 
-A write whose field is out of range is refused whole: an `ndiv` outside 13 to 19, a `prop_w` or `bias_wait` of 0, a band above 63, a gear above 4, bits above 17 of PRESET_INTEGRAL, or a `load` while `en` is low. The register keeps its value, `pslverr` is high in the access cycle, and STATUS.`refused` is set until it is cleared. A new `ndiv` restarts the band search. Gains written in lock keep `locked` high: a larger weight or Ki takes effect at once, and a smaller one through the tracking gears.
+A write whose field is out of range is refused whole: an `ndiv` outside 13 to 19, a `prop_w` of 0, a band above 63, a gear above 4, bits above 17 of PRESET_INTEGRAL, or a `load` while `en` is low. The register keeps its value, `pslverr` is high in the access cycle, and STATUS.`refused` is set until it is cleared. A new `ndiv` restarts the band search. Gains written in lock keep `locked` high: a larger weight or Ki takes effect at once, and a smaller one through the tracking gears.
 
 ### The logic
 
