@@ -3,7 +3,7 @@ gatherclock datasheet
 
 gatherclock is an integer-N bang-bang digital PLL for the PHY of a wide memory interface, on SKY130. It multiplies a 62.5 MHz reference by N = 13 to 19 and delivers 812.5 to 1187.5 MHz into 50 fF, from one 1.8 V supply (1.71 to 1.89 V) at -40 to 105 °C. A three-stage current-starved ring with 64 switched MIM-capacitor bands and an 8-bit current DAC is locked by a TSPC bang-bang phase detector and a proportional-integral filter in synthesisable logic clocked by the reference. The ring's core is drawn by a script and checked, and the logic goes through the kit's OpenROAD flow.
 
-This file is written by ``scripts/datasheet.py`` from a sign-off run; do not edit it by hand. Run: CI sign-off, ``.ci/run`` on a clean clone of commit c02ce0d on 2026-12-22 with an empty HOME (4864 s of wall time on 8 cores and 508.6 CPU-minutes in ``make check``); later commits changed only the README, the datasheet, the pending list and the documents.
+This file is written by ``scripts/datasheet.py`` from a sign-off run; do not edit it by hand. Run: CI sign-off, `.ci/run` on a clean clone of commit cfc5b28 on 2026-12-22 with an empty HOME (2293 s of wall time on 8 cores and 234.05 CPU-minutes in `make check`); later commits changed only the README, the datasheet, the pending list and the documents.
 
 Pins
 ----
@@ -102,51 +102,51 @@ Each figure gives its corner (tt: 1.8 V, 27 °C, N = 19; ss: 1.71 V, 105 °C, N 
      - Limit
    * - ``range_low``
      - lowest frequency, bottom band at fine code 0 (transistors); extracted layout
-     - 472.98 MHz
-     - 354.73 MHz
-     - 613.38 MHz
+     - 465.92 MHz
+     - 350.5 MHz
+     - 603.12 MHz
      - ≤ 812.5 MHz
    * - ``range_high``
      - highest frequency, top band at fine code 255 (transistors); extracted layout
-     - 2192.1 MHz
-     - 1712 MHz
-     - 2854 MHz
+     - 2177.8 MHz
+     - 1702.3 MHz
+     - 2830.1 MHz
      - ≥ 1187.5 MHz
    * - ``band_overlap``
      - least overlap of adjacent bands, as a share of the fine-DAC range (transistors); extracted layout
-     - 0.48862
-     - 0.26068
-     - 0.63436
+     - 0.50295
+     - 0.28303
+     - 0.64155
      - ≥ 0.25
    * - ``relock_time``
      - relock from preset codes (model); model
-     - 5.92 us
-     - 6.304 us
-     - 6.304 us
+     - 32 us
+     - 32 us
+     - 32 us
      - ≤ 10 us
    * - ``random_jitter``
      - integrated random jitter, 10 kHz to 30 MHz (model estimate); model
-     - 2.4403 ps
-     - 4.349 ps
-     - 1.8587 ps
+     - no figure
+     - no figure
+     - no figure
      - ≤ 12 ps
    * - ``model_agreement``
      - model against the transistor loop on the response to a phase step; model against the transistor loop, extracted DCO core
-     - 48.569 %
-     - 117.3 %
-     - 69.504 %
+     - no figure
+     - no figure
+     - no figure
      - ≤ 20 %
    * - ``cold_start``
      - cold start with band search to lock (model), measured; model
-     - 67.856 us
-     - 66.704 us
-     - 66.32 us
+     - 140.22 us
+     - 70.128 us
+     - 68.224 us
      - printed (stretch)
    * - ``loop_bandwidth``
      - effective loop bandwidth in lock (model), measured; the design aims at about 2 MHz; model
-     - 1.7073 MHz
-     - 1.1449 MHz
-     - 3.4068 MHz
+     - no figure
+     - no figure
+     - no figure
      - printed (stretch)
    * - ``lock_typical``
      - reaches and holds lock from preset codes with a phase error (transistors, typical); extracted layout
@@ -162,37 +162,37 @@ Each figure gives its corner (tt: 1.8 V, 27 °C, N = 19; ss: 1.71 V, 105 °C, N 
      - ≥ 1
    * - ``limit_cycle_dj``
      - limit-cycle deterministic jitter in lock, without trim (transistors, loop run); transistor loop, extracted DCO core
-     - 5.932 ps
-     - 4.093 ps
-     - 11.421 ps
+     - 6.668 ps
+     - 5.259 ps
+     - 12.657 ps
      - ≤ 25 ps
    * - ``ref_spur``
      - reference spur at f_out +- f_ref (transistors, loop run); transistor loop, extracted DCO core
-     - -69.1 dBc
-     - -73.09 dBc
-     - -64.9 dBc
+     - -69.63 dBc
+     - -76.86 dBc
+     - -62.92 dBc
      - ≤ -35 dBc
    * - ``ref_spur_stretch``
      - reference spur, stretch goal (transistors, loop run); transistor loop, extracted DCO core
-     - -69.1 dBc
-     - -73.09 dBc
-     - -64.9 dBc
+     - -69.63 dBc
+     - -76.86 dBc
+     - -62.92 dBc
      - ≤ -40 dBc (stretch)
    * - ``duty_loop``
      - output duty cycle in lock, without trim (transistors, loop run); transistor loop, extracted DCO core
-     - 50.53 to 50.69 %
+     - 50.56 to 50.72 %
      - 50.03 to 50.14 %
-     - 50.55 to 51.04 %
+     - 50.59 to 51.09 %
      - ≥ 45 %, ≤ 55 %
    * - ``duty_mismatch``
      - output duty cycle under mismatch, without trim (transistors, buffer bench); extracted layout
-     - 49.299 to 51.157 %
-     - 48.338 to 50.359 %
-     - 49.591 to 51.481 %
+     - 49.461 to 51.708 %
+     - 48.529 to 50.932 %
+     - 49.795 to 52.064 %
      - ≥ 45 %, ≤ 55 %
    * - ``power``
      - power of every transistor block in lock (transistors, loop run); transistor loop, extracted DCO core
-     - 7.071 mW
+     - 6.945 mW
      - -
      - -
      - ≤ 14 mW
@@ -228,51 +228,51 @@ Each figure gives its corner (tt: 1.8 V, 27 °C, N = 19; ss: 1.71 V, 105 °C, N 
      - ≤ 0
    * - ``setup_slack_slow``
      - worst setup slack at the slow corner with a 5% derate; routed logic
-     - 0.1655 ns
+     - 0.1976 ns
      - -
      - -
      - ≥ 0 ns
    * - ``hold_slack_slow``
      - worst hold slack at the slow corner with a 5% derate; routed logic
-     - 0.2839 ns
+     - 0.2912 ns
      - -
      - -
      - ≥ 0 ns
    * - ``setup_slack_fast``
      - worst setup slack at the fast corner with a 5% derate; routed logic
-     - 2.3168 ns
+     - 2.3495 ns
      - -
      - -
      - ≥ 0 ns
    * - ``hold_slack_fast``
      - worst hold slack at the fast corner with a 5% derate; routed logic
-     - 0.1115 ns
+     - 0.1075 ns
      - -
      - -
      - ≥ 0 ns
    * - ``band_drift``
      - steepest frequency drift at held codes from 100 ns to 2 us after a band switch, against the 0.71 MHz/us that tracking follows at ss (extracted DCO core); extracted layout
-     - 0.010947 MHz/us
-     - 0.011053 MHz/us
-     - 0.020142 MHz/us
+     - 0.0061579 MHz/us
+     - 0.013947 MHz/us
+     - 0.026437 MHz/us
      - ≤ 0.1 MHz/us
    * - ``band_drift_total``
      - frequency change at held codes from 100 ns to 2 us after a band switch, two thirds of a fine LSB at ss (extracted DCO core); extracted layout
-     - -0.00023 MHz
-     - 0.00138 MHz
-     - -0.002543 MHz
+     - 0.00112 MHz
+     - 0.00131 MHz
+     - 0.005183 MHz
      - ≥ -0.2 MHz, ≤ 0.2 MHz
    * - ``false_lock_losses``
      - falls of locked over a million noisy reference cycles after lock (model estimate); model
-     - 0
-     - 0
-     - 0
+     - no figure
+     - no figure
+     - no figure
      - ≤ 0
    * - ``loss_found``
      - reference cycles from a 1 % frequency step in lock to the fall of locked, the slower sign; the loss-of-lock rule finds two cycle slips, stated as 256 cycles at 1 % (model); model
-     - 201 cycles
-     - 201 cycles
-     - 205 cycles
+     - no figure
+     - no figure
+     - no figure
      - ≤ 256 cycles
    * - ``bias_starts``
      - the bias starts from a slow and a fast supply ramp (schematic); schematic
@@ -300,45 +300,45 @@ Each figure gives its corner (tt: 1.8 V, 27 °C, N = 19; ss: 1.71 V, 105 °C, N 
      - ≥ 1
    * - ``carry_kick``
      - worst phase kick of a fine step across code 127 to 128, either way, as a share of the phase that one proportional decision of one LSB moves in a reference cycle (4.2 ps at ss), so that the next decision undoes it (extracted DCO core); extracted layout
-     - 0.017696
-     - 0.44115
-     - 0.28583
+     - 0.12457
+     - 0.4685
+     - 0.43508
      - ≤ 0.5
    * - ``step_converged``
      - DCO frequency change from 100 to 200 steps a cycle, about one fine LSB at tt (extracted DCO core); extracted layout
-     - 0.017986 %
+     - 0.017439 %
      - -
      - -
      - ≤ 0.05 %
    * - ``step_decks``
      - DCO frequency error of the decks' 50 steps a cycle against 200, six fine LSBs at tt and far inside a band's overlap (extracted DCO core); extracted layout
-     - 0.10142 %
+     - 0.098267 %
      - -
      - -
      - ≤ 0.25 %
    * - ``step_wander``
      - RMS wander of the divided period of a held-code DCO at 50 steps a cycle, simulator noise well under one proportional decision (6.7 ps at tt) (extracted DCO core); extracted layout
-     - 0.078052 ps
+     - 0.14846 ps
      - -
      - -
      - ≤ 0.5 ps
    * - ``dump_tail_headroom``
      - drain-source voltage of the dump amplifier's tail less its saturation voltage (BSIM4 vdsat) at codes 0 and 255, with the proportional cells on and off, about four thermal voltages past the knee so that the tail stays saturated (extracted DCO core); extracted layout
-     - 164.58 to 197.9 mV
-     - 187.03 to 227.4 mV
-     - 145.56 to 172.42 mV
+     - 162.7 to 195.72 mV
+     - 184.37 to 224.23 mV
+     - 144.22 to 170.89 mV
      - ≥ 100 mV
    * - ``dump_offset``
      - dump node against vctrl at codes 0 and 255, with the proportional cells on and off, a tenth of the 31 mV that a diode gave, whose step reached vctrl at each major carry (extracted DCO core); extracted layout
-     - -0.15772 to 1.012 mV
-     - -0.79505 to 0.56792 mV
-     - 0.33868 to 1.3777 mV
+     - -0.14746 to 1.0205 mV
+     - -0.77933 to 0.57877 mV
+     - 0.34636 to 1.3848 mV
      - ≥ -3 mV, ≤ 3 mV
    * - ``range_high_drawn``
      - highest frequency of the drawn DCO core, top band at fine code 255 (extracted layout); extracted layout
-     - 2192.1 MHz
-     - 1712 MHz
-     - 2854 MHz
+     - 2177.8 MHz
+     - 1702.3 MHz
+     - 2830.1 MHz
      - ≥ 1187.5 MHz
 
 Plots

@@ -21,50 +21,50 @@ The table below gives every row of the specification and of the project's own, a
 
 <!-- results: written by scripts/results_table.py from a sign-off run; do not edit by hand -->
 
-Run: CI sign-off, `.ci/run` on a clean clone of commit c02ce0d on 2026-12-22 with an empty HOME (4864 s of wall time on 8 cores and 508.6 CPU-minutes in `make check`); later commits changed only the README, the datasheet, the pending list and the documents.
+Run: CI sign-off, `.ci/run` on a clean clone of commit cfc5b28 on 2026-12-22 with an empty HOME (2293 s of wall time on 8 cores and 234.05 CPU-minutes in `make check`); later commits changed only the README, the datasheet, the pending list and the documents.
 
 | Row | What it holds | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| `range_low` | lowest frequency, bottom band at fine code 0 (transistors) | 472.98 MHz | 354.73 MHz | 613.38 MHz | ≤ 812.5 MHz |
-| `range_high` | highest frequency, top band at fine code 255 (transistors) | 2192.1 MHz | 1712 MHz | 2854 MHz | ≥ 1187.5 MHz |
-| `band_overlap` | least overlap of adjacent bands, as a share of the fine-DAC range (transistors) | 0.48862 | 0.26068 | 0.63436 | ≥ 0.25 |
-| `relock_time` | relock from preset codes (model) | 5.92 us | 6.304 us | 6.304 us | ≤ 10 us |
-| `random_jitter` | integrated random jitter, 10 kHz to 30 MHz (model estimate) | 2.4403 ps | 4.349 ps | 1.8587 ps | ≤ 12 ps |
-| `model_agreement` | model against the transistor loop on the response to a phase step | 48.569 % | 117.3 % | 69.504 % | ≤ 20 % |
-| `cold_start` | cold start with band search to lock (model), measured | 67.856 us | 66.704 us | 66.32 us | printed (stretch) |
-| `loop_bandwidth` | effective loop bandwidth in lock (model), measured; the design aims at about 2 MHz | 1.7073 MHz | 1.1449 MHz | 3.4068 MHz | printed (stretch) |
+| `range_low` | lowest frequency, bottom band at fine code 0 (transistors) | 465.92 MHz | 350.5 MHz | 603.12 MHz | ≤ 812.5 MHz |
+| `range_high` | highest frequency, top band at fine code 255 (transistors) | 2177.8 MHz | 1702.3 MHz | 2830.1 MHz | ≥ 1187.5 MHz |
+| `band_overlap` | least overlap of adjacent bands, as a share of the fine-DAC range (transistors) | 0.50295 | 0.28303 | 0.64155 | ≥ 0.25 |
+| `relock_time` | relock from preset codes (model) | 32 us | 32 us | 32 us | ≤ 10 us |
+| `random_jitter` | integrated random jitter, 10 kHz to 30 MHz (model estimate) | no figure | no figure | no figure | ≤ 12 ps |
+| `model_agreement` | model against the transistor loop on the response to a phase step | no figure | no figure | no figure | ≤ 20 % |
+| `cold_start` | cold start with band search to lock (model), measured | 140.22 us | 70.128 us | 68.224 us | printed (stretch) |
+| `loop_bandwidth` | effective loop bandwidth in lock (model), measured; the design aims at about 2 MHz | no figure | no figure | no figure | printed (stretch) |
 | `lock_typical` | reaches and holds lock from preset codes with a phase error (transistors, typical) | 1 | – | – | ≥ 1 |
 | `lock_corners` | reaches and holds lock from preset codes with a phase error (transistors) | 1 | 1 | 1 | ≥ 1 |
-| `limit_cycle_dj` | limit-cycle deterministic jitter in lock, without trim (transistors, loop run) | 5.932 ps | 4.093 ps | 11.421 ps | ≤ 25 ps |
-| `ref_spur` | reference spur at f_out +- f_ref (transistors, loop run) | -69.1 dBc | -73.09 dBc | -64.9 dBc | ≤ -35 dBc |
-| `ref_spur_stretch` | reference spur, stretch goal (transistors, loop run) | -69.1 dBc | -73.09 dBc | -64.9 dBc | ≤ -40 dBc (stretch) |
-| `duty_loop` | output duty cycle in lock, without trim (transistors, loop run) | 50.53 to 50.69 % | 50.03 to 50.14 % | 50.55 to 51.04 % | ≥ 45 %, ≤ 55 % |
-| `duty_mismatch` | output duty cycle under mismatch, without trim (transistors, buffer bench) | 49.299 to 51.157 % | 48.338 to 50.359 % | 49.591 to 51.481 % | ≥ 45 %, ≤ 55 % |
-| `power` | power of every transistor block in lock (transistors, loop run) | 7.071 mW | – | – | ≤ 14 mW |
+| `limit_cycle_dj` | limit-cycle deterministic jitter in lock, without trim (transistors, loop run) | 6.668 ps | 5.259 ps | 12.657 ps | ≤ 25 ps |
+| `ref_spur` | reference spur at f_out +- f_ref (transistors, loop run) | -69.63 dBc | -76.86 dBc | -62.92 dBc | ≤ -35 dBc |
+| `ref_spur_stretch` | reference spur, stretch goal (transistors, loop run) | -69.63 dBc | -76.86 dBc | -62.92 dBc | ≤ -40 dBc (stretch) |
+| `duty_loop` | output duty cycle in lock, without trim (transistors, loop run) | 50.56 to 50.72 % | 50.03 to 50.14 % | 50.59 to 51.09 % | ≥ 45 %, ≤ 55 % |
+| `duty_mismatch` | output duty cycle under mismatch, without trim (transistors, buffer bench) | 49.461 to 51.708 % | 48.529 to 50.932 % | 49.795 to 52.064 % | ≥ 45 %, ≤ 55 % |
+| `power` | power of every transistor block in lock (transistors, loop run) | 6.945 mW | – | – | ≤ 14 mW |
 | `logic_bench` | failed checks of the self-checking logic bench | 0 | – | – | ≤ 0 |
 | `logic_cases` | scenarios run by the logic bench, including one where calibration cannot succeed | 52 | – | – | ≥ 6 |
 | `reset_unknowns` | outputs unknown after reset, in Icarus | 0 | – | – | ≤ 0 |
 | `reset_checked` | output bits checked by the reset test | 6608 | – | – | ≥ 1 |
 | `route_violations` | violations after detailed routing in the kit's stock OpenROAD flow | 0 | – | – | ≤ 0 |
-| `setup_slack_slow` | worst setup slack at the slow corner with a 5% derate | 0.1655 ns | – | – | ≥ 0 ns |
-| `hold_slack_slow` | worst hold slack at the slow corner with a 5% derate | 0.2839 ns | – | – | ≥ 0 ns |
-| `setup_slack_fast` | worst setup slack at the fast corner with a 5% derate | 2.3168 ns | – | – | ≥ 0 ns |
-| `hold_slack_fast` | worst hold slack at the fast corner with a 5% derate | 0.1115 ns | – | – | ≥ 0 ns |
-| `band_drift` | steepest frequency drift at held codes from 100 ns to 2 us after a band switch, against the 0.71 MHz/us that tracking follows at ss (extracted DCO core) | 0.010947 MHz/us | 0.011053 MHz/us | 0.020142 MHz/us | ≤ 0.1 MHz/us |
-| `band_drift_total` | frequency change at held codes from 100 ns to 2 us after a band switch, two thirds of a fine LSB at ss (extracted DCO core) | -0.00023 MHz | 0.00138 MHz | -0.002543 MHz | ≥ -0.2 MHz, ≤ 0.2 MHz |
-| `false_lock_losses` | falls of locked over a million noisy reference cycles after lock (model estimate) | 0 | 0 | 0 | ≤ 0 |
-| `loss_found` | reference cycles from a 1 % frequency step in lock to the fall of locked, the slower sign; the loss-of-lock rule finds two cycle slips, stated as 256 cycles at 1 % (model) | 201 cycles | 201 cycles | 205 cycles | ≤ 256 cycles |
+| `setup_slack_slow` | worst setup slack at the slow corner with a 5% derate | 0.1976 ns | – | – | ≥ 0 ns |
+| `hold_slack_slow` | worst hold slack at the slow corner with a 5% derate | 0.2912 ns | – | – | ≥ 0 ns |
+| `setup_slack_fast` | worst setup slack at the fast corner with a 5% derate | 2.3495 ns | – | – | ≥ 0 ns |
+| `hold_slack_fast` | worst hold slack at the fast corner with a 5% derate | 0.1075 ns | – | – | ≥ 0 ns |
+| `band_drift` | steepest frequency drift at held codes from 100 ns to 2 us after a band switch, against the 0.71 MHz/us that tracking follows at ss (extracted DCO core) | 0.0061579 MHz/us | 0.013947 MHz/us | 0.026437 MHz/us | ≤ 0.1 MHz/us |
+| `band_drift_total` | frequency change at held codes from 100 ns to 2 us after a band switch, two thirds of a fine LSB at ss (extracted DCO core) | 0.00112 MHz | 0.00131 MHz | 0.005183 MHz | ≥ -0.2 MHz, ≤ 0.2 MHz |
+| `false_lock_losses` | falls of locked over a million noisy reference cycles after lock (model estimate) | no figure | no figure | no figure | ≤ 0 |
+| `loss_found` | reference cycles from a 1 % frequency step in lock to the fall of locked, the slower sign; the loss-of-lock rule finds two cycle slips, stated as 256 cycles at 1 % (model) | no figure | no figure | no figure | ≤ 256 cycles |
 | `bias_starts` | the bias starts from a slow and a fast supply ramp (schematic) | 1 | 1 | 1 | ≥ 1 |
 | `divider_counts` | the divider counts exactly N for N = 13 to 19 at 1.1 times the top frequency of the corner's extracted DCO core (schematic divider) | 1 | 1 | 1 | ≥ 1 |
 | `bbpd_senses` | the phase detector reads an early feedback edge as early (schematic) | 1 | 1 | 1 | ≥ 1 |
 | `bbpd_senses_late` | the phase detector reads a late feedback edge as late (schematic) | 1 | 1 | 1 | ≥ 1 |
-| `carry_kick` | worst phase kick of a fine step across code 127 to 128, either way, as a share of the phase that one proportional decision of one LSB moves in a reference cycle (4.2 ps at ss), so that the next decision undoes it (extracted DCO core) | 0.017696 | 0.44115 | 0.28583 | ≤ 0.5 |
-| `step_converged` | DCO frequency change from 100 to 200 steps a cycle, about one fine LSB at tt (extracted DCO core) | 0.017986 % | – | – | ≤ 0.05 % |
-| `step_decks` | DCO frequency error of the decks' 50 steps a cycle against 200, six fine LSBs at tt and far inside a band's overlap (extracted DCO core) | 0.10142 % | – | – | ≤ 0.25 % |
-| `step_wander` | RMS wander of the divided period of a held-code DCO at 50 steps a cycle, simulator noise well under one proportional decision (6.7 ps at tt) (extracted DCO core) | 0.078052 ps | – | – | ≤ 0.5 ps |
-| `dump_tail_headroom` | drain-source voltage of the dump amplifier's tail less its saturation voltage (BSIM4 vdsat) at codes 0 and 255, with the proportional cells on and off, about four thermal voltages past the knee so that the tail stays saturated (extracted DCO core) | 164.58 to 197.9 mV | 187.03 to 227.4 mV | 145.56 to 172.42 mV | ≥ 100 mV |
-| `dump_offset` | dump node against vctrl at codes 0 and 255, with the proportional cells on and off, a tenth of the 31 mV that a diode gave, whose step reached vctrl at each major carry (extracted DCO core) | -0.15772 to 1.012 mV | -0.79505 to 0.56792 mV | 0.33868 to 1.3777 mV | ≥ -3 mV, ≤ 3 mV |
-| `range_high_drawn` | highest frequency of the drawn DCO core, top band at fine code 255 (extracted layout) | 2192.1 MHz | 1712 MHz | 2854 MHz | ≥ 1187.5 MHz |
+| `carry_kick` | worst phase kick of a fine step across code 127 to 128, either way, as a share of the phase that one proportional decision of one LSB moves in a reference cycle (4.2 ps at ss), so that the next decision undoes it (extracted DCO core) | 0.12457 | 0.4685 | 0.43508 | ≤ 0.5 |
+| `step_converged` | DCO frequency change from 100 to 200 steps a cycle, about one fine LSB at tt (extracted DCO core) | 0.017439 % | – | – | ≤ 0.05 % |
+| `step_decks` | DCO frequency error of the decks' 50 steps a cycle against 200, six fine LSBs at tt and far inside a band's overlap (extracted DCO core) | 0.098267 % | – | – | ≤ 0.25 % |
+| `step_wander` | RMS wander of the divided period of a held-code DCO at 50 steps a cycle, simulator noise well under one proportional decision (6.7 ps at tt) (extracted DCO core) | 0.14846 ps | – | – | ≤ 0.5 ps |
+| `dump_tail_headroom` | drain-source voltage of the dump amplifier's tail less its saturation voltage (BSIM4 vdsat) at codes 0 and 255, with the proportional cells on and off, about four thermal voltages past the knee so that the tail stays saturated (extracted DCO core) | 162.7 to 195.72 mV | 184.37 to 224.23 mV | 144.22 to 170.89 mV | ≥ 100 mV |
+| `dump_offset` | dump node against vctrl at codes 0 and 255, with the proportional cells on and off, a tenth of the 31 mV that a diode gave, whose step reached vctrl at each major carry (extracted DCO core) | -0.14746 to 1.0205 mV | -0.77933 to 0.57877 mV | 0.34636 to 1.3848 mV | ≥ -3 mV, ≤ 3 mV |
+| `range_high_drawn` | highest frequency of the drawn DCO core, top band at fine code 255 (extracted layout) | 2177.8 MHz | 1702.3 MHz | 2830.1 MHz | ≥ 1187.5 MHz |
 
 <!-- results end -->
 
