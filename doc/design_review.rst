@@ -303,3 +303,53 @@ The RC filter on the bias's output mirrors and the start-up wait that it needed 
      - low
      - The fast charge settles the current within a microsecond of ``en``, and the bench reads 0.6 to 0.75 µs to 90 %.
      - Row ``bias_starts`` at tt, ss and ff.
+
+Review of the bias-path noise plan
+----------------------------------
+
+The plan for the bias-path noise (failure log, "Bias-path noise that holds the loop out of lock") was reviewed before any of it was drawn. The reviewer edited the extracted netlists of ``signoff sim`` runs of the model bench, ran ``.noise``, operating points and transients of them with the committed bias, and ran ``gcmodel`` on the resulting parameter files, all outside CI. "2×" and "3×" are the plan's edits with the reference chain at two and three times its current. No row of this table is fixed yet. Each one bears on the rows listed under ``relock_time`` and ``random_jitter`` in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A 30 pF filter for the 3 kHz pole is only partly charged by the 1.2 to 2.2 µs one-shot, and the rest settles through 1.5 MΩ. At 2×, ``iref_dco`` was 40.7 % low 2 µs after ``en`` at ss, -40 °C, 17 % low at ff, 105 °C and 22 % low at tt.
+     - high
+     - None yet. The reviewer's trial put the pole in the resistor instead (about 5 MΩ on the committed 9 pF). That left the current within 0.06 to 0.36 % at 2 to 3 µs, with the same noise.
+     - Not built. A start-up transient at every corner, and the bias bench's ``bias_starts``.
+   * - P2
+     - The tt figures of the plan came from a trial with the output mirrors at L = 2 µm, which the carry kick ruled out. With the committed mirrors at 2×, ``gcmodel noise`` read 10.3, 11.5 and 11.1 ps over seeds 1 to 3 at tt, N = 19.
+     - medium
+     - None yet. Every figure is to be derived again on the committed bias.
+     - Not built. The model bench's ``random_jitter`` once drawn.
+   * - P3
+     - N = 13 was run only at ff. At the N = 13 band, with its own measured gains, 2× read 12.2 to 14.6 ps at tt and 13.6 to 20.1 ps at ss, and 3× read 12.1 to 17.8 ps at ss. At ss and N = 13 the ring's own noise alone read 7.0 to 9.9 ps.
+     - high
+     - None yet. Every corner is to be run at N = 13 and N = 19 before the current is chosen. At ss the ring's own noise and the loop gains need a look as well.
+     - Not built.
+   * - P4
+     - The plan's relock used 16 start phases, against the model bench's 64. With 64 phases, 2× left 3 phases unlocked at ff, N = 13, and 2 at ss, N = 13, and took 10.4 µs at tt, N = 19. 3× took 10.9 µs at ss, N = 13. With no bias noise the same runs took 7.6 to 9.2 µs.
+     - high
+     - None yet. Current alone does not meet ``relock_time``.
+     - Not built. The model bench's ``relock_time``.
+   * - P5
+     - At 2× and 3× the dump follower carries twice and three times the dumped current at ss, -40 °C, 1.71 V and code 0. The amplifier's offset reads 3.35 and 3.78 mV against the 3 mV of ``dump_offset`` (2.66 mV today). Its pull-down's margin falls from 168 to 99 and 72 mV.
+     - medium
+     - None yet. A wider follower, or a bleed kept at today's current, has not been simulated.
+     - Not built. Rows ``dump_offset`` and ``dump_tail_headroom``.
+   * - P6
+     - The L = 4 µm ``vctrl`` diode tracks the L = 0.5 µm footers differently over temperature: ``vctrl`` sits 28 to 44 mV higher at ff, 105 °C and 25 mV lower at ss, -40 °C. The proportional step grows 6.5 % at ss and 15 % at ff, and the DAC span 4 to 15 % (from operating points, not from the tuning bench).
+     - medium
+     - None yet. The hertz per LSB is to be measured at every corner, and the transistor loop rerun at ff.
+     - Not built.
+   * - P7
+     - The operating points drew 0.88 to 0.93 mW more at 2× and 1.73 to 1.84 mW more at 3× at tt, against the plan's 0.7 and 1.4 mW. The DCO's 5.72 mW would become 6.6 and 7.5 mW, against the 7 mW that the architecture allots it. The PLL's total stays within the 14 mW of ``power``.
+     - low
+     - None yet.
+     - Row ``power`` once drawn.

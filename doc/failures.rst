@@ -101,7 +101,7 @@ Bias-path noise that holds the loop out of lock
 
    A second set of ``.noise`` trials at tt, run by hand on the extracted netlist with the schematic bias, looked for a design point that the loop can carry. Its figures are at 100 kHz, 1 MHz and 10 MHz, in Hz²/Hz, against 6.5·10⁴, 9.3·10³ and 1.8·10³ for the committed design. With the ``vctrl`` diode and the ``vbp`` generator at L = 4 µm (42 times their gate area, at the same ``vctrl``) and the bias pole at 3 kHz, they read 5.3·10³, 1.5·10³ and 860. With the core's PMOS mirror and ``vbp`` diode also at L = 2 µm (the ``vbp`` diode's width not yet retuned, so ``vbp`` sat 80 mV low), they read 3.8·10³, 1.3·10³ and 820. With the whole reference chain then at twice its current (200 µA from the bias, 400 µA into ``vctrl``, and the DAC reference doubled so that the LSB keeps its hertz), they read 2.1·10³, 630 and 450. The white floor falls only with current, because the ``vctrl`` diode's own thermal noise and the PMOS mirror's lead it at 10 MHz. Single-seed ``gcmodel noise`` runs on the tt parameters with these spectra fitted as W + F/f read 21 to 25, 17 to 18 and 9.5 to 11.8 ps of random jitter over seeds 1 to 3. Only the last meets the 12 ps of ``random_jitter``, with little margin. It costs about 0.7 mW, and the larger ``vctrl`` diode adds about 3.5 pF to ``vctrl``, which the doubled current partly offsets in the proportional path's lag.
 
-   That last point was then sized in the same extracted netlist at tt: the ``vctrl`` diode as 20 fingers of 5.2/4 µm and the ``vbp`` generator as 10, the PMOS mirror as 4 and 8 fingers of 20/2 µm, the ``vbp`` diode as 2 fingers of 32/2 µm (``vbp`` at 0.812 V against 0.821 V today), the dump amplifier's bias at 8 DAC units so that its current stays at 1.8 µA, and the bias giving 200 µA and 40 µA. Its operating points at tt, ss and ff, cold and hot, keep ``vctrl`` at 0.89 to 1.00 V and the dump amplifier's tail at 176 to 339 mV. Its bias-path noise read 1.9·10³, 560 and 400 Hz²/Hz at 100 kHz, 1 MHz and 10 MHz, and the decade fit was within 3.2 dB. On the tt parameters with that fit, ``gcmodel noise`` read 8.2, 9.2 and 9.5 ps of random jitter over seeds 1 to 3, ``gcmodel relock`` at N = 19 locked from all 16 start phases within 7.98 µs, and ``gcmodel hold`` lost lock 0 times in 200,000 cycles. The same runs with only the two long devices and the slower bias pole read 20 to 25 ps, and one of 16 relock phases did not lock. The same edits with the filter at 30 pF, on the ss and ff netlists and parameter files of ``signoff sim`` runs of the model bench, read 875 and 3.6·10³ Hz²/Hz at 100 kHz and 215 and 490 Hz²/Hz at 10 MHz. There ``gcmodel noise`` read 9.2 to 12.0 ps at ss and 16.1 to 20.0 ps at ff over seeds 1 to 3, and ``gcmodel relock`` locked from all 16 phases at N = 13 and 19 in at most 11.5 µs at ss and 10.8 µs at ff, against the 10 µs of ``relock_time``, of which the held load's start-up wait takes 2 µs. ``gcmodel hold`` lost lock 0 times in 200,000 cycles at both. So this point meets the noise rows at tt only, and ff needs several decibels less again. With the reference chain at three times its current instead (about 1.4 mW more), the same runs read 7.7 to 9.6 ps at ss and 11.8 to 14.2 ps at ff, and relock at N = 13 within 8.5 and 9.2 µs. At ff the ring sits in a low band at N = 13, where ``vctrl`` moves the frequency 2.7 GHz/V against 1.5 GHz/V at tt, so that corner sets the current the chain needs. These are hand runs on edited netlists with no layout, and none of the sizes is drawn yet.
+   That last point was then sized in the same extracted netlist at tt: the ``vctrl`` diode as 20 fingers of 5.2/4 µm and the ``vbp`` generator as 10, the PMOS mirror as 4 and 8 fingers of 20/2 µm, the ``vbp`` diode as 2 fingers of 32/2 µm (``vbp`` at 0.812 V against 0.821 V today), the dump amplifier's bias at 8 DAC units so that its current stays at 1.8 µA, and the bias giving 200 µA and 40 µA. Its operating points at tt, ss and ff, cold and hot, keep ``vctrl`` at 0.89 to 1.00 V and the dump amplifier's tail at 176 to 339 mV. Its bias-path noise read 1.9·10³, 560 and 400 Hz²/Hz at 100 kHz, 1 MHz and 10 MHz, and the decade fit was within 3.2 dB. On the tt parameters with that fit, ``gcmodel noise`` read 8.2, 9.2 and 9.5 ps of random jitter over seeds 1 to 3, ``gcmodel relock`` at N = 19 locked from all 16 start phases within 7.98 µs, and ``gcmodel hold`` lost lock 0 times in 200,000 cycles. The same runs with only the two long devices and the slower bias pole read 20 to 25 ps, and one of 16 relock phases did not lock. The same edits with the filter at 30 pF, on the ss and ff netlists and parameter files of ``signoff sim`` runs of the model bench, read 875 and 3.6·10³ Hz²/Hz at 100 kHz and 215 and 490 Hz²/Hz at 10 MHz. There ``gcmodel noise`` read 9.2 to 12.0 ps at ss and 16.1 to 20.0 ps at ff over seeds 1 to 3, and ``gcmodel relock`` locked from all 16 phases at N = 13 and 19 in at most 11.5 µs at ss and 10.8 µs at ff, against the 10 µs of ``relock_time``, of which the held load's start-up wait takes 2 µs. ``gcmodel hold`` lost lock 0 times in 200,000 cycles at both. So this point meets the noise rows at tt only, and ff needs several decibels less again. With the reference chain at three times its current instead (about 1.4 mW more), the same runs read 7.7 to 9.6 ps at ss and 11.8 to 14.2 ps at ff, and relock at N = 13 within 8.5 and 9.2 µs. At ff the ring sits in a low band at N = 13, where ``vctrl`` moves the frequency 2.7 GHz/V against 1.5 GHz/V at tt, so that corner sets the current the chain needs. A review of this plan (design review, "Review of the bias-path noise plan") found it short. On the committed bias at 2×, tt read 10.3 to 11.5 ps at N = 19 and 12.2 to 14.6 ps at N = 13, and ss at N = 13 read 13.6 to 20.1 ps at 2× and 12.1 to 17.8 ps at 3×. With 64 start phases, relock missed 10 µs at ss and ff at both currents. A 30 pF filter is left 17 to 41 % short by the one-shot. The plan is not a fix yet. These are hand runs on edited netlists with no layout, and none of the sizes is drawn yet.
 
 Loop logic
 ----------
