@@ -1,11 +1,8 @@
 """DCO bench circuit and runner"""
 
-import fcntl
-import hashlib
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
@@ -212,55 +209,6 @@ def lag_seconds(edges, when, count=5):
     return area
 
 
-# Decks that two benches run alike at one corner (the model's block fits, which the loop bench also
-# takes) are run once: a deck's result is kept under a key made of its text and of every file that
-# it includes from the project or the run folder, and a deck with the same key takes the kept
-# outputs. A planted fault changes the netlist, and so every key that includes it.
-CACHE = pathlib.Path(os.environ.get("DECK_CACHE", ROOT / "build/deck_cache"))
-INCLUDE = re.compile(r"(?im)^\s*\.(?:include|inc|lib)\s+['\"]?([^'\"\s]+)")
-OUTPUT = re.compile(r"(?im)^\s*(?:wrdata|write)\s+(\S+)")
-
-
-def deck_key(deck):
-    """Hash of a deck's text with its folder's name taken out, and of the project files it includes"""
-    folder = str(deck.parent)
-    digest = hashlib.sha256()
-
-    def add(path, depth):
-        text = path.read_text(errors="replace")
-        # Comment lines name the bench that wrote a file and change no result
-        kept = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
-        digest.update(kept.replace(folder, "@RUN").encode())
-        if depth > 5:
-            return
-        for name in INCLUDE.findall(text):
-            included = pathlib.Path(name if os.path.isabs(name) else path.parent / name)
-            # The kit's files do not change between runs; the project's and the run's do
-            if included.is_file() and not str(included).startswith(os.environ.get("PDK_ROOT", "/nonexistent")):
-                add(included, depth + 1)
-
-    add(deck, 0)
-    init = pathlib.Path(os.environ.get("SPICE_USERINIT_DIR", "/nonexistent")) / ".spiceinit"
-    if init.is_file():
-        digest.update(init.read_text().encode())
-    # The co-simulated logic that a deck loads by name from its included model file
-    for compiled in sorted((ROOT / "build/cosim").glob("*")):
-        if compiled.is_file():
-            digest.update(compiled.name.encode() + hashlib.sha256(compiled.read_bytes()).digest())
-    return digest.hexdigest()
-
-
-def deck_outputs(deck):
-    """Files a deck writes with wrdata or write, as they stand after the run"""
-    found = []
-    for name in OUTPUT.findall(deck.read_text(errors="replace")):
-        path = pathlib.Path(name if os.path.isabs(name) else deck.parent / name)
-        for candidate in (path, path.with_name(path.name + ".data")):
-            if candidate.is_file():
-                found.append(candidate)
-    return found
-
-
 def simulate(deck, log):
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,
@@ -270,33 +218,9 @@ def simulate(deck, log):
 
 
 def run_deck(deck):
-    """Run ngspice on one deck, or take the kept result of the same deck; raise on any error"""
+    """Run ngspice on one deck and raise on any error in its log"""
     log = deck.with_suffix(".log")
-    CACHE.mkdir(parents=True, exist_ok=True)
-    key = deck_key(deck)
-    kept = CACHE / key
-    with open(CACHE / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (kept / "done").is_file():
-            folder = (kept / "folder").read_text()
-            for path in kept.iterdir():
-                if path.name not in ("done", "folder", "log"):
-                    shutil.copyfile(path, deck.parent / path.name)
-            log.write_text((kept / "log").read_text().replace(folder, str(deck.parent))
-                           + f"\n* taken from the deck cache, the run of the same deck in {folder}\n")
-            print(f"deck cache: {deck.name} taken from the run of the same deck in {folder}", flush=True)
-        else:
-            simulate(deck, log)
-            check_log(deck, log)
-            shutil.rmtree(kept, ignore_errors=True)
-            kept.mkdir()
-            for path in deck_outputs(deck):
-                if path.parent != deck.parent:
-                    raise RuntimeError(f"{deck.name} writes {path} outside its folder, which the cache cannot keep")
-                shutil.copyfile(path, kept / path.name)
-            shutil.copyfile(log, kept / "log")
-            (kept / "folder").write_text(str(deck.parent))
-            (kept / "done").write_text("")
+    simulate(deck, log)
     check_log(deck, log)
     return log
 
@@ -352,9 +276,7 @@ def point(settings, band, code, tag, **options):
             "wave": str(settings["folder"] / f"wave_{tag}.txt")}
 
 
-# The coarse table that the loop model's block fits take, every eighth band at codes 0, 128 and 255.
-# The DCO tuning bench reads the same points, so both write the same four decks, which the deck cache
-# then runs once at each corner.
+# The coarse table that the loop model's block fits take, every eighth band at codes 0, 128 and 255
 TABLE_BANDS = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 TABLE_CODES = (0, 128, 255)
 TABLE_DECKS = 4

@@ -27,8 +27,7 @@ def main():
     # list every operating point
     # Take the band ends at every band and the middle codes at the ends and the middle band.
     # Code 128 at every band cost a third of the run and set no row. The coarse table of the loop
-    # model's fits holds every eighth band's ends and centre; its decks go last, so that the deck
-    # cache hands over what the model and loop benches have run by then.
+    # model's fits holds every eighth band's ends and centre, and this bench runs it as its own decks.
     middle = dcobench.MIDDLE_BAND
     coarse = dcobench.table_points(settings)
     held = {(entry["band"], entry["code"]) for entry in coarse}

@@ -275,13 +275,13 @@ def column_range(path, column, start):
 
 def choose_band(corner):
     print(f"loop: choosing band and code for {corner.target / 1e6:.1f} MHz at {corner.name}", flush=True)
-    cache = {}
+    measured = {}
 
     def at(band, fine):
-        if (band, fine) not in cache:
-            cache[(band, fine)] = dco_frequency(corner, band, fine, f"dco_b{band}_f{fine}")
-            print(f"loop:   band {band:2d} code {fine:3d}: {cache[(band, fine)][0] / 1e6:8.2f} MHz", flush=True)
-        return cache[(band, fine)]
+        if (band, fine) not in measured:
+            measured[(band, fine)] = dco_frequency(corner, band, fine, f"dco_b{band}_f{fine}")
+            print(f"loop:   band {band:2d} code {fine:3d}: {measured[(band, fine)][0] / 1e6:8.2f} MHz", flush=True)
+        return measured[(band, fine)]
 
     # Find the band whose middle code lies nearest the target. The period is close to linear in
     # the band's switched capacitance, so the search interpolates the period between the two

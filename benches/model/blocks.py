@@ -359,8 +359,10 @@ def fit(settings, corner, jobs=2):
     }
 
 
-def write_parameters(path, corner, figures, in_place=None):
-    """Write the model's parameter file; in_place holds (band, code) points measured in the loop deck"""
+def write_parameters(path, corner, figures, in_place=None, ratio=None):
+    """Write the model's parameter file at a division ratio, the corner's by default, with that ratio's
+    bias-path noise if the figures hold it; in_place holds (band, code) points measured in the loop deck"""
+    ratio = ratio or corner.ndiv
     table = dict(figures["table"])
     in_place = in_place or {}
     kick = max(figures["carry_kicks_s"], key=abs)
@@ -376,7 +378,7 @@ def write_parameters(path, corner, figures, in_place=None):
                      + " are measured in the loop deck itself and moved by the reference's supply shift.")
     lines += [
         f"corner = {corner.name}",
-        f"ndiv = {corner.ndiv}",
+        f"ndiv = {ratio}",
         f"f_ref_hz = {F_REF:.6e}",
     ]
     points = {key: frequency * figures["ratio"] for key, frequency in table.items()}
@@ -388,14 +390,17 @@ def write_parameters(path, corner, figures, in_place=None):
         lines.append(f"{key} = {figures[key]:.6e}")
     lines.append("prop_cell_hz = " + " ".join(f"{step:.6e}" for step in figures["prop_cell_hz"]))
     lines.append(f"carry_kick_s = {kick:.6e}")
-    noise_keys = ("ring_cycle_jitter_s", "ring_flicker_pn_100k_dbc", "ref_jitter_s", "bias_fm_white_hz2",
-                  "bias_fm_decade_hz2")
-    if all(key in figures for key in noise_keys):
-        lines.append("# Noise, estimates from the ring's simulated edge sensitivities and device noise, and from")
-        lines.append("# .noise of the bias path over its measured frequency gains")
-        for key in noise_keys:
-            values = figures[key] if key == "bias_fm_decade_hz2" else [figures[key]]
-            lines.append(f"{key} = " + " ".join(f"{value:.6e}" for value in values))
+    ring_keys = ("ring_cycle_jitter_s", "ring_flicker_pn_100k_dbc", "ref_jitter_s")
+    bias = figures.get("bias", {}).get(ratio)
+    if all(key in figures for key in ring_keys) and bias is not None:
+        lines.append("# Noise, estimates from the ring's simulated edge sensitivities and device noise at band "
+                     f"{figures['band']}, and from")
+        lines.append(f"# .noise of the bias path over its measured frequency gains at band {figures['bias_bands'][ratio]}, "
+                     f"nearest N = {ratio}")
+        for key in ring_keys:
+            lines.append(f"{key} = {figures[key]:.6e}")
+        lines.append(f"bias_fm_white_hz2 = {bias['bias_fm_white_hz2']:.6e}")
+        lines.append("bias_fm_decade_hz2 = " + " ".join(f"{value:.6e}" for value in bias["bias_fm_decade_hz2"]))
     else:
         lines.append("# No noise keys: this file serves noiseless runs only")
     path.write_text("\n".join(lines) + "\n")
@@ -443,13 +448,25 @@ def print_figures(figures):
         print(f"{name} = {value * scale:.6g}")
 
 
-def noise(settings, corner, band, jobs, table):
-    """The ring's noise estimate at the loop's band and code 128, the bias path's, and the reference's"""
-    frequency = 1.0 / period_at(table, band, 128)
+def noise(settings, corner, band, jobs, table, ratios):
+    """The ring's noise estimate at the loop's band and code 128, the reference's, and the bias path's at
+    code 128 of the band nearest each division ratio's output, since its gain on vctrl grows towards the
+    low bands"""
+    bands = {ratio: nearest_band(table, ratio * F_REF) for ratio in ratios}
+
+    def bias_each():
+        return {ratio: biasnoise.bias_keys(settings, bands[ratio], 128, 1.0 / period_at(table, bands[ratio], 128),
+                                           settings["folder"] / f"bias_noise_n{ratio}",
+                                           say=lambda text, ratio=ratio: print(f"bias_noise n{ratio}: {text}",
+                                                                               flush=True))
+                for ratio in ratios}
+
+    # Run the ring estimate beside the bias bench, whose bands run one after the other
     with ThreadPoolExecutor(max_workers=2) as pool:
         ring = pool.submit(ringnoise.noise_keys, settings["header"], settings["netlist"], corner.name, band, 128,
                            settings["folder"] / "noise", jobs=jobs)
-        bias = pool.submit(biasnoise.bias_keys, settings, band, 128, frequency, settings["folder"] / "bias_noise")
+        bias = pool.submit(bias_each)
         keys = ring.result()
-        keys.update(bias.result())
+        keys["bias"] = bias.result()
+    keys["bias_bands"] = bands
     return keys

@@ -49,9 +49,9 @@ BAND_SETTLE = 80e-9
 PRERUN_CYCLES = 8
 # The logic locks on 4 sign changes in 64 decisions, which runs of at most 15 always give
 RUN_LIMIT = 15
-DRIFT_LIMIT_PS = 25.0
 HOLD_CYCLES = 1_000_000
 LOSS_SEARCH_CYCLES = 2000
+BUDGET_OFFSETS = ((1e5, "100k"), (1e6, "1m"), (1e7, "10m"))
 
 
 def fail(message):
@@ -88,11 +88,25 @@ def gcmodel(*arguments, lock_may_fail=False):
     return figures
 
 
-def run_model(parameters, corner):
-    """Relock over start phases at both ends of N and at the corner's N, a cold start, and the noise run"""
+def print_bias_noise(figures):
+    """The bias path's fitted frequency noise at each ratio's band, and its phase noise at three offsets"""
+    for ratio, keys in sorted(figures["bias"].items()):
+        print(f"bias_band_n{ratio} = {figures['bias_bands'][ratio]}")
+        print(f"bias_fm_white_n{ratio}_hz2 = {keys['bias_fm_white_hz2']:.4g}")
+        for index, value in enumerate(keys["bias_fm_decade_hz2"]):
+            print(f"bias_fm_decade{index}_n{ratio}_hz2 = {value:.4g}")
+        for offset, name in BUDGET_OFFSETS:
+            density = blocks.biasnoise.density(keys["bias_fm_white_hz2"], keys["bias_fm_decade_hz2"], offset)
+            print(f"bias_pn_{name}_n{ratio}_dbc = {10 * math.log10(density / (2 * offset ** 2)):.2f}")
+
+
+def run_model(by_ratio, corner):
+    """Relock over start phases at both ends of N and at the corner's N, each with the bias path's noise at its
+    own band, a cold start, and the noise runs at the corner's N"""
+    parameters = by_ratio[corner.ndiv]
     worst = 0.0
-    for ratio in sorted(set(RELOCK_RATIOS + (corner.ndiv,))):
-        figures = gcmodel("relock", parameters, "--ndiv", ratio, "--phases", 64)
+    for ratio, path in sorted(by_ratio.items()):
+        figures = gcmodel("relock", path, "--ndiv", ratio, "--phases", 64)
         relock = float(figures["relock_us"])
         unlocked = int(figures["unlocked_phases"])
         print(f"model: relock at N = {ratio}: worst {relock:.3f} us, best {float(figures['relock_best_us']):.3f} us, "
@@ -151,6 +165,16 @@ def read_series_file(path):
         if fields:
             phases.append(float(fields[4]))
     return phases
+
+
+def drift_ps(phases):
+    """Phase drift over a series, as gcmeasure phase reads it: the least-squares slope times the span"""
+    count = len(phases)
+    middle = (count - 1) / 2
+    mean = sum(phases) / count
+    slope = (sum((index - middle) * (phase - mean) for index, phase in enumerate(phases))
+             / sum((index - middle) ** 2 for index in range(count)))
+    return 1e12 * slope * (count - 1)
 
 
 def prerun(corner, band, fine, vctrl, tag, loopdeck):
@@ -347,7 +371,15 @@ def transistor_window(corner, figures, loopdeck, beside):
     held = STEP_CYCLE - HELD_FROM
     right_count = counts["count_min"] == corner.ndiv and counts["count_max"] == corner.ndiv
     right_total = counts["periods"] >= held - 1 and counts["count_total"] == corner.ndiv * counts["periods"]
-    steady = abs(phase["phase_drift_ps"]) <= DRIFT_LIMIT_PS
+
+    # Bound the drift by the free model's own over the same cycles, with its limit cycle's swing on top
+    free_phases = read_series_file(corner.directory / "model_free.txt")[HELD_FROM:STEP_CYCLE]
+    if len(free_phases) != held:
+        raise RuntimeError(f"the model's free run holds {len(free_phases)} held cycles, not {held}")
+    model_drift = drift_ps(free_phases)
+    model_swing = 1e12 * (max(free_phases) - min(free_phases))
+    drift_bound = abs(model_drift) + model_swing
+    steady = abs(phase["phase_drift_ps"]) <= drift_bound
     quiet = decisions["longest_run"] <= RUN_LIMIT
     kept = lock_flag["samples"] > 0 and lock_flag["ones"] == lock_flag["samples"]
 
@@ -360,6 +392,8 @@ def transistor_window(corner, figures, loopdeck, beside):
 
     loopdeck.print_lock_counts(counts, phase)
     print(f"model_phase_pp_ps = {model_cycle:.2f}")
+    print(f"model_drift_ps = {model_drift:.2f}")
+    print(f"drift_bound_ps = {drift_bound:.2f}")
     print(f"model_start_pp_ps = {model_held:.2f}")
     print(f"model_dj_long_pp_ps = {float(long_run['worst16_pp_ps']):.2f}")
     print(f"longest_run = {decisions['longest_run']:.0f}")
@@ -452,23 +486,28 @@ def main():
     print(f"prop_in_cycle_pct = {100 * (1 - lag * (1 - math.exp(-1 / lag))):.1f}")
 
     # The noise estimate serves the model bench's noisy runs; the loop's model runs are noiseless
+    ratios = sorted(set(RELOCK_RATIOS + (corner.ndiv,)))
     if not LOOP:
         print("model: noise keys, estimates from the ring's simulated edge sensitivities and device noise",
               flush=True)
-        figures.update(blocks.noise(settings, corner, figures["band"], JOBS, figures["table"]))
+        figures.update(blocks.noise(settings, corner, figures["band"], JOBS, figures["table"], ratios))
         print(f"ring_cycle_jitter_fs = {figures['ring_cycle_jitter_s'] * 1e15:.4g}")
         print(f"ring_flicker_pn_100k_dbc = {figures['ring_flicker_pn_100k_dbc']:.2f}")
         print(f"ref_jitter_fs = {figures['ref_jitter_s'] * 1e15:.4g}")
-        print(f"bias_fm_white_hz2 = {figures['bias_fm_white_hz2']:.4g}")
-        for index, value in enumerate(figures["bias_fm_decade_hz2"]):
-            print(f"bias_fm_decade{index}_hz2 = {value:.4g}")
+        print_bias_noise(figures)
     parameters = settings["folder"] / f"model_{corner.name}.params"
     blocks.write_parameters(parameters, corner, figures)
     print(f"model: wrote {parameters}", flush=True)
     print(f"model: block fits took {(time.time() - started) / 60:.1f} minutes of wall time", flush=True)
 
     if not LOOP:
-        run_model(parameters, corner)
+        # One parameter file a ratio, each with the bias path's noise at its own band
+        by_ratio = {}
+        for ratio in ratios:
+            by_ratio[ratio] = settings["folder"] / f"model_{corner.name}_n{ratio}.params"
+            blocks.write_parameters(by_ratio[ratio], corner, figures, ratio=ratio)
+            print(f"model: wrote {by_ratio[ratio]}", flush=True)
+        run_model(by_ratio, corner)
     else:
         held, data, window, settled = transistor_window(
             corner, figures, loopdeck, lambda anchored, band, fine, offset:

@@ -23,7 +23,8 @@ INJECTION_A = 2e-6
 INJECTION_EDGE_S = 50e-12
 # The ring runs up to 0.25 % fast for its first 20 ns from the operating point
 SETTLE_S = 50e-9
-BEFORE_CYCLES = 20
+# The frequency handed in comes from the coarse table and may run a few per cent fast of the band
+BEFORE_CYCLES = 24
 AFTER_CYCLES = 40
 NOISE_SWEEP = "dec 5 1k 100meg"
 FIT_FROM_HZ = 1e3
