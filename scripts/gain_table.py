@@ -3,11 +3,11 @@
 
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
 import tempfile
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -60,6 +60,7 @@ class Files:
 
     def __init__(self, paths, folder):
         self.folder = folder
+        self.writing = threading.Lock()
         self.texts = {}
         for path in paths:
             text = Path(path).read_text()
@@ -74,16 +75,15 @@ class Files:
     def path(self, corner, ratio, reduction):
         """The corner's file at the ratio with every bias-path density reduction dB lower"""
         path = self.folder / f"{corner}_n{ratio}_down{reduction}.params"
-        if not path.is_file():
-            scale = 10 ** (-reduction / 10)
+        scale = 10 ** (-reduction / 10)
 
-            def lowered(match):
-                return match.group(1) + " ".join(f"{float(value) * scale:.6e}" for value in match.group(2).split())
+        def lowered(match):
+            return match.group(1) + " ".join(f"{float(value) * scale:.6e}" for value in match.group(2).split())
 
-            text = f"# bias-path noise {reduction} dB below the model bench's\n" + self.texts[corner, ratio]
-            partial = path.with_suffix(f".{os.getpid()}.part")
-            partial.write_text(BIAS_KEYS.sub(lowered, text))
-            partial.replace(path)
+        with self.writing:
+            if not path.is_file():
+                text = f"# bias-path noise {reduction} dB below the model bench's\n" + self.texts[corner, ratio]
+                path.write_text(BIAS_KEYS.sub(lowered, text))
         return path
 
     def bias(self, corner, ratio):
@@ -122,37 +122,54 @@ def meets_hold(hold):
     return "failed" not in hold and int(hold["lock_losses"]) == 0
 
 
-def meets(result):
-    return (meets_noise(result["noise"]) and meets_relock(result.get("relock", {"failed": "not run"}))
-            and meets_hold(result.get("hold", {"failed": "not run"})))
+def failure(result, corner, ratio):
+    """The first condition that a case misses, or None"""
+    where = f"{corner}, N = {ratio}"
+    noise = result["noise"]
+    if "failed" in noise:
+        return f"no lock in the noisy run at {where}"
+    if float(noise["dj_model_pp_ps"]) > DJ_AIM_PS:
+        return f"DJ {float(noise['dj_model_pp_ps']):.1f} ps at {where}"
+    if float(noise["rj_ps"]) > RJ_AIM_PS:
+        return f"RJ {float(noise['rj_ps']):.1f} ps at {where}"
+    if not meets_relock(result.get("relock", {"failed": "not run"})):
+        return f"relock at {where}"
+    if not meets_hold(result.get("hold", {"failed": "not run"})):
+        return f"losses of lock at {where}"
+    return None
 
 
 def passes(files, weight, shift, reduction):
-    """Every corner, ratio and seed meets the conditions at this reduction"""
+    """None where every corner, ratio and seed meets the conditions at this reduction, else the first miss"""
     for corner in CORNERS:
         for ratio in RATIOS:
             for seed in SEEDS:
-                if not meets(case(files, corner, ratio, seed, weight, shift, reduction, True)):
-                    return False
-    return True
+                missed = failure(case(files, corner, ratio, seed, weight, shift, reduction, True), corner, ratio)
+                if missed:
+                    return missed
+    return None
 
 
 def least_reduction(files, weight, shift):
     """The least whole-dB reduction at which the point meets the conditions, by bisection, which takes a
-    quieter bias path to pass wherever a louder one did; None past the searched range"""
-    if passes(files, weight, shift, 0):
+    quieter bias path to pass wherever a louder one did; None past the searched range, with the miss there"""
+    missed = None
+    if not passes(files, weight, shift, 0):
         found = 0
-    elif not passes(files, weight, shift, REDUCTION_MAX_DB):
-        found = None
     else:
-        low, high = 0, REDUCTION_MAX_DB
-        while high - low > 1:
-            middle = (low + high) // 2
-            low, high = (low, middle) if passes(files, weight, shift, middle) else (middle, high)
-        found = high
+        missed = passes(files, weight, shift, REDUCTION_MAX_DB)
+        if missed:
+            found = None
+        else:
+            low, high = 0, REDUCTION_MAX_DB
+            while high - low > 1:
+                middle = (low + high) // 2
+                low, high = (low, middle) if not passes(files, weight, shift, middle) else (middle, high)
+            found = high
     print(f"gain_table: prop_w {weight} ki_track {shift} needs "
-          f"{'more than ' + str(REDUCTION_MAX_DB) if found is None else found} dB", flush=True)
-    return found
+          f"{found if found is not None else f'more than {REDUCTION_MAX_DB}'} dB"
+          f"{f' ({missed} there)' if missed else ''}", flush=True)
+    return found, missed
 
 
 def measure(files, weight, shift, reduction):
@@ -243,7 +260,7 @@ def fraction(weight):
     return "1" if weight == 8 else f"{weight // whole}/{8 // whole}"
 
 
-def gain_table(needs, results, chosen, reduction, run):
+def gain_table(needs, misses, results, chosen, reduction, run):
     lines = [
         BEGIN,
         "",
@@ -266,7 +283,8 @@ def gain_table(needs, results, chosen, reduction, run):
         rows = results[point]
         reasons = verdict(rows, reduction)
         result = "chosen" if point == chosen else ("; ".join(reasons) if reasons else "meets the rules")
-        need = f"more than {REDUCTION_MAX_DB} dB" if needs[point] is None else f"{needs[point]} dB"
+        need = (f"none within {REDUCTION_MAX_DB} dB ({misses[point]} there)" if needs[point] is None
+                else f"{needs[point]} dB")
         bandwidth = " / ".join(
             "–" if worst(rows, corner, "noise", "bw_mhz", min) is None else
             f"{worst(rows, corner, 'noise', 'bw_mhz', min):.2f} to {worst(rows, corner, 'noise', 'bw_mhz', max):.2f}"
@@ -333,7 +351,9 @@ def main():
         # Find each point's least reduction
         with ThreadPoolExecutor(arguments.jobs) as pool:
             futures = {point: pool.submit(least_reduction, files, *point) for point in points}
-        needs = {point: futures[point].result() for point in points}
+        found = {point: futures[point].result() for point in points}
+        needs = {point: found[point][0] for point in points}
+        misses = {point: found[point][1] for point in points}
         possible = [point for point in points if needs[point] is not None]
         if not possible:
             raise SystemExit(f"gain_table: no point meets the conditions within {REDUCTION_MAX_DB} dB")
@@ -351,7 +371,7 @@ def main():
     print(f"gain_table: chosen prop_w {chosen[0]}, ki_track {chosen[1]}, which needs {reduction} dB, "
           f"{distance(results[chosen]):.2f} octaves from {BANDWIDTH_AIM_MHZ} MHz at its worst", flush=True)
 
-    gains = gain_table(needs, results, chosen, reduction, arguments.run)
+    gains = gain_table(needs, misses, results, chosen, reduction, arguments.run)
     budget = budget_table(files, reduction, arguments.run)
     if arguments.readme:
         replace(arguments.readme, BEGIN, END, gains)

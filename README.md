@@ -75,11 +75,11 @@ A full transistor run of the loop from its presets to a held lock takes well ove
 1. The settling run is ngspice with a behavioural oscillator and divider in place of the DCO core and the divider, beside the transistor detector, bias and output buffer and the logic co-simulated in Icarus. The behavioural DCO follows the band's curve through the codes that the bench measured at the corner (codes 0, 64, 128, 192 and 255, and the two that bracket the target in the loop deck itself), the four proportional cells with their first-order lag, and the carry kick; the behavioural divider makes `fb` from the oscillator's own phase over N, with the fitted delay as a phase offset and the fitted duty. No gate or bridge bounds the time step, so the run keeps the decks' 50 steps a DCO cycle. It starts from the preset band and code in gear Kp = 2 LSB with `fb` 300 ps from the detector's balance point, and runs until the logic's `locked` has held 64 reference cycles; `locked` must rise by cycle 400. The C++ loop model's settling run from the same start is printed beside it (`model_settle_lock_cycle`).
 2. The transistor run is the whole top level on transistors, with the DCO core as extracted from its layout and the logic co-simulated in Icarus, for 56 reference cycles. It starts in lock in the last tracking gear at the chosen gains, from the preset integral and reference phase (within two Ki steps and a picosecond of the lock point) whose held cycles read the worst DJ in the model. The reference steps 15 ps later at cycle 20.
 
-The loop bench's `locked` is 1 when the settling run holds lock and the transistor run shows the lock before the step: exactly N output edges in each of the 16 cycles from cycle 4 to the step and N times the cycles in all, no run of more than 15 equal decisions (runs of at most 15 always give the 4 sign changes that the logic's lock rule needs), at most 25 ps of phase drift of `fb` against the reference pin, and the logic's own `locked` high through the window. The recovery from the step must also have the right sign. Jitter, spur, duty and power are read from the 16 held cycles, and the bench prints the model's DJ over 2,100 cycles from the same start beside them.
+The loop bench's `locked` is 1 when the settling run holds lock and the transistor run shows the lock before the step: exactly N output edges in each of the 16 cycles from cycle 4 to the step and N times the cycles in all, no run of more than 15 equal decisions (runs of at most 15 always give the 4 sign changes that the logic's lock rule needs), a phase drift of `fb` against the reference pin no larger than the free model's drift over the same cycles plus the model's peak-to-peak swing there, and the logic's own `locked` high through the window. Note that the window starts with `locked` already high: the co-simulation wrapper starts the logic in the last tracking gear with `locked` preset, and the logic's 64-cycle count cannot complete in 56 cycles, so the `locked` check catches only the two cycle slips that drop it. The count, total, drift and run checks carry the rest. The recovery from the step must also have the right sign. Jitter, spur, duty and power are read from the 16 held cycles, and the bench prints the model's DJ over 2,100 cycles from the same start beside them.
 
 Both runs use the same model parameter file. The loop bench measures every parameter at the corner: the oscillator table (anchored at the two codes that bracket the target in the loop deck itself, with the reference running), the four proportional cells and their lag, the carry kick, the divider's delay and duty, and the detector's offset. `agreement_pct` is the largest of three errors of the model against the transistors: the slope of the recovery from the step and the cycle at which three quarters of it is recovered, each taken about the loop's own phase in the cycle before the step, with the model given the transistor loop's own decisions up to the step; and the `fb` phase peak to peak over the held cycles, with the model running free from the same start.
 
-The model bench (`model`) measures the same blocks, adds the ring's noise estimate and the bias path's, and prints the model's relock time over 64 start phases at N = 13, the corner's N and N = 19, its cold start through band and fine search, and its random jitter from 10 kHz to 30 MHz and bandwidth from a noisy run. The bias path's estimate is a `.noise` run of the DCO core with the bias block, whose output is the frequency through the gains that 2 µA test currents into `vctrl` and out of `vbp` give in one transient. Its spectrum from 1 kHz to 100 MHz is fitted, by non-negative least squares, as a white part and six first-order sources with corners a decade apart, which the model adds to the ring's own frequency-noise sources at the same corners. The full transistor run is the make target `make loop-full`. It runs the whole top level on transistors, with the extracted DCO core, from its own preset codes in gear Kp = 2 LSB with `fb` 300 ps from the detector's balance point, until the logic's `locked` has held 64 reference cycles (it must rise within 400), and reads its figures over those 64 cycles. The run is noiseless, so its jitter is deterministic. Its results, from `signoff sim benches/characterisation.toml loop_full` runs of commit 70e52fb at each corner:
+The model bench (`model`) measures the same blocks, adds the ring's noise estimate and the bias path's, and prints the model's relock time over 64 start phases at N = 13, the corner's N and N = 19, its cold start through band and fine search, and its random jitter from 10 kHz to 30 MHz and bandwidth from a noisy run. The bias path's estimate is made at code 128 of the band nearest N = 13 and of the band nearest N = 19, since the frequency's gain on `vctrl` moves with the band, and each relock takes its own ratio's estimate, while the noise, hold and loss runs take the corner's N. It is a `.noise` run of the DCO core with the bias block, whose output is the frequency through the gains that 2 µA test currents into `vctrl` and out of `vbp` give in one transient. Its spectrum from 1 kHz to 100 MHz is fitted, by non-negative least squares, as a white part and six first-order sources with corners a decade apart, which the model adds to the ring's own frequency-noise sources at the same corners. The full transistor run is the make target `make loop-full`. It runs the whole top level on transistors, with the extracted DCO core, from its own preset codes in gear Kp = 2 LSB with `fb` 300 ps from the detector's balance point, until the logic's `locked` has held 64 reference cycles (it must rise within 400), and reads its figures over those 64 cycles. The run is noiseless, so its jitter is deterministic. Its results, from `signoff sim benches/characterisation.toml loop_full` runs of commit 70e52fb at each corner:
 
 | Full transistor run | tt | ss | ff |
 |---|---|---|---|
@@ -96,7 +96,9 @@ The model bench (`model`) measures the same blocks, adds the ring's noise estima
 
 In tracking the loop is a bang-bang PI filter: each decision switches the proportional cell (`prop_w` eighths of a fine LSB, on or off) and steps the integral by Ki, whose fraction a first-order accumulator dithers onto `fine`. Both are fields of CONTROL: `prop_w` from 1 to 15 eighths and `ki_track`, which sets Ki to 1/32 LSB shifted down by 0 to 3. Tracking starts at 1 LSB and Ki 1/32 LSB and halves both, in tracking gears, down to the programmed values. Each gear shifts once at least 3 of its first 32 decisions change sign, and each change of the weight moves the integral by the cell's lost mean (half the change, because the cell is on half the time). A loop with a step this small is led by noise rather than by a limit cycle, so its decisions say little about lock. `locked` rises once the last gear's 64 decisions hold at least 4 sign changes and the feedback count of the first 64 cycles in `TRACK` is 63 to 65, and it falls at two cycle slips of `fb` against the reference (a 1 % frequency step is found within 256 cycles). The rail watch and the 512-cycle timeouts are as before.
 
-The table below sweeps the tracking gains in the C++ model at each corner. The design takes the point nearest 2 MHz, the specification's bandwidth, by the worst corner's distance on a log scale, that holds the model's DJ to 17.5 ps at every corner (the 25 ps limit with margin), relocks within 10 µs from every start phase, and does not lose lock in a million noisy cycles. The chosen point is the register reset value at every corner, with no trim, and the transistor loop runs it.
+The table below sweeps the tracking gains in the C++ model with the bias path's frequency noise in, at tt, ss and ff, N = 13 and 19 and three seeds. With the bias path as it is built today no point holds lock in noise, so each point is given the least reduction of the bias path's noise at which it meets the design's aims: random jitter of 8.4 ps (30 % inside the 12 ps limit), relock within 10 µs from all 64 start phases, no fall of `locked` in a million noisy cycles, and the noiseless DJ within 17.5 ps. The design takes the point that needs the least reduction, and among equals the one whose bandwidth lies nearest 2 MHz on a log scale at its worst. The chosen point is the register reset value at every corner, with no trim, and the transistor loop runs it.
+
+The DJ aim of 17.5 ps leaves room for the transistor loop's larger limit cycle. At ff the transistor window's `fb` swing has read 26 to 35 % above the model's from the same start, and 1.35 × 17.5 ps is 23.6 ps, inside the 25 ps limit. The transistor window's own DJ at the chosen point is the `limit_cycle_dj` row of the results table, and where it and the model's differ the larger one stands.
 
 <!-- gains: written by scripts/gain_table.py; do not edit by hand -->
 
@@ -122,6 +124,13 @@ Run: signoff run signoff/gatherclock.toml --only spec on commit d2e28ff, outside
 | 1 | 1/256 | 10.39 / 9.38 / 10.72 | 0.00 / 1.32 / 2.24 | 16.4 / 12.1 / 29.8 | -33.3 / -45.7 / -41.2 | 5.89 / 5.98 / 6.38 | 0 / 0 / 0 | DJ 29.8 ps at ff |
 
 <!-- gains end -->
+
+### Bias-path noise budget
+
+The least reduction of the chosen point sets the budget of the bias path's noise: the density that the bias block and the DCO core's common gate nodes (`vctrl` and `vbp`) may give, at each corner and at the bands of both ends of N. The circuits are designed to the budget with 3 dB to spare. `make gains` writes this table with the gain table.
+
+<!-- budget: written by scripts/gain_table.py; do not edit by hand -->
+<!-- budget end -->
 
 ### Ports and registers
 
