@@ -41,9 +41,9 @@ module gc_registers (
     localparam logic [4:0] NDIV_RESET      = 5'd19;
     localparam logic [4:0] NDIV_MIN        = 5'd13;
     localparam logic [4:0] NDIV_MAX        = 5'd19;
-    // One LSB of proportional weight, in eighths
-    localparam logic [3:0] PROP_W_RESET    = 4'd1;
-    localparam logic [1:0] KI_TRACK_RESET  = 2'd3;
+    // A quarter LSB of proportional weight, in eighths
+    localparam logic [3:0] PROP_W_RESET    = 4'd2;
+    localparam logic [1:0] KI_TRACK_RESET  = 2'd2;
     // Units of 64 reference cycles, 2.05 us at 62.5 MHz
     localparam logic [7:0] BIAS_WAIT_RESET = 8'd2;
     localparam logic [7:0] BAND_MAX        = 8'd63;

@@ -56,8 +56,8 @@ constexpr std::uint32_t kIntegral = 0x14;
 
 // prop_w is the proportional weight in eighths of a fine LSB; ki_track shifts the tracking Ki
 // down from 1/32 LSB; bias_wait counts units of kBiasWaitUnit reference cycles
-constexpr int kPropWeightReset = 1;
-constexpr int kKiTrackReset = 3;
+constexpr int kPropWeightReset = 2;
+constexpr int kKiTrackReset = 2;
 constexpr int kBiasWaitReset = 2;
 constexpr long kBiasWaitUnit = 64;
 

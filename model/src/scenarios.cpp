@@ -130,8 +130,12 @@ Locked preset_in_lock(const Parameters& typed, const LogicFactory& factory, int 
   const DcoTable table(parameters.dco_points);
   Preset preset{band, 96, 96 << 10};
 
-  // Take off the proportional cell's mean, on for half the cycles
-  const double wanted = table.code_for(band, target_hz(parameters, ndiv) - 0.5 * parameters.prop_step_hz);
+  // Take off the mean of the tracking weight's cells, on for half the cycles
+  const auto cells = parameters.prop_cells();
+  double weight_hz = 0;
+  for (std::size_t cell = 0; cell < cells.size(); ++cell)
+    if (gains.prop_w >> cell & 1) weight_hz += cells[cell];
+  const double wanted = table.code_for(band, target_hz(parameters, ndiv) - 0.5 * weight_hz);
   preset.integral = static_cast<std::uint32_t>(std::lround(wanted * 1024));
   // The lock count opens on the edge before the load, so give that cycle its fb rise as in lock
   const long loaded = load_preset_after_wait(harness.loop(), preset, gear, 1);

@@ -13,8 +13,8 @@ module gc_logic_tb;
     localparam real LIMIT_CYCLE_SPEC   = 25.0;
     localparam real LIMIT_CYCLE_BUDGET = 10.0;
     localparam int  EVENT_SLOTS        = 256;
-    // Tracking Ki of the last gear at the reset gains, ki_track 3
-    localparam real KI_LAST_RESET      = 1.0 / 256.0;
+    // Tracking Ki of the last gear at the reset gains, ki_track 2
+    localparam real KI_LAST_RESET      = 1.0 / 128.0;
     // en reaches the logic through two flops
     localparam int  EN_SYNC_CYCLES     = 2;
     // bias_wait counts units of 64 cycles
@@ -841,8 +841,8 @@ module gc_logic_tb;
         check(state_now() == STATE_RESET, "sequencer holds RESET while en is low");
         apb_read(ADDR_CONTROL, value);
         $display("    CONTROL %08h", value);
-        check(value == 32'h0002_3113 && value == control_word(19, 1, 3, BIAS_WAIT_RESET),
-              "CONTROL reads ndiv 19, prop_w 1, ki_track 3, bias_wait 2");
+        check(value == 32'h0002_2213 && value == control_word(19, 2, 2, BIAS_WAIT_RESET),
+              "CONTROL reads ndiv 19, prop_w 2, ki_track 2, bias_wait 2");
         apb_read(ADDR_PRESET, value);
         check(value == preset_word(32, 128, 0), "PRESET reads band 32, fine 128, gear 0");
         apb_read(ADDR_PRESET_INTEGRAL, value);

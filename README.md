@@ -102,26 +102,34 @@ The DJ aim of 17.5 ps leaves room for the transistor loop's larger limit cycle. 
 
 <!-- gains: written by scripts/gain_table.py; do not edit by hand -->
 
-Run: signoff run signoff/gatherclock.toml --only spec on commit d2e28ff, outside CI. Each cell gives tt / ss / ff. `bw_mhz`, `rj_ps` and `relock_us` are estimates from the model's noisy runs; `dj_model_pp_ps` and `lc_spur_dbc` come from its noiseless records. Relock is the worst over 64 start phases at N = 13, 19 and the corner's N, and losses are falls of `locked` over 1,000,000 noisy cycles after lock.
+Run: signoff sim of the model bench at tt, ss and ff and scripts/gain_table.py, as make gains runs them, on commit 2b2257b, outside CI. The least reduction is the smallest cut of the bias path's frequency noise, every fitted density lowered alike in whole dB up to 30 dB, at which the point holds random jitter to 8.4 ps and the noiseless DJ to 17.5 ps, relocks from all 64 start phases within 10 µs, and keeps lock through 1,000,000 noisy cycles, at tt, ss and ff, N = 13 and 19 and seeds 1, 2, 3. The other columns give every point at the chosen point's least reduction, 14 dB, as tt / ss / ff, each the worst over both N and the three seeds (the least and the most for `bw_mhz`). `bw_mhz`, `rj_ps` and `relock_us` are estimates from the model's noisy runs, `dj_model_pp_ps` and `lc_spur_dbc` come from its noiseless records, and losses are falls of `locked` summed over the six runs.
 
-| Weight (LSB) | Ki (LSB) | `bw_mhz` | `rj_ps` | `dj_model_pp_ps` | `lc_spur_dbc` | `relock_us` | Losses | Result |
-|---|---|---|---|---|---|---|---|---|
-| 1/8 | 1/32 | 0.84 / 1.45 / 2.82 | 12.56 / 30.97 / 8.07 | 28.4 / 30.0 / 35.5 | -37.9 / -34.6 / -47.5 | 32.00 (1 unlocked) / 32.00 (1 unlocked) / 32.00 (4 unlocked) | 0 / 0 / 0 | DJ 28.4 ps at tt; relock at tt; DJ 30.0 ps at ss; relock at ss; DJ 35.5 ps at ff; relock at ff |
-| 1/8 | 1/64 | 2.32 / 1.94 / 3.84 | 3.01 / 6.99 / 2.75 | 15.6 / 5.6 / 12.3 | -40.6 / -54.3 / -50.6 | 6.18 / 7.26 / 6.38 | 0 / 0 / 0 | meets the rules |
-| 1/8 | 1/128 | 2.13 / 1.58 / 3.72 | 2.83 / 4.21 / 2.02 | 9.1 / 5.2 / 10.1 | -37.6 / -51.1 / -50.3 | 5.92 / 6.34 / 6.38 | 0 / 0 / 0 | meets the rules |
-| 1/8 | 1/256 | 1.71 / 1.14 / 3.27 | 2.44 / 4.35 / 1.87 | 9.0 / 3.6 / 11.0 | -37.3 / -50.5 / -49.3 | 5.92 / 6.30 / 6.38 | 0 / 0 / 0 | chosen |
-| 1/4 | 1/32 | 4.09 / 3.94 / 6.59 | 2.59 / 3.19 / 2.31 | 20.2 / 8.8 / 18.6 | -46.1 / -52.8 / -48.3 | 5.34 / 5.44 / 5.84 | 0 / 0 / 0 | DJ 20.2 ps at tt; DJ 18.6 ps at ff |
-| 1/4 | 1/64 | 3.93 / 4.10 / 7.22 | 1.91 / 2.30 / 1.38 | 8.7 / 6.8 / 15.8 | -37.3 / -52.0 / -48.7 | 5.34 / 5.44 / 5.84 | 0 / 0 / 0 | meets the rules |
-| 1/4 | 1/128 | 4.07 / 4.14 / 7.51 | 1.29 / 2.12 / 1.39 | 8.7 / 5.9 / 15.8 | -37.0 / -53.8 / -48.3 | 5.34 / 5.44 / 5.84 | 0 / 0 / 0 | meets the rules |
-| 1/4 | 1/256 | 3.38 / 3.79 / 7.57 | 1.23 / 2.08 / 1.76 | 8.7 / 5.9 / 13.6 | -37.1 / -51.3 / -47.9 | 5.92 / 5.98 / 6.38 | 0 / 0 / 0 | meets the rules |
-| 1/2 | 1/32 | 8.09 / 6.83 / 10.33 | 1.79 / 1.83 / 2.15 | 13.6 / 8.7 / 17.6 | -44.7 / -44.1 / -43.9 | 4.80 / 4.90 / 5.15 | 0 / 0 / 0 | DJ 17.6 ps at ff |
-| 1/2 | 1/64 | 8.28 / 7.20 / 10.51 | 1.60 / 1.65 / 1.70 | 15.1 / 8.2 / 15.3 | -44.0 / -53.7 / -44.2 | 4.80 / 4.90 / 5.15 | 0 / 0 / 0 | meets the rules |
-| 1/2 | 1/128 | 8.56 / 7.25 / 10.31 | 1.61 / 1.71 / 1.81 | 13.7 / 7.2 / 15.8 | -43.7 / -55.3 / -43.1 | 5.34 / 5.44 / 5.84 | 0 / 0 / 0 | meets the rules |
-| 1/2 | 1/256 | 8.81 / 7.37 / 10.87 | 1.60 / 1.72 / 1.85 | 13.7 / 7.2 / 14.7 | -43.3 / -47.2 / -42.5 | 5.89 / 5.98 / 6.38 | 0 / 0 / 0 | meets the rules |
-| 1 | 1/32 | 9.85 / 8.74 / 10.26 | 1.79 / 1.67 / 3.51 | 20.6 / 14.4 / 36.0 | -34.5 / -44.9 / -41.1 | 3.82 / 4.11 / 4.24 | 0 / 0 / 0 | DJ 20.6 ps at tt; DJ 36.0 ps at ff |
-| 1 | 1/64 | 10.26 / 9.27 / 10.65 | 1.03 / 1.52 / 2.08 | 17.0 / 12.7 / 30.3 | -34.7 / -46.3 / -36.1 | 4.80 / 4.90 / 5.15 | 0 / 0 / 0 | DJ 30.3 ps at ff |
-| 1 | 1/128 | 10.33 / 9.58 / 10.52 | 0.00 / 1.29 / 1.99 | 17.0 / 12.7 / 29.8 | -33.4 / -44.0 / -37.3 | 5.34 / 5.44 / 5.84 | 0 / 0 / 0 | DJ 29.8 ps at ff |
-| 1 | 1/256 | 10.39 / 9.38 / 10.72 | 0.00 / 1.32 / 2.24 | 16.4 / 12.1 / 29.8 | -33.3 / -45.7 / -41.2 | 5.89 / 5.98 / 6.38 | 0 / 0 / 0 | DJ 29.8 ps at ff |
+| Weight (LSB) | Ki (LSB) | Least reduction | `bw_mhz` | `rj_ps` | `dj_model_pp_ps` | `lc_spur_dbc` | `relock_us` | Losses | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| 1/8 | 1/32 | none within 30 dB (DJ 20.5 ps at tt, N = 19 there) | 0.39 to 2.66 / 0.17 to 2.38 / 0.20 to 3.16 | 22.76 / 22.09 / 1887.48 | 20.5 / 7.8 / 713.8 | -44.0 / -49.4 / 9.9 | 32.00 (12 unlocked) / 32.00 (5 unlocked) / 32.00 (43 unlocked) | 0 / 0 / 27 | DJ 20.5 ps at tt; RJ 22.8 ps at tt; relock at tt; RJ 22.1 ps at ss; relock at ss; DJ 713.8 ps at ff; RJ 1887.5 ps at ff; relock at ff; losses of lock at ff |
+| 1/8 | 1/64 | none within 30 dB (relock at ff, N = 19 there) | 1.83 to 2.75 / 0.13 to 2.29 / 0.16 to 2.13 | 9.34 / 8.04 / 48.94 | 8.1 / 6.8 / 13.8 | -40.3 / -43.8 / -39.2 | 10.18 / 10.54 / 32.00 (3 unlocked) | 0 / 0 / 0 | RJ 9.3 ps at tt; relock at tt; relock at ss; RJ 48.9 ps at ff; relock at ff |
+| 1/8 | 1/128 | none within 30 dB (relock at ss, N = 13 there) | – / 1.08 to 1.51 / – | – / 7.06 / – | – / 5.0 / – | – / -43.8 / – | 10.05 / 11.38 / 32.00 (1 unlocked) | 0 / 0 / 0 | no noise figures at tt; relock at ss; no noise figures at ff |
+| 1/8 | 1/256 | 19 dB | 0.13 to 1.52 / – / – | 9.10 / – / – | 7.2 / – / – | -39.8 / – / – | 9.47 / 10.24 / 11.71 | 0 / 0 / 0 | RJ 9.1 ps at tt; no noise figures at ss; no noise figures at ff |
+| 1/4 | 1/32 | 19 dB | 3.54 to 6.23 / 2.56 to 4.27 / 1.02 to 4.45 | 5.32 / 5.74 / 14.07 | 11.3 / 9.5 / 15.0 | -43.0 / -48.0 / -39.8 | 7.31 / 8.19 / 7.92 | 0 / 0 / 0 | RJ 14.1 ps at ff |
+| 1/4 | 1/64 | 14 dB | 3.29 to 6.53 / 2.37 to 4.24 / 2.26 to 4.64 | 3.97 / 3.97 / 8.34 | 11.1 / 7.8 / 13.3 | -40.9 / -46.0 / -39.0 | 7.31 / 7.71 / 7.84 | 0 / 0 / 0 | meets the rules |
+| 1/4 | 1/128 | 14 dB | 2.73 to 6.45 / 1.99 to 4.06 / 1.25 to 4.19 | 3.77 / 3.90 / 7.45 | 8.9 / 6.2 / 13.1 | -40.8 / -45.4 / -38.6 | 7.31 / 7.60 / 8.50 | 0 / 0 / 0 | chosen |
+| 1/4 | 1/256 | 14 dB | 2.29 to 6.43 / 0.14 to 2.80 / 0.14 to 3.79 | 4.05 / 4.22 / 7.72 | 8.3 / 5.6 / 12.3 | -40.5 / -45.6 / -38.3 | 8.03 / 9.23 / 8.51 | 0 / 0 / 0 | meets the rules |
+| 3/8 | 1/32 | none within 30 dB (DJ 28.9 ps at ff, N = 13 there) | 6.22 to 8.41 / 5.01 to 7.15 / 3.94 to 6.73 | 3.54 / 3.11 / 6.76 | 15.4 / 8.9 / 28.9 | -45.7 / -45.0 / -42.3 | 7.31 / 7.60 / 7.84 | 0 / 0 / 0 | DJ 28.9 ps at ff |
+| 3/8 | 1/64 | none within 30 dB (DJ 18.3 ps at ff, N = 13 there) | 6.59 to 8.80 / 5.09 to 7.44 / 4.59 to 7.37 | 3.13 / 2.67 / 5.15 | 12.4 / 9.5 / 18.3 | -44.7 / -45.0 / -35.1 | 7.31 / 7.60 / 7.84 | 0 / 0 / 0 | DJ 18.3 ps at ff |
+| 3/8 | 1/128 | none within 30 dB (DJ 17.5 ps at ff, N = 13 there) | 6.66 to 9.04 / 5.08 to 7.46 / 4.38 to 6.94 | 2.86 / 2.59 / 4.88 | 12.0 / 7.5 / 17.5 | -43.6 / -45.7 / -34.8 | 7.31 / 7.60 / 7.84 | 0 / 0 / 0 | DJ 17.5 ps at ff |
+| 3/8 | 1/256 | none within 30 dB (DJ 17.5 ps at ff, N = 13 there) | 6.46 to 9.13 / 4.67 to 7.31 / 3.68 to 7.43 | 2.91 / 2.69 / 5.07 | 12.0 / 7.8 / 17.5 | -44.6 / -45.9 / -34.5 | 7.86 / 8.14 / 8.38 | 0 / 0 / 0 | DJ 17.5 ps at ff |
+| 1/2 | 1/32 | none within 30 dB (DJ 18.3 ps at tt, N = 13 there) | 7.61 to 9.02 / 6.94 to 8.39 / 6.49 to 8.63 | 2.68 / 2.50 / 4.76 | 18.3 / 12.9 / 31.3 | -42.4 / -49.3 / -40.0 | 6.77 / 7.06 / 7.28 | 0 / 0 / 0 | DJ 18.3 ps at tt; DJ 31.3 ps at ff |
+| 1/2 | 1/64 | none within 30 dB (DJ 29.1 ps at ff, N = 13 there) | 8.34 to 9.48 / 6.98 to 8.70 / 6.94 to 8.72 | 2.59 / 2.28 / 4.12 | 13.8 / 12.9 / 29.1 | -43.7 / -43.1 / -42.4 | 6.77 / 7.06 / 7.28 | 0 / 0 / 0 | DJ 29.1 ps at ff |
+| 1/2 | 1/128 | none within 30 dB (DJ 20.5 ps at ff, N = 13 there) | 8.26 to 9.65 / 7.20 to 8.71 / 6.84 to 8.83 | 2.37 / 2.27 / 4.38 | 13.8 / 10.3 / 20.5 | -42.1 / -49.8 / -39.1 | 7.31 / 7.60 / 7.84 | 0 / 0 / 0 | DJ 20.5 ps at ff |
+| 1/2 | 1/256 | none within 30 dB (DJ 21.8 ps at ff, N = 13 there) | 8.38 to 9.73 / 7.23 to 8.73 / – | 2.34 / 2.35 / – | 13.8 / 12.2 / – | -38.7 / -46.4 / – | 7.86 / 8.14 / 8.38 | 0 / 0 / 0 | no noise figures at ff |
+| 3/4 | 1/32 | none within 30 dB (DJ 20.8 ps at tt, N = 13 there) | 9.24 to 9.74 / 8.33 to 9.03 / 8.49 to 9.63 | 2.59 / 2.17 / 3.85 | 20.8 / 15.8 / 26.5 | -41.0 / -42.1 / -32.3 | 6.77 / 7.06 / 7.28 | 0 / 0 / 0 | DJ 20.8 ps at tt; DJ 26.5 ps at ff |
+| 3/4 | 1/64 | none within 30 dB (DJ 22.9 ps at tt, N = 13 there) | 9.39 to 10.18 / 8.66 to 9.43 / 9.27 to 9.98 | 2.50 / 2.03 / 3.21 | 22.9 / 15.1 / 27.7 | -41.5 / -42.0 / -32.3 | 6.77 / 7.06 / 7.28 | 0 / 0 / 0 | DJ 22.9 ps at tt; DJ 27.7 ps at ff |
+| 3/4 | 1/128 | none within 30 dB (DJ 22.3 ps at tt, N = 13 there) | 9.56 to 10.20 / 8.88 to 9.49 / 9.13 to 10.44 | 2.55 / 2.07 / 2.90 | 22.3 / 14.4 / 26.5 | -37.6 / -37.1 / -32.0 | 7.31 / 7.60 / 7.84 | 0 / 0 / 0 | DJ 22.3 ps at tt; DJ 26.5 ps at ff |
+| 3/4 | 1/256 | none within 30 dB (DJ 22.3 ps at tt, N = 13 there) | 9.64 to 10.39 / 8.84 to 9.54 / 9.20 to 10.29 | 2.53 / 2.20 / 2.80 | 22.3 / 14.0 / 23.6 | -38.0 / -47.5 / -31.9 | 7.86 / 8.14 / 8.38 | 0 / 0 / 0 | DJ 22.3 ps at tt; DJ 23.6 ps at ff |
+| 1 | 1/32 | none within 30 dB (DJ 26.6 ps at tt, N = 13 there) | 9.50 to 10.05 / 8.91 to 9.58 / 9.53 to 10.46 | 2.44 / 2.21 / 3.98 | 26.6 / 15.9 / 29.9 | -37.6 / -40.5 / -35.7 | 5.82 / 6.06 / 6.29 | 0 / 0 / 0 | DJ 26.6 ps at tt; DJ 29.9 ps at ff |
+| 1 | 1/64 | none within 30 dB (DJ 22.4 ps at tt, N = 13 there) | 9.85 to 10.11 / 9.18 to 9.63 / 10.10 to 10.74 | 2.98 / 2.28 / 4.36 | 22.4 / 17.2 / 33.7 | -33.1 / -36.9 / -39.9 | 6.77 / 7.06 / 7.28 | 0 / 0 / 0 | DJ 22.4 ps at tt; DJ 33.7 ps at ff |
+| 1 | 1/128 | none within 30 dB (DJ 23.9 ps at tt, N = 13 there) | 9.83 to 10.37 / 9.27 to 9.77 / 9.82 to 10.71 | 2.75 / 2.19 / 4.37 | 23.9 / 17.2 / 29.2 | -32.9 / -36.7 / -34.2 | 7.31 / 7.60 / 7.84 | 0 / 0 / 0 | DJ 23.9 ps at tt; DJ 29.2 ps at ff |
+| 1 | 1/256 | none within 30 dB (DJ 25.3 ps at tt, N = 13 there) | 9.99 to 10.29 / 9.42 to 9.78 / – | 2.95 / 2.36 / – | 25.3 / 15.9 / – | -33.6 / -36.5 / – | 7.86 / 8.14 / 8.38 | 0 / 0 / 0 | DJ 25.3 ps at tt; no noise figures at ff |
 
 <!-- gains end -->
 
@@ -130,6 +138,18 @@ Run: signoff run signoff/gatherclock.toml --only spec on commit d2e28ff, outside
 The least reduction of the chosen point sets the budget of the bias path's noise: the density that the bias block and the DCO core's common gate nodes (`vctrl` and `vbp`) may give, at each corner and at the bands of both ends of N. The circuits are designed to the budget with 3 dB to spare. `make gains` writes this table with the gain table.
 
 <!-- budget: written by scripts/gain_table.py; do not edit by hand -->
+
+Run: signoff sim of the model bench at tt, ss and ff and scripts/gain_table.py, as make gains runs them, on commit 2b2257b, outside CI. Phase noise L(f) of the bias path alone, from the model bench's fit of its `.noise` run at the band nearest each N (an estimate). The budget is the measured density 14 dB lower, the chosen point's least reduction, and the circuits are built to it with 3 dB to spare.
+
+| Corner | N | Measured, 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | Budget (dBc/Hz) | Design target, 3 dB inside (dBc/Hz) |
+|---|---|---|---|---|
+| tt | 13 | -57.5 / -85.6 / -112.6 | -71.5 / -99.6 / -126.6 | -74.5 / -102.6 / -129.6 |
+| tt | 19 | -54.5 / -82.6 / -109.7 | -68.5 / -96.6 / -123.7 | -71.5 / -99.6 / -126.7 |
+| ss | 13 | -61.6 / -89.5 / -116.2 | -75.6 / -103.5 / -130.2 | -78.6 / -106.5 / -133.2 |
+| ss | 19 | -58.8 / -86.8 / -113.5 | -72.8 / -100.8 / -127.5 | -75.8 / -103.8 / -130.5 |
+| ff | 13 | -53.5 / -81.8 / -109.1 | -67.5 / -95.8 / -123.1 | -70.5 / -98.8 / -126.1 |
+| ff | 19 | -50.5 / -78.8 / -106.1 | -64.5 / -92.8 / -120.1 | -67.5 / -95.8 / -123.1 |
+
 <!-- budget end -->
 
 ### Ports and registers
@@ -151,7 +171,7 @@ The APB block runs on `clk_ref`, the buffered reference that the phase detector 
 
 | Address | Name | Fields | Reset |
 |---|---|---|---|
-| 0x00 | CONTROL | [4:0] `ndiv`, 13 to 19; [11:8] `prop_w`, the tracking proportional weight in eighths of a fine LSB, 1 to 15; [13:12] `ki_track`, the tracking Ki of 1/32 LSB shifted down by 0 to 3; [23:16] `bias_wait`, the length of `BIAS_WAIT` in units of 64 reference cycles (1.024 µs), 0 to 255; 0 ends the wait at once, for a bias that has been running | 0x00023113: N = 19, an eighth, 1/256 LSB, 2 units (2.05 µs) |
+| 0x00 | CONTROL | [4:0] `ndiv`, 13 to 19; [11:8] `prop_w`, the tracking proportional weight in eighths of a fine LSB, 1 to 15; [13:12] `ki_track`, the tracking Ki of 1/32 LSB shifted down by 0 to 3; [23:16] `bias_wait`, the length of `BIAS_WAIT` in units of 64 reference cycles (1.024 µs), 0 to 255; 0 ends the wait at once, for a bias that has been running | 0x00022213: N = 19, a quarter, 1/128 LSB, 2 units (2.05 µs) |
 | 0x04 | PRESET | [5:0] band; [15:8] fine code; [18:16] gear, 0 to 3 for the acquisition gears Kp = 16 to 2 and 4 for the last tracking gear | band 32, code 128, gear 0 |
 | 0x08 | PRESET_INTEGRAL | [17:0] integral, 8 integer and 10 fraction bits of a fine LSB | 128.0 |
 | 0x0C | COMMAND | [0] `load`: write 1 to load the presets, which skips the searches; a load during `BIAS_WAIT` is held until the wait ends | reads 0 |
