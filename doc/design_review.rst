@@ -353,3 +353,78 @@ The plan for the bias-path noise (failure log, "Bias-path noise that holds the l
      - low
      - None yet.
      - Row ``power`` once drawn.
+
+Review of the bias path and the gains in noise
+----------------------------------------------
+
+The landings up to commit 9878d04 (the drawn and extracted DCO core, the chosen tracking gains, the settling run in ngspice, the filtered bias and the bias path's noise in the model) were reviewed by a clean-clone CI run of 9878d04, by reading the bias block, the DCO core's proportional cells and dump amplifier, the lock and slip rules, the loop bench and the bias-noise chain, by a transient of the bias alone at three corners, and by about 5,300 ``gcmodel`` runs on that CI run's parameter files with the bias path's noise scaled, over ``prop_w`` 1 to 12, every ``ki_track``, three seeds and N = 13 and 19. Figures in the fix column name their own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The tracking gains were chosen before the model carried the bias path's noise. At the chosen eighth of an LSB and Ki 1/256 LSB the bias path had to fall 20 dB before random jitter met 12 ps and relock 10 µs at every corner and both N, while a quarter of an LSB with Ki 1/64 LSB needed 10 dB for 12 ps and 12 dB for 8.4 ps.
+     - high
+     - The gain table is swept with the bias path's noise in, at tt, ss and ff, N = 13 and 19 and three seeds, and each point is given the least reduction of that noise at which it meets 8.4 ps of random jitter, relock within 10 µs from 64 start phases, no fall of ``locked`` in a million cycles and 17.5 ps of noiseless DJ. The design takes the point that needs the least. In the sweep of commit 2b2257b (the README's gain table) a quarter of an LSB needs 14 dB with Ki 1/64, 1/128 and 1/256 LSB, the eighth of an LSB needs 19 dB at best, and every weight of 3/8 and above misses the DJ aim at some corner whatever the reduction. Among the three, Ki 1/128 LSB lies nearest 2 MHz and is the reset value, CONTROL 0x00022213.
+     - The README's gain table, from ``make gains`` as run on commit 2b2257b outside CI; the Icarus logic bench's reset check of CONTROL.
+   * - H2
+     - The bias path's noise was measured only at the band of the corner's own N and reused at the other N.
+     - medium
+     - The model bench measures the bias path at code 128 of the band nearest N = 13 and of the band nearest N = 19 at every corner and writes one parameter file a ratio. Each relock takes its own ratio's file, and the noise, hold and loss runs take the corner's N. The gain of the frequency on ``vctrl`` is not lowest at the high bands: in the model bench runs behind the gain table it read 1.22 and 1.55 GHz/V at tt (N = 13 and 19), 0.59 and 0.75 GHz/V at ss and 2.72 and 3.78 GHz/V at ff, so the N = 19 band is the louder one at every corner.
+     - The model bench at every corner prints ``bias_pn_100k_n13_dbc`` to ``bias_pn_10m_n19_dbc`` with the fitted sources of both bands.
+   * - H3
+     - The loop falls off a cliff a few decibels short of the reduction that it needs, and the crossings are 3 to 8 dB louder than the CI corners.
+     - high
+     - The README records the bias path's noise budget at 100 kHz, 1 MHz and 10 MHz at each corner and band, as measured and at the chosen point's 14 dB, from the same run as the gain table; the circuits are to be built to it with 3 dB to spare. The quieter bias path itself is not built yet, and the crossings are not in the budget yet.
+     - ``make gains``. Rows ``random_jitter``, ``relock_time``, ``false_lock_losses`` and ``loss_found``, listed in ``signoff/pending`` until the bias path meets the budget.
+   * - H4
+     - With ``en`` tied to a supply that ramps in 10 µs, the one-shot fires before the bias can run, and the current is 82 to 99 % short at the end of the default wait.
+     - high
+     - None yet.
+     - Not built. The bias bench after a supply ramp with ``en`` tied high.
+   * - H5
+     - The fast-charge switch injects charge as it opens, leaving ``iref_dco`` +0.29 % off at ff hot at the end of the wait, about 3 LSB of fine code.
+     - medium
+     - None yet.
+     - Not built. The bias bench at the end of the wait and 8 µs later.
+   * - H6
+     - The dump amplifier's random offset, by hand arithmetic about 8 to 11 mV σ, is never checked against the ±3 mV of ``dump_offset``.
+     - medium
+     - None yet.
+     - Not built. ``dump_headroom`` and the carry bench with 12 fixed-seed mismatch samples at tt.
+   * - H7
+     - The co-simulation wrapper presets ``locked`` at the window's start, and a fixed 25 ps drift bound passed a loop drifting 1.5 ps a cycle.
+     - low
+     - The README says that the window starts with ``locked`` preset. The window's drift of ``fb`` against the reference pin must stay within the free model's own drift over the same held cycles plus the model's peak-to-peak swing there, which the loop bench prints as ``model_drift_ps`` and ``drift_bound_ps``.
+     - The loop bench's window at tt, ss and ff (``lock_corners``).
+   * - H8
+     - A deck cache handed the model and tuning benches the loop bench's decks, so benches shared results.
+     - medium
+     - The cache is removed, and every bench runs its own decks. The tuning bench now simulates only the bias and the DCO core, since no other cell was in its decks.
+     - The CI run's logs, which hold no line of a deck taken from another run; the CPU that the change adds stands in ``.ci/run``'s per-bench table.
+   * - H9
+     - Comments in the bias disagree with the kit and the runs (the filter and one-shot resistors, the charge time, the mirror currents, the DAC unit).
+     - low
+     - None yet.
+     - Not built. Reading.
+   * - H10
+     - ``make check`` took 226.65 CPU-minutes in the CI run of 9878d04, about two hours on two cores.
+     - high
+     - None yet.
+     - Listed under ``cpu_budget``.
+   * - H11
+     - At a quarter of an LSB and Ki 1/64 LSB the transistor window's ``fb`` swung 26 to 35 % more than the model's at ff, so a gain chosen at the model's 17.5 ps may read near 24 ps on transistors.
+     - medium
+     - The gain table keeps its 17.5 ps aim on the model's DJ, which the transistor window's larger swing at ff takes to 1.35 × 17.5 = 23.6 ps, inside the 25 ps limit, and the chosen point's DJ on transistors is read by the loop bench at every corner. What the model leaves out at ff is the model agreement's work and is not found yet.
+     - Rows ``limit_cycle_dj`` and ``model_agreement`` at tt, ss and ff.
+   * - H12
+     - The bias path's noise cannot reach the budget by gate area alone: above 1 MHz the reference chain's channel noise remains.
+     - high
+     - None yet.
+     - Not built. ``.noise`` and the model at ss, -40 °C and ff, N = 13.

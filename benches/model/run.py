@@ -28,9 +28,9 @@ T_REF = blocks.T_REF
 WINDOW_CYCLES = 56
 HELD_FROM = 4
 STEP_CYCLE = 20
-# An eighth of an LSB and Ki 1/256 LSB recover three quarters of a 15 ps step in 15 to 27 cycles on
-# transistors, against 34 and more for 30 ps in the model, and 15 ps stands clear of the 3 to 13 ps
-# limit cycle. The 36 cycles after the step leave the slowest corner, ss, a quarter of margin.
+# A quarter of an LSB and Ki 1/128 LSB recover three quarters of a 15 ps step in 9 to 17 cycles on
+# transistors, and 15 ps stands clear of the 4 to 10 ps limit cycle. The 36 cycles after the step
+# leave the slowest corner, ss, about half of them to spare.
 REF_STEP = 15e-12
 RECOVERED = 0.75
 TRACK_GEAR = 4

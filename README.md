@@ -228,7 +228,7 @@ You need the machine's EDA tools on `PATH` (ngspice 45, Icarus Verilog, Verilato
 | `make loop` | Builds the tools and the logic's co-simulation model, draws and extracts the DCO core, then runs the loop bench at tt: the block fits, the pre-runs, and the 56-cycle transistor run with the settling run in ngspice beside it, and prints its figures (in a `signoff sim` run of 96cdc65 at tt, the transistor run took 20 CPU-minutes and the settling run 18; the block fits and pre-runs take about 20 more). `CORNER=ss` or `CORNER=ff` picks another corner. |
 | `make check` | Runs the unit tests, the Icarus logic bench with the reset test's self check, and `signoff run` on every configuration in `signoff/`. This is what CI runs. |
 
-`make layout` draws the DCO core into `build/gds/dco_core.gds` and writes its extracted netlists to `build/extracted/`. One target runs each bench at one corner: `make model`, `make dco_tune`, `make core_tune`, `make buffer`, `make divider`, `make bias`, `make bbpd`, `make ring_noise` and `make logic`. `make flow` takes the logic through the kit's OpenROAD flow (OpenROAD-flow-scripts under `$FLOW_HOME`, about 25 CPU-minutes). `make loop-full` runs the whole transistor loop from its presets to 64 held cycles (70 to 82 CPU-minutes a corner), and `make crossings` runs each block bench once at ss at -40 °C and at ff at 105 °C and 1.71 V. The benches that set no row of the specification (the full loop, the phase detector's metastability search, the ring noise estimate and its check, and the DAC mismatch run) are configured in `benches/characterisation.toml` and run only from these targets, not in CI. `make char` writes the kit's gm/ID and inverter delay tables to `build/char/`.
+`make layout` draws the DCO core into `build/gds/dco_core.gds` and writes its extracted netlists to `build/extracted/`. One target runs each bench at one corner: `make model`, `make dco_tune`, `make core_tune`, `make buffer`, `make divider`, `make bias`, `make bbpd`, `make ring_noise` and `make logic`. `make gains` runs the model bench at tt, ss and ff and writes the gain table and the bias path's noise budget into this README (about 25 minutes of wall time on eight cores). `make flow` takes the logic through the kit's OpenROAD flow (OpenROAD-flow-scripts under `$FLOW_HOME`, about 25 CPU-minutes). `make loop-full` runs the whole transistor loop from its presets to 64 held cycles (70 to 82 CPU-minutes a corner), and `make crossings` runs each block bench once at ss at -40 °C and at ff at 105 °C and 1.71 V. The benches that set no row of the specification (the full loop, the phase detector's metastability search, the ring noise estimate and its check, and the DAC mismatch run) are configured in `benches/characterisation.toml` and run only from these targets, not in CI. `make char` writes the kit's gm/ID and inverter delay tables to `build/char/`.
 
 ## Sign-off
 
@@ -239,7 +239,7 @@ Four planted faults in `tests/faults/` are applied by `signoff` to a copy of the
 | Fault | Slip | Caught by |
 |---|---|---|
 | `dco_bit6_cells` | bit 6 of the fine DAC with 64 unit cells instead of 128, drawn and extracted | row `carry_kick` |
-| `prop_cell_steering` | the eighth-LSB proportional cell's two steering gates swapped, drawn and extracted | row `relock_time` of the model |
+| `prop_cell_steering` | the quarter-LSB proportional cell's two steering gates swapped, drawn and extracted | row `relock_time` of the model |
 | `logic_rail_direction` | the logic stepping the band away from the rail that the fine code drifted to | row `logic_bench` |
 | `fault_layout` | the largest band bank of stage 1 without the via between its plate and its switches, in the layout script | LVS of `dco_core` |
 
