@@ -3,7 +3,7 @@ gatherclock datasheet
 
 gatherclock is an integer-N bang-bang digital PLL for the PHY of a wide memory interface, on SKY130. It multiplies a 62.5 MHz reference by N = 13 to 19 and delivers 812.5 to 1187.5 MHz into 50 fF, from one 1.8 V supply (1.71 to 1.89 V) at -40 to 105 °C. A three-stage current-starved ring with 64 switched MIM-capacitor bands and an 8-bit current DAC is locked by a TSPC bang-bang phase detector and a proportional-integral filter in synthesisable logic clocked by the reference. The ring's core is drawn by a script and checked, and the logic goes through the kit's OpenROAD flow.
 
-This file is written by ``scripts/datasheet.py`` from a sign-off run; do not edit it by hand. Run: CI sign-off, `.ci/run` on a clean clone of commit cfc5b28 on 2026-12-22 with an empty HOME (2293 s of wall time on 8 cores and 234.05 CPU-minutes in `make check`); later commits changed only the README, the datasheet, the pending list and the documents.
+This file is written by ``scripts/datasheet.py`` from a sign-off run; do not edit it by hand. Run: CI sign-off, `.ci/run` on a clean clone of commit 0d4467f on 2026-12-22 with an empty HOME (2212 s of wall time on 8 cores and 228.39 CPU-minutes in `make check`); later commits changed only the README, the datasheet, the pending list, the documents and the scripts that write the README's results table and the datasheet..
 
 Pins
 ----
@@ -127,26 +127,26 @@ Each figure gives its corner (tt: 1.8 V, 27 °C, N = 19; ss: 1.71 V, 105 °C, N 
    * - ``random_jitter``
      - integrated random jitter, 10 kHz to 30 MHz (model estimate); model
      - no figure
-     - no figure
-     - no figure
+     - 104.19 ps (printed, not taken)
+     - 460.54 ps (printed, not taken)
      - ≤ 12 ps
    * - ``model_agreement``
      - model against the transistor loop on the response to a phase step; model against the transistor loop, extracted DCO core
-     - no figure
+     - 21.741 % (printed, not taken)
      - no figure
      - no figure
      - ≤ 20 %
    * - ``cold_start``
      - cold start with band search to lock (model), measured; model
-     - 140.22 us
-     - 70.128 us
-     - 68.224 us
+     - 68.288 us
+     - 68.304 us
+     - 67.472 us
      - printed (stretch)
    * - ``loop_bandwidth``
      - effective loop bandwidth in lock (model), measured; the design aims at about 2 MHz; model
      - no figure
-     - no figure
-     - no figure
+     - 0.5518 MHz (printed, not taken)
+     - 1.3785 MHz (printed, not taken)
      - printed (stretch)
    * - ``lock_typical``
      - reaches and holds lock from preset codes with a phase error (transistors, typical); extracted layout
@@ -162,27 +162,27 @@ Each figure gives its corner (tt: 1.8 V, 27 °C, N = 19; ss: 1.71 V, 105 °C, N 
      - ≥ 1
    * - ``limit_cycle_dj``
      - limit-cycle deterministic jitter in lock, without trim (transistors, loop run); transistor loop, extracted DCO core
-     - 6.668 ps
-     - 5.259 ps
-     - 12.657 ps
+     - 8.336 ps
+     - 5.613 ps
+     - 14.512 ps
      - ≤ 25 ps
    * - ``ref_spur``
      - reference spur at f_out +- f_ref (transistors, loop run); transistor loop, extracted DCO core
-     - -69.63 dBc
-     - -76.86 dBc
-     - -62.92 dBc
+     - -65.84 dBc
+     - -72.84 dBc
+     - -61.25 dBc
      - ≤ -35 dBc
    * - ``ref_spur_stretch``
      - reference spur, stretch goal (transistors, loop run); transistor loop, extracted DCO core
-     - -69.63 dBc
-     - -76.86 dBc
-     - -62.92 dBc
+     - -65.84 dBc
+     - -72.84 dBc
+     - -61.25 dBc
      - ≤ -40 dBc (stretch)
    * - ``duty_loop``
      - output duty cycle in lock, without trim (transistors, loop run); transistor loop, extracted DCO core
      - 50.56 to 50.72 %
      - 50.03 to 50.14 %
-     - 50.59 to 51.09 %
+     - 50.57 to 51.1 %
      - ≥ 45 %, ≤ 55 %
    * - ``duty_mismatch``
      - output duty cycle under mismatch, without trim (transistors, buffer bench); extracted layout
@@ -192,7 +192,7 @@ Each figure gives its corner (tt: 1.8 V, 27 °C, N = 19; ss: 1.71 V, 105 °C, N 
      - ≥ 45 %, ≤ 55 %
    * - ``power``
      - power of every transistor block in lock (transistors, loop run); transistor loop, extracted DCO core
-     - 6.945 mW
+     - 6.94 mW
      - -
      - -
      - ≤ 14 mW
@@ -228,19 +228,19 @@ Each figure gives its corner (tt: 1.8 V, 27 °C, N = 19; ss: 1.71 V, 105 °C, N 
      - ≤ 0
    * - ``setup_slack_slow``
      - worst setup slack at the slow corner with a 5% derate; routed logic
-     - 0.1976 ns
+     - 0.2585 ns
      - -
      - -
      - ≥ 0 ns
    * - ``hold_slack_slow``
      - worst hold slack at the slow corner with a 5% derate; routed logic
-     - 0.2912 ns
+     - 0.2893 ns
      - -
      - -
      - ≥ 0 ns
    * - ``setup_slack_fast``
      - worst setup slack at the fast corner with a 5% derate; routed logic
-     - 2.3495 ns
+     - 2.3551 ns
      - -
      - -
      - ≥ 0 ns
@@ -265,14 +265,14 @@ Each figure gives its corner (tt: 1.8 V, 27 °C, N = 19; ss: 1.71 V, 105 °C, N 
    * - ``false_lock_losses``
      - falls of locked over a million noisy reference cycles after lock (model estimate); model
      - no figure
-     - no figure
-     - no figure
+     - 0 (printed, not taken)
+     - 0 (printed, not taken)
      - ≤ 0
    * - ``loss_found``
      - reference cycles from a 1 % frequency step in lock to the fall of locked, the slower sign; the loss-of-lock rule finds two cycle slips, stated as 256 cycles at 1 % (model); model
      - no figure
-     - no figure
-     - no figure
+     - 200 cycles (printed, not taken)
+     - 217 cycles (printed, not taken)
      - ≤ 256 cycles
    * - ``bias_starts``
      - the bias starts from a slow and a fast supply ramp (schematic); schematic

@@ -402,12 +402,12 @@ The landings up to commit 9878d04 (the drawn and extracted DCO core, the chosen 
      - The co-simulation wrapper presets ``locked`` at the window's start, and a fixed 25 ps drift bound passed a loop drifting 1.5 ps a cycle.
      - low
      - The README says that the window starts with ``locked`` preset. The window's drift of ``fb`` against the reference pin must stay within the free model's own drift over the same held cycles plus the model's peak-to-peak swing there, which the loop bench prints as ``model_drift_ps`` and ``drift_bound_ps``.
-     - The loop bench's window at tt, ss and ff (``lock_corners``).
+     - The loop bench's window at tt, ss and ff (``lock_corners``). In the clean-clone CI run of 0d4467f the window drifted -1.78, 0.00 and 1.82 ps against bounds of 8.80, 8.76 and 15.57 ps.
    * - H8
      - A deck cache handed the model and tuning benches the loop bench's decks, so benches shared results.
      - medium
      - The cache is removed, and every bench runs its own decks. The tuning bench now simulates only the bias and the DCO core, since no other cell was in its decks.
-     - The CI run's logs, which hold no line of a deck taken from another run; the CPU that the change adds stands in ``.ci/run``'s per-bench table.
+     - The CI run's logs, which hold no line of a deck taken from another run. In ``.ci/run``'s per-bench table of the clean-clone run of 0d4467f the model bench took 29.6 CPU-minutes over three corners against 19.5 in the run of cfc5b28 (it now also measures the bias path at a second band) and the tuning bench 31.1 against 29.9.
    * - H9
      - Comments in the bias disagree with the kit and the runs (the filter and one-shot resistors, the charge time, the mirror currents, the DAC unit).
      - low
@@ -422,7 +422,7 @@ The landings up to commit 9878d04 (the drawn and extracted DCO core, the chosen 
      - At a quarter of an LSB and Ki 1/64 LSB the transistor window's ``fb`` swung 26 to 35 % more than the model's at ff, so a gain chosen at the model's 17.5 ps may read near 24 ps on transistors.
      - medium
      - The gain table keeps its 17.5 ps aim on the model's DJ, which the transistor window's larger swing at ff takes to 1.35 × 17.5 = 23.6 ps, inside the 25 ps limit, and the chosen point's DJ on transistors is read by the loop bench at every corner. What the model leaves out at ff is the model agreement's work and is not found yet.
-     - Rows ``limit_cycle_dj`` and ``model_agreement`` at tt, ss and ff.
+     - Rows ``limit_cycle_dj`` and ``model_agreement`` at tt, ss and ff. In the clean-clone CI run of 0d4467f the window read 8.3, 5.6 and 14.5 ps of DJ at tt, ss and ff, against 10.0, 4.5 and 12.1 ps in the model's long run from the same starts.
    * - H12
      - The bias path's noise cannot reach the budget by gate area alone: above 1 MHz the reference chain's channel noise remains.
      - high

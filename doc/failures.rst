@@ -103,6 +103,10 @@ Bias-path noise that holds the loop out of lock
 
    That last point was then sized in the same extracted netlist at tt: the ``vctrl`` diode as 20 fingers of 5.2/4 µm and the ``vbp`` generator as 10, the PMOS mirror as 4 and 8 fingers of 20/2 µm, the ``vbp`` diode as 2 fingers of 32/2 µm (``vbp`` at 0.812 V against 0.821 V today), the dump amplifier's bias at 8 DAC units so that its current stays at 1.8 µA, and the bias giving 200 µA and 40 µA. Its operating points at tt, ss and ff, cold and hot, keep ``vctrl`` at 0.89 to 1.00 V and the dump amplifier's tail at 176 to 339 mV. Its bias-path noise read 1.9·10³, 560 and 400 Hz²/Hz at 100 kHz, 1 MHz and 10 MHz, and the decade fit was within 3.2 dB. On the tt parameters with that fit, ``gcmodel noise`` read 8.2, 9.2 and 9.5 ps of random jitter over seeds 1 to 3, ``gcmodel relock`` at N = 19 locked from all 16 start phases within 7.98 µs, and ``gcmodel hold`` lost lock 0 times in 200,000 cycles. The same runs with only the two long devices and the slower bias pole read 20 to 25 ps, and one of 16 relock phases did not lock. The same edits with the filter at 30 pF, on the ss and ff netlists and parameter files of ``signoff sim`` runs of the model bench, read 875 and 3.6·10³ Hz²/Hz at 100 kHz and 215 and 490 Hz²/Hz at 10 MHz. There ``gcmodel noise`` read 9.2 to 12.0 ps at ss and 16.1 to 20.0 ps at ff over seeds 1 to 3, and ``gcmodel relock`` locked from all 16 phases at N = 13 and 19 in at most 11.5 µs at ss and 10.8 µs at ff, against the 10 µs of ``relock_time``, of which the held load's start-up wait takes 2 µs. ``gcmodel hold`` lost lock 0 times in 200,000 cycles at both. So this point meets the noise rows at tt only, and ff needs several decibels less again. With the reference chain at three times its current instead (about 1.4 mW more), the same runs read 7.7 to 9.6 ps at ss and 11.8 to 14.2 ps at ff, and relock at N = 13 within 8.5 and 9.2 µs. At ff the ring sits in a low band at N = 13, where ``vctrl`` moves the frequency 2.7 GHz/V against 1.5 GHz/V at tt, so that corner sets the current the chain needs. A review of this plan (design review, "Review of the bias-path noise plan") found it short. On the committed bias at 2×, tt read 10.3 to 11.5 ps at N = 19 and 12.2 to 14.6 ps at N = 13, and ss at N = 13 read 13.6 to 20.1 ps at 2× and 12.1 to 17.8 ps at 3×. With 64 start phases, relock missed 10 µs at ss and ff at both currents. A 30 pF filter is left 17 to 41 % short by the one-shot. The plan is not a fix yet. These are hand runs on edited netlists with no layout, and none of the sizes is drawn yet.
 
+   With the gains chosen in noise (a quarter of an LSB and Ki 1/128 LSB), the bias path must fall 14 dB at every corner and at both bands, and the circuits are designed to 17 dB. A third set of ``.noise`` trials, run by hand outside CI on copies of the model bench's decks of commit 15ff3b1 (ss at N = 13, ff and tt at N = 19, the gains of each deck kept), tried an RC low-pass from ``vctrl`` to the three footers' gates and from ``vbp`` to the three headers' gates, with ``res_high_po`` resistors (about 50 and 100 kΩ) and MOS gate capacitors. The reductions of the frequency noise at 100 kHz, 1 MHz and 10 MHz were 2.4 to 3.6, 17.7 to 19.8 and 33.8 to 35.8 dB with a pole near 100 kHz (31 and 16 pF), 13.1 to 15.5, 31.6 to 33.8 and 46.8 to 47.4 dB near 20 kHz (160 and 83 pF), and 18.6 to 20.9, 36.4 to 38.3 and 48.9 to 49.3 dB with twice the resistance on the same capacitors, near 10 kHz. Only the last meets 17 dB at 100 kHz in all three cases, ff being the weakest because the resistors run low there. Its capacitors take about 32,000 µm² of gate, more than the whole drawn core. Four times the gate area of the ``vctrl`` diode and the ``vbp`` generator alone gave about 5.5 dB. The filter leaves the gate voltages unchanged at DC, but the kit's models carry no gate leakage, so that check says nothing about leakage through 32,000 µm² of thin oxide. The proportional cells inject into ``vctrl`` today, so behind such a filter their step would see a pole of 1.4 to 1.9 µs at 100 kHz and 7 to 19 µs at the slower poles, and the proportional path needs its own way to the ring. None of it is drawn. The same trials found that ``res_xhigh_po`` is noiseless in ngspice, because its body is a voltage-dependent behavioural element. The bias block's ``XR_FILT`` and ``XR_ONESHOT`` are of that kind, so their noise is missing from every bias-noise run; counting ``XR_FILT``'s noise moved ss at N = 13 by 0.03 dB at 100 kHz.
+
+   The spectra of those trials were then fitted by ``gcnoise fmfit`` into copies of the model bench's parameter files of the same cases, and ``gcmodel noise``, ``relock`` over 64 phases and ``hold`` over a million cycles were run at the chosen gains with seeds 1 to 3, by hand outside CI. Each run keeps the proportional step as measured today, so it assumes that the step reaches the ring by a path of its own, which is not designed. With the pole near 100 kHz the model read 2.8 to 3.0 ps of random jitter at ss, N = 13, 2.8 to 3.4 ps at ff, N = 19 and 1.7 to 1.9 ps at tt, N = 19, relocked from every phase within 7.0 to 8.1 µs and lost lock in none of the runs. The 20 and 10 kHz poles read 1.3 to 2.6 ps. The unfiltered spectra read 75 to 774 ps, or no lock at all, with 3 to 29 of the 64 relock phases unlocked. So the 1 and 10 MHz decades decide, as the review found, and the 14 dB budget that the README gives at every offset is needed only there: a filter that removes 3 dB at 100 kHz and 18 to 36 dB above 1 MHz meets the model's aims in these three cases. The other three cases, the crossings and a proportional path behind the filter were not run.
+
 Loop logic
 ----------
 

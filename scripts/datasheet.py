@@ -164,10 +164,7 @@ def figures_table(configs, runs):
         values = results_table.values_of(run)
         drawn = bool(drawn_cells(config))
         for row in results_table.rows_of(config):
-            found = values.get(row["name"], {})
-            judged = row.get("corners", CORNERS)
-            cells = [results_table.cell(found.get(corner, []), row.get("unit", "")) if corner in judged else "-"
-                     for corner in CORNERS]
+            cells = results_table.corner_cells(row, values.get(row["name"], {}), run, "-")
             about = row.get("about", "")
             lines += [f"   * - ``{row['name']}``", f"     - {about}; {source(row, drawn)}"]
             lines += [f"     - {text}" for text in cells]

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -56,6 +57,33 @@ def cell(values, unit):
     return f"{text} {unit}".rstrip()
 
 
+def printed(run, row, corner):
+    """The values that a row's bench printed at a corner, from its command log"""
+    bench, _, key = row.get("figure", "").partition(".")
+    log = run / "spec" / bench / corner / "command.log"
+    if not key or not log.is_file():
+        return []
+    return [float(value) for value in re.findall(rf"(?m)^{re.escape(key)} = (\S+)$", log.read_text(errors="replace"))
+            if re.fullmatch(r"[-+0-9.eE]+", value)]
+
+
+def corner_cells(row, found, run, skipped):
+    """A row's cell at each corner. sign-off takes a row's values only where every corner gave one, so a
+    figure that the bench printed at another corner is shown and marked as not taken."""
+    judged = row.get("corners", CORNERS)
+    cells = []
+    for corner in CORNERS:
+        if corner not in judged:
+            cells.append(skipped)
+        elif found.get(corner):
+            cells.append(cell(found[corner], row.get("unit", "")))
+        elif printed(run, row, corner):
+            cells.append(cell(printed(run, row, corner), row.get("unit", "")) + " (printed, not taken)")
+        else:
+            cells.append("no figure")
+    return cells
+
+
 def limit(row):
     unit = row.get("unit", "")
     parts = []
@@ -74,10 +102,7 @@ def table(configs, runs, label):
     for config, run in zip(configs, runs):
         values = values_of(run)
         for row in rows_of(config):
-            found = values.get(row["name"], {})
-            judged = row.get("corners", CORNERS)
-            cells = [cell(found.get(corner, []), row.get("unit", "")) if corner in judged else "–"
-                     for corner in CORNERS]
+            cells = corner_cells(row, values.get(row["name"], {}), run, "–")
             lines.append(f"| `{row['name']}` | {row.get('about', '')} | {' | '.join(cells)} | {limit(row)} |")
     return "\n".join([BEGIN, "", f"Run: {label}.", ""] + lines + ["", END])
 

@@ -17,11 +17,11 @@ gatherclock is an integer-N bang-bang digital PLL for the PHY of a wide memory i
 
 ## Results
 
-The table below gives every row of the specification and of the project's own, at each corner, from one sign-off run. Each row's description says where its figure comes from: the extracted layout (the DCO core as drawn, with its extracted capacitance, and the other blocks as hand-written transistor netlists with junction areas and estimated wire loads), the schematic (a block bench that holds no DCO core), the transistor loop, or the C++ loop model. The loop runs are noiseless, so their jitter is deterministic jitter only. Random jitter and the loop bandwidth come from the model, with the ring's noise estimated from its simulated edge sensitivities and device noise, and are estimates. The table is written by `scripts/results_table.py` from the run's `spec/values.csv`, and a cell reads "no figure" where that run printed none (the loop prints jitter, spur, duty and power only once it has locked by the bench's criterion).
+The table below gives every row of the specification and of the project's own, at each corner, from one sign-off run. Each row's description says where its figure comes from: the extracted layout (the DCO core as drawn, with its extracted capacitance, and the other blocks as hand-written transistor netlists with junction areas and estimated wire loads), the schematic (a block bench that holds no DCO core), the transistor loop, or the C++ loop model. The loop runs are noiseless, so their jitter is deterministic jitter only. Random jitter and the loop bandwidth come from the model, with the ring's noise estimated from its simulated edge sensitivities and device noise, and are estimates. The table is written by `scripts/results_table.py` from the run's `spec/values.csv`, and a cell reads "no figure" where that run printed none (the loop prints jitter, spur, duty and power only once it has locked by the bench's criterion). Sign-off takes a row's values only where every corner gave one, so a figure that a bench printed at one corner while another corner gave none is read from the bench's log and marked "printed, not taken".
 
 <!-- results: written by scripts/results_table.py from a sign-off run; do not edit by hand -->
 
-Run: CI sign-off, `.ci/run` on a clean clone of commit cfc5b28 on 2026-12-22 with an empty HOME (2293 s of wall time on 8 cores and 234.05 CPU-minutes in `make check`); later commits changed only the README, the datasheet, the pending list and the documents.
+Run: CI sign-off, `.ci/run` on a clean clone of commit 0d4467f on 2026-12-22 with an empty HOME (2212 s of wall time on 8 cores and 228.39 CPU-minutes in `make check`); later commits changed only the README, the datasheet, the pending list, the documents and the scripts that write the README's results table and the datasheet..
 
 | Row | What it holds | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
@@ -29,31 +29,31 @@ Run: CI sign-off, `.ci/run` on a clean clone of commit cfc5b28 on 2026-12-22 wit
 | `range_high` | highest frequency, top band at fine code 255 (transistors) | 2177.8 MHz | 1702.3 MHz | 2830.1 MHz | ≥ 1187.5 MHz |
 | `band_overlap` | least overlap of adjacent bands, as a share of the fine-DAC range (transistors) | 0.50295 | 0.28303 | 0.64155 | ≥ 0.25 |
 | `relock_time` | relock from preset codes (model) | 32 us | 32 us | 32 us | ≤ 10 us |
-| `random_jitter` | integrated random jitter, 10 kHz to 30 MHz (model estimate) | no figure | no figure | no figure | ≤ 12 ps |
-| `model_agreement` | model against the transistor loop on the response to a phase step | no figure | no figure | no figure | ≤ 20 % |
-| `cold_start` | cold start with band search to lock (model), measured | 140.22 us | 70.128 us | 68.224 us | printed (stretch) |
-| `loop_bandwidth` | effective loop bandwidth in lock (model), measured; the design aims at about 2 MHz | no figure | no figure | no figure | printed (stretch) |
+| `random_jitter` | integrated random jitter, 10 kHz to 30 MHz (model estimate) | no figure | 104.19 ps (printed, not taken) | 460.54 ps (printed, not taken) | ≤ 12 ps |
+| `model_agreement` | model against the transistor loop on the response to a phase step | 21.741 % (printed, not taken) | no figure | no figure | ≤ 20 % |
+| `cold_start` | cold start with band search to lock (model), measured | 68.288 us | 68.304 us | 67.472 us | printed (stretch) |
+| `loop_bandwidth` | effective loop bandwidth in lock (model), measured; the design aims at about 2 MHz | no figure | 0.5518 MHz (printed, not taken) | 1.3785 MHz (printed, not taken) | printed (stretch) |
 | `lock_typical` | reaches and holds lock from preset codes with a phase error (transistors, typical) | 1 | – | – | ≥ 1 |
 | `lock_corners` | reaches and holds lock from preset codes with a phase error (transistors) | 1 | 1 | 1 | ≥ 1 |
-| `limit_cycle_dj` | limit-cycle deterministic jitter in lock, without trim (transistors, loop run) | 6.668 ps | 5.259 ps | 12.657 ps | ≤ 25 ps |
-| `ref_spur` | reference spur at f_out +- f_ref (transistors, loop run) | -69.63 dBc | -76.86 dBc | -62.92 dBc | ≤ -35 dBc |
-| `ref_spur_stretch` | reference spur, stretch goal (transistors, loop run) | -69.63 dBc | -76.86 dBc | -62.92 dBc | ≤ -40 dBc (stretch) |
-| `duty_loop` | output duty cycle in lock, without trim (transistors, loop run) | 50.56 to 50.72 % | 50.03 to 50.14 % | 50.59 to 51.09 % | ≥ 45 %, ≤ 55 % |
+| `limit_cycle_dj` | limit-cycle deterministic jitter in lock, without trim (transistors, loop run) | 8.336 ps | 5.613 ps | 14.512 ps | ≤ 25 ps |
+| `ref_spur` | reference spur at f_out +- f_ref (transistors, loop run) | -65.84 dBc | -72.84 dBc | -61.25 dBc | ≤ -35 dBc |
+| `ref_spur_stretch` | reference spur, stretch goal (transistors, loop run) | -65.84 dBc | -72.84 dBc | -61.25 dBc | ≤ -40 dBc (stretch) |
+| `duty_loop` | output duty cycle in lock, without trim (transistors, loop run) | 50.56 to 50.72 % | 50.03 to 50.14 % | 50.57 to 51.1 % | ≥ 45 %, ≤ 55 % |
 | `duty_mismatch` | output duty cycle under mismatch, without trim (transistors, buffer bench) | 49.461 to 51.708 % | 48.529 to 50.932 % | 49.795 to 52.064 % | ≥ 45 %, ≤ 55 % |
-| `power` | power of every transistor block in lock (transistors, loop run) | 6.945 mW | – | – | ≤ 14 mW |
+| `power` | power of every transistor block in lock (transistors, loop run) | 6.94 mW | – | – | ≤ 14 mW |
 | `logic_bench` | failed checks of the self-checking logic bench | 0 | – | – | ≤ 0 |
 | `logic_cases` | scenarios run by the logic bench, including one where calibration cannot succeed | 52 | – | – | ≥ 6 |
 | `reset_unknowns` | outputs unknown after reset, in Icarus | 0 | – | – | ≤ 0 |
 | `reset_checked` | output bits checked by the reset test | 6608 | – | – | ≥ 1 |
 | `route_violations` | violations after detailed routing in the kit's stock OpenROAD flow | 0 | – | – | ≤ 0 |
-| `setup_slack_slow` | worst setup slack at the slow corner with a 5% derate | 0.1976 ns | – | – | ≥ 0 ns |
-| `hold_slack_slow` | worst hold slack at the slow corner with a 5% derate | 0.2912 ns | – | – | ≥ 0 ns |
-| `setup_slack_fast` | worst setup slack at the fast corner with a 5% derate | 2.3495 ns | – | – | ≥ 0 ns |
+| `setup_slack_slow` | worst setup slack at the slow corner with a 5% derate | 0.2585 ns | – | – | ≥ 0 ns |
+| `hold_slack_slow` | worst hold slack at the slow corner with a 5% derate | 0.2893 ns | – | – | ≥ 0 ns |
+| `setup_slack_fast` | worst setup slack at the fast corner with a 5% derate | 2.3551 ns | – | – | ≥ 0 ns |
 | `hold_slack_fast` | worst hold slack at the fast corner with a 5% derate | 0.1075 ns | – | – | ≥ 0 ns |
 | `band_drift` | steepest frequency drift at held codes from 100 ns to 2 us after a band switch, against the 0.71 MHz/us that tracking follows at ss (extracted DCO core) | 0.0061579 MHz/us | 0.013947 MHz/us | 0.026437 MHz/us | ≤ 0.1 MHz/us |
 | `band_drift_total` | frequency change at held codes from 100 ns to 2 us after a band switch, two thirds of a fine LSB at ss (extracted DCO core) | 0.00112 MHz | 0.00131 MHz | 0.005183 MHz | ≥ -0.2 MHz, ≤ 0.2 MHz |
-| `false_lock_losses` | falls of locked over a million noisy reference cycles after lock (model estimate) | no figure | no figure | no figure | ≤ 0 |
-| `loss_found` | reference cycles from a 1 % frequency step in lock to the fall of locked, the slower sign; the loss-of-lock rule finds two cycle slips, stated as 256 cycles at 1 % (model) | no figure | no figure | no figure | ≤ 256 cycles |
+| `false_lock_losses` | falls of locked over a million noisy reference cycles after lock (model estimate) | no figure | 0 (printed, not taken) | 0 (printed, not taken) | ≤ 0 |
+| `loss_found` | reference cycles from a 1 % frequency step in lock to the fall of locked, the slower sign; the loss-of-lock rule finds two cycle slips, stated as 256 cycles at 1 % (model) | no figure | 200 cycles (printed, not taken) | 217 cycles (printed, not taken) | ≤ 256 cycles |
 | `bias_starts` | the bias starts from a slow and a fast supply ramp (schematic) | 1 | 1 | 1 | ≥ 1 |
 | `divider_counts` | the divider counts exactly N for N = 13 to 19 at 1.1 times the top frequency of the corner's extracted DCO core (schematic divider) | 1 | 1 | 1 | ≥ 1 |
 | `bbpd_senses` | the phase detector reads an early feedback edge as early (schematic) | 1 | 1 | 1 | ≥ 1 |
@@ -135,7 +135,7 @@ Run: signoff sim of the model bench at tt, ss and ff and scripts/gain_table.py, 
 
 ### Bias-path noise budget
 
-The least reduction of the chosen point sets the budget of the bias path's noise: the density that the bias block and the DCO core's common gate nodes (`vctrl` and `vbp`) may give, at each corner and at the bands of both ends of N. The circuits are designed to the budget with 3 dB to spare. `make gains` writes this table with the gain table.
+The least reduction of the chosen point sets the budget of the bias path's noise: the density that the bias block and the DCO core's common gate nodes (`vctrl` and `vbp`) may give, at each corner and at the bands of both ends of N. The circuits are designed to the budget with 3 dB to spare. The budget lowers every offset alike, and it is what the loop needs at 1 and 10 MHz. Trials in the model with a low-pass filter on the ring's gate nodes met the aims with only 3 dB less at 100 kHz (failure log, "Bias-path noise that holds the loop out of lock"), so the 100 kHz column is the looser need. `make gains` writes this table with the gain table.
 
 <!-- budget: written by scripts/gain_table.py; do not edit by hand -->
 
