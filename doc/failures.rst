@@ -107,6 +107,10 @@ Bias-path noise that holds the loop out of lock
 
    The spectra of those trials were then fitted by ``gcnoise fmfit`` into copies of the model bench's parameter files of the same cases, and ``gcmodel noise``, ``relock`` over 64 phases and ``hold`` over a million cycles were run at the chosen gains with seeds 1 to 3, by hand outside CI. Each run keeps the proportional step as measured today, so it assumes that the step reaches the ring by a path of its own, which is not designed. With the pole near 100 kHz the model read 2.8 to 3.0 ps of random jitter at ss, N = 13, 2.8 to 3.4 ps at ff, N = 19 and 1.7 to 1.9 ps at tt, N = 19, relocked from every phase within 7.0 to 8.1 µs and lost lock in none of the runs. The 20 and 10 kHz poles read 1.3 to 2.6 ps. The unfiltered spectra read 75 to 774 ps, or no lock at all, with 3 to 29 of the 64 relock phases unlocked. So the 1 and 10 MHz decades decide, as the review found, and the 14 dB budget that the README gives at every offset is needed only there: a filter that removes 3 dB at 100 kHz and 18 to 36 dB above 1 MHz meets the model's aims in these three cases. The other three cases, the crossings and a proportional path behind the filter were not run.
 
+   A filter on ``vctrl`` also slows the fine DAC, whose current arrives there, so the model was given a first-order lag on the fine code's share of the frequency (a scratch copy of the model, outside the project, bit-identical to the model at zero lag). At the reset gains, on the same six parameter files and seeds 1 to 3, a lag of 1.6 µs (the 100 kHz pole) or 8 µs (the 20 kHz pole) left every run unlocked: the noisy and hold runs never locked, relock left all 64 phases unlocked and the cold start never calibrated. In the logic bench's scenarios 13 of 26 cases failed at 1.6 µs. ACQUIRE steps the fine code by 16 to 2 LSB a decision, so behind the pole only the proportional cell acts fast and the quiet test before a gear shift never passes, and a preset straight into TRACK failed above a lag of 0.1 µs, because the reset gains put the loop's zero near 300 kHz. With noise the loop held up to 30 ns (a pole near 5 MHz). So the integral path cannot stay behind the filter: the fine DAC and the proportional cells must both reach the ring by paths of their own, and only the bias reference may go through the filter.
+
+   A fast proportional path behind the filter was then tried on the schematic at tt, band 32 and code 128, by hand outside CI, with the 100 kHz filter on both gate nodes and the proportional cells taken off ``vctrl``. Small NMOS sinks on each stage's pull-down node (``bot``), steered between ``bot`` and a dump, stepped 1073, 883, 845 and 715 kHz for 1, 1/2, 1/4 and 1/8 LSB against today's 449, 224, 111 and 55 kHz. ``bot`` sits at 57 mV on average, so the footer and the sinks work as conductances in triode, and the switches' own capacitance on ``bot`` (about 23 fF a stage moved the ring 4.9 MHz) set the steps. Each steered sink also moved its gate charge between triode and saturation and kicked the filtered node by 37 to 163 µV a decision, and neither half-size dummies nor switched-off copies balanced it. Sinks left on ``bot`` at all times, whose gates are switched between two replica levels 21 mV apart (lvt PMOS feeds from the bias, NMOS diodes and 6 pF each), stepped 500, 245, 117 and 66 kHz with lags of 1 to 4 ns, within 20 % of today's steps at band 32 and 11 to 21 % below them at band 63, and their noise added about 3 % to the filtered spectrum. After a dense train of decisions the replica levels sagged 1.4 mV and left the ring 70 kHz fast for 50 to 100 ns. That variant was run at tt only, without mismatch, at no other corner and not in the loop, and the fine DAC would need a fast path of the same kind.
+
 Loop logic
 ----------
 
@@ -229,6 +233,57 @@ Carry kick at the major carry
 
 Band overlap short at ff hot
    At ff at 105 °C and 1.71 V, one of the crossings that ``make crossings`` runs, the least overlap of adjacent bands is 0.247 of the fine range, against the 0.25 that the corners hold. Hot devices at the low supply narrow the fine DAC's span relative to the band step at that band. Not fixed yet; the corners' rows hold.
+
+Dump amplifier offset under mismatch
+   The dump amplifier's offset was judged only without mismatch. Over 12 fixed-seed mismatch samples at tt (``signoff sim`` of ``dump_headroom`` with ``--samples 12``, the extracted core of commit 0d4467f, outside CI) the dump node sat -8.2 to +4.1 mV from ``vctrl`` (one sigma 3.4 mV) against the ±3 mV of ``dump_offset``, and the carry bench over the same 12 samples read a worst ``carry_kick_decisions`` of 0.67 against 0.5 in the 6 samples that finished (0.09 to 0.67), while the other 6 had not finished after 35 minutes and were stopped. Trials on the extracted core, outside CI, each with the offset over the same 12 samples and the mirror poles from gm/Cgg at the operating point at tt (today 25 and 37 MHz):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Trial
+        - Loads, NMOS mirror and pair
+        - Amplifier bias
+        - Offset over 12 samples, sigma
+        - Mirror poles
+        - Result
+      * - B
+        - standard 5/8 loads, 5/8 mirror, 8/5 pair (40 µm² each)
+        - 16 units
+        - -1.9 to +2.8 mV, 1.2 mV
+        - 4.4 and 8.2 MHz
+        - carry kick 0.120, 0.460 and 0.478 at tt, ss and ff; poles far too low
+      * - C
+        - as B
+        - 32 units
+        - -2.2 to +3.8 mV, 1.9 mV
+        - not read
+        - tail headroom fell to 112 mV at ff
+      * - D
+        - standard 2 × 10/2 loads, mirror and pair (40 µm² each)
+        - 28 units
+        - -2.4 to +2.7 mV, 1.3 mV
+        - 20.6 and 28.2 MHz
+        - poles below 30 MHz
+      * - E
+        - as D
+        - 44 units
+        - -4.4 to +3.4 mV, 2.1 mV
+        - 27.7 and 40.7 MHz
+        - offset
+      * - F
+        - as D, pair 4 × 10/2 (80 µm²)
+        - 40 units
+        - -2.3 to +3.4 mV, 1.5 mV
+        - 26.2 and 37.9 MHz
+        - offset and first pole
+      * - H
+        - standard 4 × 10/1 loads and mirror, pair as F
+        - 48 units
+        - -4.5 to +4.1 mV, 2.2 mV
+        - 42.0 and 55.0 MHz
+        - offset
+
+   Every trial kept ``dump_tail_headroom`` and the nominal ``dump_offset`` met at tt, ss and ff, and B passed DRC and LVS as drawn by the layout script. A shorter length buys the poles back but loses the matching, and more current at the same area raises the poles but also the offset at these sizes. The systematic offset of 0.8 to 2.1 mV at the corners leaves the random part about 1 mV at three sigma, so the loads need about four times the area of D at four times its current. None of it is in the design, which keeps today's amplifier. The trial netlists are not kept in the project.
 
 Carry steps under mismatch
    Over 12 mismatch samples at tt, the step at a major carry of the fine DAC scattered by up to 0.84 LSB (one sigma), with a worst DNL of 1.90 LSB, and three samples stepped slightly down at a carry. No fix is in place yet.
