@@ -282,8 +282,14 @@ Dump amplifier offset under mismatch
         - -4.5 to +4.1 mV, 2.2 mV
         - 42.0 and 55.0 MHz
         - offset
+      * - I
+        - standard 4 × 10/4 loads, mirror and pair (160 µm² each)
+        - 96 units
+        - not read
+        - not read
+        - the layout script's bias rows did not hold the devices: the extraction shorted ``iref_dco`` and ``iref_dac`` to the substrate's net
 
-   Every trial kept ``dump_tail_headroom`` and the nominal ``dump_offset`` met at tt, ss and ff, and B passed DRC and LVS as drawn by the layout script. A shorter length buys the poles back but loses the matching, and more current at the same area raises the poles but also the offset at these sizes. The systematic offset of 0.8 to 2.1 mV at the corners leaves the random part about 1 mV at three sigma, so the loads need about four times the area of D at four times its current. None of it is in the design, which keeps today's amplifier. The trial netlists are not kept in the project.
+   Every trial kept ``dump_tail_headroom`` and the nominal ``dump_offset`` met at tt, ss and ff, and B passed DRC and LVS as drawn by the layout script. A shorter length buys the poles back but loses the matching, and more current at the same area raises the poles but also the offset at these sizes. The systematic offset of 0.8 to 2.1 mV at the corners leaves the random part about 1 mV at three sigma, so the loads need about four times the area of D at four times its current, which trial I tried and the layout's bias rows could not hold. None of it is in the design, which keeps today's amplifier. The trial netlists are not kept in the project.
 
 Carry steps under mismatch
    Over 12 mismatch samples at tt, the step at a major carry of the fine DAC scattered by up to 0.84 LSB (one sigma), with a worst DNL of 1.90 LSB, and three samples stepped slightly down at a carry. No fix is in place yet.
