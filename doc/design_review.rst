@@ -396,7 +396,7 @@ The landings up to commit 9878d04 (the drawn and extracted DCO core, the chosen 
    * - H6
      - The dump amplifier's random offset, by hand arithmetic about 8 to 11 mV σ, is never checked against the ±3 mV of ``dump_offset``.
      - medium
-     - None yet. ``signoff sim`` of ``dump_headroom`` with 12 fixed-seed mismatch samples at tt, on the extracted core of commit 0d4467f outside CI, read -8.2 to +4.1 mV (σ 3.4 mV), and the carry bench over the same samples a worst 0.67 against 0.5 in the 6 that finished. Six resizes were tried (failure log, "Dump amplifier offset under mismatch"); none met both the offset and mirror poles above 30 MHz.
+     - None yet. ``signoff sim`` of ``dump_headroom`` with 12 fixed-seed mismatch samples at tt, on the extracted core of commit 0d4467f outside CI, read -8.2 to +4.1 mV (σ 3.4 mV), and the carry bench over the same samples a worst 0.67 against 0.5 in the 6 that finished. Seven resizes were tried (failure log, "Dump amplifier offset under mismatch"); none met both the offset and mirror poles above 30 MHz, and the largest did not fit the layout's bias rows.
      - Not built as a row. Listed under ``dump_mismatch``.
    * - H7
      - The co-simulation wrapper presets ``locked`` at the window's start, and a fixed 25 ps drift bound passed a loop drifting 1.5 ps a cycle.
