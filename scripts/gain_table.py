@@ -139,7 +139,7 @@ def failure(result, corner, ratio):
     return None
 
 
-def passes(files, weight, shift, reduction):
+def first_miss(files, weight, shift, reduction):
     """None where every corner, ratio and seed meets the conditions at this reduction, else the first miss"""
     for corner in CORNERS:
         for ratio in RATIOS:
@@ -154,17 +154,17 @@ def least_reduction(files, weight, shift):
     """The least whole-dB reduction at which the point meets the conditions, by bisection, which takes a
     quieter bias path to pass wherever a louder one did; None past the searched range, with the miss there"""
     missed = None
-    if not passes(files, weight, shift, 0):
+    if not first_miss(files, weight, shift, 0):
         found = 0
     else:
-        missed = passes(files, weight, shift, REDUCTION_MAX_DB)
+        missed = first_miss(files, weight, shift, REDUCTION_MAX_DB)
         if missed:
             found = None
         else:
             low, high = 0, REDUCTION_MAX_DB
             while high - low > 1:
                 middle = (low + high) // 2
-                low, high = (low, middle) if not passes(files, weight, shift, middle) else (middle, high)
+                low, high = (low, middle) if not first_miss(files, weight, shift, middle) else (middle, high)
             found = high
     print(f"gain_table: prop_w {weight} ki_track {shift} needs "
           f"{found if found is not None else f'more than {REDUCTION_MAX_DB}'} dB"
@@ -193,7 +193,7 @@ def worst(results, corner, run, key, pick=max):
     return pick(values)
 
 
-def verdict(results, reduction):
+def verdict(results):
     """Why a point fails the design rules at the chosen reduction, or None"""
     reasons = []
     for corner in CORNERS:
@@ -281,7 +281,7 @@ def gain_table(needs, misses, results, chosen, reduction, run):
     for point in sorted(results):
         weight, shift = point
         rows = results[point]
-        reasons = verdict(rows, reduction)
+        reasons = verdict(rows)
         result = "chosen" if point == chosen else ("; ".join(reasons) if reasons else "meets the rules")
         need = (f"none within {REDUCTION_MAX_DB} dB ({misses[point]} there)" if needs[point] is None
                 else f"{needs[point]} dB")
@@ -364,7 +364,7 @@ def main():
         with ThreadPoolExecutor(arguments.jobs) as pool:
             futures = {point: pool.submit(measure, files, *point, reduction) for point in points}
         results = {point: futures[point].result() for point in points}
-    candidates = [point for point in possible if needs[point] == reduction and not verdict(results[point], reduction)]
+    candidates = [point for point in possible if needs[point] == reduction and not verdict(results[point])]
     if not candidates:
         raise SystemExit("gain_table: no point that needs the least reduction meets the rules when run whole")
     chosen = min(candidates, key=lambda point: (distance(results[point]), point))

@@ -77,10 +77,9 @@ def corner_cells(row, found, run, skipped):
             cells.append(skipped)
         elif found.get(corner):
             cells.append(cell(found[corner], row.get("unit", "")))
-        elif printed(run, row, corner):
-            cells.append(cell(printed(run, row, corner), row.get("unit", "")) + " (printed, not taken)")
         else:
-            cells.append("no figure")
+            values = printed(run, row, corner)
+            cells.append(cell(values, row.get("unit", "")) + " (printed, not taken)" if values else "no figure")
     return cells
 
 

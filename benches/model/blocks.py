@@ -450,8 +450,7 @@ def print_figures(figures):
 
 def noise(settings, corner, band, jobs, table, ratios):
     """The ring's noise estimate at the loop's band and code 128, the reference's, and the bias path's at
-    code 128 of the band nearest each division ratio's output, since its gain on vctrl grows towards the
-    low bands"""
+    code 128 of the band nearest each division ratio's output, since its gain on vctrl moves with the band"""
     bands = {ratio: nearest_band(table, ratio * F_REF) for ratio in ratios}
 
     def bias_each():
