@@ -8,7 +8,7 @@ CMAKE_BUILD := $(BUILD)/cmake
 SIM = signoff sim $(CONFIG)
 EXTRA = signoff sim benches/characterisation.toml
 
-.PHONY: all deps tools cosim layout test logic logic-params flow char loop loop-full model gains crossings check \
+.PHONY: all deps tools cosim layout test logic logic-params flow char loop loop-full model gains crossings check core_startup \
         dco_tune core_tune buffer divider bias bbpd ring_noise dac_mismatch signoff pending clean
 
 all: tools cosim
@@ -107,8 +107,12 @@ ring_noise: tools layout
 dac_mismatch: tools layout
 	$(EXTRA) dac_mismatch --corner tt --samples 12 -j 2 --out build/signoff/dac_mismatch
 
+# The core's filtered gate nodes from en, at tt, ss and ff (about 40 CPU-minutes a corner)
+core_startup: tools layout
+	$(EXTRA) core_startup --corner tt,ss,ff --out build/signoff/core_startup
+
 # Each block bench once at the crossings (ss cold, ff hot at 1.71 V); failures are recorded, not fatal
-CROSSING_BENCHES := bias_startup dco_tune divider bbpd_sense buffer dump_headroom
+CROSSING_BENCHES := bias_startup dco_tune divider bbpd_sense buffer dump_headroom model
 crossings: tools layout
 	for corner in ss_cold ff_hot; do \
 	  for bench in $(CROSSING_BENCHES); do \

@@ -1,8 +1,9 @@
 Bias start-up and shut-off
 
-* Loads copy the DCO's reference diodes, with the gates of the mirrors that they feed
-* (the main mirror, 510 DAC cell units, 9 proportional units, and the dump amplifier's bias of 16 units
-* and bleed of 32), each shorted under its gate
+* Loads copy the DCO's reference diodes, with the gates of the mirrors that they feed: the fine
+* and quiet mirrors on iref_dco, and on iref_dac the DAC's gate line behind its 1.1 Mohm filter,
+* which holds the 510 cell units, 9 proportional units, the dump amplifier's bias of 2 units, its
+* bleed of 8 and a 20 pF capacitor. Each gate load is shorted under its gate.
 
 * Slow supply ramp, 100 us
 vsupply_slow source_slow 0 pwl(0 0 100u {vdd})
@@ -14,9 +15,12 @@ vmeas_dco_slow vdd_slow load_dco_slow 0
 vmeas_dac_slow vdd_slow load_dac_slow 0
 xbias_slow en_slow iref_dco_slow iref_dac_slow vdd_slow 0 bias
 xload_dco_slow iref_dco_slow iref_dco_slow load_dco_slow vdd_slow sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload_dac_slow iref_dac_slow iref_dac_slow load_dac_slow vdd_slow sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=174 m=174 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xgate_dac_slow vdd_slow iref_dac_slow vdd_slow vdd_slow sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=567 m=567 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xgate_dco_slow vdd_slow iref_dco_slow vdd_slow vdd_slow sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_dac_slow iref_dac_slow iref_dac_slow load_dac_slow vdd_slow sky130_fd_pr__pfet_01v8 w=1 l=2 mult=23 m=23 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfilter_dac_slow iref_dac_slow gate_dac_slow 0 sky130_fd_pr__res_high_po_0p35 l=1000
+xgate_dac_slow vdd_slow gate_dac_slow vdd_slow vdd_slow sky130_fd_pr__pfet_01v8 w=1 l=2 mult=529 m=529 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcap_dac_slow vdd_slow gate_dac_slow vdd_slow vdd_slow sky130_fd_pr__pfet_01v8_lvt w=20 l=20 mult=6 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xgate_fine_slow vdd_slow iref_dco_slow vdd_slow vdd_slow sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xgate_quiet_slow vdd_slow iref_dco_slow vdd_slow vdd_slow sky130_fd_pr__pfet_01v8_lvt w=11.5 l=1 mult=2 m=2 ad=3.335 as=3.335 pd=23.58 ps=23.58
 
 * Fast supply ramp, 100 ns
 vsupply_fast source_fast 0 pwl(0 0 100n {vdd})
@@ -28,9 +32,12 @@ vmeas_dco_fast vdd_fast load_dco_fast 0
 vmeas_dac_fast vdd_fast load_dac_fast 0
 xbias_fast en_fast iref_dco_fast iref_dac_fast vdd_fast 0 bias
 xload_dco_fast iref_dco_fast iref_dco_fast load_dco_fast vdd_fast sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload_dac_fast iref_dac_fast iref_dac_fast load_dac_fast vdd_fast sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=174 m=174 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xgate_dac_fast vdd_fast iref_dac_fast vdd_fast vdd_fast sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=567 m=567 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xgate_dco_fast vdd_fast iref_dco_fast vdd_fast vdd_fast sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_dac_fast iref_dac_fast iref_dac_fast load_dac_fast vdd_fast sky130_fd_pr__pfet_01v8 w=1 l=2 mult=23 m=23 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfilter_dac_fast iref_dac_fast gate_dac_fast 0 sky130_fd_pr__res_high_po_0p35 l=1000
+xgate_dac_fast vdd_fast gate_dac_fast vdd_fast vdd_fast sky130_fd_pr__pfet_01v8 w=1 l=2 mult=529 m=529 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcap_dac_fast vdd_fast gate_dac_fast vdd_fast vdd_fast sky130_fd_pr__pfet_01v8_lvt w=20 l=20 mult=6 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xgate_fine_fast vdd_fast iref_dco_fast vdd_fast vdd_fast sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xgate_quiet_fast vdd_fast iref_dco_fast vdd_fast vdd_fast sky130_fd_pr__pfet_01v8_lvt w=11.5 l=1 mult=2 m=2 ad=3.335 as=3.335 pd=23.58 ps=23.58
 
 * Enable pulse on a settled supply
 vsupply_enable source_enable 0 pwl(0 0 100n {vdd})
@@ -42,9 +49,12 @@ vmeas_dco_enable vdd_enable load_dco_enable 0
 vmeas_dac_enable vdd_enable load_dac_enable 0
 xbias_enable en_enable iref_dco_enable iref_dac_enable vdd_enable 0 bias
 xload_dco_enable iref_dco_enable iref_dco_enable load_dco_enable vdd_enable sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload_dac_enable iref_dac_enable iref_dac_enable load_dac_enable vdd_enable sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=174 m=174 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xgate_dac_enable vdd_enable iref_dac_enable vdd_enable vdd_enable sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=567 m=567 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xgate_dco_enable vdd_enable iref_dco_enable vdd_enable vdd_enable sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_dac_enable iref_dac_enable iref_dac_enable load_dac_enable vdd_enable sky130_fd_pr__pfet_01v8 w=1 l=2 mult=23 m=23 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfilter_dac_enable iref_dac_enable gate_dac_enable 0 sky130_fd_pr__res_high_po_0p35 l=1000
+xgate_dac_enable vdd_enable gate_dac_enable vdd_enable vdd_enable sky130_fd_pr__pfet_01v8 w=1 l=2 mult=529 m=529 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcap_dac_enable vdd_enable gate_dac_enable vdd_enable vdd_enable sky130_fd_pr__pfet_01v8_lvt w=20 l=20 mult=6 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xgate_fine_enable vdd_enable iref_dco_enable vdd_enable vdd_enable sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xgate_quiet_enable vdd_enable iref_dco_enable vdd_enable vdd_enable sky130_fd_pr__pfet_01v8_lvt w=11.5 l=1 mult=2 m=2 ad=3.335 as=3.335 pd=23.58 ps=23.58
 
 .options method=trap klu
 

@@ -109,7 +109,7 @@ Bias-path noise that holds the loop out of lock
 
    A filter on ``vctrl`` also slows the fine DAC, whose current arrives there, so the model was given a first-order lag on the fine code's share of the frequency (a scratch copy of the model, outside the project, bit-identical to the model at zero lag). At the reset gains, on the same six parameter files and seeds 1 to 3, a lag of 1.6 µs (the 100 kHz pole) or 8 µs (the 20 kHz pole) left every run unlocked: the noisy and hold runs never locked, relock left all 64 phases unlocked and the cold start never calibrated. In the logic bench's scenarios 13 of 26 cases failed at 1.6 µs. ACQUIRE steps the fine code by 16 to 2 LSB a decision, so behind the pole only the proportional cell acts fast and the quiet test before a gear shift never passes, and a preset straight into TRACK failed above a lag of 0.1 µs, because the reset gains put the loop's zero near 300 kHz. With noise the loop held up to 30 ns (a pole near 5 MHz). So the integral path cannot stay behind the filter: the fine DAC and the proportional cells must both reach the ring by paths of their own, and only the bias reference may go through the filter.
 
-   A fast proportional path behind the filter was then tried on the schematic at tt, band 32 and code 128, by hand outside CI, with the 100 kHz filter on both gate nodes and the proportional cells taken off ``vctrl``. Small NMOS sinks on each stage's pull-down node (``bot``), steered between ``bot`` and a dump, stepped 1073, 883, 845 and 715 kHz for 1, 1/2, 1/4 and 1/8 LSB against today's 449, 224, 111 and 55 kHz. ``bot`` sits at 57 mV on average, so the footer and the sinks work as conductances in triode, and the switches' own capacitance on ``bot`` (about 23 fF a stage moved the ring 4.9 MHz) set the steps. Each steered sink also moved its gate charge between triode and saturation and kicked the filtered node by 37 to 163 µV a decision, and neither half-size dummies nor switched-off copies balanced it. Sinks left on ``bot`` at all times, whose gates are switched between two replica levels 21 mV apart (lvt PMOS feeds from the bias, NMOS diodes and 6 pF each), stepped 500, 245, 117 and 66 kHz with lags of 1 to 4 ns, within 20 % of today's steps at band 32 and 11 to 21 % below them at band 63, and their noise added about 3 % to the filtered spectrum. After a dense train of decisions the replica levels sagged 1.4 mV and left the ring 70 kHz fast for 50 to 100 ns. That variant was run at tt only, without mismatch, at no other corner and not in the loop, and the fine DAC would need a fast path of the same kind.
+   A fast proportional path behind the filter was then tried on the schematic at tt, band 32 and code 128, by hand outside CI, with the 100 kHz filter on both gate nodes and the proportional cells taken off ``vctrl``. Small NMOS sinks on each stage's pull-down node (``bot``), steered between ``bot`` and a dump, stepped 1073, 883, 845 and 715 kHz for 1, 1/2, 1/4 and 1/8 LSB against today's 449, 224, 111 and 55 kHz. ``bot`` sits at 57 mV on average, so the footer and the sinks work as conductances in triode, and the switches' own capacitance on ``bot`` (about 23 fF a stage moved the ring 4.9 MHz) set the steps. Each steered sink also moved its gate charge between triode and saturation and kicked the filtered node by 37 to 163 µV a decision, and neither half-size dummies nor switched-off copies balanced it. Sinks left on ``bot`` at all times, whose gates are switched between two replica levels 21 mV apart (lvt PMOS feeds from the bias, NMOS diodes and 6 pF each), stepped 500, 245, 117 and 66 kHz with lags of 1 to 4 ns, within 20 % of today's steps at band 32 and 11 to 21 % below them at band 63, and their noise added about 3 % to the filtered spectrum. After a dense train of decisions the replica levels sagged 1.4 mV and left the ring 70 kHz fast for 50 to 100 ns. That variant was run at tt only, without mismatch, at no other corner and not in the loop, and the fine DAC would need a fast path of the same kind. The core that was built instead gives the fine DAC and the proportional cells a share of the ring's starving devices of their own (DCO core, "Quiet and fine shares of the ring's starving devices").
 
 Loop logic
 ----------
@@ -233,6 +233,33 @@ Carry kick at the major carry
 
 Band overlap short at ff hot
    At ff at 105 °C and 1.71 V, one of the crossings that ``make crossings`` runs, the least overlap of adjacent bands is 0.247 of the fine range, against the 0.25 that the corners hold. Hot devices at the low supply narrow the fine DAC's span relative to the band step at that band. Not fixed yet; the corners' rows hold.
+
+Quiet and fine shares of the ring's starving devices
+   The bias path's noise reached the ring through ``vctrl`` and ``vbp``, which carried the fine code as well, so a filter on them slowed the fine DAC past what the loop holds (see "Bias-path noise that holds the loop out of lock"). Each stage's header and footer are now split into a quiet share of 26 units, whose gates sit behind RC low-passes from a reference diode pair of their own, and a fine share of 4 units, whose gates are the fine DAC's diode (``vctrl``) and its header copy (``vbp``). The fine code and the proportional cells still reach the ring within a few nanoseconds, and the reference chain's noise reaches it only below the filters' poles.
+
+   The first split was run by hand outside CI on the extraction of the previous core with the new devices edited in (``signoff sim`` of a scratch bench that called ``biasnoise.py``, at tt, band 32, code 128). It kept the fine diode at 2 units of 5/0.5 µm, drove 8 fine units a stage from a DAC at 3.75 times its unit current, and filtered near 10 kHz. It read L = -66.7, -95.5 and -122.6 dBc/Hz at 100 kHz, 1 MHz and 10 MHz, 9 to 10 dB under the previous core's N = 13 band and 7 to 8 dB short of the design target, and the fine diode and its header copy gave 75 % of it, mostly flicker. At L = 2 µm and four times the width they read -69.9, -102.9 and -125.5 dBc/Hz, and the fine diode's thermal noise and the DAC reference led at 1 and 10 MHz. With the DAC at 7.5 times its unit current into 4 fine units a stage, the cells' gates behind an RC of their own and the quiet filters near 2.3 kHz, the same runs read -79.5 to -72.0, -114.3 to -104.4 and -136.9 to -128.1 dBc/Hz at the bands nearest N = 13 and 19 at tt, ss and ff, 3.7 to 8.7 dB inside the design target. The unit cell is now 1/2 µm, twice the old width at a higher density, because a 0.5/2 µm unit at that current sat too deep in strong inversion for the cells' headroom at ss, and the DAC reference has 23 units.
+
+   On the drawn core the model bench at ss, -40 °C and 1.71 V (``signoff sim benches/crossings.toml model``, outside CI) then read -75.2 and -72.5 dBc/Hz at 100 kHz and -129.4 and -126.6 dBc/Hz at 10 MHz at the N = 13 and N = 19 bands, up to 0.9 dB over the ss budget. The fine diode and its header copy still gave 60 to 70 % there. With the diode at 14/4 µm six times, four times its gate area at the same W/L, and the copy made as large, carrying the diode's full current into a header diode of eight times the area, the same run read -77.7 and -75.0 dBc/Hz at 100 kHz and -131.8 and -128.9 dBc/Hz at 10 MHz, inside the budget.
+
+   The fine diode's current runs from 150 to 594 µA across the code (a 150 µA bleed from the reference keeps it alive at code 0), so the fine share is no linear mirror where the footers leave saturation. At tt and band 30 the 64-code steps read 30.2, 25.6, 21.2 and 17.1 MHz from code 0 up, so the largest step is 1.8 times the smallest.
+
+Dump amplifier tail at code 0 after the split
+   The long fine diode holds ``vctrl`` at 0.70 to 0.72 V at code 0, about 0.2 V lower than before, and the amplifier's standard NMOS pair then left its tail 24.6 mV over saturation at ss (``dump_headroom`` on the edited extraction). With an lvt pair of 4/2 µm the tail read 103 mV at ss and the offset 3.04 mV at ff, code 0, where the follower now carries 450 µA. The pair is now 8/2 µm and the follower 640 µm, and on the drawn core the tail reads 138 to 424 mV over saturation and the offset -1.2 to +2.6 mV at tt, ss and ff.
+
+Uneven major carry from switch drops
+   With the DAC at 7.5 times its unit current, the minimum-width steering switches of bits 3 and 4 carried 14 and 28 µA and dropped about 0.3 V, so their cells lost current to channel-length modulation. The step across code 127 to 128 read 2.55 LSB at ss (``carry_kick`` on the edited extraction). Switches scaled with their cell current took it to 1.01 LSB.
+
+Carry kick from switch skew
+   With switches scaled with their cell current, bit 7's 12 µm gates turned over about 70 ps after the small bits' minimum ones, and the carry kicked the phase by 0.77 of a decision at ss, against the 0.5 of ``carry_kick``. The steering latches were doubled, and every switch is now 6 µm wide, one load for every latch. On the drawn core the kick read 0.15, 0.48 and 0.36 of a decision at tt, ss and ff, while bit 7's larger drop leaves the carry step at 0.61, 0.30 and 0.74 LSB. At 12 µm for every switch the edited extraction read 0.71 and 0.88 LSB at ss and ff but a kick of 0.56 and 0.54, so the narrower switches stay. The DNL is no row, and the code stays monotonic.
+
+Filter switches that stayed open at low levels
+   The filters' fast-charge switches were lvt PMOS in wells on their diode side, as in the bias. ``vbp_f`` and the DAC gate line sit at 0.6 to 0.75 V, where such a switch is barely on, and a start-up run at tt (``core_startup``, band 32, code 128) read the DAC gate line 13 mV high and the frequency 1.12 % low at the end of the 2.05 µs wait, still 0.83 % low 8 µs later. Those two switches are now NMOS, driven by the pulse's complement.
+
+Filtered nodes walked by the simulator
+   The quiet share's filtered gate nodes keep any charge that the simulator loses for tens of microseconds. In ``band_drift`` at ss the frequency rose a steady 0.46 MHz/µs after the band switch, against the 0.1 MHz/µs of the row, and a transistor loop window at ff drifted away from its reference step. Transients of that deck, run by hand with the nodes saved, showed ``vbn_f`` rising 0.7 mV/µs and ``vbp_f`` falling 0.2 mV/µs with the step held at 16.8 ps (50 a cycle), while runs at 2.5 and 5 ps held both within 0.03 mV/µs, and so did runs whose larger step cap left the step to the error control (25 to 40 ps). Linear capacitors in place of the MOS filter capacitors changed nothing, so the lost charge is the quiet devices' own gate charge under a swinging drain. Gear integration cut the walk to 0.14 mV/µs, ``xmu`` = 0.45 to 0.08, ``reltol`` = 1e-4 to 0.12, and both of the last together to within 0.01 mV/µs of the 2.5 ps run for 18 % more CPU. Every deck of the core now runs with those two options.
+
+Filtered noise that the fit cannot follow
+   Above the quiet filters' pole the reference chain's flicker falls as 1/f³, steeper than any of the fit's first-order sources, so the fit lies up to 10 dB under the measured density below 30 kHz and within -0.3 to +1.4 dB above it. The loop's integral path follows frequency wander that slow, so the model takes the fit as it is, and the model bench prints the fit's error on both sides of 30 kHz.
 
 Dump amplifier offset under mismatch
    The dump amplifier's offset was judged only without mismatch. Over 12 fixed-seed mismatch samples at tt (``signoff sim`` of ``dump_headroom`` with ``--samples 12``, the extracted core of commit 0d4467f, outside CI) the dump node sat -8.2 to +4.1 mV from ``vctrl`` (one sigma 3.4 mV) against the ±3 mV of ``dump_offset``, and the carry bench over the same 12 samples read a worst ``carry_kick_decisions`` of 0.67 against 0.5 in the 6 samples that finished (0.09 to 0.67), while the other 6 had not finished after 35 minutes and were stopped. Trials on the extracted core, outside CI, each with the offset over the same 12 samples and the mirror poles from gm/Cgg at the operating point at tt (today 25 and 37 MHz):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """DCO core layout"""
 
+import collections
 import pathlib
 from dataclasses import dataclass, field
 
@@ -15,11 +16,15 @@ LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
-    "lvtn": (125, 44),
+    "lvtn": (125, 44), "polyres": (66, 13), "rpm": (86, 20), "urpm": (79, 20),
 }
 LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p", "sky130_fd_pr__pfet_01v8_lvt": "plvt"}
+MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__nfet_01v8_lvt": "nlvt", "sky130_fd_pr__pfet_01v8": "p",
+          "sky130_fd_pr__pfet_01v8_lvt": "plvt", "sky130_fd_pr__res_high_po_0p35": "high_po",
+          "sky130_fd_pr__res_xhigh_po_0p35": "xhigh_po"}
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+# the implant that makes each kind of poly resistor
+RESISTOR_MARK = {"high_po": "rpm", "xhigh_po": "urpm"}
 
 # transistor geometry
 END = 0.29          # outer source or drain, contact to gate 0.06
@@ -31,6 +36,20 @@ TRACK = 0.26
 PITCH = 0.40        # met1 track pitch in a channel
 GAP = 0.34          # diffusion to diffusion in a row
 LVT_GAP = 0.60      # an lvt device beside a standard one
+
+# a transistor in a well of its own, tapped at its left
+TAP_WIDTH = 0.41
+TAP_GAP = 0.40      # tap to the device's diffusion
+WELL_OVER = 0.18    # well beyond the tap and the diffusion
+WELL_SPACE = 1.50   # well to another well, above the 1.27 rule so that the merge keeps them apart
+WELL_TO_N = 0.50    # well to n diffusion
+
+# poly resistors
+HEAD = 2.16         # contact head at each end of a segment
+RES_SPACE = 0.48    # resistor poly to any other poly
+MARK_SPACE = 1.50   # resistor poly of one implant to that of the other
+MARK_WIDTH = 1.30   # least width of a resistor implant, 1.27 and a grid step or two
+RES_MARGIN = 0.80   # resistor poly to the slabs beside it
 
 
 def snap(value):
@@ -85,8 +104,14 @@ def flatten(circuits, name, prefix="", nets=None):
         if model in circuits:
             devices.update(flatten(circuits, model, f"{prefix}{plain[0]}/", here))
         elif model in MODELS or model == MIM:
-            devices[prefix + plain[0]] = Device(prefix + plain[0], MODELS.get(model, "mim"), here,
-                                                float(values["w"]), float(values["l"]), int(values.get("m", 1)))
+            kind = MODELS.get(model, "mim")
+            # A kit resistor's width is in its name (0p35 is 0.35 um).
+            default = model.rsplit("_", 1)[1].replace("p", ".") if kind in RESISTOR_MARK else None
+            width = float(values.get("w", default))
+            device = Device(prefix + plain[0], kind, here, width, float(values["l"]), int(values.get("m", 1)))
+            if kind in RESISTOR_MARK and device.m != 1:
+                raise SystemExit(f"dco_core layout: {device.name} has m={device.m}; resistors are drawn in series only")
+            devices[device.name] = device
         else:
             raise SystemExit(f"dco_core layout: {prefix}{plain[0]} ({model}) is no kit device that this layout draws")
     return devices
@@ -171,10 +196,15 @@ class Piece:
     fingers: int
     x: float = 0.0
     rename: dict = field(default_factory=dict)
+    island: bool = False
 
     @property
     def width(self):
         return 2 * END + self.fingers * self.device.l + (self.fingers - 1) * INNER
+
+    @property
+    def tap_x(self):
+        return self.x - TAP_GAP - TAP_WIDTH
 
     def finger_x(self, index):
         return self.x + END + index * (self.device.l + INNER)
@@ -213,6 +243,10 @@ class Channel:
         self.count = len(ends)
 
     @property
+    def nets(self):
+        return {net for net, _, _ in self.stubs}
+
+    @property
     def height(self):
         return PITCH * self.count - (PITCH - TRACK) if self.count else 0.0
 
@@ -233,23 +267,42 @@ class Row:
     """Transistors of one type side by side, gates to the channel on one side and sources and
     drains to the channel on the other"""
 
-    def __init__(self, kind, up=True):
+    def __init__(self, kind, up=True, end=None):
         self.kind, self.up = kind, up
         self.in_nwell = kind != "n"
         self.pieces, self.x, self.moved = [], 0.0, False
         self.y = 0.0
+        self.end = ROW_END if end is None else end
         self.source_channel = Channel(-1 if up else 1)
         self.gate_channel = Channel(1 if up else -1)
 
-    def add(self, device, fingers=None, gap=GAP, rename=None):
+    def lead(self, device, gap=GAP, island=False):
+        """Room that the next piece needs before its diffusion"""
+        if not self.pieces or self.moved:
+            return TAP_GAP + TAP_WIDTH if island else 0.0
+        last = self.pieces[-1]
+        space = max(gap, LVT_GAP if last.device.kind.endswith("lvt") != device.kind.endswith("lvt") else gap)
+        if island and last.island:
+            space = WELL_SPACE + 2 * WELL_OVER
+        elif island or last.island:
+            space = max(space, WELL_TO_N + WELL_OVER)
+        return space + (TAP_GAP + TAP_WIDTH if island else 0.0)
+
+    def room(self, device, gap=GAP, island=False):
+        """How many more fingers of device fit before the row's end"""
+        left = self.x + self.lead(device, gap, island) + (WELL_OVER if island else 0.0)
+        return max(0, int((self.end - left - 2 * END + INNER + 1e-9) // (device.l + INNER)))
+
+    def add(self, device, fingers=None, gap=GAP, rename=None, island=False):
         fingers = fingers or device.m - device.placed
         if device.placed + fingers > device.m:
             raise SystemExit(f"dco_core layout: {device.name} placed {device.placed + fingers} times, has m={device.m}")
-        if self.pieces and not self.moved:
-            last = self.pieces[-1].device.kind
-            self.x += max(gap, LVT_GAP if (last == "plvt") != (device.kind == "plvt") else gap)
+        self.x += self.lead(device, gap, island)
         self.moved = False
-        piece = Piece(device, fingers, self.x, rename or {})
+        piece = Piece(device, fingers, self.x, rename or {}, island)
+        if piece.x + piece.width + (WELL_OVER if island else 0.0) > self.end + 1e-9:
+            raise SystemExit(f"dco_core layout: {device.name} reaches {piece.x + piece.width:.3f}, past the row's end "
+                             f"at {self.end:.3f}; split the row")
         device.placed += fingers
         self.pieces.append(piece)
         self.x += piece.width
@@ -270,12 +323,14 @@ class Row:
     def stubs(self):
         """Register every terminal's stub with the two channels (rows are placed at y = 0 first)"""
         for piece in self.pieces:
-            drain, gate, source = (piece.rename.get(net, net) for net in piece.device.nets[:3])
+            drain, gate, source, body = (piece.rename.get(net, net) for net in piece.device.nets[:4])
             w = piece.device.w
             bottom, _ = contact_span(w)
             for index in range(piece.fingers + 1):
                 net = source if index % 2 == 0 else drain
                 self.source_channel.stubs.append((net, piece.column_x(index), bottom - 0.08))
+            if piece.island:
+                self.source_channel.stubs.append((body, piece.tap_x + TAP_WIDTH / 2, bottom - 0.08))
             middle = piece.fingers // 2
             self.gate_channel.stubs.append((gate, piece.finger_x(middle) + piece.device.l / 2, w + BAR_GAP + 0.05 - 0.08))
 
@@ -303,9 +358,9 @@ class Row:
             device, w, l = piece.device, piece.device.w, piece.device.l
             x0, x1 = piece.x, piece.x + piece.width
             box("diff", x0, 0, x1, w)
-            implant = "nsdm" if device.kind == "n" else "psdm"
+            implant = "nsdm" if device.kind.startswith("n") else "psdm"
             box(implant, x0 - 0.125, -0.125, x1 + 0.125, w + 0.125)
-            if device.kind == "plvt":
+            if device.kind.endswith("lvt"):
                 box("lvtn", x0 - 0.18, -0.18, x1 + 0.18, w + 0.18)
 
             # draw the gates and their bar
@@ -325,6 +380,16 @@ class Row:
                 for y in spread(bottom, top, 0.17, 0.17):
                     box("licon", x - 0.085, y, x + 0.085, y + 0.17)
                 box("li", x - 0.085, bottom - 0.08, x + 0.085, top + 0.08)
+
+            # tap the device's own well
+            if piece.island:
+                tap = piece.tap_x
+                box("tap", tap, 0, tap + TAP_WIDTH, w)
+                box("nsdm", tap - 0.125, -0.125, tap + TAP_WIDTH + 0.125, w + 0.125)
+                for y in spread(bottom, top, 0.17, 0.17):
+                    box("licon", tap + 0.12, y, tap + 0.29, y + 0.17)
+                box("li", tap + 0.12, bottom - 0.08, tap + 0.29, top + 0.08)
+                box("nwell", tap - WELL_OVER, -WELL_OVER, x1 + WELL_OVER, w + WELL_OVER)
         for channel in (self.source_channel, self.gate_channel):
             channel.draw(draw)
 
@@ -386,6 +451,136 @@ class Space:
         pass
 
 
+# poly resistors
+class Resistors:
+    """Straight poly resistor segments one above another, each string joined in met1 at alternate ends.
+    Both ends of a string come out as terminals, with met1 drawn toward the links that reach them."""
+    in_nwell = False
+
+    def __init__(self, strings, x0):
+        self.x0, self.y = x0, 0.0
+        self.segments, self.terminals, self.bridges, self.links = [], {}, [], {}
+        offset, kind = 0.0, None
+        for string in strings:
+            for index, (device, start, finish) in enumerate(string):
+                if kind is not None:
+                    offset += RES_SPACE if device.kind == kind else MARK_SPACE
+                kind = device.kind
+                device.placed += 1
+                self.segments.append((device, snap(offset)))
+                offset += device.w
+
+                # Even segments run from left to right, odd ones back.
+                side = "right" if index % 2 == 0 else "left"
+                if index == 0:
+                    self.terminal(start, "left", len(self.segments) - 1)
+                if index == len(string) - 1:
+                    self.terminal(finish, side, len(self.segments) - 1)
+                else:
+                    self.bridges.append((side, len(self.segments) - 1, finish))
+        self.height = offset
+
+    def terminal(self, net, side, segment):
+        if net in self.terminals:
+            raise SystemExit(f"dco_core layout: {net} ends two resistor strings")
+        self.terminals[net] = (side, segment)
+
+    def extent(self):
+        return RES_MARGIN, self.height + RES_MARGIN
+
+    def place(self, y):
+        self.y = y
+
+    def head(self, segment, side):
+        """(x0, x1, y centre) of a segment's contact head"""
+        device, offset = self.segments[segment]
+        x1 = self.x0 + device.l + 2 * HEAD
+        y = self.y + offset + device.w / 2
+        return (self.x0, self.x0 + HEAD, y) if side == "left" else (x1 - HEAD, x1, y)
+
+    def track_y(self, net):
+        side, segment = self.terminals[net]
+        return snap(self.head(segment, side)[2])
+
+    @property
+    def right(self):
+        return self.x0 + max(device.l for device, _ in self.segments) + 2 * HEAD
+
+    def draw(self, draw):
+        for segment, (device, offset) in enumerate(self.segments):
+            y0 = self.y + offset
+            x1 = self.x0 + device.l + 2 * HEAD
+            draw.box("poly", self.x0, y0, x1, y0 + device.w)
+            draw.box("polyres", self.x0 + HEAD, y0, x1 - HEAD, y0 + device.w)
+            draw.box("psdm", self.x0 - 0.11, y0 - 0.11, x1 + 0.11, y0 + device.w + 0.11)
+            draw.box("npc", self.x0 - 0.095, y0 - 0.095, x1 + 0.095, y0 + device.w + 0.095)
+            for side in ("left", "right"):
+                left, right, y = self.head(segment, side)
+                draw.box("licon", left + 0.08, y - 0.095, right - 0.08, y + 0.095)
+                draw.box("li", left, y0, right, y0 + device.w)
+                for x in spread(left + 0.09, right - 0.09, 0.17, 0.19):
+                    draw.box("mcon", x, y - 0.085, x + 0.17, y + 0.085)
+                draw.box("met1", left + 0.03, y - TRACK / 2, right - 0.03, y + TRACK / 2)
+
+        # cover each run of one kind with its implant
+        runs = []
+        for device, offset in self.segments:
+            if runs and runs[-1][0] == device.kind:
+                runs[-1][2] = offset + device.w
+            else:
+                runs.append([device.kind, offset, offset + device.w])
+        # A run of one segment gets its implant widened to the implant's least width.
+        for kind, low, high in runs:
+            grow = max(0.2, (MARK_WIDTH - (high - low)) / 2)
+            draw.box(RESISTOR_MARK[kind], self.x0 - 0.2, self.y + low - grow, self.right + 0.2, self.y + high + grow)
+
+        # join the strings and bring the terminals out
+        # Each joint is labelled with its schematic name, which the extraction keeps for the merged netlist.
+        for side, segment, net in self.bridges:
+            left, right, low = self.head(segment, side)
+            high = self.head(segment + 1, side)[2]
+            draw.box("met1", left + 0.03, low - TRACK / 2, right - 0.03, high + TRACK / 2)
+            draw.label("met1", net, (left + right) / 2, (low + high) / 2)
+        for net, (side, segment) in self.terminals.items():
+            left, right, y = self.head(segment, side)
+            for x in self.links.get(net, []):
+                draw.box("met1", min(x - 0.25, left + 0.03), y - TRACK / 2, max(x + 0.25, right - 0.03), y + TRACK / 2)
+
+
+def resistor_strings(devices):
+    """The poly resistors as strings in series, each [(device, start net, finish net)] from one end to the other.
+    A net joins two segments of a string when nothing else touches it."""
+    resistors = [device for device in devices.values() if device.kind in RESISTOR_MARK]
+    touches = collections.Counter(net for device in devices.values()
+                                  for net in (device.nets[:2] if device.kind in RESISTOR_MARK else device.nets))
+    ends = collections.defaultdict(list)
+    for device in resistors:
+        for net in device.nets[:2]:
+            ends[net].append(device)
+    joints = {net for net, found in ends.items() if len(found) == 2 and touches[net] == 2}
+
+    strings, used = [], set()
+    for first in resistors:
+        free = [net for net in first.nets[:2] if net not in joints]
+        if first.name in used or not free:
+            continue
+        string, device, start = [], first, free[0]
+        while True:
+            finish = device.nets[1] if device.nets[0] == start else device.nets[0]
+            string.append((device, start, finish))
+            used.add(device.name)
+            if finish not in joints:
+                break
+            device = next(other for other in ends[finish] if other is not device)
+            start = finish
+        if len({device.kind for device, _, _ in string}) > 1:
+            raise SystemExit(f"dco_core layout: the string from {first.name} mixes kinds of resistor")
+        strings.append(string)
+    if missing := [device.name for device in resistors if device.name not in used]:
+        raise SystemExit(f"dco_core layout: {', '.join(missing)} form a loop of resistors")
+    return sorted(strings, key=lambda string: list(RESISTOR_MARK).index(string[0][0].kind))
+
+
 class Stack:
     """Rows and tap strips from the bottom up, each row with its two channels"""
 
@@ -424,6 +619,37 @@ class Stack:
             slab.draw(draw)
 
 
+class Jumper:
+    """A met3 strap that joins two met2 links of one net, at a height chosen once both stacks are placed"""
+
+    def __init__(self, net):
+        self.net, self.y, self.ends = net, None, []
+
+    def track_y(self, net):
+        return self.y
+
+    def settle(self, taken):
+        """The height nearest the middle of the links' overlap that clears their vias and the other straps"""
+        if len(self.ends) != 2:
+            raise SystemExit(f"dco_core layout: the strap of {self.net} has {len(self.ends)} links, not two")
+        spans = [[place.track_y(self.net) for place in places if place is not self] for _, places in self.ends]
+        vias = [y for heights in spans for y in heights]
+        low, high = max(min(heights) for heights in spans), min(max(heights) for heights in spans)
+        middle = (low + high) / 2
+        for step in range(4000):
+            y = snap(middle + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1))
+            if all(abs(y - via) >= 0.7 for via in vias) and all(abs(y - other) >= 1.0 for other in taken):
+                self.y = y
+                return y
+        raise SystemExit(f"dco_core layout: no room for the strap of {self.net}")
+
+    def draw(self, draw):
+        xs = [x for x, _ in self.ends]
+        for x in xs:
+            via_stack(draw, x, self.y, "met2", "met3")
+        draw.box("met3", min(xs), self.y - 0.2, max(xs), self.y + 0.2)
+
+
 class Links:
     """met2 verticals that join one net's tracks and rails at one x"""
 
@@ -432,8 +658,10 @@ class Links:
 
     def add(self, net, x, *places):
         for place in places:
-            if isinstance(place, Channel):
+            if isinstance(place, (Channel, Resistors)):
                 place.links.setdefault(net, []).append(x)
+            if isinstance(place, Jumper):
+                place.ends.append((snap(x), places))
         self.items.append((net, snap(x), places))
 
     def reach(self, net, x, channel):
@@ -441,11 +669,24 @@ class Links:
         channel.links.setdefault(net, []).append(x)
 
     def draw(self, draw):
+        verticals = []
         for net, x, places in self.items:
             heights = [place.track_y(net) for place in places]
             draw.box("met2", x - 0.13, min(heights) - 0.16, x + 0.13, max(heights) + 0.16)
-            for y in heights:
-                draw.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+            verticals.append((x, min(heights) - 0.16, max(heights) + 0.16, net))
+            for place, y in zip(places, heights):
+                if not isinstance(place, Jumper):
+                    draw.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+        # check that no two nets' verticals touch
+        verticals.sort()
+        for index, (x, low, high, net) in enumerate(verticals):
+            for other_x, other_low, other_high, other in verticals[index + 1:]:
+                if other_x - x >= 0.4:
+                    break
+                if other != net and other_low < high + 0.14 and low < other_high + 0.14:
+                    raise SystemExit(f"dco_core layout: the links of {net} and {other} at x = {x:.3f} and "
+                                     f"{other_x:.3f} overlap")
 
 
 # ring
@@ -460,7 +701,8 @@ IN_X, OUT_X, TAP_X = 9.5, 13.5, 16.8   # links of a stage's input, output and ta
 def ring(devices, links):
     """Three stage tiles side by side, each with its bank above it. The tiles are alike, so the node that
     closes the ring is the one that runs two tiles."""
-    rows = {name: Row(kind, up) for name, kind, up in (
+    width = 3 * TILE
+    rows = {name: Row(kind, up, end=width - 0.5) for name, kind, up in (
         ("head", "plvt", False), ("up", "plvt", False), ("down", "n", True), ("foot", "n", True),
         ("switch_a", "n", True), ("switch_b", "n", True))}
     for stage in range(3):
@@ -475,12 +717,14 @@ def ring(devices, links):
             return rows[row].add(devices[name + device], **options)
 
         part("head", "XHEAD", 1.9)
+        part("head", "XHEADF")
         part("up", "XUP", 9.0, rename=entry)
         part("up", "XTAPP")
         part("down", "XDOWN", 9.0, rename=entry)
         part("down", "XTAPN")
         part("down", "XHALT")
         part("foot", "XFOOT", 1.9)
+        part("foot", "XFOOTF")
         part("switch_a", "XSW5", 2.0)
         part("switch_a", "XSW4")
         part("switch_b", "XSW3", 2.0)
@@ -488,7 +732,6 @@ def ring(devices, links):
             part("switch_b", device)
     for row in rows.values():
         row.stubs()
-    width = 3 * TILE
     taps = [TapStrip("n", "vdd", 0.5, width - 0.5), TapStrip("n", "vdd", 0.5, width - 0.5),
             TapStrip("p", "vss", 0.5, width - 0.5), TapStrip("p", "vss", 0.5, width - 0.5)]
     stack = Stack([taps[0], rows["head"], rows["up"], taps[1], taps[2], rows["down"], rows["foot"], taps[3],
@@ -597,7 +840,8 @@ def unit_rows(devices):
 
 def lower(devices, links):
     """The stack under the ring: the unit array at the bottom, farthest from the ring nodes, then the
-    switches, the control inputs and the bias, which feeds vbp and vctrl up to the ring"""
+    switches, the control inputs and the bias, which feeds vbp and vctrl up to the ring and the quiet
+    reference to the filters beside the core"""
     units = unit_rows(devices)
     steer_lvt, steer_p, steer_n = Row("plvt"), Row("p"), Row("n", up=False)
     bias_n, follower, bias_p = Row("n"), Row("plvt"), Row("plvt", up=False)
@@ -631,10 +875,12 @@ def lower(devices, links):
         steer_lvt.add(devices[f"XDUMP{bit}"])
 
     # place the bias
-    for name in ("XDIODE", "XPBN", "XDBIASN", "XDTAIL", "XDINREF", "XDINFB", "XDMIRA", "XDMIRB", "XOFFCTL"):
+    for name in ("XDIODE", "XPBN", "XDBIASN", "XDTAIL", "XDINREF", "XDINFB", "XDMIRA", "XDMIRB", "XOFFCTL", "XDIODEQ",
+                 "XPBNQ"):
         bias_n.add(devices[name])
     follower.add(devices["XDUMPF"])
-    for name in ("XREF", "XMAIN", "XPBP", "XDLOADA", "XDLOADB", "XDUPA", "XDUPB", "XOFFREF", "XOFFDAC", "XOFFVBP"):
+    for name in ("XREF", "XMAIN", "XMAINQ", "XPBP", "XPBPQ", "XDLOADA", "XDLOADB", "XDUPA", "XDUPB", "XOFFREF",
+                 "XOFFDAC", "XOFFVBP"):
         bias_p.add(devices[name])
     for row in units + [steer_lvt, steer_p, steer_n, bias_n, follower, bias_p]:
         row.stubs()
@@ -645,15 +891,19 @@ def lower(devices, links):
     slabs, array_taps = [tap("n", "vdd")], []
     for index, row in enumerate(units):
         slabs.append(row)
-        if index % 4 == 3:
+        if index % 4 == 3 or index == len(units) - 1:
             array_taps.append(tap("n", "vdd"))
             slabs.append(array_taps[-1])
     taps = {name: tap(kind, net) for name, kind, net in (
-        ("steer_vdd", "n", "vdd"), ("steer_vss", "p", "vss"), ("bias_vss", "p", "vss"), ("dump", "n", "dump"),
-        ("follower_vss", "p", "vss"), ("bias_vdd", "n", "vdd"), ("top_vdd", "n", "vdd"))}
+        ("switch_vdd", "n", "vdd"), ("steer_vdd", "n", "vdd"), ("steer_vss", "p", "vss"), ("diode_vss", "p", "vss"),
+        ("bias_vss", "p", "vss"),
+        ("dump", "n", "dump"), ("follower_vss", "p", "vss"), ("bias_vdd", "n", "vdd"), ("top_vdd", "n", "vdd"))}
     # The follower's well is on dump, so p-taps on both sides and a space keep it off the vdd wells.
-    slabs += [steer_lvt, steer_p, taps["steer_vdd"], taps["steer_vss"], steer_n, bias_n, taps["bias_vss"], taps["dump"],
-              follower, taps["follower_vss"], Space(0.6), taps["bias_vdd"], bias_p, taps["top_vdd"]]
+    # The switches are too tall for the array's taps alone to reach their far edge within 15 um, and
+    # so are the long diodes of the bias row, which get a p-tap on their source side as well.
+    slabs += [steer_lvt, taps["switch_vdd"], steer_p, taps["steer_vdd"], taps["steer_vss"], steer_n, taps["diode_vss"],
+              bias_n, taps["bias_vss"], taps["dump"], follower, taps["follower_vss"], Space(0.6), taps["bias_vdd"], bias_p,
+              taps["top_vdd"]]
     stack = Stack(slabs, 0.5, ROW_END + 0.5)
     rows = {"units": units, "steer_lvt": steer_lvt, "steer_p": steer_p, "steer_n": steer_n, "bias_n": bias_n,
             "follower": follower, "bias_p": bias_p, "array_taps": [slabs[0]] + array_taps, "taps": taps,
@@ -666,9 +916,18 @@ LANES = ["vctrl", "enb", "en"] + [f"sel{bit}" for bit in range(6)] + [f"band{bit
 LANE_X = {net: snap(-0.6 - 0.5 * index) for index, net in enumerate(LANES)}
 EDGE = snap(min(LANE_X.values()) - 0.6)
 RIGHT = {"dump": 78.6, "dbias": 79.2, "iref_dac": 79.8, "vdd": 80.5, "vss": 81.2}
+# links past the core's right edge, each joined by a met3 strap to its twin in the stack beside the core
+SIDE_LINKS = {net: snap(ROW_END + 1.4 + 0.6 * index)
+              for index, net in enumerate(["vbp_f", "vbn_f", "dacgate", "vbn_m", "vbp_m", "en", "enb"])}
+CROSSING = ["vdd", "vss", "iref_dac", *SIDE_LINKS]
 
 
-def wire(links, ring_rows, low):
+def channels_with(rows, net):
+    """The channels of rows in which net has a stub"""
+    return [channel for row in rows for channel in (row.source_channel, row.gate_channel) if net in channel.nets]
+
+
+def wire(links, jumpers, ring_rows, low):
     """Every link between channels and rails, registered before the tracks are assigned"""
     n, p, lvt = low["steer_n"], low["steer_p"], low["steer_lvt"]
     bias_n, bias_p, follower, taps, units = low["bias_n"], low["bias_p"], low["follower"], low["taps"], low["units"]
@@ -726,15 +985,16 @@ def wire(links, ring_rows, low):
     links.add("dump", RIGHT["dump"], *unit_channels("dump"), lvt.source_channel, taps["dump"], follower.source_channel,
               bias_n.gate_channel)
     links.add("dbias", RIGHT["dbias"], *unit_channels("dbias"), bias_n.source_channel, bias_n.gate_channel)
-    links.add("iref_dac", RIGHT["iref_dac"], *(row.gate_channel for row in units), *unit_channels("iref_dac"),
-              bias_p.source_channel)
+    links.add("iref_dac", RIGHT["iref_dac"], *channels_with(units, "iref_dac"), bias_p.source_channel, jumpers["iref_dac"])
     links.reach("iref_dac", EDGE, bias_p.source_channel)
-    supplies = {"vdd": [*low["array_taps"], *(row.source_channel for row in units), p.source_channel, taps["steer_vdd"],
-                        taps["bias_vdd"], bias_p.source_channel, taps["top_vdd"], *ring_rows["taps"][:2]],
-                "vss": [taps["steer_vss"], n.source_channel, bias_n.source_channel, taps["bias_vss"],
+    links.add("dacgate", SIDE_LINKS["dacgate"], *channels_with(units, "dacgate"), jumpers["dacgate"])
+    supplies = {"vdd": [*low["array_taps"], *(row.source_channel for row in units), taps["switch_vdd"],
+                        p.source_channel, taps["steer_vdd"], taps["bias_vdd"], bias_p.source_channel, taps["top_vdd"],
+                        *ring_rows["taps"][:2]],
+                "vss": [taps["steer_vss"], n.source_channel, taps["diode_vss"], bias_n.source_channel, taps["bias_vss"],
                         follower.source_channel, taps["follower_vss"], *ring_rows["taps"][2:]]}
     for net, places in supplies.items():
-        links.add(net, RIGHT[net], *places)
+        links.add(net, RIGHT[net], *places, jumpers[net])
 
     # join the bias
     links.add("iref_dco", bias_p.piece("XREF").x + 0.5, bias_p.source_channel, bias_p.gate_channel)
@@ -746,6 +1006,14 @@ def wire(links, ring_rows, low):
     links.add("dgate", bias_p.piece("XDUPA").x + 0.6, bias_n.source_channel, follower.gate_channel, bias_p.source_channel)
     links.add("dmirror", bias_p.piece("XDUPB").x + 0.6, bias_n.source_channel, bias_n.gate_channel,
               bias_p.source_channel)
+
+    # take the quiet reference, the enables and the ring's filtered gates to the filters beside the core
+    for net in ("vbn_m", "vbp_m"):
+        links.add(net, SIDE_LINKS[net], *channels_with([bias_n, bias_p], net), jumpers[net])
+    links.add("en", SIDE_LINKS["en"], bias_p.gate_channel, jumpers["en"])
+    links.add("enb", SIDE_LINKS["enb"], bias_n.gate_channel, jumpers["enb"])
+    links.add("vbp_f", SIDE_LINKS["vbp_f"], ring_rows["head"].gate_channel, jumpers["vbp_f"])
+    links.add("vbn_f", SIDE_LINKS["vbn_f"], ring_rows["foot"].gate_channel, jumpers["vbn_f"])
 
     # join the filter and compensation capacitors, over the empty half of the bias
     links.add("vctrl", FILTER_X - 2.5, bias_n.gate_channel, bias_p.source_channel)
@@ -777,25 +1045,127 @@ def capacitors(draw, devices, low):
     draw.box("met4", right - 0.5, middle - 0.5, COMPENSATION_X + 18.75, middle + 0.5)
 
 
+# filters beside the core
+SIDE_CAPS_P = ["XCDAC", "XCP"]
+SIDE_CAPS_N = ["XCN", "XC_ONESHOT"]
+SIDE_LOGIC_P = ["XEARLYP", "XFASTPA", "XFASTPB", "XFASTINVP", "XOFFBP", "XOFFBPM"]
+SIDE_LOGIC_N = ["XONECLR", "XEARLYN", "XFASTNA", "XFASTNB", "XFASTINVN", "XFASTP", "XFASTD", "XOFFBN"]
+# the switch whose body sits on its source
+SIDE_ISLANDS = ["XFASTN"]
+SIDE_X0 = snap(max(SIDE_LINKS.values()) + 1.0)
+
+
+def shift(row, dx):
+    for piece in row.pieces:
+        piece.x += dx
+    for channel in (row.source_channel, row.gate_channel):
+        channel.stubs = [(net, x + dx, start) for net, x, start in channel.stubs]
+    row.x += dx
+    row.end += dx
+
+
+def beside(devices, links, jumpers):
+    """The filter capacitors, the resistor strings and the one-shot that charges the filters, as a stack right
+    of the core: the PMOS capacitors, then the resistors, then the NMOS capacitors with the one-shot nearest
+    the resistors. A net that joins two channels runs on a link at the stack's left, or at its right for a
+    string's far end."""
+    strings = Resistors(resistor_strings(devices), 0.0)
+    width = strings.right
+
+    # fill rows with the gate capacitors, then the logic
+    def fill(names, kind, logic, islands=()):
+        rows = [Row(kind, end=width)]
+        for name in names:
+            device = devices[name]
+            while device.placed < device.m:
+                room = rows[-1].room(device)
+                if room == 0:
+                    rows.append(Row(kind, end=width))
+                    continue
+                rows[-1].add(device, min(room, device.m - device.placed))
+        for name in [*logic, *islands]:
+            island = name in islands
+            if rows[-1].room(devices[name], island=island) < devices[name].m:
+                rows.append(Row(kind, end=width))
+            rows[-1].add(devices[name], island=island)
+        return rows
+
+    p_rows = fill(SIDE_CAPS_P, "plvt", SIDE_LOGIC_P)
+    n_rows = fill(SIDE_CAPS_N, "n", SIDE_LOGIC_N, SIDE_ISLANDS)
+    rows = p_rows + n_rows
+    for row in rows:
+        row.stubs()
+
+    # give each net that joins two places a link, the nets that cross from the core first
+    places = collections.defaultdict(list)
+    for row in rows:
+        for channel in (row.source_channel, row.gate_channel):
+            for net in sorted(channel.nets):
+                places[net].append(channel)
+    for net in strings.terminals:
+        places[net].append(strings)
+    far = [net for net, (side, _) in strings.terminals.items() if side == "right"]
+    if crossing := [net for net in far if net in CROSSING]:
+        raise SystemExit(f"dco_core layout: {crossing[0]} ends a resistor string on the side away from the core")
+    shared = [net for net in places if len(places[net]) > 1 or net in CROSSING]
+    near = [net for net in CROSSING if net in shared] + sorted(net for net in shared if net not in CROSSING + far)
+    start = snap(SIDE_X0 + 0.5 + 0.6 * len(near) + 0.6)
+    for row in rows:
+        shift(row, start)
+    strings.x0 = start
+    right = snap(start + width)
+    xs = {net: snap(SIDE_X0 + 0.5 + 0.6 * index) for index, net in enumerate(near)}
+    xs |= {net: snap(right + 0.8 + 0.6 * index) for index, net in enumerate(net for net in far if net in shared)}
+
+    # stack the rows between taps
+    taps = []
+
+    def tap(kind, net):
+        taps.append(TapStrip(kind, net, SIDE_X0, right + 0.3))
+        return taps[-1]
+
+    slabs = [tap("n", "vdd")]
+    for row in p_rows:
+        slabs += [row, tap("n", "vdd")]
+    slabs += [tap("p", "vss"), strings, tap("p", "vss")]
+    for row in reversed(n_rows):
+        slabs += [row, tap("p", "vss")]
+    stack = Stack(slabs, SIDE_X0, right + 0.3)
+
+    # join each net's places, and strap the nets from the core to their links there
+    for net, x in xs.items():
+        here = places[net] + [strip for strip in taps if strip.net == net]
+        links.add(net, x, *here, *([jumpers[net]] if net in jumpers else []))
+    return stack
+
+
 PORTS_ON_TRACKS = [("band", 6), ("prop_w", 4)]
 
 
 def main():
     devices = flatten(read_schematic(SCHEMATIC), "dco_core")
     draw, links = Drawing(), Links()
+    jumpers = {net: Jumper(net) for net in CROSSING}
     ring_stack, ring_rows = ring(devices, links)
     low_stack, low = lower(devices, links)
-    wire(links, ring_rows, low)
+    side_stack = beside(devices, links, jumpers)
+    wire(links, jumpers, ring_rows, low)
 
     # assign the tracks, then stack the rows
-    for stack in (low_stack, ring_stack):
+    for stack in (low_stack, ring_stack, side_stack):
         stack.assign()
     low_stack.place()
     ring_stack.y = snap(low_stack.top + 0.6)
     ring_stack.place()
-    for stack in (low_stack, ring_stack):
+    side_stack.place()
+    taken = []
+    for jumper in jumpers.values():
+        taken.append(jumper.settle(taken))
+    for stack in (low_stack, ring_stack, side_stack):
         stack.draw(draw)
     links.draw(draw)
+    for jumper in jumpers.values():
+        jumper.draw(draw)
 
     # draw the banks, and bring the out node and the plates up to them
     bank_y = snap(ring_stack.top + 2.5)
@@ -846,9 +1216,11 @@ def main():
         raise SystemExit("dco_core layout: not drawn in full: " + ", ".join(missing))
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library("dco_core")
-    library.add(draw.finish())
+    cell = draw.finish()
+    library.add(cell)
     library.write_gds(OUTPUT)
-    print(f"dco_core layout: {len(devices)} devices, {OUTPUT.relative_to(ROOT)}")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"dco_core layout: {len(devices)} devices in {x1 - x0:.1f} x {y1 - y0:.1f} um, {OUTPUT.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

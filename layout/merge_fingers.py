@@ -3,6 +3,7 @@
 
 import collections
 import pathlib
+import re
 import sys
 
 import dco_core
@@ -12,10 +13,23 @@ SOURCE = ROOT / "build/extracted/dco_core.spice"
 TARGET = ROOT / "build/extracted/dco_core_merged.spice"
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    """A SPICE number, with its scale suffix (Magic writes 2.5k for the junction of a large net)"""
+    match = re.fullmatch(r"([-+0-9.e]+?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise SystemExit(f"merge_fingers: {text} is no number")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
 def key_of(model, nets, w, l):
     """What a merged instance and its schematic device share: model, terminals and size"""
     if "cap_mim" in model:
         return model, tuple(nets), float(w), float(l)
+    if "__res_" in model:
+        return model, tuple(sorted(nets[:2])), nets[2], float(w), float(l)
     drain, gate, source, body = nets
     return model, tuple(sorted((drain, source))), gate, body, float(w), float(l)
 
@@ -43,9 +57,11 @@ def merge(lines):
         values = dict(word.split("=") for word in words if "=" in word)
         plain = [word for word in words if "=" not in word]
         model, nets = plain[-1], plain[1:-1]
-        if not model.startswith(("sky130_fd_pr__cap_mim", "sky130_fd_pr__nfet", "sky130_fd_pr__pfet")):
+        if not model.startswith(tuple(f"sky130_fd_pr__{kind}" for kind in ("cap_mim", "nfet", "pfet", "res_"))):
             raise SystemExit(f"merge_fingers: no rule for {line[:60]}")
-        key = key_of(model, nets, values["w"], values["l"])
+        # Magic gives a kit resistor no w, which its name holds (0p35 is 0.35 um).
+        width = values.get("w") or model.rsplit("_", 1)[1].replace("p", ".")
+        key = key_of(model, nets, width, values["l"])
         if "m" in values:
             raise SystemExit(f"merge_fingers: {plain[0]} already has m")
         groups.setdefault(key, []).append((nets, values))
@@ -62,16 +78,19 @@ def merge(lines):
         if model.startswith("sky130_fd_pr__cap_mim"):
             merged.append(f"{name} {' '.join(nets)} {model} w={values['w']} l={values['l']} mult={count} m={count}")
             continue
+        if "__res_" in model:
+            merged.append(f"{name} {' '.join(nets)} {model} w={key[3]:g} l={key[4]:g}")
+            continue
 
         # Junction areas go with the net they lie on, since fingers may face either way; the instance
         # faces as the schematic's device does.
         drain, gate, source, body = nets
         area, perimeter = collections.Counter(), collections.Counter()
         for (finger_drain, _, finger_source, _), finger in fingers:
-            area[finger_drain] += float(finger["ad"])
-            perimeter[finger_drain] += float(finger["pd"])
-            area[finger_source] += float(finger["as"])
-            perimeter[finger_source] += float(finger["ps"])
+            area[finger_drain] += number(finger["ad"])
+            perimeter[finger_drain] += number(finger["pd"])
+            area[finger_source] += number(finger["as"])
+            perimeter[finger_source] += number(finger["ps"])
         share = 2 * count if drain == source else count
         merged.append(f"{name} {drain} {gate} {source} {body} {model} ad={area[drain] / share:.6g} "
                       f"pd={perimeter[drain] / share:.6g} as={area[source] / share:.6g} "

@@ -1,6 +1,6 @@
 Starved ring DCO core
 
-.subckt dco_stage in out tap vbp vbn enb band0 band1 band2 band3 band4 band5
+.subckt dco_stage in out tap vbp vbn vbpq vbnq enb band0 band1 band2 band3 band4 band5
 + sel0 sel1 sel2 sel3 sel4 sel5 vdd vss
 
 * starved inverter
@@ -11,14 +11,21 @@ Starved ring DCO core
 * (about 150 fF), about half of its top-band capacitance, the rest being drains, the tap,
 * the band switches and wiring. The starving devices are only light limits, so most of the
 * range comes from the bands.
+* Each starving device is split in two shares of the same unit. The quiet share (26 of 30 units)
+* takes its gate from the filtered reference nodes (vbpq, vbnq), so the reference chain's noise
+* reaches the ring only below the filters' 2.3 kHz pole. The fine share (4 units) takes its gate
+* from the fine DAC's diode (vbn) and its header copy (vbp), so the fine code and the
+* proportional cells reach the ring within nanoseconds.
 * header: 180 um at L = 0.5 for low flicker noise, its drain stays within 0.4 V of vdd
-XHEAD top vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 mult=30 m=30 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XHEAD top vbpq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 mult=26 m=26 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XHEADF top vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 mult=4 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * lvt at its shortest L: the standard PFET (|Vth| near 1 V) is too weak under the header
 XUP out in top vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 mult=8 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * L = 0.15 because at 0.3 the falling edge held the top band to 1.56 GHz against 2 GHz needed
 XDOWN out in bot vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=4 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* footer: 150 um at L = 0.5, 15 times the vctrl diode, its drain stays below 0.35 V
-XFOOT bot vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=30 m=30 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* footer: 150 um at L = 0.5, its drain stays below 0.35 V
+XFOOT bot vbnq vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=26 m=26 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XFOOTF bot vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=4 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * band switches
 * 0.5 um a unit: 5 kohm against 11.5 fF is 60 ps, and the off drain adds 0.4 fF
@@ -60,29 +67,47 @@ XTAPP tap out vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 
 .ends dco_stage
 
+.subckt res_string end0 end1 body
+
+* ten segments of 100 um
+* High-resistance poly at 1.1 kohm/um, about 1.1 Mohm in all, as straight segments joined in
+* metal so that each one extracts as drawn.
+XR0 end0 link0 body sky130_fd_pr__res_high_po_0p35 l=100
+XR1 link0 link1 body sky130_fd_pr__res_high_po_0p35 l=100
+XR2 link1 link2 body sky130_fd_pr__res_high_po_0p35 l=100
+XR3 link2 link3 body sky130_fd_pr__res_high_po_0p35 l=100
+XR4 link3 link4 body sky130_fd_pr__res_high_po_0p35 l=100
+XR5 link4 link5 body sky130_fd_pr__res_high_po_0p35 l=100
+XR6 link5 link6 body sky130_fd_pr__res_high_po_0p35 l=100
+XR7 link6 link7 body sky130_fd_pr__res_high_po_0p35 l=100
+XR8 link7 link8 body sky130_fd_pr__res_high_po_0p35 l=100
+XR9 link8 end1 body sky130_fd_pr__res_high_po_0p35 l=100
+
+.ends res_string
+
 .subckt dac_steer fineb on_gate dump_gate vdd vss
 
 * matched true and complement
 * An inverter makes the true phase and an always-on pass gate of the same drive the
 * complement, so that a rising and a falling code bit reach the latch at the same time.
-XTRUEN fine fineb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XTRUEP fine fineb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XPASSN finec vdd fineb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPASSP finec vss fineb vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XTRUEN fine fineb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XTRUEP fine fineb vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.30 ps=7.30
+XPASSN finec vdd fineb vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XPASSP finec vss fineb vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.30 ps=7.30
 
 * make-before-break latch
 * Cross-coupled NOR gates: a switch gate falls (switch on) as soon as its own phase asks,
 * and rises only after the other gate is low, so a cell is never left without a path. The
-* pull-downs drive bit 7's switch gate (about 15 fF). The pull-ups are kept weak on purpose:
+* pull-downs drive bit 7's switch gate (about 25 fF). The pull-ups are kept weak on purpose:
 * with them at the pull-down's width the overlap was shorter and the tt carry kick doubled.
-XONN1 on_gate fine vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XONN2 on_gate dump_gate vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XONP1 on_mid fine vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XONP2 on_gate dump_gate on_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDUMPN1 dump_gate finec vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XDUMPN2 dump_gate on_gate vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XDUMPP1 dump_mid finec vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XDUMPP2 dump_gate on_gate dump_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XONN1 on_gate fine vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.30 ps=7.30
+XONN2 on_gate dump_gate vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.30 ps=7.30
+XONP1 on_mid fine vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XONP2 on_gate dump_gate on_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XDUMPN1 dump_gate finec vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.30 ps=7.30
+XDUMPN2 dump_gate on_gate vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.30 ps=7.30
+XDUMPP1 dump_mid finec vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XDUMPP2 dump_gate on_gate dump_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 .ends dac_steer
 
@@ -90,11 +115,11 @@ XDUMPP2 dump_gate on_gate dump_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd vss
 
 * ring
-XSTAGE0 node2 node0 ck0 vbp vctrl enb band0 band1 band2 band3 band4 band5
+XSTAGE0 node2 node0 ck0 vbp vctrl vbp_f vbn_f enb band0 band1 band2 band3 band4 band5
 + sel0 sel1 sel2 sel3 sel4 sel5 vdd vss dco_stage
-XSTAGE1 node0 node1 ck1 vbp vctrl enb band0 band1 band2 band3 band4 band5
+XSTAGE1 node0 node1 ck1 vbp vctrl vbp_f vbn_f enb band0 band1 band2 band3 band4 band5
 + sel0 sel1 sel2 sel3 sel4 sel5 vdd vss dco_stage
-XSTAGE2 node1 node2 ck2 vbp vctrl enb band0 band1 band2 band3 band4 band5
+XSTAGE2 node1 node2 ck2 vbp vctrl vbp_f vbn_f enb band0 band1 band2 band3 band4 band5
 + sel0 sel1 sel2 sel3 sel4 sel5 vdd vss dco_stage
 
 * band select inverters
@@ -119,43 +144,80 @@ XENP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * reference diodes
 * lvt, 20 um at L = 1: 100 uA at about 0.9 V of vsg leaves the bias sink near 0.9 V
 XREF iref_dco iref_dco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 174 units of 0.5/2, 115 nA each, half an LSB
-XDACREF iref_dac iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=174 m=174 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 23 units of 1/2, 870 nA each, half an LSB. The fine share is 4 of a stage's 30 units, so an
+* LSB carries 7.5 times the current that a whole-stage mirror would need for the same hertz, and
+* the fine diode's own noise moves the ring that much less.
+XDACREF iref_dac iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 mult=23 m=23 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* main mirror into vctrl
-* twice the reference, 200 uA, so that an LSB of 230 nA is a usable unit cell
-XMAIN vctrl iref_dco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* DAC gate line
+* The cells take their gates from the reference diode through an RC near 5 kHz, so the diode's
+* and the bias's noise reach the cells' current only below it. The cells' gates hold still as the
+* code moves, so the filter slows no step.
+* about 1.1 Mohm
+XRDAC iref_dac dacgate vss res_string
+* 20 pF of lvt gate to vdd, which the cells' gates sit below: the resistor's own noise falls as
+* the capacitance rises
+XCDAC vdd dacgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 mult=6 m=6 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* quiet reference
+* The quiet shares of the ring take a fixed current, copied from the reference into a diode of
+* the footer unit and on into a header diode, and each gate node reaches the ring through an RC
+* low-pass near 2.3 kHz. Above the pole the resistors' own thermal noise is filtered with the
+* rest, about 4 nV per root hertz at 100 kHz.
+* 115 uA, 23 uA/um in the footer unit
+XMAINQ vbn_m iref_dco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.5 l=1 mult=2 m=2 ad=3.335 as=3.335 pd=23.58 ps=23.58
+XDIODEQ vbn_m vbn_m vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* half the footer diode, 57 uA into a 3 um header diode
+XPBNQ vbp_m vbn_m vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 m=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPBPQ vbp_m vbp_m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 m=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* about 2.2 Mohm
+XRN0 vbn_m vbn_mid vss res_string
+XRN1 vbn_mid vbn_f vss res_string
+* 28 pF of NMOS gate in inversion at 0.9 V with 1.6 pF of footer gates
+XCN vss vbn_f vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 mult=10 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRP0 vbp_m vbp_mid vss res_string
+XRP1 vbp_mid vbp_f vss res_string
+* lvt PMOS gate to vdd, so the headers' vsg follows the supply; the standard PMOS is barely
+* inverted at 0.8 V
+XCP vdd vbp_f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 mult=10 m=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* fine mirror into vctrl
+* 150 uA from the reference, so the fine diode never empties at code 0
+XMAIN vctrl iref_dco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * vctrl diode and filter
-* 10 um at L = 0.5, 23 uA/um, the footer unit at 1/15 scale
-XDIODE vctrl vctrl vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=2 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 460 fF MIM beside 2 pF of footer gates: a 2.3 to 3.9 ns lag against the 16 ns reference cycle
+* 150 to 594 uA from code 0 to 255. Its flicker noise led the bias path's at 100 kHz and 1 MHz
+* at 5/0.5 um, so it is long and wide (336 um2 of gate) at the W/L that keeps vctrl where the
+* dump amplifier and the cells need it. L = 4 against the footers' 0.5 costs the fine share some
+* tracking over the corners, which the tuning tables take in.
+XDIODE vctrl vctrl vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 mult=6 m=6 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* 460 fF MIM beside about 6 pF of diode, header copy and fine footer gates
 XFILTER vctrl vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 m=1
 
 * dump follower
 * A PMOS follower sinks the dumped current and an amplifier sets its gate, so the dump node
 * sits at the vctrl level at every code. A diode here sat 31 mV above vctrl at code 128, and
 * the drains of the arriving cells carried that step into vctrl at each major carry.
-* follower: lvt in its own well, 120 um so that its gate stays above 0.24 V at code 0 at ss
-* cold, which leaves the amplifier's pull-down 170 mV over saturation (20 um put it at 0.11 V)
-XDUMPF vss dgate dump dump sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 mult=24 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* follower: lvt in its own well, 640 um for up to 450 uA at code 0, so that its gate stays at
+* 0.2 V or more and the amplifier's pull-down stays saturated (20 um put it at 0.11 V)
+XDUMPF vss dgate dump dump sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 mult=64 m=64 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * dump amplifier bias
-* 16 DAC units (1.8 uA) into an NMOS diode at W/L = 8, near weak inversion, so that the tail's
+* 2 DAC units (1.7 uA) into an NMOS diode at W/L = 8, near weak inversion, so that the tail's
 * saturation voltage is only about 60 mV
-XDBIASP dbias iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=16 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDBIASP dbias dacgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDBIASN dbias dbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * dump amplifier
-* The pair is NMOS because vctrl sits at 0.89 to 0.99 V at every corner and crossing, and a
-* PMOS pair above it left its tail in triode at 1.71 V. The tail then sits 130 to 250 mV over
-* saturation. Each side's PMOS diode is copied to the output, the vctrl side directly and the
-* dump side through an NMOS mirror, so the output swings from 0.1 V to near vdd and reaches
-* the follower's gate at every code.
-* tail: twice the bias diode, 3.7 uA
+* The pair is lvt NMOS because vctrl sits as low as 0.71 V at code 0, where a standard pair's
+* gate-source drop left the tail in triode, and as high as 1.05 V at code 255, where a PMOS pair's
+* tail would meet the supply. Each side's PMOS diode is copied to the output, the vctrl side
+* directly and the dump side through an NMOS mirror, so the output swings from 0.1 V to near vdd
+* and reaches the follower's gate at every code.
+* tail: twice the bias diode, 3.5 uA
 XDTAIL dtail dbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDINREF dref vctrl dtail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDINFB dfb dump dtail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDINREF dref vctrl dtail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDINFB dfb dump dtail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * mirrors: L = 3 for 1.4 mV of systematic offset at the corners. At L = 4 the two mirror poles
 * in the dump path fell to about 25 MHz, where the loop rang at 14 MHz with 0.2 pF on the gate,
 * and at L = 2 the offset reached 4 mV at ss cold.
@@ -168,14 +230,15 @@ XDMIRB dgate dmirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=
 * 0.5 pF on the gate holds the loop's unity gain near 10 MHz, below the mirror poles and the
 * dump node's pole at light dump current
 XDCOMP dgate vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 m=1
-* bleed of 32 DAC units, so the follower stays on at the top code with the proportional cells up
+* bleed of 8 DAC units (7 uA), so the follower stays on at the top code with the proportional cells up
 * and its gate swings less between the top and bottom codes
-XDBLEED dump iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=32 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDBLEED dump dacgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* header bias
-* half the diode width, 115 uA, into a header unit at 1/30 scale
-XPBN vbp vctrl vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XPBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 m=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* fine header copy
+* The diode's copy at full size and current, into a header diode at half the fine headers' W/L.
+* At half the current its channel noise was a third of the bias path's at 10 MHz at ss, -40 C.
+XPBN vbp vctrl vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 mult=6 m=6 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XPBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 mult=2 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * stop clamps
 * minimum devices, static
@@ -183,6 +246,40 @@ XOFFREF iref_dco en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XOFFDAC iref_dac en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOFFVBP vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOFFCTL vctrl enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* empty the filters in about a microsecond while en is low
+XOFFBN vbn_f enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFFBP vbp_f en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFFBPM vbp_m en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* filter fast charge
+* The filters' poles would hold the ring short of its current for tens of microseconds after en
+* rises, so a one-shot from en closes switches across the three filter resistors for about 2 us,
+* as the bias does for its own filter. vbn_f sits near 0.95 V, where an lvt PMOS in its own well
+* on vbn_m conducts well. vbp_f and the DAC gate line sit at 0.6 to 0.75 V, where such a switch
+* was barely on and left the DAC gate line 13 mV short at the end of the wait at tt, so they
+* take NMOS switches from the pulse's complement.
+* about 460 kohm in one straight segment: the nodes between segments of a longer string of this
+* poly left the operating point singular at ss in ngspice
+XR_ONESHOT en delayed vss sky130_fd_pr__res_xhigh_po_0p35 l=80
+* 10 pF of gate
+XC_ONESHOT vss delayed vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 mult=3 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* empties the timing capacitor while en is low
+XONECLR delayed enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* long channel, to limit the crowbar current on the slow input
+XEARLYN early delayed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEARLYP early delayed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* fast_b is low while en is high and the pulse lasts
+XFASTPA fast_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFASTPB fast_b early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFASTNA fast_b en fast_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFASTNB fast_mid early vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFASTINVN fast fast_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFASTINVP fast fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* about 2.5 kohm on, so 30 pF charges within 0.1 us, and small, so the charge left on the
+* filtered node as the switch opens moves it by under 0.1 mV
+XFASTN vbn_f fast_b vbn_m vbn_m sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFASTP vbp_f fast vbp_m vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFASTD dacgate fast iref_dac vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * fine bit inverters
 XFINV0N fineb0 fine0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -204,14 +301,14 @@ XFINV7P fineb7 fine7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 
 * fine DAC cells
 * binary in units of the reference diode, bit k at 2^(k+1) units
-XCELL0 cell0 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCELL1 cell1 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCELL2 cell2 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCELL3 cell3 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=16 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCELL4 cell4 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=32 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCELL5 cell5 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=64 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCELL6 cell6 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=128 m=128 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCELL7 cell7 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=256 m=256 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCELL0 cell0 dacgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCELL1 cell1 dacgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCELL2 cell2 dacgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCELL3 cell3 dacgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCELL4 cell4 dacgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCELL5 cell5 dacgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 mult=64 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCELL6 cell6 dacgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 mult=128 m=128 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCELL7 cell7 dacgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 mult=256 m=256 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fine DAC switch drivers
 XSTEER0 fineb0 on_gate0 dump_gate0 vdd vss dac_steer
@@ -224,23 +321,26 @@ XSTEER6 fineb6 on_gate6 dump_gate6 vdd vss dac_steer
 XSTEER7 fineb7 on_gate7 dump_gate7 vdd vss dac_steer
 
 * fine DAC steering
-* lvt, sized with the cell current to keep the cell drains within 0.1 V of vctrl
-XON0 vctrl on_gate0 cell0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDUMP0 dump dump_gate0 cell0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XON1 vctrl on_gate1 cell1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDUMP1 dump dump_gate1 cell1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XON2 vctrl on_gate2 cell2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDUMP2 dump dump_gate2 cell2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XON3 vctrl on_gate3 cell3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDUMP3 dump dump_gate3 cell3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XON4 vctrl on_gate4 cell4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDUMP4 dump dump_gate4 cell4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XON5 vctrl on_gate5 cell5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDUMP5 dump dump_gate5 cell5 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XON6 vctrl on_gate6 cell6 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDUMP6 dump dump_gate6 cell6 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XON7 vctrl on_gate7 cell7 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDUMP7 dump dump_gate7 cell7 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt, one size for every bit, so that every switch gate is the same load on its latch and all
+* eight bits turn over together at a carry. Switches scaled with their cell current left the small
+* bits about 70 ps ahead of bit 7 and kicked the phase by 0.61 of a decision at ss. Bit 7's cell
+* then sits 0.15 V above vctrl and the small bits' cells close to it.
+XON0 vctrl on_gate0 cell0 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDUMP0 dump dump_gate0 cell0 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XON1 vctrl on_gate1 cell1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDUMP1 dump dump_gate1 cell1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XON2 vctrl on_gate2 cell2 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDUMP2 dump dump_gate2 cell2 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XON3 vctrl on_gate3 cell3 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDUMP3 dump dump_gate3 cell3 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XON4 vctrl on_gate4 cell4 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDUMP4 dump dump_gate4 cell4 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XON5 vctrl on_gate5 cell5 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDUMP5 dump dump_gate5 cell5 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XON6 vctrl on_gate6 cell6 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDUMP6 dump dump_gate6 cell6 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XON7 vctrl on_gate7 cell7 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDUMP7 dump dump_gate7 cell7 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * proportional inverters
 XPUPN prop_upb prop_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -255,21 +355,21 @@ XPW3N prop_w3b prop_w3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 XPW3P prop_w3b prop_w3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * proportional cells
-* Bit k adds 2^(k-3) LSB. Every cell is built from the DAC's own 0.5/2 unit (half an LSB), so
+* Bit k adds 2^(k-3) LSB. Every cell is built from the DAC's own 1/2 unit (half an LSB), so
 * the weights follow the DAC over corners. A single longer device would sit in another model
 * bin and drift against the unit.
 * w0, an eighth of an LSB: four units in series act as one unit at four times the length
-XPCELL0A pstack0a iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPCELL0B pstack0b iref_dac pstack0a vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPCELL0C pstack0c iref_dac pstack0b vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPCELL0D pcell0 iref_dac pstack0c vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPCELL0A pstack0a dacgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPCELL0B pstack0b dacgate pstack0a vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPCELL0C pstack0c dacgate pstack0b vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPCELL0D pcell0 dacgate pstack0c vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * w1, a quarter of an LSB: two units in series
-XPCELL1A pstack1 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPCELL1B pcell1 iref_dac pstack1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPCELL1A pstack1 dacgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPCELL1B pcell1 dacgate pstack1 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * w2, half an LSB: one unit
-XPCELL2 pcell2 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPCELL2 pcell2 dacgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * w3, one LSB: two units in parallel, as the DAC's bit 0
-XPCELL3 pcell3 iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=2 mult=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPCELL3 pcell3 dacgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * proportional steering
 * to vctrl through two series switches only when prop_up and its weight bit are both high

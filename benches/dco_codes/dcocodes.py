@@ -104,7 +104,7 @@ def deck(title, corner, body, stop, step, wave, vectors):
         f".include {corner['header']}",
         f".include {corner['netlist']}",
         f".include {CELLS}",
-        ".options method=trap bypass=0 klu",
+        f".options {dcobench.SOLVER_OPTIONS} klu",
         "",
         SUPPLIES,
         body,

@@ -13,6 +13,12 @@ CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs
 # Rough top-band frequency a corner, used only to pick time steps and run lengths
 TOP_GUESS_MHZ = {"tt": 2550.0, "ss": 1950.0, "ff": 3450.0}
 STEPS_PER_CYCLE = 50
+# The quiet share's filtered gate nodes (vbn_f, vbp_f) keep any charge that the simulator loses for
+# tens of microseconds. Plain trapezoidal integration with the step held near 50 a cycle walked
+# vbn_f by up to 0.7 mV/us at ss, while a little damping and a tighter relative tolerance kept both
+# nodes within 0.01 mV/us of a run at 2.5 ps, for about 18 % more CPU. Every deck of the core uses
+# these options, so that their results compare.
+SOLVER_OPTIONS = "method=trap xmu=0.45 reltol=1e-4 bypass=0"
 SETTLE_CYCLES = 5
 MEASURE_CYCLES = 8
 MIDDLE_BAND = 32
@@ -137,7 +143,7 @@ def write_deck(path, title, settings, points, probes="v(ck1) i(vdco)"):
         f".include {settings['header']}",
         f".include {settings['netlist']}",
         f".include {CELLS}",
-        ".options method=trap bypass=0 klu",
+        f".options {SOLVER_OPTIONS} klu",
         "",
         circuit(control_lines(first)),
         ".control",
@@ -162,7 +168,7 @@ def write_sequence_deck(path, settings, stages, stop, step, wave, extra="", titl
         f".include {settings['header']}",
         f".include {settings['netlist']}",
         f".include {CELLS}",
-        ".options method=trap bypass=0 klu",
+        f".options {SOLVER_OPTIONS} klu",
         "",
         circuit(sequence_lines(stages) + extra),
         ".control",

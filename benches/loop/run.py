@@ -199,12 +199,13 @@ def pll_instance():
             "Cload out 0 50f\n")
 
 
-def control(corner, stop, vectors, data_name, step, until=(), solver="klu"):
+def control(corner, stop, vectors, data_name, step, until=(), solver="klu", options=None):
     # Each condition of until, on the saved vectors, stops the run early
     stop_when = "".join(f"stop when {condition}\n" for condition in until)
+    options = options or blocks.dcobench.SOLVER_OPTIONS
     return f"""
 .save {' '.join(vectors)}
-.options method=trap bypass=0 xtrtol=7 {solver}
+.options {options} xtrtol=7 {solver}
 .tran {step:.4g} {stop:.6g} 0 {step:.4g}
 .control
 set num_threads=1
@@ -427,8 +428,12 @@ def loop_deck(corner, band, fine, vctrl, pulses, stop, tag, vectors, extra="", i
     deck += extra
     step = 1.0 / (corner.target * STEPS_PER_DCO_CYCLE)
     # KLU stopped the behavioural divider's start at ff with "timestep too small", where Sparse runs it, so
-    # the behavioural decks keep Sparse
-    deck += control(corner, stop, vectors, f"{tag}.dat", step, until, "sparse" if top else "klu")
+    # the behavioural decks keep Sparse. They hold no filtered node of the core, and the core's tighter
+    # options more than doubled their time, so they keep plain trapezoidal integration.
+    if top:
+        deck += control(corner, stop, vectors, f"{tag}.dat", step, until, "sparse", "method=trap bypass=0")
+    else:
+        deck += control(corner, stop, vectors, f"{tag}.dat", step, until, "klu")
     path = corner.directory / f"{tag}.sp"
     path.write_text(deck)
     return path

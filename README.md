@@ -1,6 +1,6 @@
 # gatherclock
 
-gatherclock is an integer-N bang-bang digital PLL for the PHY of a wide memory interface, on SKY130 at 1.8 V (1.71 to 1.89 V) from -40 to 105 °C. It multiplies a 62.5 MHz reference by N = 13 to 19 and delivers 812.5 to 1187.5 MHz into 50 fF. The oscillator is a three-stage current-starved ring with 64 switched MIM-capacitor bands and an 8-bit current DAC, the phase detector is a TSPC sampler with a retiming flop, and the proportional-integral loop filter with gear shifting is synthesisable SystemVerilog clocked by the reference.
+gatherclock is an integer-N bang-bang digital PLL for the PHY of a wide memory interface, on SKY130 at 1.8 V (1.71 to 1.89 V) from -40 to 105 °C. It multiplies a 62.5 MHz reference by N = 13 to 19 and delivers 812.5 to 1187.5 MHz into 50 fF. The oscillator is a three-stage current-starved ring with 64 switched MIM-capacitor bands and an 8-bit current DAC, whose starving devices are split into a quiet share behind slow RC filters and a fast fine share that carries the DAC and the proportional step, the phase detector is a TSPC sampler with a retiming flop, and the proportional-integral loop filter with gear shifting is synthesisable SystemVerilog clocked by the reference.
 
 ```
  ref ──► bbpd ── early ──────────────► gc_logic (SystemVerilog, clk_ref)
@@ -79,7 +79,7 @@ The loop bench's `locked` is 1 when the settling run holds lock and the transist
 
 Both runs use the same model parameter file. The loop bench measures every parameter at the corner: the oscillator table (anchored at the two codes that bracket the target in the loop deck itself, with the reference running), the four proportional cells and their lag, the carry kick, the divider's delay and duty, and the detector's offset. `agreement_pct` is the largest of three errors of the model against the transistors: the slope of the recovery from the step and the cycle at which three quarters of it is recovered, each taken about the loop's own phase in the cycle before the step, with the model given the transistor loop's own decisions up to the step; and the `fb` phase peak to peak over the held cycles, with the model running free from the same start.
 
-The model bench (`model`) measures the same blocks, adds the ring's noise estimate and the bias path's, and prints the model's relock time over 64 start phases at N = 13, the corner's N and N = 19, its cold start through band and fine search, and its random jitter from 10 kHz to 30 MHz and bandwidth from a noisy run. The bias path's estimate is made at code 128 of the band nearest N = 13 and of the band nearest N = 19, since the frequency's gain on `vctrl` moves with the band, and each relock takes its own ratio's estimate, while the noise, hold and loss runs take the corner's N. It is a `.noise` run of the DCO core with the bias block, whose output is the frequency through the gains that 2 µA test currents into `vctrl` and out of `vbp` give in one transient. Its spectrum from 1 kHz to 100 MHz is fitted, by non-negative least squares, as a white part and six first-order sources with corners a decade apart, which the model adds to the ring's own frequency-noise sources at the same corners. The full transistor run is the make target `make loop-full`. It runs the whole top level on transistors, with the extracted DCO core, from its own preset codes in gear Kp = 2 LSB with `fb` 300 ps from the detector's balance point, until the logic's `locked` has held 64 reference cycles (it must rise within 400), and reads its figures over those 64 cycles. The run is noiseless, so its jitter is deterministic. Its results, from `signoff sim benches/characterisation.toml loop_full` runs of commit 70e52fb at each corner:
+The model bench (`model`) measures the same blocks, adds the ring's noise estimate and the bias path's, and prints the model's relock time over 64 start phases at N = 13, the corner's N and N = 19, its cold start through band and fine search, and its random jitter from 10 kHz to 30 MHz and bandwidth from a noisy run. The bias path's estimate is made at code 128 of the band nearest N = 13 and of the band nearest N = 19, since the frequency's gain on `vctrl` moves with the band, and each relock takes its own ratio's estimate, while the noise, hold and loss runs take the corner's N. It is a `.noise` run of the DCO core with the bias block, whose output is the frequency through its gains on the four common gate nodes of the ring: the fine share's `vctrl` and `vbp`, from 2 µA test currents in one transient, and the quiet share's filtered `vbn_f` and `vbp_f`, from 4 nA test currents held from the operating point in a transient each, all solved against the same currents' moves at the operating point. Its spectrum from 1 kHz to 100 MHz is fitted, by non-negative least squares, as a white part and six first-order sources with corners a decade apart, which the model adds to the ring's own frequency-noise sources at the same corners. Above the quiet filters' pole the spectrum falls as 1/f³, which no first-order source follows, so the fit lies up to 10 dB under it below 30 kHz, where the loop's integral path follows the wander, and within about 1.3 dB above; the bench prints both errors. The full transistor run is the make target `make loop-full`. It runs the whole top level on transistors, with the extracted DCO core, from its own preset codes in gear Kp = 2 LSB with `fb` 300 ps from the detector's balance point, until the logic's `locked` has held 64 reference cycles (it must rise within 400), and reads its figures over those 64 cycles. The run is noiseless, so its jitter is deterministic. Its results, from `signoff sim benches/characterisation.toml loop_full` runs of commit 70e52fb at each corner:
 
 | Full transistor run | tt | ss | ff |
 |---|---|---|---|
@@ -135,7 +135,7 @@ Run: signoff sim of the model bench at tt, ss and ff and scripts/gain_table.py, 
 
 ### Bias-path noise budget
 
-The least reduction of the chosen point sets the budget of the bias path's noise: the density that the bias block and the DCO core's common gate nodes (`vctrl` and `vbp`) may give, at each corner and at the bands of both ends of N. The circuits are designed to the budget with 3 dB to spare. The budget lowers every offset alike, and it is what the loop needs at 1 and 10 MHz. Trials in the model with a low-pass filter on the ring's gate nodes met the aims with only 3 dB less at 100 kHz (failure log, "Bias-path noise that holds the loop out of lock"), so the 100 kHz column is the looser need. `make gains` writes this table with the gain table.
+The least reduction of the chosen point sets the budget of the bias path's noise: the density that the bias block and the DCO core's common gate nodes (`vctrl`, `vbp`, `vbn_f` and `vbp_f`) may give, at each corner and at the bands of both ends of N. The circuits are designed to the budget with 3 dB to spare. The budget lowers every offset alike, and it is what the loop needs at 1 and 10 MHz. Trials in the model with a low-pass filter on the ring's gate nodes met the aims with only 3 dB less at 100 kHz (failure log, "Bias-path noise that holds the loop out of lock"), so the 100 kHz column is the looser need. `make gains` writes this table with the gain table.
 
 <!-- budget: written by scripts/gain_table.py; do not edit by hand -->
 
@@ -186,7 +186,7 @@ The loop logic goes through the kit's stock OpenROAD flow on `sky130hd` (bench `
 
 ### The DCO core layout
 
-The DCO core (the ring, its band banks and changeover switches, the fine DAC, the proportional cells and the dump follower) is drawn by `layout/dco_core.py`, a gdstk script for this block alone, on 91.3 × 214.5 µm (19,570 µm²). The three stages sit side by side, each with its node's band bank above it. The bias, the fine DAC and the control inputs lie below the ring, and the band, select and enable lines and `vctrl` reach the ring along its left edge, away from its nodes. `doc/img/dco_core_layout.png` is drawn from the GDS by `doc/img/dco_core_layout.py`.
+The DCO core (the ring, its band banks and changeover switches, the fine DAC, the proportional cells, the dump follower and the quiet share's filters) is drawn by `layout/dco_core.py`, a gdstk script for this block alone, which takes every device and size from the schematic, on 210.7 × 233.8 µm. The three stages sit side by side, each with its node's band bank above it. The bias, the fine DAC and the control inputs lie below the ring, and the band, select and enable lines and `vctrl` reach the ring along its left edge, away from its nodes. The quiet share's filters stand in a block of their own at the right: the MOS filter capacitors, the high-resistance poly strings as straight segments joined in metal, and the one-shot that charges the filters after `en`, with `vbn_f` and `vbp_f` entering the ring at its right edge. `doc/img/dco_core_layout.png` is drawn from the GDS by `doc/img/dco_core_layout.py`.
 
 ![DCO core layout](doc/img/dco_core_layout.png)
 
