@@ -307,7 +307,7 @@ The RC filter on the bias's output mirrors and the start-up wait that it needed 
 Review of the bias-path noise plan
 ----------------------------------
 
-The plan for the bias-path noise (failure log, "Bias-path noise that holds the loop out of lock") was reviewed before any of it was drawn. The reviewer edited the extracted netlists of ``signoff sim`` runs of the model bench, ran ``.noise``, operating points and transients of them with the committed bias, and ran ``gcmodel`` on the resulting parameter files, all outside CI. "2×" and "3×" are the plan's edits with the reference chain at two and three times its current. No row of this table is fixed yet. Each one bears on the rows listed under ``relock_time`` and ``random_jitter`` in ``signoff/pending``.
+The plan for the bias-path noise (failure log, "Bias-path noise that holds the loop out of lock") was reviewed before any of it was drawn. The reviewer edited the extracted netlists of ``signoff sim`` runs of the model bench, ran ``.noise``, operating points and transients of them with the committed bias, and ran ``gcmodel`` on the resulting parameter files, all outside CI. "2×" and "3×" are the plan's edits with the reference chain at two and three times its current. The plan was not built. The DCO core was split into quiet and fine shares instead (failure log, "Quiet and fine shares of the ring's starving devices"), and each row says how that core answers it.
 
 .. list-table::
    :header-rows: 1
@@ -321,38 +321,38 @@ The plan for the bias-path noise (failure log, "Bias-path noise that holds the l
    * - P1
      - A 30 pF filter for the 3 kHz pole is only partly charged by the 1.2 to 2.2 µs one-shot, and the rest settles through 1.5 MΩ. At 2×, ``iref_dco`` was 40.7 % low 2 µs after ``en`` at ss, -40 °C, 17 % low at ff, 105 °C and 22 % low at tt.
      - high
-     - None yet. The reviewer's trial put the pole in the resistor instead (about 5 MΩ on the committed 9 pF). That left the current within 0.06 to 0.36 % at 2 to 3 µs, with the same noise.
-     - Not built. A start-up transient at every corner, and the bias bench's ``bias_starts``.
+     - Not mended. The split core's three filters (2.2, 2.2 and 1.1 MΩ on about 30 pF) are charged through switches of a few kilohms by a one-shot of their own after ``en``, NMOS where the node sits at 0.6 to 0.75 V. Their sinks are too weak to bring ``vbp_f`` and the DAC gate line down from the supply within the pulse, and the frequency was 2.2, 0.7 and 15.1 % low at the end of the wait at tt, ss and ff (failure log, "Filter switches that stayed open at low levels"). This goes with H4 and H5.
+     - ``make core_startup`` (``benches/core_startup/run.py``), the frequency and the filtered nodes at the end of the wait and 8 µs later at tt, ss and ff, outside CI. Listed under ``core_startup``.
    * - P2
      - The tt figures of the plan came from a trial with the output mirrors at L = 2 µm, which the carry kick ruled out. With the committed mirrors at 2×, ``gcmodel noise`` read 10.3, 11.5 and 11.1 ps over seeds 1 to 3 at tt, N = 19.
      - medium
-     - None yet. Every figure is to be derived again on the committed bias.
-     - Not built. The model bench's ``random_jitter`` once drawn.
+     - Every figure of the split core comes from the committed bias and the drawn core.
+     - Row ``random_jitter`` at tt, ss and ff (clean-clone CI run of c111fa7).
    * - P3
      - N = 13 was run only at ff. At the N = 13 band, with its own measured gains, 2× read 12.2 to 14.6 ps at tt and 13.6 to 20.1 ps at ss, and 3× read 12.1 to 17.8 ps at ss. At ss and N = 13 the ring's own noise alone read 7.0 to 9.9 ps.
      - high
-     - None yet. Every corner is to be run at N = 13 and N = 19 before the current is chosen. At ss the ring's own noise and the loop gains need a look as well.
-     - Not built.
+     - The model bench measures the bias path at the bands nearest N = 13 and N = 19 at every corner, and each relock takes its own band's estimate.
+     - The model bench's ``bias_pn_*`` figures and rows ``random_jitter`` and ``relock_time`` at tt, ss and ff (clean-clone CI run of c111fa7).
    * - P4
      - The plan's relock used 16 start phases, against the model bench's 64. With 64 phases, 2× left 3 phases unlocked at ff, N = 13, and 2 at ss, N = 13, and took 10.4 µs at tt, N = 19. 3× took 10.9 µs at ss, N = 13. With no bias noise the same runs took 7.6 to 9.2 µs.
      - high
-     - None yet. Current alone does not meet ``relock_time``.
-     - Not built. The model bench's ``relock_time``.
+     - The relock runs from 64 start phases at both N with the split core's noise.
+     - Row ``relock_time`` at tt, ss and ff (clean-clone CI run of c111fa7).
    * - P5
      - At 2× and 3× the dump follower carries twice and three times the dumped current at ss, -40 °C, 1.71 V and code 0. The amplifier's offset reads 3.35 and 3.78 mV against the 3 mV of ``dump_offset`` (2.66 mV today). Its pull-down's margin falls from 168 to 99 and 72 mV.
      - medium
-     - None yet. A wider follower, or a bleed kept at today's current, has not been simulated.
-     - Not built. Rows ``dump_offset`` and ``dump_tail_headroom``.
+     - The split core's follower carries up to 450 µA at code 0, so it is 640 µm wide, and the amplifier's pair is lvt NMOS of 8/2 µm because ``vctrl`` sits at 0.70 V there (failure log, "Dump amplifier tail at code 0 after the split").
+     - Rows ``dump_offset`` and ``dump_tail_headroom`` at tt, ss and ff (clean-clone CI run of c111fa7).
    * - P6
      - The L = 4 µm ``vctrl`` diode tracks the L = 0.5 µm footers differently over temperature: ``vctrl`` sits 28 to 44 mV higher at ff, 105 °C and 25 mV lower at ss, -40 °C. The proportional step grows 6.5 % at ss and 15 % at ff, and the DAC span 4 to 15 % (from operating points, not from the tuning bench).
      - medium
-     - None yet. The hertz per LSB is to be measured at every corner, and the transistor loop rerun at ff.
-     - Not built.
+     - The split core's long devices (the fine diode and its header copy, L = 4 µm) drive only the fine share, 4 of a stage's 30 units, so their tracking error moves the fine code's hertz per LSB and not the band. The model bench measures the steps at every corner, and the transistor loop runs at every corner.
+     - The model bench's ``prop_cell*_khz`` and the loop bench at tt, ss and ff (clean-clone CI run of c111fa7).
    * - P7
      - The operating points drew 0.88 to 0.93 mW more at 2× and 1.73 to 1.84 mW more at 3× at tt, against the plan's 0.7 and 1.4 mW. The DCO's 5.72 mW would become 6.6 and 7.5 mW, against the 7 mW that the architecture allots it. The PLL's total stays within the 14 mW of ``power``.
      - low
-     - None yet.
-     - Row ``power`` once drawn.
+     - The split core draws more: the DAC at 7.5 times its unit current, the quiet reference and the fine header copy at the fine diode's current. The README gives the power by run.
+     - Row ``power`` (clean-clone CI run of c111fa7).
 
 Review of the bias path and the gains in noise
 ----------------------------------------------
@@ -381,8 +381,8 @@ The landings up to commit 9878d04 (the drawn and extracted DCO core, the chosen 
    * - H3
      - The loop falls off a cliff a few decibels short of the reduction that it needs, and the crossings are 3 to 8 dB louder than the CI corners.
      - high
-     - The README records the bias path's noise budget at 100 kHz, 1 MHz and 10 MHz at each corner and band, as measured and at the chosen point's 14 dB, from the same run as the gain table; the circuits are to be built to it with 3 dB to spare. The quieter bias path itself is not built yet, and the crossings are not in the budget yet.
-     - ``make gains``. Rows ``random_jitter``, ``relock_time``, ``false_lock_losses`` and ``loss_found``, listed in ``signoff/pending`` until the bias path meets the budget.
+     - The README records the bias path's noise budget at 100 kHz, 1 MHz and 10 MHz at each corner and band. The DCO core is split into a quiet share of its starving devices behind RC filters near 2.3 kHz and a fine share that carries the DAC and the proportional step (failure log, "Quiet and fine shares of the ring's starving devices"). The model bench reads the bias path inside the design target, 3 dB inside the budget, at every corner and band, and at ss, -40 °C and 1.71 V inside the ss budget.
+     - ``make gains``; the model bench's ``bias_pn_*`` figures; rows ``random_jitter``, ``relock_time``, ``false_lock_losses`` and ``loss_found`` at tt, ss and ff (clean-clone CI run of c111fa7); the README's crossings run of the model bench.
    * - H4
      - With ``en`` tied to a supply that ramps in 10 µs, the one-shot fires before the bias can run, and the current is 82 to 99 % short at the end of the default wait.
      - high
@@ -396,7 +396,7 @@ The landings up to commit 9878d04 (the drawn and extracted DCO core, the chosen 
    * - H6
      - The dump amplifier's random offset, by hand arithmetic about 8 to 11 mV σ, is never checked against the ±3 mV of ``dump_offset``.
      - medium
-     - None yet. ``signoff sim`` of ``dump_headroom`` with 12 fixed-seed mismatch samples at tt, on the extracted core of commit 0d4467f outside CI, read -8.2 to +4.1 mV (σ 3.4 mV), and the carry bench over the same samples a worst 0.67 against 0.5 in the 6 that finished. Seven resizes were tried (failure log, "Dump amplifier offset under mismatch"); none met both the offset and mirror poles above 30 MHz, and the largest did not fit the layout's bias rows.
+     - None yet. ``signoff sim`` of ``dump_headroom`` with 12 fixed-seed mismatch samples at tt, on the extracted core of commit 0d4467f outside CI, read -8.2 to +4.1 mV (σ 3.4 mV), and the carry bench over the same samples a worst 0.67 against 0.5 in the 6 that finished. Seven resizes were tried (failure log, "Dump amplifier offset under mismatch"); none met both the offset and mirror poles above 30 MHz, and the largest did not fit the layout's bias rows. On the split core, with an lvt pair of 8/2 µm, the same mismatch run read -5.9 to +7.9 mV (σ 3.5 mV); the carry bench was not run with mismatch there.
      - Not built as a row. Listed under ``dump_mismatch``.
    * - H7
      - The co-simulation wrapper presets ``locked`` at the window's start, and a fixed 25 ps drift bound passed a loop drifting 1.5 ps a cycle.
@@ -426,5 +426,5 @@ The landings up to commit 9878d04 (the drawn and extracted DCO core, the chosen 
    * - H12
      - The bias path's noise cannot reach the budget by gate area alone: above 1 MHz the reference chain's channel noise remains.
      - high
-     - None yet.
-     - Not built. ``.noise`` and the model at ss, -40 °C and ff, N = 13.
+     - The footers' and headers' gate nodes are filtered for the quiet share of the ring, and the proportional step and the fine DAC reach the ring through a fine share of their own (H3). The fine share's diode and header copy are long devices, L = 4 µm, at the W/L of the footers' density, and the DAC's LSB is 7.5 times the current that a whole-stage mirror would need, which together take the fine path's channel noise down.
+     - The model bench at ss, -40 °C and 1.71 V (README, Crossings) and at tt, ss and ff (clean-clone CI run of c111fa7).

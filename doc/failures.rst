@@ -253,10 +253,13 @@ Carry kick from switch skew
    With switches scaled with their cell current, bit 7's 12 µm gates turned over about 70 ps after the small bits' minimum ones, and the carry kicked the phase by 0.77 of a decision at ss, against the 0.5 of ``carry_kick``. The steering latches were doubled, and every switch is now 6 µm wide, one load for every latch. On the drawn core the kick read 0.15, 0.48 and 0.36 of a decision at tt, ss and ff, while bit 7's larger drop leaves the carry step at 0.61, 0.30 and 0.74 LSB. At 12 µm for every switch the edited extraction read 0.71 and 0.88 LSB at ss and ff but a kick of 0.56 and 0.54, so the narrower switches stay. The DNL is no row, and the code stays monotonic.
 
 Filter switches that stayed open at low levels
-   The filters' fast-charge switches were lvt PMOS in wells on their diode side, as in the bias. ``vbp_f`` and the DAC gate line sit at 0.6 to 0.75 V, where such a switch is barely on, and a start-up run at tt (``core_startup``, band 32, code 128) read the DAC gate line 13 mV high and the frequency 1.12 % low at the end of the 2.05 µs wait, still 0.83 % low 8 µs later. Those two switches are now NMOS, driven by the pulse's complement.
+   The filters' fast-charge switches were lvt PMOS in wells on their diode side, as in the bias. ``vbp_f`` and the DAC gate line sit at 0.6 to 0.75 V, where such a switch is barely on, and a start-up run at tt (``core_startup``, band 32, code 128) read the DAC gate line 13 mV high and the frequency 1.12 % low at the end of the 2.05 µs wait, still 0.83 % low 8 µs later. Those two switches are now NMOS, driven by the pulse's complement. The same run on the drawn core (``make core_startup``, outside CI, before the one-shot took a single resistor segment and 10 pF) then read ``vbp_f`` 22.2, 9.6 and 91.0 mV high and the DAC gate line 2.7, 1.3 and 31.7 mV high at the end of the wait at tt, ss and ff, and the frequency 2.22, 0.69 and 15.1 % low, still 1.90, 0.15 and 12.1 % low 8 µs later. Both nodes start from the supply, where the clamps hold them while ``en`` is low, and the sinks that pull them down, the header diode's 57 µA and the bias's 20 µA into the DAC reference, wait for the bias's own start and cannot move 30 pF by about 1 V before the pulse ends, least of all at ff, where the pulse is shortest. The start-up is not mended, and it is listed under ``core_startup``.
+
+One-shot resistor split into segments
+   The filters' one-shot first took its 1.4 MΩ as three ``res_xhigh_po`` segments in series, because a single one is longer than the filter block is wide. With the core's tighter solver options the band drift deck at ss stopped on "singular matrix: check node xdco.oneshot0" at its operating point, the node between two segments, and the bench fails on that line. The one-shot now has one 80 µm segment (about 460 kΩ) on three times the capacitance, and its implant is widened to the layer's least width where it stands alone.
 
 Filtered nodes walked by the simulator
-   The quiet share's filtered gate nodes keep any charge that the simulator loses for tens of microseconds. In ``band_drift`` at ss the frequency rose a steady 0.46 MHz/µs after the band switch, against the 0.1 MHz/µs of the row, and a transistor loop window at ff drifted away from its reference step. Transients of that deck, run by hand with the nodes saved, showed ``vbn_f`` rising 0.7 mV/µs and ``vbp_f`` falling 0.2 mV/µs with the step held at 16.8 ps (50 a cycle), while runs at 2.5 and 5 ps held both within 0.03 mV/µs, and so did runs whose larger step cap left the step to the error control (25 to 40 ps). Linear capacitors in place of the MOS filter capacitors changed nothing, so the lost charge is the quiet devices' own gate charge under a swinging drain. Gear integration cut the walk to 0.14 mV/µs, ``xmu`` = 0.45 to 0.08, ``reltol`` = 1e-4 to 0.12, and both of the last together to within 0.01 mV/µs of the 2.5 ps run for 18 % more CPU. Every deck of the core now runs with those two options.
+   The quiet share's filtered gate nodes keep any charge that the simulator loses for tens of microseconds. In ``band_drift`` at ss the frequency rose a steady 0.46 MHz/µs after the band switch, against the 0.1 MHz/µs of the row, and a transistor loop window at ff drifted away from its reference step. Transients of that deck, run by hand with the nodes saved, showed ``vbn_f`` rising 0.7 mV/µs and ``vbp_f`` falling 0.2 mV/µs with the step held at 16.8 ps (50 a cycle), while runs at 2.5 and 5 ps held both within 0.03 mV/µs, and so did runs whose larger step cap left the step to the error control (25 to 40 ps). Linear capacitors in place of the MOS filter capacitors changed nothing, so the lost charge is the quiet devices' own gate charge under a swinging drain. Gear integration cut the walk to 0.14 mV/µs, ``xmu`` = 0.45 to 0.08, ``reltol`` = 1e-4 to 0.12, and both of the last together to within 0.01 mV/µs of the 2.5 ps run for 18 % more CPU. With those two options in every deck of the core, the clean-clone CI run of c111fa7 still read 0.49 MHz/µs of band drift at ff, and the damping moved the ring's frequency by 0.45 % between 50 and 200 steps a cycle and 0.17 % between 100 and 200, against the 0.25 and 0.05 % of ``step_decks`` and ``step_converged``. With ``xmu`` = 0.49 and ``reltol`` = 1e-4 the time-step bench read 0.011 and 0.019 % at tt, and the nodes walked 0.04 and 0.06 mV/µs at ss in the same hand runs. Every deck of the core now runs with those options.
 
 Filtered noise that the fit cannot follow
    Above the quiet filters' pole the reference chain's flicker falls as 1/f³, steeper than any of the fit's first-order sources, so the fit lies up to 10 dB under the measured density below 30 kHz and within -0.3 to +1.4 dB above it. The loop's integral path follows frequency wander that slow, so the model takes the fit as it is, and the model bench prints the fit's error on both sides of 30 kHz.

@@ -15,10 +15,11 @@ TOP_GUESS_MHZ = {"tt": 2550.0, "ss": 1950.0, "ff": 3450.0}
 STEPS_PER_CYCLE = 50
 # The quiet share's filtered gate nodes (vbn_f, vbp_f) keep any charge that the simulator loses for
 # tens of microseconds. Plain trapezoidal integration with the step held near 50 a cycle walked
-# vbn_f by up to 0.7 mV/us at ss, while a little damping and a tighter relative tolerance kept both
-# nodes within 0.01 mV/us of a run at 2.5 ps, for about 18 % more CPU. Every deck of the core uses
-# these options, so that their results compare.
-SOLVER_OPTIONS = "method=trap xmu=0.45 reltol=1e-4 bypass=0"
+# vbn_f by up to 0.7 mV/us at ss. A tighter relative tolerance with a trace of damping holds both
+# nodes within 0.06 mV/us at ss. More damping (xmu = 0.45) held them still but moved the ring's
+# frequency by 0.45 % between 50 and 200 steps a cycle. Every deck of the core uses these options,
+# so that their results compare.
+SOLVER_OPTIONS = "method=trap xmu=0.49 reltol=1e-4 bypass=0"
 SETTLE_CYCLES = 5
 MEASURE_CYCLES = 8
 MIDDLE_BAND = 32

@@ -190,16 +190,16 @@ The DCO core (the ring, its band banks and changeover switches, the fine DAC, th
 
 ![DCO core layout](doc/img/dco_core_layout.png)
 
-`signoff/dco_core.toml` checks the layout: DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic's extraction and netgen, and a capacitance-only extraction. Its bench `core_tune` runs both ends of the range on the extracted core and the same deck on the schematic, whose wire-load capacitors the extraction replaces. Every bench of `signoff/gatherclock.toml` simulates the extracted core, with each set of parallel fingers merged into one device (`layout/merge_fingers.py`). In `signoff run signoff/dco_core.toml` on commit d2e28ff, outside CI, DRC, LVS and extraction passed and `core_tune` read:
+`signoff/dco_core.toml` checks the layout: DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic's extraction and netgen, and a capacitance-only extraction. Its bench `core_tune` runs both ends of the range on the extracted core and the same deck on the schematic, which carries no wiring. Every bench of `signoff/gatherclock.toml` simulates the extracted core, with each set of parallel fingers merged into one device (`layout/merge_fingers.py`). In the clean-clone CI run of commit c111fa7, DRC, LVS and extraction passed and `core_tune` read:
 
 | Figure (extracted layout) | tt | ss | ff |
 |---|---|---|---|
-| Top band at code 255 | 2192.1 MHz | 1712.0 MHz | 2854.0 MHz |
-| Bottom band at code 0 | 473.0 MHz | 354.7 MHz | 613.4 MHz |
-| Top band, extracted against schematic | 0.783 | 0.805 | 0.747 |
-| Bottom band, extracted against schematic | 0.930 | 0.943 | 0.915 |
+| Top band at code 255 | 2141.8 MHz | 1688.2 MHz | 2737.2 MHz |
+| Bottom band at code 0 | 463.7 MHz | 348.9 MHz | 597.5 MHz |
+| Top band, extracted against schematic | 0.778 | 0.801 | 0.738 |
+| Bottom band, extracted against schematic | 0.931 | 0.942 | 0.913 |
 
-The drawn ring's top band runs below the 0.81 to 0.93 of the schematic that the design review estimated, because the ring nodes carry about 69 fF of wiring each, and the failure log gives the cause. The top of the output range still holds at ss with 44 % to spare.
+The drawn ring's top band runs at 0.74 to 0.80 of the schematic's, because the ring nodes carry about 69 fF of wiring each, and the failure log gives the cause. The top of the output range still holds at ss with 42 % to spare.
 
 ### Crossings
 
@@ -216,6 +216,16 @@ The drawn ring's top band runs below the 0.81 to 0.93 of the schematic that the 
 | Divider counts N = 13 to 19 at 1.1× the top frequency | 1 | 1 | 1 |
 | Phase detector senses early and late | 1, 1 | 1, 1 | 1 |
 | Output duty, buffer bench without mismatch | 51.4 % | 51.7 % | 45 to 55 % |
+
+`make crossings` now also runs the model bench. On the split DCO core of commit c111fa7 it was run at ss, -40 °C and 1.71 V alone (`signoff sim benches/crossings.toml model --corner ss_cold`, outside CI), with N = 19 as at the ss corner. The bias path's density, an estimate from `.noise` of the extracted core with the schematic bias, stays inside the budget of the ss corner at both bands:
+
+| Figure (model, extracted core) | N = 13 band | N = 19 band | ss budget, N = 13 and 19 |
+|---|---|---|---|
+| L(100 kHz) of the bias path | -77.6 dBc/Hz | -75.0 dBc/Hz | -75.6 and -72.8 dBc/Hz |
+| L(1 MHz) | -110.2 dBc/Hz | -107.4 dBc/Hz | -103.5 and -100.8 dBc/Hz |
+| L(10 MHz) | -131.8 dBc/Hz | -128.9 dBc/Hz | -130.2 and -127.5 dBc/Hz |
+
+In the same run the model relocked from all 64 start phases within 7.22 µs, read 1.44 ps of random jitter and no fall of `locked` in a million cycles, and the 1 % step dropped lock after 203 cycles. The block benches were not run at the crossings on this core.
 
 The rows that are not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
