@@ -327,32 +327,32 @@ The plan for the bias-path noise (failure log, "Bias-path noise that holds the l
      - The tt figures of the plan came from a trial with the output mirrors at L = 2 µm, which the carry kick ruled out. With the committed mirrors at 2×, ``gcmodel noise`` read 10.3, 11.5 and 11.1 ps over seeds 1 to 3 at tt, N = 19.
      - medium
      - Every figure of the split core comes from the committed bias and the drawn core.
-     - Row ``random_jitter`` at tt, ss and ff (clean-clone CI run of c111fa7).
+     - Row ``random_jitter`` at tt, ss and ff (clean-clone CI run of 96307c1).
    * - P3
      - N = 13 was run only at ff. At the N = 13 band, with its own measured gains, 2× read 12.2 to 14.6 ps at tt and 13.6 to 20.1 ps at ss, and 3× read 12.1 to 17.8 ps at ss. At ss and N = 13 the ring's own noise alone read 7.0 to 9.9 ps.
      - high
      - The model bench measures the bias path at the bands nearest N = 13 and N = 19 at every corner, and each relock takes its own band's estimate.
-     - The model bench's ``bias_pn_*`` figures and rows ``random_jitter`` and ``relock_time`` at tt, ss and ff (clean-clone CI run of c111fa7).
+     - The model bench's ``bias_pn_*`` figures and rows ``random_jitter`` and ``relock_time`` at tt, ss and ff (clean-clone CI run of 96307c1).
    * - P4
      - The plan's relock used 16 start phases, against the model bench's 64. With 64 phases, 2× left 3 phases unlocked at ff, N = 13, and 2 at ss, N = 13, and took 10.4 µs at tt, N = 19. 3× took 10.9 µs at ss, N = 13. With no bias noise the same runs took 7.6 to 9.2 µs.
      - high
      - The relock runs from 64 start phases at both N with the split core's noise.
-     - Row ``relock_time`` at tt, ss and ff (clean-clone CI run of c111fa7).
+     - Row ``relock_time`` at tt, ss and ff (clean-clone CI run of 96307c1).
    * - P5
      - At 2× and 3× the dump follower carries twice and three times the dumped current at ss, -40 °C, 1.71 V and code 0. The amplifier's offset reads 3.35 and 3.78 mV against the 3 mV of ``dump_offset`` (2.66 mV today). Its pull-down's margin falls from 168 to 99 and 72 mV.
      - medium
      - The split core's follower carries up to 450 µA at code 0, so it is 640 µm wide, and the amplifier's pair is lvt NMOS of 8/2 µm because ``vctrl`` sits at 0.70 V there (failure log, "Dump amplifier tail at code 0 after the split").
-     - Rows ``dump_offset`` and ``dump_tail_headroom`` at tt, ss and ff (clean-clone CI run of c111fa7).
+     - Rows ``dump_offset`` and ``dump_tail_headroom`` at tt, ss and ff (clean-clone CI run of 96307c1).
    * - P6
      - The L = 4 µm ``vctrl`` diode tracks the L = 0.5 µm footers differently over temperature: ``vctrl`` sits 28 to 44 mV higher at ff, 105 °C and 25 mV lower at ss, -40 °C. The proportional step grows 6.5 % at ss and 15 % at ff, and the DAC span 4 to 15 % (from operating points, not from the tuning bench).
      - medium
      - The split core's long devices (the fine diode and its header copy, L = 4 µm) drive only the fine share, 4 of a stage's 30 units, so their tracking error moves the fine code's hertz per LSB and not the band. The model bench measures the steps at every corner, and the transistor loop runs at every corner.
-     - The model bench's ``prop_cell*_khz`` and the loop bench at tt, ss and ff (clean-clone CI run of c111fa7).
+     - The model bench's ``prop_cell*_khz`` and the loop bench at tt, ss and ff (clean-clone CI run of 96307c1).
    * - P7
      - The operating points drew 0.88 to 0.93 mW more at 2× and 1.73 to 1.84 mW more at 3× at tt, against the plan's 0.7 and 1.4 mW. The DCO's 5.72 mW would become 6.6 and 7.5 mW, against the 7 mW that the architecture allots it. The PLL's total stays within the 14 mW of ``power``.
      - low
      - The split core draws more: the DAC at 7.5 times its unit current, the quiet reference and the fine header copy at the fine diode's current. The README gives the power by run.
-     - Row ``power`` (clean-clone CI run of c111fa7).
+     - Row ``power`` (clean-clone CI run of 96307c1).
 
 Review of the bias path and the gains in noise
 ----------------------------------------------
@@ -382,7 +382,7 @@ The landings up to commit 9878d04 (the drawn and extracted DCO core, the chosen 
      - The loop falls off a cliff a few decibels short of the reduction that it needs, and the crossings are 3 to 8 dB louder than the CI corners.
      - high
      - The README records the bias path's noise budget at 100 kHz, 1 MHz and 10 MHz at each corner and band. The DCO core is split into a quiet share of its starving devices behind RC filters near 2.3 kHz and a fine share that carries the DAC and the proportional step (failure log, "Quiet and fine shares of the ring's starving devices"). The model bench reads the bias path inside the design target, 3 dB inside the budget, at every corner and band, and at ss, -40 °C and 1.71 V inside the ss budget.
-     - ``make gains``; the model bench's ``bias_pn_*`` figures; rows ``random_jitter``, ``relock_time``, ``false_lock_losses`` and ``loss_found`` at tt, ss and ff (clean-clone CI run of c111fa7); the README's crossings run of the model bench.
+     - ``make gains``; the model bench's ``bias_pn_*`` figures; rows ``random_jitter``, ``relock_time``, ``false_lock_losses`` and ``loss_found`` at tt, ss and ff (clean-clone CI run of 96307c1); the README's crossings run of the model bench.
    * - H4
      - With ``en`` tied to a supply that ramps in 10 µs, the one-shot fires before the bias can run, and the current is 82 to 99 % short at the end of the default wait.
      - high
@@ -427,4 +427,4 @@ The landings up to commit 9878d04 (the drawn and extracted DCO core, the chosen 
      - The bias path's noise cannot reach the budget by gate area alone: above 1 MHz the reference chain's channel noise remains.
      - high
      - The footers' and headers' gate nodes are filtered for the quiet share of the ring, and the proportional step and the fine DAC reach the ring through a fine share of their own (H3). The fine share's diode and header copy are long devices, L = 4 µm, at the W/L of the footers' density, and the DAC's LSB is 7.5 times the current that a whole-stage mirror would need, which together take the fine path's channel noise down.
-     - The model bench at ss, -40 °C and 1.71 V (README, Crossings) and at tt, ss and ff (clean-clone CI run of c111fa7).
+     - The model bench at ss, -40 °C and 1.71 V (README, Crossings) and at tt, ss and ff (clean-clone CI run of 96307c1).

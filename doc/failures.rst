@@ -259,7 +259,7 @@ One-shot resistor split into segments
    The filters' one-shot first took its 1.4 MΩ as three ``res_xhigh_po`` segments in series, because a single one is longer than the filter block is wide. With the core's tighter solver options the band drift deck at ss stopped on "singular matrix: check node xdco.oneshot0" at its operating point, the node between two segments, and the bench fails on that line. The one-shot now has one 80 µm segment (about 460 kΩ) on three times the capacitance, and its implant is widened to the layer's least width where it stands alone.
 
 Filtered nodes walked by the simulator
-   The quiet share's filtered gate nodes keep any charge that the simulator loses for tens of microseconds. In ``band_drift`` at ss the frequency rose a steady 0.46 MHz/µs after the band switch, against the 0.1 MHz/µs of the row, and a transistor loop window at ff drifted away from its reference step. Transients of that deck, run by hand with the nodes saved, showed ``vbn_f`` rising 0.7 mV/µs and ``vbp_f`` falling 0.2 mV/µs with the step held at 16.8 ps (50 a cycle), while runs at 2.5 and 5 ps held both within 0.03 mV/µs, and so did runs whose larger step cap left the step to the error control (25 to 40 ps). Linear capacitors in place of the MOS filter capacitors changed nothing, so the lost charge is the quiet devices' own gate charge under a swinging drain. Gear integration cut the walk to 0.14 mV/µs, ``xmu`` = 0.45 to 0.08, ``reltol`` = 1e-4 to 0.12, and both of the last together to within 0.01 mV/µs of the 2.5 ps run for 18 % more CPU. With those two options in every deck of the core, the clean-clone CI run of c111fa7 still read 0.49 MHz/µs of band drift at ff, and the damping moved the ring's frequency by 0.45 % between 50 and 200 steps a cycle and 0.17 % between 100 and 200, against the 0.25 and 0.05 % of ``step_decks`` and ``step_converged``. With ``xmu`` = 0.49 and ``reltol`` = 1e-4 the time-step bench read 0.011 and 0.019 % at tt, and the nodes walked 0.04 and 0.06 mV/µs at ss in the same hand runs. Every deck of the core now runs with those options.
+   The quiet share's filtered gate nodes keep any charge that the simulator loses for tens of microseconds. In ``band_drift`` at ss the frequency rose a steady 0.46 MHz/µs after the band switch, against the 0.1 MHz/µs of the row, and a transistor loop window at ff drifted away from its reference step. Transients of that deck, run by hand with the nodes saved, showed ``vbn_f`` rising 0.7 mV/µs and ``vbp_f`` falling 0.2 mV/µs with the step held at 16.8 ps (50 a cycle), while runs at 2.5 and 5 ps held both within 0.03 mV/µs, and so did runs whose larger step cap left the step to the error control (25 to 40 ps). Linear capacitors in place of the MOS filter capacitors changed nothing, so the lost charge is the quiet devices' own gate charge under a swinging drain. Gear integration cut the walk to 0.14 mV/µs, ``xmu`` = 0.45 to 0.08, ``reltol`` = 1e-4 to 0.12, and both of the last together to within 0.01 mV/µs of the 2.5 ps run for 18 % more CPU. With those two options in every deck of the core, the clean-clone CI run of c111fa7 still read 0.49 MHz/µs of band drift at ff, and the damping moved the ring's frequency by 0.45 % between 50 and 200 steps a cycle and 0.17 % between 100 and 200, against the 0.25 and 0.05 % of ``step_decks`` and ``step_converged``. With ``xmu`` = 0.49 and ``reltol`` = 1e-4 the time-step bench read 0.011 and 0.019 % at tt, and the nodes walked 0.04 and 0.06 mV/µs at ss in the same hand runs. Every deck of the core now runs with those options. The clean-clone CI run of 96307c1 then read 0.161, 0.010 and 1.02 MHz/µs of band drift at tt, ss and ff. At ff the nodes still walked 0.08 mV/µs each at a 5 ps step, so not all of it is the step's. The drift is not mended, and ``band_drift`` is listed in ``signoff/pending``.
 
 Filtered noise that the fit cannot follow
    Above the quiet filters' pole the reference chain's flicker falls as 1/f³, steeper than any of the fit's first-order sources, so the fit lies up to 10 dB under the measured density below 30 kHz and within -0.3 to +1.4 dB above it. The loop's integral path follows frequency wander that slow, so the model takes the fit as it is, and the model bench prints the fit's error on both sides of 30 kHz.

@@ -92,11 +92,13 @@ The model bench (`model`) measures the same blocks, adds the ring's noise estima
 | co-simulation time reversals | 0 | 0 | 199 |
 | CPU time | 82.2 min | 75.4 min | 69.4 min |
 
+These runs were made on the DCO core before its split into quiet and fine shares, and `make loop-full` has not been run on the split core.
+
 ### Loop gains
 
 In tracking the loop is a bang-bang PI filter: each decision switches the proportional cell (`prop_w` eighths of a fine LSB, on or off) and steps the integral by Ki, whose fraction a first-order accumulator dithers onto `fine`. Both are fields of CONTROL: `prop_w` from 1 to 15 eighths and `ki_track`, which sets Ki to 1/32 LSB shifted down by 0 to 3. Tracking starts at 1 LSB and Ki 1/32 LSB and halves both, in tracking gears, down to the programmed values. Each gear shifts once at least 3 of its first 32 decisions change sign, and each change of the weight moves the integral by the cell's lost mean (half the change, because the cell is on half the time). A loop with a step this small is led by noise rather than by a limit cycle, so its decisions say little about lock. `locked` rises once the last gear's 64 decisions hold at least 4 sign changes and the feedback count of the first 64 cycles in `TRACK` is 63 to 65, and it falls at two cycle slips of `fb` against the reference (a 1 % frequency step is found within 256 cycles). The rail watch and the 512-cycle timeouts are as before.
 
-The table below sweeps the tracking gains in the C++ model with the bias path's frequency noise in, at tt, ss and ff, N = 13 and 19 and three seeds. With the bias path as it is built today no point holds lock in noise, so each point is given the least reduction of the bias path's noise at which it meets the design's aims: random jitter of 8.4 ps (30 % inside the 12 ps limit), relock within 10 µs from all 64 start phases, no fall of `locked` in a million noisy cycles, and the noiseless DJ within 17.5 ps. The design takes the point that needs the least reduction, and among equals the one whose bandwidth lies nearest 2 MHz on a log scale at its worst. The chosen point is the register reset value at every corner, with no trim, and the transistor loop runs it.
+The table below sweeps the tracking gains in the C++ model with the bias path's frequency noise in, at tt, ss and ff, N = 13 and 19 and three seeds. With the bias path as it was built when the table was made (the DCO core before its split into quiet and fine shares), no point held lock in noise, so each point is given the least reduction of the bias path's noise at which it meets the design's aims: random jitter of 8.4 ps (30 % inside the 12 ps limit), relock within 10 µs from all 64 start phases, no fall of `locked` in a million noisy cycles, and the noiseless DJ within 17.5 ps. The design takes the point that needs the least reduction, and among equals the one whose bandwidth lies nearest 2 MHz on a log scale at its worst. The chosen point is the register reset value at every corner, with no trim, and the transistor loop runs it.
 
 The DJ aim of 17.5 ps leaves room for the transistor loop's larger limit cycle. At ff the transistor window's `fb` swing has read 26 to 35 % above the model's from the same start, and 1.35 × 17.5 ps is 23.6 ps, inside the 25 ps limit. The transistor window's own DJ at the chosen point is the `limit_cycle_dj` row of the results table, and where it and the model's differ the larger one stands.
 
@@ -151,6 +153,19 @@ Run: signoff sim of the model bench at tt, ss and ff and scripts/gain_table.py, 
 | ff | 19 | -50.5 / -78.8 / -106.1 | -64.5 / -92.8 / -120.1 | -67.5 / -95.8 / -123.1 |
 
 <!-- budget end -->
+
+The DCO core meets the design target with its quiet share behind RC filters near 2.3 kHz, the fine DAC into a fine share of 4 of each stage's 30 units at 7.5 times the unit current that a whole-stage mirror would need, and long devices in the fine diode and its header copy (failure log, "Quiet and fine shares of the ring's starving devices"). In the clean-clone CI run of commit 96307c1 the model bench read the bias path's density, an estimate from `.noise` of the extracted core with the schematic bias, at:
+
+| Corner | N | 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | Inside the design target by (dB) |
+|---|---|---|---|
+| tt | 13 | -81.5 / -114.0 / -135.7 | 7.0 / 11.4 / 6.1 |
+| tt | 19 | -78.9 / -111.4 / -133.0 | 7.4 / 11.8 / 6.3 |
+| ss | 13 | -86.3 / -117.5 / -139.1 | 7.7 / 11.0 / 5.9 |
+| ss | 19 | -83.6 / -114.8 / -136.3 | 7.8 / 11.0 / 5.8 |
+| ff | 13 | -76.8 / -111.1 / -133.0 | 6.3 / 12.3 / 6.9 |
+| ff | 19 | -73.9 / -108.0 / -129.9 | 6.4 / 12.2 / 6.8 |
+
+The crossings run of the model bench at ss, -40 °C and 1.71 V is under Crossings.
 
 ### Ports and registers
 
