@@ -18,6 +18,8 @@ Rcells_decap cells_decap 0 1
 * The operating point then holds the settled bias, which took 150 ns to settle from a rising enable.
 Ven en_source 0 {vdd}
 Xen_buffer en_source 0 0 vcell vcell en sky130_fd_sc_hd__buf_2
+Vfast fast_source 0 0
+Xfast_buffer fast_source 0 0 vcell vcell fast sky130_fd_sc_hd__buf_2
 
 * Codes: band 42 (101010), fine 140 (10001100), prop_w 4'b1000, prop_up 0, near 1187.5 MHz at tt
 * The codes hold still through the run, so each is driven from a source through 50 ohm.
@@ -63,8 +65,8 @@ Vprop_up prop_up_source 0 {0*vdd}
 Rprop_up prop_up_source prop_up 50
 
 * Bias and ring
-Xbias en iref_dco iref_dac vdd 0 bias
-Xdco en iref_dco iref_dac band0 band1 band2 band3 band4 band5
+Xbias en fast iref_dco iref_dac vdd 0 bias
+Xdco en fast iref_dco iref_dac band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd 0 dco_core
 Cw_iref_dco iref_dco 0 10f
 Cw_iref_dac iref_dac 0 10f

@@ -27,6 +27,8 @@ Rcells_decap cells_decap 0 1
 * Band 42, the preset band at tt. The band does not reach the dump amplifier.
 Ven en_source 0 {vdd}
 Ren en_source en 50
+Vfast fast_source 0 0
+Rfast fast_source fast 50
 Vband_low band_low 0 0
 Vband_high band_high 0 {vdd}
 Rband0 band_low band0 50
@@ -52,8 +54,8 @@ Rprop_w3 prop_source prop_w3 50
 Rprop_up prop_source prop_up 50
 
 * bias and core
-Xbias en iref_dco iref_dac vdd_bias 0 bias
-Xdco en iref_dco iref_dac band0 band1 band2 band3 band4 band5
+Xbias en fast iref_dco iref_dac vdd_bias 0 bias
+Xdco en fast iref_dco iref_dac band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd_dco 0 dco_core
 Cw_iref_dco iref_dco 0 10f
 Cw_iref_dac iref_dac 0 10f

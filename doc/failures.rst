@@ -261,6 +261,54 @@ One-shot resistor split into segments
 Filtered nodes walked by the simulator
    The quiet share's filtered gate nodes keep any charge that the simulator loses for tens of microseconds. In ``band_drift`` at ss the frequency rose a steady 0.46 MHz/µs after the band switch, against the 0.1 MHz/µs of the row, and a transistor loop window at ff drifted away from its reference step. Transients of that deck, run by hand with the nodes saved, showed ``vbn_f`` rising 0.7 mV/µs and ``vbp_f`` falling 0.2 mV/µs with the step held at 16.8 ps (50 a cycle), while runs at 2.5 and 5 ps held both within 0.03 mV/µs, and so did runs whose larger step cap left the step to the error control (25 to 40 ps). Linear capacitors in place of the MOS filter capacitors changed nothing, so the lost charge is the quiet devices' own gate charge under a swinging drain. Gear integration cut the walk to 0.14 mV/µs, ``xmu`` = 0.45 to 0.08, ``reltol`` = 1e-4 to 0.12, and both of the last together to within 0.01 mV/µs of the 2.5 ps run for 18 % more CPU. With those two options in every deck of the core, the clean-clone CI run of c111fa7 still read 0.49 MHz/µs of band drift at ff, and the damping moved the ring's frequency by 0.45 % between 50 and 200 steps a cycle and 0.17 % between 100 and 200, against the 0.25 and 0.05 % of ``step_decks`` and ``step_converged``. With ``xmu`` = 0.49 and ``reltol`` = 1e-4 the time-step bench read 0.011 and 0.019 % at tt, and the nodes walked 0.04 and 0.06 mV/µs at ss in the same hand runs. Every deck of the core now runs with those options. The clean-clone CI run of 96307c1 then read 0.161, 0.010 and 1.02 MHz/µs of band drift at tt, ss and ff. At ff the nodes still walked 0.08 mV/µs each at a 5 ps step, so not all of it is the step's. The drift is not mended, and ``band_drift`` is listed in ``signoff/pending``.
 
+   A third attempt sought simulator options that hold the nodes still at ff, the worst corner, on the drawn core of commit 96307c1. Each run is the bench's own deck at ff, cut to 0.6 µs, run by hand with the sign-off's start-up file, with the filtered nodes saved (walks over the first 0.5 µs, frequency rate between the bench's first two windows, CPU of the one run):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Options
+        - ``vbn_f`` (mV/µs)
+        - ``vbp_f`` (mV/µs)
+        - Drift (MHz/µs)
+        - CPU (s)
+      * - the decks' own (trapezoidal, ``xmu`` 0.49, ``reltol`` 1e-4), 24.6 ps step
+        - +0.11
+        - -0.83
+        - 0.94
+        - 186
+      * - the same at half the step
+        - +0.64
+        - -0.48
+        - 1.95
+        - 193
+      * - the same with ``abstol`` 1e-14
+        - +0.10
+        - -0.52
+        - 0.68
+        - 170
+      * - ``reltol`` 1e-5
+        - +0.03
+        - -0.18
+        - 0.18
+        - 462
+      * - ``reltol`` 1e-5 without ``xmu``
+        - +0.04
+        - -0.26
+        - 0.29
+        - 452
+      * - Gear, ``reltol`` 1e-4
+        - +0.13
+        - -0.04
+        - 0.32
+        - 276
+      * - Gear, ``reltol`` 1e-5
+        - +0.10
+        - -0.08
+        - 0.29
+        - 563
+
+   No DC path reaches either node (the kit's models carry no gate current), and the walks move with the integration method, the tolerance and the step, where a physical drift would not, so most of the walk is the simulator's. No setting holds the drift within 0.1 MHz/µs at ff, and the best, 0.18 MHz/µs, takes 2.5 times the CPU of the bench, which the CPU budget cannot carry. The rows stay unmet, with the CI run's figures in ``signoff/pending``.
+
 Filtered noise that the fit cannot follow
    Above the quiet filters' pole the reference chain's flicker falls as 1/f³, steeper than any of the fit's first-order sources, so the fit lies up to 10 dB under the measured density below 30 kHz and within -0.3 to +1.4 dB above it. The loop's integral path follows frequency wander that slow, so the model takes the fit as it is, and the model bench prints the fit's error on both sides of 30 kHz.
 
@@ -369,3 +417,44 @@ CPU budget on the drawn core
 
 Planted carry fault starved of the cores
    In the clean-clone CI run of 2f19bcf the planted carry fault gave no figure at any corner: its carry-kick runs, which the bench set to nice 10, had not finished after the bench's 12 minutes. The model fault's runs at three corners, four decks each at normal priority, held the cores, and a second CI run shared the machine. The carry-kick and time-step benches are short and now run at normal priority, and their time-outs are 30 and 40 minutes. In the clean-clone CI run of 8b8f434 the carry fault finished at every corner and read 2.1 to 3.3 against its bound of 0.5.
+
+Fast charge timed before the supply was up
+   The bias and the DCO core timed their filters' fast-charge switches by RC one-shots from ``en``. With ``en`` tied to a supply that ramps in 10 µs, the one-shot fired before the bias could run, and the filters then charged through their resistors alone. The one-shots are gone: the logic's ``fast_charge``, high in reset and through every unit of the start-up wait but the last, drives both blocks' switches through the new ``fast`` pin. With one unit of fast charge before a two-unit wait, ``signoff sim`` of ``bias_startup`` at tt read the current 1.1 and 1.4 % low at the end of the wait after a 100 ns supply ramp and after ``en`` rose, still 0.6 and 0.8 % low 8 µs later, because the reference diode had not finished charging the 9 pF filter when the switch opened. The wait is now three units at reset, with two of fast charge. The switch then sets the error as it opens. A canceller driven from ``fast`` turned on before the switch opened and took its charge from the reference side, so the canceller now turns on one inverter later. Trials in the same bench, each the worst error of either output current at the end of the wait over the four starts:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Switch and canceller
+        - tt
+        - ss
+        - ff
+      * - 10 µm, 5 µm on ``fast``
+        - 0.025 %
+        - 0.034 %
+        - 0.060 %
+      * - 4 µm, 2 µm on ``fast``
+        - 0.036 %
+        - 0.058 %
+        - 0.034 %
+      * - 6 µm, 3 µm on ``fast``
+        - 0.040 %
+        - 0.046 %
+        - 0.050 %
+      * - 6 µm, 3 µm one inverter later
+        - 0.029 %
+        - 0.037 %
+        - 0.030 %
+      * - 6 µm, 2.5 µm one inverter later
+        - 0.051 %
+        - 0.058 %
+        - 0.053 %
+      * - 6 µm, 3.75 µm one inverter later (built)
+        - 0.016 %
+        - 0.040 %
+        - 0.004 %
+      * - 10 µm, 6.25 µm one inverter later
+        - 0.038 %
+        - 0.049 %
+        - 0.036 %
+
+   A switch whose gate rose through a 0.42/20 µm pull-up, to open slowly, read 0.15 % at tt and 0.12 % at ff with its canceller and 0.39 and 0.44 % without it. The core's three switches take cancellers one inverter later as well, the PMOS one at the bias's ratio and the NMOS ones at half their switch. Rows ``bias_settle_wait`` and ``bias_settle_late`` hold the bias's error within 0.05 %.

@@ -55,6 +55,11 @@ set code_outputs [get_ports {band[*] fine[*] prop_w[*] prop_up msel s[*]}]
 set_output_delay {*}$outside -max 12.0 $code_outputs
 set_output_delay {*}$outside -min 0.0 $code_outputs
 
+# The switches across the bias filters' resistors take fast_charge as a
+# level, with the same budget as the codes.
+set_output_delay {*}$outside -max 12.0 [get_ports fast_charge]
+set_output_delay {*}$outside -min 0.0 [get_ports fast_charge]
+
 # The Gray count crosses into the reference domain through two flops. Its
 # bits must land within one fastest feedback period of each other, so the
 # bus is bounded by that period rather than cut.

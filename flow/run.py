@@ -80,14 +80,18 @@ def read_figures(path):
     return figures
 
 
+COUNT_KEYS = {"detailedroute__route__drc_errors": "DRC", "detailedroute__antenna__violating__nets": "antenna"}
+
+
 def route_violations(path):
     if not path.is_file():
         raise FlowError(f"missing routing metrics {path}")
-    # The flow logs the antenna check again after each repair, so a key may repeat with its value
+    # The flow logs the antenna check again after each repair, so a count may repeat with its value.
+    # A second routing pass logs its per-iteration keys again with new values, which are not read.
     def unique(pairs):
         values = {}
         for key, value in pairs:
-            if key in values and values[key] != value:
+            if key in COUNT_KEYS and key in values and values[key] != value:
                 raise FlowError(f"{key} given twice with different values in {path}")
             values[key] = value
         return values
@@ -99,8 +103,7 @@ def route_violations(path):
     if not isinstance(metrics, dict):
         raise FlowError(f"routing metrics {path} hold no object")
     counts = {}
-    for kind, key in [("DRC", "detailedroute__route__drc_errors"),
-                      ("antenna", "detailedroute__antenna__violating__nets")]:
+    for key, kind in COUNT_KEYS.items():
         if not isinstance(metrics.get(key), int) or isinstance(metrics.get(key), bool):
             raise FlowError(f"no {kind} count in {path}")
         if metrics[key] < 0:

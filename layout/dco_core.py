@@ -197,6 +197,7 @@ class Piece:
     x: float = 0.0
     rename: dict = field(default_factory=dict)
     island: bool = False
+    tapped: bool = True
 
     @property
     def width(self):
@@ -276,12 +277,17 @@ class Row:
         self.source_channel = Channel(-1 if up else 1)
         self.gate_channel = Channel(1 if up else -1)
 
-    def lead(self, device, gap=GAP, island=False):
-        """Room that the next piece needs before its diffusion"""
-        if not self.pieces or self.moved:
+    def lead(self, device, gap=GAP, island=False, shared=False, last=None):
+        """Room that the next piece needs before its diffusion, after last or else the row's last piece"""
+        if last is None and self.pieces and not self.moved:
+            last = self.pieces[-1]
+        if shared and not (last and last.island):
+            raise SystemExit(f"dco_core layout: {device.name} has no island before it to share")
+        if last is None:
             return TAP_GAP + TAP_WIDTH if island else 0.0
-        last = self.pieces[-1]
         space = max(gap, LVT_GAP if last.device.kind.endswith("lvt") != device.kind.endswith("lvt") else gap)
+        if shared:
+            return space
         if island and last.island:
             space = WELL_SPACE + 2 * WELL_OVER
         elif island or last.island:
@@ -293,13 +299,25 @@ class Row:
         left = self.x + self.lead(device, gap, island) + (WELL_OVER if island else 0.0)
         return max(0, int((self.end - left - 2 * END + INNER + 1e-9) // (device.l + INNER)))
 
-    def add(self, device, fingers=None, gap=GAP, rename=None, island=False):
+    def fits(self, devices, island=False):
+        """Whether devices fit whole and side by side before the row's end, the first as an island and
+        the rest in its well if asked"""
+        x, last = self.x, None
+        for index, device in enumerate(devices):
+            piece = Piece(device, device.m - device.placed, island=island)
+            x += self.lead(device, island=island, shared=island and index > 0, last=last) + piece.width
+            last = piece
+        return x + (WELL_OVER if island else 0.0) <= self.end + 1e-9
+
+    def add(self, device, fingers=None, gap=GAP, rename=None, island=False, shared=False):
+        """Place a piece; shared puts it in the well of the island just before it, which taps both"""
         fingers = fingers or device.m - device.placed
         if device.placed + fingers > device.m:
             raise SystemExit(f"dco_core layout: {device.name} placed {device.placed + fingers} times, has m={device.m}")
-        self.x += self.lead(device, gap, island)
+        island = island or shared
+        self.x += self.lead(device, gap, island, shared)
         self.moved = False
-        piece = Piece(device, fingers, self.x, rename or {}, island)
+        piece = Piece(device, fingers, self.x, rename or {}, island, not shared)
         if piece.x + piece.width + (WELL_OVER if island else 0.0) > self.end + 1e-9:
             raise SystemExit(f"dco_core layout: {device.name} reaches {piece.x + piece.width:.3f}, past the row's end "
                              f"at {self.end:.3f}; split the row")
@@ -329,7 +347,7 @@ class Row:
             for index in range(piece.fingers + 1):
                 net = source if index % 2 == 0 else drain
                 self.source_channel.stubs.append((net, piece.column_x(index), bottom - 0.08))
-            if piece.island:
+            if piece.island and piece.tapped:
                 self.source_channel.stubs.append((body, piece.tap_x + TAP_WIDTH / 2, bottom - 0.08))
             middle = piece.fingers // 2
             self.gate_channel.stubs.append((gate, piece.finger_x(middle) + piece.device.l / 2, w + BAR_GAP + 0.05 - 0.08))
@@ -381,8 +399,10 @@ class Row:
                     box("licon", x - 0.085, y, x + 0.085, y + 0.17)
                 box("li", x - 0.085, bottom - 0.08, x + 0.085, top + 0.08)
 
-            # tap the device's own well
-            if piece.island:
+            # tap the device's own well, or carry on the well of the island before it
+            if piece.island and not piece.tapped:
+                box("nwell", x0 - WELL_OVER, -WELL_OVER, x1 + WELL_OVER, w + WELL_OVER)
+            elif piece.island:
                 tap = piece.tap_x
                 box("tap", tap, 0, tap + TAP_WIDTH, w)
                 box("nsdm", tap - 0.125, -0.125, tap + TAP_WIDTH + 0.125, w + 0.125)
@@ -918,7 +938,7 @@ EDGE = snap(min(LANE_X.values()) - 0.6)
 RIGHT = {"dump": 78.6, "dbias": 79.2, "iref_dac": 79.8, "vdd": 80.5, "vss": 81.2}
 # links past the core's right edge, each joined by a met3 strap to its twin in the stack beside the core
 SIDE_LINKS = {net: snap(ROW_END + 1.4 + 0.6 * index)
-              for index, net in enumerate(["vbp_f", "vbn_f", "dacgate", "vbn_m", "vbp_m", "en", "enb"])}
+              for index, net in enumerate(["vbp_f", "vbn_f", "dacgate", "vbn_m", "vbp_m", "en", "enb", "fast"])}
 CROSSING = ["vdd", "vss", "iref_dac", *SIDE_LINKS]
 
 
@@ -1012,6 +1032,9 @@ def wire(links, jumpers, ring_rows, low):
         links.add(net, SIDE_LINKS[net], *channels_with([bias_n, bias_p], net), jumpers[net])
     links.add("en", SIDE_LINKS["en"], bias_p.gate_channel, jumpers["en"])
     links.add("enb", SIDE_LINKS["enb"], bias_n.gate_channel, jumpers["enb"])
+    # fast has no gate in the core, so its pin's track runs straight across the inputs' gate channel.
+    links.add("fast", SIDE_LINKS["fast"], n.gate_channel, jumpers["fast"])
+    links.reach("fast", EDGE, n.gate_channel)
     links.add("vbp_f", SIDE_LINKS["vbp_f"], ring_rows["head"].gate_channel, jumpers["vbp_f"])
     links.add("vbn_f", SIDE_LINKS["vbn_f"], ring_rows["foot"].gate_channel, jumpers["vbn_f"])
 
@@ -1047,11 +1070,12 @@ def capacitors(draw, devices, low):
 
 # filters beside the core
 SIDE_CAPS_P = ["XCDAC", "XCP"]
-SIDE_CAPS_N = ["XCN", "XC_ONESHOT"]
-SIDE_LOGIC_P = ["XEARLYP", "XFASTPA", "XFASTPB", "XFASTINVP", "XOFFBP", "XOFFBPM"]
-SIDE_LOGIC_N = ["XONECLR", "XEARLYN", "XFASTNA", "XFASTNB", "XFASTINVN", "XFASTP", "XFASTD", "XOFFBN"]
-# the switch whose body sits on its source
-SIDE_ISLANDS = ["XFASTN"]
+SIDE_CAPS_N = ["XCN"]
+SIDE_LOGIC_P = ["XFASTINVP", "XFASTDLYP", "XOFFBP", "XOFFBPM"]
+# a switch and its canceller keep to one row
+SIDE_LOGIC_N = ["XFASTINVN", "XFASTDLYN", ["XFASTP", "XFASTPX"], ["XFASTD", "XFASTDX"], "XOFFBN"]
+# the switch whose body sits on its source, and its canceller in the same well
+SIDE_ISLANDS = [["XFASTN", "XFASTNX"]]
 SIDE_X0 = snap(max(SIDE_LINKS.values()) + 1.0)
 
 
@@ -1065,8 +1089,8 @@ def shift(row, dx):
 
 
 def beside(devices, links, jumpers):
-    """The filter capacitors, the resistor strings and the one-shot that charges the filters, as a stack right
-    of the core: the PMOS capacitors, then the resistors, then the NMOS capacitors with the one-shot nearest
+    """The filter capacitors, the resistor strings and the switches that charge the filters, as a stack right
+    of the core: the PMOS capacitors, then the resistors, then the NMOS capacitors with the switches nearest
     the resistors. A net that joins two channels runs on a link at the stack's left, or at its right for a
     string's far end."""
     strings = Resistors(resistor_strings(devices), 0.0)
@@ -1083,11 +1107,13 @@ def beside(devices, links, jumpers):
                     rows.append(Row(kind, end=width))
                     continue
                 rows[-1].add(device, min(room, device.m - device.placed))
-        for name in [*logic, *islands]:
-            island = name in islands
-            if rows[-1].room(devices[name], island=island) < devices[name].m:
+        groups = [([entry] if isinstance(entry, str) else entry, False) for entry in logic]
+        for group, island in groups + [(entry, True) for entry in islands]:
+            parts = [devices[name] for name in group]
+            if not rows[-1].fits(parts, island):
                 rows.append(Row(kind, end=width))
-            rows[-1].add(devices[name], island=island)
+            for index, device in enumerate(parts):
+                rows[-1].add(device, island=island and index == 0, shared=island and index > 0)
         return rows
 
     p_rows = fill(SIDE_CAPS_P, "plvt", SIDE_LOGIC_P)
@@ -1200,7 +1226,7 @@ def main():
     for stem, count in PORTS_ON_TRACKS:
         for bit in range(count):
             draw.label("met1", f"{stem}{bit}", EDGE + 0.15, gates.track_y(f"{stem}{bit}"))
-    for net in ("prop_up", "en"):
+    for net in ("prop_up", "en", "fast"):
         draw.label("met1", net, EDGE + 0.15, gates.track_y(net))
     for bit, x0 in enumerate(low["slices"]):
         draw.label("met1", f"fine{bit}", x0 + 0.365, gates.track_y(f"fine{bit}"))

@@ -45,7 +45,7 @@ module gc_registers (
     localparam logic [3:0] PROP_W_RESET    = 4'd2;
     localparam logic [1:0] KI_TRACK_RESET  = 2'd2;
     // Units of 64 reference cycles, 2.05 us at 62.5 MHz
-    localparam logic [7:0] BIAS_WAIT_RESET = 8'd2;
+    localparam logic [7:0] BIAS_WAIT_RESET = 8'd3;
     localparam logic [7:0] BAND_MAX        = 8'd63;
     localparam logic [2:0] GEAR_MAX        = 3'd4;
     localparam logic [5:0] BAND_START      = 6'd32;

@@ -41,6 +41,7 @@ module gc_sequencer (
     output logic        locked,
     output logic        cal_fail,
     output logic        range_limit,
+    output logic        fast_charge,
     output logic        filter_clear,
     output logic        filter_load,
     output logic        filter_run,
@@ -172,6 +173,7 @@ module gc_sequencer (
             locked            <= 1'b0;
             cal_fail          <= 1'b0;
             range_limit       <= 1'b0;
+            fast_charge       <= 1'b1;
             wait_count        <= 8'd0;
             wait_prescale     <= 6'd0;
             preset_held       <= 1'b0;
@@ -201,6 +203,7 @@ module gc_sequencer (
                 locked           <= 1'b0;
                 cal_fail         <= 1'b0;
                 range_limit      <= 1'b0;
+                fast_charge      <= 1'b1;
                 wait_count       <= 8'd0;
                 wait_prescale    <= 6'd0;
                 preset_held      <= 1'b0;
@@ -211,6 +214,7 @@ module gc_sequencer (
             end else if (preset_take) begin
                 // Skip both searches and start in the chosen gear
                 preset_held      <= 1'b0;
+                fast_charge      <= 1'b0;
                 band             <= preset_band;
                 locked           <= 1'b0;
                 cal_fail         <= 1'b0;
@@ -247,6 +251,7 @@ module gc_sequencer (
                 case (state)
                     RESET: begin
                         state         <= BIAS_WAIT;
+                        fast_charge   <= 1'b1;
                         wait_count    <= 8'd0;
                         wait_prescale <= 6'd0;
                     end
@@ -254,6 +259,10 @@ module gc_sequencer (
                     // Count bias_wait units of 64 cycles
                     BIAS_WAIT: begin
                         wait_prescale <= wait_prescale + 6'd1;
+                        // Open the bias filters' switches as the wait's last unit starts,
+                        // so that the filters settle through that unit
+                        if (wait_done || (wait_prescale == UNIT_LAST && {1'b0, wait_count} + 9'd2 >= {1'b0, bias_wait}))
+                            fast_charge <= 1'b0;
                         if (wait_done) begin
                             state             <= BAND_SEARCH;
                             search_start_band <= 1'b1;
@@ -358,7 +367,10 @@ module gc_sequencer (
 
                     HOLD: state <= HOLD;
 
-                    default: state <= RESET;
+                    default: begin
+                        state       <= RESET;
+                        fast_charge <= 1'b1;
+                    end
                 endcase
             end
         end

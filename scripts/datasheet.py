@@ -68,7 +68,7 @@ Registers
    * - 0x00
      - CONTROL
      - [4:0] ``ndiv``, 13 to 19; [11:8] ``prop_w``, the tracking proportional weight in eighths of a fine LSB, 1 to 15; [13:12] ``ki_track``, the tracking Ki of 1/32 LSB shifted down by 0 to 3; [23:16] ``bias_wait``, 0 to 255 units of 64 reference cycles, 0 for a bias that has been running
-     - 0x00022213
+     - 0x00032213
    * - 0x04
      - PRESET
      - [5:0] band; [15:8] fine code; [18:16] gear, 0 to 3 for the acquisition gears and 4 for the last tracking gear
@@ -95,7 +95,7 @@ A write with a field out of range is refused whole: the register keeps its value
 Operating modes
 ---------------
 
-With ``en`` and ``rst_n`` high the logic waits ``bias_wait`` units of 64 cycles (2.05 µs at reset) for the bias to start and its filter to charge, searches the 64 bands and then the fine code with 256-cycle counts of the feedback, and acquires in four gears (Kp = 16 to 2 LSB). Tracking starts at 1 LSB and Ki 1/32 LSB and halves both, in tracking gears, down to ``prop_w`` and ``ki_track``. ``locked`` rises when the last gear's 64 decisions hold at least 4 sign changes and the feedback count is 63 to 65 in 64 cycles, and falls at two cycle slips of the feedback against the reference. A loss of lock returns to the last acquisition gear, and every entry to acquisition has a 512-cycle timeout that restarts the band search.
+With ``en`` and ``rst_n`` high the logic waits ``bias_wait`` units of 64 cycles (3.07 µs at reset) for the bias to start and its filters to charge. Its output ``fast_charge`` closes the switches across the filter resistors of the bias and the DCO core in reset and through every unit of the wait but the last, so that the filters charge directly once the supply is up and settle through the last unit. It then searches the 64 bands and then the fine code with 256-cycle counts of the feedback, and acquires in four gears (Kp = 16 to 2 LSB). Tracking starts at 1 LSB and Ki 1/32 LSB and halves both, in tracking gears, down to ``prop_w`` and ``ki_track``. ``locked`` rises when the last gear's 64 decisions hold at least 4 sign changes and the feedback count is 63 to 65 in 64 cycles, and falls at two cycle slips of the feedback against the reference. A loss of lock returns to the last acquisition gear, and every entry to acquisition has a 512-cycle timeout that restarts the band search.
 
 A write of the presets and COMMAND.``load`` with ``en`` high skips the searches and starts in the chosen gear: this is the relock from stored codes. A load written during the bias wait is held until the wait ends. A fine code held within 4 LSB of a rail for 256 cycles in lock steps the band toward it and searches the fine code again, or at an end band sets ``range_limit`` and keeps tracking. A target that no band reaches sets ``cal_fail`` and holds the codes.
 

@@ -1,8 +1,8 @@
 * Beta-multiplier bias
-.subckt bias en iref_dco iref_dac vdd vss
+.subckt bias en fast iref_dco iref_dac vdd vss
 
 * Enable inverter
-* minimum device, drives six gates
+* minimum device, drives five gates
 XMN_INV disable en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 * twice the NMOS width for a balanced threshold
 XMP_INV disable en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
@@ -26,10 +26,10 @@ XR_DEGEN degen vss vss sky130_fd_pr__res_high_po_0p35 l=3.15
 * Filtered reference
 * A .noise run put the beta multiplier's own devices at 95 % of the DCO's frequency noise from
 * the bias path, so its current is copied into a degenerated diode and reaches the output mirrors
-* through a low-pass RC near 12 kHz. With 0.3 V across each source resistor the mirrors turn
+* through a low-pass RC near 15 kHz. With 0.3 V across each source resistor the mirrors turn
 * gate noise into current about four times less than at gm/ID 10, which keeps the filter
-* resistor's own noise small. The pole is slow (13 us), so a switch across the resistor lets the
-* copy charge the capacitor directly for the first microseconds after en rises.
+* resistor's own noise small. The pole is slow (about 11 us), so a switch across the resistor lets the
+* copy charge the capacitor directly while the logic's fast is high.
 * 1:1 copy of the core current, 20 uA
 XMP_COPY nref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 * the output unit, 4 uA/um at L = 1. At L = 2 the output mirrors' drains added enough capacitance
@@ -37,43 +37,40 @@ XMP_COPY nref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40
 XMN_REF nref nref sref vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
 * 15 kohm unit, 0.3 V at 20 uA
 XR_REF sref vss vss sky130_fd_pr__res_high_po_0p35 l=13.7
-* about 1.5 Mohm
+* 1.19 Mohm by the kit's model at 30 C
 XR_FILT nref nfilt vss sky130_fd_pr__res_xhigh_po_0p35 l=208
-* 9 pF of gate in inversion, which the 20 uA copy charges in about half a microsecond
+* 9 pF of gate in inversion
 XC_FILT vss nfilt vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 mult=3 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Fast charge
-* The one-shot times its pulse from en through an RC, and the logic's start-up wait is longer
-* than its slowest corner. A supply that ramps with en tied high gives no pulse, and the filter
-* then follows through its resistor.
-* about 1.75 Mohm
-XR_ONESHOT en delayed vss sky130_fd_pr__res_xhigh_po_0p35 l=240
-* 3 pF of gate
-XC_ONESHOT vss delayed vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 mult=1 m=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* empties the timing capacitor while en is low, faster than the filter empties, so any low pulse
-* that moves the filter also restarts the one-shot
-XMN_ONECLR delayed disable vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-* long channel, to limit the crowbar current on the slow input
-XMN_EARLY early delayed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMP_EARLY early delayed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-* fast_b is low while en is high and the pulse lasts
-XMP_FASTA fast_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XMP_FASTB fast_b early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XMN_FASTA fast_b en fast_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XMN_FASTB fast_mid early vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+* The logic holds fast high in its reset state and through every unit of its start-up wait but
+* the last, so the switch acts once the supply is up, with en tied high as well as after en
+* rises, and opens a unit (1 us) before the wait ends.
+* minimum inverter for the switch's gate
+XMN_FASTINV fast_b fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMP_FASTINV fast_b fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 * lvt PMOS in its own well on nref, because both ends sit near 1 V: the standard PMOS, or a well
-* on vdd, left it nearly off at ss cold
-XMP_FAST nfilt fast_b nref nref sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+* on vdd, left it nearly off at ss cold. 6 um leaves less charge to cancel than 10 um, and
+* 4 um let the filter lag the reference at ss.
+XMP_FAST nfilt fast_b nref nref sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
+* second inverter, so that the canceller turns on only once the switch is off
+XMN_FASTDLY fast_late fast_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMP_FASTDLY fast_late fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+* charge canceller, drain and source on the filter, so that it takes up the channel charge that
+* the opening leaves there. Sized in the start-up bench: half the switch left +0.03 % at tt, ss
+* and ff, and 3.75 um leaves under 0.01 %.
+XMP_FASTX nfilt fast_late nfilt nref sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.35 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 nf=1
 
 * Output mirrors
-* five reference units for 100 uA, each with its own source resistor
+* five reference units, each with its own source resistor: 99.2 uA at tt, 100.9 uA at ss (105 C,
+* 1.71 V) and 97.3 uA at ff (-40 C, 1.89 V) in the start-up bench
 XMN_DCO iref_dco nfilt sdco vss sky130_fd_pr__nfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 nf=5
 XR_DCO0 sdco vss vss sky130_fd_pr__res_high_po_0p35 l=13.7
 XR_DCO1 sdco vss vss sky130_fd_pr__res_high_po_0p35 l=13.7
 XR_DCO2 sdco vss vss sky130_fd_pr__res_high_po_0p35 l=13.7
 XR_DCO3 sdco vss vss sky130_fd_pr__res_high_po_0p35 l=13.7
 XR_DCO4 sdco vss vss sky130_fd_pr__res_high_po_0p35 l=13.7
-* one reference unit for 20 uA
+* one reference unit: 19.7, 20.0 and 19.4 uA at tt, ss and ff
 XMN_DAC iref_dac nfilt sdac vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
 XR_DAC sdac vss vss sky130_fd_pr__res_high_po_0p35 l=13.7
 
@@ -113,11 +110,9 @@ Cw_nref nref vss 4f
 * 30 um of route to two gates, 0.2 fF/um
 Cw_sdco sdco vss 6f
 * 20 um of route, 0.2 fF/um
-Cw_delayed delayed vss 4f
-* 10 um of route, 0.2 fF/um
-Cw_early early vss 2f
-* 20 um of route, 0.2 fF/um
 Cw_fast_b fast_b vss 4f
+* 10 um of route, 0.2 fF/um
+Cw_fast_late fast_late vss 2f
 * 100 um of route to the DCO, 0.2 fF/um
 Cw_iref_dco iref_dco vss 20f
 * 100 um of route to the DCO, 0.2 fF/um

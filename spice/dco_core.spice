@@ -111,7 +111,7 @@ XDUMPP2 dump_gate on_gate dump_mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=
 
 .ends dac_steer
 
-.subckt dco_core en iref_dco iref_dac band0 band1 band2 band3 band4 band5
+.subckt dco_core en fast iref_dco iref_dac band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd vss
 
 * ring
@@ -253,33 +253,27 @@ XOFFBPM vbp_m en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 
 * filter fast charge
 * The filters' poles would hold the ring short of its current for tens of microseconds after en
-* rises, so a one-shot from en closes switches across the three filter resistors for about 2 us,
-* as the bias does for its own filter. vbn_f sits near 0.95 V, where an lvt PMOS in its own well
-* on vbn_m conducts well. vbp_f and the DAC gate line sit at 0.6 to 0.75 V, where such a switch
-* was barely on and left the DAC gate line 13 mV short at the end of the wait at tt, so they
-* take NMOS switches from the pulse's complement.
-* about 460 kohm in one straight segment: the nodes between segments of a longer string of this
-* poly left the operating point singular at ss in ngspice
-XR_ONESHOT en delayed vss sky130_fd_pr__res_xhigh_po_0p35 l=80
-* 10 pF of gate
-XC_ONESHOT vss delayed vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 mult=3 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* empties the timing capacitor while en is low
-XONECLR delayed enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* long channel, to limit the crowbar current on the slow input
-XEARLYN early delayed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XEARLYP early delayed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* fast_b is low while en is high and the pulse lasts
-XFASTPA fast_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XFASTPB fast_b early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XFASTNA fast_b en fast_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XFASTNB fast_mid early vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XFASTINVN fast fast_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XFASTINVP fast fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* about 2.5 kohm on, so 30 pF charges within 0.1 us, and small, so the charge left on the
-* filtered node as the switch opens moves it by under 0.1 mV
+* rises, so switches across the three filter resistors close while the logic's fast is high: in
+* its reset state and through the first unit of its start-up wait, once the supply is up and the
+* bias runs. vbn_f sits near 0.95 V, where an lvt PMOS in its own well on vbn_m conducts well.
+* vbp_f and the DAC gate line sit at 0.6 to 0.75 V, where such a switch was barely on and left the
+* DAC gate line 13 mV short at the end of the wait at tt, so they take NMOS switches on fast.
+* minimum inverter for the PMOS switch and the NMOS cancellers
+XFASTINVN fast_b fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFASTINVP fast_b fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* about 2.5 kohm on, so 30 pF charges within 0.1 us once its source has settled
 XFASTN vbn_f fast_b vbn_m vbn_m sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XFASTP vbp_f fast vbp_m vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XFASTD dacgate fast iref_dac vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* second inverter, so that the PMOS switch's canceller turns on only once the switch is off
+XFASTDLYN fast_late fast_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFASTDLYP fast_late fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* charge cancellers, drain and source on the filtered node, each turned on just after its switch
+* opens, so that it takes up the channel charge that the opening leaves there. The PMOS one has
+* the bias's ratio of 0.625 of its switch, the NMOS ones half their switch.
+XFASTNX vbn_f fast_late vbn_f vbn_m sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XFASTPX vbp_f fast_b vbp_f vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XFASTDX dacgate fast_b dacgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fine bit inverters
 XFINV0N fineb0 fine0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,15 +1,15 @@
 * gatherclock top level
 * Included by the loop decks; not a sign-off cell, because a listed parent hides its children's layout.
-* The logic drives band, fine, prop, msel, s and en through kit buf_2 cells of its own.
+* The logic drives band, fine, prop, msel, s, en and fast through kit buf_2 cells of its own.
 
 .subckt pll_top ref out early fb clk_ref
 + band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
-+ prop_w0 prop_w1 prop_w2 prop_w3 prop_up msel s0 s1 en vdd vss
++ prop_w0 prop_w1 prop_w2 prop_w3 prop_up msel s0 s1 en fast vdd vss
 
 * bias and oscillator
-Xbias en iref_dco iref_dac vdd vss bias
-Xdco en iref_dco iref_dac band0 band1 band2 band3 band4 band5
+Xbias en fast iref_dco iref_dac vdd vss bias
+Xdco en fast iref_dco iref_dac band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd vss dco_core
 

@@ -12,8 +12,12 @@ import dcobench  # noqa: E402
 
 BAND, CODE = 32, 128
 EN_AT = 1e-6
-# The logic's default wait is 2 units of 64 reference cycles
-WAIT = 2.048e-6
+# The logic holds fast high in reset and through all but the last of its wait's three units of
+# 64 reference cycles, which start after its en synchroniser's three cycles
+UNIT = 1.024e-6
+LEAD = 48e-9
+OPEN = LEAD + 2 * UNIT
+WAIT = LEAD + 3 * UNIT
 LATER = 8e-6
 WINDOW = 100e-9
 # The ring's slower step keeps a 12 us run within minutes; the settled deck takes the same step
@@ -24,13 +28,14 @@ NODES = ("vbn_f", "vbp_f", "dacgate", "vctrl", "vbp")
 def decks(settings):
     """A run from en low through the wait and 8 us more, and a run of the same length from the settled point"""
     folder = settings["folder"]
-    low, high = dcobench.levels(BAND, CODE, en=0), dcobench.levels(BAND, CODE)
+    low, charging = dcobench.levels(BAND, CODE, en=0, fast=1), dcobench.levels(BAND, CODE, fast=1)
+    high = dcobench.levels(BAND, CODE)
     guess = dcobench.estimate_mhz(settings["corner"], BAND) * 1e6
     step = 1.0 / (guess * 1.15 * STEPS_PER_CYCLE)
     stop = EN_AT + WAIT + LATER + WINDOW
     probes = "v(ck1) " + " ".join(f"v(xdco.{node})" for node in NODES)
     runs = {}
-    for tag, stages in (("start", [(0.0, low), (EN_AT, high)]), ("settled", [(0.0, high)])):
+    for tag, stages in (("start", [(0.0, low), (EN_AT, charging), (EN_AT + OPEN, high)]), ("settled", [(0.0, high)])):
         path = folder / f"startup_{tag}.sp"
         wave = folder / f"wave_startup_{tag}.txt"
         dcobench.write_sequence_deck(path, settings, stages, stop, step, wave, title=f"DCO core start-up, {tag}")

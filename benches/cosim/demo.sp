@@ -50,7 +50,7 @@ Xlogic clk_ref rst_n en early vss
 + vss vss vss
 + band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
-+ prop_w0 prop_w1 prop_w2 prop_w3 prop_up msel s0 s1 locked cal_fail range_limit
++ prop_w0 prop_w1 prop_w2 prop_w3 prop_up msel s0 s1 locked cal_fail range_limit fast_charge
 + vdd vss gc_logic_xs
 
 * Next-stage loads, an inverter input and about 25 um of route each

@@ -16,7 +16,7 @@
 + preset_integral11 preset_integral12 preset_integral13 preset_integral14 preset_integral15
 + preset_integral16 preset_integral17 preset_gear0 preset_gear1 preset_gear2 band0 band1 band2 band3
 + band4 band5 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_w2 prop_w3
-+ prop_up msel s0 s1 locked cal_fail range_limit vdd vss
++ prop_up msel s0 s1 locked cal_fail range_limit fast_charge vdd vss
 
 * Buffer the inputs that come from transistor blocks. Each buffered net
 * carries a flop input and about 5 um of route, 2 fF in all.
@@ -55,16 +55,16 @@ Alogic [ d_clk_ref d_rst_n d_en d_early d_fb d_ndiv0 d_ndiv1 d_ndiv2 d_ndiv3 d_n
 + d_preset_integral17 d_preset_gear0 d_preset_gear1 d_preset_gear2
 + ] [ d_band0 d_band1 d_band2 d_band3 d_band4 d_band5 d_fine0 d_fine1 d_fine2 d_fine3 d_fine4
 + d_fine5 d_fine6 d_fine7 d_prop_w0 d_prop_w1 d_prop_w2 d_prop_w3 d_prop_up d_msel d_s0 d_s1 d_locked d_cal_fail
-+ d_range_limit ] gc_logic_vvp
++ d_range_limit d_fast_charge ] gc_logic_vvp
 
 * Outputs to the analog domain
 Abridge_out [ d_band0 d_band1 d_band2 d_band3 d_band4 d_band5 d_fine0 d_fine1 d_fine2 d_fine3
 + d_fine4 d_fine5 d_fine6 d_fine7 d_prop_w0 d_prop_w1 d_prop_w2 d_prop_w3 d_prop_up d_msel d_s0 d_s1 d_locked d_cal_fail
-+ d_range_limit
++ d_range_limit d_fast_charge
 + ] [ band0_bridge band1_bridge band2_bridge band3_bridge band4_bridge band5_bridge fine0_bridge
 + fine1_bridge fine2_bridge fine3_bridge fine4_bridge fine5_bridge fine6_bridge fine7_bridge
 + prop_w0_bridge prop_w1_bridge prop_w2_bridge prop_w3_bridge prop_up_bridge msel_bridge s0_bridge s1_bridge locked
-+ cal_fail range_limit ] gc_dac
++ cal_fail range_limit fast_charge_bridge ] gc_dac
 
 * Kit drivers for the outputs into the analog blocks
 * A buf_1 drives each code line, which holds between reference edges and loads
@@ -91,6 +91,7 @@ Xout_prop_up prop_up_bridge vss vss vdd vdd prop_up sky130_fd_sc_hd__buf_1
 Xout_msel msel_bridge vss vss vdd vdd msel sky130_fd_sc_hd__buf_1
 Xout_s0 s0_bridge vss vss vdd vdd s0 sky130_fd_sc_hd__buf_1
 Xout_s1 s1_bridge vss vss vdd vdd s1 sky130_fd_sc_hd__buf_1
+Xout_fast_charge fast_charge_bridge vss vss vdd vdd fast_charge sky130_fd_sc_hd__buf_1
 
 .model gc_logic_vvp d_cosim simulation="ivlng" sim_args=[{gc_logic_vvp}] delay=10p
 

@@ -31,7 +31,8 @@ module gc_logic_cosim (
     output logic s0, s1,
     output logic locked,
     output logic cal_fail,
-    output logic range_limit
+    output logic range_limit,
+    output logic fast_charge
 );
 
     localparam logic [4:0] ADDR_CONTROL         = 5'h00;
@@ -223,6 +224,7 @@ module gc_logic_cosim (
         .locked      (locked),
         .cal_fail    (cal_fail),
         .range_limit (range_limit),
+        .fast_charge (fast_charge),
         .psel        (psel),
         .penable     (penable),
         .pwrite      (pwrite),

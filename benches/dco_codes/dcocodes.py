@@ -40,8 +40,8 @@ Rcells_decap cells_decap 0 1
 """
 
 CORE = """\
-Xbias en iref_dco iref_dac vdd_bias 0 bias
-Xdco en iref_dco iref_dac band0 band1 band2 band3 band4 band5
+Xbias en fast iref_dco iref_dac vdd_bias 0 bias
+Xdco en fast iref_dco iref_dac band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd_dco 0 dco_core
 
 * next stages

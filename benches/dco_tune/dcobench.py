@@ -24,7 +24,7 @@ SETTLE_CYCLES = 5
 MEASURE_CYCLES = 8
 MIDDLE_BAND = 32
 
-CONTROLS = (["en"] + [f"band{k}" for k in range(6)] + [f"fine{k}" for k in range(8)]
+CONTROLS = (["en", "fast"] + [f"band{k}" for k in range(6)] + [f"fine{k}" for k in range(8)]
             + [f"prop_w{k}" for k in range(4)] + ["prop_up"])
 
 CIRCUIT = """\
@@ -46,8 +46,8 @@ Ccells vdd_cells 0 10p
 * The codes hold still through each run, so they are driven through 50 ohm. Kit buffers here
 * would double the run time and change nothing.
 {controls}
-Xbias en iref_dco iref_dac vdd_bias 0 bias
-Xdco en iref_dco iref_dac band0 band1 band2 band3 band4 band5
+Xbias en fast iref_dco iref_dac vdd_bias 0 bias
+Xdco en fast iref_dco iref_dac band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd_dco 0 dco_core
 
 * next stages
@@ -78,9 +78,9 @@ def environment():
     }
 
 
-def levels(band, code, prop_w=8, prop_up=0, en=1):
+def levels(band, code, prop_w=8, prop_up=0, en=1, fast=0):
     """Control bits as a dict of 0/1"""
-    bits = {"en": en, "prop_up": prop_up}
+    bits = {"en": en, "fast": fast, "prop_up": prop_up}
     bits.update({f"prop_w{k}": prop_w >> k & 1 for k in range(4)})
     bits.update({f"band{k}": band >> k & 1 for k in range(6)})
     bits.update({f"fine{k}": code >> k & 1 for k in range(8)})

@@ -195,7 +195,7 @@ def start_state(corner, vctrl=None, top=None):
 def pll_instance():
     return ("Xpll ref out early fb clk_ref band0 band1 band2 band3 band4 band5\n"
             "+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7\n"
-            "+ prop_w0 prop_w1 prop_w2 prop_w3 prop_up msel s0 s1 en vdd 0 pll_top\n"
+            "+ prop_w0 prop_w1 prop_w2 prop_w3 prop_up msel s0 s1 en fast vdd 0 pll_top\n"
             "Cload out 0 50f\n")
 
 
@@ -230,7 +230,7 @@ def dco_frequency(corner, band, fine, tag):
         deck += static_driver(f"fine{k}", f"fine{k}", level, corner)
     deck += start_state(corner)
     for name, level in (("prop_w0", 0), ("prop_w1", 0), ("prop_w2", 0), ("prop_w3", 1), ("prop_up", 0),
-                        ("en", 1), ("msel", corner.msel), ("s0", corner.swallow & 1), ("s1", corner.swallow >> 1)):
+                        ("en", 1), ("fast", 0), ("msel", corner.msel), ("s0", corner.swallow & 1), ("s1", corner.swallow >> 1)):
         deck += static_driver(name, name, level, corner)
     deck += pll_instance()
     stop = 18e-9
@@ -381,7 +381,7 @@ def logic_instance():
              + [f"preset_integral{k}" for k in range(18)] + [f"preset_gear{k}" for k in range(3)]
              + [f"band{k}" for k in range(6)] + [f"fine{k}" for k in range(8)]
              + [f"prop_w{k}" for k in range(4)]
-             + ["prop_up", "msel", "s0", "s1", "locked", "cal_fail", "range_limit",
+             + ["prop_up", "msel", "s0", "s1", "locked", "cal_fail", "range_limit", "fast_charge",
                 "vdd", "0"])
     lines, line = [], "Xlogic"
     for port in ports:
@@ -423,6 +423,9 @@ def loop_deck(corner, band, fine, vctrl, pulses, stop, tag, vectors, extra="", i
     deck += logic_inputs(corner, band, fine, fine << 10 if integral is None else integral, gear)
     deck += logic_instance()
     deck += static_driver("en", "en", 1, corner)
+    # The deck starts from a settled bias, so the filters' switches stay open, and the logic's own
+    # fast_charge drives only its buffer
+    deck += static_driver("fast", "fast", 0, corner)
     deck += pll_instance()
     deck += start_state(corner, vctrl, top)
     deck += extra

@@ -2,6 +2,7 @@
 
 import importlib.util
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -37,6 +38,9 @@ REFERENCE_EDGE = 150e-12
 # The co-simulation bridges add 10 ps at the input, 10 ps in the logic and half of a 100 ps
 # output edge before a code buffer switches.
 BRIDGE_DELAY = 70e-12
+BIAS_STARTUP = ROOT / "benches/bias_startup.sp"
+# The DCO current's error after en rises, at the end of the wait and 8 us later
+RESIDUAL_LINES = {"wait": "settle_dco_enable_wait_pct", "late": "settle_dco_enable_late_pct"}
 
 
 def load_loop_deck():
@@ -270,7 +274,7 @@ def environment_run(settings, loopdeck, corner, band, code, jobs, reference=Fals
         deck += loopdeck.static_driver(f"fine{k}", f"fine{k}", level, corner)
     deck += loopdeck.start_state(corner)
     for name, level in (("prop_w0", 0), ("prop_w1", 0), ("prop_w2", 0), ("prop_w3", 1), ("prop_up", 0),
-                        ("en", 1), ("msel", corner.msel), ("s0", corner.swallow & 1), ("s1", corner.swallow >> 1)):
+                        ("en", 1), ("fast", 0), ("msel", corner.msel), ("s0", corner.swallow & 1), ("s1", corner.swallow >> 1)):
         deck += loopdeck.static_driver(name, name, level, corner)
     deck += loopdeck.pll_instance()
     step = 1.0 / (corner.target * loopdeck.STEPS_PER_DCO_CYCLE)
@@ -310,8 +314,41 @@ def environment_result(settings, corner):
     return frequency, sum(delays) / len(delays), duty["duty_mean_pct"] / 100.0
 
 
-def fit(settings, corner, jobs=2):
-    """Every block figure the model takes, measured at this corner"""
+def bias_startup_deck(settings):
+    """The bias start-up bench's deck as it stands, with the corner's models and the cells after its title"""
+    title, _, body = BIAS_STARTUP.read_text().partition("\n")
+    deck = settings["folder"] / "bias_startup.sp"
+    deck.write_text("\n".join([
+        title,
+        f".include {settings['header']}",
+        f".include {settings['netlist']}",
+        f".include {dcobench.CELLS}",
+        body,
+    ]))
+    return deck
+
+
+def bias_residual(deck):
+    """The DCO current's error against the settled copy, as fractions, from the start-up deck's log"""
+    log = deck.with_suffix(".log").read_text(errors="replace")
+    residual = {}
+    for key, name in RESIDUAL_LINES.items():
+        values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+        if len(values) != 1:
+            raise RuntimeError(f"{deck.name}: {len(values)} lines give {name}, not one")
+        try:
+            value = float(values[0])
+        except ValueError:
+            raise RuntimeError(f"{deck.name}: {name} = {values[0]} is not a number") from None
+        if not math.isfinite(value):
+            raise RuntimeError(f"{deck.name}: {name} = {values[0]} is not a number")
+        residual[key] = value / 100
+    return residual
+
+
+def fit(settings, corner, jobs=2, residual=False):
+    """Every block figure the model takes, measured at this corner, and with residual the bias's start-up
+    residual from its own deck, run beside the band sweep"""
     loopdeck = load_loop_deck()
     table = dco_table(settings, jobs)
     band = nearest_band(table, corner.target)
@@ -331,8 +368,9 @@ def fit(settings, corner, jobs=2):
     # frequencies measured in place without it
     top = environment_run(settings, loopdeck, corner, band, 128, jobs)
     top_reference = environment_run(settings, loopdeck, corner, band, 128, jobs, reference=True)
+    startup = [bias_startup_deck(settings)] if residual else []
     dcobench.run_points(settings, points, "Band sweep", jobs,
-                        extra=[step["deck"] for step in steps.values()] + [top, top_reference])
+                        extra=[step["deck"] for step in steps.values()] + [top, top_reference] + startup)
     for entry in points:
         table[band, entry["code"]] = dcobench.frequency_mhz(entry) * 1e6
 
@@ -349,7 +387,7 @@ def fit(settings, corner, jobs=2):
     ratio = running / table[band, 128]
 
     offset, aperture, code_delay = detector(settings, jobs)
-    return {
+    figures = {
         "table": table, "band": band, "ratio": ratio, "supply_shift": running / in_place,
         "prop_step_hz": prop_step * ratio,
         "prop_cell_hz": [step * ratio for step in cells],
@@ -357,6 +395,9 @@ def fit(settings, corner, jobs=2):
         "fb_high_fraction": fb_high, "bbpd_offset_s": offset, "bbpd_aperture_s": aperture,
         "code_delay_s": code_delay,
     }
+    for deck in startup:
+        figures.update({f"bias_residual_{key}": value for key, value in bias_residual(deck).items()})
+    return figures
 
 
 def write_parameters(path, corner, figures, in_place=None, ratio=None):
@@ -390,6 +431,10 @@ def write_parameters(path, corner, figures, in_place=None, ratio=None):
         lines.append(f"{key} = {figures[key]:.6e}")
     lines.append("prop_cell_hz = " + " ".join(f"{step:.6e}" for step in figures["prop_cell_hz"]))
     lines.append(f"carry_kick_s = {kick:.6e}")
+    if "bias_residual_wait" in figures:
+        lines.append("# The bias's start-up residual on the DCO current, from benches/bias_startup.sp at this corner")
+        for key in ("bias_residual_wait", "bias_residual_late"):
+            lines.append(f"{key} = {figures[key]:.6e}")
     ring_keys = ("ring_cycle_jitter_s", "ring_flicker_pn_100k_dbc", "ref_jitter_s")
     bias = figures.get("bias", {}).get(ratio)
     if all(key in figures for key in ring_keys) and bias is not None:

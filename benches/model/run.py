@@ -109,8 +109,10 @@ def run_model(by_ratio, corner):
         figures = gcmodel("relock", path, "--ndiv", ratio, "--phases", 64)
         relock = float(figures["relock_us"])
         unlocked = int(figures["unlocked_phases"])
+        residual = (f"held at {float(figures['bias_residual_wait_pct']):+.4f} %" if int(figures["bias_residual_held"])
+                    else f"{float(figures['bias_residual_wait_pct']):+.4f} % at the wait's end")
         print(f"model: relock at N = {ratio}: worst {relock:.3f} us, best {float(figures['relock_best_us']):.3f} us, "
-              f"{unlocked} of 64 phases unlocked", flush=True)
+              f"{unlocked} of 64 phases unlocked, the bias residual {residual}", flush=True)
         print(f"relock_n{ratio}_us = {relock:.4f}")
         worst = max(worst, relock)
     print(f"relock_us = {worst:.4f}")
@@ -478,8 +480,11 @@ def main():
     corner = loopdeck.Corner()
     settings = blocks.dcobench.environment()
     print(f"model: fitting the blocks at {corner.name} for N = {corner.ndiv}", flush=True)
-    figures = blocks.fit(settings, corner, JOBS)
+    figures = blocks.fit(settings, corner, JOBS, residual=not LOOP)
     blocks.print_figures(figures)
+    if not LOOP:
+        print(f"bias_residual_wait_pct = {figures['bias_residual_wait'] * 100:.5g}")
+        print(f"bias_residual_late_pct = {figures['bias_residual_late'] * 100:.5g}")
 
     # Share of a proportional step's phase that lands in its own reference cycle, for a first-order lag
     lag = figures["lag_s"] / T_REF

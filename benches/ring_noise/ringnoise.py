@@ -336,9 +336,11 @@ Xdecap vdd 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=40 m=40
 {codes}
 Ven en_source 0 {{vdd}}
 Ren en_source en 50
+Vfast fast_source 0 0
+Rfast fast_source fast 50
 
 * bias and ring
-Xbias en iref_dco iref_dac vdd 0 bias
+Xbias en fast iref_dco iref_dac vdd 0 bias
 Xdco {ports} dco_core
 {self.tap_loads(["ck0", "ck1", "ck2"])}
 {preset}

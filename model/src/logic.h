@@ -58,7 +58,7 @@ constexpr std::uint32_t kIntegral = 0x14;
 // down from 1/32 LSB; bias_wait counts units of kBiasWaitUnit reference cycles
 constexpr int kPropWeightReset = 2;
 constexpr int kKiTrackReset = 2;
-constexpr int kBiasWaitReset = 2;
+constexpr int kBiasWaitReset = 3;
 constexpr long kBiasWaitUnit = 64;
 
 constexpr std::uint32_t control(int ndiv, int prop_w = kPropWeightReset, int bias_wait = kBiasWaitReset,

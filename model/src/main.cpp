@@ -115,6 +115,20 @@ int relock_command(const Parameters& parameters, const Options& options) {
 
   progress("relock at N = " + std::to_string(ndiv) + " over " + std::to_string(phases) + " start phases, noise on");
   const RelockResult result = relock(parameters, make_gc_logic, ndiv, phases, kRelockLimit, seed, progress, gains_from(options));
+
+  // Say which bias residual the run took
+  const double wait = result.residual.at(0);
+  const double late = result.residual.at(kBiasLateS);
+  char line[160];
+  if (result.residual.held())
+    std::snprintf(line, sizeof line, "bias residual held at %+.4g %% from the load on", wait * 100);
+  else
+    std::snprintf(line, sizeof line, "bias residual %+.4g %% at the end of BIAS_WAIT, %+.4g %% %.0f us later",
+                  wait * 100, late * 100, kBiasLateS * 1e6);
+  progress(line);
+  print("bias_residual_wait_pct", wait * 100);
+  print("bias_residual_late_pct", late * 100);
+  print("bias_residual_held", static_cast<long>(result.residual.held()));
   print("preset_band", static_cast<long>(result.preset.band));
   print("preset_fine", static_cast<long>(result.preset.fine));
   print("relock_us", result.worst_cycles * period_us);

@@ -75,6 +75,8 @@ Parameters parse_parameters(std::istream& input, const std::string& source) {
       {"ring_flicker_pn_100k_dbc", &found.ring_flicker_pn_100k_dbc},
       {"ref_jitter_s", &found.ref_jitter_s},
       {"bias_fm_white_hz2", &found.bias_fm_white_hz2},
+      {"bias_residual_wait", &found.bias_residual_wait},
+      {"bias_residual_late", &found.bias_residual_late},
   };
 
   std::string text;
@@ -209,6 +211,9 @@ Parameters parse_parameters(std::istream& input, const std::string& source) {
     require(found.ring_flicker_pn_100k_dbc < 0, "ring_flicker_pn_100k_dbc", "must be negative");
     require(found.bias_fm_white_hz2 >= 0, "bias_fm_white_hz2", "must not be negative");
   }
+  for (const auto& [key, value] : {std::pair<const char*, double>{"bias_residual_wait", found.bias_residual_wait},
+                                   {"bias_residual_late", found.bias_residual_late}})
+    if (seen.count(key)) require(std::fabs(value) < 0.5, key, "must lie within +-0.5");
   return found;
 }
 

@@ -48,6 +48,10 @@ struct Parameters {
   double bias_fm_white_hz2 = 0;
   std::array<double, kFlickerCorners> bias_fm_decade_hz2{};
   bool noise_given = false;         // the five noise keys, which only noiseless runs may go without
+  // The DCO's bias current after en rises, as a fraction of its settled value, at BIAS_WAIT's end
+  // and 8 us later. A file without them reads a settled bias.
+  double bias_residual_wait = 0;
+  double bias_residual_late = 0;
 
   double reference_period() const { return 1.0 / reference_hz; }
 

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <optional>
 
 #include "dco_table.h"
 #include "jitter.h"
@@ -80,6 +81,20 @@ long load_preset_after_wait(Loop& loop, const Preset& preset, int gear, long sho
   return last;
 }
 
+BiasResidual::BiasResidual(double wait, double late) {
+  // A late residual of exactly zero is taken as one that has gone at once after the wait
+  const bool decays =
+      wait != 0 && (late == 0 || (std::signbit(late) == std::signbit(wait) && std::fabs(late) < std::fabs(wait)));
+  held_ = !decays;
+  start_ = decays || std::fabs(wait) >= std::fabs(late) ? wait : late;
+  ratio_ = decays ? late / wait : 1;
+}
+
+double BiasResidual::at(double since_wait_s) const {
+  if (held_ || since_wait_s <= 0) return start_;
+  return start_ * std::pow(ratio_, since_wait_s / kBiasLateS);
+}
+
 namespace {
 
 // Lock from the presets with fb placed half a period off, add the tones, settle, and record
@@ -125,18 +140,31 @@ RelockResult relock(const Parameters& parameters, const LogicFactory& factory, i
                     long limit_cycles, std::uint64_t seed, const Progress& progress, const Gains& gains) {
   RelockResult result;
   result.preset = preset_for(parameters, ndiv);
+  result.residual = BiasResidual(parameters.bias_residual_wait, parameters.bias_residual_late);
   const double period = parameters.reference_period();
-  const auto locked = [](const Cycle& cycle) { return cycle.locked; };
 
   for (int phase = 0; phase < phases; ++phase) {
     // Load the presets, then place fb's edge at this phase of the reference. The logic holds the
     // load through BIAS_WAIT, so the phase has moved on at the wait's codes when the load is taken.
     auto loop = start_loop(parameters, factory, seed + phase, true, ndiv, gains);
     const long loaded = load_preset(*loop, result.preset, kAcquireGearFirst);
+    const auto waiting = [&loop] {
+      return registers::status_state(loop->peek(registers::kStatus)) == static_cast<int>(State::bias_wait);
+    };
+    if (!waiting()) throw RunError("the logic was not in BIAS_WAIT when it took the preset load");
+
+    // Scale the whole DCO by the bias residual from the load on
+    loop->set_frequency_offset(result.residual.at(0));
     loop->place(result.preset.band, result.preset.fine, period * phase / phases);
 
-    // Run to lock
-    loop->run(limit_cycles, locked);
+    // Run to lock, moving the residual on once a cycle from the wait's end
+    std::optional<double> wait_end;
+    loop->run(limit_cycles, [&](const Cycle& cycle) {
+      if (!wait_end && !waiting()) wait_end = cycle.reference_s;
+      if (wait_end && !result.residual.held())
+        loop->set_frequency_offset(result.residual.at(loop->time() - *wait_end));
+      return cycle.locked;
+    });
     if (loop->last_cycle().locked) {
       result.cycles.push_back(loop->last_cycle().index - loaded);
     } else {

@@ -59,8 +59,28 @@ long load_preset(Loop& loop, const Preset& preset, int gear);
 // held load
 long load_preset_after_wait(Loop& loop, const Preset& preset, int gear, long short_by = 0);
 
+// The DCO's fractional frequency error from its bias after en rises. It holds at wait until BIAS_WAIT ends,
+// then decays exponentially through late kBiasLateS after the end. Where the two differ in sign, or late is not
+// the smaller, the larger is held throughout instead.
+constexpr double kBiasLateS = 8e-6;
+
+class BiasResidual {
+ public:
+  BiasResidual() = default;
+  BiasResidual(double wait, double late);
+
+  double at(double since_wait_s) const;  // negative within the wait
+  bool held() const { return held_; }
+
+ private:
+  double start_ = 0;
+  double ratio_ = 0;  // late over wait where it decays
+  bool held_ = true;
+};
+
 struct RelockResult {
   Preset preset;
+  BiasResidual residual;
   std::vector<long> cycles;  // from the load to locked, BIAS_WAIT included, -1 where it did not lock
   long worst_cycles = 0;     // an unlocked phase counts as the limit
   long best_cycles = 0;

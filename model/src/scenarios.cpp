@@ -199,6 +199,80 @@ void cold_start_case(int ndiv, const Parameters& parameters, const LogicFactory&
   checks.expect(std::fabs(error) < 1e-3, format("mean frequency in lock %+.3f %% from N f_ref", error * 100));
 }
 
+// A bias still settling
+
+// The whole DCO current, so its gain and centre alike, starts low at the band search and recovers
+// exponentially. The offset is held from en on, then stepped once a reference cycle.
+void settling_bias_run(int ndiv, const Parameters& parameters, const LogicFactory& factory, std::uint64_t seed,
+                       Checks& checks) {
+  constexpr double kStartOffset = -0.003;
+  constexpr double kRecoveryS = 13e-6;
+  const double target = target_hz(parameters, ndiv);
+  const double period = parameters.reference_period();
+  Harness harness(parameters, factory, seed, true, ndiv);
+  Loop& loop = harness.loop();
+  const long enabled = harness.next();
+  loop.set_frequency_offset(kStartOffset);
+  loop.set_enable(true);
+
+  // Run cycle by cycle, recovering from the first cycle in BAND_SEARCH
+  long search = -1;
+  double offset = kStartOffset;
+  const auto run_settling = [&](long limit, const std::function<bool(const Step&)>& done) {
+    for (long cycle = 0; cycle < limit; ++cycle) {
+      harness.run(1);
+      const Step& step = harness.last();
+      if (search < 0 && step.state == code(State::band_search)) search = step.index;
+      if (search >= 0) {
+        offset = kStartOffset * std::exp(-(harness.next() - search) * period / kRecoveryS);
+        loop.set_frequency_offset(offset);
+      }
+      if (done && done(step)) return true;
+    }
+    return false;
+  };
+  run_settling(kColdLimit, [](const Step& step) { return step.locked || step.cal_fail; });
+  const Step end = harness.last();
+  const std::string where = format("N %.0f", ndiv);
+  if (!checks.expect(search >= 0, where + ": BAND_SEARCH never started")) return;
+  checks.note(where + format(": BAND_SEARCH %.0f cycles after en, the DCO %.2f %% slow", search - enabled,
+                             -kStartOffset * 100));
+  if (!checks.expect(end.locked && !end.cal_fail && end.state == code(State::track),
+                     where + format(": no lock in TRACK within %.0f cycles of en (cal_fail %.0f, state %.0f)",
+                                    kColdLimit, end.cal_fail, end.state)))
+    return;
+  const long acquire = harness.find(search, [](const Step& step) { return step.state == code(State::acquire); });
+  const double wanted = DcoTable(parameters.dco_points).code_for(harness.at(acquire).band, target);
+  checks.note(where + format(": search left band %.0f code %.0f %.0f cycles after en", harness.at(acquire).band,
+                             harness.at(acquire).fine, acquire - enabled) +
+              format(", the settled target at code %.1f", wanted));
+  long searches = 0;
+  for (long index = search; index <= end.index; ++index)
+    searches += harness.at(index).state == code(State::band_search) &&
+                harness.at(index - 1).state != code(State::band_search);
+  checks.note(where + format(": locked %.0f cycles after en (%.1f us) after %.0f band search", end.index - enabled,
+                             (end.index - enabled) * period * 1e6, searches) +
+              (searches == 1 ? "" : "es") + format(", the DCO then %.4f %% slow", -offset * 100));
+
+  // Hold lock while the rest of the offset recovers
+  run_settling(kHoldCycles, nullptr);
+  const Step& held = harness.last();
+  checks.expect(harness.find(end.index, [](const Step& step) { return !step.locked; }) < 0,
+                where + ": lock fell while the bias recovered");
+  checks.expect(held.state == code(State::track) && !held.cal_fail,
+                where + format(": state %.0f and cal_fail %.0f after the hold, not TRACK without cal_fail",
+                               held.state, held.cal_fail));
+  const double error = mean_frequency(harness, end.index + 1, kHoldCycles) / target - 1;
+  checks.note(where + format(": final band %.0f code %.0f, mean frequency in lock %+.4f %% from N f_ref", held.band,
+                             held.fine, error * 100));
+  checks.expect(std::fabs(error) < 1e-3, where + format(": mean frequency in lock %+.3f %% from N f_ref", error * 100));
+}
+
+void settling_bias_case(const Parameters& parameters, const LogicFactory& factory, std::uint64_t seed,
+                        Checks& checks) {
+  for (const int ndiv : {13, 19}) settling_bias_run(ndiv, parameters, factory, seed, checks);
+}
+
 // Relock from presets
 
 void relock_case(const Parameters& parameters, const LogicFactory& factory, std::uint64_t seed, Checks& checks) {
@@ -974,6 +1048,8 @@ const std::vector<BenchCase>& bench_cases() {
        [](const Parameters& p, const LogicFactory& f, std::uint64_t s, Checks& c) { cold_start_case(13, p, f, s, c); }},
       {"cold_n19", "cold start at N 19",
        [](const Parameters& p, const LogicFactory& f, std::uint64_t s, Checks& c) { cold_start_case(19, p, f, s, c); }},
+      {"settling_bias", "the DCO 0.3 % slow as the band search starts, recovering with 13 us, still locks",
+       settling_bias_case},
       {"relock", "relock from presets over 16 start phases at N 13 and N 19", relock_case},
       {"track_step", "a 1 LSB step in lock is tracked without a loss of lock", track_step_case},
       {"slip_loss", "a 1 % step in lock drops lock within 256 cycles, and the loop locks again", slip_loss_case},

@@ -108,6 +108,20 @@ TEST(Cli, RelockPrintsItsFigures) {
   EXPECT_NEAR(worst, figure(result, "relock_cycles") * 0.016, 1e-6);
   EXPECT_EQ(figure(result, "unlocked_phases"), 0);
   EXPECT_EQ(figure(result, "preset_band"), 42);
+  EXPECT_EQ(figure(result, "bias_residual_wait_pct"), 0);
+  EXPECT_EQ(figure(result, "bias_residual_held"), 1);
+}
+
+TEST(Cli, RelockPrintsItsBiasResidual) {
+  announce("relock from a file with a bias residual of +0.03 % halving in 8 us prints it and still locks");
+  const std::string path = kScratch + "/residual.params";
+  std::ofstream(path) << read_text(kTyped) << "bias_residual_wait = 3e-4\nbias_residual_late = 1.5e-4\n";
+  const Result result = run("relock " + path + " --phases 4");
+  EXPECT_EQ(result.status, 0) << result.error;
+  EXPECT_NEAR(figure(result, "bias_residual_wait_pct"), 0.03, 1e-9);
+  EXPECT_NEAR(figure(result, "bias_residual_late_pct"), 0.015, 1e-9);
+  EXPECT_EQ(figure(result, "bias_residual_held"), 0);
+  EXPECT_EQ(figure(result, "unlocked_phases"), 0);
 }
 
 TEST(Cli, ColdStartPrintsItsFigures) {

@@ -2,9 +2,11 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <tuple>
 
 #include "dco.h"
 #include "dco_table.h"
+#include "runs.h"
 #include "support.h"
 
 using namespace gcmodel;
@@ -207,4 +209,38 @@ TEST(Dco, ReachFindsTheCrossing) {
   ASSERT_TRUE(time.has_value());
   EXPECT_NEAR(dco.phase_at(*time), target, 1e-9);
   EXPECT_FALSE(dco.reach(target, *time - 1e-12).has_value());
+}
+
+TEST(BiasResidual, DecaysFromTheWaitsEnd) {
+  announce("a residual of +1 % that halves in 8 us holds through the wait and reads +0.5 % 8 us after its end");
+  const BiasResidual residual(0.01, 0.005);
+  report("at the wait's end, %", residual.at(0) * 100, 1);
+  report("8 us later, %", residual.at(8e-6) * 100, 0.5);
+  EXPECT_FALSE(residual.held());
+  EXPECT_DOUBLE_EQ(residual.at(-2e-6), 0.01);
+  EXPECT_DOUBLE_EQ(residual.at(0), 0.01);
+  EXPECT_NEAR(residual.at(4e-6), 0.01 / std::sqrt(2.0), 1e-15);
+  EXPECT_NEAR(residual.at(8e-6), 0.005, 1e-15);
+  EXPECT_NEAR(residual.at(16e-6), 0.0025, 1e-15);
+  EXPECT_NEAR(BiasResidual(-0.01, -0.005).at(8e-6), -0.005, 1e-15);
+}
+
+TEST(BiasResidual, MismatchedSignsHoldTheLarger) {
+  announce("+1 % with -0.4 % holds +1 %, -0.4 % with +1 % holds +1 %, and +0.2 % rising to +0.6 % holds +0.6 %");
+  for (const auto& [wait, late, held] : {std::tuple{0.01, -0.004, 0.01}, std::tuple{-0.004, 0.01, 0.01},
+                                         std::tuple{0.002, 0.006, 0.006}}) {
+    const BiasResidual residual(wait, late);
+    report("held, %", residual.at(8e-6) * 100, held * 100);
+    EXPECT_TRUE(residual.held());
+    for (const double since : {-1e-6, 0.0, 8e-6, 100e-6}) EXPECT_DOUBLE_EQ(residual.at(since), held) << since;
+  }
+}
+
+TEST(BiasResidual, SettledBiasReadsZero) {
+  announce("no residual reads zero throughout, and a late residual of zero ends with the wait");
+  EXPECT_DOUBLE_EQ(BiasResidual().at(0), 0);
+  EXPECT_DOUBLE_EQ(BiasResidual(0, 0).at(8e-6), 0);
+  const BiasResidual gone(0.003, 0);
+  EXPECT_DOUBLE_EQ(gone.at(0), 0.003);
+  EXPECT_DOUBLE_EQ(gone.at(1e-9), 0);
 }

@@ -105,6 +105,20 @@ TEST(Parameters, BiasNoiseKeysAreChecked) {
   }
 }
 
+TEST(Parameters, BiasResidualKeysAreOptional) {
+  announce("a file without bias_residual_wait and bias_residual_late reads zero for both, and given ones land in "
+           "their own fields within +-0.5");
+  const Parameters settled = typed_tt();
+  EXPECT_DOUBLE_EQ(settled.bias_residual_wait, 0);
+  EXPECT_DOUBLE_EQ(settled.bias_residual_late, 0);
+  std::istringstream input(typed_text() + "bias_residual_wait = 2.7e-4\nbias_residual_late = -1.6e-4\n");
+  const Parameters given = parse_parameters(input, "case");
+  EXPECT_DOUBLE_EQ(given.bias_residual_wait, 2.7e-4);
+  EXPECT_DOUBLE_EQ(given.bias_residual_late, -1.6e-4);
+  EXPECT_NE(error_of(typed_text() + "bias_residual_late = 0.6\n").find("bias_residual_late"), std::string::npos);
+  EXPECT_NE(error_of(typed_text() + "bias_residual_wait = 1 %\n").find("bias_residual_wait"), std::string::npos);
+}
+
 TEST(Parameters, MissingKeyIsNamed) {
   announce("a file without lag_s fails and names the key");
   const std::string error = error_of_file("missing_key.params");

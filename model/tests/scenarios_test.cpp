@@ -78,10 +78,10 @@ TEST(Scenarios, ScaledRingAndLsb) {
 }
 
 TEST(Scenarios, PeekReadsWithoutTheBus) {
-  announce("a peek reads CONTROL's reset value 0x00022213 and the same STATUS as a bus read");
+  announce("a peek reads CONTROL's reset value 0x00032213 and the same STATUS as a bus read");
   const Parameters parameters = typed_tt();
   auto loop = start_loop(parameters, make_gc_logic, 1, false, 19);
-  EXPECT_EQ(loop->peek(registers::kControl), 0x00022213u);
+  EXPECT_EQ(loop->peek(registers::kControl), 0x00032213u);
   loop->set_enable(true);
   loop->run(8);
   const std::uint32_t peeked = loop->peek(registers::kStatus);

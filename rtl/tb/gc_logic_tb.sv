@@ -15,10 +15,11 @@ module gc_logic_tb;
     localparam int  EVENT_SLOTS        = 256;
     // Tracking Ki of the last gear at the reset gains, ki_track 2
     localparam real KI_LAST_RESET      = 1.0 / 128.0;
-    // en reaches the logic through two flops
+    // The reset's release and en each reach the logic through two flops
     localparam int  EN_SYNC_CYCLES     = 2;
+    localparam int  RESET_SYNC_CYCLES  = 2;
     // bias_wait counts units of 64 cycles
-    localparam int  BIAS_WAIT_RESET    = 2;
+    localparam int  BIAS_WAIT_RESET    = 3;
     localparam int  BIAS_WAIT_UNIT     = 64;
 
     // Register map
@@ -64,6 +65,7 @@ module gc_logic_tb;
     logic        locked;
     logic        cal_fail;
     logic        range_limit;
+    logic        fast_charge;
     logic [31:0] prdata;
     logic        pready;
     logic        pslverr;
@@ -332,6 +334,42 @@ module gc_logic_tb;
         last_locked = locked;
     endtask
 
+    // Check fast_charge against its rule on every edge, and each of its changes against the clock and reset edges
+    int      fast_edges = 0;
+    int      fast_misses = 0;
+    int      fast_strays = 0;
+    int      running_edges = 0;
+    int      running_high = 0;
+    realtime clock_edge_at = -1.0;
+    realtime reset_edge_at = -1.0;
+
+    function automatic bit fast_expected();
+        int units;
+        units = (dut.u_sequencer.bias_wait > 8'd1) ? dut.u_sequencer.bias_wait - 1 : 1;
+        return state_now() == STATE_RESET || (state_now() == STATE_BIAS_WAIT && dut.u_sequencer.wait_count < units);
+    endfunction
+
+    always @(posedge clk_ref) begin
+        clock_edge_at = $realtime;
+        #1;
+        if (!$isunknown(state_now())) begin
+            fast_edges = fast_edges + 1;
+            if (fast_charge !== fast_expected()) fast_misses = fast_misses + 1;
+            if (state_now() != STATE_RESET && state_now() != STATE_BIAS_WAIT) begin
+                running_edges = running_edges + 1;
+                if (fast_charge !== 1'b0) running_high = running_high + 1;
+            end
+        end
+    end
+
+    always @(negedge rst_n) reset_edge_at = $realtime;
+
+    always @(fast_charge)
+        if ($realtime != clock_edge_at && $realtime != reset_edge_at) begin
+            fast_strays = fast_strays + 1;
+            $display("    fast_charge changed to %b at %.3f ns, away from a clock or reset edge", fast_charge, $realtime);
+        end
+
     // Case bookkeeping
     task automatic begin_case(input string name);
         cases = cases + 1;
@@ -564,10 +602,44 @@ module gc_logic_tb;
         end
     endtask
 
+    // Count the edges from now to BIAS_WAIT, to the fall of fast_charge and to the end of the wait,
+    // and the edges on which fast_charge was not high before its fall or not low after it
+    task automatic time_start(input int limit, output int wait_entry, output int fast_fall, output int wait_end,
+                              output int fast_wrong);
+        int start;
+        start = cycle;
+        wait_entry = -1;
+        fast_fall = -1;
+        wait_end = -1;
+        fast_wrong = 0;
+        while (wait_end < 0 && cycle - start < limit) begin
+            @(posedge clk_ref);
+            #1;
+            if (wait_entry < 0 && state_now() == STATE_BIAS_WAIT) wait_entry = cycle - start;
+            if (fast_fall < 0 && fast_charge === 1'b0)
+                fast_fall = cycle - start;
+            else if (fast_charge !== (fast_fall < 0))
+                fast_wrong = fast_wrong + 1;
+            if (wait_entry >= 0 && state_now() != STATE_BIAS_WAIT) wait_end = cycle - start;
+        end
+    endtask
+
+    // Count the edges from now until fast_charge is high
+    task automatic time_rise(input int limit, output int rise);
+        int start;
+        start = cycle;
+        rise = -1;
+        while (rise < 0 && cycle - start < limit) begin
+            @(posedge clk_ref);
+            #1;
+            if (fast_charge === 1'b1) rise = cycle - start;
+        end
+    endtask
+
     // Icarus reads $isunknown of a concatenation as unknown, so gather the bits first
     function automatic bit outputs_known();
-        logic [24:0] outputs;
-        outputs = {band, fine, prop_w, prop_up, msel, s, locked, cal_fail, range_limit};
+        logic [25:0] outputs;
+        outputs = {band, fine, prop_w, prop_up, msel, s, locked, cal_fail, range_limit, fast_charge};
         return !$isunknown(outputs);
     endfunction
 
@@ -811,6 +883,13 @@ module gc_logic_tb;
         int          searched_fine;
         int          written;
         int          mismatches;
+        int          wait_entry;
+        int          fast_fall;
+        int          wait_end;
+        int          fast_wrong;
+        int          fast_rise;
+        int          running_before;
+        int          running_high_before;
         bit          error;
         logic [15:0] lfsr;
         logic [31:0] value;
@@ -836,12 +915,14 @@ module gc_logic_tb;
         check(prop_w == 4'd8, "prop_w drives the first tracking gear's 8 eighths in reset");
         check(4 * (3 + msel) + s == 19, "divider set to N = 19 in reset");
         check(cal_fail == 1'b0 && range_limit == 1'b0, "cal_fail and range_limit low");
+        check(fast_charge === 1'b1, "fast_charge high while reset is asserted");
         reset_dut();
         check(outputs_known(), "outputs known after reset is released");
         check(state_now() == STATE_RESET, "sequencer holds RESET while en is low");
+        check(fast_charge === 1'b1, "fast_charge high in RESET while en is low");
         apb_read(ADDR_CONTROL, value);
         $display("    CONTROL %08h", value);
-        check(value == 32'h0002_2213 && value == control_word(19, 2, 2, BIAS_WAIT_RESET),
+        check(value == 32'h0003_2213 && value == control_word(19, 2, 2, BIAS_WAIT_RESET),
               "CONTROL reads ndiv 19, prop_w 2, ki_track 2, bias_wait 2");
         apb_read(ADDR_PRESET, value);
         check(value == preset_word(32, 128, 0), "PRESET reads band 32, fine 128, gear 0");
@@ -1001,6 +1082,101 @@ module gc_logic_tb;
         end
         end_case();
 
+        begin_case("fast_charge is high in reset, in RESET and through every unit of BIAS_WAIT but the last");
+        reset_dut();
+        mismatches = 0;
+        for (int k = 0; k < 20; k++) begin
+            wait_cycles(1);
+            if (fast_charge !== 1'b1 || state_now() != STATE_RESET) mismatches = mismatches + 1;
+        end
+        check(mismatches == 0, "fast_charge high on 20 edges in RESET with en low");
+
+        // Time a start from en rising at the reset bias_wait
+        @(negedge clk_ref);
+        en = 1'b1;
+        time_start(BIAS_WAIT_RESET * BIAS_WAIT_UNIT + 100, wait_entry, fast_fall, wait_end, fast_wrong);
+        $display("    en rising, bias_wait %0d: BIAS_WAIT on edge %0d, fast_charge falls on edge %0d, the wait ends on edge %0d",
+                 BIAS_WAIT_RESET, wait_entry, fast_fall, wait_end);
+        check(wait_entry == EN_SYNC_CYCLES + 1, "BIAS_WAIT after the en synchroniser and a cycle of RESET");
+        check(fast_fall == wait_entry + (BIAS_WAIT_RESET - 1) * BIAS_WAIT_UNIT, "fast_charge falls exactly as the last unit of BIAS_WAIT starts");
+        check(wait_end == wait_entry + BIAS_WAIT_RESET * BIAS_WAIT_UNIT, "the wait ends a unit after fast_charge falls");
+        check(fast_wrong == 0, "fast_charge high before its fall and low after it");
+        wait_cycles(20);
+        check(state_now() == STATE_BAND_SEARCH && fast_charge === 1'b0, "fast_charge low in BAND_SEARCH");
+
+        // Assert reset between edges, where only the asynchronous set can raise fast_charge
+        @(posedge clk_ref);
+        #5;
+        start = cycle;
+        rst_n = 1'b0;
+        #1;
+        check(fast_charge === 1'b1 && cycle == start, "fast_charge rises as reset is asserted, before the next edge");
+        wait_cycles(3);
+        check(fast_charge === 1'b1, "fast_charge held high in reset with en high");
+
+        // Time a start from the reset's release with en already high
+        @(negedge clk_ref);
+        rst_n = 1'b1;
+        time_start(BIAS_WAIT_RESET * BIAS_WAIT_UNIT + 100, wait_entry, fast_fall, wait_end, fast_wrong);
+        $display("    reset released with en high: BIAS_WAIT on edge %0d, fast_charge falls on edge %0d, the wait ends on edge %0d",
+                 wait_entry, fast_fall, wait_end);
+        check(wait_entry == RESET_SYNC_CYCLES + EN_SYNC_CYCLES + 1,
+              "BIAS_WAIT after the reset and en synchronisers and a cycle of RESET");
+        check(fast_fall == wait_entry + (BIAS_WAIT_RESET - 1) * BIAS_WAIT_UNIT, "fast_charge falls exactly as the last unit of BIAS_WAIT starts");
+        check(wait_end == wait_entry + BIAS_WAIT_RESET * BIAS_WAIT_UNIT, "the wait ends a unit after fast_charge falls");
+        check(fast_wrong == 0, "fast_charge high before its fall and low after it");
+
+        // Drop en in lock
+        start_fixed(1.0, -0.25 * T_REF_NS * 1000.0, SOURCE_ALTERNATE);
+        apply_preset(20, 120, 120.5, 4);
+        wait_lock(cycle, 200, cycles_to_lock);
+        check(locked && fast_charge === 1'b0, "fast_charge low in lock");
+        @(negedge clk_ref);
+        en = 1'b0;
+        time_rise(10, fast_rise);
+        $display("    en falling in lock: fast_charge rises on edge %0d", fast_rise);
+        check(fast_rise == EN_SYNC_CYCLES + 1 && state_now() == STATE_RESET,
+              "fast_charge rises with the return to RESET, 3 edges after en falls");
+
+        // Drop en in the last unit, and again in the first
+        @(negedge clk_ref);
+        en = 1'b1;
+        wait_cycles(EN_SYNC_CYCLES + 1 + (BIAS_WAIT_RESET - 1) * BIAS_WAIT_UNIT + 10);
+        check(state_now() == STATE_BIAS_WAIT && fast_charge === 1'b0, "fast_charge low in the last unit");
+        @(negedge clk_ref);
+        en = 1'b0;
+        time_rise(10, fast_rise);
+        check(fast_rise == EN_SYNC_CYCLES + 1 && state_now() == STATE_RESET,
+              "en low in the last unit raises fast_charge with the return to RESET");
+        @(negedge clk_ref);
+        en = 1'b1;
+        wait_cycles(EN_SYNC_CYCLES + 1 + 40);
+        @(negedge clk_ref);
+        en = 1'b0;
+        wait_cycles(EN_SYNC_CYCLES + 1);
+        check(state_now() == STATE_RESET && fast_charge === 1'b1, "en low in the first unit keeps fast_charge high");
+        @(negedge clk_ref);
+        en = 1'b1;
+        time_start(BIAS_WAIT_RESET * BIAS_WAIT_UNIT + 100, wait_entry, fast_fall, wait_end, fast_wrong);
+        check(wait_entry == EN_SYNC_CYCLES + 1 && fast_fall == wait_entry + (BIAS_WAIT_RESET - 1) * BIAS_WAIT_UNIT
+              && wait_end == wait_entry + BIAS_WAIT_RESET * BIAS_WAIT_UNIT && fast_wrong == 0,
+              "en high again starts the whole wait afresh");
+
+        // Shorten the wait to one unit and to none
+        for (int units = 1; units >= 0; units--) begin
+            reset_dut();
+            write_expect(ADDR_CONTROL, control_word(19, 2, 2, units), 1'b0, $sformatf("CONTROL with bias_wait %0d", units));
+            @(negedge clk_ref);
+            en = 1'b1;
+            time_start(BIAS_WAIT_UNIT + 100, wait_entry, fast_fall, wait_end, fast_wrong);
+            $display("    bias_wait %0d: BIAS_WAIT on edge %0d, fast_charge falls on edge %0d, the wait ends on edge %0d",
+                     units, wait_entry, fast_fall, wait_end);
+            check(wait_entry == EN_SYNC_CYCLES + 1 && wait_end == wait_entry + ((units == 0) ? 1 : BIAS_WAIT_UNIT),
+                  $sformatf("BIAS_WAIT lasts %0d cycles", (units == 0) ? 1 : BIAS_WAIT_UNIT));
+            check(fast_fall == wait_end && fast_wrong == 0, "fast_charge falls on the edge that ends the wait");
+        end
+        end_case();
+
         begin_case("a preset load during BIAS_WAIT is held to the wait's end, and en low drops it");
         for (int gear_code = 2; gear_code <= 4; gear_code += 2) begin
             reset_dut();
@@ -1085,6 +1261,8 @@ module gc_logic_tb;
 
         begin_case("cold start locks through every gear");
         log_events = 1'b1;
+        running_before = running_edges;
+        running_high_before = running_high;
         check_search(BAND_LSB * 21.0 + 180.4, -3000.0, searched_band, searched_fine);
         start = cycle;
         wait_lock(start, 2000, cycles_to_lock);
@@ -1102,6 +1280,10 @@ module gc_logic_tb;
         check(lost_locks == 0 && locked, "lock held for 256 cycles");
         check(span <= LIMIT_CYCLE_SPEC, "limit cycle within 25 ps peak to peak");
         check(code_error > -0.02 && code_error < 0.02, "mean code within 0.02 LSB of the target");
+        $display("    fast_charge high on %0d of %0d edges through the searches, ACQUIRE and TRACK",
+                 running_high - running_high_before, running_edges - running_before);
+        check(running_high == running_high_before && state_now() == STATE_TRACK,
+              "fast_charge low through the searches, ACQUIRE and TRACK");
         log_events = 1'b0;
         end_case();
 
@@ -1883,10 +2065,12 @@ module gc_logic_tb;
 
         // Disable and ignored presets
         begin_case("disable returns to RESET");
+        check(fast_charge === 1'b0, "fast_charge low in BAND_SEARCH");
         @(negedge clk_ref);
         en = 1'b0;
-        wait_cycles(EN_SYNC_CYCLES + 1);
+        time_rise(EN_SYNC_CYCLES + 1, fast_rise);
         check(state_now() == STATE_RESET, "en low returns to RESET");
+        check(fast_rise == EN_SYNC_CYCLES + 1, "fast_charge rises with the return to RESET");
         check(band == 6'd32 && fine == 8'd128 && prop_up == 1'b0 && locked == 1'b0,
               "safe outputs in RESET");
         @(negedge clk_ref);
@@ -1914,6 +2098,12 @@ module gc_logic_tb;
         check(fine == 8'd0 && dut.u_pi_filter.integral == 18'd0,
               "fine and integral saturate at the bottom without wrapping");
         check(!locked, "locked stays low");
+        end_case();
+
+        begin_case("fast_charge follows its rule on every edge and changes only on a clock or reset edge");
+        $display("    %0d edges: %0d off the rule, %0d changes away from an edge", fast_edges, fast_misses, fast_strays);
+        check(fast_misses == 0, "fast_charge high exactly in RESET and in every unit of BIAS_WAIT but the last");
+        check(fast_strays == 0, "fast_charge changes only on a clock edge or as reset is asserted");
         end_case();
 
         // Summary

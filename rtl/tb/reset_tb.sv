@@ -6,7 +6,7 @@ module reset_tb;
 
     localparam real T_REF_NS      = 16.0;
     localparam real FB_HALF_NS    = 0.42;
-    localparam int  OUTPUT_BITS   = 59;
+    localparam int  OUTPUT_BITS   = 60;
     // Past the 131 cycles to BAND_SEARCH at the reset bias_wait
     localparam int  EN_LATE_CHECK = 136;
 
@@ -33,6 +33,7 @@ module reset_tb;
     logic        locked;
     logic        cal_fail;
     logic        range_limit;
+    logic        fast_charge;
     logic [31:0] prdata;
     logic        pready;
     logic        pslverr;
@@ -150,6 +151,7 @@ module reset_tb;
             check_port("locked", locked, 1, counted);
             check_port("cal_fail", cal_fail, 1, counted);
             check_port("range_limit", range_limit, 1, counted);
+            check_port("fast_charge", fast_charge, 1, counted);
             check_port("prdata", prdata, 32, counted);
             check_port("pready", pready, 1, counted);
             check_port("pslverr", pslverr, 1, counted);

@@ -2,7 +2,7 @@
 
 * The deck defines dco_band_hz(code), the fitted curve of the loop's band at its corner. The
 * bands are not modelled, and the bench checks that the band code stays at band_fit.
-.subckt dco_behav en iref_dco iref_dac band0 band1 band2 band3 band4 band5
+.subckt dco_behav en fast iref_dco iref_dac band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_w0 prop_w1 prop_w2 prop_w3 prop_up ck0 ck1 ck2 vdd vss
 + phase band_code band_fit=32 cell0=0 cell1=0 cell2=0 cell3=0 lag=5n kick=0
 

@@ -122,6 +122,11 @@ violations, printed, error = reads(run.route_violations, CASES / "route" / "ante
 check("an antenna check logged twice alike reads 2 and 5", violations == 7
       and "2 DRC violations and 5 antenna nets" in printed, error or f"read {violations}: {printed.strip()}")
 
+# A second routing pass logs its per-iteration keys again with new values, which are not read
+violations, printed, error = reads(run.route_violations, CASES / "route" / "iterations_repeated.json")
+check("per-iteration keys logged again read the final 1 and 6", violations == 7
+      and "1 DRC violations and 6 antenna nets" in printed, error or f"read {violations}: {printed.strip()}")
+
 # Final constraints with both derates pass
 _, _, error = reads(run.check_derates, GOOD_SDC)
 check("the known final constraints pass", not error, error)

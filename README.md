@@ -186,7 +186,7 @@ The APB block runs on `clk_ref`, the buffered reference that the phase detector 
 
 | Address | Name | Fields | Reset |
 |---|---|---|---|
-| 0x00 | CONTROL | [4:0] `ndiv`, 13 to 19; [11:8] `prop_w`, the tracking proportional weight in eighths of a fine LSB, 1 to 15; [13:12] `ki_track`, the tracking Ki of 1/32 LSB shifted down by 0 to 3; [23:16] `bias_wait`, the length of `BIAS_WAIT` in units of 64 reference cycles (1.024 µs), 0 to 255; 0 ends the wait at once, for a bias that has been running | 0x00022213: N = 19, a quarter, 1/128 LSB, 2 units (2.05 µs) |
+| 0x00 | CONTROL | [4:0] `ndiv`, 13 to 19; [11:8] `prop_w`, the tracking proportional weight in eighths of a fine LSB, 1 to 15; [13:12] `ki_track`, the tracking Ki of 1/32 LSB shifted down by 0 to 3; [23:16] `bias_wait`, the length of `BIAS_WAIT` in units of 64 reference cycles (1.024 µs), 0 to 255; 0 ends the wait at once, for a bias that has been running | 0x00032213: N = 19, a quarter, 1/128 LSB, 3 units (3.07 µs) |
 | 0x04 | PRESET | [5:0] band; [15:8] fine code; [18:16] gear, 0 to 3 for the acquisition gears Kp = 16 to 2 and 4 for the last tracking gear | band 32, code 128, gear 0 |
 | 0x08 | PRESET_INTEGRAL | [17:0] integral, 8 integer and 10 fraction bits of a fine LSB | 128.0 |
 | 0x0C | COMMAND | [0] `load`: write 1 to load the presets, which skips the searches; a load during `BIAS_WAIT` is held until the wait ends | reads 0 |
@@ -195,13 +195,15 @@ The APB block runs on `clk_ref`, the buffered reference that the phase detector 
 
 A write whose field is out of range is refused whole: an `ndiv` outside 13 to 19, a `prop_w` of 0, a band above 63, a gear above 4, bits above 17 of PRESET_INTEGRAL, or a `load` while `en` is low. The register keeps its value, `pslverr` is high in the access cycle, and STATUS.`refused` is set until it is cleared. A new `ndiv` restarts the band search. Gains written in lock keep `locked` high: a larger weight or Ki takes effect at once, and a smaller one through the tracking gears.
 
+The logic's `fast_charge` output drives the `fast` pin of the bias and the DCO core, which closes the switches across their filter resistors. It is high in reset and through every unit of `BIAS_WAIT` but the last, so the filters charge directly once the supply is up, whether `en` is tied high or rises later, and settle through the last unit. With the reset wait of three units the bias's output currents are within 0.05 % of their settled values at the end of the wait and 8 µs later (rows `bias_settle_wait` and `bias_settle_late`).
+
 ### The logic
 
 The loop logic goes through the kit's stock OpenROAD flow on `sky130hd` (bench `flow`, `python3 flow/run.py`), timed at the slow and fast corners with a 5 % derate on cells and nets. `clk_ref` is timed at 16 ns and the feedback counter's `fb` at 3.5 ns, its fastest rate during band search. In the CI run of commit 2420a70 the routed logic had 2236 cells on a core of 44,510 µm², and the flow estimated 3.38 mW at the typical corner with its default switching activity (with `fb` at 286 MHz). The loop's `power` row is the transistor run's supply power and leaves the logic out, so the two add up to about 10.7 mW at tt against the 14 mW limit.
 
 ### The DCO core layout
 
-The DCO core (the ring, its band banks and changeover switches, the fine DAC, the proportional cells, the dump follower and the quiet share's filters) is drawn by `layout/dco_core.py`, a gdstk script for this block alone, which takes every device and size from the schematic, on 210.7 × 233.8 µm. The three stages sit side by side, each with its node's band bank above it. The bias, the fine DAC and the control inputs lie below the ring, and the band, select and enable lines and `vctrl` reach the ring along its left edge, away from its nodes. The quiet share's filters stand in a block of their own at the right: the MOS filter capacitors, the high-resistance poly strings as straight segments joined in metal, and the one-shot that charges the filters after `en`, with `vbn_f` and `vbp_f` entering the ring at its right edge. `doc/img/dco_core_layout.png` is drawn from the GDS by `doc/img/dco_core_layout.py`.
+The DCO core (the ring, its band banks and changeover switches, the fine DAC, the proportional cells, the dump follower and the quiet share's filters) is drawn by `layout/dco_core.py`, a gdstk script for this block alone, which takes every device and size from the schematic, on 210.7 × 233.8 µm. The three stages sit side by side, each with its node's band bank above it. The bias, the fine DAC and the control inputs lie below the ring, and the band, select and enable lines and `vctrl` reach the ring along its left edge, away from its nodes. The quiet share's filters stand in a block of their own at the right: the MOS filter capacitors, the high-resistance poly strings as straight segments joined in metal, and the switches that charge the filters while the logic's `fast` is high, each with its charge canceller, with `vbn_f` and `vbp_f` entering the ring at its right edge. `doc/img/dco_core_layout.png` is drawn from the GDS by `doc/img/dco_core_layout.py`.
 
 ![DCO core layout](doc/img/dco_core_layout.png)
 
