@@ -386,13 +386,13 @@ The landings up to commit 9878d04 (the drawn and extracted DCO core, the chosen 
    * - H4
      - With ``en`` tied to a supply that ramps in 10 µs, the one-shot fires before the bias can run, and the current is 82 to 99 % short at the end of the default wait.
      - high
-     - None yet.
-     - Not built. The bias bench after a supply ramp with ``en`` tied high.
+     - The one-shots are gone from the bias and the DCO core. The logic's ``fast_charge`` drives a ``fast`` pin on both, high in reset and through every unit of ``BIAS_WAIT`` but the last, and the reset wait is three units (failure log, "Fast charge timed before the supply was up"). The bias bench starts the bias from supply ramps of 100 µs, 10 µs and 100 ns with ``en`` tied high and from a rising ``en``, each against a copy settled from its operating point. The logic bench's ``settling_bias`` scenario runs the searches on a DCO 0.3 % slow that recovers with a 13 µs time constant.
+     - Rows ``bias_settle_wait`` and ``bias_settle_late`` at tt, ss and ff (clean-clone CI run of CIRUN); ``make logic`` (the Icarus bench's ``fast_charge`` case and the ``settling_bias`` scenario at tt and ff, N = 13 and 19).
    * - H5
      - The fast-charge switch injects charge as it opens, leaving ``iref_dco`` +0.29 % off at ff hot at the end of the wait, about 3 LSB of fine code.
      - medium
-     - None yet.
-     - Not built. The bias bench at the end of the wait and 8 µs later.
+     - Each filter switch of the bias and the core has a charge canceller on the filter side, turned on one inverter after the switch opens, sized in the bias bench (6 µm switch, 3.75 µm canceller in the bias). The switches open a unit (1.024 µs) before the wait ends. The model bench runs the bias bench's deck at its corner and the model's relock takes the residual that it reads after ``en`` rises, at the end of the wait and 8 µs later.
+     - Rows ``bias_settle_wait`` and ``bias_settle_late`` at tt, ss and ff, and ``relock_time`` with the model bench's ``bias_residual_wait_pct`` and ``bias_residual_late_pct`` (clean-clone CI run of CIRUN).
    * - H6
      - The dump amplifier's random offset, by hand arithmetic about 8 to 11 mV σ, is never checked against the ±3 mV of ``dump_offset``.
      - medium
@@ -411,8 +411,8 @@ The landings up to commit 9878d04 (the drawn and extracted DCO core, the chosen 
    * - H9
      - Comments in the bias disagree with the kit and the runs (the filter and one-shot resistors, the charge time, the mirror currents, the DAC unit).
      - low
-     - None yet.
-     - Not built. Reading.
+     - The bias's comments give the filter resistor by the kit's model (1.19 MΩ at 30 °C, a pole near 15 kHz), the output currents as the start-up bench read them at tt, ss and ff, and the fast charge as the logic now drives it. The one-shot and its resistor are gone. The DAC unit's comment in the core gives the split core's 1/2 µm unit.
+     - Reading, against ``signoff sim`` of ``bias_startup`` at tt, ss and ff on commit d8bfb8f.
    * - H10
      - ``make check`` took 226.65 CPU-minutes in the CI run of 9878d04, about two hours on two cores.
      - high

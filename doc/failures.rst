@@ -458,3 +458,6 @@ Fast charge timed before the supply was up
         - 0.036 %
 
    A switch whose gate rose through a 0.42/20 µm pull-up, to open slowly, read 0.15 % at tt and 0.12 % at ff with its canceller and 0.39 and 0.44 % without it. The core's three switches take cancellers one inverter later as well, the PMOS one at the bias's ratio and the NMOS ones at half their switch. Rows ``bias_settle_wait`` and ``bias_settle_late`` hold the bias's error within 0.05 %.
+
+Transistor window that did not recover the step
+   In the clean-clone CI run of d8bfb8f the transistor window at tt recovered only from -19 to -8.5 ps of the 15 ps reference step in the 36 cycles after it, short of the three quarters at which the recovery is read, and the bench stopped there, so every loop row at tt had no figure. The model recovered three quarters in about 13 cycles. The window now goes on without a recovery figure, as it already did for a model that does not recover, and takes the direction of the correction from the fitted drift of ``fb``'s phase after the step (+8.4 ps over those 36 cycles at tt in that run). ``model_agreement`` then has no figure at that corner.

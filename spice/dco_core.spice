@@ -144,9 +144,9 @@ XENP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * reference diodes
 * lvt, 20 um at L = 1: 100 uA at about 0.9 V of vsg leaves the bias sink near 0.9 V
 XREF iref_dco iref_dco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 23 units of 1/2, 870 nA each, half an LSB. The fine share is 4 of a stage's 30 units, so an
-* LSB carries 7.5 times the current that a whole-stage mirror would need for the same hertz, and
-* the fine diode's own noise moves the ring that much less.
+* 23 units of 1/2, 856 nA each at tt (19.7 uA from the bias), half an LSB. The fine share is 4 of
+* a stage's 30 units, so an LSB carries 7.5 times the current that a whole-stage mirror would need
+* for the same hertz, and the fine diode's own noise moves the ring that much less.
 XDACREF iref_dac iref_dac vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 mult=23 m=23 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DAC gate line

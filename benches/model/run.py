@@ -351,14 +351,19 @@ def transistor_window(corner, figures, loopdeck, beside):
     (corner.directory / "window_recovery.txt").write_text(recovery(phases))
     (corner.directory / "model_recovery.txt").write_text(recovery(model_phases))
     threshold = ["--threshold", -REF_STEP * (1 - RECOVERED)]
-    own = blocks.dcobench.measure("agreement", corner.directory / "window_recovery.txt",
-                                  corner.directory / "window_recovery.txt", *threshold)
 
-    # A model that never recovers the step in the window leaves the agreement without a figure, and the
-    # transistor window's own figures stand
+    # A loop of either kind that never recovers the step in the window leaves the agreement without a
+    # figure, and the transistor window's own figures stand
     try:
-        agreement = blocks.dcobench.measure("agreement", corner.directory / "model_recovery.txt",
-                                            corner.directory / "window_recovery.txt", *threshold)
+        own = blocks.dcobench.measure("agreement", corner.directory / "window_recovery.txt",
+                                      corner.directory / "window_recovery.txt", *threshold)
+    except RuntimeError as error:
+        print(f"model: the transistor window did not recover {RECOVERED:.0%} of the step: {error}", flush=True)
+        own = None
+    try:
+        agreement = None if own is None else blocks.dcobench.measure(
+            "agreement", corner.directory / "model_recovery.txt", corner.directory / "window_recovery.txt",
+            *threshold)
     except RuntimeError as error:
         print(f"model: no agreement figure: {error}", flush=True)
         agreement = None
@@ -389,8 +394,15 @@ def transistor_window(corner, figures, loopdeck, beside):
     model_cycle = float(free["worst16_pp_ps"])
     cycle_error = 100 * abs(model_cycle - phase["phase_pp_ps"]) / phase["phase_pp_ps"]
 
-    # A later reference leaves fb early, so the right correction moves fb later
-    right_sign = own["reference_slope_ps"] > 0
+    # A later reference leaves fb early, so the right correction moves fb later. Without a crossing the
+    # fitted drift of fb's phase after the step gives the direction.
+    if own is not None:
+        slope = own["reference_slope_ps"]
+    else:
+        after = loopdeck.measure("phase", data, "--ref-col", 1, "--col", 5, "--threshold", half,
+                                 "--from", edges[STEP_CYCLE] - 0.25 * T_REF, "--to", stop - 0.25 * T_REF)
+        slope = after["phase_drift_ps"] / max(after["cycles"] - 1, 1)
+    right_sign = slope > 0
 
     loopdeck.print_lock_counts(counts, phase)
     print(f"model_phase_pp_ps = {model_cycle:.2f}")
@@ -400,8 +412,9 @@ def transistor_window(corner, figures, loopdeck, beside):
     print(f"model_dj_long_pp_ps = {float(long_run['worst16_pp_ps']):.2f}")
     print(f"longest_run = {decisions['longest_run']:.0f}")
     print(f"locked_held = {int(kept)}")
-    print(f"ramp_ps_per_cycle = {own['reference_slope_ps']:.3f}")
-    print(f"crossing_cycle = {own['reference_crossing_cycle']:.3f}")
+    print(f"ramp_ps_per_cycle = {slope:.3f}")
+    if own is not None:
+        print(f"crossing_cycle = {own['reference_crossing_cycle']:.3f}")
     print(f"limit_cycle_agreement_pct = {cycle_error:.3f}")
     if agreement is not None:
         print(f"model_ramp_ps_per_cycle = {agreement['model_slope_ps']:.3f}")
