@@ -3,7 +3,7 @@ gatherclock datasheet
 
 gatherclock is an integer-N bang-bang digital PLL for the PHY of a wide memory interface, on SKY130. It multiplies a 62.5 MHz reference by N = 13 to 19 and delivers 812.5 to 1187.5 MHz into 50 fF, from one 1.8 V supply (1.71 to 1.89 V) at -40 to 105 °C. A three-stage current-starved ring with 64 switched MIM-capacitor bands and an 8-bit current DAC is locked by a TSPC bang-bang phase detector and a proportional-integral filter in synthesisable logic clocked by the reference. The ring's core is drawn by a script and checked, and the logic goes through the kit's OpenROAD flow.
 
-This file is written by ``scripts/datasheet.py`` from a sign-off run; do not edit it by hand. Run: CI sign-off, `.ci/run` on a clean clone of commit 0d4467f on 2026-12-22 with an empty HOME (2212 s of wall time on 8 cores and 228.39 CPU-minutes in `make check`); later commits changed only the README, the datasheet, the pending list, the documents and the scripts that write the README's results table and the datasheet..
+This file is written by ``scripts/datasheet.py`` from a sign-off run; do not edit it by hand. Run: clean-clone CI run of e4df7f6.
 
 Pins
 ----
@@ -54,7 +54,7 @@ Registers
    * - 0x00
      - CONTROL
      - [4:0] ``ndiv``, 13 to 19; [11:8] ``prop_w``, the tracking proportional weight in eighths of a fine LSB, 1 to 15; [13:12] ``ki_track``, the tracking Ki of 1/32 LSB shifted down by 0 to 3; [23:16] ``bias_wait``, 0 to 255 units of 64 reference cycles, 0 for a bias that has been running
-     - 0x00022213
+     - 0x00032213
    * - 0x04
      - PRESET
      - [5:0] band; [15:8] fine code; [18:16] gear, 0 to 3 for the acquisition gears and 4 for the last tracking gear
@@ -81,7 +81,7 @@ A write with a field out of range is refused whole: the register keeps its value
 Operating modes
 ---------------
 
-With ``en`` and ``rst_n`` high the logic waits ``bias_wait`` units of 64 cycles (2.05 µs at reset) for the bias to start and its filter to charge, searches the 64 bands and then the fine code with 256-cycle counts of the feedback, and acquires in four gears (Kp = 16 to 2 LSB). Tracking starts at 1 LSB and Ki 1/32 LSB and halves both, in tracking gears, down to ``prop_w`` and ``ki_track``. ``locked`` rises when the last gear's 64 decisions hold at least 4 sign changes and the feedback count is 63 to 65 in 64 cycles, and falls at two cycle slips of the feedback against the reference. A loss of lock returns to the last acquisition gear, and every entry to acquisition has a 512-cycle timeout that restarts the band search.
+With ``en`` and ``rst_n`` high the logic waits ``bias_wait`` units of 64 cycles (3.07 µs at reset) for the bias to start and its filters to charge. Its output ``fast_charge`` closes the switches across the filter resistors of the bias and the DCO core in reset and through every unit of the wait but the last, so that the filters charge directly once the supply is up and settle through the last unit. It then searches the 64 bands and then the fine code with 256-cycle counts of the feedback, and acquires in four gears (Kp = 16 to 2 LSB). Tracking starts at 1 LSB and Ki 1/32 LSB and halves both, in tracking gears, down to ``prop_w`` and ``ki_track``. ``locked`` rises when the last gear's 64 decisions hold at least 4 sign changes and the feedback count is 63 to 65 in 64 cycles, and falls at two cycle slips of the feedback against the reference. A loss of lock returns to the last acquisition gear, and every entry to acquisition has a 512-cycle timeout that restarts the band search.
 
 A write of the presets and COMMAND.``load`` with ``en`` high skips the searches and starts in the chosen gear: this is the relock from stored codes. A load written during the bias wait is held until the wait ends. A fine code held within 4 LSB of a rail for 256 cycles in lock steps the band toward it and searches the fine code again, or at an end band sets ``range_limit`` and keeps tracking. A target that no band reaches sets ``cal_fail`` and holds the codes.
 
@@ -102,51 +102,51 @@ Each figure gives its corner (tt: 1.8 V, 27 °C, N = 19; ss: 1.71 V, 105 °C, N 
      - Limit
    * - ``range_low``
      - lowest frequency, bottom band at fine code 0 (transistors); extracted layout
-     - 465.92 MHz
-     - 350.5 MHz
-     - 603.12 MHz
+     - 461.97 MHz
+     - 347.87 MHz
+     - 594.96 MHz
      - ≤ 812.5 MHz
    * - ``range_high``
      - highest frequency, top band at fine code 255 (transistors); extracted layout
-     - 2177.8 MHz
-     - 1702.3 MHz
-     - 2830.1 MHz
+     - 2134.3 MHz
+     - 1682.9 MHz
+     - 2726.2 MHz
      - ≥ 1187.5 MHz
    * - ``band_overlap``
      - least overlap of adjacent bands, as a share of the fine-DAC range (transistors); extracted layout
-     - 0.50295
-     - 0.28303
-     - 0.64155
+     - 0.48355
+     - 0.24936
+     - 0.61379
      - ≥ 0.25
    * - ``relock_time``
      - relock from preset codes (model); model
-     - 32 us
-     - 32 us
-     - 32 us
+     - 8.352 us
+     - 8.48 us
+     - 9.216 us
      - ≤ 10 us
    * - ``random_jitter``
      - integrated random jitter, 10 kHz to 30 MHz (model estimate); model
-     - no figure
-     - 104.19 ps (printed, not taken)
-     - 460.54 ps (printed, not taken)
+     - 1.6861 ps
+     - 2.363 ps
+     - 0.9235 ps
      - ≤ 12 ps
    * - ``model_agreement``
      - model against the transistor loop on the response to a phase step; model against the transistor loop, extracted DCO core
-     - 21.741 % (printed, not taken)
      - no figure
-     - no figure
+     - 126.02 % (printed, not taken)
+     - 46.944 % (printed, not taken)
      - ≤ 20 %
    * - ``cold_start``
      - cold start with band search to lock (model), measured; model
-     - 68.288 us
-     - 68.304 us
-     - 67.472 us
+     - 68.976 us
+     - 69.504 us
+     - 68.992 us
      - printed (stretch)
    * - ``loop_bandwidth``
      - effective loop bandwidth in lock (model), measured; the design aims at about 2 MHz; model
-     - no figure
-     - 0.5518 MHz (printed, not taken)
-     - 1.3785 MHz (printed, not taken)
+     - 4.819 MHz
+     - 2.4199 MHz
+     - 4.008 MHz
      - printed (stretch)
    * - ``lock_typical``
      - reaches and holds lock from preset codes with a phase error (transistors, typical); extracted layout
@@ -162,37 +162,37 @@ Each figure gives its corner (tt: 1.8 V, 27 °C, N = 19; ss: 1.71 V, 105 °C, N 
      - ≥ 1
    * - ``limit_cycle_dj``
      - limit-cycle deterministic jitter in lock, without trim (transistors, loop run); transistor loop, extracted DCO core
-     - 8.336 ps
-     - 5.613 ps
-     - 14.512 ps
+     - 7.542 ps
+     - 3.631 ps
+     - 10.574 ps
      - ≤ 25 ps
    * - ``ref_spur``
      - reference spur at f_out +- f_ref (transistors, loop run); transistor loop, extracted DCO core
-     - -65.84 dBc
-     - -72.84 dBc
-     - -61.25 dBc
+     - -65.98 dBc
+     - -81.11 dBc
+     - -63.31 dBc
      - ≤ -35 dBc
    * - ``ref_spur_stretch``
      - reference spur, stretch goal (transistors, loop run); transistor loop, extracted DCO core
-     - -65.84 dBc
-     - -72.84 dBc
-     - -61.25 dBc
+     - -65.98 dBc
+     - -81.11 dBc
+     - -63.31 dBc
      - ≤ -40 dBc (stretch)
    * - ``duty_loop``
      - output duty cycle in lock, without trim (transistors, loop run); transistor loop, extracted DCO core
-     - 50.56 to 50.72 %
-     - 50.03 to 50.14 %
-     - 50.57 to 51.1 %
+     - 50.78 to 50.87 %
+     - 50.16 to 50.25 %
+     - 51.16 to 51.29 %
      - ≥ 45 %, ≤ 55 %
    * - ``duty_mismatch``
      - output duty cycle under mismatch, without trim (transistors, buffer bench); extracted layout
-     - 49.461 to 51.708 %
-     - 48.529 to 50.932 %
-     - 49.795 to 52.064 %
+     - 49.814 to 51.364 %
+     - 48.809 to 50.498 %
+     - 50.305 to 51.761 %
      - ≥ 45 %, ≤ 55 %
    * - ``power``
      - power of every transistor block in lock (transistors, loop run); transistor loop, extracted DCO core
-     - 6.94 mW
+     - 8.154 mW
      - -
      - -
      - ≤ 14 mW
@@ -204,7 +204,7 @@ Each figure gives its corner (tt: 1.8 V, 27 °C, N = 19; ss: 1.71 V, 105 °C, N 
      - ≤ 0
    * - ``logic_cases``
      - scenarios run by the logic bench, including one where calibration cannot succeed; RTL
-     - 52
+     - 54
      - -
      - -
      - ≥ 6
@@ -216,7 +216,7 @@ Each figure gives its corner (tt: 1.8 V, 27 °C, N = 19; ss: 1.71 V, 105 °C, N 
      - ≤ 0
    * - ``reset_checked``
      - output bits checked by the reset test; RTL
-     - 6608
+     - 6720
      - -
      - -
      - ≥ 1
@@ -228,51 +228,51 @@ Each figure gives its corner (tt: 1.8 V, 27 °C, N = 19; ss: 1.71 V, 105 °C, N 
      - ≤ 0
    * - ``setup_slack_slow``
      - worst setup slack at the slow corner with a 5% derate; routed logic
-     - 0.2585 ns
+     - 0.1626 ns
      - -
      - -
      - ≥ 0 ns
    * - ``hold_slack_slow``
      - worst hold slack at the slow corner with a 5% derate; routed logic
-     - 0.2893 ns
+     - 0.2846 ns
      - -
      - -
      - ≥ 0 ns
    * - ``setup_slack_fast``
      - worst setup slack at the fast corner with a 5% derate; routed logic
-     - 2.3551 ns
+     - 2.3199 ns
      - -
      - -
      - ≥ 0 ns
    * - ``hold_slack_fast``
      - worst hold slack at the fast corner with a 5% derate; routed logic
-     - 0.1075 ns
+     - 0.1125 ns
      - -
      - -
      - ≥ 0 ns
    * - ``band_drift``
      - steepest frequency drift at held codes from 100 ns to 2 us after a band switch, against the 0.71 MHz/us that tracking follows at ss (extracted DCO core); extracted layout
-     - 0.0061579 MHz/us
-     - 0.013947 MHz/us
-     - 0.026437 MHz/us
+     - 0.29547 MHz/us
+     - 0.010211 MHz/us
+     - 0.99765 MHz/us
      - ≤ 0.1 MHz/us
    * - ``band_drift_total``
      - frequency change at held codes from 100 ns to 2 us after a band switch, two thirds of a fine LSB at ss (extracted DCO core); extracted layout
-     - 0.00112 MHz
-     - 0.00131 MHz
-     - 0.005183 MHz
+     - 0.07407 MHz
+     - -0.01726 MHz
+     - 1.5664 MHz
      - ≥ -0.2 MHz, ≤ 0.2 MHz
    * - ``false_lock_losses``
      - falls of locked over a million noisy reference cycles after lock (model estimate); model
-     - no figure
-     - 0 (printed, not taken)
-     - 0 (printed, not taken)
+     - 0
+     - 0
+     - 0
      - ≤ 0
    * - ``loss_found``
      - reference cycles from a 1 % frequency step in lock to the fall of locked, the slower sign; the loss-of-lock rule finds two cycle slips, stated as 256 cycles at 1 % (model); model
-     - no figure
-     - 200 cycles (printed, not taken)
-     - 217 cycles (printed, not taken)
+     - 203 cycles
+     - 201 cycles
+     - 208 cycles
      - ≤ 256 cycles
    * - ``bias_starts``
      - the bias starts from a slow and a fast supply ramp (schematic); schematic
@@ -280,6 +280,18 @@ Each figure gives its corner (tt: 1.8 V, 27 °C, N = 19; ss: 1.71 V, 105 °C, N 
      - 1
      - 1
      - ≥ 1
+   * - ``bias_settle_wait``
+     - worst error of either output current at the end of the logic's start-up wait, after supply ramps of 100 us, 10 us and 100 ns with en tied high and after en rises, against a copy settled from its operating point (schematic); schematic
+     - 0.016245 %
+     - 0.040115 %
+     - 0.0036484 %
+     - ≤ 0.05 %
+   * - ``bias_settle_late``
+     - the same error 8 us after the end of the wait (schematic); schematic
+     - 0.0087316 %
+     - 0.022709 %
+     - 0.0031006 %
+     - ≤ 0.05 %
    * - ``divider_counts``
      - the divider counts exactly N for N = 13 to 19 at 1.1 times the top frequency of the corner's extracted DCO core (schematic divider); extracted layout
      - 1
@@ -300,45 +312,45 @@ Each figure gives its corner (tt: 1.8 V, 27 °C, N = 19; ss: 1.71 V, 105 °C, N 
      - ≥ 1
    * - ``carry_kick``
      - worst phase kick of a fine step across code 127 to 128, either way, as a share of the phase that one proportional decision of one LSB moves in a reference cycle (4.2 ps at ss), so that the next decision undoes it (extracted DCO core); extracted layout
-     - 0.12457
-     - 0.4685
-     - 0.43508
+     - 0.12215
+     - 0.49318
+     - 0.37555
      - ≤ 0.5
    * - ``step_converged``
      - DCO frequency change from 100 to 200 steps a cycle, about one fine LSB at tt (extracted DCO core); extracted layout
-     - 0.017439 %
+     - 0.019311 %
      - -
      - -
      - ≤ 0.05 %
    * - ``step_decks``
      - DCO frequency error of the decks' 50 steps a cycle against 200, six fine LSBs at tt and far inside a band's overlap (extracted DCO core); extracted layout
-     - 0.098267 %
+     - 0.01116 %
      - -
      - -
      - ≤ 0.25 %
    * - ``step_wander``
      - RMS wander of the divided period of a held-code DCO at 50 steps a cycle, simulator noise well under one proportional decision (6.7 ps at tt) (extracted DCO core); extracted layout
-     - 0.14846 ps
+     - 0.39233 ps
      - -
      - -
      - ≤ 0.5 ps
    * - ``dump_tail_headroom``
      - drain-source voltage of the dump amplifier's tail less its saturation voltage (BSIM4 vdsat) at codes 0 and 255, with the proportional cells on and off, about four thermal voltages past the knee so that the tail stays saturated (extracted DCO core); extracted layout
-     - 162.7 to 195.72 mV
-     - 184.37 to 224.23 mV
-     - 144.22 to 170.89 mV
+     - 142.54 to 380.45 mV
+     - 138.08 to 424.02 mV
+     - 146.46 to 339.28 mV
      - ≥ 100 mV
    * - ``dump_offset``
      - dump node against vctrl at codes 0 and 255, with the proportional cells on and off, a tenth of the 31 mV that a diode gave, whose step reached vctrl at each major carry (extracted DCO core); extracted layout
-     - -0.14746 to 1.0205 mV
-     - -0.77933 to 0.57877 mV
-     - 0.34636 to 1.3848 mV
+     - -0.53328 to 2.4346 mV
+     - -1.2321 to 2.2177 mV
+     - 0.022858 to 2.63 mV
      - ≥ -3 mV, ≤ 3 mV
    * - ``range_high_drawn``
      - highest frequency of the drawn DCO core, top band at fine code 255 (extracted layout); extracted layout
-     - 2177.8 MHz
-     - 1702.3 MHz
-     - 2830.1 MHz
+     - 2134.3 MHz
+     - 1682.9 MHz
+     - 2726.2 MHz
      - ≥ 1187.5 MHz
 
 Plots

@@ -321,7 +321,7 @@ The plan for the bias-path noise (failure log, "Bias-path noise that holds the l
    * - P1
      - A 30 pF filter for the 3 kHz pole is only partly charged by the 1.2 to 2.2 µs one-shot, and the rest settles through 1.5 MΩ. At 2×, ``iref_dco`` was 40.7 % low 2 µs after ``en`` at ss, -40 °C, 17 % low at ff, 105 °C and 22 % low at tt.
      - high
-     - Not mended. The split core's three filters (2.2, 2.2 and 1.1 MΩ on about 30 pF) are charged through switches of a few kilohms by a one-shot of their own after ``en``, NMOS where the node sits at 0.6 to 0.75 V. Their sinks are too weak to bring ``vbp_f`` and the DAC gate line down from the supply within the pulse, and the frequency was 2.2, 0.7 and 15.1 % low at the end of the wait at tt, ss and ff (failure log, "Filter switches that stayed open at low levels"). This goes with H4 and H5.
+     - Not mended. The one-shot is gone, and the logic's fast charge holds the core's three filter switches closed through two of the three wait units, each with a charge canceller turned on after it opens. ``make core_startup`` on commit d8bfb8f read the frequency 0.75 % low at ss at the end of the wait and 0.66 % low 8 µs later, with ``vbp_f`` 10 mV high; the tt and ff runs were stopped by the bench's time limit.
      - ``make core_startup`` (``benches/core_startup/run.py``), the frequency and the filtered nodes at the end of the wait and 8 µs later at tt, ss and ff, outside CI. Listed under ``core_startup``.
    * - P2
      - The tt figures of the plan came from a trial with the output mirrors at L = 2 µm, which the carry kick ruled out. With the committed mirrors at 2×, ``gcmodel noise`` read 10.3, 11.5 and 11.1 ps over seeds 1 to 3 at tt, N = 19.
@@ -387,12 +387,12 @@ The landings up to commit 9878d04 (the drawn and extracted DCO core, the chosen 
      - With ``en`` tied to a supply that ramps in 10 µs, the one-shot fires before the bias can run, and the current is 82 to 99 % short at the end of the default wait.
      - high
      - The one-shots are gone from the bias and the DCO core. The logic's ``fast_charge`` drives a ``fast`` pin on both, high in reset and through every unit of ``BIAS_WAIT`` but the last, and the reset wait is three units (failure log, "Fast charge timed before the supply was up"). The bias bench starts the bias from supply ramps of 100 µs, 10 µs and 100 ns with ``en`` tied high and from a rising ``en``, each against a copy settled from its operating point. The logic bench's ``settling_bias`` scenario runs the searches on a DCO 0.3 % slow that recovers with a 13 µs time constant.
-     - Rows ``bias_settle_wait`` and ``bias_settle_late`` at tt, ss and ff (clean-clone CI run of CIRUN); ``make logic`` (the Icarus bench's ``fast_charge`` case and the ``settling_bias`` scenario at tt and ff, N = 13 and 19).
+     - Rows ``bias_settle_wait`` and ``bias_settle_late`` at tt, ss and ff (clean-clone CI run of e4df7f6); ``make logic`` (the Icarus bench's ``fast_charge`` case and the ``settling_bias`` scenario at tt and ff, N = 13 and 19).
    * - H5
      - The fast-charge switch injects charge as it opens, leaving ``iref_dco`` +0.29 % off at ff hot at the end of the wait, about 3 LSB of fine code.
      - medium
      - Each filter switch of the bias and the core has a charge canceller on the filter side, turned on one inverter after the switch opens, sized in the bias bench (6 µm switch, 3.75 µm canceller in the bias). The switches open a unit (1.024 µs) before the wait ends. The model bench runs the bias bench's deck at its corner and the model's relock takes the residual that it reads after ``en`` rises, at the end of the wait and 8 µs later.
-     - Rows ``bias_settle_wait`` and ``bias_settle_late`` at tt, ss and ff, and ``relock_time`` with the model bench's ``bias_residual_wait_pct`` and ``bias_residual_late_pct`` (clean-clone CI run of CIRUN).
+     - Rows ``bias_settle_wait`` and ``bias_settle_late`` at tt, ss and ff, and ``relock_time`` with the model bench's ``bias_residual_wait_pct`` and ``bias_residual_late_pct`` (clean-clone CI run of e4df7f6).
    * - H6
      - The dump amplifier's random offset, by hand arithmetic about 8 to 11 mV σ, is never checked against the ±3 mV of ``dump_offset``.
      - medium

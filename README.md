@@ -21,50 +21,52 @@ The table below gives every row of the specification and of the project's own, a
 
 <!-- results: written by scripts/results_table.py from a sign-off run; do not edit by hand -->
 
-Run: CI sign-off, `.ci/run` on a clean clone of commit 0d4467f on 2026-12-22 with an empty HOME (2212 s of wall time on 8 cores and 228.39 CPU-minutes in `make check`); later commits changed only the README, the datasheet, the pending list, the documents and the scripts that write the README's results table and the datasheet..
+Run: clean-clone CI run of e4df7f6.
 
 | Row | What it holds | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| `range_low` | lowest frequency, bottom band at fine code 0 (transistors) | 465.92 MHz | 350.5 MHz | 603.12 MHz | ≤ 812.5 MHz |
-| `range_high` | highest frequency, top band at fine code 255 (transistors) | 2177.8 MHz | 1702.3 MHz | 2830.1 MHz | ≥ 1187.5 MHz |
-| `band_overlap` | least overlap of adjacent bands, as a share of the fine-DAC range (transistors) | 0.50295 | 0.28303 | 0.64155 | ≥ 0.25 |
-| `relock_time` | relock from preset codes (model) | 32 us | 32 us | 32 us | ≤ 10 us |
-| `random_jitter` | integrated random jitter, 10 kHz to 30 MHz (model estimate) | no figure | 104.19 ps (printed, not taken) | 460.54 ps (printed, not taken) | ≤ 12 ps |
-| `model_agreement` | model against the transistor loop on the response to a phase step | 21.741 % (printed, not taken) | no figure | no figure | ≤ 20 % |
-| `cold_start` | cold start with band search to lock (model), measured | 68.288 us | 68.304 us | 67.472 us | printed (stretch) |
-| `loop_bandwidth` | effective loop bandwidth in lock (model), measured; the design aims at about 2 MHz | no figure | 0.5518 MHz (printed, not taken) | 1.3785 MHz (printed, not taken) | printed (stretch) |
+| `range_low` | lowest frequency, bottom band at fine code 0 (transistors) | 461.97 MHz | 347.87 MHz | 594.96 MHz | ≤ 812.5 MHz |
+| `range_high` | highest frequency, top band at fine code 255 (transistors) | 2134.3 MHz | 1682.9 MHz | 2726.2 MHz | ≥ 1187.5 MHz |
+| `band_overlap` | least overlap of adjacent bands, as a share of the fine-DAC range (transistors) | 0.48355 | 0.24936 | 0.61379 | ≥ 0.25 |
+| `relock_time` | relock from preset codes (model) | 8.352 us | 8.48 us | 9.216 us | ≤ 10 us |
+| `random_jitter` | integrated random jitter, 10 kHz to 30 MHz (model estimate) | 1.6861 ps | 2.363 ps | 0.9235 ps | ≤ 12 ps |
+| `model_agreement` | model against the transistor loop on the response to a phase step | no figure | 126.02 % (printed, not taken) | 46.944 % (printed, not taken) | ≤ 20 % |
+| `cold_start` | cold start with band search to lock (model), measured | 68.976 us | 69.504 us | 68.992 us | printed (stretch) |
+| `loop_bandwidth` | effective loop bandwidth in lock (model), measured; the design aims at about 2 MHz | 4.819 MHz | 2.4199 MHz | 4.008 MHz | printed (stretch) |
 | `lock_typical` | reaches and holds lock from preset codes with a phase error (transistors, typical) | 1 | – | – | ≥ 1 |
 | `lock_corners` | reaches and holds lock from preset codes with a phase error (transistors) | 1 | 1 | 1 | ≥ 1 |
-| `limit_cycle_dj` | limit-cycle deterministic jitter in lock, without trim (transistors, loop run) | 8.336 ps | 5.613 ps | 14.512 ps | ≤ 25 ps |
-| `ref_spur` | reference spur at f_out +- f_ref (transistors, loop run) | -65.84 dBc | -72.84 dBc | -61.25 dBc | ≤ -35 dBc |
-| `ref_spur_stretch` | reference spur, stretch goal (transistors, loop run) | -65.84 dBc | -72.84 dBc | -61.25 dBc | ≤ -40 dBc (stretch) |
-| `duty_loop` | output duty cycle in lock, without trim (transistors, loop run) | 50.56 to 50.72 % | 50.03 to 50.14 % | 50.57 to 51.1 % | ≥ 45 %, ≤ 55 % |
-| `duty_mismatch` | output duty cycle under mismatch, without trim (transistors, buffer bench) | 49.461 to 51.708 % | 48.529 to 50.932 % | 49.795 to 52.064 % | ≥ 45 %, ≤ 55 % |
-| `power` | power of every transistor block in lock (transistors, loop run) | 6.94 mW | – | – | ≤ 14 mW |
+| `limit_cycle_dj` | limit-cycle deterministic jitter in lock, without trim (transistors, loop run) | 7.542 ps | 3.631 ps | 10.574 ps | ≤ 25 ps |
+| `ref_spur` | reference spur at f_out +- f_ref (transistors, loop run) | -65.98 dBc | -81.11 dBc | -63.31 dBc | ≤ -35 dBc |
+| `ref_spur_stretch` | reference spur, stretch goal (transistors, loop run) | -65.98 dBc | -81.11 dBc | -63.31 dBc | ≤ -40 dBc (stretch) |
+| `duty_loop` | output duty cycle in lock, without trim (transistors, loop run) | 50.78 to 50.87 % | 50.16 to 50.25 % | 51.16 to 51.29 % | ≥ 45 %, ≤ 55 % |
+| `duty_mismatch` | output duty cycle under mismatch, without trim (transistors, buffer bench) | 49.814 to 51.364 % | 48.809 to 50.498 % | 50.305 to 51.761 % | ≥ 45 %, ≤ 55 % |
+| `power` | power of every transistor block in lock (transistors, loop run) | 8.154 mW | – | – | ≤ 14 mW |
 | `logic_bench` | failed checks of the self-checking logic bench | 0 | – | – | ≤ 0 |
-| `logic_cases` | scenarios run by the logic bench, including one where calibration cannot succeed | 52 | – | – | ≥ 6 |
+| `logic_cases` | scenarios run by the logic bench, including one where calibration cannot succeed | 54 | – | – | ≥ 6 |
 | `reset_unknowns` | outputs unknown after reset, in Icarus | 0 | – | – | ≤ 0 |
-| `reset_checked` | output bits checked by the reset test | 6608 | – | – | ≥ 1 |
+| `reset_checked` | output bits checked by the reset test | 6720 | – | – | ≥ 1 |
 | `route_violations` | violations after detailed routing in the kit's stock OpenROAD flow | 0 | – | – | ≤ 0 |
-| `setup_slack_slow` | worst setup slack at the slow corner with a 5% derate | 0.2585 ns | – | – | ≥ 0 ns |
-| `hold_slack_slow` | worst hold slack at the slow corner with a 5% derate | 0.2893 ns | – | – | ≥ 0 ns |
-| `setup_slack_fast` | worst setup slack at the fast corner with a 5% derate | 2.3551 ns | – | – | ≥ 0 ns |
-| `hold_slack_fast` | worst hold slack at the fast corner with a 5% derate | 0.1075 ns | – | – | ≥ 0 ns |
-| `band_drift` | steepest frequency drift at held codes from 100 ns to 2 us after a band switch, against the 0.71 MHz/us that tracking follows at ss (extracted DCO core) | 0.0061579 MHz/us | 0.013947 MHz/us | 0.026437 MHz/us | ≤ 0.1 MHz/us |
-| `band_drift_total` | frequency change at held codes from 100 ns to 2 us after a band switch, two thirds of a fine LSB at ss (extracted DCO core) | 0.00112 MHz | 0.00131 MHz | 0.005183 MHz | ≥ -0.2 MHz, ≤ 0.2 MHz |
-| `false_lock_losses` | falls of locked over a million noisy reference cycles after lock (model estimate) | no figure | 0 (printed, not taken) | 0 (printed, not taken) | ≤ 0 |
-| `loss_found` | reference cycles from a 1 % frequency step in lock to the fall of locked, the slower sign; the loss-of-lock rule finds two cycle slips, stated as 256 cycles at 1 % (model) | no figure | 200 cycles (printed, not taken) | 217 cycles (printed, not taken) | ≤ 256 cycles |
+| `setup_slack_slow` | worst setup slack at the slow corner with a 5% derate | 0.1626 ns | – | – | ≥ 0 ns |
+| `hold_slack_slow` | worst hold slack at the slow corner with a 5% derate | 0.2846 ns | – | – | ≥ 0 ns |
+| `setup_slack_fast` | worst setup slack at the fast corner with a 5% derate | 2.3199 ns | – | – | ≥ 0 ns |
+| `hold_slack_fast` | worst hold slack at the fast corner with a 5% derate | 0.1125 ns | – | – | ≥ 0 ns |
+| `band_drift` | steepest frequency drift at held codes from 100 ns to 2 us after a band switch, against the 0.71 MHz/us that tracking follows at ss (extracted DCO core) | 0.29547 MHz/us | 0.010211 MHz/us | 0.99765 MHz/us | ≤ 0.1 MHz/us |
+| `band_drift_total` | frequency change at held codes from 100 ns to 2 us after a band switch, two thirds of a fine LSB at ss (extracted DCO core) | 0.07407 MHz | -0.01726 MHz | 1.5664 MHz | ≥ -0.2 MHz, ≤ 0.2 MHz |
+| `false_lock_losses` | falls of locked over a million noisy reference cycles after lock (model estimate) | 0 | 0 | 0 | ≤ 0 |
+| `loss_found` | reference cycles from a 1 % frequency step in lock to the fall of locked, the slower sign; the loss-of-lock rule finds two cycle slips, stated as 256 cycles at 1 % (model) | 203 cycles | 201 cycles | 208 cycles | ≤ 256 cycles |
 | `bias_starts` | the bias starts from a slow and a fast supply ramp (schematic) | 1 | 1 | 1 | ≥ 1 |
+| `bias_settle_wait` | worst error of either output current at the end of the logic's start-up wait, after supply ramps of 100 us, 10 us and 100 ns with en tied high and after en rises, against a copy settled from its operating point (schematic) | 0.016245 % | 0.040115 % | 0.0036484 % | ≤ 0.05 % |
+| `bias_settle_late` | the same error 8 us after the end of the wait (schematic) | 0.0087316 % | 0.022709 % | 0.0031006 % | ≤ 0.05 % |
 | `divider_counts` | the divider counts exactly N for N = 13 to 19 at 1.1 times the top frequency of the corner's extracted DCO core (schematic divider) | 1 | 1 | 1 | ≥ 1 |
 | `bbpd_senses` | the phase detector reads an early feedback edge as early (schematic) | 1 | 1 | 1 | ≥ 1 |
 | `bbpd_senses_late` | the phase detector reads a late feedback edge as late (schematic) | 1 | 1 | 1 | ≥ 1 |
-| `carry_kick` | worst phase kick of a fine step across code 127 to 128, either way, as a share of the phase that one proportional decision of one LSB moves in a reference cycle (4.2 ps at ss), so that the next decision undoes it (extracted DCO core) | 0.12457 | 0.4685 | 0.43508 | ≤ 0.5 |
-| `step_converged` | DCO frequency change from 100 to 200 steps a cycle, about one fine LSB at tt (extracted DCO core) | 0.017439 % | – | – | ≤ 0.05 % |
-| `step_decks` | DCO frequency error of the decks' 50 steps a cycle against 200, six fine LSBs at tt and far inside a band's overlap (extracted DCO core) | 0.098267 % | – | – | ≤ 0.25 % |
-| `step_wander` | RMS wander of the divided period of a held-code DCO at 50 steps a cycle, simulator noise well under one proportional decision (6.7 ps at tt) (extracted DCO core) | 0.14846 ps | – | – | ≤ 0.5 ps |
-| `dump_tail_headroom` | drain-source voltage of the dump amplifier's tail less its saturation voltage (BSIM4 vdsat) at codes 0 and 255, with the proportional cells on and off, about four thermal voltages past the knee so that the tail stays saturated (extracted DCO core) | 162.7 to 195.72 mV | 184.37 to 224.23 mV | 144.22 to 170.89 mV | ≥ 100 mV |
-| `dump_offset` | dump node against vctrl at codes 0 and 255, with the proportional cells on and off, a tenth of the 31 mV that a diode gave, whose step reached vctrl at each major carry (extracted DCO core) | -0.14746 to 1.0205 mV | -0.77933 to 0.57877 mV | 0.34636 to 1.3848 mV | ≥ -3 mV, ≤ 3 mV |
-| `range_high_drawn` | highest frequency of the drawn DCO core, top band at fine code 255 (extracted layout) | 2177.8 MHz | 1702.3 MHz | 2830.1 MHz | ≥ 1187.5 MHz |
+| `carry_kick` | worst phase kick of a fine step across code 127 to 128, either way, as a share of the phase that one proportional decision of one LSB moves in a reference cycle (4.2 ps at ss), so that the next decision undoes it (extracted DCO core) | 0.12215 | 0.49318 | 0.37555 | ≤ 0.5 |
+| `step_converged` | DCO frequency change from 100 to 200 steps a cycle, about one fine LSB at tt (extracted DCO core) | 0.019311 % | – | – | ≤ 0.05 % |
+| `step_decks` | DCO frequency error of the decks' 50 steps a cycle against 200, six fine LSBs at tt and far inside a band's overlap (extracted DCO core) | 0.01116 % | – | – | ≤ 0.25 % |
+| `step_wander` | RMS wander of the divided period of a held-code DCO at 50 steps a cycle, simulator noise well under one proportional decision (6.7 ps at tt) (extracted DCO core) | 0.39233 ps | – | – | ≤ 0.5 ps |
+| `dump_tail_headroom` | drain-source voltage of the dump amplifier's tail less its saturation voltage (BSIM4 vdsat) at codes 0 and 255, with the proportional cells on and off, about four thermal voltages past the knee so that the tail stays saturated (extracted DCO core) | 142.54 to 380.45 mV | 138.08 to 424.02 mV | 146.46 to 339.28 mV | ≥ 100 mV |
+| `dump_offset` | dump node against vctrl at codes 0 and 255, with the proportional cells on and off, a tenth of the 31 mV that a diode gave, whose step reached vctrl at each major carry (extracted DCO core) | -0.53328 to 2.4346 mV | -1.2321 to 2.2177 mV | 0.022858 to 2.63 mV | ≥ -3 mV, ≤ 3 mV |
+| `range_high_drawn` | highest frequency of the drawn DCO core, top band at fine code 255 (extracted layout) | 2134.3 MHz | 1682.9 MHz | 2726.2 MHz | ≥ 1187.5 MHz |
 
 <!-- results end -->
 
@@ -154,16 +156,16 @@ Run: signoff sim of the model bench at tt, ss and ff and scripts/gain_table.py, 
 
 <!-- budget end -->
 
-The DCO core meets the design target with its quiet share behind RC filters near 2.3 kHz, the fine DAC into a fine share of 4 of each stage's 30 units at 7.5 times the unit current that a whole-stage mirror would need, and long devices in the fine diode and its header copy (failure log, "Quiet and fine shares of the ring's starving devices"). In the clean-clone CI run of commit 96307c1 the model bench read the bias path's density, an estimate from `.noise` of the extracted core with the schematic bias, at:
+The DCO core meets the design target with its quiet share behind RC filters near 2.3 kHz, the fine DAC into a fine share of 4 of each stage's 30 units at 7.5 times the unit current that a whole-stage mirror would need, and long devices in the fine diode and its header copy (failure log, "Quiet and fine shares of the ring's starving devices"). In the clean-clone CI run of commit e4df7f6 the model bench read the bias path's density, an estimate from `.noise` of the extracted core with the schematic bias, at:
 
 | Corner | N | 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | Inside the design target by (dB) |
 |---|---|---|---|
-| tt | 13 | -81.5 / -114.0 / -135.7 | 7.0 / 11.4 / 6.1 |
+| tt | 13 | -81.5 / -114.1 / -135.7 | 7.0 / 11.5 / 6.1 |
 | tt | 19 | -78.9 / -111.4 / -133.0 | 7.4 / 11.8 / 6.3 |
 | ss | 13 | -86.3 / -117.5 / -139.1 | 7.7 / 11.0 / 5.9 |
-| ss | 19 | -83.6 / -114.8 / -136.3 | 7.8 / 11.0 / 5.8 |
-| ff | 13 | -76.8 / -111.1 / -133.0 | 6.3 / 12.3 / 6.9 |
-| ff | 19 | -73.9 / -108.0 / -129.9 | 6.4 / 12.2 / 6.8 |
+| ss | 19 | -83.5 / -114.6 / -136.1 | 7.7 / 10.8 / 5.6 |
+| ff | 13 | -76.9 / -111.2 / -133.1 | 6.4 / 12.4 / 7.0 |
+| ff | 19 | -73.9 / -108.0 / -130.0 | 6.4 / 12.2 / 6.9 |
 
 The crossings run of the model bench at ss, -40 °C and 1.71 V is under Crossings.
 
@@ -199,50 +201,50 @@ The logic's `fast_charge` output drives the `fast` pin of the bias and the DCO c
 
 ### The logic
 
-The loop logic goes through the kit's stock OpenROAD flow on `sky130hd` (bench `flow`, `python3 flow/run.py`), timed at the slow and fast corners with a 5 % derate on cells and nets. `clk_ref` is timed at 16 ns and the feedback counter's `fb` at 3.5 ns, its fastest rate during band search. In the CI run of commit 2420a70 the routed logic had 2236 cells on a core of 44,510 µm², and the flow estimated 3.38 mW at the typical corner with its default switching activity (with `fb` at 286 MHz). The loop's `power` row is the transistor run's supply power and leaves the logic out, so the two add up to about 10.7 mW at tt against the 14 mW limit.
+The loop logic goes through the kit's stock OpenROAD flow on `sky130hd` (bench `flow`, `python3 flow/run.py`), timed at the slow and fast corners with a 5 % derate on cells and nets. `clk_ref` is timed at 16 ns and the feedback counter's `fb` at 3.5 ns, its fastest rate during band search. In the clean-clone CI run of commit e4df7f6 the routed logic had 3256 cells on a core of 66,334 µm², and the flow estimated 4.73 mW at the typical corner with its default switching activity (with `fb` at 286 MHz). The loop's `power` row is the transistor run's supply power and leaves the logic out, so the two add up to about 12.9 mW at tt against the 14 mW limit.
 
 ### The DCO core layout
 
-The DCO core (the ring, its band banks and changeover switches, the fine DAC, the proportional cells, the dump follower and the quiet share's filters) is drawn by `layout/dco_core.py`, a gdstk script for this block alone, which takes every device and size from the schematic, on 210.7 × 233.8 µm. The three stages sit side by side, each with its node's band bank above it. The bias, the fine DAC and the control inputs lie below the ring, and the band, select and enable lines and `vctrl` reach the ring along its left edge, away from its nodes. The quiet share's filters stand in a block of their own at the right: the MOS filter capacitors, the high-resistance poly strings as straight segments joined in metal, and the switches that charge the filters while the logic's `fast` is high, each with its charge canceller, with `vbn_f` and `vbp_f` entering the ring at its right edge. `doc/img/dco_core_layout.png` is drawn from the GDS by `doc/img/dco_core_layout.py`.
+The DCO core (the ring, its band banks and changeover switches, the fine DAC, the proportional cells, the dump follower and the quiet share's filters) is drawn by `layout/dco_core.py`, a gdstk script for this block alone, which takes every device and size from the schematic, on 210.9 × 234.2 µm. The three stages sit side by side, each with its node's band bank above it. The bias, the fine DAC and the control inputs lie below the ring, and the band, select and enable lines and `vctrl` reach the ring along its left edge, away from its nodes. The quiet share's filters stand in a block of their own at the right: the MOS filter capacitors, the high-resistance poly strings as straight segments joined in metal, and the switches that charge the filters while the logic's `fast` is high, each with its charge canceller, with `vbn_f` and `vbp_f` entering the ring at its right edge. `doc/img/dco_core_layout.png` is drawn from the GDS by `doc/img/dco_core_layout.py`.
 
 ![DCO core layout](doc/img/dco_core_layout.png)
 
-`signoff/dco_core.toml` checks the layout: DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic's extraction and netgen, and a capacitance-only extraction. Its bench `core_tune` runs both ends of the range on the extracted core and the same deck on the schematic, which carries no wiring. Every bench of `signoff/gatherclock.toml` simulates the extracted core, with each set of parallel fingers merged into one device (`layout/merge_fingers.py`). In the clean-clone CI run of commit c111fa7, DRC, LVS and extraction passed and `core_tune` read:
+`signoff/dco_core.toml` checks the layout: DRC in the kit's KLayout deck and Magic's full rules, LVS by Magic's extraction and netgen, and a capacitance-only extraction. Its bench `core_tune` runs both ends of the range on the extracted core and the same deck on the schematic, which carries no wiring. Every bench of `signoff/gatherclock.toml` simulates the extracted core, with each set of parallel fingers merged into one device (`layout/merge_fingers.py`). In the clean-clone CI run of commit e4df7f6, DRC, LVS and extraction passed and `core_tune` read:
 
 | Figure (extracted layout) | tt | ss | ff |
 |---|---|---|---|
-| Top band at code 255 | 2141.8 MHz | 1688.2 MHz | 2737.2 MHz |
-| Bottom band at code 0 | 463.7 MHz | 348.9 MHz | 597.5 MHz |
-| Top band, extracted against schematic | 0.778 | 0.801 | 0.738 |
-| Bottom band, extracted against schematic | 0.931 | 0.942 | 0.913 |
+| Top band at code 255 | 2134.3 MHz | 1682.9 MHz | 2726.2 MHz |
+| Bottom band at code 0 | 462.0 MHz | 347.9 MHz | 595.0 MHz |
+| Top band, extracted against schematic | 0.779 | 0.802 | 0.739 |
+| Bottom band, extracted against schematic | 0.932 | 0.942 | 0.914 |
 
 The drawn ring's top band runs at 0.74 to 0.80 of the schematic's, because the ring nodes carry about 69 fF of wiring each, and the failure log gives the cause. The top of the output range still holds at ss with 42 % to spare.
 
 ### Crossings
 
-`make crossings` runs each block bench once at ss at -40 °C and 1.71 V and at ff at 105 °C and 1.71 V, where process and temperature pull against each other. It ran once on the schematic of commit 130d5a3, outside CI, with these results. Every check held except the band overlap at ff hot, which fell just short of the 0.25 that the corners hold. The loop was not run at the crossings.
+`make crossings` runs each block bench and the model bench once at ss at -40 °C and 1.71 V and at ff at 105 °C and 1.71 V, where process and temperature pull against each other. It ran on commit d8bfb8f, with the extracted DCO core, the schematic bias and the logic's fast charge, outside CI. The model bench runs N = 19 at ss cold and N = 13 at ff hot, as at the ss and ff corners.
 
-| Figure | ss, -40 °C | ff, 105 °C, 1.71 V | Limit at the corners |
+| Figure | ss, -40 °C, 1.71 V | ff, 105 °C, 1.71 V | Limit at the corners |
 |---|---|---|---|
-| Lowest frequency, band 0 at code 0 | 306.3 MHz | 652.2 MHz | ≤ 812.5 MHz |
-| Highest frequency, band 63 at code 255 | 2058.8 MHz | 2487.2 MHz | ≥ 1187.5 MHz |
-| Least band overlap, share of the fine range | 0.499 | 0.247 (fails) | ≥ 0.25 |
-| Largest band step | 5.75 % | 3.54 % | |
-| Fine step K_lsb/f at the middle band | 6.37e-04 | 2.68e-04 | |
-| Bias starts from slow and fast supply ramps | 1 | 1 | 1 |
-| Divider counts N = 13 to 19 at 1.1× the top frequency | 1 | 1 | 1 |
+| Lowest frequency, band 0 at code 0 (extracted core) | 281.6 MHz | 609.4 MHz | ≤ 812.5 MHz |
+| Highest frequency, band 63 at code 255 (extracted core) | 1696.1 MHz | 2153.1 MHz | ≥ 1187.5 MHz |
+| Least band overlap, share of the fine range | 0.538 | 0.240 (misses) | ≥ 0.25 |
+| Largest band step | 6.44 % | 4.55 % | |
+| Bias starts from slow and fast supply ramps (schematic) | 1 | 1 | 1 |
+| Bias current's error at the end of the wait (schematic) | 0.071 % (misses) | 0.018 % | ≤ 0.05 % |
+| The same, 8 µs later | 0.048 % | 0.009 % | ≤ 0.05 % |
+| Divider counts N = 13 to 19 at 1.1 times the top frequency | 1 | 1 | 1 |
 | Phase detector senses early and late | 1, 1 | 1, 1 | 1 |
-| Output duty, buffer bench without mismatch | 51.4 % | 51.7 % | 45 to 55 % |
+| Output duty, buffer bench without mismatch | 51.7 % | 51.4 % | 45 to 55 % |
+| Dump amplifier's tail headroom | 135.1 mV | 155.4 mV | ≥ 100 mV |
+| Dump node against `vctrl` | 1.2 to 12.2 mV (misses) | -2.7 to 1.0 mV | ±3 mV |
+| Relock from presets (model) | 8.26 µs | 10.85 µs (misses) | ≤ 10 µs |
+| Random jitter (model estimate) | 1.73 ps | 2.31 ps | ≤ 12 ps |
+| Falls of `locked` in a million noisy cycles (model) | 0 | 0 | 0 |
+| Bias path L(100 kHz), L(1 MHz), L(10 MHz) at the N = 13 band (estimate) | -77.6 / -110.1 / -131.7 dBc/Hz | -87.7 / -120.4 / -142.0 dBc/Hz | ss budget -75.6 / -103.5 / -130.2, ff budget -67.5 / -95.8 / -123.1 |
+| The same at the N = 19 band | -75.1 / -107.6 / -129.1 dBc/Hz | -85.1 / -117.9 / -139.5 dBc/Hz | ss budget -72.8 / -100.8 / -127.5, ff budget -64.5 / -92.8 / -120.1 |
 
-`make crossings` now also runs the model bench. On the split DCO core of commit c111fa7 it was run at ss, -40 °C and 1.71 V alone (`signoff sim benches/crossings.toml model --corner ss_cold`, outside CI), with N = 19 as at the ss corner. The bias path's density, an estimate from `.noise` of the extracted core with the schematic bias, stays inside the budget of the ss corner at both bands:
-
-| Figure (model, extracted core) | N = 13 band | N = 19 band | ss budget, N = 13 and 19 |
-|---|---|---|---|
-| L(100 kHz) of the bias path | -77.6 dBc/Hz | -75.0 dBc/Hz | -75.6 and -72.8 dBc/Hz |
-| L(1 MHz) | -110.2 dBc/Hz | -107.4 dBc/Hz | -103.5 and -100.8 dBc/Hz |
-| L(10 MHz) | -131.8 dBc/Hz | -128.9 dBc/Hz | -130.2 and -127.5 dBc/Hz |
-
-In the same run the model relocked from all 64 start phases within 7.22 µs, read 1.44 ps of random jitter and no fall of `locked` in a million cycles, and the 1 % step dropped lock after 203 cycles. The block benches were not run at the crossings on this core.
+Four figures miss at the crossings. The band overlap at ff hot misses as in every run at that crossing. At ss cold the bias's reference diode charges its filter more slowly, so after a 100 ns supply ramp or a rising `en` the current still lags when the switch opens, and at code 0 the dump follower's output runs out of headroom (-18 mV), so the dump node sits 12 mV above `vctrl`. At ff hot the model's relock at the N = 19 band takes 10.85 µs, of which the three-unit wait is 3.1 µs. The transistor loop was not run at the crossings. The misses are listed under `crossings` in `signoff/pending`.
 
 The rows that are not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
