@@ -321,7 +321,7 @@ The plan for the bias-path noise (failure log, "Bias-path noise that holds the l
    * - P1
      - A 30 pF filter for the 3 kHz pole is only partly charged by the 1.2 to 2.2 µs one-shot, and the rest settles through 1.5 MΩ. At 2×, ``iref_dco`` was 40.7 % low 2 µs after ``en`` at ss, -40 °C, 17 % low at ff, 105 °C and 22 % low at tt.
      - high
-     - Not mended. The one-shot is gone, and the logic's fast charge holds the core's three filter switches closed through two of the three wait units, each with a charge canceller turned on after it opens. ``make core_startup`` on commit d8bfb8f read the frequency 0.75 % low at ss at the end of the wait and 0.66 % low 8 µs later, with ``vbp_f`` 10 mV high; the tt and ff runs were stopped by the bench's time limit.
+     - Not mended. The one-shot is gone, and the logic's fast charge holds the core's three filter switches closed through two of the three wait units, each with a charge canceller turned on after it opens. ``make core_startup`` on commit d8bfb8f read the frequency 0.75 % low at ss at the end of the wait and 0.66 % low 8 µs later, with ``vbp_f`` 10 mV high; the tt run ended with its ngspice killed (exit -9) and the ff run reached the bench's 60-minute limit, both while CI shared the machine.
      - ``make core_startup`` (``benches/core_startup/run.py``), the frequency and the filtered nodes at the end of the wait and 8 µs later at tt, ss and ff, outside CI. Listed under ``core_startup``.
    * - P2
      - The tt figures of the plan came from a trial with the output mirrors at L = 2 µm, which the carry kick ruled out. With the committed mirrors at 2×, ``gcmodel noise`` read 10.3, 11.5 and 11.1 ps over seeds 1 to 3 at tt, N = 19.
