@@ -57,7 +57,7 @@ Registers
      - 0x00032213
    * - 0x04
      - PRESET
-     - [5:0] band; [15:8] fine code; [18:16] gear, 0 to 3 for the acquisition gears and 4 for the last tracking gear
+     - [5:0] band; [15:8] fine code; [18:16] gear, 0 for the relock from stored codes, 1 to 3 for the later acquisition gears and 4 for the last tracking gear
      - band 32, code 128, gear 0
    * - 0x08
      - PRESET_INTEGRAL
@@ -83,7 +83,7 @@ Operating modes
 
 With ``en`` and ``rst_n`` high the logic waits ``bias_wait`` units of 64 cycles (3.07 µs at reset) for the bias to start and its filters to charge. Its output ``fast_charge`` closes the switches across the filter resistors of the bias and the DCO core in reset and through every unit of the wait but the last, so that the filters charge directly once the supply is up and settle through the last unit. It then searches the 64 bands and then the fine code with 256-cycle counts of the feedback, and acquires in four gears (Kp = 16 to 2 LSB). Tracking starts at 1 LSB and Ki 1/32 LSB and halves both, in tracking gears, down to ``prop_w`` and ``ki_track``. ``locked`` rises when the last gear's 64 decisions hold at least 4 sign changes and the feedback count is 63 to 65 in 64 cycles, and falls at two cycle slips of the feedback against the reference. A loss of lock returns to the last acquisition gear, and every entry to acquisition has a 512-cycle timeout that restarts the band search.
 
-A write of the presets and COMMAND.``load`` with ``en`` high skips the searches and starts in the chosen gear: this is the relock from stored codes. A load written during the bias wait is held until the wait ends. A fine code held within 4 LSB of a rail for 256 cycles in lock steps the band toward it and searches the fine code again, or at an end band sets ``range_limit`` and keeps tracking. A target that no band reaches sets ``cal_fail`` and holds the codes.
+A write of the presets and COMMAND.``load`` with ``en`` high skips the searches and starts in the chosen gear: this is the relock from stored codes. A load written during the bias wait is held until the wait ends. For this relock, load gear 0 (the reset value), as the ``relock_time`` figure does. After ``en`` has been low, a preset into gear 3 can take longer than 10 µs, and one into gear 4 does not pull in the phase and is sent back to the band search by the 512-cycle timeout. Stored codes serve a relock near the temperature at which they were read. After a large change of temperature the stored band can lie out of the fine code's reach, and the relock then goes through the band search. A fine code held within 4 LSB of a rail for 256 cycles in lock steps the band toward it and searches the fine code again, or at an end band sets ``range_limit`` and keeps tracking. A target that no band reaches sets ``cal_fail`` and holds the codes.
 
 Figures
 -------

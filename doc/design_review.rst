@@ -428,3 +428,21 @@ The landings up to commit 9878d04 (the drawn and extracted DCO core, the chosen 
      - high
      - The footers' and headers' gate nodes are filtered for the quiet share of the ring, and the proportional step and the fine DAC reach the ring through a fine share of their own (H3). The fine share's diode and header copy are long devices, L = 4 µm, at the W/L of the footers' density, and the DAC's LSB is 7.5 times the current that a whole-stage mirror would need, which together take the fine path's channel noise down.
      - The model bench at ss, -40 °C and 1.71 V (README, Crossings) and at tt, ss and ff (clean-clone CI run of 96307c1).
+
+Relock from stored codes
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The documents did not say that the relock from stored codes holds from gear 0 with codes read near the present temperature.
+     - low
+     - The datasheet and README state both conditions.
+     - Reading only. No bench runs these cases.

@@ -189,13 +189,15 @@ The APB block runs on `clk_ref`, the buffered reference that the phase detector 
 | Address | Name | Fields | Reset |
 |---|---|---|---|
 | 0x00 | CONTROL | [4:0] `ndiv`, 13 to 19; [11:8] `prop_w`, the tracking proportional weight in eighths of a fine LSB, 1 to 15; [13:12] `ki_track`, the tracking Ki of 1/32 LSB shifted down by 0 to 3; [23:16] `bias_wait`, the length of `BIAS_WAIT` in units of 64 reference cycles (1.024 µs), 0 to 255; 0 ends the wait at once, for a bias that has been running | 0x00032213: N = 19, a quarter, 1/128 LSB, 3 units (3.07 µs) |
-| 0x04 | PRESET | [5:0] band; [15:8] fine code; [18:16] gear, 0 to 3 for the acquisition gears Kp = 16 to 2 and 4 for the last tracking gear | band 32, code 128, gear 0 |
+| 0x04 | PRESET | [5:0] band; [15:8] fine code; [18:16] gear, 0 for the relock from stored codes, 1 to 3 for the later acquisition gears (Kp = 8 to 2 LSB) and 4 for the last tracking gear | band 32, code 128, gear 0 |
 | 0x08 | PRESET_INTEGRAL | [17:0] integral, 8 integer and 10 fraction bits of a fine LSB | 128.0 |
 | 0x0C | COMMAND | [0] `load`: write 1 to load the presets, which skips the searches; a load during `BIAS_WAIT` is held until the wait ends | reads 0 |
 | 0x10 | STATUS | [0] `locked`; [1] `cal_fail`; [2] `range_limit`; [3] `refused`, write 1 to clear; [6:4] state; [13:8] band; [23:16] fine code | read only but for `refused` |
 | 0x14 | INTEGRAL | [17:0] the integral | read only |
 
 A write whose field is out of range is refused whole: an `ndiv` outside 13 to 19, a `prop_w` of 0, a band above 63, a gear above 4, bits above 17 of PRESET_INTEGRAL, or a `load` while `en` is low. The register keeps its value, `pslverr` is high in the access cycle, and STATUS.`refused` is set until it is cleared. A new `ndiv` restarts the band search. Gains written in lock keep `locked` high: a larger weight or Ki takes effect at once, and a smaller one through the tracking gears.
+
+A write of PRESET and PRESET_INTEGRAL followed by COMMAND.`load` with `en` high is the relock from stored codes. For this relock, load gear 0 (the reset value), as the `relock_time` figure does. After `en` has been low, a preset into gear 3 can take longer than 10 µs, and one into gear 4 does not pull in the phase and is sent back to the band search by the 512-cycle timeout. Stored codes serve a relock near the temperature at which they were read. After a large change of temperature the stored band can lie out of the fine code's reach, and the relock then goes through the band search.
 
 The logic's `fast_charge` output drives the `fast` pin of the bias and the DCO core, which closes the switches across their filter resistors. It is high in reset and through every unit of `BIAS_WAIT` but the last, so the filters charge directly once the supply is up, whether `en` is tied high or rises later, and settle through the last unit. With the reset wait of three units the bias's output currents are within 0.05 % of their settled values at the end of the wait and 8 µs later (rows `bias_settle_wait` and `bias_settle_late`).
 
