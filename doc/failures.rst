@@ -56,6 +56,9 @@ Drawn ring slower than the schematic
 Major carry kicked by the fine inputs' tracks
    In the first drawing each fine bit's pin lay at the core's left edge, and its met1 track ran to the bit's steering slice, 21 to 26 fF of wiring on each input. ``carry_kick`` on the extracted core then read 18.8 ps for the step from code 127 to 128 at tt, 2.8 decisions against the limit of 0.5, while the step down read 0.4 ps. With the capacitance of those eight tracks taken out of the extraction the kick fell to 2.1 ps, and with every track drawn the full length of the row, so that all bits carried the same 21 to 26 fF, it rose to 21.3 ps, so the load on each input rather than its spread between the bits set the kick. Each fine bit's pin now sits on its own short track at its slice. ``carry_kick`` reads 0.07 decisions at tt, 0.44 at ss and 0.32 at ff, against 0.15 and 0.31 on the schematic at tt and ss.
 
+Nitride cut short of the gate contacts
+   Over each transistor's gate contact the layout script drew the nitride poly cut (``npc``) from the lower edge of the gate bar, 0.05 µm from the contact, where the kit's rule licon.15 asks for 0.1 µm. The sign-off's DRC passed the core, but the kit's KLayout deck with its front-end rules turned on, in a run outside CI, reported 306 such contacts. The cut now reaches 0.05 µm below the bar and stays 0.18 µm from the gate. The same deck then reported no licon.15 error, the sign-off's DRC and LVS passed, and Magic's extraction was byte for byte the one before the fix, so no bench figure changes.
+
 Divider
 -------
 
