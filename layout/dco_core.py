@@ -388,10 +388,11 @@ class Row:
                 box("poly", left, -ENDCAP, left + l, w + BAR_GAP + BAR)
             box("poly", min(piece.finger_x(0), middle - 0.165), w + BAR_GAP,
                 max(piece.finger_x(piece.fingers - 1) + l, middle + 0.165), w + BAR_GAP + BAR)
-            box("licon", middle - 0.085, w + BAR_GAP + 0.05, middle + 0.085, w + BAR_GAP + 0.22)
-            # Extend the nitride cut 0.05 um below the bar so that it clears the contact by 0.1 um on every
-            # side. Its lower edge then stays 0.18 um from the gate, beyond the 0.09 um that the gate needs.
-            box("npc", middle - 0.185, w + BAR_GAP - 0.05, middle + 0.185, w + BAR_GAP + BAR + 0.05)
+            contact = (middle - 0.085, w + BAR_GAP + 0.05, middle + 0.085, w + BAR_GAP + 0.22)
+            box("licon", *contact)
+            # Grow the nitride cut 0.1 um round the contact, which takes it 0.05 um below the bar. Its lower
+            # edge then stays 0.18 um from the gate, beyond the 0.09 um that the gate needs.
+            box("npc", contact[0] - 0.1, contact[1] - 0.1, contact[2] + 0.1, contact[3] + 0.1)
 
             # contact the sources and drains
             bottom, top = contact_span(w)
